@@ -1,0 +1,78 @@
+"""Our own description of each cell: pins, logic, state and the arcs we characterise."""
+
+import dataclasses
+
+from . import FlowError
+
+
+@dataclasses.dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str
+    clock: bool = False
+    function: str = ""
+
+
+@dataclasses.dataclass(frozen=True)
+class ClockedArc:
+    """An edge arc from a clock pin to an output.
+
+    The output is first set to one level by an initialising edge with data at `before`, then the measured
+    edge captures `after`, then a second measured edge captures `before` again."""
+
+    related: str
+    pin: str
+    timing_type: str
+    timing_sense: str
+    data: str
+    # data level that makes the output rise on a capture
+    rise_data: int
+    side: tuple = ()
+
+    @property
+    def active_edge(self):
+        return "rise" if self.timing_type == "rising_edge" else "fall"
+
+
+@dataclasses.dataclass(frozen=True)
+class Cell:
+    name: str
+    pins: tuple
+    state: dict
+    arcs: tuple
+    capacitance_states: dict
+
+    def pin(self, name):
+        for pin in self.pins:
+            if pin.name == name:
+                return pin
+        raise FlowError(f"{self.name} has no pin {name}")
+
+    @property
+    def inputs(self):
+        return [pin for pin in self.pins if pin.direction == "input"]
+
+
+DFFHQNx1 = Cell(
+    name="DFFHQNx1_ASAP7_75t_R",
+    pins=(
+        Pin("CLK", "input", clock=True),
+        Pin("D", "input"),
+        Pin("QN", "output", function="IQN"),
+    ),
+    state={"group": "ff", "variables": ("IQN", "IQNN"), "clocked_on": "CLK", "next_state": "!D"},
+    arcs=(ClockedArc("CLK", "QN", "rising_edge", "non_unate", data="D", rise_data=0),),
+    # Other inputs' levels, and the stored value, during a pin's capacitance run. The output holds still in each.
+    capacitance_states={
+        "CLK": ({"D": 0, "stored": 0}, {"D": 1, "stored": 1}),
+        "D": ({"CLK": 0, "stored": 0}, {"CLK": 0, "stored": 1}, {"CLK": 1, "stored": 0}, {"CLK": 1, "stored": 1}),
+    },
+)
+
+CELLS = {cell.name: cell for cell in (DFFHQNx1,)}
+
+
+def find(name):
+    if name not in CELLS:
+        raise FlowError(f"no cell description for {name}")
+    return CELLS[name]

@@ -1,0 +1,115 @@
+"""What every characterisation deck shares: the corner, the netlist, the thresholds and the driver waveform."""
+
+import dataclasses
+
+import numpy as np
+
+from .. import FlowError
+
+
+@dataclasses.dataclass(frozen=True)
+class Bench:
+    """Everything a worker needs to write and judge a deck for one cell at one corner. Times in s, caps in F."""
+
+    cell: object
+    ports: tuple
+    models: str
+    netlist: str
+    osdi: str
+    vdd: float
+    temperature: float
+    thresholds: dict
+    slew_derate: float
+    driver: dict
+    time_unit: float
+    capacitance_unit: float
+    shifts: str = ""
+    max_step: float = 0.5e-12
+    side_slew: float = 20e-12
+    options: str = "reltol=1e-4"
+
+    def level(self, kind, edge):
+        return self.thresholds[(kind, edge)] * self.vdd
+
+    def edge(self, edge, slew):
+        """Times from the edge's start and voltages of the driver waveform at this slew."""
+        index, levels, times = self.driver[edge]
+        slew_unit = slew / self.time_unit
+        if not index[0] <= slew_unit <= index[-1]:
+            raise FlowError(f"slew {slew_unit:g} lies outside the driver waveform's index {list(index)}")
+        row = np.array([np.interp(slew_unit, index, times[:, column]) for column in range(times.shape[1])])
+        share = levels if edge == "rise" else 1.0 - levels
+        return row * self.time_unit, share * self.vdd
+
+    def duration(self, slew):
+        return self.edge("rise", slew)[0][-1]
+
+    def values(self, title, sources, measures, stop, extra=None):
+        """The placeholders common to every deck."""
+        values = {
+            "title": title,
+            "models": self.models,
+            "netlist": self.netlist,
+            "temp": f"{self.temperature:g}",
+            "options": self.options,
+            "vdd": f"{self.vdd:g}",
+            "sources": "\n".join(sources),
+            "ports": " ".join(self.ports),
+            "cell": self.cell.name,
+            "shifts": self.shifts,
+            "step": f"{min(self.max_step, 1e-12):.4g}",
+            "stop": f"{stop:.6g}",
+            "max_step": f"{self.max_step:.4g}",
+            "measures": "\n".join(measures),
+        }
+        values.update(extra or {})
+        return values
+
+
+def bench(cell, netlist, path, header, models, osdi, shifts="", **settings):
+    """A Bench from our cell description, the kit netlist's port order and a corner's Liberty header."""
+    thresholds = {}
+    for edge in ("rise", "fall"):
+        thresholds[("input", edge)] = header.threshold("input", edge)
+        thresholds[("output", edge)] = header.threshold("output", edge)
+        thresholds[("slew_lower", edge)] = header.values[f"slew_lower_threshold_pct_{edge}"] / 100.0
+        thresholds[("slew_upper", edge)] = header.values[f"slew_upper_threshold_pct_{edge}"] / 100.0
+    pins = {pin.name.lower(): pin.name for pin in cell.pins}
+    ports = []
+    for port in netlist.ports:
+        key = port.lower()
+        if key in ("vdd", "vss"):
+            ports.append(key)
+        elif key in pins:
+            ports.append(pins[key].lower())
+        else:
+            raise FlowError(f"{cell.name}: kit port {port} is not in the cell description")
+    missing = set(pins) - {port.lower() for port in netlist.ports}
+    if missing:
+        raise FlowError(f"{cell.name}: pins {sorted(missing)} are not ports of the kit netlist")
+    return Bench(cell, tuple(ports), str(models), str(path), str(osdi), header.vdd, header.temperature, thresholds,
+                 header.values["slew_derate_from_library"], header.driver, header.time_unit,
+                 header.capacitance_unit, shifts, **settings)
+
+
+class Waveform:
+    """A piecewise-linear input built from driver-waveform edges."""
+
+    def __init__(self, bench, level):
+        self.bench = bench
+        self.points = [(0.0, level * bench.vdd)]
+        self.level = level
+
+    def to(self, level, start, slew=None):
+        if level == self.level:
+            return self
+        if start <= self.points[-1][0]:
+            raise FlowError(f"edge at {start:g} s starts before the waveform's last point")
+        times, volts = self.bench.edge("rise" if level else "fall", slew or self.bench.side_slew)
+        self.points += list(zip(start + times, volts))
+        self.level = level
+        return self
+
+    def source(self, node):
+        pairs = " ".join(f"{time:.6g} {volt:.6g}" for time, volt in self.points)
+        return f"v{node} {node} 0 pwl({pairs})"

@@ -1,0 +1,58 @@
+"""Flow configurations (configs/*.toml): which cells and corners, where the kit lies, and the run counts."""
+
+import tomllib
+from pathlib import Path
+
+from . import FlowError
+
+KEYS = {
+    "": {"name", "cells", "corners", "build", "kit", "corner", "simulation"},
+    "kit": {"netlist", "models", "osdi", "liberty", "lef"},
+    "simulation": {"workers", "max_step_ps", "side_slew_ps", "capacitance_slew_ps", "reltol"},
+    "corner.*": {"process"},
+}
+
+
+def _check(table, allowed, where, required=True):
+    unknown = sorted(set(table) - allowed)
+    if unknown:
+        raise FlowError(f"{where}: unknown key {unknown[0]}")
+    missing = sorted(allowed - set(table))
+    if required and missing:
+        raise FlowError(f"{where}: missing key {missing[0]}")
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"configuration not found: {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise FlowError(f"{path}: {error}") from None
+    _check(data, KEYS[""], str(path))
+    for group in ("kit", "simulation"):
+        if not isinstance(data[group], dict):
+            raise FlowError(f"{path}: {group} must be a table")
+        _check(data[group], KEYS[group], f"{path} [{group}]")
+    for name, corner in data["corner"].items():
+        _check(corner, KEYS["corner.*"], f"{path} [corner.{name}]")
+    for name in data["corners"]:
+        if name not in data["corner"]:
+            raise FlowError(f"{path}: corner {name} has no [corner.{name}] table")
+    simulation = data["simulation"]
+    for key in ("max_step_ps", "side_slew_ps", "capacitance_slew_ps", "reltol"):
+        if not isinstance(simulation[key], (int, float)) or simulation[key] <= 0:
+            raise FlowError(f"{path} [simulation]: {key} must be a positive number")
+    if not isinstance(simulation["workers"], int) or simulation["workers"] < 0:
+        raise FlowError(f"{path} [simulation]: workers must be a count, 0 for one per core")
+    data["path"] = path
+    return data
+
+
+def kit_path(config, key, corner=None):
+    from .kit import expand
+    text = config["kit"][key]
+    if corner is not None:
+        text = text.replace("{process}", config["corner"][corner]["process"])
+    return expand(text)

@@ -1,0 +1,115 @@
+"""Writing our Liberty: the kit corner's header with cells and tables from our own ngspice runs."""
+
+import copy
+
+import numpy as np
+from liberty.types import Attribute, EscapedString, Group
+
+from . import FlowError
+
+# the header attributes that describe the shipped library rather than the corner
+DROPPED = ("comment", "date", "revision")
+
+
+def row(values):
+    return EscapedString(", ".join(f"{value:.6g}" for value in values))
+
+
+def table(kind, template, indices, values):
+    """A lookup table group; values has one row per index_1 entry."""
+    values = np.asarray(values, dtype=float)
+    shape = tuple(len(index) for index in indices)
+    if values.shape != shape:
+        raise FlowError(f"{kind}: {values.shape} values for a {shape} grid")
+    if not np.isfinite(values).all():
+        raise FlowError(f"{kind}: table holds a value that is not finite")
+    group = Group(kind, [template])
+    for number, index in enumerate(indices, 1):
+        group.attributes.append(Attribute(f"index_{number}", [row(index)]))
+    group.attributes.append(Attribute("values", [row(line) for line in np.atleast_2d(values)]))
+    return group
+
+
+def header(kit_header, name, comment):
+    """The kit corner's header under our library name. Units, thresholds, templates and the driver are kept."""
+    group = copy.deepcopy(kit_header.group)
+    group.args = [name]
+    group.attributes = [a for a in group.attributes if a.name not in DROPPED]
+    group.attributes.insert(0, Attribute("comment", EscapedString(comment)))
+    return group
+
+
+def pin_group(pin, capacitance=None, driver=True, max_transition=None, max_capacitance=None):
+    group = Group("pin", [pin.name])
+    attributes = [("direction", pin.direction)]
+    if pin.clock:
+        attributes.append(("clock", "true"))
+    if pin.function:
+        attributes.append(("function", EscapedString(pin.function)))
+    attributes += [("related_power_pin", "VDD"), ("related_ground_pin", "VSS")]
+    if capacitance is not None:
+        rise, fall = capacitance
+        attributes += [("capacitance", round(max(rise, fall), 6)), ("rise_capacitance", round(rise, 6)),
+                       ("fall_capacitance", round(fall, 6))]
+    if pin.direction == "input" and driver:
+        attributes += [("driver_waveform_rise", EscapedString("PreDriver20.5:rise")),
+                       ("driver_waveform_fall", EscapedString("PreDriver20.5:fall"))]
+    if max_transition is not None:
+        attributes.append(("max_transition", max_transition))
+    if max_capacitance is not None:
+        attributes.append(("max_capacitance", max_capacitance))
+    group.attributes = [Attribute(key, value) for key, value in attributes]
+    return group
+
+
+def state_group(state):
+    group = Group(state["group"], [",".join(state["variables"])])
+    group.attributes = [Attribute("clocked_on", EscapedString(state["clocked_on"])),
+                        Attribute("next_state", EscapedString(state["next_state"]))]
+    return group
+
+
+def timing_group(arc, template, indices, tables):
+    """tables: {'cell_rise': 2-D array, ...} in library units."""
+    group = Group("timing", [])
+    group.attributes = [Attribute("related_pin", EscapedString(arc.related)),
+                        Attribute("timing_sense", arc.timing_sense),
+                        Attribute("timing_type", arc.timing_type)]
+    for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        group.groups.append(table(kind, template, indices, tables[kind]))
+    return group
+
+
+def cell_group(cell, area, capacitances, timings, limits):
+    """timings: {output pin: [timing groups]}. Our cell: area, supplies, state, inputs with capacitance, outputs with their timing groups."""
+    group = Group("cell", [cell.name])
+    group.attributes = [Attribute("area", area)]
+    for name, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
+        supply = Group("pg_pin", [name])
+        supply.attributes = [Attribute("pg_type", kind), Attribute("voltage_name", EscapedString(name))]
+        group.groups.append(supply)
+    group.groups.append(state_group(cell.state))
+    for pin in cell.pins:
+        if pin.direction == "input":
+            if pin.name not in capacitances:
+                raise FlowError(f"{cell.name}: pin {pin.name} has no measured capacitance")
+            group.groups.append(pin_group(pin, capacitances[pin.name], max_transition=limits["max_transition"]))
+        else:
+            output = pin_group(pin, max_capacitance=limits["max_capacitance"])
+            output.groups += timings.get(pin.name, [])
+            group.groups.append(output)
+    return group
+
+
+def library(kit_header, name, comment, cells):
+    group = header(kit_header, name, comment)
+    group.groups += cells
+    return group
+
+
+def write(group, path):
+    text = str(group)
+    if not text.rstrip().endswith("}"):
+        raise FlowError(f"Liberty for {path} is incomplete")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text + "\n")

@@ -1,0 +1,144 @@
+"""Deck templates, ngspice runs and their measurements, and the pool that runs them."""
+
+import concurrent.futures
+import dataclasses
+import math
+import multiprocessing
+import os
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+from . import FlowError
+
+DECKS = Path(__file__).parent / "decks"
+
+_PLACEHOLDER = re.compile(r"@(\w+)@")
+_MEASURE_FAILED = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\w+)\b.*failed!", re.I | re.M)
+_MEASURE_ERROR = re.compile(r"^\s*Error: measure\s+(\w+)", re.I)
+_ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small"
+                    r"|no such command|unable to open|undefined parameter|too (few|many) parameters for subcircuit"
+                    r"|unknown subckt|could not find", re.I)
+_VALUE = re.compile(r"^(\w+)\s+=\s+(\S+)")
+
+
+def render(template, values):
+    """A deck from a template in ilex/decks: each @name@ filled, and no placeholder left over or unused."""
+    text = (DECKS / template).read_text()
+    wanted = set(_PLACEHOLDER.findall(text))
+    missing = sorted(wanted - set(values))
+    extra = sorted(set(values) - wanted)
+    if missing or extra:
+        raise FlowError(f"deck {template}: placeholders {missing} have no value, values {extra} have no placeholder")
+    return _PLACEHOLDER.sub(lambda match: str(values[match.group(1)]), text)
+
+
+@dataclasses.dataclass
+class Result:
+    deck: str
+    log: str
+    values: dict
+    failed: list
+
+    def get(self, name):
+        """A measured value that must exist. A failed or absent measure is an error naming the deck."""
+        name = name.lower()
+        if name in self.failed or name not in self.values:
+            raise FlowError(f"measure {name} failed in {self.deck}")
+        return self.values[name]
+
+
+def errors(log):
+    """Lines of an ngspice log that make a run worthless. A failed measure is reported separately."""
+    return [line.strip() for line in log.split("\n") if _ERROR.search(line) and not _MEASURE_ERROR.match(line)]
+
+
+def measures(log):
+    values, failed = {}, sorted({name.lower() for name in _MEASURE_FAILED.findall(log)})
+    for line in log.split("\n"):
+        match = _VALUE.match(line)
+        if match:
+            try:
+                number = float(match.group(2))
+            except ValueError:
+                failed.append(match.group(1).lower())
+                continue
+            if not math.isfinite(number):
+                failed.append(match.group(1).lower())
+            else:
+                values[match.group(1).lower()] = number
+    return values, failed
+
+
+def spiceinit(osdi):
+    return f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n"
+
+
+def run(deck, folder, osdi, name="deck"):
+    """Run one deck in batch mode in folder. An ngspice error, a crash or a missing ngspice raises FlowError."""
+    if shutil.which("ngspice") is None:
+        raise FlowError("ngspice not found on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit(osdi))
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"))
+    log = done.stdout + "\n" + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    found = errors(log)
+    if done.returncode != 0 and not found:
+        found = [f"ngspice exit code {done.returncode}"]
+    if found:
+        raise FlowError(f"ngspice failed on {path}: {found[0]}")
+    values, failed = measures(log)
+    return Result(str(path), log, values, failed)
+
+
+# Pool: one folder per worker, one ngspice thread per run.
+
+_worker = {}
+
+
+def _start(root, counter):
+    with counter.get_lock():
+        counter.value += 1
+        index = counter.value
+    _worker["folder"] = Path(root) / f"worker{index}"
+
+
+def _call(index, function, arguments):
+    folder = _worker["folder"]
+    start = time.perf_counter()
+    try:
+        value = function(folder, *arguments)
+    except FlowError as error:
+        kept = folder.parent / "failed" / str(index)
+        kept.mkdir(parents=True, exist_ok=True)
+        for path in folder.glob("*"):
+            if path.is_file():
+                shutil.copy(path, kept / path.name)
+        return None, str(error).replace(str(folder), str(kept)), time.perf_counter() - start
+    return value, None, time.perf_counter() - start
+
+
+def workers(count):
+    return count if count and count > 0 else (os.cpu_count() or 1)
+
+
+def run_all(jobs, root, count):
+    """Run (function, arguments) jobs as function(folder, *arguments) on count workers.
+
+    Returns [(value, error, seconds)] in job order. Every job runs even when others fail, and a failed run's
+    deck and log are kept under root/failed/INDEX."""
+    root = Path(root)
+    if root.exists():
+        shutil.rmtree(root)
+    root.mkdir(parents=True)
+    counter = multiprocessing.Value("i", 0)
+    with concurrent.futures.ProcessPoolExecutor(workers(count), initializer=_start, initargs=(str(root), counter)) as pool:
+        futures = [pool.submit(_call, index, function, arguments) for index, (function, arguments) in enumerate(jobs)]
+        return [future.result() for future in futures]

@@ -1,0 +1,37 @@
+import pytest
+
+from ilex import FlowError, config as flowconfig
+from conftest import ROOT
+
+TEXT = (ROOT / "configs" / "ci.toml").read_text()
+
+
+def write(tmp_path, text):
+    path = tmp_path / "case.toml"
+    path.write_text(text)
+    return path
+
+
+def test_ci_config():
+    config = flowconfig.load(ROOT / "configs" / "ci.toml")
+    assert config["cells"] == ["DFFHQNx1_ASAP7_75t_R"] and config["corners"] == ["tt"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("workers = 0", "workers = 0\nthreads = 2", "unknown key threads"),
+    ("reltol = 1e-4", "", "missing key reltol"),
+    ("max_step_ps = 0.4", "max_step_ps = -0.4", "max_step_ps must be a positive number"),
+    ("workers = 0", "workers = -1", "workers must be a count"),
+    ('corners = ["tt"]', 'corners = ["tt", "nokit"]', "corner nokit has no"),
+    ('[corner.tt]\nprocess = "TT"', '[corner.tt]\nprocess = "TT"\nvdd = 0.7', r"\[corner.tt\]: unknown key vdd"),
+    ('name = "ci"', 'name = "ci', "case.toml"),
+])
+def test_bad_config(tmp_path, old, new, message):
+    assert old in TEXT
+    with pytest.raises(FlowError, match=message):
+        flowconfig.load(write(tmp_path, TEXT.replace(old, new)))
+
+
+def test_missing_config(tmp_path):
+    with pytest.raises(FlowError, match="configuration not found"):
+        flowconfig.load(tmp_path / "nokit.toml")

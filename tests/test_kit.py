@@ -1,0 +1,132 @@
+import numpy as np
+import pytest
+
+from ilex import FlowError, kit
+from conftest import CASES
+
+CELL = "DFFHQNx1_ASAP7_75t_R"
+
+
+def kit_netlist():
+    return kit.expand("$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp")
+
+
+def test_cell_netlist(kit_available):
+    cell = kit.cell_netlist(kit_netlist(), CELL)
+    assert cell.ports == ["VSS", "VDD", "CLK", "D", "QN"]
+    assert len(cell.devices) == 24
+    assert sum(d.polarity == "p" for d in cell.devices) == 12
+    first = cell.devices[0]
+    assert (first.name, first.nfin, first.length, first.model) == ("M0", 2, 2e-8, "nmos_rvt")
+    assert len([line for line in cell.children if line.startswith(".subckt")]) == 15
+    text = cell.text([])
+    assert "$" not in text and "W=" not in text
+
+
+def test_missing_netlist(tmp_path):
+    with pytest.raises(FlowError, match="kit netlist not found"):
+        kit.cell_netlist(tmp_path / "nokit.sp", CELL)
+
+
+def test_wrong_kit_name(kit_available):
+    with pytest.raises(FlowError, match="not found: .*nokit"):
+        kit.cell_netlist(kit.expand("$PDK_ROOT/nokit/netlist/asap7sc7p5t_28_R.sp"), CELL)
+
+
+def test_unknown_cell(kit_available):
+    with pytest.raises(FlowError, match="no subcircuit nokit_cell"):
+        kit.cell_netlist(kit_netlist(), "nokit_cell")
+
+
+def test_unset_variable(monkeypatch):
+    monkeypatch.delenv("ILEX_UNSET", raising=False)
+    with pytest.raises(FlowError, match="ILEX_UNSET is not set"):
+        kit.expand("$ILEX_UNSET/x.sp")
+
+
+def test_device_without_nfin(tmp_path):
+    path = tmp_path / "cell.sp"
+    path.write_text(".subckt bad A Y VDD VSS\nM0 Y A VSS VSS nmos_rvt L=2e-08 W=5.4e-08\n.ends\n")
+    with pytest.raises(FlowError, match="M0 lacks"):
+        kit.cell_netlist(path, "bad")
+
+
+def test_unclosed_subcircuit(tmp_path):
+    path = tmp_path / "cell.sp"
+    path.write_text(".subckt bad A Y VDD VSS\nM0 Y A VSS VSS nmos_rvt L=2e-08 nfin=1\n")
+    with pytest.raises(FlowError, match="has no .ends"):
+        kit.cell_netlist(path, "bad")
+
+
+def test_header_case():
+    header = kit.read_header(CASES / "header.lib")
+    assert header.vdd == 0.7 and header.temperature == 25
+    assert header.time_unit == 1e-12 and header.capacitance_unit == 1e-15
+    assert header.threshold("input", "rise") == 0.5
+    variables, (slews, loads) = header.templates["delay_template_3x3"]
+    assert variables == ["input_net_transition", "total_output_net_capacitance"]
+    assert list(slews) == [10, 20, 40] and list(loads) == [1, 2, 4]
+    assert set(header.driver) == {"rise", "fall"}
+
+
+def test_kit_header(kit_available):
+    header = kit.read_header(kit.expand("$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"))
+    assert (header.vdd, header.temperature) == (0.7, 25)
+    _, (slews, loads) = header.templates["delay_template_7x7"]
+    assert len(slews) == 7 and loads[-1] == 46.08
+
+
+def garbled(tmp_path, old, new):
+    text = (CASES / "header.lib").read_text()
+    assert old in text
+    path = tmp_path / "garbled.lib"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("  time_unit : \"1ps\";", "  time_unit : : \"1ps\";", "does not parse"),
+    ("  nom_voltage : 0.7;", "  nom_voltage : 0.7x;", "nom_voltage"),
+    ("  slew_derate_from_library : 1;\n", "", "no slew_derate_from_library"),
+    ("  time_unit : \"1ps\";", "  time_unit : \"1parsec\";", "time_unit"),
+    ("index_1 (\"10, 20, 40\");\n    index_2 (\"0, 0.1", "index_1 (\"10, 2x0, 40\");\n    index_2 (\"0, 0.1", "not a list of numbers"),
+    ("      \"0, 5, 24, 45, 60\" \\\n", "      \"0, 5, 24, 45\" \\\n", "unequal length"),
+    ("library (header_case) {", "library (header_case) {{", "does not parse"),
+])
+def test_garbled_header(tmp_path, old, new, message):
+    with pytest.raises(FlowError, match=message):
+        kit.read_header(garbled(tmp_path, old, new))
+
+
+def test_header_without_driver(tmp_path):
+    path = garbled(tmp_path, "driver_waveform_name : \"case:fall\";", "driver_waveform_name : \"case:other\";")
+    with pytest.raises(FlowError, match="no normalized_driver_waveform for fall"):
+        kit.read_header(path)
+
+
+def test_missing_header(tmp_path):
+    with pytest.raises(FlowError, match="kit Liberty not found"):
+        kit.read_header(tmp_path / "nokit.lib")
+
+
+def test_driver_edge_interpolation():
+    header = kit.read_header(CASES / "header.lib")
+    # between the first two rows, and in the last interval
+    times, levels = header.driver_edge("rise", 15e-12)
+    assert np.allclose(times / 1e-12, [0, 2, 9.5, 17, 20.5])
+    times, _ = header.driver_edge("rise", 30e-12)
+    assert np.allclose(times / 1e-12, [0, 4, 18.5, 34, 43.5])
+    assert list(levels) == [0, 0.1, 0.5, 0.9, 1]
+    with pytest.raises(FlowError, match="outside"):
+        header.driver_edge("rise", 50e-12)
+
+
+def test_cell_area(kit_available, tmp_path):
+    assert kit.cell_area(kit.expand("$FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef"), CELL) == 0.2916
+    lef = tmp_path / "cells.lef"
+    lef.write_text("MACRO other\n  SIZE 1 BY 2 ;\nEND other\n")
+    with pytest.raises(FlowError, match="no MACRO nokit"):
+        kit.cell_area(lef, "nokit")
+    lef.write_text("MACRO nosize\n  CLASS CORE ;\nEND nosize\n")
+    with pytest.raises(FlowError, match="has no SIZE"):
+        kit.cell_area(lef, "nosize")
