@@ -14,11 +14,16 @@ def main(argv=None):
     parser.add_argument("--config", default="configs/ci.toml")
     parser.add_argument("--corner", action="append", help="default: the configuration's corners")
     parser.add_argument("--cell", action="append", help="default: the configuration's cells")
+    parser.add_argument("--workers", type=int, help="ngspice runs at once; default: the configuration's")
     args = parser.parse_args(argv)
 
     failures = []
     try:
         config = flowconfig.load(args.config)
+        if args.workers is not None:
+            if args.workers < 1:
+                raise FlowError("--workers takes a count of 1 or more")
+            config["simulation"]["workers"] = args.workers
         for cell in args.cell or config["cells"]:
             if args.step == "netlist":
                 fresh.netlists(config, cell)

@@ -17,8 +17,8 @@ class Pin:
 class ClockedArc:
     """An edge arc from a clock pin to an output.
 
-    The output is first set to one level by an initialising edge with data at `before`, then the measured
-    edge captures `after`, then a second measured edge captures `before` again."""
+    An initialising edge captures the data level that makes the output fall, then two measured edges capture
+    rise_data and its opposite, so the output rises and then falls."""
 
     related: str
     pin: str

@@ -170,15 +170,16 @@ class Header:
     def threshold(self, kind, edge):
         return self.values[f"{kind}_threshold_pct_{edge}"] / 100.0
 
-    def driver_edge(self, edge, slew):
-        """(time in s, share of swing) of the normalized driver waveform at this input slew in s."""
-        index, levels, times = self.driver[edge]
-        slew_unit = slew / self.time_unit
-        row = np.array([np.interp(slew_unit, index, times[:, column], left=np.nan, right=np.nan)
-                        for column in range(times.shape[1])])
-        if np.isnan(row).any():
-            raise FlowError(f"{self.path}: slew {slew_unit:g} lies outside the driver waveform's index {list(index)}")
-        return row * self.time_unit, levels
+
+def driver_times(driver, slew_unit):
+    """Times at the driver waveform's levels for one input slew, both in library time units.
+
+    driver is (index, levels, times) with one row of times per index entry. A slew between rows is interpolated
+    linearly, column by column."""
+    index, levels, times = driver
+    if not index[0] <= slew_unit <= index[-1]:
+        raise FlowError(f"slew {slew_unit:g} lies outside the driver waveform's index {list(index)}")
+    return np.array([np.interp(slew_unit, index, times[:, column]) for column in range(times.shape[1])])
 
 
 def _number(group, name, path):

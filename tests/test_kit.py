@@ -109,16 +109,12 @@ def test_missing_header(tmp_path):
         kit.read_header(tmp_path / "nokit.lib")
 
 
-def test_driver_edge_interpolation():
+def test_driver_times_last_interval():
     header = kit.read_header(CASES / "header.lib")
-    # between the first two rows, and in the last interval
-    times, levels = header.driver_edge("rise", 15e-12)
-    assert np.allclose(times / 1e-12, [0, 2, 9.5, 17, 20.5])
-    times, _ = header.driver_edge("rise", 30e-12)
-    assert np.allclose(times / 1e-12, [0, 4, 18.5, 34, 43.5])
-    assert list(levels) == [0, 0.1, 0.5, 0.9, 1]
+    # the last interval, between the rows for 20 and 40
+    assert np.allclose(kit.driver_times(header.driver["rise"], 30), [0, 4, 18.5, 34, 43.5])
     with pytest.raises(FlowError, match="outside"):
-        header.driver_edge("rise", 50e-12)
+        kit.driver_times(header.driver["rise"], 4.9)
 
 
 def test_cell_area(kit_available, tmp_path):

@@ -2,9 +2,8 @@
 
 import dataclasses
 
-import numpy as np
-
 from .. import FlowError
+from ..kit import driver_times
 
 
 @dataclasses.dataclass(frozen=True)
@@ -33,13 +32,10 @@ class Bench:
 
     def edge(self, edge, slew):
         """Times from the edge's start and voltages of the driver waveform at this slew."""
-        index, levels, times = self.driver[edge]
-        slew_unit = slew / self.time_unit
-        if not index[0] <= slew_unit <= index[-1]:
-            raise FlowError(f"slew {slew_unit:g} lies outside the driver waveform's index {list(index)}")
-        row = np.array([np.interp(slew_unit, index, times[:, column]) for column in range(times.shape[1])])
+        levels = self.driver[edge][1]
+        times = driver_times(self.driver[edge], slew / self.time_unit)
         share = levels if edge == "rise" else 1.0 - levels
-        return row * self.time_unit, share * self.vdd
+        return times * self.time_unit, share * self.vdd
 
     def duration(self, slew):
         return self.edge("rise", slew)[0][-1]

@@ -1,0 +1,65 @@
+# ilex-ageing
+
+We age the timing of ASAP7 sequential cells with the defect-centric BTI model and write the aged Liberty that sign-off reads. Every cell is taken from the kit's transistor netlist, each transistor gets a threshold-shift source in series with its gate, and the cell is characterised in ngspice, fresh at zero shift and aged with shifts drawn three ways (deterministic mean, Normal with matched moments, compound Poisson-Exponential). Every number in a table comes from our own ngspice runs. The kit's shipped Liberty is read only for its header (units, thresholds, index grids, driver waveform) and as the reference that sign-off compares against.
+
+What is built so far is the fresh DFFHQNx1 at the tt corner, which is the CI sample. Everything of the specification that is not built yet is listed by name in `signoff/pending`.
+
+## Set-up and use
+
+Two commands do all set-up on a fresh machine, from the project's root:
+
+| Command | What it does |
+|---|---|
+| `make sample` | makes the venv in `.venv` and runs the main job on its default configuration (`configs/ci.toml`): the fresh DFFHQNx1 at tt, written to `build/fresh/tt/` |
+| `make test` | makes the venv and runs the tests (`pytest`) |
+
+`make signoff` runs `signoff run signoff/sample-fresh.toml` on the sample, and `make check-wrapper` runs the wrapper's own checks. CI (`.ci/run`) runs the tests, builds the sample from scratch and signs it off.
+
+The project needs these tools on the machine. They are not installed by the project.
+
+| Tool | Used for |
+|---|---|
+| ngspice 45 with OSDI | every simulation, with the kit's `bsimcmg.osdi` |
+| ASAP7 in `$PDK_ROOT/asap7` | cell netlists (`netlist/asap7sc7p5t_28_R.sp`) and device models (`models/ngspice/7nm_*.pm`) |
+| OpenROAD flow scripts in `$FLOW_HOME` | the shipped SEQ RVT Liberty of each corner (header only) and the cells' LEF (area) |
+| Yosys, OpenSTA (`sta`) | mapping and timing the counter (not built yet), and inside `signoff` |
+| `signoff` | the project's sign-off of every library we write |
+
+`signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+
+## How a cell is characterised
+
+The flow runs as steps under `python -m ilex STEP --config configs/NAME.toml`, each writing under `build/`.
+
+| Step | Module | Writes |
+|---|---|---|
+| netlist | `ilex/kit.py`, `ilex/wrap.py` | `build/netlist/CELL.plain.sp` and `CELL.wrapped.sp` |
+| fresh | `ilex/characterise/` | `build/fresh/CORNER/CELL.lib` and a `.json` record of the run, or `CELL.failed` naming each failed entry |
+| check-wrapper | `ilex/checks.py` | comparisons printed, decks under `build/checks/` |
+
+The kit's `.sp` holds each cell with its Calibre parasitic children. `kit.py` pulls out the cell and its children, joins continuation lines, drops the `$` annotations, and turns each `M` device into an OSDI `N` instance without `W` (the fin count sets the width). The wrapper puts `Vbti_k g gk dc {sign*dvth_k}` in series with every gate, with sign +1 for an nFET (the gate it sees is lowered) and -1 for a pFET (raised), so a positive shift slows both. The shifts are parameters of the wrapped subcircuit, zero by default, and a deck sets them on the instance line.
+
+Deck templates are plain ngspice decks in `ilex/decks/` with `@name@` placeholders. A delay run of a clocked arc stores one level with an initialising clock edge (the flip-flop has no easy operating point, so every transient starts with `uic`), then gives two measured clock edges with the table's input slew, the first making the output rise and the second making it fall. Input edges follow the header's normalized driver waveform scaled to the slew. Delay is measured at the header's delay thresholds and slew between its slew thresholds, divided by `slew_derate_from_library`. An output that does not reach within 10 % of its new rail, or a failed measure, is an error for that entry, and a cell with any failed entry is left out of the written library. Pin capacitance is the charge the driver delivers over one edge divided by the swing, in every listed side state (the output holds still in each), and the greatest is written. Runs go through one process pool with one folder a worker, `set num_threads=1` and fixed counts.
+
+## Results
+
+| Figure | Value | Run |
+|---|---|---|
+| kit median error, delays and slews of DFFHQNx1 at tt (limit 25 %) | 4.2015 % over 196 entries | `signoff run signoff/sample-fresh.toml` on the sample of commit e925cc5 |
+| CLK to QN at slew 10 ps, 2.88 fF, zero-shift wrapper against plain netlist (limit 0.01 ps) | rise 64.3844 against 64.3844 ps, fall 64.6331 against 64.6331 ps | `make check-wrapper` at commit e925cc5 |
+| same entry, 50 mV on every pFET, wrapper against `dvtshift = 0.05` on a copy of the pFET card (limit 0.1 %) | rise 72.8839 against 72.8839 ps, fall 70.7543 against 70.7543 ps | `make check-wrapper` at commit e925cc5 |
+| pin capacitance CLK, D (rise, fall) | 0.4696, 0.4697 fF; 0.5487, 0.5482 fF | `make sample` at commit e925cc5 |
+
+The QN fall at that entry is 1.36 ps later than the 63.274 ps of the issue's figure, and the pFET shift moves it by the same 6.12 ps. Our input edge is the header's driver waveform, whose tail is slower than a straight ramp of the same 10 to 90 % time.
+
+## Budgets
+
+Measured on this machine (8 cores). Every budget is a count of runs times a measured time per run.
+
+BUDGETS_TABLE
+
+## Sign-off and open items
+
+`signoff/sample-fresh.toml` judges the sample against the kit's own netlist: OpenSTA and Yosys read the Liberty, logic and arcs are simulated again, the kit median is at most 25 %, the committed `results/fresh/tt/DFFHQNx1_ASAP7_75t_R.lib` equals the rebuilt one, and the planted pFET-sign fault (`tests/faults/pfet_sign_flipped.patch`) must make `make check-wrapper` fail. `signoff/pending` lists every cell, arc, corner, ageing configuration, method and fault that is not built yet, and CI prints it.
+
+The project's own review table of the design is `doc/design_review.rst`.
