@@ -44,21 +44,11 @@ def compare_dvtshift(name, wrapper, card):
                        within_share(wrapper[edge].delay, card[edge].delay, DVTSHIFT_SHARE)) for edge in ("rise", "fall")]
 
 
-def _setup(config, corner, cell_name, folder):
-    description = cells.find(cell_name)
-    netlist = kit.cell_netlist(flowconfig.kit_path(config, "netlist"), cell_name)
-    header = kit.read_header(flowconfig.kit_path(config, "liberty", corner))
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    paths = {"plain": folder / "plain.sp", "wrapped": folder / "wrapped.sp"}
-    paths["plain"].write_text(f"* {cell_name} plain\n" + wrap.plain(netlist))
-    paths["wrapped"].write_text(f"* {cell_name} wrapped\n" + wrap.wrapped(netlist))
-    return description, netlist, header, paths
-
-
 def wrapper_checks(config, corner, cell_name, folder, slew=10e-12, load=2.88e-15, shift=0.05):
     """Zero-shift wrapped against plain, and a uniform pFET shift against dvtshift on a copy of the pFET card."""
-    description, netlist, header, paths = _setup(config, corner, cell_name, folder)
+    description = cells.find(cell_name)
+    netlist, paths = fresh.netlists(config, cell_name, folder)
+    header = kit.read_header(flowconfig.kit_path(config, "liberty", corner))
     arc = description.arcs[0]
     folder = Path(folder)
 

@@ -1,9 +1,7 @@
-import dataclasses
-
 import numpy as np
 import pytest
 
-from ilex import FlowError, cells, kit, spice, wrap
+from ilex import FlowError, cells, kit, spice
 from ilex.characterise import bench as benches, capacitance, delay, fresh
 from conftest import CASES
 

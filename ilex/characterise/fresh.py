@@ -18,10 +18,10 @@ def delay_template(header):
     raise FlowError(f"{header.path}: no lu_table_template over {DELAY_VARIABLES}")
 
 
-def netlists(config, cell_name):
-    """Step 1: the plain and the wrapped netlist of a kit cell under build/netlist."""
+def netlists(config, cell_name, folder=None):
+    """Step 1: the plain and the wrapped netlist of a kit cell, under build/netlist unless a folder is given."""
     cell = kit.cell_netlist(flowconfig.kit_path(config, "netlist"), cell_name)
-    folder = Path(config["build"]) / "netlist"
+    folder = Path(folder or Path(config["build"]) / "netlist")
     folder.mkdir(parents=True, exist_ok=True)
     paths = {"plain": folder / f"{cell_name}.plain.sp", "wrapped": folder / f"{cell_name}.wrapped.sp"}
     paths["plain"].write_text(f"* {cell_name} from the kit, M devices as OSDI N instances\n" + wrap.plain(cell))

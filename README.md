@@ -56,7 +56,17 @@ The QN fall at that entry is 1.36 ps later than the 63.274 ps of the issue's fig
 
 Measured on this machine (8 cores). Every budget is a count of runs times a measured time per run.
 
-BUDGETS_TABLE
+| Item | Count | Time | Run |
+|---|---|---|---|
+| delay and slew run, CLK to QN, one table entry (both edges) | 49 for DFFHQNx1 at tt | 3.66 s each, 179 CPU-s in all | `python -m ilex fresh --workers 1` at commit 750b826 |
+| pin capacitance run, one side state (both edges) | 6 for DFFHQNx1 | 5.42 s each, 33 CPU-s in all | same run (a pytest run shared the machine for part of it; an earlier run at e925cc5 gave 3.78 s and 4.54 s) |
+| fresh DFFHQNx1 at tt, one worker | 55 runs | 213 s wall | same run |
+| fresh DFFHQNx1 at tt, 8 workers | 55 runs | 37 s wall | `make sample` at commit e925cc5 |
+| wrapper checks | 4 runs | 12 s wall | `make check-wrapper` at commit e925cc5 |
+| CI on a clean clone, with an empty HOME | venv, 68 tests, sample, signoff with one fault | CI_WALL | CI_RUN |
+| setup and hold of DFFHQNx1 (not built yet) | 196 entries of about 11 steps | about 13 CPU-min at 0.37 s a step | the step time is the architecture's, not measured here yet |
+
+CI has not been run on a 2-core machine. Its ngspice work is the sample (about 215 CPU-s), the tests (about 30 CPU-s of ngspice) and the planted fault (4 runs), so we expect a few minutes there against the architecture's 45, but that has not been measured.
 
 ## Sign-off and open items
 
