@@ -26,15 +26,16 @@ def deck(bench, pin, state, slew, title="capacitance"):
     stored = state["stored"]
     waves = {p.name: Waveform(bench, 0) for p in cell.inputs}
 
-    # store a value with a clock pulse, then move every input to its state
+    # store a value with a clock pulse, move the other inputs to their state, and only then the pin low
     waves[data].to(stored, START)
     waves[clock].to(1, START + GAP).to(0, START + 2 * GAP)
     settle = START + 3 * GAP
     for name, wave in waves.items():
         if name != pin:
             wave.to(state[name], settle)
-    rise = settle + GAP
-    waves[pin].to(0, settle).to(1, rise, slew)
+    waves[pin].to(0, settle + GAP / 2)
+    rise = settle + 3 * GAP / 2
+    waves[pin].to(1, rise, slew)
     fall = rise + WINDOW + GAP
     waves[pin].to(0, fall, slew)
     stop = fall + WINDOW + 5e-12

@@ -26,7 +26,7 @@ def window(bench, slew, load):
 
 
 def clocked_deck(bench, arc, slew, load, title="delay"):
-    """Deck and the times of the two measured edges: capture of rise_data (output rises), then the other level."""
+    """The deck for one entry: a capture of rise_data (the output rises), then of the other level (it falls)."""
     cell = bench.cell
     active = 1 if arc.active_edge == "rise" else 0
     rise_data, fall_data = arc.rise_data, 1 - arc.rise_data
