@@ -129,3 +129,23 @@ def test_zero_shift_netlist_is_plain_plus_sources(ci_config, kit_available):
     netlist, paths = fresh.netlists(ci_config, CELL)
     wrapped, plain = paths["wrapped"].read_text(), paths["plain"].read_text()
     assert wrapped.count("Vbti_") == len(netlist.devices) and "Vbti_" not in plain
+
+
+def pwl(deck, node):
+    line = next(line for line in deck.split("\n") if line.startswith(f"v{node} "))
+    numbers = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
+@pytest.mark.parametrize("stored", [0, 1])
+def test_capacitance_pin_moves_after_the_state(case_bench, stored):
+    # D is taken low only once CLK is high, so the stored value is not a race
+    text = capacitance.deck(case_bench, "D", {"CLK": 1, "stored": stored}, 20e-12)
+    clock, data = pwl(text, "clk"), pwl(text, "d")
+    clock_high = [t1 for (t0, v0), (t1, v1) in zip(clock, clock[1:]) if v1 > v0][-1]
+    measured_rise = float(text.split("from=")[1].split()[0]) + capacitance.LEAD
+    early_falls = [t0 for (t0, v0), (t1, v1) in zip(data, data[1:]) if v1 < v0 and t0 < measured_rise]
+    if stored:
+        assert early_falls and min(early_falls) > clock_high
+    else:
+        assert not early_falls
