@@ -63,7 +63,7 @@ Measured on this machine (8 cores). Every budget is a count of runs times a meas
 | fresh DFFHQNx1 at tt, one worker | 55 runs | 213 s wall | same run |
 | fresh DFFHQNx1 at tt, 8 workers | 55 runs | 37 s wall | `make sample` at commit e925cc5 |
 | wrapper checks | 4 runs | 12 s wall | `make check-wrapper` at commit e925cc5 |
-| CI on a clean clone, with an empty HOME | venv, 68 tests, sample, signoff with one fault | CI_WALL | CI_RUN |
+| CI on a clean clone, with an empty HOME | venv, 70 tests, sample, signoff with one fault | 131 s wall | `bash .ci/run` on a clean clone of commit 4dd1752 |
 | setup and hold of DFFHQNx1 (not built yet) | 196 entries of about 11 steps | about 13 CPU-min at 0.37 s a step | the step time is the architecture's, not measured here yet |
 
 CI has not been run on a 2-core machine. Its ngspice work is the sample (about 215 CPU-s), the tests (about 30 CPU-s of ngspice) and the planted fault (4 runs), so we expect a few minutes there against the architecture's 45, but that has not been measured.
