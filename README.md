@@ -29,7 +29,7 @@ The project needs these tools on the machine. They are not installed by the proj
 
 ## How a cell is characterised
 
-The flow runs as steps under `python -m ilex STEP --config configs/NAME.toml`, each writing under `build/`.
+The flow runs as steps under `.venv/bin/python -m ilex STEP --config configs/NAME.toml` from the project's root, each writing under `build/`.
 
 | Step | Module | Writes |
 |---|---|---|
@@ -45,10 +45,11 @@ Deck templates are plain ngspice decks in `ilex/decks/` with `@name@` placeholde
 
 | Figure | Value | Run |
 |---|---|---|
-| kit median error, delays and slews of DFFHQNx1 at tt (limit 25 %) | 4.2015 % over 196 entries | `signoff run signoff/sample-fresh.toml` on the sample of commit e925cc5, and the same after the capacitance fix |
+| kit median error, delays and slews of DFFHQNx1 at tt (limit 25 %) | 4.2015 % over 196 entries | `signoff run signoff/sample-fresh.toml` on the sample of commit e925cc5, and the same at 6a6ccef |
 | CLK to QN at slew 10 ps, 2.88 fF, zero-shift wrapper against plain netlist (limit 0.01 ps) | rise 64.3844 against 64.3844 ps, fall 64.6331 against 64.6331 ps | `make check-wrapper` at commit e925cc5 |
 | same entry, 50 mV on every pFET, wrapper against `dvtshift = 0.05` on a copy of the pFET card (limit 0.1 %) | rise 72.8839 against 72.8839 ps, fall 70.7543 against 70.7543 ps | `make check-wrapper` at commit e925cc5 |
-| pin capacitance CLK, D (rise, fall), the greatest over the side states | 0.4696, 0.4697 fF; 0.5491, 0.5483 fF | `make sample` after the capacitance deck's order fix (the commit that follows 6cdefcc) |
+| pin capacitance CLK, D (rise, fall), the greatest over the side states | 0.4696, 0.4697 fF; 0.5491, 0.5483 fF | `make sample` at commit 6a6ccef |
+| CLK rise capacitance, the deck's measure against the charge integrated from the driver's current waveform (limit 5 %) | 0.4696 against 0.4697 fF (-0.02 %) | the calculation of `tests/test_characterise.py::test_capacitance_against_the_driver_charge`, run at commit 4dd1752 |
 
 The QN fall at that entry is 1.36 ps later than the 63.274 ps of the issue's figure, and the pFET shift moves it by the same 6.12 ps. Our input edge is the header's driver waveform, whose tail is slower than a straight ramp of the same 10 to 90 % time.
 
