@@ -9,9 +9,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from ilex import cells, config as flowconfig, kit, spice, wrap  # noqa: E402
+from ilex import cells, config as flowconfig, kit, spice  # noqa: E402
 from ilex.characterise.bench import Waveform  # noqa: E402
-from ilex.characterise.fresh import make_bench  # noqa: E402
+from ilex.characterise.fresh import make_bench, netlists  # noqa: E402
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
 
@@ -52,11 +52,9 @@ xdut {" ".join(bench.ports)} {CELL}
 
 def main():
     config = flowconfig.load("configs/ci.toml")
-    netlist = kit.cell_netlist(flowconfig.kit_path(config, "netlist"), CELL)
     folder = Path("build/probes/held_state")
-    folder.mkdir(parents=True, exist_ok=True)
-    path = (folder / f"{CELL}.sp").resolve()
-    path.write_text(f"* {CELL} plain\n" + wrap.plain(netlist))
+    netlist, paths = netlists(config, CELL, folder)
+    path = paths["plain"].resolve()
     header = kit.read_header(flowconfig.kit_path(config, "liberty", "tt"))
     bench = make_bench(config, "tt", cells.find(CELL), netlist, path, header)
     results = spice.run_all([(held, (stored, bench, netlist.devices)) for stored in (0, 1)], folder / "runs", 2)

@@ -9,7 +9,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from ilex import config as flowconfig, kit, spice, wrap  # noqa: E402
+from ilex import config as flowconfig, kit, spice  # noqa: E402
+from ilex.characterise.fresh import netlists  # noqa: E402
 from ilex.characterise.bench import Waveform, bench as make_bench  # noqa: E402
 from ilex.cells import Cell, Pin  # noqa: E402
 
@@ -20,9 +21,8 @@ FIXED = 100e-12
 
 
 def probe(folder, offset, netlist_path, settings):
-    cell, header, models, osdi = settings
-    bench = make_bench(cell, kit.CellNetlist(CELL, ["VSS", "VDD", "ENA", "SE", "CLK", "GCLK"], [], [], []),
-                       netlist_path, header, models, osdi, max_step=0.4e-12)
+    cell, netlist, header, models, osdi = settings
+    bench = make_bench(cell, netlist, netlist_path, header, models, osdi, max_step=0.4e-12)
     half = bench.edge("rise", 20e-12)[0][6]
     clock = Waveform(bench, 0).to(1, EDGE - half).to(0, EDGE + HIGH)
     enable = Waveform(bench, 1).to(0, EDGE - half + offset)
@@ -49,15 +49,13 @@ cload gclk 0 2.88f
 
 def main():
     config = flowconfig.load("configs/ci.toml")
-    netlist = kit.cell_netlist(flowconfig.kit_path(config, "netlist"), CELL)
     folder = Path("build/probes/icg_runt")
-    folder.mkdir(parents=True, exist_ok=True)
-    path = (folder / f"{CELL}.sp").resolve()
-    path.write_text(f"* {CELL} plain\n" + wrap.plain(netlist))
+    netlist, paths = netlists(config, CELL, folder)
+    path = paths["plain"].resolve()
     header = kit.read_header(flowconfig.kit_path(config, "liberty", "tt"))
     description = Cell(CELL, (Pin("ENA", "input"), Pin("SE", "input"), Pin("CLK", "input", clock=True),
                               Pin("GCLK", "output")), {}, (), {})
-    settings = (description, header, flowconfig.kit_path(config, "models", "tt"), flowconfig.kit_path(config, "osdi"))
+    settings = (description, netlist, header, flowconfig.kit_path(config, "models", "tt"), flowconfig.kit_path(config, "osdi"))
     # offsets in ps: first, last and step, from the command line (default -40 to 20 by 2)
     first, last, step = (float(word) for word in sys.argv[1:4]) if len(sys.argv) > 3 else (-40, 20, 2)
     count = int(round((last - first) / step)) + 1
