@@ -35,12 +35,30 @@ class ClockedArc:
 
 
 @dataclasses.dataclass(frozen=True)
+class ConstraintArc:
+    """Setup and hold of a data pin against the clock edge that captures (flip-flop) or closes (latch)."""
+
+    related: str
+    pin: str
+    output: str
+    closing: str
+    inverting: bool
+    storage: str
+    side: tuple = ()
+
+    @property
+    def suffix(self):
+        return "rising" if self.closing == "rise" else "falling"
+
+
+@dataclasses.dataclass(frozen=True)
 class Cell:
     name: str
     pins: tuple
     state: dict
     arcs: tuple
     capacitance_states: dict
+    constraints: tuple = ()
 
     def pin(self, name):
         for pin in self.pins:
@@ -62,6 +80,7 @@ DFFHQNx1 = Cell(
     ),
     state={"group": "ff", "variables": ("IQN", "IQNN"), "clocked_on": "CLK", "next_state": "!D"},
     arcs=(ClockedArc("CLK", "QN", "rising_edge", "non_unate", data="D", rise_data=0),),
+    constraints=(ConstraintArc("CLK", "D", "QN", closing="rise", inverting=True, storage="flip-flop"),),
     # Other inputs' levels, and the stored value, during a pin's capacitance run. The output holds still in each.
     capacitance_states={
         "CLK": ({"D": 0, "stored": 0}, {"D": 1, "stored": 1}),

@@ -56,7 +56,7 @@ def wrapper_checks(config, corner, cell_name, folder, slew=10e-12, load=2.88e-15
         bench = fresh.make_bench(config, corner, description, netlist, path, header, shifts)
         if models is not None:
             bench = dataclasses.replace(bench, models=str(models))
-        return delay.measure(folder / name, bench, arc, slew, load)
+        return delay.measure(folder / name, bench.at(slew), arc, slew, load)
 
     plain = run(paths["plain"], "plain")
     zero = run(paths["wrapped"], "zero")

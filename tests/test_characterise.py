@@ -12,7 +12,7 @@ CELL = "DFFHQNx1_ASAP7_75t_R"
 def case_bench():
     header = kit.read_header(CASES / "header.lib")
     netlist = kit.CellNetlist(CELL, ["VSS", "VDD", "CLK", "D", "QN"], [], [], [])
-    return benches.bench(cells.DFFHQNx1, netlist, "cell.sp", header, "models.pm", "bsimcmg.osdi")
+    return benches.bench(cells.DFFHQNx1, netlist, "cell.sp", header, "models.pm", "bsimcmg.osdi", max_step=0.4e-12)
 
 
 @pytest.fixture
@@ -38,8 +38,9 @@ def test_edge_interpolation(case_bench):
 
 
 def test_waveform_order(case_bench):
+    # a side edge is a straight ramp whose 10 to 90 % time is the side slew
     wave = benches.Waveform(case_bench, 0).to(1, 10e-12)
-    assert wave.points[-1] == (pytest.approx(37e-12), pytest.approx(0.7))
+    assert wave.points[-2:] == [(10e-12, 0.0), (pytest.approx(35e-12), pytest.approx(0.7))]
     with pytest.raises(FlowError, match="starts before"):
         wave.to(0, 20e-12)
     assert wave.to(1, 5e-12) is wave
@@ -96,15 +97,15 @@ def test_output_that_never_switches(kit_bench, tmp_path, monkeypatch):
     # D held high: every capture stores the same value, so QN never rises
     monkeypatch.setattr(delay, "clocked_deck", held_data)
     with pytest.raises(FlowError, match="QN did not rise|measure delay_rise failed"):
-        delay.measure(tmp_path, kit_bench, kit_bench.cell.arcs[0], 10e-12, 2.88e-15)
+        delay.measure(tmp_path, kit_bench.at(10e-12), kit_bench.cell.arcs[0], 10e-12, 2.88e-15)
 
 
 def test_capacitance_against_the_driver_charge(kit_bench, tmp_path):
     """The charge the driver delivers, integrated here from its current waveform, over the swing."""
     state = kit_bench.cell.capacitance_states["CLK"][0]
-    rise, _ = capacitance.measure(tmp_path / "measure", kit_bench, "CLK", state, 20e-12)
+    rise, _ = capacitance.measure(tmp_path / "measure", kit_bench.at(20e-12), "CLK", state, 20e-12)
 
-    text = capacitance.deck(kit_bench, "CLK", state, 20e-12)
+    text = capacitance.deck(kit_bench.at(20e-12), "CLK", state, 20e-12)
     start = float(text.split("from=")[1].split()[0])
     stop = float(text.split(" to=")[1].split()[0])
     text = text.replace("\n.end", "\n.control\nrun\nwrdata current.txt i(vclk) v(clk)\n.endc\n.end")
@@ -120,7 +121,7 @@ def test_capacitance_against_the_driver_charge(kit_bench, tmp_path):
 
 
 def test_delay_table_entry_shape(kit_bench, tmp_path):
-    edges = delay.measure(tmp_path, kit_bench, kit_bench.cell.arcs[0], 10e-12, 2.88e-15)
+    edges = delay.measure(tmp_path, kit_bench.at(10e-12), kit_bench.cell.arcs[0], 10e-12, 2.88e-15)
     assert 40e-12 < edges["rise"].delay < 100e-12 and 40e-12 < edges["fall"].delay < 100e-12
     assert 20e-12 < edges["rise"].slew < 60e-12
 

@@ -20,7 +20,9 @@ def test_ci_config():
 @pytest.mark.parametrize("old, new, message", [
     ("workers = 0", "workers = 0\nthreads = 2", "unknown key threads"),
     ("reltol = 1e-4", "", "missing key reltol"),
-    ("max_step_ps = 0.4", "max_step_ps = -0.4", "max_step_ps must be a positive number"),
+    ("max_step_ps = [[5, 0.4]]", "max_step_ps = [[5, -0.4]]", "max_step_ps must be a list"),
+    ("max_step_ps = [[5, 0.4]]", "max_step_ps = 0.4", "max_step_ps must be a list"),
+    ("max_step_ps = [[5, 0.4]]", "max_step_ps = [[5, 0.4], [5, 1]]", "names a slew twice"),
     ("workers = 0", "workers = -1", "workers must be a count"),
     ('corners = ["tt"]', 'corners = ["tt", "nokit"]', "corner nokit has no"),
     ('[corner.tt]\nprocess = "TT"', '[corner.tt]\nprocess = "TT"\nvdd = 0.7', r"\[corner.tt\]: unknown key vdd"),

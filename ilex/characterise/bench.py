@@ -23,9 +23,15 @@ class Bench:
     time_unit: float
     capacitance_unit: float
     shifts: str = ""
-    max_step: float = 0.5e-12
+    max_step: float = None
+    # (slew, maximum step) pairs of the step study, in s
+    steps: tuple = ()
     side_slew: float = 20e-12
     options: str = "reltol=1e-4"
+
+    def at(self, *slews):
+        """This bench with the maximum step that the step study gives for runs with these input slews."""
+        return dataclasses.replace(self, max_step=max_step(self.steps, *slews))
 
     def level(self, kind, edge):
         return self.thresholds[(kind, edge)] * self.vdd
@@ -40,8 +46,14 @@ class Bench:
     def duration(self, slew):
         return self.edge("rise", slew)[0][-1]
 
+    @property
+    def side_duration(self):
+        return self.side_slew / 0.8
+
     def values(self, title, sources, measures, stop, extra=None):
         """The placeholders common to every deck."""
+        if self.max_step is None:
+            raise FlowError(f"{title}: no maximum step; a run takes it from the step study through at(slews)")
         values = {
             "title": title,
             "models": self.models,
@@ -88,8 +100,26 @@ def bench(cell, netlist, path, header, models, osdi, shifts="", **settings):
                  header.capacitance_unit, shifts, **settings)
 
 
+def max_step(steps, *slews):
+    """The maximum step for a run with these input slews, from (slew, step) pairs of the step study.
+
+    Each slew takes the step of the largest studied slew at or below it (the smallest studied slew's below
+    them all), and the run takes the least of those, so no edge gets a step coarser than was studied for it."""
+    steps = sorted(steps)
+    if not steps or not slews:
+        raise FlowError("no maximum step: the step list or the run's slews are empty")
+    chosen = []
+    for slew in slews:
+        below = [step for studied, step in steps if studied <= slew * (1 + 1e-9)]
+        chosen.append(below[-1] if below else steps[0][1])
+    return min(chosen)
+
+
 class Waveform:
-    """A piecewise-linear input built from driver-waveform edges."""
+    """A piecewise-linear input: measured edges follow the driver waveform, side edges are straight ramps.
+
+    A side edge only sets a state, and a ramp has two corners where the driver waveform has seventeen, each of
+    which ngspice takes as a breakpoint and restarts its step at."""
 
     def __init__(self, bench, level):
         self.bench = bench
@@ -101,8 +131,12 @@ class Waveform:
             return self
         if start <= self.points[-1][0]:
             raise FlowError(f"edge at {start:g} s starts before the waveform's last point")
-        times, volts = self.bench.edge("rise" if level else "fall", slew or self.bench.side_slew)
-        self.points += list(zip(start + times, volts))
+        if slew is None:
+            ramp = self.bench.side_duration
+            self.points += [(start, self.level * self.bench.vdd), (start + ramp, level * self.bench.vdd)]
+        else:
+            times, volts = self.bench.edge("rise" if level else "fall", slew)
+            self.points += list(zip(start + times, volts))
         self.level = level
         return self
 

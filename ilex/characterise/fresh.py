@@ -34,7 +34,8 @@ def make_bench(config, corner, description, netlist, path, header, shifts=""):
     return benches.bench(
         description, netlist, Path(path).resolve(), header,
         flowconfig.kit_path(config, "models", corner), flowconfig.kit_path(config, "osdi"), shifts,
-        max_step=simulation["max_step_ps"] * 1e-12, side_slew=simulation["side_slew_ps"] * 1e-12,
+        steps=tuple((slew * 1e-12, step * 1e-12) for slew, step in simulation["max_step_ps"]),
+        side_slew=simulation["side_slew_ps"] * 1e-12,
         options=f"reltol={simulation['reltol']:g}")
 
 
@@ -52,12 +53,12 @@ def characterise(config, corner, cell_name):
     for arc in description.arcs:
         for i, slew in enumerate(slews):
             for j, load in enumerate(loads):
-                jobs.append((delay.measure, (bench, arc, slew * unit_t, load * unit_c)))
+                jobs.append((delay.measure, (bench.at(slew * unit_t), arc, slew * unit_t, load * unit_c)))
                 keys.append(("delay", arc, i, j))
     cap_slew = config["simulation"]["capacitance_slew_ps"] * 1e-12
     for pin, states in description.capacitance_states.items():
         for state in states:
-            jobs.append((capacitance.measure, (bench, pin, state, cap_slew)))
+            jobs.append((capacitance.measure, (bench.at(cap_slew), pin, state, cap_slew)))
             keys.append(("capacitance", pin, state))
 
     out = Path(config["build"]) / "fresh" / corner

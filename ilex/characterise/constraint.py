@@ -1,0 +1,362 @@
+"""Setup and hold by bisection on the data edge, against the clock edge that captures or closes.
+
+Offsets carry Liberty's sign, so a larger offset is the more relaxed one for setup (data earlier) and for hold
+(data later). The four tables of one entry are searched together, and every round of the searches is one
+transient holding one capture for each offset still wanted.
+"""
+
+import dataclasses
+import math
+
+import numpy as np
+
+from .. import FlowError, spice
+from .bench import Waveform
+from .delay import window
+
+TABLES = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"))
+
+# the specification's rules
+PUSHOUT = 0.10
+GLITCH = 0.10
+RESOLUTION = 0.1e-12
+
+# the bracket: half-width around the neighbours, doublings allowed, and extra halvings spent on getting a
+# measured push-out at the failing end
+HALF_WIDTH = 2e-12
+DOUBLINGS = 6
+EXTRA = 4
+
+GAP = 150e-12
+
+
+@dataclasses.dataclass(frozen=True)
+class Capture:
+    kind: str
+    edge: str
+    offset: float
+
+
+@dataclasses.dataclass(frozen=True)
+class Outcome:
+    """passed, and the push-out above its limit where it was measured (negative when within it)."""
+
+    passed: bool
+    margin: float = None
+
+
+def opposite(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+def levels(edge):
+    """(old, new) data level for a data edge."""
+    return (0, 1) if edge == "rise" else (1, 0)
+
+
+class Search:
+    """The bisection of one constraint at one entry.
+
+    Both ends of the starting bracket are simulated first. While they agree the bracket doubles outward, up to
+    DOUBLINGS times, and then it is halved down to the resolution. The value is the offset where the push-out
+    crosses its limit, interpolated inside the last bracket."""
+
+    def __init__(self, name, low, high, resolution=RESOLUTION, doublings=DOUBLINGS, extra=EXTRA):
+        if not low < high:
+            raise FlowError(f"{name}: bracket {low:g} to {high:g} s is empty")
+        self.name = name
+        self.resolution, self.doublings, self.extra = resolution, doublings, extra
+        self.failing, self.passing = low, high
+        self.outcomes = {}
+        self.doubled = 0
+        self.extra_used = 0
+        self.bracketed = False
+
+    def wanted(self):
+        """Offsets to simulate next, none once the search is done."""
+        return [offset for offset in self._next() if offset not in self.outcomes]
+
+    def _next(self):
+        if not self.bracketed:
+            return [self.failing, self.passing]
+        width = self.passing - self.failing
+        if width > self.resolution or (self._margin(self.failing) is None and self.extra_used < self.extra):
+            return [0.5 * (self.failing + self.passing)]
+        return []
+
+    def _margin(self, offset):
+        outcome = self.outcomes[offset]
+        return outcome.margin
+
+    def record(self, offset, outcome):
+        if offset in self.outcomes:
+            raise FlowError(f"{self.name}: offset {offset:g} s simulated twice")
+        self.outcomes[offset] = outcome
+        if not self.bracketed:
+            self._widen()
+        elif offset not in (self.failing, self.passing):
+            if self.passing - self.failing <= self.resolution:
+                self.extra_used += 1
+            if outcome.passed:
+                self.passing = offset
+            else:
+                self.failing = offset
+
+    def _widen(self):
+        if self.failing not in self.outcomes or self.passing not in self.outcomes:
+            return
+        low, high = self.outcomes[self.failing].passed, self.outcomes[self.passing].passed
+        if high and not low:
+            self.bracketed = True
+            return
+        if low and not high:
+            raise FlowError(f"{self.name}: passes at {self.failing * 1e12:.3f} ps but fails at "
+                            f"{self.passing * 1e12:.3f} ps, more relaxed")
+        if self.doubled >= self.doublings:
+            raise FlowError(f"{self.name}: bracket never closes; "
+                            f"{'passes' if low else 'fails'} from {self.failing * 1e12:.3f} to "
+                            f"{self.passing * 1e12:.3f} ps after {self.doubled} doublings")
+        self.doubled += 1
+        width = 2 * (self.passing - self.failing)
+        if low:
+            self.failing, self.passing = self.failing - width, self.failing
+        else:
+            self.failing, self.passing = self.passing, self.passing + width
+
+    @property
+    def done(self):
+        return self.bracketed and not self._next()
+
+    @property
+    def value(self):
+        """The push-out crossing inside the last bracket, or its passing end if the failing end has no push-out."""
+        if not self.done:
+            raise FlowError(f"{self.name}: search has not ended")
+        low, high = self._margin(self.failing), self._margin(self.passing)
+        if low is None or high is None or not low > 0 >= high:
+            return self.passing
+        share = low / (low - high)
+        return self.failing + share * (self.passing - self.failing)
+
+    @property
+    def steps(self):
+        return len(self.outcomes)
+
+
+def bracket(neighbours, half_width=HALF_WIDTH):
+    """The starting bracket around the values of the neighbouring entries already found, or around 0."""
+    neighbours = list(neighbours)
+    if not neighbours:
+        return -half_width, half_width
+    return min(neighbours) - half_width, max(neighbours) + half_width
+
+
+# Transients
+
+def crossing_time(bench, edge, slew, start):
+    """When an input edge starting at start crosses the input threshold."""
+    times, volts = bench.edge(edge, slew)
+    level = bench.level("input", edge)
+    if edge == "fall":
+        times, volts = times[::-1], volts[::-1]
+    return start + float(np.interp(level, volts, times))
+
+
+@dataclasses.dataclass
+class Slot:
+    capture: Capture
+    clock: float
+    data: float
+    probe: float
+    end: float
+    watch_from: float
+
+
+class Transient:
+    """One run holding a sequence of captures, each with its own initialising edge."""
+
+    def __init__(self, bench, arc, constrained_slew, related_slew, load):
+        self.bench, self.arc = bench, arc
+        self.constrained_slew, self.related_slew, self.load = constrained_slew, related_slew, load
+        self.closing = arc.closing
+        self.idle = 0 if arc.closing == "rise" else 1
+        self.clock = Waveform(bench, self.idle)
+        self.data = Waveform(bench, 0)
+        self.slots = []
+        self.time = 50e-12
+
+    def output(self, level):
+        return 1 - level if self.arc.inverting else level
+
+    def relaxed_offset(self):
+        bench = self.bench
+        return (bench.duration(self.constrained_slew) + bench.duration(self.related_slew)
+                + window(bench, self.related_slew, self.load))
+
+    def add(self, capture):
+        bench, arc = self.bench, self.arc
+        old, new = levels(capture.edge)
+        stored = old if capture.kind == "setup" or arc.storage == "latch" else new
+        start = self.time
+        side = bench.side_duration
+
+        # store the value before the capture with a pulse of the clock, then set the data's old level
+        self.data.to(stored, start)
+        self.clock.to(1 - self.idle, start + GAP).to(self.idle, start + 2 * GAP)
+        self.data.to(old, start + 3 * GAP)
+        earliest = start + 3 * GAP + side + GAP
+
+        # the measured clock edge and the data edge at the offset, both no earlier than the set-up allows
+        to_clock = crossing_time(bench, self.closing, self.related_slew, 0.0)
+        to_data = crossing_time(bench, capture.edge, self.constrained_slew, 0.0)
+        sign = -1 if capture.kind == "setup" else 1
+        clock = max(earliest, earliest + to_data - to_clock - sign * capture.offset)
+        clock_crossing = clock + to_clock
+        data_crossing = clock_crossing + sign * capture.offset
+        data_start = data_crossing - to_data
+        self.clock.to(1 - self.idle, clock, self.related_slew)
+        self.data.to(new, data_start, self.constrained_slew)
+
+        probe = clock + window(bench, self.related_slew, self.load)
+        data_end = data_start + bench.duration(self.constrained_slew)
+        back = max(probe, data_end + GAP)
+        self.clock.to(self.idle, back)
+        end = back + side + GAP
+        watch_from = min(clock, data_start) if arc.storage == "latch" and capture.kind == "setup" else clock
+        self.slots.append(Slot(capture, clock_crossing, data_crossing, probe, back, watch_from))
+        self.time = end
+        return self.slots[-1]
+
+    def deck(self, title):
+        bench, arc = self.bench, self.arc
+        out = arc.output.lower()
+        sources = [self.clock.source(arc.related.lower()), self.data.source(arc.pin.lower())]
+        for pin, level in arc.side:
+            sources.append(Waveform(bench, level).source(pin.lower()))
+        driven = {arc.related, arc.pin} | {pin for pin, _ in arc.side}
+        for pin in bench.cell.inputs:
+            if pin.name not in driven:
+                raise FlowError(f"{bench.cell.name}: input {pin.name} has no level in the constraint of {arc.pin}")
+        measures = []
+        for number, slot in enumerate(self.slots):
+            capture = slot.capture
+            old, new = levels(capture.edge)
+            before = self.output(old if capture.kind == "setup" or arc.storage == "latch" else new)
+            after = self.output(new if capture.kind == "setup" else old)
+            measures.append(f".meas tran before{number} find v({out}) at={slot.watch_from:.6g}")
+            measures.append(f".meas tran level{number} find v({out}) at={slot.probe:.6g}")
+            if before != after:
+                edge = "rise" if after else "fall"
+                measures.append(f".meas tran cross{number} when v({out})={bench.level('output', edge):.6g} "
+                                f"{edge}=last from={slot.watch_from:.6g} to={slot.probe:.6g}")
+            else:
+                extreme = "min" if before else "max"
+                measures.append(f".meas tran swing{number} {extreme} v({out}) from={slot.watch_from:.6g} "
+                                f"to={slot.end:.6g}")
+        stop = self.time
+        values = bench.values(f"{title} {bench.cell.name} {arc.pin} against {arc.related} "
+                              f"slews {self.constrained_slew:.4g} {self.related_slew:.4g}",
+                              sources, measures, stop, {"output": out, "load": f"{self.load:.6g}"})
+        return spice.render("constraint.sp", values)
+
+
+def settled_at(bench, volts, level):
+    return abs(volts - level * bench.vdd) <= 0.1 * bench.vdd
+
+
+def read(transient, result, what):
+    """{slot number: (switched and stayed, delay or None, swing or None)} from a run's measures."""
+    bench, arc = transient.bench, transient.arc
+    found = {}
+    for number, slot in enumerate(transient.slots):
+        capture = slot.capture
+        old, new = levels(capture.edge)
+        before = transient.output(old if capture.kind == "setup" or arc.storage == "latch" else new)
+        after = transient.output(new if capture.kind == "setup" else old)
+        volts = result.get(f"before{number}")
+        if not settled_at(bench, volts, before):
+            raise FlowError(f"{what}: {arc.output} was at {volts:.3g} V before capture {number} "
+                            f"({capture.kind} {capture.edge} {capture.offset * 1e12:.3f} ps), not at its "
+                            f"{'high' if before else 'low'} level; see {result.deck}")
+        level = result.get(f"level{number}")
+        if before == after:
+            swing = result.get(f"swing{number}")
+            found[number] = (settled_at(bench, level, after), None, abs(swing - before * bench.vdd))
+            continue
+        stayed = (level > 0.5 * bench.vdd) == bool(after)
+        delay = None
+        if stayed:
+            start = slot.data if arc.storage == "latch" else slot.clock
+            delay = result.get(f"cross{number}") - start
+        found[number] = (stayed, delay, None)
+    return found
+
+
+def judge(arc, kind, measured, relaxed, vdd):
+    """The outcome of one capture from (stayed, delay, swing) and the relaxed delay of the same output edge."""
+    stayed, delay, swing = measured
+    if swing is not None:
+        margin = swing / vdd - GLITCH
+        return Outcome(stayed and margin <= 0, margin)
+    if not stayed:
+        return Outcome(False)
+    margin = delay / relaxed - (1 + PUSHOUT)
+    return Outcome(margin <= 0, margin)
+
+
+def relaxed_edge(arc, kind, edge):
+    """The data edge of the relaxed setup capture that makes the same output edge as this capture."""
+    if kind == "hold" and arc.storage != "latch":
+        return opposite(edge)
+    return edge
+
+
+def needs_relaxed(arc, kind):
+    return not (kind == "hold" and arc.storage == "latch")
+
+
+def search_entry(folder, bench, arc, constrained_slew, related_slew, load, starts, title="constraint",
+                 tables=TABLES, resolution=RESOLUTION):
+    """{(kind, edge): Search} for one entry, the searches of all tables run together.
+
+    starts maps (kind, edge) to the starting bracket. Raises FlowError naming the entry when a run fails or a
+    bracket never closes."""
+    entry = (f"{bench.cell.name} {arc.pin} against {arc.related} constrained {constrained_slew * 1e12:g} ps "
+             f"related {related_slew * 1e12:g} ps")
+    searches = {}
+    for kind, edge in tables:
+        low, high = starts[(kind, edge)]
+        searches[(kind, edge)] = Search(f"{entry} {kind} {edge}", low, high, resolution)
+    relaxed = {}
+    wanted_relaxed = sorted({relaxed_edge(arc, kind, edge) for kind, edge in tables if needs_relaxed(arc, kind)})
+    rounds = 0
+    limit = 2 + DOUBLINGS + math.ceil(math.log2(2 * HALF_WIDTH * 2 ** DOUBLINGS / resolution)) + EXTRA + 8
+    while not all(search.done for search in searches.values()):
+        rounds += 1
+        if rounds > limit:
+            raise FlowError(f"{entry}: searches still open after {limit} rounds")
+        transient = Transient(bench, arc, constrained_slew, related_slew, load)
+        owners = []
+        if not relaxed:
+            for edge in wanted_relaxed:
+                transient.add(Capture("setup", edge, transient.relaxed_offset()))
+                owners.append(("relaxed", edge))
+        for key, search in searches.items():
+            for offset in search.wanted():
+                transient.add(Capture(key[0], key[1], offset))
+                owners.append((key, offset))
+        result = spice.run(transient.deck(title), folder, bench.osdi)
+        measured = read(transient, result, entry)
+        for number, owner in enumerate(owners):
+            if owner[0] == "relaxed":
+                stayed, delay, _ = measured[number]
+                if not stayed or delay is None or delay <= 0:
+                    raise FlowError(f"{entry}: the relaxed {owner[1]} capture did not switch; see {result.deck}")
+                relaxed[owner[1]] = delay
+        for number, owner in enumerate(owners):
+            if owner[0] == "relaxed":
+                continue
+            (kind, edge), offset = owner
+            reference = relaxed.get(relaxed_edge(arc, kind, edge)) if needs_relaxed(arc, kind) else None
+            searches[(kind, edge)].record(offset, judge(arc, kind, measured[number], reference, bench.vdd))
+    return searches, relaxed, rounds
