@@ -80,8 +80,18 @@ def timing_group(arc, template, indices, tables):
     return group
 
 
+def constraint_group(arc, timing_type, template, indices, tables):
+    """tables: {'rise_constraint': 2-D array, 'fall_constraint': ...}, over (constrained, related) slews."""
+    group = Group("timing", [])
+    group.attributes = [Attribute("related_pin", EscapedString(arc.related)),
+                        Attribute("timing_type", timing_type)]
+    for kind in ("rise_constraint", "fall_constraint"):
+        group.groups.append(table(kind, template, indices, tables[kind]))
+    return group
+
+
 def cell_group(cell, area, capacitances, timings, limits):
-    """timings: {output pin: [timing groups]}. Our cell: area, supplies, state, inputs with capacitance, outputs with their timing groups."""
+    """timings: {pin: [timing groups]}. Our cell: area, supplies, state, inputs with capacitance, outputs with their timing groups."""
     group = Group("cell", [cell.name])
     group.attributes = [Attribute("area", area)]
     for name, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
@@ -94,6 +104,7 @@ def cell_group(cell, area, capacitances, timings, limits):
             if pin.name not in capacitances:
                 raise FlowError(f"{cell.name}: pin {pin.name} has no measured capacitance")
             group.groups.append(pin_group(pin, capacitances[pin.name], max_transition=limits["max_transition"]))
+            group.groups[-1].groups += timings.get(pin.name, [])
         else:
             output = pin_group(pin, max_capacitance=limits["max_capacitance"])
             output.groups += timings.get(pin.name, [])

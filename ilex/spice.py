@@ -6,6 +6,7 @@ import math
 import multiprocessing
 import os
 import re
+import resource
 import shutil
 import subprocess
 import time
@@ -41,6 +42,7 @@ class Result:
     log: str
     values: dict
     failed: list
+    cpu: float = 0.0
 
     def get(self, name):
         """A measured value that must exist. A failed or absent measure is an error naming the deck."""
@@ -76,6 +78,19 @@ def spiceinit(osdi):
     return f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n"
 
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def ledger(seconds, path):
+    """One line per ngspice run in the file that ILEX_CPU_LEDGER names, so that CI can add up its ngspice time."""
+    target = os.environ.get("ILEX_CPU_LEDGER")
+    if target:
+        with open(target, "a") as file:
+            file.write(f"{seconds:.3f} {path}\n")
+
+
 def run(deck, folder, osdi, name="deck"):
     """Run one deck in batch mode in folder. An ngspice error, a crash or a missing ngspice raises FlowError."""
     if shutil.which("ngspice") is None:
@@ -85,8 +100,11 @@ def run(deck, folder, osdi, name="deck"):
     (folder / ".spiceinit").write_text(spiceinit(osdi))
     path = folder / f"{name}.sp"
     path.write_text(deck)
+    start = children_cpu()
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, OMP_NUM_THREADS="1"))
+    cpu = children_cpu() - start
+    ledger(cpu, path)
     log = done.stdout + "\n" + done.stderr
     (folder / f"{name}.log").write_text(log)
     found = errors(log)
@@ -95,7 +113,7 @@ def run(deck, folder, osdi, name="deck"):
     if found:
         raise FlowError(f"ngspice failed on {path}: {found[0]}")
     values, failed = measures(log)
-    return Result(str(path), log, values, failed)
+    return Result(str(path), log, values, failed, cpu)
 
 
 # Pool: one folder per worker, one ngspice thread per run.
@@ -111,8 +129,9 @@ def _start(root, counter):
 
 
 def _call(index, function, arguments):
+    """(value, error, ngspice CPU seconds) of one job in this worker's folder."""
     folder = _worker["folder"]
-    start = time.perf_counter()
+    start = children_cpu()
     try:
         value = function(folder, *arguments)
     except FlowError as error:
@@ -121,24 +140,43 @@ def _call(index, function, arguments):
         for path in folder.glob("*"):
             if path.is_file():
                 shutil.copy(path, kept / path.name)
-        return None, str(error).replace(str(folder), str(kept)), time.perf_counter() - start
-    return value, None, time.perf_counter() - start
+        return None, str(error).replace(str(folder), str(kept)), children_cpu() - start
+    return value, None, children_cpu() - start
 
 
 def workers(count):
     return count if count and count > 0 else (os.cpu_count() or 1)
 
 
+class Pool:
+    """Worker processes, each with its own run folder under root. submit gives a future of _call's triple."""
+
+    def __init__(self, root, count):
+        self.root = Path(root)
+        if self.root.exists():
+            shutil.rmtree(self.root)
+        self.root.mkdir(parents=True)
+        counter = multiprocessing.Value("i", 0)
+        self.executor = concurrent.futures.ProcessPoolExecutor(workers(count), initializer=_start,
+                                                               initargs=(str(self.root), counter))
+        self.count = 0
+
+    def submit(self, function, arguments):
+        self.count += 1
+        return self.executor.submit(_call, self.count - 1, function, arguments)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.executor.shutdown(cancel_futures=exception[0] is not None)
+
+
 def run_all(jobs, root, count):
     """Run (function, arguments) jobs as function(folder, *arguments) on count workers.
 
-    Returns [(value, error, seconds)] in job order. Every job runs even when others fail, and a failed run's
-    deck and log are kept under root/failed/INDEX."""
-    root = Path(root)
-    if root.exists():
-        shutil.rmtree(root)
-    root.mkdir(parents=True)
-    counter = multiprocessing.Value("i", 0)
-    with concurrent.futures.ProcessPoolExecutor(workers(count), initializer=_start, initargs=(str(root), counter)) as pool:
-        futures = [pool.submit(_call, index, function, arguments) for index, (function, arguments) in enumerate(jobs)]
+    Returns [(value, error, ngspice CPU seconds)] in job order. Every job runs even when others fail, and a
+    failed run's deck and log are kept under root/failed/INDEX."""
+    with Pool(root, count) as pool:
+        futures = [pool.submit(function, arguments) for function, arguments in jobs]
         return [future.result() for future in futures]

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -150,3 +152,16 @@ def test_capacitance_pin_moves_after_the_state(case_bench, stored):
         assert early_falls and min(early_falls) > clock_high
     else:
         assert not early_falls
+
+
+def test_cpu_time_against_ngspice_own_figure(kit_bench, tmp_path, monkeypatch):
+    """Our CPU seconds of a run (the kernel's, from getrusage) against the analysis time ngspice prints."""
+    ledger = tmp_path / "ledger.txt"
+    monkeypatch.setenv("ILEX_CPU_LEDGER", str(ledger))
+    bench = kit_bench.at(10e-12)
+    result = spice.run(delay.clocked_deck(bench, bench.cell.arcs[0], 10e-12, 2.88e-15), tmp_path / "run", bench.osdi)
+    analysis = float(re.search(r"Total analysis time \(seconds\) = (\S+)", result.log).group(1))
+    assert analysis > 0.5
+    assert analysis * 0.95 <= result.cpu <= analysis * 1.25 + 0.3
+    seconds, path = ledger.read_text().split()
+    assert float(seconds) == pytest.approx(result.cpu, abs=1e-3) and path.endswith("deck.sp")

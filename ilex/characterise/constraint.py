@@ -360,3 +360,32 @@ def search_entry(folder, bench, arc, constrained_slew, related_slew, load, start
             reference = relaxed.get(relaxed_edge(arc, kind, edge)) if needs_relaxed(arc, kind) else None
             searches[(kind, edge)].record(offset, judge(arc, kind, measured[number], reference, bench.vdd))
     return searches, relaxed, rounds
+
+
+# Tables
+
+SEED = (3, 3)
+
+
+def predecessors(entry, shape, seed=None):
+    """The neighbours of an entry one step nearer the seed, whose values start its brackets."""
+    seed = seed or SEED
+    def distance(point):
+        return abs(point[0] - seed[0]) + abs(point[1] - seed[1])
+    i, j = entry
+    found = []
+    for point in ((i - 1, j), (i + 1, j), (i, j - 1), (i, j + 1)):
+        if 0 <= point[0] < shape[0] and 0 <= point[1] < shape[1] and distance(point) == distance(entry) - 1:
+            found.append(point)
+    return found
+
+
+def measure(folder, bench, arc, constrained_slew, related_slew, load, neighbours):
+    """Job for the pool: {(kind, edge): value in s} of one entry, with the round and capture counts.
+
+    neighbours maps each table to the values of the entries that start its bracket."""
+    starts = {table: bracket(neighbours.get(table, ())) for table in TABLES}
+    searches, relaxed, rounds = search_entry(folder, bench.at(constrained_slew, related_slew), arc,
+                                             constrained_slew, related_slew, load, starts)
+    return {"values": {table: search.value for table, search in searches.items()},
+            "rounds": rounds, "captures": sum(search.steps for search in searches.values()) + len(relaxed)}

@@ -1,21 +1,28 @@
 """Fresh characterisation of a cell at a corner, through the wrapper at zero shift."""
 
+import concurrent.futures
 import json
+import time
 from pathlib import Path
 
 import numpy as np
 
 from .. import FlowError, cells, config as flowconfig, kit, liberty, spice, wrap
-from . import bench as benches, capacitance, delay
+from . import bench as benches, capacitance, constraint, delay
 
 DELAY_VARIABLES = ["input_net_transition", "total_output_net_capacitance"]
+CONSTRAINT_VARIABLES = ["constrained_pin_transition", "related_pin_transition"]
+
+
+def template(header, variables):
+    for name, (found, indices) in header.templates.items():
+        if found == variables:
+            return name, indices
+    raise FlowError(f"{header.path}: no lu_table_template over {variables}")
 
 
 def delay_template(header):
-    for name, (variables, indices) in header.templates.items():
-        if variables == DELAY_VARIABLES:
-            return name, indices
-    raise FlowError(f"{header.path}: no lu_table_template over {DELAY_VARIABLES}")
+    return template(header, DELAY_VARIABLES)
 
 
 def netlists(config, cell_name, folder=None):
@@ -46,7 +53,7 @@ def characterise(config, corner, cell_name):
     header = kit.read_header(flowconfig.kit_path(config, "liberty", corner))
     area = kit.cell_area(flowconfig.kit_path(config, "lef"), cell_name)
     bench = make_bench(config, corner, description, netlist, paths["wrapped"], header)
-    template, (slews, loads) = delay_template(header)
+    delay_name, (slews, loads) = delay_template(header)
     unit_t, unit_c = header.time_unit, header.capacitance_unit
 
     jobs, keys = [], []
@@ -64,16 +71,28 @@ def characterise(config, corner, cell_name):
     out = Path(config["build"]) / "fresh" / corner
     out.mkdir(parents=True, exist_ok=True)
     runs = Path(config["build"]) / "runs" / f"fresh-{corner}-{cell_name}"
-    results = spice.run_all(jobs, runs, config["simulation"]["workers"])
+    constraint_name, (constrained, related) = template(header, CONSTRAINT_VARIABLES)
+    # constraints are taken with the delay template's smallest load
+    constraint_load = loads[0] * unit_c
+    started = time.perf_counter()
+    count = spice.workers(config["simulation"]["workers"])
+    with spice.Pool(runs, count) as pool:
+        grids = [Grid(bench, arc, constrained * unit_t, related * unit_t, constraint_load)
+                 for arc in description.constraints]
+        results = schedule(pool, count, grids, jobs)
+    found = {grid.arc: (grid.entries, grid.errors, grid.spent) for grid in grids}
+    wall = time.perf_counter() - started
     failed = [error for _, error, _ in results if error]
+    for arc, (_, errors, _) in found.items():
+        failed += errors
     for stale in (out / f"{cell_name}.lib", out / f"{cell_name}.failed"):
         stale.unlink(missing_ok=True)
     if failed:
         (out / f"{cell_name}.failed").write_text("\n".join(failed) + "\n")
-        raise FlowError(f"{cell_name} at {corner}: {len(failed)} of {len(jobs)} runs failed, "
+        raise FlowError(f"{cell_name} at {corner}: {len(failed)} runs or entries failed, "
                         f"left out of the library; see {out / (cell_name + '.failed')}")
 
-    tables, caps, seconds = {}, {}, {"delay": [], "capacitance": []}
+    tables, caps, seconds = {}, {}, {"delay": [], "capacitance": [], "constraint": []}
     for key, (value, _, spent) in zip(keys, results):
         seconds[key[0]].append(spent)
         if key[0] == "delay":
@@ -88,10 +107,26 @@ def characterise(config, corner, cell_name):
             caps.setdefault(key[1], []).append(value)
     capacitances = {pin: (capacitance.greatest(r for r, _ in found) / unit_c,
                           capacitance.greatest(f for _, f in found) / unit_c) for pin, found in caps.items()}
+    counts = {"rounds": 0, "captures": 0}
+    for arc, (entries, _, spent) in found.items():
+        seconds["constraint"] += spent
+        for entry in entries.values():
+            counts["rounds"] += entry["rounds"]
+            counts["captures"] += entry["captures"]
 
     timings = {}
     for arc, arc_tables in tables.items():
-        timings.setdefault(arc.pin, []).append(liberty.timing_group(arc, template, (slews, loads), arc_tables))
+        timings.setdefault(arc.pin, []).append(liberty.timing_group(arc, delay_name, (slews, loads), arc_tables))
+    for arc, (entries, _, _) in found.items():
+        for kind in ("setup", "hold"):
+            grids = {}
+            for edge in ("rise", "fall"):
+                grid = np.zeros((len(constrained), len(related)))
+                for (i, j), entry in entries.items():
+                    grid[i, j] = entry["values"][(kind, edge)] / unit_t
+                grids[f"{edge}_constraint"] = grid
+            timings.setdefault(arc.pin, []).append(
+                liberty.constraint_group(arc, f"{kind}_{arc.suffix}", constraint_name, (constrained, related), grids))
     limits = {"max_transition": float(header.group["default_max_transition"] or slews[-1]),
               "max_capacitance": float(loads[-1])}
     group = liberty.cell_group(description, area, capacitances, timings, limits)
@@ -103,8 +138,83 @@ def characterise(config, corner, cell_name):
     record = {
         "cell": cell_name, "corner": corner, "vdd": header.vdd, "temperature": header.temperature,
         "capacitance_ff": {pin: list(value) for pin, value in capacitances.items()},
-        "runs": {kind: {"count": len(spent), "seconds_each": round(float(np.mean(spent)), 3) if spent else None,
-                        "seconds_total": round(float(np.sum(spent)), 1)} for kind, spent in seconds.items()},
+        "wall_seconds": round(wall, 1),
+        "ngspice_cpu": {kind: {"count": len(spent), "seconds_each": round(float(np.mean(spent)), 3) if spent else None,
+                               "seconds_total": round(float(np.sum(spent)), 1)} for kind, spent in seconds.items()},
+        "constraint_transients": counts["rounds"],
+        "constraint_captures": counts["captures"],
     }
     (out / f"{cell_name}.json").write_text(json.dumps(record, indent=1) + "\n")
     return out / f"{cell_name}.lib"
+
+
+class Grid:
+    """The entries of one constraint arc, run in waves outward from the seed entry.
+
+    Each entry starts once the neighbours that give its brackets are done, so the brackets, and so the values,
+    do not depend on which worker finished first."""
+
+    def __init__(self, bench, arc, constrained, related, load):
+        self.bench, self.arc, self.load = bench, arc, load
+        self.constrained, self.related = constrained, related
+        self.shape = (len(constrained), len(related))
+        self.waiting = {(i, j) for i in range(self.shape[0]) for j in range(self.shape[1])}
+        self.running = set()
+        self.entries, self.errors, self.spent = {}, [], []
+
+    def ready(self):
+        """(entry, job) pairs whose neighbours are done; an entry whose neighbour failed is an error."""
+        found, lost_any = [], True
+        while lost_any:
+            lost_any = False
+            for entry in sorted(self.waiting):
+                before = constraint.predecessors(entry, self.shape)
+                if any(point in self.waiting or point in self.running for point in before):
+                    continue
+                self.waiting.discard(entry)
+                lost = [point for point in before if point not in self.entries]
+                if lost:
+                    self.errors.append(f"{self.bench.cell.name} {self.arc.pin} entry {entry}: not run, because "
+                                       f"neighbour {lost[0]} failed")
+                    lost_any = True
+                    continue
+                neighbours = {table: [self.entries[point]["values"][table] for point in before]
+                              for table in constraint.TABLES}
+                self.running.add(entry)
+                found.append((entry, (constraint.measure, (self.bench, self.arc, self.constrained[entry[0]],
+                                                           self.related[entry[1]], self.load, neighbours))))
+        return found
+
+    def finish(self, entry, result):
+        value, error, seconds = result
+        self.running.discard(entry)
+        self.spent.append(seconds)
+        if error:
+            self.errors.append(error)
+        else:
+            self.entries[entry] = value
+
+
+def schedule(pool, count, grids, jobs):
+    """Run the grids' entries ahead of the independent jobs, keeping count runs in flight, and return the
+    jobs' results in order. The independent jobs fill the workers while the first waves are narrow."""
+    results = [None] * len(jobs)
+    queue = list(enumerate(jobs))
+    flight = {}
+    while True:
+        for grid in grids:
+            for entry, job in grid.ready():
+                flight[pool.submit(*job)] = (grid, entry)
+        while queue and len(flight) < count:
+            index, job = queue.pop(0)
+            flight[pool.submit(*job)] = (None, index)
+        if not flight:
+            break
+        done, _ = concurrent.futures.wait(flight, return_when=concurrent.futures.FIRST_COMPLETED)
+        for future in done:
+            grid, key = flight.pop(future)
+            if grid is None:
+                results[key] = future.result()
+            else:
+                grid.finish(key, future.result())
+    return results
