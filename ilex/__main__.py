@@ -5,12 +5,12 @@ import sys
 
 from . import FlowError, config as flowconfig
 from . import checks
-from .characterise import fresh
+from .characterise import fresh, stepstudy
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ilex")
-    parser.add_argument("step", choices=["netlist", "fresh", "check-wrapper"])
+    parser.add_argument("step", choices=["netlist", "fresh", "check-wrapper", "step-study"])
     parser.add_argument("--config", default="configs/ci.toml")
     parser.add_argument("--corner", action="append", help="default: the configuration's corners")
     parser.add_argument("--cell", action="append", help="default: the configuration's cells")
@@ -36,6 +36,14 @@ def main(argv=None):
                         print(comparison.line(), flush=True)
                         if not comparison.passed:
                             failures.append(comparison.line())
+                continue
+            if args.step == "step-study":
+                for corner in args.corner or config["corners"]:
+                    try:
+                        stepstudy.study(config, corner, cell)
+                    except FlowError as error:
+                        failures.append(str(error))
+                        print(f"error: {error}", file=sys.stderr, flush=True)
                 continue
             for corner in args.corner or config["corners"]:
                 try:

@@ -141,5 +141,5 @@ class Waveform:
         return self
 
     def source(self, node):
-        pairs = " ".join(f"{time:.6g} {volt:.6g}" for time, volt in self.points)
+        pairs = " ".join(f"{time:.12g} {volt:.6g}" for time, volt in self.points)
         return f"v{node} {node} 0 pwl({pairs})"

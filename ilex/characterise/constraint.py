@@ -27,7 +27,12 @@ HALF_WIDTH = 2e-12
 DOUBLINGS = 6
 EXTRA = 4
 
-GAP = 150e-12
+# slot timing: data to the initialising clock edge, that edge's pulse, the time an old data level is held
+# before the measured clock edge, and the gap between other events
+INIT_SETUP = 50e-12
+PULSE = 60e-12
+HELD = 150e-12
+GAP = 40e-12
 
 
 @dataclasses.dataclass(frozen=True)
@@ -200,17 +205,30 @@ class Transient:
         start = self.time
         side = bench.side_duration
 
-        # store the value before the capture with a pulse of the clock, then set the data's old level
+        # store the other value and then this one, each with a pulse of the clock, then set the data's old level.
+        # The first pulse makes every capture's history the same: without it the delay near the boundary
+        # moved by 0.11 ps with the kind of capture before it, through internal nodes that only a switching
+        # clock drives.
+        self.data.to(1 - stored, start)
+        self.clock.to(1 - self.idle, start + INIT_SETUP).to(self.idle, start + INIT_SETUP + PULSE)
+        start += INIT_SETUP + PULSE + side + GAP
         self.data.to(stored, start)
-        self.clock.to(1 - self.idle, start + GAP).to(self.idle, start + 2 * GAP)
-        self.data.to(old, start + 3 * GAP)
-        earliest = start + 3 * GAP + side + GAP
+        down = start + INIT_SETUP + PULSE
+        self.clock.to(1 - self.idle, start + INIT_SETUP).to(self.idle, down)
+        # The clock rests at its idle level, and the old data level is held, long enough before the measured
+        # edge that neither pushes the output out. A short idle time moved the delay near the boundary by 0.2 ps.
+        earliest_data = down + side + GAP
+        earliest_clock = down + side + HELD
+        if old != stored:
+            self.data.to(old, down + side + GAP)
+            earliest_data = down + 2 * side + 2 * GAP
+            earliest_clock = down + 2 * side + GAP + HELD
 
         # the measured clock edge and the data edge at the offset, both no earlier than the set-up allows
         to_clock = crossing_time(bench, self.closing, self.related_slew, 0.0)
         to_data = crossing_time(bench, capture.edge, self.constrained_slew, 0.0)
         sign = -1 if capture.kind == "setup" else 1
-        clock = max(earliest, earliest + to_data - to_clock - sign * capture.offset)
+        clock = max(earliest_clock, earliest_data + to_data - to_clock - sign * capture.offset)
         clock_crossing = clock + to_clock
         data_crossing = clock_crossing + sign * capture.offset
         data_start = data_crossing - to_data
@@ -222,7 +240,7 @@ class Transient:
         back = max(probe, data_end + GAP)
         self.clock.to(self.idle, back)
         end = back + side + GAP
-        watch_from = min(clock, data_start) if arc.storage == "latch" and capture.kind == "setup" else clock
+        watch_from = min(clock, data_start) if arc.storage == "latch" else clock
         self.slots.append(Slot(capture, clock_crossing, data_crossing, probe, back, watch_from))
         self.time = end
         return self.slots[-1]
@@ -243,16 +261,16 @@ class Transient:
             old, new = levels(capture.edge)
             before = self.output(old if capture.kind == "setup" or arc.storage == "latch" else new)
             after = self.output(new if capture.kind == "setup" else old)
-            measures.append(f".meas tran before{number} find v({out}) at={slot.watch_from:.6g}")
-            measures.append(f".meas tran level{number} find v({out}) at={slot.probe:.6g}")
+            measures.append(f".meas tran before{number} find v({out}) at={slot.watch_from:.12g}")
+            measures.append(f".meas tran level{number} find v({out}) at={slot.probe:.12g}")
             if before != after:
                 edge = "rise" if after else "fall"
                 measures.append(f".meas tran cross{number} when v({out})={bench.level('output', edge):.6g} "
-                                f"{edge}=last from={slot.watch_from:.6g} to={slot.probe:.6g}")
+                                f"{edge}=last from={slot.watch_from:.12g} to={slot.probe:.12g}")
             else:
                 extreme = "min" if before else "max"
-                measures.append(f".meas tran swing{number} {extreme} v({out}) from={slot.watch_from:.6g} "
-                                f"to={slot.end:.6g}")
+                measures.append(f".meas tran swing{number} {extreme} v({out}) from={slot.watch_from:.12g} "
+                                f"to={slot.end:.12g}")
         stop = self.time
         values = bench.values(f"{title} {bench.cell.name} {arc.pin} against {arc.related} "
                               f"slews {self.constrained_slew:.4g} {self.related_slew:.4g}",
