@@ -10,7 +10,7 @@ CONFIG ?= configs/ci.toml
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
-	$(VENV)/bin/pip install --quiet '.[test]'
+	$(VENV)/bin/pip install --quiet --editable '.[test]'
 	touch $@
 
 sample: $(VENV)/installed

@@ -38,7 +38,9 @@ names the test that covers it.
      - high
      - For latches the push-out is timed from the data edge, and a step passes only if Q still holds the captured
        value after the closing edge.
-     - Not built yet. Constraint tests on DLLx1 and DHLx2 against a fine sweep of the data edge will cover it.
+     - Built behind the flip-flop's search and tested on DLLx1 at one entry:
+       ``tests/test_latch.py::test_dllx1_entry`` and ``test_dllx1_sweep_agrees`` (a 0.1 ps sweep of the data edge
+       against each bisected value, within 0.2 ps). DHLx2 and the latches' Liberty groups are not built yet.
    * - 4
      - In a gated phase the ICG's clock keeps running, and a flip-flop with its clock held low has devices with
        f = 0, so Equation 5.35 of the BTI variability thesis gives 0/0.
@@ -59,8 +61,9 @@ names the test that covers it.
      - high
      - Each step is judged by the output level at a fixed time, both ends are simulated first, and the bracket
        doubles up to a fixed count. A bracket that never closes is an error.
-     - Not built yet. Bisection tests (a bracket that doubles, one that never closes) and a fine sweep at one
-       entry will cover it.
+     - ``tests/test_constraint.py``: ``test_bracket_doubles_once``, ``test_bracket_that_never_closes``,
+       ``test_last_doubling`` and ``test_bisection_against_a_sweep`` (a 0.1 ps sweep at one entry of each table,
+       within 0.2 ps). The sample's 196 entries are searched in every CI run.
    * - 7
      - 48 training samples over 28 inputs, with few points where the 0.99865 quantile lies.
      - high
@@ -152,5 +155,57 @@ names the test that covers it.
      - Each aged search starts at the fresh constraint and interpolates on push-out, at about three runs per
        entry (about 41 s a sample at 5 entries, 74 s at the 9 entries of row 13). The budget is recomputed
        with constraints included, and the CI sample counts are set from it before training is built.
-     - Not built yet. The 3.78 s delay run is measured (README, budgets). The 0.37 s bisection step is the
-       architecture's figure, to be replaced by our own when the constraint search lands.
+     - The fresh search is built. Its measured cost per capture, transient and entry is in the README's budget
+       table. The aged search and the sample counts of training are not built yet.
+   * - 18
+     - The shift gate on setup and hold. An aged setup 0.6 ps above fresh gets 0.06 ps of allowed error, but
+       searches that stop at 0.1 ps can be 0.1 ps off with an exact surrogate, and a noise floor from halving the
+       step is zero when both searches land in the same 0.1 ps cell (finding 11 of the second review).
+     - high
+     - A search's value is the push-out crossing interpolated inside its last bracket, held to a 0.01 ps search
+       within 0.02 ps at one entry. The noise floor is one figure per class of table.
+     - ``tests/test_constraint.py::test_crossing_against_a_finer_search``. The shift gate and its noise floor are
+       not built yet and stand with the normal and cpe rows of ``signoff/pending``.
+   * - 19
+     - The step rule against the budget's rates. At the 5 ps slew a 2 ps step moved the output slew by 0.13 ps
+       (0.7 %), and a constraint compared by two 0.1 ps searches passes or fails by chance (finding 12).
+     - medium
+     - The rule is 0.05 ps or 0.2 %, whichever is larger, per slew, and constraints are compared on the
+       interpolated crossing.
+     - ``python -m ilex step-study``, whose run and choice are recorded in ``configs/ci.toml``, and
+       ``tests/test_stepstudy.py`` for the bounds and the pick.
+   * - 20
+     - The CI budget, recounted with four transients per entry and both held values in Monte Carlo, came to 138 to
+       210 CPU-min against the 60 min limit (finding 13).
+     - medium
+     - One draw at one entry per training run, Monte Carlo at two unseen entries split over the held values,
+       screening at two entries, and CI prints its ngspice CPU-minutes.
+     - ``.ci/run`` prints the ngspice CPU-minutes of every run of ours (the ledger of ``ILEX_CPU_LEDGER``), and
+       the README's budget table has the measured figures. Training, screening and Monte Carlo are not built yet.
+   * - 21
+     - The planted wrong-tail fault. Quantile-rank draws taken at each view's own rank send a wrong view's runs to
+       the same wrong tail, so ngspice agrees and the fault passes (finding 14).
+     - medium
+     - The draws are picked from the configuration's q and 1 - q by a sort that shares no code with the views.
+     - Not built yet. It stands as ``ilex:fault:quantile-wrong-tail`` in ``signoff/pending``.
+   * - 22
+     - A capture's clock-to-output near the setup boundary depended on the captures before it in the same
+       transient. In a scratch run of the probe below on the slot timing of that time (not committed), six
+       setup-fall captures at 0.46 ps gave 59.94 ps behind captures of their own kind and 60.05 ps behind
+       setup-rise and hold-fall captures, at 2 ps and 0.4 ps steps alike. A clock that rested 65 ps instead of
+       175 ps before the measured edge moved the same capture by 0.16 ps.
+     - medium
+     - Every capture first stores the other value and then its own, each with a clock pulse, and the clock rests
+       at its idle level for 150 ps after its ramp before the measured edge. With that, the probe at commit
+       bcb235e gives 59.898 to 59.903 ps behind its own kind and 59.898 to 59.923 ps behind the others, at a
+       2 ps step.
+     - ``python tests/cases/capture_history.py 2``, and ``tests/test_constraint.py::test_bisection_against_a_sweep``,
+       whose sweep puts the captures of one table in an order that the search never uses.
+   * - 23
+     - PWL corners and measure times were written with six significant digits, so past 10 ns every corner was
+       rounded to 0.1 ps, the search's own resolution, and runs longer than about 15 ns stopped with "timestep
+       too small" at a clock corner.
+     - medium
+     - Times are written with twelve digits.
+     - ``tests/test_constraint.py::test_deck_places_the_offsets`` (offsets in a transient past 10 ns within
+       0.001 ps).

@@ -8,7 +8,7 @@ from . import FlowError
 KEYS = {
     "": {"name", "cells", "corners", "build", "kit", "corner", "simulation"},
     "kit": {"netlist", "models", "osdi", "liberty", "lef"},
-    "simulation": {"workers", "max_step_ps", "side_slew_ps", "capacitance_slew_ps", "reltol"},
+    "simulation": {"workers", "max_step_ps", "side_slew_ps", "capacitance_slew_ps", "reltol", "abstol"},
     "corner.*": {"process"},
 }
 
@@ -48,7 +48,7 @@ def load(path):
         raise FlowError(f"{path} [simulation]: max_step_ps must be a list of [slew, step] pairs of positive numbers")
     if len({slew for slew, _ in steps}) != len(steps):
         raise FlowError(f"{path} [simulation]: max_step_ps names a slew twice")
-    for key in ("side_slew_ps", "capacitance_slew_ps", "reltol"):
+    for key in ("side_slew_ps", "capacitance_slew_ps", "reltol", "abstol"):
         if not isinstance(simulation[key], (int, float)) or simulation[key] <= 0:
             raise FlowError(f"{path} [simulation]: {key} must be a positive number")
     if not isinstance(simulation["workers"], int) or simulation["workers"] < 0:

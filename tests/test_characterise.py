@@ -1,3 +1,4 @@
+import dataclasses
 import re
 
 import numpy as np
@@ -165,3 +166,27 @@ def test_cpu_time_against_ngspice_own_figure(kit_bench, tmp_path, monkeypatch):
     assert analysis * 0.95 <= result.cpu <= analysis * 1.25 + 0.3
     seconds, path = ledger.read_text().split()
     assert float(seconds) == pytest.approx(result.cpu, abs=1e-3) and path.endswith("deck.sp")
+
+
+@pytest.mark.parametrize("steps", [((5e-12, 1e-12), (40e-12, 2e-12), (320e-12, 4e-12)),
+                                   ((320e-12, 4e-12), (5e-12, 1e-12), (40e-12, 2e-12))])
+def test_max_step_by_slew(steps):
+    # each edge takes the step of the largest studied slew at or below it, and a run the least over its edges
+    assert benches.max_step(steps, 5e-12) == 1e-12
+    assert benches.max_step(steps, 39.9e-12) == 1e-12
+    assert benches.max_step(steps, 40e-12) == 2e-12
+    assert benches.max_step(steps, 319e-12) == 2e-12
+    assert benches.max_step(steps, 320e-12) == 4e-12
+    assert benches.max_step(steps, 1000e-12) == 4e-12
+    assert benches.max_step(steps, 2e-12) == 1e-12
+    assert benches.max_step(steps, 320e-12, 40e-12) == 2e-12
+    assert benches.max_step(steps, 40e-12, 320e-12) == 2e-12
+    with pytest.raises(FlowError, match="no maximum step"):
+        benches.max_step((), 40e-12)
+    with pytest.raises(FlowError, match="no maximum step"):
+        benches.max_step(steps)
+
+
+def test_deck_without_a_maximum_step(case_bench):
+    with pytest.raises(FlowError, match="no maximum step"):
+        delay.clocked_deck(dataclasses.replace(case_bench, max_step=None), cells.DFFHQNx1.arcs[0], 10e-12, 1e-15)

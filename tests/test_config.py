@@ -20,6 +20,7 @@ def test_ci_config():
 @pytest.mark.parametrize("old, new, message", [
     ("workers = 0", "workers = 0\nthreads = 2", "unknown key threads"),
     ("reltol = 1e-4", "", "missing key reltol"),
+    ("abstol = 1e-10", "abstol = 0", "abstol must be a positive number"),
     ("max_step_ps = [[5, 0.4]]", "max_step_ps = [[5, -0.4]]", "max_step_ps must be a list"),
     ("max_step_ps = [[5, 0.4]]", "max_step_ps = 0.4", "max_step_ps must be a list"),
     ("max_step_ps = [[5, 0.4]]", "max_step_ps = [[5, 0.4], [5, 1]]", "names a slew twice"),

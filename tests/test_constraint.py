@@ -197,7 +197,7 @@ def fake_result(values):
 def test_read_a_capture(case_transient):
     # setup rise: QN falls from its high level
     clock = case_transient.slots[0].clock
-    values = {"before0": 0.7, "level0": 0.01, "cross0": clock + 60 * PS}
+    values = {"before0": 0.7, "level0": 0.01, "delay0": 60 * PS}
     found = constraint.read(case_transient, fake_result(values), "entry")
     assert found[0][0] and found[0][2] is None
     assert found[0][1] == pytest.approx(60 * PS, abs=1e-6 * PS)
@@ -206,10 +206,10 @@ def test_read_a_capture(case_transient):
 
 
 @pytest.mark.parametrize("values, message", [
-    ({"before0": 0.7, "level0": 0.01}, "measure cross0 failed"),
+    ({"before0": 0.7, "level0": 0.01}, "measure delay0 failed"),
     ({"before0": 0.7}, "measure level0 failed"),
-    ({"level0": 0.01, "cross0": 1e-9}, "measure before0 failed"),
-    ({"before0": 0.3, "level0": 0.01, "cross0": 1e-9}, "entry: QN was at 0.3 V before capture 0"),
+    ({"level0": 0.01, "delay0": 60 * PS}, "measure before0 failed"),
+    ({"before0": 0.3, "level0": 0.01, "delay0": 60 * PS}, "entry: QN was at 0.3 V before capture 0"),
 ])
 def test_read_missing_or_garbled(case_transient, values, message):
     with pytest.raises(FlowError, match=message):
@@ -254,9 +254,7 @@ def test_deck_places_the_offsets(case_transient):
 CENTRES = {("setup", "rise"): 9.4, ("setup", "fall"): 0.6, ("hold", "rise"): -4.4, ("hold", "fall"): 13.4}
 FINE_TABLE = ("setup", "rise")
 SWEEP_STEPS = range(-10, 11)
-# Each table's sweep is split over two runs, each with its own relaxed capture, so that no run is longer than
-# about 9 ns. Sweep runs of 17 ns stopped with "timestep too small" at a clock corner past 15 ns at the 0.4 ps
-# step.
+# each table's sweep is split over two runs, each with its own relaxed capture, to run them side by side
 SWEEP_PARTS = 2
 SEARCHED = {}
 

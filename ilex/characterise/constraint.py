@@ -265,8 +265,12 @@ class Transient:
             measures.append(f".meas tran level{number} find v({out}) at={slot.probe:.12g}")
             if before != after:
                 edge = "rise" if after else "fall"
-                measures.append(f".meas tran cross{number} when v({out})={bench.level('output', edge):.6g} "
-                                f"{edge}=last from={slot.watch_from:.12g} to={slot.probe:.12g}")
+                # timed from the edge in the deck itself, because ngspice prints a crossing time to six digits
+                # but a difference to more
+                start = slot.data if arc.storage == "latch" else slot.clock
+                measures.append(f".meas tran delay{number} trig at={start:.12g} targ v({out}) "
+                                f"val={bench.level('output', edge):.6g} {edge}=last from={slot.watch_from:.12g} "
+                                f"to={slot.probe:.12g}")
             else:
                 extreme = "min" if before else "max"
                 measures.append(f".meas tran swing{number} {extreme} v({out}) from={slot.watch_from:.12g} "
@@ -304,8 +308,7 @@ def read(transient, result, what):
         stayed = (level > 0.5 * bench.vdd) == bool(after)
         delay = None
         if stayed:
-            start = slot.data if arc.storage == "latch" else slot.clock
-            delay = result.get(f"cross{number}") - start
+            delay = result.get(f"delay{number}")
         found[number] = (stayed, delay, None)
     return found
 

@@ -43,7 +43,7 @@ def make_bench(config, corner, description, netlist, path, header, shifts=""):
         flowconfig.kit_path(config, "models", corner), flowconfig.kit_path(config, "osdi"), shifts,
         steps=tuple((slew * 1e-12, step * 1e-12) for slew, step in simulation["max_step_ps"]),
         side_slew=simulation["side_slew_ps"] * 1e-12,
-        options=f"reltol={simulation['reltol']:g}")
+        options=f"reltol={simulation['reltol']:g} abstol={simulation['abstol']:g}")
 
 
 def characterise(config, corner, cell_name):
