@@ -196,11 +196,12 @@ names the test that covers it.
        175 ps before the measured edge moved the same capture by 0.16 ps.
      - medium
      - Every capture first stores the other value and then its own, each with a clock pulse, and the clock rests
-       at its idle level for 150 ps after its ramp before the measured edge. With that, the probe at commit
-       bcb235e gives 59.898 to 59.903 ps behind its own kind and 59.898 to 59.923 ps behind the others, at a
-       2 ps step.
-     - ``python tests/cases/capture_history.py 2``, and ``tests/test_constraint.py::test_bisection_against_a_sweep``,
-       whose sweep puts the captures of one table in an order that the search never uses.
+       at its idle level for 150 ps after its ramp before the measured edge. The delay is timed in the deck
+       from the edge's crossing (a crossing time alone is printed to six digits, which is 0.01 ps past 1 ns).
+       With that, all twelve captures of the probe give 59.899 to 59.900 ps at a 2 ps step.
+     - ``python tests/cases/capture_history.py 2`` at commit 7987223 with the probe's current arguments, and
+       ``tests/test_constraint.py::test_bisection_against_a_sweep``, whose sweep puts the captures of one table
+       in an order that the search never uses.
    * - 23
      - PWL corners and measure times were written with six significant digits, so past 10 ns every corner was
        rounded to 0.1 ps, the search's own resolution, and runs longer than about 15 ns stopped with "timestep
@@ -209,3 +210,13 @@ names the test that covers it.
      - Times are written with twelve digits.
      - ``tests/test_constraint.py::test_deck_places_the_offsets`` (offsets in a transient past 10 ns within
        0.001 ps).
+   * - 24
+     - A 0.1 ps reference search of the step study stopped with "timestep too small; trouble with node
+       xdut.vbti_m23#branch" near the setup boundary at the 320 ps slew. The branch is a wrapper's gate source,
+       whose current is gate leakage of a few pA, so ngspice's default current tolerance of 1 pA held the step
+       down.
+     - medium
+     - ``abstol = 1e-10`` in the configuration. The failed deck then ran to its end in about half the time, and
+       the probe of row 22 gives the same delays to 0.001 ps with 35 to 40 % less CPU time.
+     - ``python tests/cases/capture_history.py 2 1e-12`` against ``... 2 1e-10``, and the step study's
+       reference runs, which now end.

@@ -55,29 +55,39 @@ A latch is searched through the same code. Its transparent phase is the clock's 
 
 | Figure | Value | Run |
 |---|---|---|
-| kit median error, delays and slews of DFFHQNx1 at tt (limit 25 %) | 4.2015 % over 196 entries | `signoff run signoff/sample-fresh.toml` on the sample of commit e925cc5, and the same at 6a6ccef |
-| CLK to QN at slew 10 ps, 2.88 fF, zero-shift wrapper against plain netlist (limit 0.01 ps) | rise 64.3844 against 64.3844 ps, fall 64.6331 against 64.6331 ps | `make check-wrapper` at commit e925cc5 |
-| same entry, 50 mV on every pFET, wrapper against `dvtshift = 0.05` on a copy of the pFET card (limit 0.1 %) | rise 72.8839 against 72.8839 ps, fall 70.7543 against 70.7543 ps | `make check-wrapper` at commit e925cc5 |
-| pin capacitance CLK, D (rise, fall), the greatest over the side states | 0.4696, 0.4697 fF; 0.5491, 0.5483 fF | `make sample` at commit 6a6ccef |
+| kit median error, delays and slews of DFFHQNx1 at tt (limit 25 %) | 4.2706 % over 196 entries | `signoff run signoff/sample-fresh.toml` on the sample of commit 22384cb |
+| kit median error, the four constraint tables (not judged by signoff) | 20.285 % | same run |
+| maximum step chosen per slew (5, 40 and 320 ps): delay and slew within 0.05 ps or 0.2 %, constraint within 0.05 ps of a 0.1 ps reference | 1 ps at every slew; at 2 ps the worst delay or slew is 0.139, 0.206 and 0.217 ps off and the worst constraint 0.074, 0.036 and 0.085 ps | `python -m ilex step-study` at commit 7987223, `results/step-study/DFFHQNx1_ASAP7_75t_R-tt.txt` |
+| setup and hold at constrained and related slew 20 ps, bisected against a sweep of the data edge in 0.1 ps steps (limit 0.2 ps) | setup rise 9.2410, setup fall 0.2534, hold rise -4.4039, hold fall 13.3571 ps, each also the sweep's first passing offset | `tests/test_constraint.py::test_bisection_against_a_sweep` on the tree of commit 22384cb |
+| setup rise at the same entry, interpolated crossing of the 0.1 ps search against a 0.01 ps search (limit 0.02 ps) | 9.2410 against 9.2407 ps | `tests/test_constraint.py::test_crossing_against_a_finer_search`, same tree |
+| DLLx1 (latch rule) at the same entry, bisected against the sweep (limit 0.2 ps) | setup rise 11.456 and fall 3.156 ps, equal to the sweep; hold rise -8.031 and fall 0.713 ps, the sweep 0.1 ps higher because its capture at the bisected value fails by a margin below 1e-4 | `tests/test_latch.py::test_dllx1_sweep_agrees`, same tree |
+| CLK to QN at slew 10 ps, 2.88 fF, zero-shift wrapper against plain netlist (limit 0.01 ps) | rise 64.3844 against 64.3844 ps, fall 64.6357 against 64.6357 ps | `make check-wrapper` at commit 7987223 (0.4 ps step; side edges as ramps) |
+| same entry, 50 mV on every pFET, wrapper against `dvtshift = 0.05` on a copy of the pFET card (limit 0.1 %) | rise 72.8839 against 72.8839 ps, fall 70.7569 against 70.7569 ps | same run |
+| pin capacitance CLK, D (rise, fall), the greatest over the side states | 0.4695, 0.4696 fF; 0.5490, 0.5482 fF | `make sample` at commit 22384cb |
 | CLK rise capacitance, the deck's measure against the charge integrated from the driver's current waveform (limit 5 %) | 0.4696 against 0.4697 fF (-0.02 %) | the calculation of `tests/test_characterise.py::test_capacitance_against_the_driver_charge`, run at commit 4dd1752 |
+| CPU seconds of one delay run, ours (getrusage) against the analysis time ngspice prints (limit 0.95 to 1.25 times, plus 0.3 s) | within the limit | `tests/test_characterise.py::test_cpu_time_against_ngspice_own_figure` on the tree of commit 22384cb |
 
-The QN fall at that entry is 1.36 ps later than the 63.274 ps of the issue's figure, and the pFET shift moves it by the same 6.12 ps. Our input edge is the header's driver waveform, whose tail is slower than a straight ramp of the same 10 to 90 % time.
+The QN fall at the wrapper's entry is about 1.4 ps later than the 63.274 ps of the issue's figure, and the pFET shift moves it by the same 6.12 ps. Our input edge is the header's driver waveform, whose tail is slower than a straight ramp of the same 10 to 90 % time.
+
+Setup fall sits where the push-out rises slowly with the offset, so a small change in a capture's delay moves it most. Before every capture was given the same history (review row 22) it moved by more than the 0.1 ps resolution between runs.
 
 ## Budgets
 
-Measured on this machine (8 cores). Every budget is a count of runs times a measured time per run.
+Measured on this machine (8 cores). Every budget is a count of runs times a measured time per run. CPU times are those of the ngspice processes (getrusage of the children), taken with every worker busy, which is slower per run than one run alone.
 
-| Item | Count | Time | Run |
+| Item | Count | CPU time | Run |
 |---|---|---|---|
-| delay and slew run, CLK to QN, one table entry (both edges) | 49 for DFFHQNx1 at tt | 3.66 s each, 179 CPU-s in all | `python -m ilex fresh --workers 1` at commit 750b826 |
-| pin capacitance run, one side state (both edges) | 6 for DFFHQNx1 | 5.42 s each, 33 CPU-s in all | same run (a pytest run shared the machine for part of it; an earlier run at e925cc5 gave 3.78 s and 4.54 s) |
-| fresh DFFHQNx1 at tt, one worker | 55 runs | 213 s wall | same run |
-| fresh DFFHQNx1 at tt, 8 workers | 55 runs | 37 s wall | `make sample` at commit e925cc5 |
-| wrapper checks | 4 runs | 12 s wall | `make check-wrapper` at commit e925cc5 |
-| CI on a clean clone, with an empty HOME | venv, 70 tests, sample, signoff with one fault | 131 s wall | `bash .ci/run` on a clean clone of commit 4dd1752 |
-| setup and hold of DFFHQNx1 (not built yet) | 196 entries of about 11 steps | about 13 CPU-min at 0.37 s a step | the step time is the architecture's, not measured here yet |
+| delay and slew run, CLK to QN, one table entry (both edges), 1 ps step | 49 for DFFHQNx1 at tt | 2.41 s each, 118 s in all | `make sample` at commit 22384cb (8 workers) |
+| pin capacitance run, one side state (both edges) | 6 | 2.05 s each, 12 s in all | same run |
+| constraint capture (one offset of one table) | 2030 for the four tables | 1.55 s each | same run |
+| constraint transient (one round of an entry's searches) | 462 | 6.8 s each | same run |
+| constraint entry (four tables and two relaxed captures, about 41 captures) | 49 | 64.1 s each, 3141 s in all | same run |
+| fresh DFFHQNx1 at tt, all tables | 49 + 6 runs and 49 entries | 54.5 CPU-min against the architecture's 20, in 595 s wall | same run |
+| tests (`make test`) | 171 tests, 48 ngspice runs | 4.7 CPU-min, 181 s wall | `pytest` on the tree of commit 22384cb |
+| step study (not in CI) | 69 candidate runs and 12 reference searches | 50 CPU-min | `python -m ilex step-study` at commit 7987223 |
+| CI on a clean clone, with an empty HOME | CIRUNS | CIWALL | CIRUN |
 
-CI has not been run on a 2-core machine. Its ngspice work is the sample (about 215 CPU-s), the tests (about 30 CPU-s of ngspice) and the planted fault (4 runs), so we expect a few minutes there against the architecture's 45, but that has not been measured.
+The fresh cell goes over its row of the architecture's budget by a factor of 2.7, and it stands in `signoff/pending` with that figure. The step study rejects 2 ps at every slew, where the architecture's rates assumed it, and a capture spans about 0.8 ns at 1 ps (two preset clock pulses, 150 ps of rest before the measured edge and the output's window). The searches took 9.9 captures per table on average (2030 less the 98 relaxed captures, over 196 tables), which is two bracket ends, about six halvings and some doublings.
 
 ## Sign-off and open items
 
