@@ -36,6 +36,7 @@ The flow runs as steps under `.venv/bin/python -m ilex STEP --config configs/NAM
 | netlist | `ilex/kit.py`, `ilex/wrap.py` | `build/netlist/CELL.plain.sp` and `CELL.wrapped.sp` |
 | fresh | `ilex/characterise/` | `build/fresh/CORNER/CELL.lib` and a `.json` record of the run, or `CELL.failed` naming each failed entry |
 | check-wrapper | `ilex/checks.py` | comparisons printed, decks under `build/checks/` |
+| step-study | `ilex/characterise/stepstudy.py` | the step table printed, figures in `build/step-study/CELL-CORNER.json` (not run in CI) |
 
 The kit's `.sp` holds each cell with its Calibre parasitic children. `kit.py` pulls out the cell and its children, joins continuation lines, drops the `$` annotations, and turns each `M` device into an OSDI `N` instance without `W` (the fin count sets the width). The wrapper puts `Vbti_k g gk dc {sign*dvth_k}` in series with every gate, with sign +1 for an nFET (the gate it sees is lowered) and -1 for a pFET (raised), so a positive shift slows both. The shifts are parameters of the wrapped subcircuit, zero by default, and a deck sets them on the instance line.
 
