@@ -97,8 +97,9 @@ names the test that covers it.
      - medium
      - The maximum step is 0.4 ps. With 0.49 ps and 1 ps that entry passed at six stop times each. The cause inside
        ngspice is not known, so a run that fails this way is still an error for its entry and never given a value.
-     - ``make sample`` runs all 49 entries at 0.4 ps, and the failure record ``build/fresh/CORNER/CELL.failed``
-       names any entry that fails.
+     - The step study now sets the step (1 ps at every slew) and ``abstol = 1e-10`` removed the other
+       "timestep too small" stops we saw (row 24). ``make sample`` runs all 49 delay entries and 196 constraint
+       searches, and the failure record ``build/fresh/CORNER/CELL.failed`` names any entry that fails.
    * - 12
      - A delay run whose clock never moves took 102 s in ngspice, where a normal run takes 3 s. Runs have no time
        limit, because every limit is a count.
@@ -216,7 +217,8 @@ names the test that covers it.
        whose current is gate leakage of a few pA, so ngspice's default current tolerance of 1 pA held the step
        down.
      - medium
-     - ``abstol = 1e-10`` in the configuration. The failed deck then ran to its end in about half the time, and
-       the probe of row 22 gives the same delays to 0.001 ps with 35 to 40 % less CPU time.
+     - ``abstol = 1e-10`` in the configuration. The kept deck, rerun outside the flow with that option, ran to
+       its end in about half the time, and the probe of row 22 gives the same delays to 0.001 ps with 35 to 40 %
+       less CPU time.
      - ``python tests/cases/capture_history.py 2 1e-12`` against ``... 2 1e-10``, and the step study's
        reference runs, which now end.
