@@ -91,7 +91,7 @@ def constraint_group(arc, timing_type, template, indices, tables):
 
 
 def cell_group(cell, area, capacitances, timings, limits):
-    """timings: {pin: [timing groups]}. Our cell: area, supplies, state, inputs with capacitance, outputs with their timing groups."""
+    """timings: {pin: [timing groups]}. Our cell: area, supplies, state, and pins with their capacitance and timing."""
     group = Group("cell", [cell.name])
     group.attributes = [Attribute("area", area)]
     for name, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):

@@ -80,10 +80,10 @@ def characterise(config, corner, cell_name):
         grids = [Grid(bench, arc, constrained * unit_t, related * unit_t, constraint_load)
                  for arc in description.constraints]
         results = schedule(pool, count, grids, jobs)
-    found = {grid.arc: (grid.entries, grid.errors, grid.spent) for grid in grids}
+    searched = {grid.arc: (grid.entries, grid.errors, grid.spent) for grid in grids}
     wall = time.perf_counter() - started
     failed = [error for _, error, _ in results if error]
-    for arc, (_, errors, _) in found.items():
+    for _, errors, _ in searched.values():
         failed += errors
     for stale in (out / f"{cell_name}.lib", out / f"{cell_name}.failed"):
         stale.unlink(missing_ok=True)
@@ -108,7 +108,7 @@ def characterise(config, corner, cell_name):
     capacitances = {pin: (capacitance.greatest(r for r, _ in found) / unit_c,
                           capacitance.greatest(f for _, f in found) / unit_c) for pin, found in caps.items()}
     counts = {"rounds": 0, "captures": 0}
-    for arc, (entries, _, spent) in found.items():
+    for entries, _, spent in searched.values():
         seconds["constraint"] += spent
         for entry in entries.values():
             counts["rounds"] += entry["rounds"]
@@ -117,16 +117,16 @@ def characterise(config, corner, cell_name):
     timings = {}
     for arc, arc_tables in tables.items():
         timings.setdefault(arc.pin, []).append(liberty.timing_group(arc, delay_name, (slews, loads), arc_tables))
-    for arc, (entries, _, _) in found.items():
+    for arc, (entries, _, _) in searched.items():
         for kind in ("setup", "hold"):
-            grids = {}
+            kind_tables = {}
             for edge in ("rise", "fall"):
-                grid = np.zeros((len(constrained), len(related)))
+                values = np.zeros((len(constrained), len(related)))
                 for (i, j), entry in entries.items():
-                    grid[i, j] = entry["values"][(kind, edge)] / unit_t
-                grids[f"{edge}_constraint"] = grid
-            timings.setdefault(arc.pin, []).append(
-                liberty.constraint_group(arc, f"{kind}_{arc.suffix}", constraint_name, (constrained, related), grids))
+                    values[i, j] = entry["values"][(kind, edge)] / unit_t
+                kind_tables[f"{edge}_constraint"] = values
+            timings.setdefault(arc.pin, []).append(liberty.constraint_group(
+                arc, f"{kind}_{arc.suffix}", constraint_name, (constrained, related), kind_tables))
     limits = {"max_transition": float(header.group["default_max_transition"] or slews[-1]),
               "max_capacitance": float(loads[-1])}
     group = liberty.cell_group(description, area, capacitances, timings, limits)

@@ -46,7 +46,7 @@ The maximum transient step depends on the slews of the run's measured edges. `co
 
 ### Setup and hold
 
-Setup and hold of D against CLK are found by bisection on the data edge, on the header's 7 by 7 constraint grid (constrained pin slew by related pin slew), with the output loaded by the delay grid's smallest load. Offsets carry Liberty's sign, so a larger setup or hold is always the easier one. Each step is a capture: an initialising clock pulse stores the value that makes the output switch, the data pin takes its old level, and the measured clock edge comes with the data edge at the offset. The output level at a fixed time after the clock edge decides whether the capture took, a measure that cannot fail. Only where it took is the clock-to-output delay measured (the last crossing inside the window). A flip-flop step passes when the output takes the value with a delay at most 10 % above that of a relaxed capture, whose data edge ends long before the clock edge. For hold the old value must be captured by the same rule.
+Setup and hold of D against CLK are found by bisection on the data edge, on the header's 7 by 7 constraint grid (constrained pin slew by related pin slew), with the output loaded by the delay grid's smallest load. Offsets carry Liberty's sign, so a larger setup or hold is always the easier one. Each step is a capture: two clock pulses store first the other value and then the one that makes the output switch (so that every capture has the same history, review row 22), the data pin takes its old level, the clock rests for 150 ps, and the measured clock edge comes with the data edge at the offset. The output level at a fixed time after the clock edge decides whether the capture took, a measure that cannot fail. Only where it took is the clock-to-output delay measured, from the clock edge's crossing to the output's last crossing inside the window. A flip-flop step passes when the output takes the value with a delay at most 10 % above that of a relaxed capture, whose data edge ends long before the clock edge. For hold the old value must be captured by the same rule.
 
 The four tables of one entry are searched together, and each round of the searches is one transient that holds one capture for every offset still wanted, each in its own slot. A search starts from the values of the neighbouring entries already found, plus and minus 2 ps. Both ends are simulated first, and while they agree the bracket doubles outward, up to 6 times. It is then halved until it is at most 0.1 ps wide, and up to 4 more times while its failing end has no measured push-out. The value written is the offset where the push-out crosses 10 %, interpolated linearly inside the last bracket, so that the aged searches to come are not rounded to the step. A bracket that never closes is an error for that entry. Entries run in waves outward from the centre of the grid, each starting once the neighbours that give its bracket are done, so the values do not depend on which worker finished first.
 
