@@ -2,8 +2,8 @@
 
 Six setup-fall captures of DFFHQNx1 at tt near the boundary (0.46 ps, slews 20 ps, 0.72 fF) run once behind
 captures of their own kind and once each behind a setup-rise and a hold-fall capture, and the clock-to-QN of
-each is printed with that of a relaxed capture. Run from the project's root:
-python tests/cases/capture_history.py [MAX_STEP_PS]
+each is printed with that of a relaxed capture, and the CPU seconds of each run. Run from the project's root:
+python tests/cases/capture_history.py [MAX_STEP_PS [ABSTOL]]
 """
 
 import dataclasses
@@ -33,7 +33,7 @@ def run(folder, bench, mixed):
     result = spice.run(transient.deck("capture history"), folder, bench.osdi)
     measured = constraint.read(transient, result, "capture history")
     return [measured[number][1] for number, slot in enumerate(transient.slots)
-            if slot.capture.kind == "setup" and slot.capture.edge == "fall"]
+            if slot.capture.kind == "setup" and slot.capture.edge == "fall"], result.cpu
 
 
 def main():
@@ -44,13 +44,16 @@ def main():
     bench = make_bench(config, "tt", cells.find(CELL), netlist, paths["wrapped"], header).at(SLEW, SLEW)
     if len(sys.argv) > 1:
         bench = dataclasses.replace(bench, max_step=float(sys.argv[1]) * 1e-12)
+    if len(sys.argv) > 2:
+        bench = dataclasses.replace(bench, options=f"reltol={config['simulation']['reltol']:g} abstol={sys.argv[2]}")
     results = spice.run_all([(run, (bench, mixed)) for mixed in (False, True)], folder / "runs", 2)
     print(f"max step {bench.max_step * 1e12:g} ps, {bench.options}; clock to QN in ps, the relaxed capture last")
     for name, (value, error, _) in zip(("own kind before", "mixed before"), results):
         if error:
             print(f"{name}: error: {error}")
             continue
-        print(f"{name:16}", " ".join(f"{delay * 1e12:.3f}" for delay in value))
+        delays, seconds = value
+        print(f"{name:16}", " ".join(f"{delay * 1e12:.3f}" for delay in delays), f"({seconds:.1f} CPU-s)")
 
 
 if __name__ == "__main__":
