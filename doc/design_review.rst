@@ -200,7 +200,7 @@ names the test that covers it.
        at its idle level for 150 ps after its ramp before the measured edge. The delay is timed in the deck
        from the edge's crossing (a crossing time alone is printed to six digits, which is 0.01 ps past 1 ns).
        With that, all twelve captures of the probe give 59.899 to 59.900 ps at a 2 ps step.
-     - ``python tests/cases/capture_history.py 2`` at commit 7987223 with the probe's current arguments, and
+     - ``python tests/cases/capture_history.py 2`` at commit 6a739c7, and
        ``tests/test_constraint.py::test_bisection_against_a_sweep``, whose sweep puts the captures of one table
        in an order that the search never uses.
    * - 23
@@ -218,7 +218,7 @@ names the test that covers it.
        down.
      - medium
      - ``abstol = 1e-10`` in the configuration. The kept deck, rerun outside the flow with that option, ran to
-       its end in about half the time, and the probe of row 22 gives the same delays to 0.001 ps with 35 to 40 %
-       less CPU time.
-     - ``python tests/cases/capture_history.py 2 1e-12`` against ``... 2 1e-10``, and the step study's
-       reference runs, which now end.
+       its end in about half the time, and the probe of row 22 gives the same delays to 0.001 ps in 5.0 and 13.1
+       CPU-s against 8.7 and 21.1 CPU-s at the default.
+     - ``python tests/cases/capture_history.py 2 1e-12`` against ``... 2 1e-10`` at commit 6a739c7, and the step
+       study's reference runs, which now end.

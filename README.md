@@ -86,9 +86,9 @@ Measured on this machine (8 cores). Every budget is a count of runs times a meas
 | fresh DFFHQNx1 at tt, all tables | 49 + 6 runs and 49 entries | 54.5 CPU-min against the architecture's 20, in 595 s wall | same run |
 | tests (`make test`) | 171 tests, 48 ngspice runs | 4.7 CPU-min, 181 s wall | `pytest` on the tree of commit 22384cb |
 | step study (not in CI) | 69 candidate runs and 12 reference searches | 50 CPU-min | `python -m ilex step-study` at commit 7987223 |
-| CI on a clean clone, with an empty HOME | venv, 171 tests, sample, signoff with one fault; 573 ngspice runs | 59.3 CPU-min, 920 s wall | `bash .ci/run` on a clean clone of commit 5d5c897 |
+| CI on a clean clone, with an empty HOME | venv, 171 tests, sample, signoff with one fault; 573 ngspice runs | 52.8 CPU-min, 789 s wall (59.3 CPU-min and 920 s at 5d5c897, with other runs on the machine) | `bash .ci/run` on a clean clone of commit 7d7a7e1 |
 
-CI has not been run on a 2-core machine. Its 59.3 CPU-min of ngspice would take about 30 min of two cores, inside the specification's 60 min and the architecture's 90 CPU-min for CI.
+CI has not been run on a 2-core machine. Its 52.8 to 59.3 CPU-min of ngspice would take about 30 min of two cores, inside the specification's 60 min and the architecture's 90 CPU-min for CI.
 
 The fresh cell goes over its row of the architecture's budget by a factor of 2.7, and it stands in `signoff/pending` with that figure. The step study rejects 2 ps at every slew, where the architecture's rates assumed it, and a capture spans about 0.8 ns at 1 ps (two preset clock pulses, 150 ps of rest before the measured edge and the output's window). The searches took 9.9 captures per table on average (2030 less the 98 relaxed captures, over 196 tables), which is two bracket ends, about six halvings and some doublings.
 
