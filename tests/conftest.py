@@ -2,9 +2,11 @@ import os
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from ilex import config as flowconfig
+from ilex import FlowError, config as flowconfig, spice
+from ilex.characterise import constraint
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -22,3 +24,50 @@ def ci_config(tmp_path):
 def kit_available():
     if shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT") or not os.environ.get("FLOW_HOME"):
         pytest.fail("ngspice, PDK_ROOT or FLOW_HOME is missing; these tests need the kit and ngspice")
+
+
+# Second simulation of a constraint: a sweep of the data edge, judged capture by capture without Search
+
+def sweep(folder, bench, arc, slew, load, captures):
+    """Outcomes of ((kind, edge), offset) captures in one transient, behind the relaxed captures they need."""
+    transient = constraint.Transient(bench, arc, slew, slew, load)
+    edges = sorted({constraint.relaxed_edge(arc, kind, edge) for (kind, edge), _ in captures
+                    if constraint.needs_relaxed(arc, kind)})
+    for edge in edges:
+        transient.add(constraint.Capture("setup", edge, transient.relaxed_offset()))
+    for (kind, edge), offset in captures:
+        transient.add(constraint.Capture(kind, edge, offset))
+    result = spice.run(transient.deck("sweep"), folder, bench.osdi)
+    measured = constraint.read(transient, result, "sweep")
+
+    relaxed = {}
+    for number, edge in enumerate(edges):
+        stayed, delay, _ = measured[number]
+        if not stayed or delay is None or delay <= 0:
+            raise FlowError(f"sweep: the relaxed {edge} capture did not switch; see {result.deck}")
+        relaxed[edge] = delay
+    outcomes = []
+    for number, ((kind, edge), _) in enumerate(captures, start=len(edges)):
+        reference = relaxed.get(constraint.relaxed_edge(arc, kind, edge))
+        outcomes.append(constraint.judge(measured[number], reference, bench.vdd))
+    return outcomes
+
+
+def first_passing(passed):
+    """The least offset of a sweep ({offset: passed}) from which every larger offset passes.
+
+    A sweep that never passes, or that passes at its least offset too, does not place the value and raises."""
+    if not passed:
+        raise FlowError("sweep has no outcomes")
+    for offset, verdict in passed.items():
+        if not isinstance(verdict, (bool, np.bool_)):
+            raise FlowError(f"sweep outcome at {offset * 1e12:.3f} ps is {verdict!r}, not a verdict")
+    offsets = sorted(passed)
+    if not passed[offsets[-1]]:
+        raise FlowError(f"sweep fails at its largest offset {offsets[-1] * 1e12:.3f} ps")
+    index = len(offsets) - 1
+    while index > 0 and passed[offsets[index - 1]]:
+        index -= 1
+    if index == 0:
+        raise FlowError(f"sweep passes at its least offset {offsets[0] * 1e12:.3f} ps")
+    return offsets[index]

@@ -5,7 +5,7 @@ import pytest
 from ilex import FlowError, cells, kit, spice
 from ilex.characterise import bench as benches, constraint, fresh
 from ilex.characterise.constraint import Capture, Outcome, Search
-from conftest import CASES
+from conftest import CASES, first_passing, sweep
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
 PS = 1e-12
@@ -90,27 +90,26 @@ def test_bracket_of_neighbours_in_both_orders():
 
 # Limits
 
-@pytest.mark.parametrize("kind", ["setup", "hold"])
 @pytest.mark.parametrize("share, passed", [(1 - 1e-6, True), (1 + 1e-6, False)])
-def test_pushout_limit(kind, share, passed):
-    outcome = constraint.judge(FLIP_FLOP, kind, (True, RELAXED * 1.1 * share, None), RELAXED, VDD)
+def test_pushout_limit(share, passed):
+    outcome = constraint.judge((True, RELAXED * 1.1 * share, None), RELAXED, VDD)
     assert outcome.passed == passed
     assert (outcome.margin > 0) == (not passed)
 
 
 @pytest.mark.parametrize("share, passed", [(1 - 1e-6, True), (1 + 1e-6, False)])
 def test_glitch_limit(share, passed):
-    outcome = constraint.judge(LATCH, "hold", (True, None, 0.1 * VDD * share), None, VDD)
+    outcome = constraint.judge((True, None, 0.1 * VDD * share), None, VDD)
     assert outcome.passed == passed
     assert (outcome.margin > 0) == (not passed)
 
 
 def test_small_glitch_but_output_moved():
-    assert not constraint.judge(LATCH, "hold", (False, None, 0.01 * VDD), None, VDD).passed
+    assert not constraint.judge((False, None, 0.01 * VDD), None, VDD).passed
 
 
 def test_output_that_never_switches_has_no_margin():
-    outcome = constraint.judge(FLIP_FLOP, "setup", (False, None, None), RELAXED, VDD)
+    outcome = constraint.judge((False, None, None), RELAXED, VDD)
     assert not outcome.passed and outcome.margin is None
 
 
@@ -296,64 +295,29 @@ def test_output_that_never_switches(kit_bench, tmp_path, monkeypatch):
         constraint.search_entry(tmp_path, kit_bench, FLIP_FLOP, SLEW, SLEW, LOAD, starts, tables=(("setup", "rise"),))
 
 
-def sweep(folder, bench, captures):
-    """Whether each (table, offset) capture passes, judged against the relaxed captures of the same run."""
-    transient = constraint.Transient(bench, FLIP_FLOP, SLEW, SLEW, LOAD)
-    edges = sorted({constraint.relaxed_edge(FLIP_FLOP, kind, edge) for (kind, edge), _ in captures})
-    for edge in edges:
-        transient.add(Capture("setup", edge, transient.relaxed_offset()))
-    for (kind, edge), offset in captures:
-        transient.add(Capture(kind, edge, offset))
-    result = spice.run(transient.deck("sweep"), folder, bench.osdi)
-    measured = constraint.read(transient, result, "sweep")
-
-    relaxed = {}
-    for number, edge in enumerate(edges):
-        stayed, delay, _ = measured[number]
-        if not stayed or delay is None or delay <= 0:
-            raise FlowError(f"sweep: the relaxed {edge} capture did not switch; see {result.deck}")
-        relaxed[edge] = delay
-    passed = []
-    for number, ((kind, edge), offset) in enumerate(captures, start=len(edges)):
-        reference = relaxed[constraint.relaxed_edge(FLIP_FLOP, kind, edge)]
-        passed.append(bool(constraint.judge(FLIP_FLOP, kind, measured[number], reference, bench.vdd).passed))
-    return passed
-
-
-def first_passing(swept):
-    """The least offset of a sorted sweep from which every larger offset passes, or None."""
-    first = None
-    for offset, passed in reversed(swept):
-        if not passed:
-            break
-        first = offset
-    return first
-
-
 def test_bisection_against_a_sweep(searched, kit_bench, tmp_path):
     searches = searched["coarse"]
     parts = []
     for table in constraint.TABLES:
         captures = [(table, searches[table].value + step * 0.1 * PS) for step in SWEEP_STEPS]
         parts += [captures[part::SWEEP_PARTS] for part in range(SWEEP_PARTS)]
-    results = spice.run_all([(sweep, (kit_bench, part)) for part in parts], tmp_path / "sweep", 3)
+    results = spice.run_all([(sweep, (kit_bench, FLIP_FLOP, SLEW, LOAD, part)) for part in parts], tmp_path / "sweep", 3)
     assert [error for _, error, _ in results] == [None] * len(parts)
 
     swept = {table: [] for table in constraint.TABLES}
     for part, (passed, _, _) in zip(parts, results):
         for (table, offset), outcome in zip(part, passed):
-            swept[table].append((offset, outcome))
+            swept[table].append((offset, bool(outcome.passed)))
     figures = {}
     for table, search in searches.items():
         ordered = sorted(swept[table])
-        first = first_passing(ordered)
-        figures[table] = (search.value / PS, None if first is None else first / PS, ordered[0][1])
         pattern = "".join("P" if passed else "F" for _, passed in ordered)
+        first = first_passing(dict(ordered))
+        figures[table] = (search.value / PS, first / PS)
         print(f"{' '.join(table)}: bisection {search.value / PS:.4f} ps, sweep {pattern} from "
-              f"{ordered[0][0] / PS:.4f} ps, first passing {figures[table][1]} ps")
+              f"{ordered[0][0] / PS:.4f} ps, first passing {first / PS:.4f} ps")
 
-    for table, (value, first, lowest_passed) in figures.items():
-        assert first is not None and not lowest_passed, f"{table}: the sweep does not hold the crossing"
+    for table, (value, first) in figures.items():
         assert abs(first - value) <= 0.2, f"{table}: bisection {value:.3f} ps, sweep {first:.3f} ps"
 
 

@@ -1,12 +1,11 @@
 import os
 import shutil
 
-import numpy as np
 import pytest
 
 from ilex import FlowError, cells, config as flowconfig, kit, spice
 from ilex.characterise import constraint, fresh
-from conftest import ROOT
+from conftest import ROOT, first_passing, sweep
 
 PS = 1e-12
 SLEW = 20e-12
@@ -32,48 +31,6 @@ DLLX1 = cells.Cell(
     constraints=(cells.ConstraintArc("CLK", "D", "Q", closing="rise", inverting=False, storage="latch"),),
 )
 ARC = DLLX1.constraints[0]
-
-
-def first_passing(passed):
-    """The least offset of a sweep from which every larger offset passes.
-
-    A sweep that never passes, or that passes at its least offset too, does not place the value and raises."""
-    if not passed:
-        raise FlowError("sweep has no outcomes")
-    for offset, verdict in passed.items():
-        if not isinstance(verdict, (bool, np.bool_)):
-            raise FlowError(f"sweep outcome at {offset / PS:.3f} ps is {verdict!r}, not a verdict")
-    offsets = sorted(passed)
-    if not passed[offsets[-1]]:
-        raise FlowError(f"sweep fails at its largest offset {offsets[-1] / PS:.3f} ps")
-    index = len(offsets) - 1
-    while index > 0 and passed[offsets[index - 1]]:
-        index -= 1
-    if index == 0:
-        raise FlowError(f"sweep passes at its least offset {offsets[0] / PS:.3f} ps")
-    return offsets[index]
-
-
-def sweep(folder, bench, kind, edge, offsets):
-    """{offset: Outcome} of captures at each offset in one transient, behind a relaxed capture where needed."""
-    transient = constraint.Transient(bench, ARC, SLEW, SLEW, LOAD)
-    if constraint.needs_relaxed(ARC, kind):
-        reference = constraint.relaxed_edge(ARC, kind, edge)
-        transient.add(constraint.Capture("setup", reference, transient.relaxed_offset()))
-    first = len(transient.slots)
-    for offset in offsets:
-        transient.add(constraint.Capture(kind, edge, offset))
-    what = f"sweep {kind} {edge}"
-    result = spice.run(transient.deck("sweep"), folder, bench.osdi)
-    measured = constraint.read(transient, result, what)
-
-    relaxed = None
-    if first:
-        stayed, relaxed, _ = measured[0]
-        if not stayed or relaxed is None or relaxed <= 0:
-            raise FlowError(f"{what}: the relaxed capture did not switch; see {result.deck}")
-    return {offset: constraint.judge(ARC, kind, measured[first + number], relaxed, bench.vdd)
-            for number, offset in enumerate(offsets)}
 
 
 # Sweep reading
@@ -154,14 +111,15 @@ def test_dllx1_sweep_agrees(searched, latch_bench, tmp_path):
     jobs, keys = [], []
     for key, search in searches.items():
         offsets = [search.value + step * SWEEP_STEP for step in range(-SWEEP_STEPS, SWEEP_STEPS + 1)]
-        jobs.append((sweep, (latch_bench, *key, offsets)))
-        keys.append(key)
+        jobs.append((sweep, (latch_bench, ARC, SLEW, LOAD, [(key, offset) for offset in offsets])))
+        keys.append((key, offsets))
     results = spice.run_all(jobs, tmp_path / "sweep", WORKERS)
 
     errors = [error for _, error, _ in results if error]
     assert not errors
     differences = {}
-    for key, (outcomes, _, seconds) in zip(keys, results):
+    for (key, offsets), (found, _, seconds) in zip(keys, results):
+        outcomes = dict(zip(offsets, found))
         swept = first_passing({offset: outcome.passed for offset, outcome in outcomes.items()})
         differences[key] = swept - searches[key].value
         below = max(offset for offset in outcomes if offset < swept)
@@ -180,5 +138,5 @@ def test_dllx1_early_hold_is_a_failing_step(latch_bench, tmp_path, offset):
     transient.add(constraint.Capture("hold", "rise", offset))
     result = spice.run(transient.deck("early"), tmp_path, latch_bench.osdi)
     measured = constraint.read(transient, result, f"hold rise {offset / PS:g} ps")
-    outcome = constraint.judge(ARC, "hold", measured[0], None, latch_bench.vdd)
+    outcome = constraint.judge(measured[0], None, latch_bench.vdd)
     assert not outcome.passed and outcome.margin > 0

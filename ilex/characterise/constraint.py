@@ -193,6 +193,13 @@ class Transient:
     def output(self, level):
         return 1 - level if self.arc.inverting else level
 
+    def output_levels(self, capture):
+        """The output's level before the capture and the one it must hold after it."""
+        old, new = levels(capture.edge)
+        before = old if capture.kind == "setup" or self.arc.storage == "latch" else new
+        after = new if capture.kind == "setup" else old
+        return self.output(before), self.output(after)
+
     def relaxed_offset(self):
         bench = self.bench
         return (bench.duration(self.constrained_slew) + bench.duration(self.related_slew)
@@ -257,10 +264,7 @@ class Transient:
                 raise FlowError(f"{bench.cell.name}: input {pin.name} has no level in the constraint of {arc.pin}")
         measures = []
         for number, slot in enumerate(self.slots):
-            capture = slot.capture
-            old, new = levels(capture.edge)
-            before = self.output(old if capture.kind == "setup" or arc.storage == "latch" else new)
-            after = self.output(new if capture.kind == "setup" else old)
+            before, after = self.output_levels(slot.capture)
             measures.append(f".meas tran before{number} find v({out}) at={slot.watch_from:.12g}")
             measures.append(f".meas tran level{number} find v({out}) at={slot.probe:.12g}")
             if before != after:
@@ -292,9 +296,7 @@ def read(transient, result, what):
     found = {}
     for number, slot in enumerate(transient.slots):
         capture = slot.capture
-        old, new = levels(capture.edge)
-        before = transient.output(old if capture.kind == "setup" or arc.storage == "latch" else new)
-        after = transient.output(new if capture.kind == "setup" else old)
+        before, after = transient.output_levels(capture)
         volts = result.get(f"before{number}")
         if not settled_at(bench, volts, before):
             raise FlowError(f"{what}: {arc.output} was at {volts:.3g} V before capture {number} "
@@ -313,7 +315,7 @@ def read(transient, result, what):
     return found
 
 
-def judge(arc, kind, measured, relaxed, vdd):
+def judge(measured, relaxed, vdd):
     """The outcome of one capture from (stayed, delay, swing) and the relaxed delay of the same output edge."""
     stayed, delay, swing = measured
     if swing is not None:
@@ -379,7 +381,7 @@ def search_entry(folder, bench, arc, constrained_slew, related_slew, load, start
                 continue
             (kind, edge), offset = owner
             reference = relaxed.get(relaxed_edge(arc, kind, edge)) if needs_relaxed(arc, kind) else None
-            searches[(kind, edge)].record(offset, judge(arc, kind, measured[number], reference, bench.vdd))
+            searches[(kind, edge)].record(offset, judge(measured[number], reference, bench.vdd))
     return searches, relaxed, rounds
 
 
