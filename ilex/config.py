@@ -8,7 +8,7 @@ from . import FlowError
 KEYS = {
     "": {"name", "cells", "corners", "build", "kit", "corner", "simulation"},
     "kit": {"netlist", "models", "osdi", "liberty", "lef"},
-    "simulation": {"workers", "max_step_ps", "side_slew_ps", "capacitance_slew_ps", "reltol", "abstol"},
+    "simulation": {"workers", "max_step_ps", "constraint_max_step_ps", "side_slew_ps", "capacitance_slew_ps", "reltol", "abstol"},
     "corner.*": {"process"},
 }
 
@@ -41,13 +41,14 @@ def load(path):
         if name not in data["corner"]:
             raise FlowError(f"{path}: corner {name} has no [corner.{name}] table")
     simulation = data["simulation"]
-    steps = simulation["max_step_ps"]
-    if (not isinstance(steps, list) or not steps
-            or not all(isinstance(pair, list) and len(pair) == 2 for pair in steps)
-            or not all(isinstance(value, (int, float)) and value > 0 for pair in steps for value in pair)):
-        raise FlowError(f"{path} [simulation]: max_step_ps must be a list of [slew, step] pairs of positive numbers")
-    if len({slew for slew, _ in steps}) != len(steps):
-        raise FlowError(f"{path} [simulation]: max_step_ps names a slew twice")
+    for key in ("max_step_ps", "constraint_max_step_ps"):
+        steps = simulation[key]
+        if (not isinstance(steps, list) or not steps
+                or not all(isinstance(pair, list) and len(pair) == 2 for pair in steps)
+                or not all(isinstance(value, (int, float)) and value > 0 for pair in steps for value in pair)):
+            raise FlowError(f"{path} [simulation]: {key} must be a list of [slew, step] pairs of positive numbers")
+        if len({slew for slew, _ in steps}) != len(steps):
+            raise FlowError(f"{path} [simulation]: {key} names a slew twice")
     for key in ("side_slew_ps", "capacitance_slew_ps", "reltol", "abstol"):
         if not isinstance(simulation[key], (int, float)) or simulation[key] <= 0:
             raise FlowError(f"{path} [simulation]: {key} must be a positive number")

@@ -171,10 +171,11 @@ def test_cpu_time_against_ngspice_own_figure(kit_bench, tmp_path, monkeypatch):
 @pytest.mark.parametrize("steps", [((5e-12, 1e-12), (40e-12, 2e-12), (320e-12, 4e-12)),
                                    ((320e-12, 4e-12), (5e-12, 1e-12), (40e-12, 2e-12))])
 def test_max_step_by_slew(steps):
-    # each edge takes the step of the largest studied slew at or below it, and a run the least over its edges
+    # an edge between studied slews takes the lesser of their steps, and a run the least over its edges
     assert benches.max_step(steps, 5e-12) == 1e-12
     assert benches.max_step(steps, 39.9e-12) == 1e-12
     assert benches.max_step(steps, 40e-12) == 2e-12
+    assert benches.max_step(steps, 40.1e-12) == 2e-12
     assert benches.max_step(steps, 319e-12) == 2e-12
     assert benches.max_step(steps, 320e-12) == 4e-12
     assert benches.max_step(steps, 1000e-12) == 4e-12
@@ -185,6 +186,16 @@ def test_max_step_by_slew(steps):
         benches.max_step((), 40e-12)
     with pytest.raises(FlowError, match="no maximum step"):
         benches.max_step(steps)
+
+
+@pytest.mark.parametrize("steps", [((5e-12, 1.5e-12), (40e-12, 3e-12), (320e-12, 1.5e-12)),
+                                   ((40e-12, 3e-12), (320e-12, 1.5e-12), (5e-12, 1.5e-12))])
+def test_max_step_between_unequal_neighbours(steps):
+    # the coarse step of the middle slew holds only at that slew: on either side the finer neighbour's holds
+    assert benches.max_step(steps, 40e-12) == 3e-12
+    assert benches.max_step(steps, 39.9e-12) == benches.max_step(steps, 40.1e-12) == 1.5e-12
+    assert benches.max_step(steps, 80e-12) == benches.max_step(steps, 20e-12) == 1.5e-12
+    assert benches.max_step(steps, 2e-12) == benches.max_step(steps, 1000e-12) == 1.5e-12
 
 
 def test_deck_without_a_maximum_step(case_bench):

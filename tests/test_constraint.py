@@ -82,10 +82,49 @@ def test_bracket_the_wrong_way():
         drive(search, lambda offset: Outcome(offset < 0))
 
 
-def test_bracket_of_neighbours_in_both_orders():
-    assert constraint.bracket([3 * PS, -1 * PS]) == constraint.bracket([-1 * PS, 3 * PS])
-    assert in_ps(*constraint.bracket([3 * PS, -1 * PS])) == pytest.approx([-3, 5])
-    assert in_ps(*constraint.bracket([])) == pytest.approx([-2, 2])
+def test_bracket_around_a_prediction_or_open():
+    assert in_ps(*constraint.bracket(3 * PS, 1 * PS)) == pytest.approx([2, 4])
+    assert in_ps(*constraint.bracket()) == pytest.approx([-2, 2])
+    assert in_ps(*constraint.start((3 * PS, "plane"))) == pytest.approx([2.85, 3.15])
+    assert in_ps(*constraint.start((3 * PS, "parabola"))) == pytest.approx([2.65, 3.35])
+    assert in_ps(*constraint.start((3 * PS, "seed"))) == pytest.approx([2, 4])
+    assert in_ps(*constraint.start(None)) == pytest.approx([-2, 2])
+    with pytest.raises(FlowError, match="no half-width"):
+        constraint.bracket(3 * PS)
+
+
+SHAPE = (7, 7)
+SEED = (3, 3)
+
+
+@pytest.mark.parametrize("near, middle, far", [(5.0, 2.0, 1.0), (1.0, 2.0, 5.0)])
+def test_prediction_on_the_seeds_row_and_column_in_both_orders(near, middle, far):
+    # the parabola through the three entries before it, rising or falling, on both axes and both sides
+    for entry, points in (((5, 3), [(4, 3), SEED, (2, 3)]), ((1, 3), [(2, 3), SEED, (4, 3)]),
+                          ((3, 0), [(3, 1), (3, 2), SEED])):
+        found = dict(zip(points, (near, middle, far)))
+        assert constraint.predict(entry, found, SHAPE) == (3 * near - 3 * middle + far, "parabola")
+    # a seed on the edge leaves a line through two for the entry two steps out
+    assert constraint.predict((3, 2), {(3, 1): near, (3, 0): middle}, SHAPE, seed=(3, 0)) == (
+        2 * near - middle, "line")
+
+
+@pytest.mark.parametrize("first, second", [(7.0, -1.0), (-1.0, 7.0)])
+def test_prediction_off_the_axes_takes_both_neighbours_in_either_order(first, second):
+    # entry (5, 1): neighbours (4, 1) and (5, 2), the square's far corner (4, 2)
+    found = {(4, 1): first, (5, 2): second, (4, 2): 2.0}
+    swapped = {(4, 1): second, (5, 2): first, (4, 2): 2.0}
+    assert constraint.predict((5, 1), found, SHAPE) == constraint.predict((5, 1), swapped, SHAPE) == (4.0, "plane")
+
+
+def test_prediction_next_to_the_seed_and_at_it():
+    assert constraint.predict((3, 4), {SEED: 1.5}, SHAPE) == (1.5, "seed")
+    assert constraint.predict(SEED, {}, SHAPE) is None
+
+
+def test_prediction_without_its_neighbour_fails():
+    with pytest.raises(FlowError, match=r"entry \(5, 1\): no value at \(4, 2\)"):
+        constraint.predict((5, 1), {(4, 1): 1.0, (5, 2): 1.0}, SHAPE)
 
 
 # Limits
@@ -263,14 +302,14 @@ def kit_bench(ci_config, kit_available):
     description = cells.find(CELL)
     netlist, paths = fresh.netlists(ci_config, CELL)
     header = kit.read_header(kit.expand("$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"))
-    return fresh.make_bench(ci_config, "tt", description, netlist, paths["wrapped"], header).at(SLEW, SLEW)
+    return fresh.make_bench(ci_config, "tt", description, netlist, paths["wrapped"], header).at_constraint(SLEW, SLEW)
 
 
 @pytest.fixture
 def searched(kit_bench, tmp_path):
     """The 0.1 ps searches of the four tables and the 0.01 ps search of one, run side by side once per file."""
     if not SEARCHED:
-        starts = {table: constraint.bracket([centre * PS], 0.5 * PS) for table, centre in CENTRES.items()}
+        starts = {table: constraint.bracket(centre * PS, 0.5 * PS) for table, centre in CENTRES.items()}
         common = (kit_bench, FLIP_FLOP, SLEW, SLEW, LOAD, starts)
         jobs = [(constraint.search_entry, common),
                 (constraint.search_entry, common + ("constraint", (FINE_TABLE,), 0.01 * PS))]
@@ -290,7 +329,7 @@ def test_output_that_never_switches(kit_bench, tmp_path, monkeypatch):
 
     # D held low: QN stays high, so not even the relaxed capture switches
     monkeypatch.setattr(constraint.Transient, "deck", held_data)
-    starts = {("setup", "rise"): constraint.bracket([])}
+    starts = {("setup", "rise"): constraint.bracket()}
     with pytest.raises(FlowError, match=f"{ENTRY}: .*did not switch"):
         constraint.search_entry(tmp_path, kit_bench, FLIP_FLOP, SLEW, SLEW, LOAD, starts, tables=(("setup", "rise"),))
 

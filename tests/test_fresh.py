@@ -1,6 +1,8 @@
 import concurrent.futures
 import types
 
+import pytest
+
 from ilex.characterise import constraint, fresh
 
 TABLES = constraint.TABLES
@@ -17,12 +19,17 @@ def entry_value(number):
     return {"values": {table: number * 1e-12 for table in TABLES}, "rounds": 1, "captures": 1}
 
 
-def test_predecessors_lead_to_the_seed():
+def test_needed_entries_lie_nearer_the_seed():
     shape = (7, 7)
-    assert constraint.predecessors((3, 3), shape) == []
-    assert constraint.predecessors((3, 4), shape) == [(3, 3)]
-    assert sorted(constraint.predecessors((4, 4), shape)) == [(3, 4), (4, 3)]
-    assert sorted(constraint.predecessors((0, 6), shape)) == [(0, 5), (1, 6)]
+    assert constraint.needed((3, 3), shape) == (None, [])
+    assert constraint.needed((3, 4), shape) == ("seed", [(3, 3)])
+    assert constraint.needed((4, 4), shape) == ("plane", [(3, 4), (4, 3), (3, 3)])
+    assert constraint.needed((0, 6), shape) == ("plane", [(1, 6), (0, 5), (1, 5)])
+    # two steps out, the parabola's third point is past the seed
+    assert constraint.needed((5, 3), shape) == ("parabola", [(4, 3), (3, 3), (2, 3)])
+    assert constraint.needed((3, 0), shape) == ("parabola", [(3, 1), (3, 2), (3, 3)])
+    # a seed on the edge leaves no third point for the entry two steps out
+    assert constraint.needed((3, 2), shape, seed=(3, 0)) == ("line", [(3, 1), (3, 0)])
 
 
 def test_grid_waves_start_from_the_seed(monkeypatch):
@@ -30,18 +37,38 @@ def test_grid_waves_start_from_the_seed(monkeypatch):
     grid = fake_grid()
     first = grid.ready()
     assert [entry for entry, _ in first] == [(1, 1)]
+    assert first[0][1][1][-1][("setup", "rise")] is None
     assert grid.ready() == []
     grid.finish((1, 1), (entry_value(4), None, 1.0))
     second = dict(grid.ready())
     assert sorted(second) == [(0, 1), (1, 0), (1, 2), (2, 1)]
+    # the ring next to the seed starts at the seed's value
+    assert all(job[1][-1][("setup", "rise")] == (4e-12, "seed") for job in second.values())
     for entry in second:
         grid.finish(entry, (entry_value(sum(entry)), None, 1.0))
-    # a corner's bracket spans both of its neighbours, whatever their order
+    # a corner starts at the plane through its square: (2, 2) from 3 + 3 - 4, (0, 2) from 1 + 3 - 4
     corners = dict(grid.ready())
-    neighbours = corners[(2, 2)][1][-1]
-    assert sorted(neighbours[("setup", "rise")]) == [3e-12, 3e-12]
-    neighbours = corners[(0, 2)][1][-1]
-    assert sorted(neighbours[("hold", "fall")]) == [1e-12, 3e-12]
+    assert sorted(corners) == [(0, 0), (0, 2), (2, 0), (2, 2)]
+    value, how = corners[(2, 2)][1][-1][("setup", "rise")]
+    assert how == "plane" and value == pytest.approx(2e-12)
+    value, how = corners[(0, 2)][1][-1][("hold", "fall")]
+    assert how == "plane" and value == pytest.approx(0.0)
+
+
+def test_entry_waits_for_the_far_side_of_its_parabola():
+    # (5, 3) reads (2, 3) past the seed, so it does not start before (2, 3) is done, whichever finished first
+    grid = fake_grid(7)
+    assert [entry for entry, _ in grid.ready()] == [(3, 3)]
+    grid.finish((3, 3), (entry_value(0), None, 1.0))
+    ring = dict(grid.ready())
+    assert sorted(ring) == [(2, 3), (3, 2), (3, 4), (4, 3)]
+    for entry in ((4, 3), (3, 2), (3, 4)):
+        grid.finish(entry, (entry_value(entry[0]), None, 1.0))
+    assert (5, 3) not in dict(grid.ready())
+    grid.finish((2, 3), (entry_value(2), None, 1.0))
+    value, how = dict(grid.ready())[(5, 3)][1][-1][("setup", "rise")]
+    # the parabola through 4 at (4, 3), 0 at (3, 3) and 2 at (2, 3)
+    assert how == "parabola" and value == pytest.approx((3 * 4 - 3 * 0 + 2) * 1e-12)
 
 
 def test_failed_neighbour_stops_the_entries_behind_it(monkeypatch):

@@ -77,12 +77,12 @@ def latch_bench(tmp_path_factory):
     netlist, paths = fresh.netlists(config, DLLX1.name)
     header = kit.read_header(kit.expand("$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"))
     bench = fresh.make_bench(config, "tt", DLLX1, netlist, paths["wrapped"], header)
-    return bench.at(SLEW, SLEW)
+    return bench.at_constraint(SLEW, SLEW)
 
 
 @pytest.fixture(scope="module")
 def searched(latch_bench, tmp_path_factory):
-    starts = {key: constraint.bracket([]) for key in constraint.TABLES}
+    starts = {key: constraint.bracket() for key in constraint.TABLES}
     folder = tmp_path_factory.mktemp("search")
     return constraint.search_entry(folder, latch_bench, ARC, SLEW, SLEW, LOAD, starts)
 

@@ -17,7 +17,9 @@ def entry(delay=60.0, constraint=10.0, **extra):
 
 
 def holds(reference, candidate):
-    return stepstudy.judge("case", 1 * PS, reference, candidate).holds
+    """Whether the delays and slews hold, and whether the constraints hold."""
+    verdict = stepstudy.judge("case", 1 * PS, reference, candidate)
+    return verdict.figures_hold, verdict.constraints_hold
 
 
 # delay and slew: 0.05 ps below 25 ps, 0.2 % above it
@@ -33,7 +35,7 @@ def holds(reference, candidate):
     (19.9499, 20.0, False),
 ])
 def test_figure_floor(reference, candidate, expected):
-    assert holds(entry(delay=reference), entry(delay=candidate)) is expected
+    assert holds(entry(delay=reference), entry(delay=candidate)) == (expected, True)
 
 
 @pytest.mark.parametrize("reference, candidate, expected", [
@@ -47,7 +49,7 @@ def test_figure_floor(reference, candidate, expected):
     (99.799, 100.0, False),
 ])
 def test_figure_share(reference, candidate, expected):
-    assert holds(entry(delay=reference), entry(delay=candidate)) is expected
+    assert holds(entry(delay=reference), entry(delay=candidate)) == (expected, True)
 
 
 @pytest.mark.parametrize("reference, candidate, expected", [
@@ -64,7 +66,7 @@ def test_figure_share(reference, candidate, expected):
     (-100.0, -100.0501, False),
 ])
 def test_constraint_floor(reference, candidate, expected):
-    assert holds(entry(constraint=reference), entry(constraint=candidate)) is expected
+    assert holds(entry(constraint=reference), entry(constraint=candidate)) == (True, expected)
 
 
 def test_worst_in_both_orders():
@@ -84,50 +86,60 @@ def test_worst_in_both_orders():
 # pick
 
 def verdicts(pairs):
-    return [Verdict(step * PS, passed) for step, passed in pairs]
+    return [Verdict(step * PS, passed, passed) for step, passed in pairs]
 
 
 def test_pick_largest_run_of_holding_steps():
     pairs = [(0.2, True), (0.5, True), (1, True), (2, False), (3, True)]
-    assert stepstudy.pick(5 * PS, verdicts(pairs)) == 1 * PS
-    assert stepstudy.pick(5 * PS, verdicts(reversed(pairs))) == 1 * PS
+    assert stepstudy.pick(5 * PS, verdicts(pairs), "figures") == 1 * PS
+    assert stepstudy.pick(5 * PS, verdicts(reversed(pairs)), "figures") == 1 * PS
 
 
 def test_failing_smaller_step_blocks_larger():
     pairs = [(0.2, True), (0.5, False), (1, True), (2, True), (8, True)]
-    assert stepstudy.pick(5 * PS, verdicts(pairs)) == 0.2 * PS
-    assert stepstudy.pick(5 * PS, verdicts(reversed(pairs))) == 0.2 * PS
+    assert stepstudy.pick(5 * PS, verdicts(pairs), "figures") == 0.2 * PS
+    assert stepstudy.pick(5 * PS, verdicts(reversed(pairs)), "figures") == 0.2 * PS
 
 
 def test_unequal_lists_in_both_orders():
     pairs = [(3, True), (0.2, True), (8, False), (1, True), (5, True), (0.5, True), (2, True)]
-    picked = {stepstudy.pick(40 * PS, verdicts(order)) for order in (pairs, list(reversed(pairs)), sorted(pairs))}
+    picked = {stepstudy.pick(40 * PS, verdicts(order), "figures") for order in (pairs, list(reversed(pairs)), sorted(pairs))}
     assert picked == {5 * PS}
     shorter = [(2, True), (0.5, True)]
-    assert stepstudy.pick(40 * PS, verdicts(shorter)) == stepstudy.pick(40 * PS, verdicts(reversed(shorter))) == 2 * PS
+    assert stepstudy.pick(40 * PS, verdicts(shorter), "figures") == stepstudy.pick(40 * PS, verdicts(reversed(shorter)), "figures") == 2 * PS
 
 
 def test_none_holding_names_the_slew():
     with pytest.raises(FlowError, match="slew 320 ps: no candidate step holds"):
-        stepstudy.pick(320 * PS, verdicts([(0.2, False), (0.5, True)]))
+        stepstudy.pick(320 * PS, verdicts([(0.2, False), (0.5, True)]), "figures")
     with pytest.raises(FlowError, match="slew 40 ps: no candidate step holds"):
-        stepstudy.pick(40 * PS, [])
+        stepstudy.pick(40 * PS, [], "figures")
+
+
+def test_each_kind_picks_its_own_step():
+    # delays hold to 1 ps and constraints to 2 ps, in either order of the list
+    found = [Verdict(step * PS, step <= 1, step <= 2) for step in (0.2, 0.5, 1, 1.5, 2, 3)]
+    for order in (found, list(reversed(found))):
+        assert stepstudy.pick(5 * PS, order, "figures") == 1 * PS
+        assert stepstudy.pick(5 * PS, order, "constraints") == 2 * PS
+    with pytest.raises(FlowError, match="slew 5 ps: no candidate step holds the constraint bound"):
+        stepstudy.pick(5 * PS, [Verdict(0.2 * PS, True, False)], "constraints")
 
 
 def test_step_judged_twice():
     with pytest.raises(FlowError, match="judged twice"):
-        stepstudy.pick(5 * PS, verdicts([(0.2, True), (0.2, False)]))
+        stepstudy.pick(5 * PS, verdicts([(0.2, True), (0.2, False)]), "figures")
 
 
 # failed runs and missing figures
 
 def test_failed_run_fails_the_candidate():
     verdict = stepstudy.judge("case", 0.2 * PS, entry(), entry(failures=["ngspice failed on deck.sp: timestep too small"]))
-    assert verdict.holds is False
+    assert verdict.figures_hold is False and verdict.constraints_hold is False
     assert verdict.failures == ["ngspice failed on deck.sp: timestep too small"]
-    smallest = Verdict(0.2 * PS, False, failures=verdict.failures)
+    smallest = Verdict(0.2 * PS, False, False, failures=verdict.failures)
     with pytest.raises(FlowError, match="slew 5 ps"):
-        stepstudy.pick(5 * PS, [smallest] + verdicts([(0.5, True), (1, True)]))
+        stepstudy.pick(5 * PS, [smallest] + verdicts([(0.5, True), (1, True)]), "constraints")
 
 
 def test_failed_reference_is_an_error():

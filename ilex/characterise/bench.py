@@ -24,14 +24,20 @@ class Bench:
     capacitance_unit: float
     shifts: str = ""
     max_step: float = None
-    # (slew, maximum step) pairs of the step study, in s
+    # (slew, maximum step) pairs of the step study, in s: for delay, slew and capacitance runs, and for the
+    # captures of a setup and hold search
     steps: tuple = ()
+    constraint_steps: tuple = ()
     side_slew: float = 20e-12
     options: str = "reltol=1e-4"
 
     def at(self, *slews):
         """This bench with the maximum step that the step study gives for runs with these input slews."""
         return dataclasses.replace(self, max_step=max_step(self.steps, *slews))
+
+    def at_constraint(self, *slews):
+        """This bench with the step study's maximum step for setup and hold captures with these slews."""
+        return dataclasses.replace(self, max_step=max_step(self.constraint_steps, *slews))
 
     def level(self, kind, edge):
         return self.thresholds[(kind, edge)] * self.vdd
@@ -103,15 +109,21 @@ def bench(cell, netlist, path, header, models, osdi, shifts="", **settings):
 def max_step(steps, *slews):
     """The maximum step for a run with these input slews, from (slew, step) pairs of the step study.
 
-    Each slew takes the step of the largest studied slew at or below it (the smallest studied slew's below
-    them all), and the run takes the least of those, so no edge gets a step coarser than was studied for it."""
+    A slew at a studied slew takes its step, one between two studied slews the lesser of their two, and one
+    beyond either end the step of that end. The run takes the least over its slews, so no edge gets a step
+    coarser than was studied on both sides of it."""
     steps = sorted(steps)
     if not steps or not slews:
         raise FlowError("no maximum step: the step list or the run's slews are empty")
     chosen = []
     for slew in slews:
-        below = [step for studied, step in steps if studied <= slew * (1 + 1e-9)]
-        chosen.append(below[-1] if below else steps[0][1])
+        at = [step for studied, step in steps if abs(studied - slew) <= 1e-9 * studied]
+        below = [step for studied, step in steps if studied < slew]
+        above = [step for studied, step in steps if studied > slew]
+        if at:
+            chosen.append(at[0])
+        else:
+            chosen.append(min(([below[-1]] if below else []) + ([above[0]] if above else [])))
     return min(chosen)
 
 

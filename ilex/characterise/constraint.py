@@ -12,7 +12,7 @@ import numpy as np
 
 from .. import FlowError, spice
 from .bench import Waveform
-from .delay import window
+from .delay import SETTLE_PER_LOAD
 
 TABLES = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"))
 
@@ -21,18 +21,23 @@ PUSHOUT = 0.10
 GLITCH = 0.10
 RESOLUTION = 0.1e-12
 
-# the bracket: half-width around the neighbours, doublings allowed, and extra halvings spent on getting a
-# measured push-out at the failing end
-HALF_WIDTH = 2e-12
+# the starting bracket's half-width by how its centre was found (see predict), and around 0 where nothing is
+# known yet; doublings allowed; and extra halvings spent on getting a measured push-out at the failing end
+HALF_WIDTHS = {"plane": 0.15e-12, "parabola": 0.35e-12, "line": 0.35e-12, "seed": 1e-12}
+OPEN_HALF_WIDTH = 2e-12
 DOUBLINGS = 6
 EXTRA = 4
 
 # slot timing: data to the initialising clock edge, that edge's pulse, the time an old data level is held
-# before the measured clock edge, and the gap between other events
-INIT_SETUP = 50e-12
+# before the measured clock edge, and the gap between other events. The values found move by about 0.1 ps for
+# each doubling of the pulse or of the rest (design review row 25), so both are part of the definition of every
+# fresh and aged value. Cutting the set-up time from 50 ps and the gap from 40 ps moved them by at most 0.02 ps.
+INIT_SETUP = 30e-12
 PULSE = 60e-12
 HELD = 150e-12
-GAP = 40e-12
+GAP = 15e-12
+# the probe's time after the start of the measured clock edge: the edge, then this, and SETTLE_PER_LOAD per F
+SETTLE = 60e-12
 
 
 @dataclasses.dataclass(frozen=True)
@@ -148,12 +153,14 @@ class Search:
         return len(self.outcomes)
 
 
-def bracket(neighbours, half_width=HALF_WIDTH):
-    """The starting bracket around the values of the neighbouring entries already found, or around 0."""
-    neighbours = list(neighbours)
-    if not neighbours:
+def bracket(prediction=None, half_width=None):
+    """The starting bracket around a predicted value, or around 0 when there is none."""
+    if prediction is None:
+        half_width = half_width or OPEN_HALF_WIDTH
         return -half_width, half_width
-    return min(neighbours) - half_width, max(neighbours) + half_width
+    if half_width is None:
+        raise FlowError(f"bracket around {prediction:g} s has no half-width")
+    return prediction - half_width, prediction + half_width
 
 
 # Transients
@@ -200,10 +207,11 @@ class Transient:
         after = new if capture.kind == "setup" else old
         return self.output(before), self.output(after)
 
+    def window(self):
+        return self.bench.duration(self.related_slew) + SETTLE + SETTLE_PER_LOAD * self.load
+
     def relaxed_offset(self):
-        bench = self.bench
-        return (bench.duration(self.constrained_slew) + bench.duration(self.related_slew)
-                + window(bench, self.related_slew, self.load))
+        return self.bench.duration(self.constrained_slew) + self.window()
 
     def add(self, capture):
         bench, arc = self.bench, self.arc
@@ -242,7 +250,7 @@ class Transient:
         self.clock.to(1 - self.idle, clock, self.related_slew)
         self.data.to(new, data_start, self.constrained_slew)
 
-        probe = clock + window(bench, self.related_slew, self.load)
+        probe = clock + self.window()
         data_end = data_start + bench.duration(self.constrained_slew)
         back = max(probe, data_end + GAP)
         self.clock.to(self.idle, back)
@@ -353,7 +361,8 @@ def search_entry(folder, bench, arc, constrained_slew, related_slew, load, start
     relaxed = {}
     wanted_relaxed = sorted({relaxed_edge(arc, kind, edge) for kind, edge in tables if needs_relaxed(arc, kind)})
     rounds = 0
-    limit = 2 + DOUBLINGS + math.ceil(math.log2(2 * HALF_WIDTH * 2 ** DOUBLINGS / resolution)) + EXTRA + 8
+    widest = max(high - low for low, high in starts.values())
+    limit = 2 + DOUBLINGS + math.ceil(math.log2(widest * 2 ** DOUBLINGS / resolution)) + EXTRA + 8
     while not all(search.done for search in searches.values()):
         rounds += 1
         if rounds > limit:
@@ -390,25 +399,64 @@ def search_entry(folder, bench, arc, constrained_slew, related_slew, load, start
 SEED = (3, 3)
 
 
-def predecessors(entry, shape, seed=None):
-    """The neighbours of an entry one step nearer the seed, whose values start its brackets."""
+def needed(entry, shape, seed=None):
+    """(how, points): the rule that predicts an entry's value and the finished entries it reads, none at the seed.
+
+    Off the seed's row and column the rule is the plane through the three other entries of the square that
+    the entry completes on the seed's side. On them it is the parabola through the three entries before it on
+    that line (the first of them past the seed where the entry is two steps from it), the line through two
+    where the grid has no third, and next to the seed the seed's own value. Every point read is nearer the
+    seed, so entries run in waves outward from it."""
     seed = seed or SEED
-    def distance(point):
-        return abs(point[0] - seed[0]) + abs(point[1] - seed[1])
     i, j = entry
-    found = []
-    for point in ((i - 1, j), (i + 1, j), (i, j - 1), (i, j + 1)):
-        if 0 <= point[0] < shape[0] and 0 <= point[1] < shape[1] and distance(point) == distance(entry) - 1:
-            found.append(point)
-    return found
+    di, dj = int(np.sign(i - seed[0])), int(np.sign(j - seed[1]))
+    if not di and not dj:
+        return None, []
+    if di and dj:
+        return "plane", [(i - di, j), (i, j - dj), (i - di, j - dj)]
+    back = [(i - k * di, j - k * dj) for k in (1, 2, 3)]
+    back = [point for point in back if 0 <= point[0] < shape[0] and 0 <= point[1] < shape[1]]
+    if back[0] == seed:
+        return "seed", back[:1]
+    if len(back) == 3:
+        return "parabola", back
+    return "line", back[:2]
 
 
-def measure(folder, bench, arc, constrained_slew, related_slew, load, neighbours):
+def predict(entry, found, shape, seed=None):
+    """(value, how) of an entry from the finished entries that needed names, or None at the seed.
+
+    found maps entries to values; a point that the rule needs and that is not found is an error."""
+    how, points = needed(entry, shape, seed)
+    if how is None:
+        return None
+    missing = [point for point in points if point not in found]
+    if missing:
+        raise FlowError(f"entry {entry}: no value at {missing[0]} to predict it from")
+    values = [found[point] for point in points]
+    if how == "plane":
+        return values[0] + values[1] - values[2], how
+    if how == "parabola":
+        return 3 * values[0] - 3 * values[1] + values[2], how
+    if how == "line":
+        return 2 * values[0] - values[1], how
+    return values[0], how
+
+
+def start(prediction):
+    """The starting bracket of a search from predict's (value, how), or around 0 for None."""
+    if prediction is None:
+        return bracket()
+    value, how = prediction
+    return bracket(value, HALF_WIDTHS[how])
+
+
+def measure(folder, bench, arc, constrained_slew, related_slew, load, predictions):
     """Job for the pool: {(kind, edge): value in s} of one entry, with the round and capture counts.
 
-    neighbours maps each table to the values of the entries that start its bracket."""
-    starts = {table: bracket(neighbours.get(table, ())) for table in TABLES}
-    searches, relaxed, rounds = search_entry(folder, bench.at(constrained_slew, related_slew), arc,
+    predictions maps each table to predict's (value, how) for this entry, which starts its bracket."""
+    starts = {table: start(predictions.get(table)) for table in TABLES}
+    searches, relaxed, rounds = search_entry(folder, bench.at_constraint(constrained_slew, related_slew), arc,
                                              constrained_slew, related_slew, load, starts)
     return {"values": {table: search.value for table, search in searches.items()},
             "rounds": rounds, "captures": sum(search.steps for search in searches.values()) + len(relaxed)}

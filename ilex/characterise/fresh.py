@@ -42,6 +42,7 @@ def make_bench(config, corner, description, netlist, path, header, shifts=""):
         description, netlist, Path(path).resolve(), header,
         flowconfig.kit_path(config, "models", corner), flowconfig.kit_path(config, "osdi"), shifts,
         steps=tuple((slew * 1e-12, step * 1e-12) for slew, step in simulation["max_step_ps"]),
+        constraint_steps=tuple((slew * 1e-12, step * 1e-12) for slew, step in simulation["constraint_max_step_ps"]),
         side_slew=simulation["side_slew_ps"] * 1e-12,
         options=f"reltol={simulation['reltol']:g} abstol={simulation['abstol']:g}")
 
@@ -151,8 +152,8 @@ def characterise(config, corner, cell_name):
 class Grid:
     """The entries of one constraint arc, run in waves outward from the seed entry.
 
-    Each entry starts once the neighbours that give its brackets are done, so the brackets, and so the values,
-    do not depend on which worker finished first."""
+    Each entry starts once the entries that predict it are done, and its brackets start around the value
+    extrapolated from them, so the brackets, and so the values, do not depend on which worker finished first."""
 
     def __init__(self, bench, arc, constrained, related, load):
         self.bench, self.arc, self.load = bench, arc, load
@@ -163,26 +164,29 @@ class Grid:
         self.entries, self.errors, self.spent = {}, [], []
 
     def ready(self):
-        """(entry, job) pairs whose neighbours are done; an entry whose neighbour failed is an error."""
+        """(entry, job) pairs whose predicting entries are done; an entry whose predicting entry failed is an
+        error."""
         found, lost_any = [], True
         while lost_any:
             lost_any = False
             for entry in sorted(self.waiting):
-                before = constraint.predecessors(entry, self.shape)
+                _, before = constraint.needed(entry, self.shape)
                 if any(point in self.waiting or point in self.running for point in before):
                     continue
                 self.waiting.discard(entry)
                 lost = [point for point in before if point not in self.entries]
                 if lost:
                     self.errors.append(f"{self.bench.cell.name} {self.arc.pin} entry {entry}: not run, because "
-                                       f"neighbour {lost[0]} failed")
+                                       f"entry {lost[0]}, which predicts it, failed")
                     lost_any = True
                     continue
-                neighbours = {table: [self.entries[point]["values"][table] for point in before]
-                              for table in constraint.TABLES}
+                predictions = {table: constraint.predict(entry, {point: done["values"][table]
+                                                                 for point, done in self.entries.items()},
+                                                        self.shape)
+                               for table in constraint.TABLES}
                 self.running.add(entry)
                 found.append((entry, (constraint.measure, (self.bench, self.arc, self.constrained[entry[0]],
-                                                           self.related[entry[1]], self.load, neighbours))))
+                                                           self.related[entry[1]], self.load, predictions))))
         return found
 
     def finish(self, entry, result):

@@ -1,4 +1,7 @@
-"""The largest transient step per input slew that leaves delays, slews and constraints where a fine step has them."""
+"""The largest transient step per input slew that leaves delays, slews and constraints where a fine step has them.
+
+Two steps are picked per slew: one for delay, slew and capacitance runs, held by the delays and slews, and one
+for the captures of setup and hold searches, held by the constraints."""
 
 import dataclasses
 import json
@@ -9,7 +12,7 @@ from .. import FlowError, cells, config as flowconfig, kit, spice
 from . import constraint, delay, fresh
 
 REFERENCE = 0.1e-12
-CANDIDATES = (0.2e-12, 0.5e-12, 1e-12, 2e-12, 3e-12, 5e-12, 8e-12)
+CANDIDATES = (0.2e-12, 0.5e-12, 1e-12, 1.25e-12, 1.5e-12, 2e-12, 3e-12, 5e-12, 8e-12)
 
 # a delay or slew holds within the larger of floor and share, a constraint within its floor
 FIGURE_FLOOR = 0.05e-12
@@ -34,7 +37,9 @@ class Measured:
 @dataclasses.dataclass
 class Verdict:
     step: float
-    holds: bool
+    # delays and slews within their bound, and constraints within theirs
+    figures_hold: bool
+    constraints_hold: bool
     # (figure name, difference in s)
     worst_figure: tuple = None
     worst_constraint: tuple = None
@@ -74,26 +79,31 @@ def judge(what, step, reference, candidate):
     if reference.failures:
         raise FlowError(f"{what}: the reference run failed, so no step can be judged: {reference.failures[0]}")
     if candidate.failures:
-        return Verdict(step, False, failures=list(candidate.failures))
+        return Verdict(step, False, False, failures=list(candidate.failures))
     figures = differences(f"{what} delay and slew", reference.figures, candidate.figures)
     constraints = differences(f"{what} constraint", reference.constraints, candidate.constraints)
-    holds = (all(difference <= figure_bound(value) for difference, value in figures.values())
-             and all(difference <= CONSTRAINT_FLOOR for difference, _ in constraints.values()))
-    return Verdict(step, holds, worst(figures), worst(constraints))
+    figures_hold = all(difference <= figure_bound(value) for difference, value in figures.values())
+    constraints_hold = all(difference <= CONSTRAINT_FLOOR for difference, _ in constraints.values())
+    return Verdict(step, figures_hold, constraints_hold, worst(figures), worst(constraints))
 
 
-def pick(slew, verdicts):
-    """The largest step that holds with every smaller candidate holding too."""
+KINDS = {"figures": "delay and slew", "constraints": "constraint"}
+
+
+def pick(slew, verdicts, kind):
+    """The largest step whose figures of this kind ("figures" or "constraints") hold, with every smaller
+    candidate's holding too. A failed run holds neither."""
     steps = [verdict.step for verdict in verdicts]
     if len(set(steps)) != len(steps):
         raise FlowError(f"slew {slew * 1e12:g} ps: a candidate step is judged twice")
     chosen = None
     for verdict in sorted(verdicts, key=lambda verdict: verdict.step):
-        if not verdict.holds:
+        if not getattr(verdict, f"{kind}_hold"):
             break
         chosen = verdict.step
     if chosen is None:
-        raise FlowError(f"slew {slew * 1e12:g} ps: no candidate step holds against {REFERENCE * 1e12:g} ps")
+        raise FlowError(f"slew {slew * 1e12:g} ps: no candidate step holds the {KINDS[kind]} bound against "
+                        f"{REFERENCE * 1e12:g} ps")
     return chosen
 
 
@@ -124,13 +134,14 @@ def table_line(slew, step, figure, constraint_difference, verdict, seconds):
     def cell(value, width, digits):
         return f"{'-':>{width}}" if value is None else f"{value:>{width}.{digits}f}"
     return (f"{slew * 1e12:>7g} {step * 1e12:>7g} {cell(ps(figure), 14, 4)} {cell(ps(constraint_difference), 14, 4)}"
-            f"  {verdict:<10} {cell(seconds, 8, 0)}")
+            f"  {verdict:<11} {cell(seconds, 8, 0)}")
 
 
 def verdict_word(verdict):
+    """Whether the delays and slews hold, then the constraints."""
     if verdict.failures:
         return "run failed"
-    return "holds" if verdict.holds else "fails"
+    return " ".join("holds" if held else "fails" for held in (verdict.figures_hold, verdict.constraints_hold))
 
 
 def finest_values(results, slew):
@@ -185,7 +196,8 @@ def step_record(step, entry, runs, verdict):
         "runs": runs,
     }
     if verdict is not None:
-        record["holds"] = bool(verdict.holds)
+        record["figures_hold"] = bool(verdict.figures_hold)
+        record["constraints_hold"] = bool(verdict.constraints_hold)
         for key in ("worst_figure", "worst_constraint"):
             pair = getattr(verdict, key)
             record[key] = None if pair is None else [pair[0], ps(pair[1])]
@@ -218,7 +230,7 @@ def study(config, corner, cell_name):
     jobs, keys = [], []
     for step in CANDIDATES:
         for slew in reversed(slews):
-            starts = {table: constraint.bracket([]) for table in constraint.TABLES}
+            starts = {table: constraint.bracket() for table in constraint.TABLES}
             jobs.append((constraint_entry, (at(step), check, slew, constraint_load, starts, constraint.TABLES)))
             keys.append(("constraint", step, slew, None))
     for step in steps:
@@ -237,9 +249,9 @@ def study(config, corner, cell_name):
         for table in constraint.TABLES:
             name = " ".join(table)
             if name in centres:
-                starts = {table: constraint.bracket([centres[name]], REFERENCE_HALF_WIDTH)}
+                starts = {table: constraint.bracket(centres[name], REFERENCE_HALF_WIDTH)}
             else:
-                starts = {table: constraint.bracket([])}
+                starts = {table: constraint.bracket()}
             jobs.append((constraint_entry, (at(REFERENCE), check, slew, constraint_load, starts, [table])))
             keys.append(("constraint", REFERENCE, slew, table))
     print(f"step study {cell_name} {corner}: {len(jobs)} reference constraint runs", flush=True)
@@ -247,8 +259,8 @@ def study(config, corner, cell_name):
     measured, records = gather(results, steps, slews)
 
     # judge and pick per slew
-    print(f"{'slew ps':>7} {'step ps':>7} {'delay/slew ps':>14} {'constraint ps':>14}  {'verdict':<10} {'CPU s':>8}")
-    chosen, errors, report = {}, [], []
+    print(f"{'slew ps':>7} {'step ps':>7} {'delay/slew ps':>14} {'constraint ps':>14}  {'verdict':<11} {'CPU s':>8}")
+    chosen, errors, report = {kind: {} for kind in KINDS}, [], []
     for slew in slews:
         reference = measured[(REFERENCE, slew)]
         print(table_line(slew, REFERENCE, None, None, "reference", reference.seconds))
@@ -261,13 +273,14 @@ def study(config, corner, cell_name):
                 print(table_line(slew, step, verdict.worst_figure and verdict.worst_figure[1],
                                  verdict.worst_constraint and verdict.worst_constraint[1], verdict_word(verdict),
                                  entry.seconds))
-            chosen[slew] = pick(slew, list(verdicts.values()))
+            for kind in KINDS:
+                chosen[kind][slew] = pick(slew, list(verdicts.values()), kind)
         except FlowError as failure:
             error = str(failure)
             errors.append(error)
             print(f"error: {error}", flush=True)
         report.append({
-            "slew_ps": ps(slew), "chosen_ps": ps(chosen.get(slew)), "error": error,
+            "slew_ps": ps(slew), "chosen_ps": {kind: ps(chosen[kind].get(slew)) for kind in KINDS}, "error": error,
             "steps": [step_record(step, measured[(step, slew)], records[(step, slew)], verdicts.get(step))
                       for step in steps],
         })
@@ -278,10 +291,11 @@ def study(config, corner, cell_name):
 
     ngspice_seconds = sum(record.get("cpu_s", 0.0) for group in records.values() for record in group)
     failed_runs = sum("failure" in record for group in records.values() for record in group)
-    line = None
+    lines = None
     if not errors:
-        line = "max_step_ps = [" + ", ".join(f"[{slew * 1e12:g}, {chosen[slew] * 1e12:g}]" for slew in slews) + "]"
-        print(line)
+        lines = [f"{key} = [" + ", ".join(f"[{slew * 1e12:g}, {chosen[kind][slew] * 1e12:g}]" for slew in slews) + "]"
+                 for key, kind in (("max_step_ps", "figures"), ("constraint_max_step_ps", "constraints"))]
+        print("\n".join(lines))
     print(f"CPU: {ngspice_seconds:.0f} s in ngspice, {failed_runs} runs failed", flush=True)
 
     out = Path(config["build"]) / "step-study"
@@ -294,7 +308,7 @@ def study(config, corner, cell_name):
                    "constraint_ps": ps(CONSTRAINT_FLOOR)},
         "delay_loads_ff": [round(load * 1e15, 6) for load in loads],
         "constraint_load_ff": round(constraint_load * 1e15, 6),
-        "slews": report, "max_step_ps": line,
+        "slews": report, "chosen": lines,
         "cpu_s": round(ngspice_seconds, 1),
         "failed_runs": failed_runs,
     }, indent=1) + "\n")

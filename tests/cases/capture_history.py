@@ -41,7 +41,7 @@ def main():
     folder = Path("build/probes/capture_history")
     netlist, paths = netlists(config, CELL, folder)
     header = kit.read_header(flowconfig.kit_path(config, "liberty", "tt"))
-    bench = make_bench(config, "tt", cells.find(CELL), netlist, paths["wrapped"], header).at(SLEW, SLEW)
+    bench = make_bench(config, "tt", cells.find(CELL), netlist, paths["wrapped"], header).at_constraint(SLEW, SLEW)
     if len(sys.argv) > 1:
         bench = dataclasses.replace(bench, max_step=float(sys.argv[1]) * 1e-12)
     if len(sys.argv) > 2:
