@@ -63,7 +63,8 @@ names the test that covers it.
        doubles up to a fixed count. A bracket that never closes is an error.
      - ``tests/test_constraint.py``: ``test_bracket_doubles_once``, ``test_bracket_that_never_closes``,
        ``test_last_doubling`` and ``test_bisection_against_a_sweep`` (a 0.1 ps sweep at one entry of each table,
-       within 0.2 ps). The sample's 196 entries are searched in every CI run.
+       within 0.2 ps). The sample's 196 searches are run in every CI run, each starting at a value predicted
+       from finished entries (row 26).
    * - 7
      - 48 training samples over 28 inputs, with few points where the 0.99865 quantile lies.
      - high
@@ -157,7 +158,8 @@ names the test that covers it.
        entry (about 41 s a sample at 5 entries, 74 s at the 9 entries of row 13). The budget is recomputed
        with constraints included, and the CI sample counts are set from it before training is built.
      - The fresh search is built. Its measured cost per capture, transient and entry is in the README's budget
-       table. The aged search and the sample counts of training are not built yet.
+       table (row 26 has how it was brought within its row). The aged search and the sample counts of training
+       are not built yet.
    * - 18
      - The shift gate on setup and hold. An aged setup 0.6 ps above fresh gets 0.06 ps of allowed error, but
        searches that stop at 0.1 ps can be 0.1 ps off with an exact surrogate, and a noise floor from halving the
@@ -222,3 +224,32 @@ names the test that covers it.
        CPU-s against 8.7 and 21.1 CPU-s at the default.
      - ``python tests/cases/capture_history.py 2 1e-12`` against ``... 2 1e-10`` at commit 6a739c7, and the step
        study's reference runs, which now end.
+   * - 25
+     - Setup and hold depend on the timing of the capture slot itself. At constrained and related slew 40 ps, a
+       clock rest of 100, 150, 250, 400 and 800 ps before the measured edge gave setup rise 9.232, 9.302, 9.386,
+       9.463 and 9.571 ps and hold rise -4.594, -4.681, -4.784, -4.881 and -5.026 ps, and an initialising pulse
+       of 45, 60, 80 and 120 ps gave setup fall -1.731, -1.626, -1.542 and -1.428 ps. Neither had settled at
+       the longest value tried, so a slot cut short to save time would move every value.
+     - medium
+     - The pulse (60 ps) and the rest (150 ps) are part of the definition of every fresh and aged value and are
+       the same in every run. Only parts of the slot that moved the four values by at most 0.02 ps were cut: the
+       data's set-up before each initialising pulse (50 to 30 ps, at most 0.019 ps), the gap between side events
+       (40 to 15 ps, 0.0004 ps) and the probe's settling time after the measured edge (150 to 60 ps, 0.003 ps).
+       The node inside the cell that keeps this memory was not looked for.
+     - ``python tests/cases/slot_timing.py HELD=100,150,250,400,800 PULSE=45,60,80,120`` and
+       ``... INIT_SETUP=50,30 GAP=40,15 SETTLE=150,60`` at commit 7490756.
+   * - 26
+     - The fresh DFFHQNx1 at tt took 54.5 ngspice CPU-min against the architecture's 20. The step study held
+       1 ps at every slew where the budget assumed 2 ps, a capture spanned about 0.8 ns, and a search from its
+       neighbours' values plus and minus 2 ps took 9.9 captures.
+     - high
+     - Each search starts at a value extrapolated from finished entries: the plane through the finished square
+       off the centre's row and column (plus and minus 0.15 ps), the parabola through three entries on them
+       (0.35 ps), the centre's value next to it (1 ps). The half-widths were set by replaying the bisection
+       on the committed tables of the sample before this change, outside the repository. The step study
+       judges captures by the constraints alone, which hold at 1.5 ps at the smallest and largest slew and at
+       3 ps at the middle one, and a slew between two studied ones takes the lesser step. The slot was
+       shortened as row 25 allows.
+     - ``make sample`` at commit 7490756: 16.3 ngspice CPU-min, 1194 captures for 196 searches. The
+       predictions by ``tests/test_constraint.py::test_prediction_*`` and ``tests/test_fresh.py``, the step rule
+       by ``tests/test_characterise.py::test_max_step_between_unequal_neighbours``.

@@ -103,10 +103,11 @@ def test_failing_smaller_step_blocks_larger():
 
 def test_unequal_lists_in_both_orders():
     pairs = [(3, True), (0.2, True), (8, False), (1, True), (5, True), (0.5, True), (2, True)]
-    picked = {stepstudy.pick(40 * PS, verdicts(order), "figures") for order in (pairs, list(reversed(pairs)), sorted(pairs))}
-    assert picked == {5 * PS}
+    orders = (pairs, list(reversed(pairs)), sorted(pairs))
+    assert {stepstudy.pick(40 * PS, verdicts(order), "figures") for order in orders} == {5 * PS}
     shorter = [(2, True), (0.5, True)]
-    assert stepstudy.pick(40 * PS, verdicts(shorter), "figures") == stepstudy.pick(40 * PS, verdicts(reversed(shorter)), "figures") == 2 * PS
+    for order in (shorter, list(reversed(shorter))):
+        assert stepstudy.pick(40 * PS, verdicts(order), "figures") == 2 * PS
 
 
 def test_none_holding_names_the_slew():
