@@ -89,9 +89,9 @@ Measured on this machine (8 cores). Every budget is a count of runs times a meas
 | fresh DFFHQNx1 at tt, all tables | 49 + 6 runs and 49 entries | 16.3 CPU-min against the architecture's 20, in 174 s wall | same run |
 | tests (`make test`) | 181 tests, 48 ngspice runs | 1.9 CPU-min, 82 s wall | `pytest` at commit 7490756 |
 | step study (not in CI) | 87 candidate runs and 12 reference searches | 37 CPU-min | `python -m ilex step-study` at commit 7490756 |
-| CI on a clean clone, with an empty HOME | venv, tests, sample, signoff with one fault | CIFIGURES | CIRUN |
+| CI on a clean clone, with an empty HOME | venv, 181 tests, sample, signoff with one fault; 376 ngspice runs | 20.0 CPU-min, 381 s wall | `bash .ci/run` on a clean clone of commit 0e1b6e0 |
 
-CI has not been run on a 2-core machine. Its CICPU CPU-min of ngspice would take about CIHALF min of two cores, inside the specification's 60 min and the architecture's 90 CPU-min for CI.
+CI has not been run on a 2-core machine. Its 20.0 CPU-min of ngspice would take about 10 min of two cores, inside the specification's 60 min and the architecture's 90 CPU-min for CI.
 
 The fresh cell was at 54.5 CPU-min at commit 22384cb (review row 26). Three changes brought it within its row. A search now starts at a value extrapolated from finished entries and takes 5.6 captures on average (1194 less the 98 relaxed captures, over 196 tables) where it took 9.9. Captures take the step that the constraints hold (1.5 ps, 3 ps at the 40 ps slew) rather than the 1 ps that delays need. The slot lost the parts that do not move the values (review row 25), so a setup capture at 40 ps slews spans 0.56 ns where it spanned 0.74 ns.
 
