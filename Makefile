@@ -5,7 +5,7 @@ VENV ?= .venv
 PY := $(VENV)/bin/python
 CONFIG ?= configs/ci.toml
 
-.PHONY: sample test check-wrapper signoff clean
+.PHONY: sample test check-wrapper check-charged check-duty signoff clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -21,6 +21,12 @@ test: $(VENV)/installed
 
 check-wrapper: $(VENV)/installed
 	$(PY) -m ilex check-wrapper --config $(CONFIG)
+
+check-charged: $(VENV)/installed
+	$(PY) -m ilex check-charged --config $(CONFIG)
+
+check-duty: $(VENV)/installed
+	$(PY) -m ilex check-duty --config $(CONFIG)
 
 signoff: sample
 	signoff run signoff/sample-fresh.toml

@@ -5,16 +5,24 @@ import sys
 
 from . import FlowError, config as flowconfig
 from . import checks
+from .ageing import configuration, mean
 from .characterise import fresh, stepstudy
+
+
+# the DC test phase of the all-charged check
+CHARGED = "tests/cases/all-charged.toml"
+# the asymmetric test workload of the duty check
+DUTY = "tests/cases/asymmetric.toml"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ilex")
-    parser.add_argument("step", choices=["netlist", "fresh", "check-wrapper", "step-study"])
+    parser.add_argument("step", choices=["netlist", "fresh", "check-wrapper", "check-charged", "check-duty", "step-study", "ageing", "calibration"])
     parser.add_argument("--config", default="configs/ci.toml")
     parser.add_argument("--corner", action="append", help="default: the configuration's corners")
     parser.add_argument("--cell", action="append", help="default: the configuration's cells")
     parser.add_argument("--workers", type=int, help="ngspice runs at once; default: the configuration's")
+    parser.add_argument("--ageing", action="append", help="ageing configuration; default: the configuration's")
     args = parser.parse_args(argv)
 
     failures = []
@@ -24,9 +32,35 @@ def main(argv=None):
             if args.workers < 1:
                 raise FlowError("--workers takes a count of 1 or more")
             config["simulation"]["workers"] = args.workers
+        ageing = args.ageing or config["ageing"]
+        if args.step == "calibration":
+            for path in ageing:
+                found = configuration.load(path)
+                print(f"{found.name}: mean shift after ten years of DC at 0.7 V and 125 C: pFET "
+                      f"{mean.calibration(found, 'p'):.2f} mV, nFET {mean.calibration(found, 'n'):.2f} mV")
+            return 0
         for cell in args.cell or config["cells"]:
             if args.step == "netlist":
                 fresh.netlists(config, cell)
+                continue
+            if args.step == "check-charged":
+                for corner in args.corner or config["corners"]:
+                    folder = f"{config['build']}/checks/charged/{corner}/{cell}"
+                    for path in args.ageing or [CHARGED]:
+                        for comparison in checks.all_charged_check(config, corner, cell, path, folder):
+                            print(comparison.line(), flush=True)
+                            if not comparison.passed:
+                                failures.append(comparison.line())
+                continue
+            if args.step == "check-duty":
+                for corner in args.corner or config["corners"]:
+                    folder = f"{config['build']}/checks/duty/{corner}/{cell}"
+                    for path in args.ageing or [DUTY]:
+                        comparisons, _ = checks.duty_check(config, corner, cell, path, folder)
+                        for comparison in comparisons:
+                            print(comparison.line(), flush=True)
+                            if not comparison.passed:
+                                failures.append(comparison.line())
                 continue
             if args.step == "check-wrapper":
                 for corner in args.corner or config["corners"]:
@@ -36,6 +70,14 @@ def main(argv=None):
                         print(comparison.line(), flush=True)
                         if not comparison.passed:
                             failures.append(comparison.line())
+                continue
+            if args.step == "ageing":
+                for corner in args.corner or config["corners"]:
+                    try:
+                        print(f"ageing {cell} {corner}: {mean.characterise(config, ageing, corner, cell)}", flush=True)
+                    except FlowError as error:
+                        failures.append(str(error))
+                        print(f"error: {error}", file=sys.stderr, flush=True)
                 continue
             if args.step == "step-study":
                 for corner in args.corner or config["corners"]:

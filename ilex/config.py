@@ -6,7 +6,7 @@ from pathlib import Path
 from . import FlowError
 
 KEYS = {
-    "": {"name", "cells", "corners", "build", "kit", "corner", "simulation"},
+    "": {"name", "cells", "corners", "build", "ageing", "kit", "corner", "simulation"},
     "kit": {"netlist", "models", "osdi", "liberty", "lef"},
     "simulation": {"workers", "max_step_ps", "constraint_max_step_ps", "side_slew_ps", "capacitance_slew_ps", "reltol", "abstol"},
     "corner.*": {"process"},
@@ -40,6 +40,8 @@ def load(path):
     for name in data["corners"]:
         if name not in data["corner"]:
             raise FlowError(f"{path}: corner {name} has no [corner.{name}] table")
+    if not isinstance(data["ageing"], list) or not all(isinstance(item, str) and item for item in data["ageing"]):
+        raise FlowError(f"{path}: ageing must list ageing configuration files")
     simulation = data["simulation"]
     for key in ("max_step_ps", "constraint_max_step_ps"):
         steps = simulation[key]

@@ -266,3 +266,30 @@ def cell_area(path, cell):
     if not size:
         raise FlowError(f"{path}: MACRO {cell} has no SIZE")
     return round(float(size.group(1)) * float(size.group(2)), 6)
+
+
+# Model cards
+
+def model_parameter(path, model, name):
+    """One number of a model card in a kit model file, in SI units as written there."""
+    text = read_file(path, "model file")
+    card = re.search(rf"^\.model\s+{re.escape(model)}\s.*?(?=^\.model|\Z)", text, re.M | re.S | re.I)
+    if not card:
+        raise FlowError(f"{path}: no model card {model}")
+    found = re.findall(rf"(?<![\w])({re.escape(name)})\s*=\s*([-+0-9.eE]+)", card.group(0), re.I)
+    if len(found) != 1:
+        raise FlowError(f"{path}: card {model} has {len(found)} values of {name}, expected one")
+    try:
+        return float(found[0][1])
+    except ValueError:
+        raise FlowError(f"{path}: card {model} has {name} = {found[0][1]!r}, not a number") from None
+
+
+def gate_area(path, device):
+    """(W, L) of a FinFET in nm: W = nfin (2 hfin + tfin) from the device's card, L from its instance."""
+    hfin = model_parameter(path, device.model, "hfin")
+    tfin = model_parameter(path, device.model, "tfin")
+    if hfin <= 0 or tfin <= 0 or device.length <= 0 or device.nfin < 1:
+        raise FlowError(f"device {device.name}: no gate area from hfin {hfin:g}, tfin {tfin:g}, "
+                        f"l {device.length:g}, nfin {device.nfin}")
+    return device.nfin * (2 * hfin + tfin) * 1e9, device.length * 1e9

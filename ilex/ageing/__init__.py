@@ -1,0 +1,1 @@
+"""Defect-centric BTI ageing of cell timing."""

@@ -1,0 +1,22 @@
+* @title@
+.include "@models@"
+.include "@netlist@"
+.temp @temp@
+.option @options@
+
+vvdd vdd 0 @vdd@
+vvss vss 0 0
+@sources@
+
+xdut @ports@ @cell@ @shifts@
+@measures@
+
+* every device's terminals written out for the duty factors, so no .meas
+.control
+tran @step@ @stop@ 0 @max_step@ uic
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata @waveforms@ @vectors@
+.endc
+.end
