@@ -15,6 +15,7 @@ $(VENV)/installed: pyproject.toml
 
 sample: $(VENV)/installed
 	$(PY) -m ilex fresh --config $(CONFIG)
+	$(PY) -m ilex ageing --config $(CONFIG)
 
 test: $(VENV)/installed
 	$(PY) -m pytest -q

@@ -47,8 +47,9 @@ names the test that covers it.
      - high
      - Stimulus follows each cell's place in the counter, a device that does not switch is DC with exact
        single-level relaxation, and a NaN is an error.
-     - Not built yet. Occupancy tests against Markov integration and a stress test on ICGx2 under gated-idle will
-       cover it.
+     - Built for DFFHQNx1: ``tests/test_stress.py`` (a held register gives every device a DC level) and
+       ``tests/test_occupancy.py`` (duty 0 and 1 exact, a square wave against direct Markov integration, NaN
+       rejected). The stress stimulus of ICGx2 stands with its row in ``signoff/pending``.
    * - 5
      - One aged library at the upper quantile makes clock-to-Q slow for hold too, so hold slack seems to improve
        with ageing.
@@ -89,8 +90,10 @@ names the test that covers it.
      - medium
      - The Markov reference integrates each device's gate waveform, the eta check uses a DC test phase, and the
        wrong-tail check compares each view with its quantile-rank runs at a wide cpe entry.
-     - Not built yet, apart from the pFET sign, whose fault entry ``pfet-sign-flipped`` in
-       ``signoff/sample-fresh.toml`` must make ``make check-wrapper`` fail on the patched copy.
+     - The fault entries ``pfet-sign-flipped``, ``eta-off-by-1000`` and ``df-swapped`` in
+       ``signoff/sample-fresh.toml`` must make ``make check-wrapper``, ``make check-charged`` and
+       ``make check-duty`` fail on the patched copy (3 of 3 caught at commit 74da43f). The wrong-tail fault is not
+       built yet.
    * - 11
      - Delay runs with a maximum step of exactly 0.5 ps stopped with "timestep too small" at the stop time in 2 of
        49 entries of DFFHQNx1 at tt, and the plain netlist did the same. No stop time we tried between 1.26 and
@@ -137,8 +140,10 @@ names the test that covers it.
      - high
      - In each gated phase, step 3 runs the cell for both held values, the cell is aged for each, and each view
        takes the worse of the two results per entry.
-     - Not built yet. The rule stands with the gated-idle row of ``signoff/pending``. The run that showed the
-       case is ``python tests/cases/held_state_stress.py``.
+     - Built: ``python -m ilex ageing`` runs the gated phase of gated-idle for both held values and ages the cell
+       for each (README, the tables of gated-idle). ``tests/test_stress.py`` checks one held run. The views that
+       take the worse of the two are not built yet. The run that showed the case is
+       ``python tests/cases/held_state_stress.py``.
    * - 16
      - The unseen-point gate of 5 % or 2 ps on the aged value lets through an error as large as the shift that
        the study compares. With a 40 ps fresh delay, a 3.0 ps true cpe shift and a surrogate that predicts
@@ -253,3 +258,16 @@ names the test that covers it.
      - ``make sample`` at commit 7490756: 16.3 ngspice CPU-min, 1194 captures for 196 searches. The
        predictions by ``tests/test_constraint.py::test_prediction_*`` and ``tests/test_fresh.py``, the step rule
        by ``tests/test_characterise.py::test_max_step_between_unequal_neighbours``.
+   * - 27
+     - The closed form of the thesis sees a switching gate as two levels and a duty factor, and misses its edges.
+       Under the asymmetric test workload (1 GHz, 20 % clock duty, 25 ps edges) it put the aged CLK to QN 0.242
+       and 0.292 ps below a reference chain that integrates the Markov equation over the gate waveforms, that is
+       5.2 % and 11.5 % of the chain's ageing (rise, fall). The duty check's first bound, 10 % of that ageing,
+       failed on the fall edge with the model as specified.
+     - medium
+     - The bound is 25 % of the chain's ageing, set between the abstraction error above and the smallest error
+       of the planted DF swap (49 % and 207 %, 2.235 and 5.254 ps), so the check tells the two apart with about
+       a factor of two each way. The abstraction itself stays as the thesis gives it. At 50 % duty and 1 GHz, as
+       in both configurations, its error on the sample was not measured.
+     - ``make check-duty`` at commit 74da43f, and the same on a copy with ``tests/faults/df_swapped.patch``
+       applied.

@@ -2,7 +2,7 @@
 
 We age the timing of ASAP7 sequential cells with the defect-centric BTI model and write the aged Liberty that sign-off reads. Every cell is taken from the kit's transistor netlist, each transistor gets a threshold-shift source in series with its gate, and the cell is characterised in ngspice, fresh at zero shift and aged with shifts drawn three ways (deterministic mean, Normal with matched moments, compound Poisson-Exponential). Every number in a table comes from our own ngspice runs. The kit's shipped Liberty is read only for its header (units, thresholds, index grids, driver waveform) and as the reference that sign-off compares against.
 
-What is built so far is the fresh DFFHQNx1 at the tt corner, which is the CI sample. Everything of the specification that is not built yet is listed by name in `signoff/pending`.
+What is built so far is the fresh DFFHQNx1 at the tt corner, which is the CI sample, and its ageing by the mean method at one reference entry under both ageing configurations. Everything of the specification that is not built yet is listed by name in `signoff/pending`.
 
 ## Set-up and use
 
@@ -10,10 +10,10 @@ Two commands do all set-up on a fresh machine, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make sample` | makes the venv in `.venv` and runs the main job on its default configuration (`configs/ci.toml`): the fresh DFFHQNx1 at tt, written to `build/fresh/tt/` |
+| `make sample` | makes the venv in `.venv` and runs the main job on its default configuration (`configs/ci.toml`): the fresh DFFHQNx1 at tt, written to `build/fresh/tt/`, and its mean-method ageing at one reference entry, written to `build/ageing/tt/` |
 | `make test` | makes the venv and runs the tests (`pytest`) |
 
-`make signoff` runs `signoff run signoff/sample-fresh.toml` on the sample, and `make check-wrapper` runs the wrapper's own checks. CI (`.ci/run`) runs the tests, builds the sample from scratch and signs it off.
+`make signoff` runs `signoff run signoff/sample-fresh.toml` on the sample. `make check-wrapper`, `make check-charged` and `make check-duty` run our own checks of the wrapper and of the ageing path. CI (`.ci/run`) runs the tests, builds the sample from scratch and signs it off.
 
 The project needs these tools on the machine. They are not installed by the project.
 
@@ -37,12 +37,15 @@ The flow runs as steps under `.venv/bin/python -m ilex STEP --config configs/NAM
 | fresh | `ilex/characterise/` | `build/fresh/CORNER/CELL.lib` and a `.json` record of the run, or `CELL.failed` naming each failed entry |
 | check-wrapper | `ilex/checks.py` | comparisons printed, decks under `build/checks/` |
 | step-study | `ilex/characterise/stepstudy.py` | the step table printed, figures in `build/step-study/CELL-CORNER.json` (not run in CI) |
+| ageing | `ilex/ageing/` | stress, occupancy and the mean method's aged arcs at one reference entry in `build/ageing/CORNER/CELL.json` and `.md` |
+| calibration | `ilex/ageing/mean.py` | the mean shift of each ageing configuration after ten years of DC at 0.7 V and 125 C, printed |
+| check-charged, check-duty | `ilex/checks.py` | comparisons printed, decks under `build/checks/` |
 
 The kit's `.sp` holds each cell with its Calibre parasitic children. `kit.py` pulls out the cell and its children, joins continuation lines, drops the `$` annotations, and turns each `M` device into an OSDI `N` instance without `W` (the fin count sets the width). The wrapper puts `Vbti_k g gk dc {sign*dvth_k}` in series with every gate, with sign +1 for an nFET (the gate it sees is lowered) and -1 for a pFET (raised), so a positive shift slows both. The shifts are parameters of the wrapped subcircuit, zero by default, and a deck sets them on the instance line.
 
 Deck templates are plain ngspice decks in `ilex/decks/` with `@name@` placeholders. A delay run of a clocked arc stores one level with an initialising clock edge (the flip-flop has no easy operating point, so every transient starts with `uic`), then gives two measured clock edges with the table's input slew, the first making the output rise and the second making it fall. Measured edges follow the header's normalized driver waveform scaled to the slew. Edges that only set a state are straight ramps of the side slew (20 ps), because each of the driver waveform's seventeen corners is a breakpoint at which ngspice restarts its step. Delay is measured at the header's delay thresholds and slew between its slew thresholds, divided by `slew_derate_from_library`. An output that does not reach within 10 % of its new rail, or a failed measure, is an error for that entry, and a cell with any failed entry is left out of the written library. Pin capacitance is the charge the driver delivers over one edge divided by the swing, in every listed side state (the output holds still in each), and the greatest is written. Runs go through one process pool with one folder a worker, `set num_threads=1` and fixed counts.
 
-The maximum transient step depends on the slews of the run's measured edges. `configs/ci.toml` lists a step for the smallest, middle and largest slew of the delay grid, chosen by `python -m ilex step-study` (see Results): `max_step_ps` for delay, slew and capacitance runs, held to the delays and slews, and `constraint_max_step_ps` for the captures of setup and hold searches, held to the constraints. An edge takes the step of the largest listed slew at or below its own, and a run takes the least step over its measured edges.
+The maximum transient step depends on the slews of the run's measured edges. `configs/ci.toml` lists a step for the smallest, middle and largest slew of the delay grid, chosen by `python -m ilex step-study` (see Results): `max_step_ps` for delay, slew and capacitance runs, held to the delays and slews, and `constraint_max_step_ps` for the captures of setup and hold searches, held to the constraints. An edge at a listed slew takes its step, one between two listed slews the lesser of their two, and one beyond the list the step of its end. A run takes the least step over its measured edges.
 
 ### Setup and hold
 
@@ -53,6 +56,108 @@ The four tables of one entry are searched together, and each round of the search
 The values depend on the slot's own timing. They move by about 0.1 ps for each doubling of the initialising clock pulse (60 ps) or of the clock's rest before the measured edge (150 ps), and neither has settled at 800 ps (review row 25). Both are part of the definition of every value, fresh and aged, and are the same in every run.
 
 A latch is searched through the same code. Its transparent phase is the clock's idle level, the push-out is timed from the data edge against the transparent D to Q delay, a setup step passes only if Q still holds the new value after the closing edge, and a hold step passes while Q's swing away from the held level stays under 10 % of VDD. The latch rule is tested on DLLx1 at one entry. No latch is in the written library yet.
+
+## Ageing: workload, stress and occupancy
+
+An ageing configuration (`configs/ten-year-always-on.toml`, `configs/gated-idle.toml`) holds every parameter of the defect model: per polarity the defect density, the mean impact at unit gate area and tinv, the mean and Cholesky factor of the eight kinetic coefficients with the population averaged over and its seed, the workload phases with their repeat count, and the study's quantile, draws and seeds. Every number in them is an assumption of the study, not kit data. The two share their defects and kinetics and differ only in the workload: ten years with the clock enable on, or each day one hour on and 23 hours gated, 3653 times. They are calibrated so that ten years of DC at 0.7 V and 125 C give a mean pFET shift of 49.80 mV (nFET 24.95 mV), near the 50 mV mean degradation margin of the BTI variability thesis (Section 8.2), from the thesis's FinFET impact of 4.6 mV at 1400 nm^2 (Table 7.2). `python -m ilex calibration` prints that figure. The loader (`ilex/ageing/configuration.py`) rejects an unknown or missing key, a negative duration or density, a clock duty or data activity outside [0, 1] and a non-positive tinv, naming the key.
+
+Step 3 (`ilex/ageing/stress.py`) runs the fresh cell for 16 cycles of each phase with the stimulus of its place in the counter. DFFHQNx1 is a register behind the clock gate, so an enabled phase gives it the running clock and data that changes in a seeded share of the cycles equal to the data activity, and a gated phase holds its clock low while it holds one value. Every gated phase runs once for each held value, and both results go on. A device is under stress while its gate bias (gate to source for an nFET, source to gate for a pFET, the source being the lower or higher channel end) is above VDD/2. A device that crosses that level gets its duty factor DF, frequency f, and mean biases VH and VL while stressed and not. One that never crosses it gets its mean bias as a DC level.
+
+Step 4 (`ilex/ageing/kinetics.py`, `occupancy.py`) follows Algorithm 5 of the thesis. Each defect of the fixed-seed population has capture and emission times `tau = exp(a + b V/tinv + c/T + d V/(tinv T))`. A switching phase is the closed form of Equations 5.35 to 5.37, which is exactly the periodic steady state at the end of a stress part, and a DC phase is exact single-level relaxation. Phases and repeats chain through Equation 5.38, composed into one affine map and raised to the repeat count in closed form. The steady state at zero bias and the first phase's temperature is subtracted, and `expm1` and `log1p` keep duty 0 and 1 and extreme time constants exact. Each device gets `N_T = nd W L <P - P0>`, with `W = nfin (2 hfin + tfin)` from the kit's model card, and `eta = eta_area / (W L)`. The mean method shifts each device by `eta N_T`.
+
+`python -m ilex ageing` (part of `make sample`) runs steps 3 and 4 for both configurations and simulates CLK to QN at the centre of the delay table and the four setup and hold values at the centre of the constraint table, fresh and with the mean shifts, side by side. Each aged search starts 0.35 ps either side of the fresh value. It writes `build/ageing/tt/DFFHQNx1_ASAP7_75t_R.json` and the tables below, committed as `results/ageing/tt/DFFHQNx1_ASAP7_75t_R.md`. Each row gives a device's stress per phase (DF while switching, the DC level otherwise), its N_T and its shift. The aged setup and hold values come from the same search as the fresh ones. No aged value was compared with a sweep.
+
+#### Configuration ten-year-always-on
+
+| device | run | N_T | shift mV |
+|---|---|---|---|
+| M0 (n, 2 fins) | DF 0.500 | 8.20 | 18.73 |
+| M1 (n, 2 fins) | DF 0.500 | 8.20 | 18.72 |
+| M2 (n, 3 fins) | DF 0.625 | 13.06 | 19.88 |
+| M3 (n, 3 fins) | DF 0.316 | 11.41 | 17.37 |
+| M4 (n, 1 fin) | DF 0.314 | 3.84 | 17.54 |
+| M5 (n, 1 fin) | DF 0.626 | 4.38 | 20.02 |
+| M6 (n, 1 fin) | DF 0.375 | 3.92 | 17.89 |
+| M7 (n, 1 fin) | DF 0.188 | 3.38 | 15.41 |
+| M8 (n, 1 fin) | DF 0.189 | 3.57 | 16.30 |
+| M9 (n, 1 fin) | DF 0.380 | 3.94 | 18.01 |
+| M10 (n, 1 fin) | DF 0.622 | 4.33 | 19.77 |
+| M11 (n, 3 fins) | DF 0.622 | 12.98 | 19.77 |
+| M12 (p, 2 fins) | DF 0.501 | 16.45 | 37.57 |
+| M13 (p, 2 fins) | DF 0.502 | 16.50 | 37.68 |
+| M14 (p, 3 fins) | DF 0.375 | 23.44 | 35.68 |
+| M15 (p, 3 fins) | DF 0.190 | 20.74 | 31.58 |
+| M16 (p, 1 fin) | DF 0.189 | 7.17 | 32.76 |
+| M17 (p, 1 fin) | DF 0.375 | 7.87 | 35.93 |
+| M18 (p, 1 fin) | DF 0.626 | 8.72 | 39.84 |
+| M19 (p, 1 fin) | DF 0.318 | 7.41 | 33.83 |
+| M20 (p, 1 fin) | DF 0.310 | 7.66 | 34.98 |
+| M21 (p, 1 fin) | DF 0.620 | 8.77 | 40.05 |
+| M22 (p, 1 fin) | DF 0.378 | 7.81 | 35.67 |
+| M23 (p, 3 fins) | DF 0.378 | 23.42 | 35.66 |
+
+| arc | fresh ps | aged - fresh ps, enabled |
+|---|---|---|
+| cell_rise | 87.607 | +9.977 |
+| cell_fall | 87.367 | +9.087 |
+| rise_transition | 62.218 | +6.068 |
+| fall_transition | 55.219 | +3.606 |
+| setup_rise | 9.303 | +1.749 |
+| setup_fall | -1.626 | +0.768 |
+| hold_rise | -4.681 | -0.830 |
+| hold_fall | 16.934 | -0.241 |
+
+#### Configuration gated-idle
+
+| device | active, held 0 | gated, held 0 | N_T, held 0 | shift mV, held 0 | active, held 1 | gated, held 1 | N_T, held 1 | shift mV, held 1 |
+|---|---|---|---|---|---|---|---|---|
+| M0 (n, 2 fins) | DF 0.500 | DC 0.00 V | 2.23 | 5.09 | DF 0.500 | DC 0.00 V | 2.23 | 5.09 |
+| M1 (n, 2 fins) | DF 0.500 | DC 0.70 V | 10.79 | 24.65 | DF 0.500 | DC 0.70 V | 10.79 | 24.65 |
+| M2 (n, 3 fins) | DF 0.625 | DC 0.00 V | 3.54 | 5.40 | DF 0.625 | DC 0.70 V | 16.23 | 24.71 |
+| M3 (n, 3 fins) | DF 0.316 | DC 0.08 V | 3.85 | 5.86 | DF 0.316 | DC 0.70 V | 16.17 | 24.62 |
+| M4 (n, 1 fin) | DF 0.314 | DC 0.00 V | 1.03 | 4.68 | DF 0.314 | DC 0.00 V | 1.03 | 4.68 |
+| M5 (n, 1 fin) | DF 0.626 | DC 0.00 V | 1.17 | 5.36 | DF 0.626 | DC 0.70 V | 5.42 | 24.73 |
+| M6 (n, 1 fin) | DF 0.375 | DC 0.70 V | 5.38 | 24.58 | DF 0.375 | DC 0.00 V | 1.08 | 4.95 |
+| M7 (n, 1 fin) | DF 0.188 | DC 0.00 V | 0.91 | 4.16 | DF 0.188 | DC 0.00 V | 0.91 | 4.16 |
+| M8 (n, 1 fin) | DF 0.189 | DC 0.70 V | 5.39 | 24.62 | DF 0.189 | DC 0.09 V | 1.21 | 5.55 |
+| M9 (n, 1 fin) | DF 0.380 | DC 0.70 V | 5.39 | 24.61 | DF 0.380 | DC 0.00 V | 1.08 | 4.93 |
+| M10 (n, 1 fin) | DF 0.622 | DC 0.00 V | 1.17 | 5.33 | DF 0.622 | DC 0.70 V | 5.41 | 24.71 |
+| M11 (n, 3 fins) | DF 0.622 | DC 0.00 V | 3.50 | 5.33 | DF 0.622 | DC 0.70 V | 16.23 | 24.71 |
+| M12 (p, 2 fins) | DF 0.501 | DC 0.70 V | 21.55 | 49.21 | DF 0.501 | DC 0.70 V | 21.55 | 49.21 |
+| M13 (p, 2 fins) | DF 0.502 | DC 0.00 V | 4.55 | 10.39 | DF 0.502 | DC 0.00 V | 4.55 | 10.39 |
+| M14 (p, 3 fins) | DF 0.375 | DC 0.70 V | 32.23 | 49.07 | DF 0.375 | DC 0.00 V | 6.57 | 10.00 |
+| M15 (p, 3 fins) | DF 0.190 | DC 0.70 V | 32.21 | 49.03 | DF 0.190 | DC 0.04 V | 6.34 | 9.66 |
+| M16 (p, 1 fin) | DF 0.189 | DC 0.00 V | 1.91 | 8.70 | DF 0.189 | DC 0.00 V | 1.91 | 8.70 |
+| M17 (p, 1 fin) | DF 0.375 | DC 0.70 V | 10.75 | 49.12 | DF 0.375 | DC 0.00 V | 2.18 | 9.97 |
+| M18 (p, 1 fin) | DF 0.626 | DC 0.00 V | 2.40 | 10.96 | DF 0.626 | DC 0.70 V | 10.80 | 49.33 |
+| M19 (p, 1 fin) | DF 0.318 | DC 0.00 V | 2.04 | 9.31 | DF 0.318 | DC 0.00 V | 2.04 | 9.31 |
+| M20 (p, 1 fin) | DF 0.310 | DC 0.05 V | 2.38 | 10.86 | DF 0.310 | DC 0.70 V | 10.76 | 49.13 |
+| M21 (p, 1 fin) | DF 0.620 | DC 0.00 V | 2.39 | 10.94 | DF 0.620 | DC 0.70 V | 10.81 | 49.37 |
+| M22 (p, 1 fin) | DF 0.378 | DC 0.70 V | 10.75 | 49.09 | DF 0.378 | DC 0.00 V | 2.17 | 9.93 |
+| M23 (p, 3 fins) | DF 0.378 | DC 0.70 V | 32.25 | 49.09 | DF 0.378 | DC 0.00 V | 6.52 | 9.92 |
+
+| arc | fresh ps | aged - fresh ps, held 0 | aged - fresh ps, held 1 |
+|---|---|---|---|
+| cell_rise | 87.607 | +8.687 | +2.287 |
+| cell_fall | 87.367 | +1.855 | +6.978 |
+| rise_transition | 62.218 | +8.648 | +1.520 |
+| fall_transition | 55.219 | +0.929 | +4.019 |
+| setup_rise | 9.303 | +0.378 | +4.283 |
+| setup_fall | -1.626 | +6.066 | +0.087 |
+| hold_rise | -4.681 | +0.396 | -3.058 |
+| hold_fall | 16.934 | -5.185 | +0.783 |
+
+Delays and slews at 40 ps and 5.76 fF, setup and hold at 40 and 40 ps, from python -m ilex ageing on configs/ci.toml.
+
+Under gated-idle the held value decides which half of the devices sits under DC stress for 23 hours a day, so holding 0 slows QN rising by 8.7 ps and holding 1 slows QN falling by 7.0 ps. Each late and early view will take the worse of the two per entry.
+
+### Checks of the ageing path
+
+| Check | Result | Run |
+|---|---|---|
+| all-charged: CLK to QN at slew 10 ps, 2.88 fF, with the occupancy path's shifts under a DC test phase in which every defect ends charged (`tests/cases/all-charged.toml`), against `nd eta_area` (56.028 mV pFET, 28.014 mV nFET) on both model cards through `dvtshift` (limit 0.1 %) | rise 76.9911 against 76.9911 ps, fall 76.2606 against 76.2605 ps | `make check-charged` at commit 74da43f |
+| duty: the same arc under an asymmetric, time-scaled workload (`tests/cases/asymmetric.toml`, 20 % clock duty), closed form on DF, f, VH and VL against a reference chain that integrates the two-state Markov equation over each device's gate waveform (limit 25 % of the chain's ageing, review row 27) | rise 68.7533 against 68.9950 ps (ageing 4.607 ps), fall 66.8810 against 67.1734 ps (ageing 2.537 ps) | `make check-duty` at commit 74da43f |
+| planted faults: eta 1000 times too small, DF swapped with 1 - DF (`tests/faults/`) | each makes its check fail on both edges; with DF swapped the closed form is 2.235 and 5.254 ps above the chain | `signoff run signoff/sample-fresh.toml` at commit 74da43f (3 of 3 faults caught), and a patched copy for the figures |
 
 ## Results
 
@@ -88,6 +193,7 @@ Measured on this machine (8 cores). Every budget is a count of runs times a meas
 | constraint entry (four tables and two relaxed captures, about 24 captures) | 49 | 17.6 s each, 861 s in all | same run |
 | fresh DFFHQNx1 at tt, all tables | 49 + 6 runs and 49 entries | 16.3 CPU-min against the architecture's 20, in 174 s wall | same run |
 | tests (`make test`) | 181 tests, 48 ngspice runs | 1.9 CPU-min, 82 s wall | `pytest` at commit 7490756 |
+| ageing step, both configurations: 5 stress runs, a fresh and 3 aged reference entries | 43 ngspice runs | 2.06 CPU-min (stress 44 s, fresh 21 s, aged 58 s) | `python -m ilex ageing` at commit 74da43f |
 | step study (not in CI) | 87 candidate runs and 12 reference searches | 37 CPU-min | `python -m ilex step-study` at commit 7490756 |
 | CI on a clean clone, with an empty HOME | venv, 181 tests, sample, signoff with one fault; 376 ngspice runs | 20.0 CPU-min, 381 s wall | `bash .ci/run` on a clean clone of commit 0e1b6e0 |
 
@@ -97,6 +203,6 @@ The fresh cell was at 54.5 CPU-min at commit 22384cb (review row 26). Three chan
 
 ## Sign-off and open items
 
-`signoff/sample-fresh.toml` judges the sample against the kit's own netlist: OpenSTA and Yosys read the Liberty, logic and arcs are simulated again, the kit median is at most 25 %, the committed `results/fresh/tt/DFFHQNx1_ASAP7_75t_R.lib` equals the rebuilt one, and the planted pFET-sign fault (`tests/faults/pfet_sign_flipped.patch`) must make `make check-wrapper` fail. `signoff/pending` lists every cell, arc, corner, ageing configuration, method and fault that is not built yet, and CI prints it.
+`signoff/sample-fresh.toml` judges the sample against the kit's own netlist: OpenSTA and Yosys read the Liberty, logic and arcs are simulated again, the kit median is at most 25 %, the committed `results/fresh/tt/DFFHQNx1_ASAP7_75t_R.lib` equals the rebuilt one, and three planted faults in `tests/faults/` must each make our own check fail on an arc value: the pFET shift sign flipped (`make check-wrapper`), eta 1000 times too small (`make check-charged`) and DF swapped with 1 - DF (`make check-duty`). `signoff/pending` lists every cell, arc, corner, method and fault that is not built yet, and CI prints it.
 
 The project's own review table of the design is `doc/design_review.rst`.
