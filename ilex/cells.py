@@ -88,7 +88,22 @@ DFFHQNx1 = Cell(
     },
 )
 
-CELLS = {cell.name: cell for cell in (DFFHQNx1,)}
+# The clock gate is described only as far as its stress run needs: its pins. It has no arcs yet, so the
+# fresh step refuses it.
+ICGx2 = Cell(
+    name="ICGx2_ASAP7_75t_R",
+    pins=(
+        Pin("CLK", "input", clock=True),
+        Pin("ENA", "input"),
+        Pin("SE", "input"),
+        Pin("GCLK", "output"),
+    ),
+    state={},
+    arcs=(),
+    capacitance_states={},
+)
+
+CELLS = {cell.name: cell for cell in (DFFHQNx1, ICGx2)}
 
 
 def find(name):

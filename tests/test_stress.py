@@ -324,6 +324,11 @@ def test_deck(kit_cell):
 def test_cases():
     assert stress.cases(ageing("ten-year-always-on")) == [None]
     assert stress.cases(ageing("gated-idle")) == [0, 1]
+    # the clock gate holds no value, so a gated phase is one case
+    assert stress.cases(ageing("gated-idle"), "ICGx2_ASAP7_75t_R") == [None]
+    gated = ageing("gated-idle").phases[1]
+    assert stress.held_values("ICGx2_ASAP7_75t_R", gated) == [None]
+    assert stress.held_values(CELL, gated) == [0, 1]
 
 
 def test_device_phases():
@@ -383,3 +388,63 @@ def test_held_one_output_stage(held_one):
     summaries = held_one["summaries"]
     assert summaries["M23"].level < 0.05
     assert summaries["M11"].level > VDD - 0.05
+
+
+def test_output_stage_opposite_for_the_two_held_values(kit_cell, tmp_path):
+    # the output nFET M11 and pFET M23 swap stress state between holding 0 and holding 1
+    bench, netlist = kit_cell
+    gated = ageing("gated-idle")
+    held = {value: stress.run(tmp_path / f"held-{value}", bench, netlist, gated.phases[1], value, gated.cycles,
+                              gated.stress_seed) for value in (0, 1)}
+    stressed = {value: {name: held[value][name].level > 0.5 * VDD for name in ("M11", "M23")} for value in (0, 1)}
+    assert stressed[0] == {"M11": False, "M23": True}
+    assert stressed[1] == {"M11": True, "M23": False}
+
+
+def test_clock_gate_under_gated_idle(ci_config, kit_available, tmp_path):
+    # While gated the clock gate still sees the running clock: the devices whose gate follows it switch at
+    # the clock's 50 % duty, and every other device holds a DC level because ENA is low.
+    name = "ICGx2_ASAP7_75t_R"
+    netlist, paths = fresh.netlists(ci_config, name)
+    header = kit.read_header(flowconfig.kit_path(ci_config, "liberty", "tt"))
+    bench = fresh.make_bench(ci_config, "tt", cells.find(name), netlist, paths["wrapped"], header)
+    gated = ageing("gated-idle")
+    phase = gated.phases[1]
+    times, biases, window = stress.waveforms(tmp_path, bench, netlist, phase, None, gated.cycles, gated.stress_seed)
+    clocked = []
+    for device in netlist.devices:
+        inside = (times >= window.start) & (times <= window.end)
+        high = biases[device.name][inside] > 0.5 * VDD
+        if np.count_nonzero(high[1:] != high[:-1]) >= 2 * gated.cycles - 1:
+            clocked.append(device.name)
+    assert len(clocked) >= 4
+    for device in netlist.devices:
+        summary = stress.summarise(times, biases[device.name], VDD, window, phase.seconds, phase.kelvin)
+        if device.name in clocked:
+            assert isinstance(summary, Switching) and abs(summary.duty - 0.5) <= 0.02, (device.name, summary)
+            assert summary.frequency == pytest.approx(phase.clock, rel=1e-6)
+        else:
+            assert isinstance(summary, Constant), (device.name, summary)
+
+
+# the held value that a view takes
+
+@pytest.mark.parametrize("values", [{"held 0": 98.3, "held 1": 89.9}, {"held 1": 89.9, "held 0": 98.3}])
+def test_worse_held_value_in_both_orders(values):
+    assert mean.worse(values, "cell_rise", "late") == ("held 0", 98.3)
+    assert mean.worse(values, "cell_rise", "early") == ("held 1", 89.9)
+    # hold: the early view takes the larger, whichever order
+    assert mean.worse(values, "hold_fall", "early") == ("held 0", 98.3)
+    assert mean.worse(values, "setup_fall", "late") == ("held 0", 98.3)
+
+
+def test_worse_held_value_tie_and_bad_input():
+    assert mean.worse({"held 1": 5.0, "held 0": 5.0}, "cell_fall", "late") == ("held 0", 5.0)
+    with pytest.raises(FlowError, match="the late view takes no hold_rise"):
+        mean.worse({"held 0": 1.0}, "hold_rise", "late")
+    with pytest.raises(FlowError, match="the early view takes no setup_rise"):
+        mean.worse({"held 0": 1.0}, "setup_rise", "early")
+    with pytest.raises(FlowError, match="no cases"):
+        mean.worse({}, "cell_rise", "late")
+    with pytest.raises(FlowError, match="not a number"):
+        mean.worse({"held 0": float("nan"), "held 1": 1.0}, "cell_rise", "late")

@@ -27,15 +27,21 @@ def stress_jobs(ageing, bench, netlist):
     """(key, job) of every stress run: an enabled phase once, a gated phase for each held value."""
     found = []
     for phase in ageing.phases:
-        for held in ([None] if phase.enable else [0, 1]):
+        for held in stress.held_values(bench.cell.name, phase):
             found.append(((phase.name, held), (stress.run, (bench, netlist, phase, held, ageing.cycles,
                                                             ageing.stress_seed))))
     return found
 
 
 def device_phases(ageing, summaries, device, held):
-    """The occupancy phases of one device for one case, in workload order."""
-    return [summaries[(phase.name, None if phase.enable else held)][device] for phase in ageing.phases]
+    """The occupancy phases of one device for one case, in workload order. A phase run once serves every case."""
+    found = []
+    for phase in ageing.phases:
+        key = (phase.name, held if (phase.name, held) in summaries else None)
+        if key not in summaries:
+            raise FlowError(f"phase {phase.name} has no stress run for held value {held}")
+        found.append(summaries[key][device])
+    return found
 
 
 def occupancies(ageing, summaries, netlist, models):
@@ -43,7 +49,7 @@ def occupancies(ageing, summaries, netlist, models):
     coefficients = {polarity: kinetics.population(found.mean, found.cholesky, found.population, found.seed)
                     for polarity, found in ageing.kinetics.items()}
     result = {}
-    for held in stress.cases(ageing):
+    for held in stress.cases(ageing, netlist.name):
         devices = {}
         for device in netlist.devices:
             defects = ageing.defects[device.polarity]
@@ -177,6 +183,34 @@ def calibration(ageing, polarity="p"):
     return defects.eta_area * defects.density * charged
 
 
+# Views
+
+# The late view takes the larger delay, slew and setup, the early view the smaller delay and slew and the larger
+# hold. Early setup and late hold are not part of a view.
+VIEWS = {
+    "late": {"cell_rise": max, "cell_fall": max, "rise_transition": max, "fall_transition": max,
+             "setup_rise": max, "setup_fall": max},
+    "early": {"cell_rise": min, "cell_fall": min, "rise_transition": min, "fall_transition": min,
+              "hold_rise": max, "hold_fall": max},
+}
+
+
+def worse(values, arc, view):
+    """(case, value) of the case that the view takes for this arc, from {case: value}. A tie takes the first
+    case in sorted order."""
+    if view not in VIEWS or arc not in VIEWS[view]:
+        raise FlowError(f"the {view} view takes no {arc}")
+    if not values:
+        raise FlowError(f"{arc}: no cases to pick from")
+    for case, value in values.items():
+        if not isinstance(value, (int, float)) or value != value:
+            raise FlowError(f"{arc} of {case} is {value!r}, not a number")
+    pick = VIEWS[view][arc]
+    best = pick(values.values())
+    case = sorted(case for case, value in values.items() if value == best)[0]
+    return case, best
+
+
 # Report
 
 ARCS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "setup_rise", "setup_fall", "hold_rise",
@@ -213,11 +247,17 @@ def report(record, run):
                 row += [stress_word(phase) for phase in figures["phases"]]
                 row += [f"{figures['n_t']:.2f}", f"{figures['shift_mv']:.2f}"]
             lines.append("| " + " | ".join(row) + " |")
-        lines += ["", "| arc | fresh ps | " + " | ".join(f"aged - fresh ps, {case}" for case in cases) + " |",
-                  "|---|---|" + "---|" * len(cases)]
+        lines += ["", "| arc | fresh ps | " + " | ".join(f"aged - fresh ps, {case}" for case in cases)
+                  + " | taken by the view |", "|---|---|" + "---|" * len(cases) + "---|"]
         for arc in ARCS:
+            taken = []
+            for view in VIEWS:
+                if arc in VIEWS[view]:
+                    case, _ = worse({case: found["aged_ps"][arc] for case, found in cases.items()}, arc, view)
+                    taken.append(f"{view}: {case}")
             lines.append(f"| {arc} | {reference['fresh_ps'][arc]:.3f} | "
-                         + " | ".join(f"{case['aged_minus_fresh_ps'][arc]:+.3f}" for case in cases.values()) + " |")
+                         + " | ".join(f"{case['aged_minus_fresh_ps'][arc]:+.3f}" for case in cases.values())
+                         + f" | {', '.join(taken)} |")
         lines.append("")
     lines.append(f"Delays and slews at {delay_entry['slew_ps']:g} ps and {delay_entry['load_ff']:g} fF, setup and hold "
                  f"at {constraint_entry['constrained_ps']:g} and {constraint_entry['related_ps']:g} ps, from {run}.")

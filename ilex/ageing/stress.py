@@ -17,7 +17,7 @@ from .. import FlowError, cells, kit, spice
 from ..characterise.bench import Waveform
 from .occupancy import Constant, Switching
 
-ROLES = {"DFFHQNx1_ASAP7_75t_R": "register"}
+ROLES = {"DFFHQNx1_ASAP7_75t_R": "register", "ICGx2_ASAP7_75t_R": "clock gate"}
 
 # the register's settling cycles before the summed window, and the resampling step of the summary
 SETTLING_CYCLES = 2
@@ -88,11 +88,45 @@ def register_sources(bench, cell, phase, held, cycles, seed):
     return [clock.source(clock_pin.lower()), data.source(data_pins[0].lower())], Window(begin, begin + cycles * period)
 
 
+def clock_gate_sources(bench, cell, phase, cycles):
+    """The running root clock, with ENA high while the phase is enabled and low while gated, and SE low."""
+    period = 1.0 / phase.clock
+    high = phase.clock_duty * period
+    ramp = bench.side_duration
+    if not 2 * ramp < high < period - 2 * ramp:
+        raise FlowError(f"phase {phase.name}: a clock high time of {high * 1e12:g} ps in a {period * 1e12:g} ps "
+                        f"period leaves no room for {ramp * 1e12:g} ps edges")
+    names = {pin.name for pin in cell.inputs}
+    if names != {"CLK", "ENA", "SE"}:
+        raise FlowError(f"{cell.name}: the clock gate stimulus drives CLK, ENA and SE, not {sorted(names)}")
+    clock, enable = Waveform(bench, 0), Waveform(bench, 0)
+    if phase.enable:
+        enable.to(1, 2 * ramp)
+    first = 4 * ramp
+    for cycle in range(SETTLING_CYCLES + cycles):
+        edge = first + cycle * period
+        clock.to(1, edge).to(0, edge + high)
+    begin = first + SETTLING_CYCLES * period
+    sources = [clock.source("clk"), enable.source("ena"), Waveform(bench, 0).source("se")]
+    return sources, Window(begin, begin + cycles * period)
+
+
+def held_values(cell_name, phase):
+    """The held values a phase is run for: none while enabled or for the clock gate, else 0 and 1."""
+    if phase.enable or ROLES.get(cell_name) == "clock gate":
+        return [None]
+    return [0, 1]
+
+
 def deck(bench, netlist, phase, held, cycles, seed, waveforms):
     cell = bench.cell
-    if ROLES.get(cell.name) != "register":
-        raise FlowError(f"{cell.name}: no stress stimulus for its place in the counter")
-    sources, window = register_sources(bench, cell, phase, held, cycles, seed)
+    role = ROLES.get(cell.name)
+    if role == "register":
+        sources, window = register_sources(bench, cell, phase, held, cycles, seed)
+    elif role == "clock gate" and held is None:
+        sources, window = clock_gate_sources(bench, cell, phase, cycles)
+    else:
+        raise FlowError(f"{cell.name}: no stress stimulus for its place in the counter with held value {held}")
     nodes = sorted({name for device in netlist.devices for name in (device.gate, device.source, device.drain)})
     vectors = " ".join(f"v({node(name)})" for name in nodes)
     what = "enabled" if held is None else f"gated holding {held}"
@@ -173,9 +207,10 @@ def run(folder, bench, netlist, phase, held, cycles, seed):
             for name, values in biases.items()}
 
 
-def cases(ageing):
-    """The held values to run: one case with none when no phase is gated, else 0 and 1."""
-    return [0, 1] if any(not phase.enable for phase in ageing.phases) else [None]
+def cases(ageing, cell_name=None):
+    """The cases a cell is aged for: one with no held value when no phase holds one, else held 0 and held 1."""
+    held = {value for phase in ageing.phases for value in held_values(cell_name, phase)}
+    return [0, 1] if held - {None} else [None]
 
 
 def record(summary):

@@ -50,6 +50,8 @@ def make_bench(config, corner, description, netlist, path, header, shifts=""):
 def characterise(config, corner, cell_name):
     """Steps 1 and 2 for one cell. Writes build/fresh/CORNER/CELL.lib and .json, or .failed naming each entry."""
     description = cells.find(cell_name)
+    if not description.arcs:
+        raise FlowError(f"{cell_name}: no arcs are described yet, so there is no library to write")
     netlist, paths = netlists(config, cell_name)
     header = kit.read_header(flowconfig.kit_path(config, "liberty", corner))
     area = kit.cell_area(flowconfig.kit_path(config, "lef"), cell_name)
