@@ -9,10 +9,8 @@ from .ageing import configuration, mean
 from .characterise import fresh, stepstudy
 
 
-# the DC test phase of the all-charged check
-CHARGED = "tests/cases/all-charged.toml"
-# the asymmetric test workload of the duty check
-DUTY = "tests/cases/asymmetric.toml"
+# the DC test phase of the all-charged check and the asymmetric test workload of the duty check
+AGEING_CHECKS = {"check-charged": "tests/cases/all-charged.toml", "check-duty": "tests/cases/asymmetric.toml"}
 
 
 def main(argv=None):
@@ -43,20 +41,14 @@ def main(argv=None):
             if args.step == "netlist":
                 fresh.netlists(config, cell)
                 continue
-            if args.step == "check-charged":
+            if args.step in ("check-charged", "check-duty"):
                 for corner in args.corner or config["corners"]:
-                    folder = f"{config['build']}/checks/charged/{corner}/{cell}"
-                    for path in args.ageing or [CHARGED]:
-                        for comparison in checks.all_charged_check(config, corner, cell, path, folder):
-                            print(comparison.line(), flush=True)
-                            if not comparison.passed:
-                                failures.append(comparison.line())
-                continue
-            if args.step == "check-duty":
-                for corner in args.corner or config["corners"]:
-                    folder = f"{config['build']}/checks/duty/{corner}/{cell}"
-                    for path in args.ageing or [DUTY]:
-                        comparisons, _ = checks.duty_check(config, corner, cell, path, folder)
+                    folder = f"{config['build']}/checks/{args.step[6:]}/{corner}/{cell}"
+                    for path in args.ageing or [AGEING_CHECKS[args.step]]:
+                        if args.step == "check-charged":
+                            comparisons = checks.all_charged_check(config, corner, cell, path, folder)
+                        else:
+                            comparisons, _ = checks.duty_check(config, corner, cell, path, folder)
                         for comparison in comparisons:
                             print(comparison.line(), flush=True)
                             if not comparison.passed:

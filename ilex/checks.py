@@ -46,19 +46,23 @@ def compare_dvtshift(name, wrapper, card):
                        within_share(wrapper[edge].delay, card[edge].delay, DVTSHIFT_SHARE)) for edge in ("rise", "fall")]
 
 
+def measure(config, corner, description, netlist, header, path, folder, slew, load, shifts="", models=None):
+    """The cell's first clocked arc at one entry, from the netlist at path, optionally on another model file."""
+    bench = fresh.make_bench(config, corner, description, netlist, path, header, shifts)
+    if models is not None:
+        bench = dataclasses.replace(bench, models=str(models))
+    return delay.measure(folder, bench.at(slew), description.arcs[0], slew, load)
+
+
 def wrapper_checks(config, corner, cell_name, folder, slew=10e-12, load=2.88e-15, shift=0.05):
     """Zero-shift wrapped against plain, and a uniform pFET shift against dvtshift on a copy of the pFET card."""
     description = cells.find(cell_name)
     netlist, paths = fresh.netlists(config, cell_name, folder)
     header = kit.read_header(flowconfig.kit_path(config, "liberty", corner))
-    arc = description.arcs[0]
     folder = Path(folder)
 
     def run(path, name, shifts="", models=None):
-        bench = fresh.make_bench(config, corner, description, netlist, path, header, shifts)
-        if models is not None:
-            bench = dataclasses.replace(bench, models=str(models))
-        return delay.measure(folder / name, bench.at(slew), arc, slew, load)
+        return measure(config, corner, description, netlist, header, path, folder / name, slew, load, shifts, models)
 
     plain = run(paths["plain"], "plain")
     zero = run(paths["wrapped"], "zero")
@@ -114,14 +118,10 @@ def all_charged_check(config, corner, cell_name, ageing_path, folder, slew=10e-1
     netlist, paths = fresh.netlists(config, cell_name, folder)
     header = kit.read_header(flowconfig.kit_path(config, "liberty", corner))
     models = flowconfig.kit_path(config, "models", corner)
-    arc = description.arcs[0]
     folder = Path(folder)
 
     def run(path, name, shifts="", card=None):
-        bench = fresh.make_bench(config, corner, description, netlist, path, header, shifts)
-        if card is not None:
-            bench = dataclasses.replace(bench, models=str(card))
-        return delay.measure(folder / name, bench.at(slew), arc, slew, load)
+        return measure(config, corner, description, netlist, header, path, folder / name, slew, load, shifts, card)
 
     shifts, charged = all_charged_shifts(ageing, netlist, models)
     occupied = run(paths["wrapped"], "occupancy", wrap.instance_parameters(netlist, shifts))
@@ -213,13 +213,12 @@ def duty_check(config, corner, cell_name, ageing_path, folder, slew=10e-12, load
     netlist, paths = fresh.netlists(config, cell_name, folder)
     header = kit.read_header(flowconfig.kit_path(config, "liberty", corner))
     models = flowconfig.kit_path(config, "models", corner)
-    arc = description.arcs[0]
     folder = Path(folder)
 
     def run(name, shifts=None):
         words = wrap.instance_parameters(netlist, shifts) if shifts else ""
-        bench = fresh.make_bench(config, corner, description, netlist, paths["wrapped"], header, words)
-        return delay.measure(folder / name, bench.at(slew), arc, slew, load)
+        return measure(config, corner, description, netlist, header, paths["wrapped"], folder / name, slew, load,
+                       words)
 
     bench = fresh.make_bench(config, corner, description, netlist, paths["wrapped"], header)
     times, biases, window = stress.waveforms(folder / "stress", bench, netlist, ageing.phases[0], None,

@@ -9,7 +9,6 @@ import re
 import resource
 import shutil
 import subprocess
-import time
 from pathlib import Path
 
 from . import FlowError

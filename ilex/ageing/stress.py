@@ -8,12 +8,11 @@ higher of its two channel ends) is above VDD/2.
 """
 
 import dataclasses
-import json
 from pathlib import Path
 
 import numpy as np
 
-from .. import FlowError, cells, kit, spice
+from .. import FlowError, spice
 from ..characterise.bench import Waveform
 from .occupancy import Constant, Switching
 
@@ -47,6 +46,17 @@ def toggles(cycles, activity, seed):
     return sorted(int(cycle) for cycle in chosen)
 
 
+def clock_timing(bench, phase):
+    """(period, high time, side edge) of a phase's clock, with room for both edges in each part."""
+    period = 1.0 / phase.clock
+    high = phase.clock_duty * period
+    ramp = bench.side_duration
+    if not 2 * ramp < high < period - 2 * ramp:
+        raise FlowError(f"phase {phase.name}: a clock high time of {high * 1e12:g} ps in a {period * 1e12:g} ps "
+                        f"period leaves no room for {ramp * 1e12:g} ps edges")
+    return period, high, ramp
+
+
 def register_sources(bench, cell, phase, held, cycles, seed):
     """Clock and data of a register behind the gate, and the window summed over. held is None while enabled."""
     clocks = [pin.name for pin in cell.pins if pin.clock]
@@ -56,12 +66,7 @@ def register_sources(bench, cell, phase, held, cycles, seed):
     clock_pin = clocks[0]
     if len(data_pins) != 1:
         raise FlowError(f"{cell.name}: the register stimulus drives one data pin, not {data_pins}")
-    period = 1.0 / phase.clock
-    high = phase.clock_duty * period
-    ramp = bench.side_duration
-    if not 2 * ramp < high < period - 2 * ramp:
-        raise FlowError(f"phase {phase.name}: a clock high time of {high * 1e12:g} ps in a {period * 1e12:g} ps "
-                        f"period leaves no room for {ramp * 1e12:g} ps edges")
+    period, high, ramp = clock_timing(bench, phase)
     clock, data = Waveform(bench, 0), Waveform(bench, 0)
     level = 0 if held is None else held
 
@@ -90,12 +95,7 @@ def register_sources(bench, cell, phase, held, cycles, seed):
 
 def clock_gate_sources(bench, cell, phase, cycles):
     """The running root clock, with ENA high while the phase is enabled and low while gated, and SE low."""
-    period = 1.0 / phase.clock
-    high = phase.clock_duty * period
-    ramp = bench.side_duration
-    if not 2 * ramp < high < period - 2 * ramp:
-        raise FlowError(f"phase {phase.name}: a clock high time of {high * 1e12:g} ps in a {period * 1e12:g} ps "
-                        f"period leaves no room for {ramp * 1e12:g} ps edges")
+    period, high, ramp = clock_timing(bench, phase)
     names = {pin.name for pin in cell.inputs}
     if names != {"CLK", "ENA", "SE"}:
         raise FlowError(f"{cell.name}: the clock gate stimulus drives CLK, ENA and SE, not {sorted(names)}")

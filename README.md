@@ -96,16 +96,16 @@ Step 4 (`ilex/ageing/kinetics.py`, `occupancy.py`) follows Algorithm 5 of the th
 | M22 (p, 1 fin) | DF 0.378 | 7.81 | 35.67 |
 | M23 (p, 3 fins) | DF 0.378 | 23.42 | 35.66 |
 
-| arc | fresh ps | aged - fresh ps, enabled |
-|---|---|---|
-| cell_rise | 87.607 | +9.977 |
-| cell_fall | 87.367 | +9.087 |
-| rise_transition | 62.218 | +6.068 |
-| fall_transition | 55.219 | +3.606 |
-| setup_rise | 9.303 | +1.749 |
-| setup_fall | -1.626 | +0.768 |
-| hold_rise | -4.681 | -0.830 |
-| hold_fall | 16.934 | -0.241 |
+| arc | fresh ps | aged - fresh ps, enabled | taken by the view |
+|---|---|---|---|
+| cell_rise | 87.607 | +9.977 | late: enabled, early: enabled |
+| cell_fall | 87.367 | +9.087 | late: enabled, early: enabled |
+| rise_transition | 62.218 | +6.068 | late: enabled, early: enabled |
+| fall_transition | 55.219 | +3.606 | late: enabled, early: enabled |
+| setup_rise | 9.303 | +1.749 | late: enabled |
+| setup_fall | -1.626 | +0.768 | late: enabled |
+| hold_rise | -4.681 | -0.830 | early: enabled |
+| hold_fall | 16.934 | -0.241 | early: enabled |
 
 #### Configuration gated-idle
 
@@ -136,20 +136,20 @@ Step 4 (`ilex/ageing/kinetics.py`, `occupancy.py`) follows Algorithm 5 of the th
 | M22 (p, 1 fin) | DF 0.378 | DC 0.70 V | 10.75 | 49.09 | DF 0.378 | DC 0.00 V | 2.17 | 9.93 |
 | M23 (p, 3 fins) | DF 0.378 | DC 0.70 V | 32.25 | 49.09 | DF 0.378 | DC 0.00 V | 6.52 | 9.92 |
 
-| arc | fresh ps | aged - fresh ps, held 0 | aged - fresh ps, held 1 |
-|---|---|---|---|
-| cell_rise | 87.607 | +8.687 | +2.287 |
-| cell_fall | 87.367 | +1.855 | +6.978 |
-| rise_transition | 62.218 | +8.648 | +1.520 |
-| fall_transition | 55.219 | +0.929 | +4.019 |
-| setup_rise | 9.303 | +0.378 | +4.283 |
-| setup_fall | -1.626 | +6.066 | +0.087 |
-| hold_rise | -4.681 | +0.396 | -3.058 |
-| hold_fall | 16.934 | -5.185 | +0.783 |
+| arc | fresh ps | aged - fresh ps, held 0 | aged - fresh ps, held 1 | taken by the view |
+|---|---|---|---|---|
+| cell_rise | 87.607 | +8.687 | +2.287 | late: held 0, early: held 1 |
+| cell_fall | 87.367 | +1.855 | +6.978 | late: held 1, early: held 0 |
+| rise_transition | 62.218 | +8.648 | +1.520 | late: held 0, early: held 1 |
+| fall_transition | 55.219 | +0.929 | +4.019 | late: held 1, early: held 0 |
+| setup_rise | 9.303 | +0.378 | +4.283 | late: held 1 |
+| setup_fall | -1.626 | +6.066 | +0.087 | late: held 0 |
+| hold_rise | -4.681 | +0.396 | -3.058 | early: held 0 |
+| hold_fall | 16.934 | -5.185 | +0.783 | early: held 1 |
 
-Delays and slews at 40 ps and 5.76 fF, setup and hold at 40 and 40 ps, from python -m ilex ageing on configs/ci.toml.
+Delays and slews at 40 ps and 5.76 fF, setup and hold at 40 and 40 ps, from `python -m ilex ageing` at commit b93437e.
 
-Under gated-idle the held value decides which half of the devices sits under DC stress for 23 hours a day, so holding 0 slows QN rising by 8.7 ps and holding 1 slows QN falling by 7.0 ps. Each late and early view will take the worse of the two per entry.
+Under gated-idle the held value decides which half of the devices sits under DC stress for 23 hours a day, so holding 0 slows QN rising by 8.7 ps and holding 1 slows QN falling by 7.0 ps. The last column names the held value that each view will take for that arc: the late view the larger delay, slew and setup, the early view the smaller delay and slew and the larger hold.
 
 ### Checks of the ageing path
 
@@ -193,7 +193,7 @@ Measured on this machine (8 cores). Every budget is a count of runs times a meas
 | constraint entry (four tables and two relaxed captures, about 24 captures) | 49 | 17.6 s each, 861 s in all | same run |
 | fresh DFFHQNx1 at tt, all tables | 49 + 6 runs and 49 entries | 16.3 CPU-min against the architecture's 20, in 174 s wall | same run |
 | tests (`make test`) | 181 tests, 48 ngspice runs | 1.9 CPU-min, 82 s wall | `pytest` at commit 7490756 |
-| ageing step, both configurations: 5 stress runs, a fresh and 3 aged reference entries | 43 ngspice runs | 2.06 CPU-min (stress 44 s, fresh 21 s, aged 58 s) | `python -m ilex ageing` at commit 74da43f |
+| ageing step, both configurations: 5 stress runs, a fresh and 3 aged reference entries | 43 ngspice runs | 1.99 CPU-min | `python -m ilex ageing` at commit b93437e |
 | step study (not in CI) | 87 candidate runs and 12 reference searches | 37 CPU-min | `python -m ilex step-study` at commit 7490756 |
 | CI on a clean clone, with an empty HOME | venv, 181 tests, sample, signoff with one fault; 376 ngspice runs | 20.0 CPU-min, 381 s wall | `bash .ci/run` on a clean clone of commit 0e1b6e0 |
 
