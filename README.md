@@ -155,6 +155,7 @@ Under gated-idle the held value decides which half of the devices sits under DC 
 
 | Check | Result | Run |
 |---|---|---|
+| occupancy: the closed form and its chain against scipy's LSODA integration of the two-state Markov equation over square waves, at DF 0, DF 1, DF 0.2 and 0.8, DC phases of a device that does not switch, and three unlike phases repeated three times, with scaled kinetics (limit 1e-6 on every defect's occupancy) | worst difference 3.66e-11, at a DC phase of 0.7 V | `tests/test_markov_ode.py` on the tree of commit 40a0ddd |
 | all-charged: CLK to QN at slew 10 ps, 2.88 fF, with the occupancy path's shifts under a DC test phase in which every defect ends charged (`tests/cases/all-charged.toml`), against `nd eta_area` (56.028 mV pFET, 28.014 mV nFET) on both model cards through `dvtshift` (limit 0.1 %) | rise 76.9911 against 76.9911 ps, fall 76.2606 against 76.2605 ps | `make check-charged` at commit 74da43f |
 | duty: the same arc under an asymmetric, time-scaled workload (`tests/cases/asymmetric.toml`, 20 % clock duty), closed form on DF, f, VH and VL against a reference chain that integrates the two-state Markov equation over each device's gate waveform (limit 25 % of the chain's ageing, review row 27) | rise 68.7533 against 68.9950 ps (ageing 4.607 ps), fall 66.8810 against 67.1734 ps (ageing 2.537 ps) | `make check-duty` at commit 74da43f |
 | planted faults: eta 1000 times too small, DF swapped with 1 - DF (`tests/faults/`) | each makes its check fail on both edges; with DF swapped the closed form is 2.235 and 5.254 ps above the chain | `signoff run signoff/sample-fresh.toml` at commit 74da43f (3 of 3 faults caught), and a patched copy for the figures |
