@@ -61,7 +61,7 @@ A latch is searched through the same code. Its transparent phase is the clock's 
 
 An ageing configuration (`configs/ten-year-always-on.toml`, `configs/gated-idle.toml`) holds every parameter of the defect model: per polarity the defect density, the mean impact at unit gate area and tinv, the mean and Cholesky factor of the eight kinetic coefficients with the population averaged over and its seed, the workload phases with their repeat count, and the study's quantile, draws and seeds. Every number in them is an assumption of the study, not kit data. The two share their defects and kinetics and differ only in the workload: ten years with the clock enable on, or each day one hour on and 23 hours gated, 3653 times. They are calibrated so that ten years of DC at 0.7 V and 125 C give a mean pFET shift of 49.80 mV (nFET 24.95 mV), near the 50 mV mean degradation margin of the BTI variability thesis (Section 8.2), from the thesis's FinFET impact of 4.6 mV at 1400 nm^2 (Table 7.2). `python -m ilex calibration` prints that figure. The loader (`ilex/ageing/configuration.py`) rejects an unknown or missing key, a negative duration or density, a clock duty or data activity outside [0, 1] and a non-positive tinv, naming the key.
 
-Step 3 (`ilex/ageing/stress.py`) runs the fresh cell for 16 cycles of each phase with the stimulus of its place in the counter. DFFHQNx1 is a register behind the clock gate, so an enabled phase gives it the running clock and data that changes in a seeded share of the cycles equal to the data activity, and a gated phase holds its clock low while it holds one value. Every gated phase runs once for each held value, and both results go on. A device is under stress while its gate bias (gate to source for an nFET, source to gate for a pFET, the source being the lower or higher channel end) is above VDD/2. A device that crosses that level gets its duty factor DF, frequency f, and mean biases VH and VL while stressed and not. One that never crosses it gets its mean bias as a DC level.
+Step 3 (`ilex/ageing/stress.py`) runs the fresh cell with the stimulus of its place in the counter, after two settling cycles. DFFHQNx1 is a register behind the clock gate, so an enabled phase gives it 16 cycles of the running clock and data that changes in a seeded share of the cycles equal to the data activity. A gated phase holds its clock low while it holds one value, which is DC and needs one cycle. Every gated phase runs once for each held value, and both results go on. ICGx2 sees the running root clock in every phase, with ENA high while enabled and low while gated and SE low, and holds no value. Its stress run is built and tested, but the cell is not characterised yet. A device is under stress while its gate bias (gate to source for an nFET, source to gate for a pFET, the source being the lower or higher channel end) is above VDD/2. A device that crosses that level gets its duty factor DF, frequency f, and mean biases VH and VL while stressed and not. One that never crosses it gets its mean bias as a DC level.
 
 Step 4 (`ilex/ageing/kinetics.py`, `occupancy.py`) follows Algorithm 5 of the thesis. Each defect of the fixed-seed population has capture and emission times `tau = exp(a + b V/tinv + c/T + d V/(tinv T))`. A switching phase is the closed form of Equations 5.35 to 5.37, which is exactly the periodic steady state at the end of a stress part, and a DC phase is exact single-level relaxation. Phases and repeats chain through Equation 5.38, composed into one affine map and raised to the repeat count in closed form. The steady state at zero bias and the first phase's temperature is subtracted, and `expm1` and `log1p` keep duty 0 and 1 and extreme time constants exact. Each device gets `N_T = nd W L <P - P0>`, with `W = nfin (2 hfin + tfin)` from the kit's model card, and `eta = eta_area / (W L)`. The mean method shifts each device by `eta N_T`.
 
