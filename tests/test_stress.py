@@ -1,4 +1,5 @@
 import dataclasses
+import types
 
 import numpy as np
 import pytest
@@ -448,3 +449,24 @@ def test_worse_held_value_tie_and_bad_input():
         mean.worse({}, "cell_rise", "late")
     with pytest.raises(FlowError, match="not a number"):
         mean.worse({"held 0": float("nan"), "held 1": 1.0}, "cell_rise", "late")
+
+
+# draws and the training box of the ageing step
+
+def test_draw_seeds_differ_over_configurations_cases_and_methods():
+    seeds = {mean.draw_seed(ageing(name), method, number)
+             for name in ("ten-year-always-on", "gated-idle") for method in ("normal", "cpe") for number in (0, 1)}
+    assert len(seeds) == 8
+
+
+def test_draw_sets_lie_inside_their_box():
+    devices = [kit.Device("M0", "D", "G", "S", "VSS", "nmos_rvt", 1, 20e-9),
+               kit.Device("M1", "D", "G", "S", "VDD", "pmos_rvt", 2, 20e-9)]
+    netlist = types.SimpleNamespace(devices=devices)
+    figures = {"M0": {"eta_mv": 4.6, "n_t": 3.0}, "M1": {"eta_mv": 2.3, "n_t": 12.0}}
+    configurations = {"gated-idle": {"cases": {"held 0": figures, "held 1": figures}}}
+    found, seeds = mean.draw_sets([dataclasses.replace(ageing("gated-idle"), draws=2000)], configurations, netlist)
+    assert sorted(found) == [("gated-idle", case, method) for case in ("held 0", "held 1") for method in ("cpe", "normal")]
+    assert all(draws.shape == (2000, 2) for draws in found.values())
+    box, outside = mean.training_box(found, netlist)
+    assert outside == 0 and box["M0"]["low_mv"] < 0 < box["M0"]["high_mv"]

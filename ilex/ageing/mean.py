@@ -8,9 +8,11 @@ four setup and hold values are then simulated at the centre entry of their table
 import json
 from pathlib import Path
 
+import numpy as np
+
 from .. import FlowError, cells, config as flowconfig, kit, spice, wrap
 from ..characterise import constraint, delay, fresh
-from . import configuration, kinetics, occupancy, stress
+from . import configuration, kinetics, occupancy, shifts, stress
 
 # reference entries: the centre of the delay table and of the constraint table
 DELAY_ENTRY = (3, 3)
@@ -125,6 +127,12 @@ def characterise(config, ageing_paths, corner, cell_name):
             "repeats": ageing.repeats, "phases": [phase.name for phase in ageing.phases],
             "cases": occupancies(ageing, summaries[ageing.name], netlist, models)}
 
+    # draws of the random methods and the training box around all of them
+    drawn, seeds = draw_sets(ageings, record["configurations"], netlist)
+    record["training_box"], record["draws_outside_box"] = training_box(drawn, netlist)
+    record["draws"] = {" ".join(key): {"count": int(value.shape[0]), "seed": seeds[key]}
+                       for key, value in drawn.items()}
+
     # fresh at the reference entries, then every case aged from the fresh values
     open_starts = {table: constraint.bracket() for table in constraint.TABLES}
     check, arc = description.constraints[0], description.arcs[0]
@@ -162,6 +170,7 @@ def characterise(config, ageing_paths, corner, cell_name):
     record["ngspice_cpu_s"] = {key: round(value, 1) for key, value in spent.items()}
     out = Path(config["build"]) / "ageing" / corner
     out.mkdir(parents=True, exist_ok=True)
+    np.savez_compressed(out / f"{cell_name}-draws.npz", **{"|".join(key): value for key, value in drawn.items()})
     path = out / f"{cell_name}.json"
     path.write_text(json.dumps(record, indent=1) + "\n")
     (out / f"{cell_name}.md").write_text(report(record, f"python -m ilex ageing on {config['path']}"))
@@ -181,6 +190,37 @@ def calibration(ageing, polarity="p"):
     phase = occupancy.Constant(CALIBRATION["seconds"], CALIBRATION["kelvin"], CALIBRATION["volts"])
     charged = occupancy.mean_charged(coefficients, [phase], 1, defects.tinv)
     return defects.eta_area * defects.density * charged
+
+
+# Draws
+
+def draw_seed(ageing, method, case_number):
+    """A fixed seed per configuration, method and case, from the configuration's own."""
+    return ageing.seed * 1000 + 10 * shifts.METHODS.index(method) + case_number
+
+
+def draw_sets(ageings, configurations, netlist):
+    """({(configuration, case, method): draws in V}, {same key: seed}) for every random method, the
+    configuration's count of draws each, from every device's eta and N_T in netlist order."""
+    found, seeds = {}, {}
+    for ageing in ageings:
+        for number, (case, devices) in enumerate(configurations[ageing.name]["cases"].items()):
+            eta = np.array([devices[device.name]["eta_mv"] * 1e-3 for device in netlist.devices])
+            count = np.array([devices[device.name]["n_t"] for device in netlist.devices])
+            for method in ("normal", "cpe"):
+                key = (ageing.name, case, method)
+                seeds[key] = draw_seed(ageing, method, number)
+                found[key] = shifts.draws(method, eta, count, ageing.draws, seeds[key])
+    return found, seeds
+
+
+def training_box(found, netlist):
+    """The box over every draw set, with the count of draws outside it, which must be zero."""
+    sets = list(found.values())
+    low, high = shifts.box(sets)
+    shifts.check_inside(low, high, sets)
+    return {device.name: {"low_mv": float(low[index]) * 1e3, "high_mv": float(high[index]) * 1e3}
+            for index, device in enumerate(netlist.devices)}, int(sum(shifts.outside(low, high, draws) for draws in sets))
 
 
 # Views
