@@ -151,6 +151,10 @@ Delays and slews at 40 ps and 5.76 fF, setup and hold at 40 and 40 ps, from `pyt
 
 Under gated-idle the held value decides which half of the devices sits under DC stress for 23 hours a day, so holding 0 slows QN rising by 8.7 ps and holding 1 slows QN falling by 7.0 ps. The last column names the held value that each view will take for that arc: the late view the larger delay, slew and setup, the early view the smaller delay and slew and the larger hold.
 
+### Shift draws
+
+`ilex/ageing/shifts.py` draws each device's shift by the three methods from its eta and N_T: the mean method's single vector `eta N_T`, a Normal with mean `eta N_T` and variance `2 eta^2 N_T` (thesis Equation 3.19, negative draws kept), and the compound Poisson-Exponential shift, a Gamma of shape `N ~ Poisson(N_T)` and scale eta, zero when `N = 0` (Equations 3.12 to 3.14). Its exact distribution function is the Poisson-weighted sum of regularised lower incomplete gamma functions with the atom at zero (Equation 3.17). The ageing step draws 10^5 vectors per random method, configuration and held value with fixed seeds, and builds the training box around all of them: each device's smallest and largest draw, widened by 10 % of the range. The count of draws outside the box is computed and must be zero, and it was 0 in `python -m ilex ageing` at commit e60e9d6. The sampler is held to the exact distribution function at a tail of 1e-4 with 10^7 draws (`tests/test_shifts.py` at commit e60e9d6, seed 11): the fraction beyond that point was 1.027e-4 and 0.945e-4 at N_T 8 and 1.5 (bound 1e-4 plus or minus 1.04e-5, two-sided 99.9 %), and a sampler with eta 5 % high gave 2.109e-4 and 1.597e-4 and fails. Screening, training, the surrogate and its confirmation are not built yet.
+
 ### Checks of the ageing path
 
 | Check | Result | Run |
