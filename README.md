@@ -53,7 +53,7 @@ Setup and hold of D against CLK are found by bisection on the data edge, on the 
 
 The four tables of one entry are searched together, and each round of the searches is one transient that holds one capture for every offset still wanted, each in its own slot. A search starts from a value predicted from entries already found. Off the centre's row and column it is the plane through the other three entries of the square that the entry completes, with a bracket of plus and minus 0.15 ps. On them it is the parabola through the three entries before it on that line (plus and minus 0.35 ps), and next to the centre it is the centre's value (plus and minus 1 ps). The centre itself starts at 0 plus and minus 2 ps. Both ends are simulated first, and while they agree the bracket doubles outward, up to 6 times. It is then halved until it is at most 0.1 ps wide, and up to 4 more times while its failing end has no measured push-out. The value written is the offset where the push-out crosses 10 %, interpolated linearly inside the last bracket, so that the aged searches to come are not rounded to the step. A bracket that never closes is an error for that entry. Entries run in waves outward from the centre of the grid. Each starts once the entries it is predicted from are done, so the values do not depend on which worker finished first.
 
-The values depend on the slot's own timing. They move by about 0.1 ps for each doubling of the initialising clock pulse (60 ps) or of the clock's rest before the measured edge (150 ps), and neither has settled at 800 ps (review row 25). Both are part of the definition of every value, fresh and aged, and are the same in every run.
+The values depend on the slot's own timing. They move by about 0.1 ps for each doubling of the initialising clock pulse (60 ps) or of the clock's rest before the measured edge (150 ps), and neither had settled at the longest value tried, 120 ps of pulse and 800 ps of rest (review row 25). Both are part of the definition of every value, fresh and aged, and are the same in every run.
 
 A latch is searched through the same code. Its transparent phase is the clock's idle level, the push-out is timed from the data edge against the transparent D to Q delay, a setup step passes only if Q still holds the new value after the closing edge, and a hold step passes while Q's swing away from the held level stays under 10 % of VDD. The latch rule is tested on DLLx1 at one entry. No latch is in the written library yet.
 
