@@ -23,7 +23,7 @@ def test_both_configurations_load():
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("seed = 7", "seed = 7\nmargin = 1", r"\[study\]: unknown key margin"),
+    ("seed = 8", "seed = 8\nmargin = 1", r"\[study\]: unknown key margin"),
     ("quantile = 0.99865\n", "", r"\[study\]: missing key quantile"),
     ('name = "active"\nseconds = 3600.0', 'name = "active"\nseconds = -1e-9', r"phases.1\]: seconds is -1e-09"),
     ("density = 0.00435", "density = -1e-12", r"\[defects.n\]: density is -1e-12"),
