@@ -63,25 +63,12 @@ def main(argv=None):
                         if not comparison.passed:
                             failures.append(comparison.line())
                 continue
-            if args.step == "ageing":
-                for corner in args.corner or config["corners"]:
-                    try:
-                        print(f"ageing {cell} {corner}: {mean.characterise(config, ageing, corner, cell)}", flush=True)
-                    except FlowError as error:
-                        failures.append(str(error))
-                        print(f"error: {error}", file=sys.stderr, flush=True)
-                continue
-            if args.step == "step-study":
-                for corner in args.corner or config["corners"]:
-                    try:
-                        stepstudy.study(config, corner, cell)
-                    except FlowError as error:
-                        failures.append(str(error))
-                        print(f"error: {error}", file=sys.stderr, flush=True)
-                continue
+            steps = {"ageing": lambda corner: mean.characterise(config, ageing, corner, cell),
+                     "step-study": lambda corner: stepstudy.study(config, corner, cell)[1],
+                     "fresh": lambda corner: fresh.characterise(config, corner, cell)}
             for corner in args.corner or config["corners"]:
                 try:
-                    print(f"fresh {cell} {corner}: {fresh.characterise(config, corner, cell)}", flush=True)
+                    print(f"{args.step} {cell} {corner}: {steps[args.step](corner)}", flush=True)
                 except FlowError as error:
                     failures.append(str(error))
                     print(f"error: {error}", file=sys.stderr, flush=True)

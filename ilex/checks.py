@@ -89,7 +89,7 @@ ALL_CHARGED_SHARE = 0.001
 def all_charged_shifts(ageing, netlist, models):
     """{device: shift in V} by the occupancy path, every device held at the single phase's VDD, and the
     population mean of each polarity's charged share."""
-    from .ageing import kinetics, occupancy
+    from .ageing import occupancy
 
     if len(ageing.phases) != 1 or ageing.repeats != 1:
         raise FlowError(f"{ageing.path}: the all-charged check takes one phase run once")
@@ -97,8 +97,7 @@ def all_charged_shifts(ageing, netlist, models):
     held = occupancy.Constant(phase.seconds, phase.kelvin, phase.vdd)
     charged = {}
     for polarity, found in ageing.kinetics.items():
-        coefficients = kinetics.population(found.mean, found.cholesky, found.population, found.seed)
-        charged[polarity] = occupancy.mean_charged(coefficients, [held], 1, ageing.defects[polarity].tinv)
+        charged[polarity] = occupancy.mean_charged(found.coefficients(), [held], 1, ageing.defects[polarity].tinv)
     shifts = {}
     for device in netlist.devices:
         defects = ageing.defects[device.polarity]
@@ -172,7 +171,7 @@ def merged(grid, volts):
 def duty_shifts(ageing, netlist, models, times, biases, window):
     """{path: {device: shift in V}} of the closed form on each device's duty factor and of the reference chain
     on its gate waveform, for the single enabled phase of a test workload."""
-    from .ageing import kinetics, occupancy, stress
+    from .ageing import occupancy, stress
 
     phase = ageing.phases[0]
     periods = phase.seconds / window.seconds
@@ -180,8 +179,7 @@ def duty_shifts(ageing, netlist, models, times, biases, window):
         raise FlowError(f"{ageing.path}: the phase of {phase.seconds:g} s is not a whole number of "
                         f"{window.seconds:g} s stress windows")
     grid = np.arange(0.0, window.seconds + 0.5 * REFERENCE_STEP, REFERENCE_STEP)
-    populations = {polarity: kinetics.population(found.mean, found.cholesky, found.population, found.seed)
-                   for polarity, found in ageing.kinetics.items()}
+    populations = {polarity: found.coefficients() for polarity, found in ageing.kinetics.items()}
     shifts = {"closed form": {}, "reference": {}}
     for device in netlist.devices:
         rows = populations[device.polarity]

@@ -6,6 +6,7 @@ import tomllib
 from pathlib import Path
 
 from .. import FlowError
+from . import kinetics
 
 POLARITIES = ("p", "n")
 KEYS = {
@@ -36,6 +37,10 @@ class Kinetics:
     cholesky: tuple
     population: int
     seed: int
+
+    def coefficients(self):
+        """The fixed-seed population's coefficient rows."""
+        return kinetics.population(self.mean, self.cholesky, self.population, self.seed)
 
 
 @dataclasses.dataclass(frozen=True)

@@ -12,7 +12,7 @@ import numpy as np
 
 from .. import FlowError, cells, config as flowconfig, kit, spice, wrap
 from ..characterise import constraint, delay, fresh
-from . import configuration, kinetics, occupancy, shifts, stress
+from . import configuration, occupancy, shifts, stress
 
 # reference entries: the centre of the delay table and of the constraint table
 DELAY_ENTRY = (3, 3)
@@ -48,8 +48,7 @@ def device_phases(ageing, summaries, device, held):
 
 def occupancies(ageing, summaries, netlist, models):
     """{case: {device: figures}} of every case, with N_T, eta, the shift of the mean method and the duty factors."""
-    coefficients = {polarity: kinetics.population(found.mean, found.cholesky, found.population, found.seed)
-                    for polarity, found in ageing.kinetics.items()}
+    coefficients = {polarity: found.coefficients() for polarity, found in ageing.kinetics.items()}
     result = {}
     for held in stress.cases(ageing, netlist.name):
         devices = {}
@@ -184,9 +183,8 @@ CALIBRATION = {"seconds": 10 * 365.25 * 86400, "kelvin": 398.15, "volts": 0.7}
 def calibration(ageing, polarity="p"):
     """The mean shift in mV of a device of this polarity after the calibration stress (it does not depend on its
     gate area, because eta N_T = eta_area nd <P - P0>)."""
-    found = ageing.kinetics[polarity]
     defects = ageing.defects[polarity]
-    coefficients = kinetics.population(found.mean, found.cholesky, found.population, found.seed)
+    coefficients = ageing.kinetics[polarity].coefficients()
     phase = occupancy.Constant(CALIBRATION["seconds"], CALIBRATION["kelvin"], CALIBRATION["volts"])
     charged = occupancy.mean_charged(coefficients, [phase], 1, defects.tinv)
     return defects.eta_area * defects.density * charged
