@@ -5,7 +5,7 @@ import sys
 
 from . import FlowError, config as flowconfig
 from . import checks
-from .ageing import configuration, mean
+from .ageing import configuration, mean, training
 from .characterise import fresh, stepstudy
 
 
@@ -15,7 +15,7 @@ AGEING_CHECKS = {"check-charged": "tests/cases/all-charged.toml", "check-duty": 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ilex")
-    parser.add_argument("step", choices=["netlist", "fresh", "check-wrapper", "check-charged", "check-duty", "step-study", "ageing", "calibration"])
+    parser.add_argument("step", choices=["netlist", "fresh", "check-wrapper", "check-charged", "check-duty", "step-study", "ageing", "calibration", "surrogate"])
     parser.add_argument("--config", default="configs/ci.toml")
     parser.add_argument("--corner", action="append", help="default: the configuration's corners")
     parser.add_argument("--cell", action="append", help="default: the configuration's cells")
@@ -64,6 +64,7 @@ def main(argv=None):
                             failures.append(comparison.line())
                 continue
             steps = {"ageing": lambda corner: mean.characterise(config, ageing, corner, cell),
+                     "surrogate": lambda corner: training.characterise(config, corner, cell),
                      "step-study": lambda corner: stepstudy.study(config, corner, cell)[1],
                      "fresh": lambda corner: fresh.characterise(config, corner, cell)}
             for corner in args.corner or config["corners"]:

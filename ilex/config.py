@@ -6,10 +6,11 @@ from pathlib import Path
 from . import FlowError
 
 KEYS = {
-    "": {"name", "cells", "corners", "build", "ageing", "kit", "corner", "simulation"},
+    "": {"name", "cells", "corners", "build", "ageing", "kit", "corner", "simulation", "surrogate"},
     "kit": {"netlist", "models", "osdi", "liberty", "lef"},
     "simulation": {"workers", "max_step_ps", "constraint_max_step_ps", "side_slew_ps", "capacitance_slew_ps", "reltol", "abstol"},
     "corner.*": {"process"},
+    "surrogate": {"share", "tail_share", "seed"},
 }
 
 
@@ -31,7 +32,7 @@ def load(path):
     except tomllib.TOMLDecodeError as error:
         raise FlowError(f"{path}: {error}") from None
     _check(data, KEYS[""], str(path))
-    for group in ("kit", "simulation"):
+    for group in ("kit", "simulation", "surrogate"):
         if not isinstance(data[group], dict):
             raise FlowError(f"{path}: {group} must be a table")
         _check(data[group], KEYS[group], f"{path} [{group}]")
@@ -54,6 +55,12 @@ def load(path):
     for key in ("side_slew_ps", "capacitance_slew_ps", "reltol", "abstol"):
         if not isinstance(simulation[key], (int, float)) or simulation[key] <= 0:
             raise FlowError(f"{path} [simulation]: {key} must be a positive number")
+    surrogate = data["surrogate"]
+    for key in ("share", "tail_share"):
+        if not isinstance(surrogate[key], (int, float)) or not 0 < surrogate[key] < 1:
+            raise FlowError(f"{path} [surrogate]: {key} must be a share between 0 and 1")
+    if not isinstance(surrogate["seed"], int) or isinstance(surrogate["seed"], bool) or surrogate["seed"] < 0:
+        raise FlowError(f"{path} [surrogate]: seed must be a whole number")
     if not isinstance(simulation["workers"], int) or simulation["workers"] < 0:
         raise FlowError(f"{path} [simulation]: workers must be a count, 0 for one per core")
     data["path"] = path

@@ -27,6 +27,8 @@ HALF_WIDTHS = {"plane": 0.15e-12, "parabola": 0.35e-12, "line": 0.35e-12, "seed"
 OPEN_HALF_WIDTH = 2e-12
 DOUBLINGS = 6
 EXTRA = 4
+# transients an aged search may take
+ROUNDS = 12
 
 # slot timing: data to the initialising clock edge, that edge's pulse, the time an old data level is held
 # before the measured clock edge, and the gap between other events. The values found move by about 0.1 ps for
@@ -147,6 +149,142 @@ class Search:
             return self.passing
         share = low / (low - high)
         return self.failing + share * (self.passing - self.failing)
+
+    @property
+    def steps(self):
+        return len(self.outcomes)
+
+
+class Crossing:
+    """The aged search of one constraint at one entry: a pair of captures a resolution apart around each
+    estimate of the push-out crossing.
+
+    The first transient holds the given offsets. From then on the estimate is the crossing of the curve through
+    the measured margins nearest it (inverse quadratic through three, or the line through two), kept inside the
+    bracket once there is one and at most DOUBLINGS widths beyond the outermost capture while there is none.
+    The search ends with a failing and a passing capture at most a resolution apart and a push-out measured at
+    both, or after EXTRA halvings of a last bracket whose failing end never switched. Its value is the crossing
+    interpolated between the two, as in Search."""
+
+    def __init__(self, name, offsets, resolution=RESOLUTION, doublings=DOUBLINGS, extra=EXTRA, rounds=ROUNDS):
+        if not offsets:
+            raise FlowError(f"{name}: no starting offsets")
+        self.name = name
+        self.resolution, self.doublings, self.extra, self.rounds = resolution, doublings, extra, rounds
+        self.outcomes = {}
+        self.queued = sorted(set(offsets))
+        self.outward = 0
+        self.extra_used = 0
+        self.round = 1
+
+    def wanted(self):
+        return [offset for offset in self.queued if offset not in self.outcomes]
+
+    def record(self, offset, outcome):
+        if offset in self.outcomes:
+            raise FlowError(f"{self.name}: offset {offset:g} s simulated twice")
+        self.outcomes[offset] = outcome
+        if self.wanted():
+            return
+        self._check_order()
+        found = self._next()
+        if found and self.round >= self.rounds:
+            raise FlowError(f"{self.name}: still open after {self.rounds} transients")
+        if found and all(offset in self.outcomes for offset in found):
+            raise FlowError(f"{self.name}: the next offsets {[round(x * 1e12, 4) for x in found]} ps were "
+                            f"simulated already")
+        self.round += bool(found)
+        self.queued = found
+
+    def _check_order(self):
+        failing, passing = self._sides()
+        if failing and passing and failing[-1] > passing[0]:
+            raise FlowError(f"{self.name}: passes at {passing[0] * 1e12:.3f} ps but fails at "
+                            f"{failing[-1] * 1e12:.3f} ps, more relaxed")
+
+    def _sides(self):
+        failing = sorted(offset for offset, outcome in self.outcomes.items() if not outcome.passed)
+        passing = sorted(offset for offset, outcome in self.outcomes.items() if outcome.passed)
+        return failing, passing
+
+    def _measured(self):
+        return sorted((offset, outcome.margin) for offset, outcome in self.outcomes.items()
+                      if outcome.margin is not None)
+
+    def _estimate(self, near):
+        """The crossing of the curve through the measured margins nearest the offset near, or None."""
+        points = sorted(self._measured(), key=lambda point: abs(point[0] - near))[:3]
+        if len(points) < 2:
+            return None
+        margins = [margin for _, margin in points]
+        if len(set(margins)) < len(margins):
+            points = points[:2]
+            if points[0][1] == points[1][1]:
+                return None
+        if len(points) == 3:
+            # inverse quadratic interpolation: offset as a polynomial in margin, at margin 0
+            (x0, m0), (x1, m1), (x2, m2) = points
+            return (x0 * m1 * m2 / ((m0 - m1) * (m0 - m2)) + x1 * m0 * m2 / ((m1 - m0) * (m1 - m2))
+                    + x2 * m0 * m1 / ((m2 - m0) * (m2 - m1)))
+        (x0, m0), (x1, m1) = points
+        return x0 - m0 * (x1 - x0) / (m1 - m0)
+
+    def _next(self):
+        failing, passing = self._sides()
+        half = 0.5 * self.resolution
+        if failing and passing:
+            low, high = failing[-1], passing[0]
+            measured_low = self.outcomes[low].margin is not None
+            # a pair placed a resolution apart can differ from it in the last bit
+            if high - low <= self.resolution * (1 + 1e-9):
+                if measured_low or self.extra_used >= self.extra:
+                    return []
+                self.extra_used += 1
+                return [0.5 * (low + high)]
+            guess = self._estimate(0.5 * (low + high))
+            if guess is None or not low < guess < high:
+                guess = 0.5 * (low + high)
+            if high - low <= 2 * self.resolution:
+                return [0.5 * (low + high)]
+            inner = 0.25 * self.resolution
+            pair = [min(max(guess - half, low + inner), high - inner - self.resolution),
+                    max(min(guess + half, high - inner), low + inner + self.resolution)]
+            return sorted(set(pair))
+
+        # no bracket yet: step outward from the outermost capture
+        if self.outward >= self.doublings:
+            found = "passes" if passing else "fails"
+            offsets = sorted(self.outcomes)
+            raise FlowError(f"{self.name}: bracket never closes; {found} from {offsets[0] * 1e12:.3f} to "
+                            f"{offsets[-1] * 1e12:.3f} ps after {self.outward} steps outward")
+        self.outward += 1
+        offsets = sorted(self.outcomes)
+        span = max(offsets[-1] - offsets[0], 2 * self.resolution)
+        if passing:
+            edge, limit = offsets[0], offsets[0] - 2 * span
+        else:
+            edge, limit = offsets[-1], offsets[-1] + 2 * span
+        guess = self._estimate(edge)
+        if guess is None or (passing and not limit <= guess < edge) or (not passing and not edge < guess <= limit):
+            return [limit]
+        # a third capture twice as far out, because an estimate from one side of a curved push-out falls short
+        return sorted({guess - half, guess + half, edge + 2 * (guess - edge)})
+
+    @property
+    def done(self):
+        return not self.queued
+
+    @property
+    def value(self):
+        """The push-out crossing inside the last bracket, or its passing end if the failing end has no push-out."""
+        if not self.done:
+            raise FlowError(f"{self.name}: search has not ended")
+        failing, passing = self._sides()
+        low, high = failing[-1], passing[0]
+        below, above = self.outcomes[low].margin, self.outcomes[high].margin
+        if below is None or above is None or not below > 0 >= above:
+            return high
+        return low + below / (below - above) * (high - low)
 
     @property
     def steps(self):
@@ -347,22 +485,29 @@ def needs_relaxed(arc, kind):
 
 
 def search_entry(folder, bench, arc, constrained_slew, related_slew, load, starts, title="constraint",
-                 tables=TABLES, resolution=RESOLUTION):
+                 tables=TABLES, resolution=RESOLUTION, aged=False):
     """{(kind, edge): Search} for one entry, the searches of all tables run together.
 
-    starts maps (kind, edge) to the starting bracket. Raises FlowError naming the entry when a run fails or a
-    bracket never closes."""
+    starts maps (kind, edge) to the starting bracket of a Search, or with aged to the first offsets of a
+    Crossing. Raises FlowError naming the entry when a run fails or a bracket never closes."""
     entry = (f"{bench.cell.name} {arc.pin} against {arc.related} constrained {constrained_slew * 1e12:g} ps "
              f"related {related_slew * 1e12:g} ps")
     searches = {}
     for kind, edge in tables:
-        low, high = starts[(kind, edge)]
-        searches[(kind, edge)] = Search(f"{entry} {kind} {edge}", low, high, resolution)
+        name = f"{entry} {kind} {edge}"
+        if aged:
+            searches[(kind, edge)] = Crossing(name, starts[(kind, edge)], resolution)
+        else:
+            low, high = starts[(kind, edge)]
+            searches[(kind, edge)] = Search(name, low, high, resolution)
     relaxed = {}
     wanted_relaxed = sorted({relaxed_edge(arc, kind, edge) for kind, edge in tables if needs_relaxed(arc, kind)})
     rounds = 0
-    widest = max(high - low for low, high in starts.values())
-    limit = 2 + DOUBLINGS + math.ceil(math.log2(widest * 2 ** DOUBLINGS / resolution)) + EXTRA + 8
+    if aged:
+        limit = ROUNDS
+    else:
+        widest = max(high - low for low, high in starts.values())
+        limit = 2 + DOUBLINGS + math.ceil(math.log2(widest * 2 ** DOUBLINGS / resolution)) + EXTRA + 8
     while not all(search.done for search in searches.values()):
         rounds += 1
         if rounds > limit:

@@ -117,9 +117,14 @@ def characterise(config, corner, cell_name):
             counts["rounds"] += entry["rounds"]
             counts["captures"] += entry["captures"]
 
+    # every table in ps by its Liberty name, for the ageing steps; a cell with one clocked and one constraint
+    # arc has one table of each name
+    named = {}
     timings = {}
     for arc, arc_tables in tables.items():
         timings.setdefault(arc.pin, []).append(liberty.timing_group(arc, delay_name, (slews, loads), arc_tables))
+        for kind, values in arc_tables.items():
+            named.setdefault(kind, []).append(values * unit_t * 1e12)
     for arc, (entries, _, _) in searched.items():
         for kind in ("setup", "hold"):
             kind_tables = {}
@@ -128,6 +133,7 @@ def characterise(config, corner, cell_name):
                 for (i, j), entry in entries.items():
                     values[i, j] = entry["values"][(kind, edge)] / unit_t
                 kind_tables[f"{edge}_constraint"] = values
+                named.setdefault(f"{kind}_{edge}", []).append(values * unit_t * 1e12)
             timings.setdefault(arc.pin, []).append(liberty.constraint_group(
                 arc, f"{kind}_{arc.suffix}", constraint_name, (constrained, related), kind_tables))
     limits = {"max_transition": float(header.group["default_max_transition"] or slews[-1]),
@@ -146,6 +152,7 @@ def characterise(config, corner, cell_name):
                                "seconds_total": round(float(np.sum(spent)), 1)} for kind, spent in seconds.items()},
         "constraint_transients": counts["rounds"],
         "constraint_captures": counts["captures"],
+        "tables_ps": {kind: found[0].tolist() for kind, found in named.items() if len(found) == 1},
     }
     (out / f"{cell_name}.json").write_text(json.dumps(record, indent=1) + "\n")
     return out / f"{cell_name}.lib"
