@@ -234,13 +234,45 @@ def fake_result(values):
 
 def test_read_a_capture(case_transient):
     # setup rise: QN falls from its high level
-    clock = case_transient.slots[0].clock
-    values = {"before0": 0.7, "level0": 0.01, "delay0": 60 * PS}
+    # the deck times the output from the start of the watch, and read takes off the clock crossing's lead
+    slot = case_transient.slots[0]
+    lead = slot.clock - slot.watch_from
+    assert lead > 5 * PS
+    values = {"before0": 0.7, "level0": 0.01, "delay0": 60 * PS + lead}
     found = constraint.read(case_transient, fake_result(values), "entry")
     assert found[0][0] and found[0][2] is None
     assert found[0][1] == pytest.approx(60 * PS, abs=1e-6 * PS)
     found = constraint.read(case_transient, fake_result({"before0": 0.7, "level0": 0.69}), "entry")
     assert found[0] == (False, None, None)
+
+
+def test_read_an_output_ahead_of_the_clock_crossing(case_transient):
+    # a slow clock edge that the capture races through: QN crosses before the clock does
+    slot = case_transient.slots[0]
+    lead = slot.clock - slot.watch_from
+    found = constraint.read(case_transient, fake_result({"before0": 0.7, "level0": 0.01, "delay0": 0.5 * lead}),
+                            "entry")
+    assert found[0][0] and found[0][1] == pytest.approx(-0.5 * lead)
+    assert constraint.judge(found[0], 60 * PS, VDD).passed
+
+
+@pytest.mark.parametrize("level, stayed", [(0.0701, False), (0.0699, True), (0.3499, False), (0.3501, False)])
+def test_read_an_output_still_moving_without_a_crossing(case_transient, level, stayed):
+    # past half-way at the probe but the delay measure failed: a failed capture while QN is still more than
+    # 10 % of VDD from its new rail, and an error once it is settled there
+    values = {"before0": 0.7, "level0": level}
+    if stayed:
+        with pytest.raises(FlowError, match="measure delay0 failed"):
+            constraint.read(case_transient, fake_result(values), "entry")
+    else:
+        assert constraint.read(case_transient, fake_result(values), "entry")[0] == (False, None, None)
+
+
+def test_read_an_output_still_moving_with_a_crossing(case_transient):
+    slot = case_transient.slots[0]
+    values = {"before0": 0.7, "level0": 0.15, "delay0": 67 * PS + slot.clock - slot.watch_from}
+    found = constraint.read(case_transient, fake_result(values), "entry")
+    assert found[0][0] and found[0][1] == pytest.approx(67 * PS)
 
 
 @pytest.mark.parametrize("values, message", [

@@ -27,8 +27,9 @@ HALF_WIDTHS = {"plane": 0.15e-12, "parabola": 0.35e-12, "line": 0.35e-12, "seed"
 OPEN_HALF_WIDTH = 2e-12
 DOUBLINGS = 6
 EXTRA = 4
-# transients an aged search may take
-ROUNDS = 12
+# transients an aged search may take. A single device at its largest draw moved a setup or hold at the
+# largest slews by up to 42 ps, which took 12 transients from a start at the fresh value.
+ROUNDS = 20
 
 # slot timing: data to the initialising clock edge, that edge's pulse, the time an old data level is held
 # before the measured clock edge, and the gap between other events. The values found move by about 0.1 ps for
@@ -161,7 +162,8 @@ class Crossing:
 
     The first transient holds the given offsets. From then on the estimate is the crossing of the curve through
     the measured margins nearest it (inverse quadratic through three, or the line through two), kept inside the
-    bracket once there is one and at most DOUBLINGS widths beyond the outermost capture while there is none.
+    bracket once there is one, and at most three spans beyond the outermost capture, for DOUBLINGS steps,
+    while there is none. A bracket whose failing end has no push-out is cut in three instead.
     The search ends with a failing and a passing capture at most a resolution apart and a push-out measured at
     both, or after EXTRA halvings of a last bracket whose failing end never switched. Its value is the crossing
     interpolated between the two, as in Search."""
@@ -241,11 +243,14 @@ class Crossing:
                     return []
                 self.extra_used += 1
                 return [0.5 * (low + high)]
+            if high - low <= 2 * self.resolution:
+                return [0.5 * (low + high)]
+            if not measured_low:
+                # nothing to estimate from on the failing side, so the bracket is cut in three
+                return [low + (high - low) / 3, low + 2 * (high - low) / 3]
             guess = self._estimate(0.5 * (low + high))
             if guess is None or not low < guess < high:
                 guess = 0.5 * (low + high)
-            if high - low <= 2 * self.resolution:
-                return [0.5 * (low + high)]
             inner = 0.25 * self.resolution
             pair = [min(max(guess - half, low + inner), high - inner - self.resolution),
                     max(min(guess + half, high - inner), low + inner + self.resolution)]
@@ -261,9 +266,9 @@ class Crossing:
         offsets = sorted(self.outcomes)
         span = max(offsets[-1] - offsets[0], 2 * self.resolution)
         if passing:
-            edge, limit = offsets[0], offsets[0] - 2 * span
+            edge, limit = offsets[0], offsets[0] - 3 * span
         else:
-            edge, limit = offsets[-1], offsets[-1] + 2 * span
+            edge, limit = offsets[-1], offsets[-1] + 3 * span
         guess = self._estimate(edge)
         if guess is None or (passing and not limit <= guess < edge) or (not passing and not edge < guess <= limit):
             return [limit]
@@ -415,10 +420,11 @@ class Transient:
             measures.append(f".meas tran level{number} find v({out}) at={slot.probe:.12g}")
             if before != after:
                 edge = "rise" if after else "fall"
-                # timed from the edge in the deck itself, because ngspice prints a crossing time to six digits
-                # but a difference to more
-                start = slot.data if arc.storage == "latch" else slot.clock
-                measures.append(f".meas tran delay{number} trig at={start:.12g} targ v({out}) "
+                # Timed in the deck from the start of the watch, because ngspice prints a crossing time to six
+                # digits but a difference to more. read() takes off the lead of the clock or data crossing,
+                # so an output that moves before that crossing (a slow edge racing through) gets a negative
+                # delay rather than a failed measure.
+                measures.append(f".meas tran delay{number} trig at={slot.watch_from:.12g} targ v({out}) "
                                 f"val={bench.level('output', edge):.6g} {edge}=last from={slot.watch_from:.12g} "
                                 f"to={slot.probe:.12g}")
             else:
@@ -455,8 +461,14 @@ def read(transient, result, what):
             continue
         stayed = (level > 0.5 * bench.vdd) == bool(after)
         delay = None
-        if stayed:
-            delay = result.get(f"delay{number}")
+        name = f"delay{number}"
+        if stayed and not settled_at(bench, level, after) and (name in result.failed or name not in result.values):
+            # Past half-way but still moving at the probe, with the crossing so close to the window's end
+            # that ngspice's measure failed: a near-metastable capture, taken as failed without a push-out.
+            stayed = False
+        elif stayed:
+            start = slot.data if arc.storage == "latch" else slot.clock
+            delay = result.get(name) - (start - slot.watch_from)
         found[number] = (stayed, delay, None)
     return found
 

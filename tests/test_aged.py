@@ -1,0 +1,34 @@
+from ilex import cells, kit, wrap
+from ilex.ageing import aged, noisefloor
+from ilex.characterise import fresh
+
+CELL = "DFFHQNx1_ASAP7_75t_R"
+PS = 1e-12
+HEADER = "$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"
+# centre entry of the committed fresh library (results/fresh/tt), where the aged search starts
+FRESH_CENTRE = {"setup_rise": 9.303, "setup_fall": -1.626, "hold_rise": -4.681, "hold_fall": 16.934}
+
+
+def uniform(netlist, p_volts, n_volts):
+    return {device.name: p_volts if device.polarity == "p" else n_volts for device in netlist.devices}
+
+
+def test_aged_search_against_a_finer_search(ci_config, kit_available, tmp_path):
+    # 40 mV on every pFET and 20 mV on every nFET, near the mean shifts after ten years
+    description = cells.find(CELL)
+    netlist, paths = fresh.netlists(ci_config, CELL)
+    header = kit.read_header(kit.expand(HEADER))
+    bench = fresh.make_bench(ci_config, "tt", description, netlist, paths["wrapped"], header,
+                             wrap.instance_parameters(netlist, uniform(netlist, 0.04, 0.02)))
+    entry, = aged.entries(header, [(3, 3)])
+    starts = {(3, 3): {table: value * PS for table, value in FRESH_CENTRE.items()}}
+
+    found = aged.measure(tmp_path / "aged", bench, description, [entry], starts)
+    crossings = {table: found["values"][(3, 3)][table] for table in aged.CONSTRAINT_TABLES}
+    fine = noisefloor.fine_job(tmp_path / "fine", bench, description, entry, crossings)
+    for table in aged.CONSTRAINT_TABLES:
+        print(f"{table}: aged search {crossings[table] / PS:.4f} ps, 0.01 ps search {fine[table] / PS:.4f} ps, "
+              f"fresh {FRESH_CENTRE[table]:.3f} ps")
+    print(f"{found['constraint_transients']} transients, {found['captures']} captures")
+    for table in aged.CONSTRAINT_TABLES:
+        assert abs(crossings[table] - fine[table]) <= 0.02 * PS, table
