@@ -5,7 +5,8 @@ import sys
 
 from . import FlowError, config as flowconfig
 from . import checks
-from .ageing import configuration, mean, training
+from . import montecarlo
+from .ageing import configuration, mean, noisefloor, training
 from .characterise import fresh, stepstudy
 
 
@@ -15,7 +16,8 @@ AGEING_CHECKS = {"check-charged": "tests/cases/all-charged.toml", "check-duty": 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ilex")
-    parser.add_argument("step", choices=["netlist", "fresh", "check-wrapper", "check-charged", "check-duty", "step-study", "ageing", "calibration", "surrogate"])
+    parser.add_argument("step", choices=["netlist", "fresh", "check-wrapper", "check-charged", "check-duty", "step-study", "ageing", "calibration", "screening", "training", "surrogate",
+                                           "noise-floor", "montecarlo"])
     parser.add_argument("--config", default="configs/ci.toml")
     parser.add_argument("--corner", action="append", help="default: the configuration's corners")
     parser.add_argument("--cell", action="append", help="default: the configuration's cells")
@@ -63,8 +65,26 @@ def main(argv=None):
                         if not comparison.passed:
                             failures.append(comparison.line())
                 continue
+            if args.step in ("noise-floor", "montecarlo"):
+                for corner in args.corner or config["corners"]:
+                    if args.step == "noise-floor":
+                        settings = config["montecarlo"]
+                        name = configuration.load(settings["configuration"]).name
+                        floors, rows, seconds = noisefloor.study(config, corner, cell, name, "held 0")
+                        path = f"results/noise-floor/{cell}-{corner}.txt"
+                        noisefloor.write(path, floors, rows, seconds, f"python -m ilex noise-floor on {args.config}, "
+                                         f"the mean shifts of {name}, held 0")
+                        print(f"noise floor {cell} {corner}: delays and slews {floors['delay']:.4f} ps, setup and "
+                              f"hold {floors['constraint']:.4f} ps ({path})", flush=True)
+                        continue
+                    path, missed = montecarlo.confirm(config, corner, cell)
+                    print(montecarlo.summary(path), flush=True)
+                    failures += [f"{cell} {corner} {item.run} {item.table} {item.entry}" for item in missed]
+                continue
             steps = {"ageing": lambda corner: mean.characterise(config, ageing, corner, cell),
                      "surrogate": lambda corner: training.characterise(config, corner, cell),
+                     "screening": lambda corner: training.screen(config, corner, cell),
+                     "training": lambda corner: training.train(config, corner, cell),
                      "step-study": lambda corner: stepstudy.study(config, corner, cell)[1],
                      "fresh": lambda corner: fresh.characterise(config, corner, cell)}
             for corner in args.corner or config["corners"]:

@@ -6,11 +6,12 @@ from pathlib import Path
 from . import FlowError
 
 KEYS = {
-    "": {"name", "cells", "corners", "build", "ageing", "kit", "corner", "simulation", "surrogate"},
+    "": {"name", "cells", "corners", "build", "ageing", "kit", "corner", "simulation", "surrogate", "montecarlo"},
     "kit": {"netlist", "models", "osdi", "liberty", "lef"},
     "simulation": {"workers", "max_step_ps", "constraint_max_step_ps", "side_slew_ps", "capacitance_slew_ps", "reltol", "abstol"},
     "corner.*": {"process"},
     "surrogate": {"share", "tail_share", "seed"},
+    "montecarlo": {"configuration", "method", "samples", "seed", "noise_floor_ps"},
 }
 
 
@@ -32,7 +33,7 @@ def load(path):
     except tomllib.TOMLDecodeError as error:
         raise FlowError(f"{path}: {error}") from None
     _check(data, KEYS[""], str(path))
-    for group in ("kit", "simulation", "surrogate"):
+    for group in ("kit", "simulation", "surrogate", "montecarlo"):
         if not isinstance(data[group], dict):
             raise FlowError(f"{path}: {group} must be a table")
         _check(data[group], KEYS[group], f"{path} [{group}]")
@@ -61,6 +62,12 @@ def load(path):
             raise FlowError(f"{path} [surrogate]: {key} must be a share between 0 and 1")
     if not isinstance(surrogate["seed"], int) or isinstance(surrogate["seed"], bool) or surrogate["seed"] < 0:
         raise FlowError(f"{path} [surrogate]: seed must be a whole number")
+    montecarlo = data["montecarlo"]
+    if montecarlo["method"] not in ("normal", "cpe"):
+        raise FlowError(f"{path} [montecarlo]: method must be normal or cpe")
+    for key in ("samples", "seed"):
+        if not isinstance(montecarlo[key], int) or isinstance(montecarlo[key], bool) or montecarlo[key] < 1:
+            raise FlowError(f"{path} [montecarlo]: {key} must be a count of 1 or more")
     if not isinstance(simulation["workers"], int) or simulation["workers"] < 0:
         raise FlowError(f"{path} [simulation]: workers must be a count, 0 for one per core")
     data["path"] = path

@@ -75,6 +75,21 @@ def scaled(index, size=GRID):
     return (int(index) - half) / half
 
 
+def on_axis(index, axis):
+    """The table's index value at this position, scaled linearly so that the axis's ends are -1 and 1.
+
+    Our grids are geometric (5 to 320 ps, 0.72 to 46 fF), and a shift of a device's switching point moves a
+    constraint roughly in proportion to the slew, so the model sees the value rather than the position."""
+    if axis is None:
+        return scaled(index)
+    values = finite_array("axis", axis)
+    if values.ndim != 1 or len(values) < 2 or not np.all(np.diff(values) > 0):
+        raise FlowError(f"axis {axis!r} is not a rising list of at least two index values")
+    scaled(index, len(values))
+    half = 0.5 * (values[-1] - values[0])
+    return float((values[int(index)] - values[0]) / half - 1.0)
+
+
 def _entry(name, entry):
     if not isinstance(entry, (list, tuple)) or len(entry) != 2:
         raise FlowError(f"{name} {entry!r} is not a pair of table indices")
@@ -363,9 +378,13 @@ def _field(record, index, group, key):
     return _number(f"record {index} {group} {key}", values[key])
 
 
-def design(records, table, devices):
-    """(shifts (n, devices) in mV, x, y, aged - fresh in ps) of one table over every record."""
-    table_class(table)
+def design(records, table, devices, axes=None):
+    """(shifts (n, devices) in mV, x, y, aged - fresh in ps) of one table over every record.
+
+    axes maps each class of table to its two lists of index values; without it x and y are the scaled
+    positions."""
+    kind = table_class(table)
+    first, second = (None, None) if axes is None else axes[kind]
     devices = _devices(devices)
     if not isinstance(records, list) or not records:
         raise FlowError(f"records {records!r} are not a list of at least one run record")
@@ -376,15 +395,15 @@ def design(records, table, devices):
         if not isinstance(record, dict) or "entry" not in record:
             raise FlowError(f"record {index} has no entry")
         row, column = _entry(f"record {index} entry", record["entry"])
-        x[index], y[index] = scaled(row), scaled(column)
+        x[index], y[index] = on_axis(row, first), on_axis(column, second)
         shifts[index] = [_field(record, index, "shifts_mv", device) for device in devices]
         target[index] = _field(record, index, "aged_ps", table) - _field(record, index, "fresh_ps", table)
     return shifts, x, y, target
 
 
-def fit_tables(records, active):
+def fit_tables(records, active, axes=None):
     """{table: TableModel} fitted on every record, screening and training alike."""
     if not isinstance(active, dict) or not active:
         raise FlowError(f"active devices {active!r} are not a table of at least one timing table")
-    return {table: TableModel(table, devices).fit(*design(records, table, devices))
+    return {table: TableModel(table, devices).fit(*design(records, table, devices, axes))
             for table, devices in active.items()}

@@ -55,20 +55,38 @@ def pooled_draws(config, corner, cell_name, devices):
     return np.vstack([np.asarray(rows)] + sets)
 
 
+def axes(header):
+    """{class of table: its two lists of index values} in the header's units."""
+    _, delay_axes = fresh.delay_template(header)
+    _, constraint_axes = fresh.template(header, fresh.CONSTRAINT_VARIABLES)
+    return {"delay": [list(map(float, values)) for values in delay_axes],
+            "constraint": [list(map(float, values)) for values in constraint_axes]}
+
+
 def at_entry(tables, index, which=aged.TABLES):
     return {table: float(tables[table][index]) for table in which}
 
 
-def predicted_starts(fresh_ps, changes, unit_shifts, shift_vector, indices):
-    """{index: {constraint table: value in s}}: the fresh value plus the screening's linear guess of the shift
-    (each device's change at the centre, scaled by its shift over its screening shift). It only places the
+def predicted_starts(fresh_ps, screened, unit_shifts, shift_vector, indices, constraint_axes):
+    """{index: {constraint table: value in s}}: the fresh value plus the screening's linear guess of the shift.
+
+    Each device's change at the two screening entries is scaled by its shift over its screening shift and
+    taken along the line between the two entries in the mean of the two scaled slews. It only places the
     first captures of a search."""
-    guess = {}
-    for table in aged.CONSTRAINT_TABLES:
-        guess[table] = sum(changes[table][device] * shift / unit_shifts[device]
-                           for device, shift in shift_vector.items())
-    return {index: {table: (float(fresh_ps[table][index]) + guess[table]) * PS for table in aged.CONSTRAINT_TABLES}
-            for index in indices}
+    first, second = constraint_axes
+    def along(index):
+        return 0.5 * (surrogate.on_axis(index[0], first) + surrogate.on_axis(index[1], second))
+    centre, corner = (along(index) for index in surrogate.SCREENING_ENTRIES)
+    found = {}
+    for index in indices:
+        share = (along(index) - centre) / (corner - centre)
+        found[index] = {}
+        for table in aged.CONSTRAINT_TABLES:
+            low, high = (screened[entry][table] for entry in surrogate.SCREENING_ENTRIES)
+            guess = sum((low[device] + share * (high[device] - low[device])) * shift / unit_shifts[device]
+                        for device, shift in shift_vector.items())
+            found[index][table] = (float(fresh_ps[table][index]) + guess) * PS
+    return found
 
 
 def record_of(kind, index, shift_vector, values, fresh_ps):
@@ -81,97 +99,149 @@ def record_of(kind, index, shift_vector, values, fresh_ps):
 def run_set(name, jobs, folder, workers):
     """Results of a set of aged runs; any failed run fails the step, naming it."""
     results = spice.run_all(jobs, folder, workers)
-    errors = [error for _, error, _ in results if error]
+    errors = [f"run {number}: {error}" for number, (_, error, _) in enumerate(results) if error]
     if errors:
-        raise FlowError(f"{name}: {len(errors)} of {len(jobs)} runs failed: {errors[0]}")
+        raise FlowError(f"{name}: {len(errors)} of {len(jobs)} runs failed; " + "; ".join(errors))
     spent = [seconds for _, _, seconds in results]
     counts = {"runs": len(jobs), "cpu_seconds": round(sum(spent), 1),
               "seconds_each": round(sum(spent) / len(spent), 2),
               "constraint_transients": sum(value["constraint_transients"] for value, _, _ in results),
-              "captures": sum(value["captures"] for value, _, _ in results)}
+              "captures": sum(value["captures"] for value, _, _ in results),
+              "per_run": [[round(seconds, 1), value["constraint_transients"]] for value, _, seconds in results]}
     return [value for value, _, _ in results], counts
 
 
-def characterise(config, corner, cell_name):
-    """Screening, training and fit; writes build/surrogate/CORNER/CELL.json and CELL-runs.json."""
-    description = cells.find(cell_name)
-    netlist, paths = fresh.netlists(config, cell_name)
-    header = kit.read_header(flowconfig.kit_path(config, "liberty", corner))
-    settings = config["surrogate"]
-    devices = [device.name for device in netlist.devices]
-    fresh_ps = fresh_tables(config, corner, cell_name)
-    pooled = pooled_draws(config, corner, cell_name, devices)
-    workers = config["simulation"]["workers"]
-    runs = Path(config["build"]) / "runs" / f"surrogate-{corner}-{cell_name}"
+class Setting:
+    """What screening and training share for one cell and corner."""
 
-    def bench_with(shift_vector):
-        words = wrap.instance_parameters(netlist, shift_vector)
-        return fresh.make_bench(config, corner, description, netlist, paths["wrapped"], header, words)
+    def __init__(self, config, corner, cell_name):
+        self.config, self.corner, self.cell_name = config, corner, cell_name
+        self.description = cells.find(cell_name)
+        self.netlist, self.paths = fresh.netlists(config, cell_name)
+        self.header = kit.read_header(flowconfig.kit_path(config, "liberty", corner))
+        self.devices = [device.name for device in self.netlist.devices]
+        self.fresh_ps = fresh_tables(config, corner, cell_name)
+        self.pooled = pooled_draws(config, corner, cell_name, self.devices)
+        self.workers = config["simulation"]["workers"]
+        self.runs = Path(config["build"]) / "runs" / f"surrogate-{corner}-{cell_name}"
+        self.out = Path(config["build"]) / "surrogate" / corner
+        self.grids = axes(self.header)
 
-    # screening: zero shift, then each device alone at its largest draw
-    largest = pooled.max(axis=0)
+    def bench_with(self, shift_vector):
+        words = wrap.instance_parameters(self.netlist, shift_vector)
+        return fresh.make_bench(self.config, self.corner, self.description, self.netlist, self.paths["wrapped"],
+                                self.header, words)
+
+    def vector(self, row):
+        return dict(zip(self.devices, (float(value) for value in row)))
+
+
+def screen(config, corner, cell_name):
+    """Screening runs and the active devices of every table; writes build/surrogate/CORNER/CELL-screening.json."""
+    setting = Setting(config, corner, cell_name)
+    devices, fresh_ps = setting.devices, setting.fresh_ps
+
+    # zero shift, then each device alone at its largest draw
+    largest = setting.pooled.max(axis=0)
     if not (largest > 0).all():
         raise FlowError(f"{cell_name}: device {devices[int(np.argmin(largest))]} has no positive draw to screen with")
-    unit_shifts = dict(zip(devices, largest))
+    unit_shifts = dict(zip(devices, (float(value) for value in largest)))
     vectors = [dict.fromkeys(devices, 0.0)]
     for device in devices:
         vectors.append({**dict.fromkeys(devices, 0.0), device: unit_shifts[device]})
-    points = aged.entries(header, surrogate.SCREENING_ENTRIES)
+    points = aged.entries(setting.header, surrogate.SCREENING_ENTRIES)
     starts = {index: {table: float(fresh_ps[table][index]) * PS for table in aged.CONSTRAINT_TABLES}
               for index in surrogate.SCREENING_ENTRIES}
-    found, screening_cost = run_set(f"{cell_name} at {corner}: screening",
-                                    [(aged.measure, (bench_with(vector), description, points, starts))
-                                     for vector in vectors], runs / "screening", workers)
+    found, cost = run_set(f"{cell_name} at {corner}: screening",
+                          [(aged.measure, (setting.bench_with(vector), setting.description, points, starts))
+                           for vector in vectors], setting.runs / "screening", setting.workers)
     records = []
     for vector, value in zip(vectors, found):
         for index in surrogate.SCREENING_ENTRIES:
             records.append(record_of("screening", index, vector, value["values"][index], fresh_ps))
-    zero = found[0]["values"]
-    changes, centre_changes = {}, {}
-    for table in aged.TABLES:
-        changes[table], centre_changes[table] = {}, {}
-        for device, value in zip(devices, found[1:]):
-            moved = [(value["values"][index][table] - zero[index][table]) / PS for index in surrogate.SCREENING_ENTRIES]
-            changes[table][device] = max(moved, key=abs)
-            centre_changes[table][device] = moved[0]
-    active = surrogate.active_devices(changes, settings["share"])
 
-    # training: one draw at one entry a run
+    zero = found[0]["values"]
+    screened = {index: {table: {device: (value["values"][index][table] - zero[index][table]) / PS
+                                for device, value in zip(devices, found[1:])} for table in aged.TABLES}
+                for index in surrogate.SCREENING_ENTRIES}
+    changes = {table: {device: max((screened[index][table][device] for index in surrogate.SCREENING_ENTRIES),
+                                   key=abs) for device in devices} for table in aged.TABLES}
+    active = surrogate.active_devices(changes, config["surrogate"]["share"])
+    record = {"cell": cell_name, "corner": corner, "devices": devices, "screening_shift_mv":
+              {device: shift * 1e3 for device, shift in unit_shifts.items()},
+              "change_ps": {f"{index[0]},{index[1]}": found for index, found in screened.items()},
+              "share": config["surrogate"]["share"], "active": active, "ngspice": cost, "records": records}
+    setting.out.mkdir(parents=True, exist_ok=True)
+    path = setting.out / f"{cell_name}-screening.json"
+    path.write_text(json.dumps(record, indent=1) + "\n")
+    return path
+
+
+def read_screening(setting):
+    path = setting.out / f"{setting.cell_name}-screening.json"
+    if not path.is_file():
+        raise FlowError(f"{path} not found; screening comes first")
+    record = json.loads(path.read_text())
+    if record.get("devices") != setting.devices:
+        raise FlowError(f"{path} was screened on other devices")
+    screened = {tuple(int(part) for part in key.split(",")): found for key, found in record["change_ps"].items()}
+    if set(screened) != set(surrogate.SCREENING_ENTRIES):
+        raise FlowError(f"{path}: changes must be given at exactly the screening entries")
+    return record, screened
+
+
+def train(config, corner, cell_name):
+    """Training runs and the fit; writes build/surrogate/CORNER/CELL.json and CELL-runs.json."""
+    setting = Setting(config, corner, cell_name)
+    settings = config["surrogate"]
+    devices, fresh_ps = setting.devices, setting.fresh_ps
+    screening, screened = read_screening(setting)
+    active = screening["active"]
+    unit_shifts = {device: value * 1e-3 for device, value in screening["screening_shift_mv"].items()}
+
+    # one draw at one entry a run
     varied = np.array([any(device in chosen for chosen in active.values()) for device in devices])
     count = surrogate.training_count(active)
-    draws = surrogate.training_draws(pooled, varied, count, settings["tail_share"], settings["seed"])
+    draws = surrogate.training_draws(setting.pooled, varied, count, settings["tail_share"], settings["seed"])
     where = surrogate.entry_spread(count, surrogate.TRAINING_ENTRIES)
     jobs = []
     for row, index in zip(draws, where):
-        vector = dict(zip(devices, (float(value) for value in row)))
-        guess = predicted_starts(fresh_ps, centre_changes, unit_shifts, vector, [index])
-        jobs.append((aged.measure, (bench_with(vector), description, aged.entries(header, [index]), guess)))
-    found, training_cost = run_set(f"{cell_name} at {corner}: training", jobs, runs / "training", workers)
+        guess = predicted_starts(fresh_ps, screened, unit_shifts, setting.vector(row), [index],
+                                 setting.grids["constraint"])
+        jobs.append((aged.measure, (setting.bench_with(setting.vector(row)), setting.description,
+                                    aged.entries(setting.header, [index]), guess)))
+    found, cost = run_set(f"{cell_name} at {corner}: training", jobs, setting.runs / "training", setting.workers)
+    records = list(screening["records"])
     for row, index, value in zip(draws, where, found):
-        vector = dict(zip(devices, (float(item) for item in row)))
-        records.append(record_of("training", index, vector, value["values"][index], fresh_ps))
+        records.append(record_of("training", index, setting.vector(row), value["values"][index], fresh_ps))
+    for number, record in enumerate(records):
+        try:
+            surrogate.check_record(record, devices)
+        except FlowError as error:
+            raise FlowError(f"{cell_name} at {corner}: run record {number}: {error}") from None
 
     # fit, and each table's largest residual on its own runs
-    models = surrogate.fit_tables(records, active)
+    models = surrogate.fit_tables(records, active, setting.grids)
     residuals = {}
     for table, model in models.items():
-        shifts, x, y, target = surrogate.design(records, table, model.devices)
+        shifts, x, y, target = surrogate.design(records, table, model.devices, setting.grids)
         residuals[table] = float(np.max(np.abs(model.predict(shifts, x, y) - target)))
 
-    out = Path(config["build"]) / "surrogate" / corner
-    out.mkdir(parents=True, exist_ok=True)
-    (out / f"{cell_name}-runs.json").write_text(json.dumps(records, indent=0) + "\n")
+    (setting.out / f"{cell_name}-runs.json").write_text(json.dumps(records, indent=0) + "\n")
     record = {
-        "cell": cell_name, "corner": corner, "devices": devices,
-        "screening_shift_mv": {device: shift * 1e3 for device, shift in unit_shifts.items()},
-        "screening_change_ps": changes, "share": settings["share"],
-        "active": active, "held_at_mean_mv": {device: float(pooled[:, number].mean()) * 1e3
+        "cell": cell_name, "corner": corner, "devices": devices, "axes": setting.grids,
+        "active": active, "held_at_mean_mv": {device: float(setting.pooled[:, number].mean()) * 1e3
                                               for number, device in enumerate(devices) if not varied[number]},
         "training_runs": count, "tail_share": settings["tail_share"], "seed": settings["seed"],
         "models": {table: model.record() for table, model in models.items()},
-        "largest_training_residual_ps": residuals,
-        "ngspice": {"screening": screening_cost, "training": training_cost},
+        "largest_residual_ps": residuals,
+        "ngspice": {"screening": screening["ngspice"], "training": cost},
     }
-    path = out / f"{cell_name}.json"
+    path = setting.out / f"{cell_name}.json"
     path.write_text(json.dumps(record, indent=1) + "\n")
     return path
+
+
+def characterise(config, corner, cell_name):
+    screen(config, corner, cell_name)
+    return train(config, corner, cell_name)
