@@ -21,8 +21,8 @@ names the test that covers it.
      - high
      - The box is each device's smallest and largest draw over all methods and configurations, widened by 10 % of
        the range, and the count outside stays as a guard.
-     - Not built yet. The sampler and surrogate part will carry a test that builds the box from fixed-seed draws
-       and counts zero outside, and a case with one draw moved outside that must fail.
+     - ``tests/test_shifts.py`` (the box of fixed-seed draws with zero outside, and a draw moved just outside
+       that is counted), and ``python -m ilex ageing``, which counts 0 of its draws outside the box.
    * - 2
      - The CI sample and CI's checks disagreed: the counter needs ICGx2 and the fresh configuration named corners
        that CI never builds, and the sample cost far more than CI's time.
@@ -71,7 +71,10 @@ names the test that covers it.
      - high
      - Supply and temperature stay at the corner, devices are screened first, training follows the draws'
        marginals with a tail share, and there are at least three samples per coefficient.
-     - Not built yet. The unseen-point and quantile-rank gates in CI will cover it.
+     - Screening, training through the draws' marginals with a tail share and three runs per coefficient,
+       and the Monte Carlo comparison at the unseen entries are built (``python -m ilex surrogate`` and
+       ``python -m ilex montecarlo``). The fit misses both gates (row 32), and neither step is in CI yet
+       (row 31). The quantile-rank gate is not built yet.
    * - 8
      - With 200 Monte Carlo samples per method everywhere the full study needs about 225 CPU-h.
      - medium
@@ -118,8 +121,10 @@ names the test that covers it.
      - high
      - Training adds the four mid-edge entries. Confirmation also measures entries that training never used,
        among them entries in the first and last intervals of both axes, under the same gate. This case was
-       reasoned from the plan, not simulated, because the surrogate is not built yet.
-     - Not built yet. The rule stands with the normal and cpe rows of ``signoff/pending``.
+       reasoned from the plan, not simulated, because the surrogate was not built then.
+     - Training runs at the four corners, the four mid-edges and the centre, and Monte Carlo at (1, 5) and
+       (5, 1) (``surrogate.TRAINING_ENTRIES``, ``UNSEEN_ENTRIES``). The Monte Carlo comparison of
+       ``python -m ilex montecarlo`` at commit f1df09d measured both entries; its gates miss (row 32).
    * - 14
      - ICGx2 setup and hold judged only by GCLK's level at a fixed time after the clock edge. At tt (20 ps
        edges, 2.88 fF, ENA falling before CLK rises) ENA 34.442 ps before CLK's 50 % crossing gives a full
@@ -152,8 +157,10 @@ names the test that covers it.
      - high
      - The 5 % or 2 ps gate stays. A second gate compares predicted and simulated shift on the quantile-rank
        runs, within 10 % of the simulated shift, with a floor at the measured simulation noise of that entry.
-     - Not built yet. The rule stands with the normal and cpe rows of ``signoff/pending``. Like every accuracy
-       gate, it will fail CI when missed and never stand on that list.
+     - ``ilex/montecarlo.py`` and ``tests/test_montecarlo.py`` (each bound just past, both orders of the worst
+       pick, a doubled and a flipped shift). The noise floor is measured by ``python -m ilex noise-floor``
+       (0.0178 ps for delays and slews, 0.0467 ps for setup and hold with the code of commit 6941682). On the 50 Monte Carlo
+       samples the shift gate misses on every table (row 32). The step is not in CI yet (row 31).
    * - 17
      - The CI budget left out the setup and hold searches in training and confirmation. At 4 constraint tables
        times 5 entries times 11 steps of 0.37 s, plus 5 delay runs of 3.78 s, one training sample takes about
@@ -163,8 +170,8 @@ names the test that covers it.
        entry (about 41 s a sample at 5 entries, 74 s at the 9 entries of row 13). The budget is recomputed
        with constraints included, and the CI sample counts are set from it before training is built.
      - The fresh search is built. Its measured cost per capture, transient and entry is in the README's budget
-       table (row 26 has how it was brought within its row). The aged search and the sample counts of training
-       are not built yet.
+       table (row 26 has how it was brought within its row). The aged search is built (row 28), and training
+       costs far more than this row's estimate (row 31).
    * - 18
      - The shift gate on setup and hold. An aged setup 0.6 ps above fresh gets 0.06 ps of allowed error, but
        searches that stop at 0.1 ps can be 0.1 ps off with an exact surrogate, and a noise floor from halving the
@@ -172,8 +179,9 @@ names the test that covers it.
      - high
      - A search's value is the push-out crossing interpolated inside its last bracket, held to a 0.01 ps search
        within 0.02 ps at one entry. The noise floor is one figure per class of table.
-     - ``tests/test_constraint.py::test_crossing_against_a_finer_search``. The shift gate and its noise floor are
-       not built yet and stand with the normal and cpe rows of ``signoff/pending``.
+     - ``tests/test_constraint.py::test_crossing_against_a_finer_search`` and, for the aged search,
+       ``tests/test_aged.py::test_aged_search_against_a_finer_search``. The shift gate and its noise floor are
+       built (row 16).
    * - 19
      - The step rule against the budget's rates. At the 5 ps slew a 2 ps step moved the output slew by 0.13 ps
        (0.7 %), and a constraint compared by two 0.1 ps searches passes or fails by chance (finding 12).
@@ -189,7 +197,8 @@ names the test that covers it.
      - One draw at one entry per training run, Monte Carlo at two unseen entries split over the held values,
        screening at two entries, and CI prints its ngspice CPU-minutes.
      - ``.ci/run`` prints the ngspice CPU-minutes of every run of ours (the ledger of ``ILEX_CPU_LEDGER``), and
-       the README's budget table has the measured figures. Training, screening and Monte Carlo are not built yet.
+       the README's budget table has the measured figures. Screening, training and Monte Carlo are built and
+       measured outside CI, and are far over their rows (row 31).
    * - 21
      - The planted wrong-tail fault. Quantile-rank draws taken at each view's own rank send a wrong view's runs to
        the same wrong tail, so ngspice agrees and the fault passes (finding 14).
@@ -271,3 +280,80 @@ names the test that covers it.
        in both configurations, its error on the sample was not measured.
      - ``make check-duty`` at commit 74da43f, and the same on a copy with ``tests/faults/df_swapped.patch``
        applied.
+   * - 28
+     - The aged search as first planned, from the fresh value plus and minus 2 ps bisected to 0.1 ps, took 4 to 7
+       transients at the centre entry under the mean shifts, and a 0.5 ps bisection with a linear crossing
+       missed the 0.1 ps search by up to 0.070 ps against the 0.02 ps allowed.
+     - high
+     - The aged search (``constraint.Crossing``) estimates the crossing from the measured push-out margins
+       (inverse quadratic through the three nearest, the line through two) and puts a pair of captures 0.1 ps
+       apart around each estimate, so it ends on a bracket of at most 0.1 ps with a margin at both ends. It
+       starts with a pair 0.25 ps either side of a predicted value. On the fresh centre entry's measured margin
+       curves, replayed outside the repository with the search of commit 29c98af, that start took 2.5
+       transients a table with predictions within 1 ps, against 2.9 for a pair at 0.05 ps and 3.2 at 0.5 ps.
+     - ``tests/test_crossing.py`` (curved push-out, a far crossing, a failing end without push-out, the round
+       limit just reached and just past) and ``tests/test_aged.py::test_aged_search_against_a_finer_search``
+       (within 0.002 ps of a 0.01 ps search on all four tables at the centre entry, 4 transients from the fresh
+       values). The average of at most four transients per entry is not met in training (row 31).
+   * - 29
+     - At the largest slews one device alone at its largest draw moves a setup or hold by tens of ps (M0, the
+       clock input nFET, at 84 mV: hold rise +42.5 ps at 320 and 320 ps; M14, the data input pFET, at 133 mV:
+       hold fall -82.6 ps), because the switching point of an input stage moves against a slow edge. Two
+       captures then broke the search: QN crossed before the clock's 50 % crossing, which ngspice's measure
+       refused as out of interval, and a near-metastable QN was just past half-way at the probe, where the
+       crossing measure failed at the window's end. Both stopped whole screening and training runs, and a
+       search from the fresh value ran out of its 12 transients.
+     - high
+     - The capture's delay is measured from the start of its watch and the clock crossing's lead is taken off
+       in Python, so an output ahead of the clock gets a negative delay and passes. An output past half-way but
+       still more than 10 % of VDD from its rail at the probe, whose crossing measure failed, is a failed
+       capture without a push-out, while a settled output with a failed measure stays an error. The aged search
+       steps out by three spans, cuts a bracket whose failing end has no push-out in three, and may take 20
+       transients.
+     - ``tests/test_constraint.py::test_read_an_output_ahead_of_the_clock_crossing``,
+       ``test_read_an_output_still_moving_without_a_crossing`` and ``..._with_a_crossing``; the screening run
+       of ``python -m ilex screening`` with the code of commit 6941682 ran all 25 runs.
+   * - 30
+     - The surrogate as first built took each entry's position on the 0..6 grid as its index. The grids are
+       geometric (5 to 320 ps, 0.72 to 46 fF), and a moved switching point shifts a constraint in proportion to
+       the slew, so a model linear in the position could not follow a sensitivity that changes 6 times from
+       the centre to the largest corner (M0 on hold rise: 6.95 and 42.46 ps).
+     - medium
+     - The model sees the index values, scaled linearly so that each axis's ends are -1 and 1
+       (``surrogate.on_axis``). Positions are kept only where no axis is given.
+     - ``tests/test_surrogate.py``
+   * - 31
+     - Screening and training cost far more than their rows. Screening took 25.0 ngspice CPU-min against 8
+       (25 runs at two entries, 60 s a run) and training 64.2 CPU-min against 24 (108 runs, 35.7 s a run,
+       5.6 setup and hold transients per entry). A run costs 16.6 s at the centre and up to 54 s at
+       (0, 6), where a slow related edge makes every capture long and the screening's guess of the shift is
+       furthest off. With Monte Carlo on top, CI would need well over the 90 CPU-min of the architecture.
+     - high
+     - Not fixed. Screening, training and Monte Carlo run as their own steps and are not part of CI. The cost
+       stands in ``signoff/pending`` with these figures. The fit also misses (row 32).
+     - ``python -m ilex screening`` and ``python -m ilex training`` with the code of commit 6941682, and
+       ``python -m ilex montecarlo`` at commit f1df09d (their records carry the counts and seconds, and the
+       README's budget table has them).
+   * - 32
+     - The first fit of the surrogate (per table, dv, dv x, dv y and dv squared of each active device, x and
+       y, least squares) left residuals on its own runs of up to 11.4 ps on cell_rise, 16.3 ps on
+       rise_transition and 2.0 to 3.9 ps on setup and hold. About a third to a half of the training runs are
+       more than 10 % of their shift away. Devices that are inactive for one table still vary in training,
+       because they are active for another, and the 5 % share is taken against the largest change of the
+       table, which is at the (6, 6) corner, so devices that matter at small slews and loads are left out.
+     - high
+     - Not fixed. The fit's residuals and the Monte Carlo gates' worst errors are in the README, and each
+       table's model stands in ``signoff/pending`` by name with them. No aged table is written from the
+       surrogate.
+     - ``python -m ilex fit`` on those training runs (``largest_residual_ps`` of
+       ``results/surrogate/tt/DFFHQNx1_ASAP7_75t_R.json``), ``python -m ilex montecarlo`` at commit f1df09d,
+       and the probes of other feature sets named in the README.
+   * - 33
+     - The architecture's aged run is one deck in one ngspice process. A setup and hold search chooses each
+       transient's offsets from the last one's margins, so its transients cannot be written into one deck in
+       advance.
+     - low
+     - An aged run is one job of the pool in one worker's folder. Its delays are one transient per entry, and
+       its four constraint tables share each transient of the search. Each transient is a separate ngspice
+       batch process.
+     - ``ilex/ageing/aged.py``

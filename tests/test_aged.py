@@ -1,6 +1,7 @@
-from ilex import cells, kit, wrap
+from ilex import cells, kit, montecarlo, wrap
 from ilex.ageing import aged, noisefloor
-from ilex.characterise import fresh
+from ilex.characterise import delay, fresh
+from conftest import ROOT
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
 PS = 1e-12
@@ -32,3 +33,34 @@ def test_aged_search_against_a_finer_search(ci_config, kit_available, tmp_path):
     print(f"{found['constraint_transients']} transients, {found['captures']} captures")
     for table in aged.CONSTRAINT_TABLES:
         assert abs(crossings[table] - fine[table]) <= 0.02 * PS, table
+
+
+# second simulation of the surrogate: one prediction against one direct run, at a point written here
+SURROGATE = "results/surrogate/tt/DFFHQNx1_ASAP7_75t_R.json"
+POINT_ENTRY = (1, 5)
+
+
+def test_surrogate_against_a_direct_run(ci_config, kit_available, tmp_path):
+    models, fitted = montecarlo.load_models(ROOT / SURROGATE)
+    description = cells.find(CELL)
+    netlist, paths = fresh.netlists(ci_config, CELL)
+    header = kit.read_header(kit.expand(HEADER))
+    vector = uniform(netlist, 0.04, 0.02)
+    devices = [device.name for device in netlist.devices]
+    predicted = montecarlo.predict(models, fitted["axes"], devices, [vector[name] * 1e3 for name in devices],
+                                   POINT_ENTRY)
+
+    entry, = aged.entries(header, [POINT_ENTRY])
+    found = {}
+    for name, shifts in (("fresh", uniform(netlist, 0.0, 0.0)), ("aged", vector)):
+        bench = fresh.make_bench(ci_config, "tt", description, netlist, paths["wrapped"], header,
+                                 wrap.instance_parameters(netlist, shifts))
+        found[name] = delay.measure(tmp_path / name, bench.at(entry.slew), description.arcs[0], entry.slew, entry.load)
+    simulated = {"cell_rise": found["aged"]["rise"].delay - found["fresh"]["rise"].delay,
+                 "cell_fall": found["aged"]["fall"].delay - found["fresh"]["fall"].delay}
+    for table, shift in simulated.items():
+        print(f"{table} at {POINT_ENTRY}: simulated shift {shift / PS:.3f} ps, surrogate {predicted[table]:.3f} ps")
+    # half the simulated shift: a prediction of the wrong sign or of twice the size fails
+    for table, shift in simulated.items():
+        assert shift > 1 * PS
+        assert abs(predicted[table] * PS - shift) <= 0.5 * shift, table

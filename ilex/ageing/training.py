@@ -177,6 +177,13 @@ def screen(config, corner, cell_name):
     return path
 
 
+def active_lines(path):
+    """The active devices of every table in a screening record, one line a table."""
+    record = json.loads(Path(path).read_text())
+    return [f"  {table}: {' '.join(devices)} ({len(devices)} of {len(record['devices'])})"
+            for table, devices in record["active"].items()]
+
+
 def read_screening(setting):
     path = setting.out / f"{setting.cell_name}-screening.json"
     if not path.is_file():
@@ -214,28 +221,49 @@ def train(config, corner, cell_name):
     records = list(screening["records"])
     for row, index, value in zip(draws, where, found):
         records.append(record_of("training", index, setting.vector(row), value["values"][index], fresh_ps))
+    runs_record = {"training_runs": count, "tail_share": settings["tail_share"], "seed": settings["seed"],
+                   "held_at_mean_mv": {device: float(setting.pooled[:, number].mean()) * 1e3
+                                       for number, device in enumerate(devices) if not varied[number]},
+                   "ngspice": {"screening": screening["ngspice"], "training": cost}, "records": records}
+    (setting.out / f"{cell_name}-runs.json").write_text(json.dumps(runs_record, indent=0) + "\n")
+    return fit(config, corner, cell_name)
+
+
+def fit(config, corner, cell_name):
+    """The surrogate of every table from the screening and training records; writes build/surrogate/CORNER/CELL.json."""
+    setting = Setting(config, corner, cell_name)
+    screening, _ = read_screening(setting)
+    path = setting.out / f"{cell_name}-runs.json"
+    if not path.is_file():
+        raise FlowError(f"{path} not found; training comes first")
+    try:
+        runs_record = json.loads(path.read_text())
+        records = runs_record["records"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise FlowError(f"{path}: not a record of training runs ({error})") from None
+    if not isinstance(records, list) or not records:
+        raise FlowError(f"{path} holds no run records")
     for number, record in enumerate(records):
         try:
-            surrogate.check_record(record, devices)
+            surrogate.check_record(record, setting.devices)
         except FlowError as error:
-            raise FlowError(f"{cell_name} at {corner}: run record {number}: {error}") from None
+            raise FlowError(f"{path} record {number}: {error}") from None
 
-    # fit, and each table's largest residual on its own runs
+    active = screening["active"]
     models = surrogate.fit_tables(records, active, setting.grids)
     residuals = {}
     for table, model in models.items():
         shifts, x, y, target = surrogate.design(records, table, model.devices, setting.grids)
         residuals[table] = float(np.max(np.abs(model.predict(shifts, x, y) - target)))
-
-    (setting.out / f"{cell_name}-runs.json").write_text(json.dumps(records, indent=0) + "\n")
     record = {
-        "cell": cell_name, "corner": corner, "devices": devices, "axes": setting.grids,
-        "active": active, "held_at_mean_mv": {device: float(setting.pooled[:, number].mean()) * 1e3
-                                              for number, device in enumerate(devices) if not varied[number]},
-        "training_runs": count, "tail_share": settings["tail_share"], "seed": settings["seed"],
+        "generated_by": f"python -m ilex fit --config {config['path']}",
+        "cell": cell_name, "corner": corner, "devices": setting.devices, "axes": setting.grids,
+        "active": active, "held_at_mean_mv": runs_record["held_at_mean_mv"],
+        "training_runs": runs_record["training_runs"], "tail_share": runs_record["tail_share"],
+        "seed": runs_record["seed"],
         "models": {table: model.record() for table, model in models.items()},
         "largest_residual_ps": residuals,
-        "ngspice": {"screening": screening["ngspice"], "training": cost},
+        "ngspice": runs_record["ngspice"],
     }
     path = setting.out / f"{cell_name}.json"
     path.write_text(json.dumps(record, indent=1) + "\n")

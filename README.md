@@ -2,7 +2,7 @@
 
 We age the timing of ASAP7 sequential cells with the defect-centric BTI model and write the aged Liberty that sign-off reads. Every cell is taken from the kit's transistor netlist, each transistor gets a threshold-shift source in series with its gate, and the cell is characterised in ngspice, fresh at zero shift and aged with shifts drawn three ways (deterministic mean, Normal with matched moments, compound Poisson-Exponential). Every number in a table comes from our own ngspice runs. The kit's shipped Liberty is read only for its header (units, thresholds, index grids, driver waveform) and as the reference that sign-off compares against.
 
-What is built so far is the fresh DFFHQNx1 at the tt corner, which is the CI sample, and its ageing by the mean method at one reference entry under both ageing configurations. Everything of the specification that is not built yet is listed by name in `signoff/pending`.
+What is built so far is the fresh DFFHQNx1 at the tt corner, which is the CI sample, and its ageing by the mean method at one reference entry under both ageing configurations. The surrogate of the aged DFFHQNx1 (screening, training, the fit and its Monte Carlo confirmation) is built as steps of their own, outside CI, and its models miss both gates, so no aged table is written from it yet. Everything of the specification that is not built or not met yet is listed by name in `signoff/pending`.
 
 ## Set-up and use
 
@@ -40,6 +40,10 @@ The flow runs as steps under `.venv/bin/python -m ilex STEP --config configs/NAM
 | ageing | `ilex/ageing/` | stress, occupancy and the mean method's aged arcs at one reference entry in `build/ageing/CORNER/CELL.json` and `.md` |
 | calibration | `ilex/ageing/mean.py` | the mean shift of each ageing configuration after ten years of DC at 0.7 V and 125 C, printed |
 | check-charged, check-duty | `ilex/checks.py` | comparisons printed, decks under `build/checks/` |
+| screening | `ilex/ageing/training.py` | each device's change of every table and the active devices, `build/surrogate/CORNER/CELL-screening.json` (not run in CI) |
+| training, fit | `ilex/ageing/training.py`, `ilex/surrogate.py` | the training runs in `CELL-runs.json` and the fitted models in `CELL.json`; `fit` refits from the stored runs without ngspice; `surrogate` runs screening, training and fit (not run in CI) |
+| noise-floor | `ilex/ageing/noisefloor.py` | the noise floor of the shift gate, `results/noise-floor/CELL-CORNER.txt` (not run in CI) |
+| montecarlo | `ilex/montecarlo.py` | Monte Carlo runs at the unseen entries against the surrogate, both gates, `build/montecarlo/CORNER/CELL.json` and `.txt`; exits 1 on a miss (not run in CI) |
 
 The kit's `.sp` holds each cell with its Calibre parasitic children. `kit.py` pulls out the cell and its children, joins continuation lines, drops the `$` annotations, and turns each `M` device into an OSDI `N` instance without `W` (the fin count sets the width). The wrapper puts `Vbti_k g gk dc {sign*dvth_k}` in series with every gate, with sign +1 for an nFET (the gate it sees is lowered) and -1 for a pFET (raised), so a positive shift slows both. The shifts are parameters of the wrapped subcircuit, zero by default, and a deck sets them on the instance line.
 
@@ -153,7 +157,7 @@ Under gated-idle the held value decides which half of the devices sits under DC 
 
 ### Shift draws
 
-`ilex/ageing/shifts.py` draws each device's shift by the three methods from its eta and N_T: the mean method's single vector `eta N_T`, a Normal with mean `eta N_T` and variance `2 eta^2 N_T` (thesis Equation 3.19, negative draws kept), and the compound Poisson-Exponential shift, a Gamma of shape `N ~ Poisson(N_T)` and scale eta, zero when `N = 0` (Equations 3.12 to 3.14). Its exact distribution function is the Poisson-weighted sum of regularised lower incomplete gamma functions with the atom at zero (Equation 3.17). The ageing step draws 10^5 vectors per random method, configuration and held value with fixed seeds, and builds the training box around all of them: each device's smallest and largest draw, widened by 10 % of the range. The count of draws outside the box is computed and must be zero, and it was 0 in `python -m ilex ageing` at commit e60e9d6. The sampler is held to the exact distribution function at a tail of 1e-4 with 10^7 draws (`tests/test_shifts.py` at commit e60e9d6, seed 11): the fraction beyond that point was 1.027e-4 and 0.945e-4 at N_T 8 and 1.5 (bound 1e-4 plus or minus 1.04e-5, two-sided 99.9 %), and a sampler with eta 5 % high gave 2.109e-4 and 1.597e-4 and fails. Screening, training, the surrogate and its confirmation are not built yet.
+`ilex/ageing/shifts.py` draws each device's shift by the three methods from its eta and N_T: the mean method's single vector `eta N_T`, a Normal with mean `eta N_T` and variance `2 eta^2 N_T` (thesis Equation 3.19, negative draws kept), and the compound Poisson-Exponential shift, a Gamma of shape `N ~ Poisson(N_T)` and scale eta, zero when `N = 0` (Equations 3.12 to 3.14). Its exact distribution function is the Poisson-weighted sum of regularised lower incomplete gamma functions with the atom at zero (Equation 3.17). The ageing step draws 10^5 vectors per random method, configuration and held value with fixed seeds, and builds the training box around all of them: each device's smallest and largest draw, widened by 10 % of the range. The count of draws outside the box is computed and must be zero, and it was 0 in `python -m ilex ageing` at commit e60e9d6. The sampler is held to the exact distribution function at a tail of 1e-4 with 10^7 draws (`tests/test_shifts.py` at commit e60e9d6, seed 11): the fraction beyond that point was 1.027e-4 and 0.945e-4 at N_T 8 and 1.5 (bound 1e-4 plus or minus 1.04e-5, two-sided 99.9 %), and a sampler with eta 5 % high gave 2.109e-4 and 1.597e-4 and fails.
 
 ### Checks of the ageing path
 
@@ -163,6 +167,52 @@ Under gated-idle the held value decides which half of the devices sits under DC 
 | all-charged: CLK to QN at slew 10 ps, 2.88 fF, with the occupancy path's shifts under a DC test phase in which every defect ends charged (`tests/cases/all-charged.toml`), against `nd eta_area` (56.028 mV pFET, 28.014 mV nFET) on both model cards through `dvtshift` (limit 0.1 %) | rise 76.9911 against 76.9911 ps, fall 76.2606 against 76.2605 ps | `make check-charged` at commit 74da43f |
 | duty: the same arc under an asymmetric, time-scaled workload (`tests/cases/asymmetric.toml`, 20 % clock duty), closed form on DF, f, VH and VL against a reference chain that integrates the two-state Markov equation over each device's gate waveform (limit 25 % of the chain's ageing, review row 27) | rise 68.7533 against 68.9950 ps (ageing 4.607 ps), fall 66.8810 against 67.1734 ps (ageing 2.537 ps) | `make check-duty` at commit 74da43f |
 | planted faults: eta 1000 times too small, DF swapped with 1 - DF (`tests/faults/`) | each makes its check fail on both edges; with DF swapped the closed form is 2.235 and 5.254 ps above the chain | `signoff run signoff/sample-fresh.toml` at commit 74da43f (3 of 3 faults caught), and a patched copy for the figures |
+
+## Aged runs and the surrogate
+
+An aged run sets all of one draw's shifts on the wrapped cell and measures every table at the entries it is given: one delay run per entry for both CLK to QN edges, and one search of the four setup and hold tables, whose captures share each transient (`ilex/ageing/aged.py`). A run is one job of the pool in one worker's folder. The architecture asks for one ngspice process, but the search picks each transient's offsets from the last one's margins, so each transient is its own batch run (review row 33).
+
+The aged search (`constraint.Crossing`) starts with two captures 0.25 ps either side of a predicted value. From then on it estimates where the push-out crosses 10 %, from the measured margins nearest the bracket (inverse quadratic through three, the line through two), and places a pair of captures 0.1 ps apart around each estimate. It ends with a failing and a passing capture at most 0.1 ps apart, both with a measured push-out, and its value is the crossing interpolated between them. Without a bracket yet it steps out by up to three times the span of its captures, at most 6 times, and a bracket whose failing end never switched is cut in three. It may take 20 transients. Screening starts each search at the fresh value, training at the fresh value plus the screening's linear guess of the shift, and Monte Carlo at the fresh value plus the surrogate's prediction.
+
+At the largest slews a single device moves a setup or hold by tens of ps, because an input stage's switching point moves against a slow edge (review row 29). The capture's delay is therefore measured from the start of its watch, so an output that moves before the clock's 50 % crossing gets a negative delay, and an output still moving at the probe whose crossing could not be measured is a failed capture without a push-out.
+
+### Screening and training
+
+Screening runs the cell at zero shift and with each of its 24 devices alone at its largest draw over every method, configuration and held value, at the centre entry (3, 3) and the corner of largest slew and load (6, 6). A device is active for a table when its change at either entry is at least 5 % of the table's largest change (`share` in `configs/ci.toml`). Devices that are active for no table are held at their mean in training. The run with the code of commit 6941682 gave these active sets.
+
+| Table | Active devices |
+|---|---|
+| cell_rise | M0 M7 M13 M23 |
+| cell_fall | M0 M11 M12 M13 M18 M19 |
+| rise_transition | M23 |
+| fall_transition | M11 M18 M19 |
+| setup_rise | M0 M2 M3 M12 M14 M18 |
+| setup_fall | M0 M2 M6 M12 M13 M14 M15 |
+| hold_rise | M0 M2 M3 M6 M12 M14 M16 M18 |
+| hold_fall | M0 M4 M5 M13 M14 M15 M18 M19 |
+
+The largest single changes were at (6, 6): M23, the QN pull-up, moved cell_rise by 110 ps, and M14, the data input pFET, moved hold_fall by -83 ps.
+
+Training takes three runs per coefficient of the largest table model, rounded up to a multiple of the nine training entries (the four corners, the four mid-edges and the centre), so 8 active devices and 35 coefficients gave 108 runs, 12 at each entry. Each run is one draw at one entry. A draw follows each active device's marginal through the empirical quantile of the pooled draws (10^5 per random method, configuration and held value, and the mean shifts), from a Latin hypercube. A fifth of the runs (`tail_share`) are tail points, in which every active device takes its lower or its upper 1 % band, each by a coin of its own.
+
+### The model
+
+Each table has its own `LinearRegression` from scikit-learn. Its inputs per active device are the shift dv in mV, dv x, dv y and dv squared, then x and y, where x and y are the entry's index values (slew and load, or the two slews) scaled linearly so that each axis runs from -1 to 1. It predicts the shift, aged minus fresh at the same entry. We chose it because a moved switching point shifts a constraint in proportion to the slew and an output device's share of a delay grows with the load, so each device's sensitivity linear in the index values is the expected first order, dv squared carries the bend of the drive current with overdrive, and a linear least-squares fit keeps the coefficient count, and with it the training count, explicit. The grids are geometric, so the positions 0 to 6 would have made that dependence exponential (review row 30). Screening runs are fitted too.
+
+### Confirmation and its gates
+
+Monte Carlo draws 50 cpe samples of gated-idle, 25 for each held value (seeds 50 and 51), and runs each at the two unseen entries (1, 5) and (5, 1) in one job. Both gates are checked on every table of every sample, and `python -m ilex montecarlo` exits 1 when either misses.
+
+| Gate | Bound |
+|---|---|
+| aged value | 5 % of the simulated value or 2 ps, whichever is larger; 3 ps for setup and hold |
+| shift | 10 % of the simulated shift or the noise floor of the class of table, whichever is larger |
+
+The noise floor is the largest change of a shift at the nine training and two unseen entries when the maximum step is halved, and for setup and hold also when both crossings come from 0.01 ps searches, for the mean shifts of gated-idle with held value 0. It is 0.0178 ps for delays and slews and 0.0467 ps for setup and hold (`python -m ilex noise-floor` with the code of commit 6941682, `results/noise-floor/DFFHQNx1_ASAP7_75t_R-tt.txt`).
+
+The surrogate misses. In `python -m ilex montecarlo` at commit f1df09d (`results/montecarlo/tt/DFFHQNx1_ASAP7_75t_R.txt`) the value gate held on five tables and missed on rise_transition (7.011 ps against 2 ps), setup_rise (3.013 against 3 ps) and hold_fall (3.084 against 3 ps). The shift gate missed on every table, in 559 of the 800 comparisons, with worst errors of 0.55 to 1.65 ps against bounds of 0.018 to 0.053 ps. The RMS error of the predicted shift was 0.25 to 1.77 ps per table and entry. On its own runs the fit is already off by up to 11.4 ps on cell_rise, 16.3 ps on rise_transition and 2.0 to 3.9 ps on setup and hold (review row 32). Each table stands in `signoff/pending` with these figures, and no aged table is written from the surrogate.
+
+Other feature sets were tried on the stored runs outside the repository, fitted on the training and screening runs and scored on these same Monte Carlo points, so those points are not unseen for them. A model linear in each device's shift with dv x and dv y and an offset quadratic in x and y held the value gate on all eight tables, but missed the shift gate in 44 to 77 of 100 comparisons per table. Giving every table all 16 devices that training varies did not help, nor did adding dv x y. None was adopted.
 
 ## Results
 
@@ -179,6 +229,8 @@ Under gated-idle the held value decides which half of the devices sits under DC 
 | same entry, 50 mV on every pFET, wrapper against `dvtshift = 0.05` on a copy of the pFET card (limit 0.1 %) | rise 72.8839 against 72.8839 ps, fall 70.7569 against 70.7569 ps | same run |
 | pin capacitance CLK, D (rise, fall), the greatest over the side states | 0.4695, 0.4696 fF; 0.5490, 0.5482 fF | `make sample` at commit 7490756 |
 | CLK rise capacitance, the deck's measure against the charge integrated from the driver's current waveform (limit 5 %) | 0.4696 against 0.4697 fF (-0.02 %) | the calculation of `tests/test_characterise.py::test_capacitance_against_the_driver_charge`, run at commit 4dd1752 |
+| aged search against a 0.01 ps search, setup and hold at the centre entry with 40 mV on every pFET and 20 mV on every nFET (limit 0.02 ps) | 10.9145 against 10.9151, -0.4506 against -0.4516, -5.4159 against -5.4141, 16.1930 against 16.1930 ps, in 4 transients from the fresh values | `tests/test_aged.py::test_aged_search_against_a_finer_search` on the tree of commit f1df09d |
+| surrogate against one direct run, CLK to QN shift at (1, 5) with the same shifts (limit half the simulated shift) | cell_rise 19.377 against 19.947 ps, cell_fall 11.919 against 12.625 ps | `tests/test_aged.py::test_surrogate_against_a_direct_run` with `results/surrogate/tt/DFFHQNx1_ASAP7_75t_R.json` |
 | CPU seconds of one delay run, ours (getrusage) against the analysis time ngspice prints (limit 0.95 to 1.25 times, plus 0.3 s) | within the limit | `tests/test_characterise.py::test_cpu_time_against_ngspice_own_figure` on the tree of commit 22384cb |
 
 The QN fall at the wrapper's entry is about 1.4 ps later than the 63.274 ps of the issue's figure, and the pFET shift moves it by the same 6.12 ps. Our input edge is the header's driver waveform, whose tail is slower than a straight ramp of the same 10 to 90 % time.
@@ -200,6 +252,10 @@ Measured on this machine (8 cores). Every budget is a count of runs times a meas
 | tests (`make test`) | 516 tests, 52 ngspice runs | 3.2 CPU-min, 171 s wall | `pytest` at commit 5521b54 |
 | ageing step, both configurations: 5 stress runs, a fresh and 3 aged reference entries | 43 ngspice runs | 1.99 CPU-min | `python -m ilex ageing` at commit b93437e |
 | step study (not in CI) | 87 candidate runs and 12 reference searches | 37 CPU-min | `python -m ilex step-study` at commit 7490756 |
+| screening (not in CI) | 25 aged runs at 2 entries, 253 setup and hold transients, 1496 captures | 60.0 s a run, 25.0 CPU-min against the architecture's 8 | `python -m ilex screening` with the code of commit 6941682 (8 workers) |
+| training (not in CI) | 108 aged runs at 1 entry, 606 transients, 3674 captures | 35.7 s a run (16.6 s at the centre, 54.3 s at (0, 6)), 64.2 CPU-min against 24 | `python -m ilex training`, same code |
+| Monte Carlo (not in CI) | 50 aged runs at 2 entries, 403 transients, 2803 captures | 52.0 s a run, 43.3 CPU-min against 18 | `python -m ilex montecarlo` at commit f1df09d |
+| noise floor (not in CI) | 44 aged runs at both steps and 22 pairs of 0.01 ps searches | 43.5 CPU-min | `python -m ilex noise-floor` with the code of commit 6941682 |
 | CI on a clean clone, with an empty HOME | venv, 516 tests, sample with its ageing step, signoff with three faults; 435 ngspice runs | 23.0 CPU-min, 620 s wall (24.9 CPU-min and 611 s at ef03b10; 20.0 CPU-min and 381 s at 0e1b6e0, before the ageing step and two of the faults) | `bash .ci/run` on a clean clone of commit 5521b54 |
 
 CI has not been run on a 2-core machine. Its 23.0 to 24.9 CPU-min of ngspice would take about 12 min of two cores, inside the specification's 60 min and the architecture's 90 CPU-min for CI.
