@@ -15,6 +15,13 @@ def write(tmp_path, text):
 def test_ci_config():
     config = flowconfig.load(ROOT / "configs" / "ci.toml")
     assert config["cells"] == ["DFFHQNx1_ASAP7_75t_R"] and config["corners"] == ["tt"]
+    assert config["surrogate"]["share"] == 0.05 and config["montecarlo"]["samples"] == 50
+
+
+@pytest.mark.parametrize("share", ["0.999", "0.001"])
+def test_share_just_inside(tmp_path, share):
+    config = flowconfig.load(write(tmp_path, TEXT.replace("share = 0.05", f"share = {share}")))
+    assert config["surrogate"]["share"] == float(share)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -31,6 +38,13 @@ def test_ci_config():
     ('corners = ["tt"]', 'corners = ["tt", "nokit"]', "corner nokit has no"),
     ('[corner.tt]\nprocess = "TT"', '[corner.tt]\nprocess = "TT"\nvdd = 0.7', r"\[corner.tt\]: unknown key vdd"),
     ('name = "ci"', 'name = "ci', "case.toml"),
+    ("share = 0.05", "share = 1.0", "share must be a share between 0 and 1"),
+    ("share = 0.05", "share = 0", "share must be a share between 0 and 1"),
+    ("tail_share = 0.2", "", "missing key tail_share"),
+    ("seed = 12", "seed = -1", "seed must be a whole number"),
+    ('method = "cpe"', 'method = "mean"', "method must be normal or cpe"),
+    ("samples = 50", "samples = 0", "samples must be a count of 1 or more"),
+    ("seed = 50", "seed = 50\nentries = 2", r"\[montecarlo\]: unknown key entries"),
 ])
 def test_bad_config(tmp_path, old, new, message):
     assert old in TEXT

@@ -90,20 +90,38 @@ def study(config, corner, cell_name, configuration_name, case):
     fine = {key: value for key, (value, _, _) in zip(keys, results)}
     seconds += sum(spent for _, _, spent in results)
 
-    rows, floors = [], {"delay": 0.0, "constraint": 0.0}
-    for index in ENTRIES:
+    floors, rows = figures(values, fine, ENTRIES)
+    return floors, rows, seconds
+
+
+def figures(values, fine, entries):
+    """(floors, rows) from the runs' values in s: values by (step, draw, entry) for the configured and halved
+    steps and the zero and aged draws, fine by (draw, entry) for setup and hold. Every value must be there and
+    be a number."""
+    floors, rows = {"delay": 0.0, "constraint": 0.0}, []
+
+    def get(found, key, table):
+        try:
+            value = found[key][table]
+        except KeyError:
+            raise FlowError(f"noise floor: no {table} for {key}") from None
+        if not isinstance(value, float) or value != value or abs(value) == float("inf"):
+            raise FlowError(f"noise floor: {table} for {key} is {value!r}, not a number")
+        return value
+
+    for index in entries:
         for table in aged.TABLES:
             def shift(step):
-                return (values[(step, "aged", index)][table] - values[(step, "zero", index)][table]) / PS
+                return (get(values, (step, "aged", index), table) - get(values, (step, "zero", index), table)) / PS
             by_step = abs(shift("halved") - shift("configured"))
             by_search = None
             if table in aged.CONSTRAINT_TABLES:
-                by_search = abs(shift("configured") - (fine[("aged", index)][table] - fine[("zero", index)][table]) / PS)
-            figure = max(by_step, by_search or 0.0)
+                fine_shift = (get(fine, ("aged", index), table) - get(fine, ("zero", index), table)) / PS
+                by_search = abs(shift("configured") - fine_shift)
             kind = surrogate.table_class(table)
-            floors[kind] = max(floors[kind], figure)
+            floors[kind] = max(floors[kind], by_step, by_search or 0.0)
             rows.append((index, table, shift("configured"), by_step, by_search))
-    return floors, rows, seconds
+    return floors, rows
 
 
 def write(path, floors, rows, seconds, run):

@@ -229,25 +229,37 @@ def train(config, corner, cell_name):
     return fit(config, corner, cell_name)
 
 
-def fit(config, corner, cell_name):
-    """The surrogate of every table from the screening and training records; writes build/surrogate/CORNER/CELL.json."""
-    setting = Setting(config, corner, cell_name)
-    screening, _ = read_screening(setting)
-    path = setting.out / f"{cell_name}-runs.json"
+RUNS_KEYS = ("training_runs", "tail_share", "seed", "held_at_mean_mv", "ngspice", "records")
+
+
+def read_runs(path, devices):
+    """The stored screening and training runs, every record checked."""
+    path = Path(path)
     if not path.is_file():
         raise FlowError(f"{path} not found; training comes first")
     try:
         runs_record = json.loads(path.read_text())
-        records = runs_record["records"]
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise FlowError(f"{path}: not a record of training runs ({error})") from None
+    except json.JSONDecodeError as error:
+        raise FlowError(f"{path}: not valid JSON ({error})") from None
+    if not isinstance(runs_record, dict) or any(key not in runs_record for key in RUNS_KEYS):
+        raise FlowError(f"{path}: a record of training runs needs {', '.join(RUNS_KEYS)}")
+    records = runs_record["records"]
     if not isinstance(records, list) or not records:
         raise FlowError(f"{path} holds no run records")
     for number, record in enumerate(records):
         try:
-            surrogate.check_record(record, setting.devices)
+            surrogate.check_record(record, devices)
         except FlowError as error:
             raise FlowError(f"{path} record {number}: {error}") from None
+    return runs_record
+
+
+def fit(config, corner, cell_name):
+    """The surrogate of every table from the screening and training records; writes build/surrogate/CORNER/CELL.json."""
+    setting = Setting(config, corner, cell_name)
+    screening, _ = read_screening(setting)
+    runs_record = read_runs(setting.out / f"{cell_name}-runs.json", setting.devices)
+    records = runs_record["records"]
 
     active = screening["active"]
     models = surrogate.fit_tables(records, active, setting.grids)
