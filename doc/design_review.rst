@@ -357,3 +357,32 @@ names the test that covers it.
        its four constraint tables share each transient of the search. Each transient is a separate ngspice
        batch process.
      - ``ilex/ageing/aged.py``
+   * - 34
+     - The shift gate against screening. A device held at its mean for a table still varies in every Monte Carlo
+       sample, and its part of the shift is not in the surrogate. Taking each device's screened change as
+       linear in its shift, the devices inactive for a table move it by 0.04 to 0.79 ps RMS over the 50 Monte
+       Carlo samples (0.17 to 0.29 ps on setup and hold at the centre entry), and this alone is more than 10 %
+       of the whole shift in 15 to 26 of the 50 samples for setup and hold at the centre entry. So with a 5 %
+       share no surrogate of the active devices can meet the shift gate, however well it fits them.
+     - high
+     - Not fixed. Meeting the gate needs nearly every device as an input, which at three runs per coefficient
+       takes training far past its row, or a gate that allows for the screening. Either is a change to the
+       architecture and goes to its review. The figures are a calculation on the screening record and the
+       Monte Carlo shift vectors, not a simulation.
+     - ``python -m ilex screening`` with the code of commit 6941682 and ``python -m ilex montecarlo`` at commit
+       f1df09d, whose records the calculation read.
+   * - 35
+     - The first form of the surrogate (dv, dv x, dv y and dv squared per device, x and y) did worse between
+       training entries than on them. Fitted with one of the five inner training entries left out, its worst
+       table had an RMS error of 2.90 ps there, and 28 left-out runs were past the value gate. Its dv squared
+       followed the screening runs' single large shifts, and nothing but x and y carried the part of the
+       devices held at their mean.
+     - medium
+     - The model takes dv, dv x and dv y per device, then x, y, x squared, y squared and x y (1.90 ps and 13
+       runs in the same comparison; with dv x y added 2.07 ps and 11, with dv squared added 2.77 ps and 25).
+       The form was chosen on the training runs alone, by the smallest worst RMS. The Monte Carlo points of
+       seed 50 had already been seen when other forms were probed on them, so the confirmation now draws from
+       seed 60.
+     - ``tests/test_surrogate.py`` for the features, and ``python -m ilex montecarlo`` with seed 60 for the
+       confirmation. The comparison of forms was run outside the repository on the stored runs of
+       ``python -m ilex training`` with the code of commit 6941682.

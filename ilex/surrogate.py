@@ -139,11 +139,12 @@ def active_devices(sensitivities, share):
 
 def coefficient_count(device_count):
     """Coefficients of a table model with device_count active devices, the intercept included."""
-    return 4 * device_count + 3
+    return 3 * device_count + 6
 
 
 def features(shifts, x, y):
-    """Per device dv, dv x, dv y and dv^2, then x and y, from shifts (n, devices) in mV and scaled entries x, y."""
+    """Per device dv, dv x and dv y, then x, y, x^2, y^2 and x y, from shifts (n, devices) in mV and scaled
+    entries x, y. The terms in x and y alone carry the part of the devices held at their mean."""
     shifts = finite_array("shifts", shifts)
     x = finite_array("x", x)
     y = finite_array("y", y)
@@ -154,8 +155,8 @@ def features(shifts, x, y):
             raise FlowError(f"{name} has shape {values.shape}, but the shifts have {shifts.shape[0]} rows")
 
     x, y = x[:, np.newaxis], y[:, np.newaxis]
-    terms = np.stack([shifts, shifts * x, shifts * y, shifts**2], axis=2)
-    return np.hstack([terms.reshape(len(shifts), -1), x, y])
+    terms = np.stack([shifts, shifts * x, shifts * y], axis=2)
+    return np.hstack([terms.reshape(len(shifts), -1), x, y, x * x, y * y, x * y])
 
 
 class TableModel:

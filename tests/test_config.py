@@ -44,7 +44,7 @@ def test_share_just_inside(tmp_path, share):
     ("seed = 12", "seed = -1", "seed must be a whole number"),
     ('method = "cpe"', 'method = "mean"', "method must be normal or cpe"),
     ("samples = 50", "samples = 0", "samples must be a count of 1 or more"),
-    ("seed = 50", "seed = 50\nentries = 2", r"\[montecarlo\]: unknown key entries"),
+    ("seed = 60", "seed = 60\nentries = 2", r"\[montecarlo\]: unknown key entries"),
 ])
 def test_bad_config(tmp_path, old, new, message):
     assert old in TEXT

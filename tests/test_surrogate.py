@@ -92,14 +92,14 @@ def synthetic(count, devices, seed):
     entries = [TRAINING_ENTRIES[run % len(TRAINING_ENTRIES)] for run in range(count)]
     x = np.array([scaled(i) for i, _ in entries])
     y = np.array([scaled(j) for _, j in entries])
-    coefficients = generator.uniform(-0.1, 0.1, 4 * devices + 2)
+    coefficients = generator.uniform(-0.1, 0.1, 3 * devices + 5)
     return shifts, x, y, features(shifts, x, y) @ coefficients + 0.7, coefficients
 
 
 def test_feature_columns():
     shifts = np.array([[2.0, 5.0]])
     assert np.array_equal(features(shifts, [0.5], [-1.0]),
-                          [[2.0, 1.0, -2.0, 4.0, 5.0, 2.5, -5.0, 25.0, 0.5, -1.0]])
+                          [[2.0, 1.0, -2.0, 5.0, 2.5, -5.0, 0.5, -1.0, 0.25, 1.0, -0.5]])
 
 
 def test_model_recovers_known_coefficients():
@@ -113,13 +113,13 @@ def test_model_recovers_known_coefficients():
 
 @pytest.mark.parametrize("extra, passes", [(-1, False), (0, True)])
 def test_fit_needs_three_rows_per_coefficient(extra, passes):
-    rows = PER_COEFFICIENT * 11 + extra
+    rows = PER_COEFFICIENT * 12 + extra
     shifts, x, y, target, _ = synthetic(rows, 2, 5)
     model = TableModel("cell_fall", ["MN0", "MP0"])
     if passes:
         model.fit(shifts, x, y, target)
     else:
-        with pytest.raises(FlowError, match="32 rows for 11 coefficients"):
+        with pytest.raises(FlowError, match="35 rows for 12 coefficients"):
             model.fit(shifts, x, y, target)
 
 
@@ -154,7 +154,7 @@ def test_record_round_trip():
     shifts, x, y, target, _ = synthetic(45, 2, 6)
     model = TableModel("hold_rise", ["MN1", "MP1"]).fit(shifts, x, y, target)
     again = TableModel.from_record(json.loads(json.dumps(model.record())))
-    assert (again.table, again.devices, again.coefficient_count) == ("hold_rise", ["MN1", "MP1"], 11)
+    assert (again.table, again.devices, again.coefficient_count) == ("hold_rise", ["MN1", "MP1"], 12)
     assert np.array_equal(again.coefficients, model.coefficients)
     assert again.intercept == model.intercept
     assert np.array_equal(again.predict(shifts, x, y), model.predict(shifts, x, y))
@@ -163,8 +163,8 @@ def test_record_round_trip():
 @pytest.mark.parametrize("change, message", [
     (lambda record: record.pop("intercept"), "misses 'intercept'"),
     (lambda record: record.pop("devices"), "misses 'devices'"),
-    (lambda record: record["coefficients"].pop(), "9 coefficients"),
-    (lambda record: record["coefficients"].append(0.0), "11 coefficients"),
+    (lambda record: record["coefficients"].pop(), "10 coefficients"),
+    (lambda record: record["coefficients"].append(0.0), "12 coefficients"),
     (lambda record: record["coefficients"].__setitem__(3, math.nan), "coefficient 3 is nan"),
     (lambda record: record["coefficients"].__setitem__(3, "0.1"), "coefficient 3 '0.1'"),
     (lambda record: record.__setitem__("intercept", math.inf), "intercept is inf"),
@@ -183,11 +183,11 @@ def test_from_record_refuses(change, message):
 # Training plan
 
 @pytest.mark.parametrize("devices, entries, count", [
-    (6, 9, 81),   # 27 coefficients, 81 runs
-    (7, 9, 99),   # 31 coefficients, 93 runs
-    (5, 9, 72),   # 23 coefficients, 69 runs
-    (6, 2, 82),
-    (6, 1, 81),
+    (6, 9, 72),   # 24 coefficients, 72 runs
+    (7, 9, 81),   # 27 coefficients, 81 runs
+    (6, 5, 75),   # 72 runs, rounded up
+    (6, 7, 77),
+    (6, 1, 72),
 ])
 def test_training_count_rounds_up_to_the_entries(devices, entries, count):
     active = {"cell_rise": DEVICES[:1], "hold_fall": [f"M{index}" for index in range(devices)]}
@@ -196,7 +196,7 @@ def test_training_count_rounds_up_to_the_entries(devices, entries, count):
 
 def test_training_count_takes_the_largest_table_in_either_order():
     small, large = ("cell_rise", ["MN0"]), ("setup_rise", DEVICES)
-    assert training_count(dict([small, large])) == training_count(dict([large, small])) == 63
+    assert training_count(dict([small, large])) == training_count(dict([large, small])) == 54
 
 
 @pytest.mark.parametrize("active, entries, message", [
@@ -396,7 +396,7 @@ def test_design_of_one_table():
 
 def test_fit_tables_on_screening_and_training_records():
     generator = np.random.default_rng(12)
-    truth = {table: generator.uniform(-0.05, 0.05, 7) for table in TABLES[:2]}
+    truth = {table: generator.uniform(-0.05, 0.05, 9) for table in TABLES[:2]}
     active = {"cell_rise": ["MN0"], "cell_fall": ["MP0"]}
     entries = list(SCREENING_ENTRIES) + entry_spread(training_count(active), TRAINING_ENTRIES)
 
@@ -406,7 +406,7 @@ def test_fit_tables_on_screening_and_training_records():
         record = run_record("screening" if run < 2 else "training", entry, shifts)
         for table, devices in active.items():
             row = features([[shifts[devices[0]]]], [scaled(entry[0])], [scaled(entry[1])])[0]
-            record["aged_ps"][table] = record["fresh_ps"][table] + row @ truth[table][:6] + truth[table][6]
+            record["aged_ps"][table] = record["fresh_ps"][table] + row @ truth[table][:8] + truth[table][8]
         records.append(record)
 
     models = fit_tables(records, active)

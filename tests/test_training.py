@@ -160,7 +160,7 @@ def fitted_record():
     models = {}
     for number, table in enumerate(surrogate.TABLES):
         models[table] = {"table": table, "devices": ["M1"],
-                         "coefficients": [0.1 * (number + 1), 0.0, 0.0, 0.0, 0.0, 0.0], "intercept": 0.0}
+                         "coefficients": [0.1 * (number + 1)] + [0.0] * 7, "intercept": 0.0}
     axes = [[5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]] * 2
     return {"models": models, "axes": {"delay": axes, "constraint": axes}}
 

@@ -197,7 +197,9 @@ Training takes three runs per coefficient of the largest table model, rounded up
 
 ### The model
 
-Each table has its own `LinearRegression` from scikit-learn. Its inputs per active device are the shift dv in mV, dv x, dv y and dv squared, then x and y, where x and y are the entry's index values (slew and load, or the two slews) scaled linearly so that each axis runs from -1 to 1. It predicts the shift, aged minus fresh at the same entry. We chose it because a moved switching point shifts a constraint in proportion to the slew and an output device's share of a delay grows with the load, so each device's sensitivity linear in the index values is the expected first order, dv squared carries the bend of the drive current with overdrive, and a linear least-squares fit keeps the coefficient count, and with it the training count, explicit. The grids are geometric, so the positions 0 to 6 would have made that dependence exponential (review row 30). Screening runs are fitted too.
+Each table has its own `LinearRegression` from scikit-learn. Its inputs per active device are the shift dv in mV, dv x and dv y, then x, y, x squared, y squared and x y, where x and y are the entry's index values (slew and load, or the two slews) scaled linearly so that each axis runs from -1 to 1. It predicts the shift, aged minus fresh at the same entry. We chose it because a moved switching point shifts a constraint in proportion to the slew and an output device's share of a delay grows with the load, so each device's sensitivity linear in the index values is the expected first order. The terms in x and y alone carry the part of the devices held at their mean, which differs from entry to entry. A linear least-squares fit keeps the coefficient count, and with it the training count, explicit: 3 per device and 6 more, so 30 for the 8 devices of hold rise and hold fall. The grids are geometric, so the positions 0 to 6 would have made the dependence on the index exponential (review row 30). Screening runs are fitted too.
+
+The first fit had dv squared per device and only x and y as terms of their own. Four forms were compared on the stored screening and training runs alone, each fitted with one of the five inner training entries left out and scored there, and the form above had the smallest worst RMS error over the tables (1.90 ps, against 2.90 ps for the first fit, 2.07 ps with dv x y added and 2.77 ps with dv squared added), and 13 of its left-out runs past the value gate against 28 (review row 35). Its residuals on its own runs are larger at the extremes, up to 25.9 ps on rise_transition, on the screening run with M23 alone at its largest draw, 112.5 mV, at (6, 6).
 
 ### Confirmation and its gates
 
