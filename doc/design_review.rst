@@ -73,7 +73,8 @@ names the test that covers it.
        marginals with a tail share, and there are at least three samples per coefficient.
      - Screening, training through the draws' marginals with a tail share and three runs per coefficient,
        and the Monte Carlo comparison at the unseen entries are built (``python -m ilex surrogate`` and
-       ``python -m ilex montecarlo``). The fit misses both gates (row 32), and neither step is in CI yet
+       ``python -m ilex montecarlo``). The fit holds the value gate and misses the shift gate (rows 32, 34 and
+       35), and neither step is in CI yet
        (row 31). The quantile-rank gate is not built yet.
    * - 8
      - With 200 Monte Carlo samples per method everywhere the full study needs about 225 CPU-h.
@@ -124,7 +125,8 @@ names the test that covers it.
        reasoned from the plan, not simulated, because the surrogate was not built then.
      - Training runs at the four corners, the four mid-edges and the centre, and Monte Carlo at (1, 5) and
        (5, 1) (``surrogate.TRAINING_ENTRIES``, ``UNSEEN_ENTRIES``). The Monte Carlo comparison of
-       ``python -m ilex montecarlo`` at commit f1df09d measured both entries; its gates miss (row 32).
+       ``python -m ilex montecarlo`` with the code of commit f3e5533 measured both entries; its value gate holds
+       and its shift gate misses (rows 32, 34 and 35).
    * - 14
      - ICGx2 setup and hold judged only by GCLK's level at a fixed time after the clock edge. At tt (20 ps
        edges, 2.88 fF, ENA falling before CLK rises) ENA 34.442 ps before CLK's 50 % crossing gives a full
@@ -342,9 +344,9 @@ names the test that covers it.
        because they are active for another, and the 5 % share is taken against the largest change of the
        table, which is at the (6, 6) corner, so devices that matter at small slews and loads are left out.
      - high
-     - Not fixed. The fit's residuals and the Monte Carlo gates' worst errors are in the README, and each
-       table's model stands in ``signoff/pending`` by name with them. No aged table is written from the
-       surrogate.
+     - The form changed (row 35), after which the value gate holds on seed 60 and the shift gate still misses
+       on every table. The worst errors are in the README, and each table's model stands in
+       ``signoff/pending`` by name with them. No aged table is written from the surrogate.
      - ``python -m ilex fit`` on those training runs (``largest_residual_ps`` of
        ``results/surrogate/tt/DFFHQNx1_ASAP7_75t_R.json``), ``python -m ilex montecarlo`` at commit f1df09d,
        and the probes of other feature sets named in the README.

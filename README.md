@@ -2,7 +2,7 @@
 
 We age the timing of ASAP7 sequential cells with the defect-centric BTI model and write the aged Liberty that sign-off reads. Every cell is taken from the kit's transistor netlist, each transistor gets a threshold-shift source in series with its gate, and the cell is characterised in ngspice, fresh at zero shift and aged with shifts drawn three ways (deterministic mean, Normal with matched moments, compound Poisson-Exponential). Every number in a table comes from our own ngspice runs. The kit's shipped Liberty is read only for its header (units, thresholds, index grids, driver waveform) and as the reference that sign-off compares against.
 
-What is built so far is the fresh DFFHQNx1 at the tt corner, which is the CI sample, and its ageing by the mean method at one reference entry under both ageing configurations. The surrogate of the aged DFFHQNx1 (screening, training, the fit and its Monte Carlo confirmation) is built as steps of their own, outside CI, and its models miss both gates, so no aged table is written from it yet. Everything of the specification that is not built or not met yet is listed by name in `signoff/pending`.
+What is built so far is the fresh DFFHQNx1 at the tt corner, which is the CI sample, and its ageing by the mean method at one reference entry under both ageing configurations. The surrogate of the aged DFFHQNx1 (screening, training, the fit and its Monte Carlo confirmation) is built as steps of their own, outside CI. Its models hold the aged-value gate and miss the shift gate, so no aged table is written from it yet. Everything of the specification that is not built or not met yet is listed by name in `signoff/pending`.
 
 ## Set-up and use
 
@@ -193,7 +193,7 @@ Screening runs the cell at zero shift and with each of its 24 devices alone at i
 
 The largest single changes were at (6, 6): M23, the QN pull-up, moved cell_rise by 110 ps, and M14, the data input pFET, moved hold_fall by -83 ps.
 
-Training takes three runs per coefficient of the largest table model, rounded up to a multiple of the nine training entries (the four corners, the four mid-edges and the centre), so 8 active devices and 35 coefficients gave 108 runs, 12 at each entry. Each run is one draw at one entry. A draw follows each active device's marginal through the empirical quantile of the pooled draws (10^5 per random method, configuration and held value, and the mean shifts), from a Latin hypercube. A fifth of the runs (`tail_share`) are tail points, in which every active device takes its lower or its upper 1 % band, each by a coin of its own.
+Training takes three runs per coefficient of the largest table model, rounded up to a multiple of the nine training entries (the four corners, the four mid-edges and the centre). The stored runs were made for the first form of the model (below), whose 35 coefficients for 8 active devices gave 108 runs, 12 at each entry. The form now used has 30 coefficients for those 8 devices, for which the step runs 90. Each run is one draw at one entry. A draw follows each active device's marginal through the empirical quantile of the pooled draws (10^5 per random method, configuration and held value, and the mean shifts), from a Latin hypercube. A fifth of the runs (`tail_share`) are tail points, in which every active device takes its lower or its upper 1 % band, each by a coin of its own.
 
 ### The model
 
@@ -212,9 +212,11 @@ Monte Carlo draws 50 cpe samples of gated-idle, 25 for each held value (seeds 50
 
 The noise floor is the largest change of a shift at the nine training and two unseen entries when the maximum step is halved, and for setup and hold also when both crossings come from 0.01 ps searches, for the mean shifts of gated-idle with held value 0. It is 0.0178 ps for delays and slews and 0.0467 ps for setup and hold (`python -m ilex noise-floor` with the code of commit 6941682, `results/noise-floor/DFFHQNx1_ASAP7_75t_R-tt.txt`).
 
-The surrogate misses. In `python -m ilex montecarlo` at commit f1df09d (`results/montecarlo/tt/DFFHQNx1_ASAP7_75t_R.txt`) the value gate held on five tables and missed on rise_transition (7.011 ps against 2 ps), setup_rise (3.013 against 3 ps) and hold_fall (3.084 against 3 ps). The shift gate missed on every table, in 559 of the 800 comparisons, with worst errors of 0.55 to 1.65 ps against bounds of 0.018 to 0.053 ps. The RMS error of the predicted shift was 0.25 to 1.77 ps per table and entry. On its own runs the fit is already off by up to 11.4 ps on cell_rise, 16.3 ps on rise_transition and 2.0 to 3.9 ps on setup and hold (review row 32). Each table stands in `signoff/pending` with these figures, and no aged table is written from the surrogate.
+The surrogate holds the value gate and misses the shift gate. In `python -m ilex montecarlo` with the code of commit f3e5533 (`results/montecarlo/tt/DFFHQNx1_ASAP7_75t_R.txt`) the worst aged value was 0.661 to 4.092 ps from ngspice, within its bound on every table. The predicted shift was past its bound in 528 of the 800 comparisons, on every table, with worst errors of 0.52 to 1.74 ps against bounds of 0.018 to 0.050 ps. The RMS error of the predicted shift was 0.31 to 2.79 ps per table and entry. Each table stands in `signoff/pending` with these figures, and no aged table is written from the surrogate. Part of the miss is the screening itself: the devices held at their mean for a table still vary in the samples, and by a linear estimate from their screened changes they alone move setup and hold by more than 10 % of the whole shift in 15 to 26 of the 50 samples at the centre entry (review row 34).
 
-Other feature sets were tried on the stored runs outside the repository, fitted on the training and screening runs and scored on these same Monte Carlo points, so those points are not unseen for them. A model linear in each device's shift with dv x and dv y and an offset quadratic in x and y held the value gate on all eight tables, but missed the shift gate in 44 to 77 of 100 comparisons per table. Giving every table all 16 devices that training varies did not help, nor did adding dv x y. None was adopted.
+The first form of the model (dv squared per device, no quadratic in the indices) was confirmed on the 50 samples of seed 50 with the code of commit f1df09d. It missed the value gate on rise_transition (7.011 ps against 2 ps), setup_rise (3.013 against 3 ps) and hold_fall (3.084 against 3 ps), and the shift gate in 559 of 800 comparisons.
+
+Before the form was changed, other feature sets were also fitted on the stored runs and scored on the Monte Carlo points of seed 50, outside the repository, so those points are not unseen for them, and that seed is no longer used. A model linear in each device's shift with dv x and dv y and an offset quadratic in x and y held the value gate there on all eight tables and missed the shift gate in 44 to 77 of 100 comparisons per table. Giving every table all 16 devices that training varies did not help, nor did adding dv x y.
 
 ## Results
 
@@ -231,8 +233,8 @@ Other feature sets were tried on the stored runs outside the repository, fitted 
 | same entry, 50 mV on every pFET, wrapper against `dvtshift = 0.05` on a copy of the pFET card (limit 0.1 %) | rise 72.8839 against 72.8839 ps, fall 70.7569 against 70.7569 ps | same run |
 | pin capacitance CLK, D (rise, fall), the greatest over the side states | 0.4695, 0.4696 fF; 0.5490, 0.5482 fF | `make sample` at commit 7490756 |
 | CLK rise capacitance, the deck's measure against the charge integrated from the driver's current waveform (limit 5 %) | 0.4696 against 0.4697 fF (-0.02 %) | the calculation of `tests/test_characterise.py::test_capacitance_against_the_driver_charge`, run at commit 4dd1752 |
-| aged search against a 0.01 ps search, setup and hold at the centre entry with 40 mV on every pFET and 20 mV on every nFET (limit 0.02 ps) | 10.9145 against 10.9151, -0.4506 against -0.4516, -5.4159 against -5.4141, 16.1930 against 16.1930 ps, in 4 transients from the fresh values | `tests/test_aged.py::test_aged_search_against_a_finer_search` on the tree of commit f1df09d |
-| surrogate against one direct run, CLK to QN shift at (1, 5) with the same shifts (limit half the simulated shift) | cell_rise 19.377 against 19.947 ps, cell_fall 11.919 against 12.625 ps | `tests/test_aged.py::test_surrogate_against_a_direct_run` with `results/surrogate/tt/DFFHQNx1_ASAP7_75t_R.json` |
+| aged search against a 0.01 ps search, setup and hold at the centre entry with 40 mV on every pFET and 20 mV on every nFET (limit 0.02 ps) | 10.9145 against 10.9151, -0.4506 against -0.4516, -5.4159 against -5.4141, 16.1930 against 16.1930 ps, in 4 transients from the fresh values | `tests/test_aged.py::test_aged_search_against_a_finer_search` on the tree of commit e459087 |
+| surrogate against one direct run, CLK to QN shift at (1, 5) with the same shifts (limit half the simulated shift) | cell_rise 22.286 against 19.947 ps, cell_fall 16.417 against 12.625 ps (19.377 and 11.919 ps with the first form) | `tests/test_aged.py::test_surrogate_against_a_direct_run` with `results/surrogate/tt/DFFHQNx1_ASAP7_75t_R.json` of commit f3e5533 |
 | CPU seconds of one delay run, ours (getrusage) against the analysis time ngspice prints (limit 0.95 to 1.25 times, plus 0.3 s) | within the limit | `tests/test_characterise.py::test_cpu_time_against_ngspice_own_figure` on the tree of commit 22384cb |
 
 The QN fall at the wrapper's entry is about 1.4 ps later than the 63.274 ps of the issue's figure, and the pFET shift moves it by the same 6.12 ps. Our input edge is the header's driver waveform, whose tail is slower than a straight ramp of the same 10 to 90 % time.
@@ -256,7 +258,7 @@ Measured on this machine (8 cores). Every budget is a count of runs times a meas
 | step study (not in CI) | 87 candidate runs and 12 reference searches | 37 CPU-min | `python -m ilex step-study` at commit 7490756 |
 | screening (not in CI) | 25 aged runs at 2 entries, 253 setup and hold transients, 1496 captures | 60.0 s a run, 25.0 CPU-min against the architecture's 8 | `python -m ilex screening` with the code of commit 6941682 (8 workers) |
 | training (not in CI) | 108 aged runs at 1 entry, 606 transients, 3674 captures | 35.7 s a run (16.6 s at the centre, 54.3 s at (0, 6)), 64.2 CPU-min against 24 | `python -m ilex training`, same code |
-| Monte Carlo (not in CI) | 50 aged runs at 2 entries, 403 transients, 2803 captures | 52.0 s a run, 43.3 CPU-min against 18 | `python -m ilex montecarlo` at commit f1df09d |
+| Monte Carlo (not in CI) | 50 aged runs at 2 entries, 364 transients, 2618 captures | 56.3 s a run, 46.9 CPU-min against 18 | `python -m ilex montecarlo` with the code of commit f3e5533 (43.3 CPU-min and 403 transients at f1df09d) |
 | noise floor (not in CI) | 44 aged runs at both steps and 22 pairs of 0.01 ps searches | 43.5 CPU-min | `python -m ilex noise-floor` with the code of commit 6941682 |
 | CI on a clean clone, with an empty HOME | venv, 516 tests, sample with its ageing step, signoff with three faults; 435 ngspice runs | 23.0 CPU-min, 620 s wall (24.9 CPU-min and 611 s at ef03b10; 20.0 CPU-min and 381 s at 0e1b6e0, before the ageing step and two of the faults) | `bash .ci/run` on a clean clone of commit 5521b54 |
 
