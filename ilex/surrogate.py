@@ -10,7 +10,7 @@ import numpy as np
 from sklearn.linear_model import LinearRegression
 
 from . import FlowError
-from .ageing.kinetics import finite_array
+from .ageing.kinetics import finite_array, whole
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
           "setup_rise", "setup_fall", "hold_rise", "hold_fall")
@@ -33,14 +33,6 @@ MODEL_KEYS = ("table", "devices", "coefficients", "intercept")
 
 
 # Checks of single values
-
-def _whole(name, value, least):
-    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
-        raise FlowError(f"{name} {value!r} is not an integer")
-    if value < least:
-        raise FlowError(f"{name} {value} is below {least}")
-    return int(value)
-
 
 def _number(name, value):
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
@@ -66,7 +58,7 @@ def table_class(table):
 
 def scaled(index, size=GRID):
     """Table index 0 to size - 1 mapped linearly onto -1 to 1."""
-    size = _whole("table size", size, 2)
+    size = whole("table size", size, 2)
     if isinstance(index, bool) or not isinstance(index, numbers.Integral):
         raise FlowError(f"table index {index!r} is not an integer")
     if not 0 <= index < size:
@@ -239,7 +231,7 @@ class TableModel:
 
 def training_count(active, entries=len(TRAINING_ENTRIES)):
     """PER_COEFFICIENT runs per coefficient of the largest table model, rounded up to a multiple of entries."""
-    entries = _whole("entries", entries, 1)
+    entries = whole("entries", entries, 1)
     if not isinstance(active, dict) or not active:
         raise FlowError(f"active devices {active!r} are not a table of at least one timing table")
     largest = 0
@@ -274,11 +266,11 @@ def training_draws(pooled, varied, count, tail_share, seed, band=TAIL_BAND):
     """
     pooled = _pooled(pooled)
     mask = _mask(varied, pooled.shape[1])
-    count = _whole("count", count, 1)
+    count = whole("count", count, 1)
     tail_share = _number("tail share", tail_share)
     if not 0 <= tail_share < 1:
         raise FlowError(f"tail share {tail_share!r} is outside [0, 1)")
-    seed = _whole("seed", seed, 0)
+    seed = whole("seed", seed, 0)
     band = _between("band", band, 0, 0.5)
 
     generator = np.random.default_rng(seed)
@@ -312,7 +304,7 @@ def entry_spread(count, entries):
     if not isinstance(entries, (list, tuple)) or not entries:
         raise FlowError(f"entries {entries!r} are not a list of at least one table entry")
     entries = [_entry(f"entry {index}", entry) for index, entry in enumerate(entries)]
-    count = _whole("count", count, 1)
+    count = whole("count", count, 1)
     if count % len(entries):
         raise FlowError(f"{count} runs do not spread evenly over {len(entries)} entries")
     return [entries[run % len(entries)] for run in range(count)]

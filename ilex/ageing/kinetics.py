@@ -28,6 +28,14 @@ def finite_array(name, value):
     return array
 
 
+def whole(name, value, least):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
+        raise FlowError(f"{name} {value!r} is not an integer")
+    if value < least:
+        raise FlowError(f"{name} {value} is below {least}")
+    return int(value)
+
+
 def positive(name, value):
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
         raise FlowError(f"{name} {value!r} is not a number")

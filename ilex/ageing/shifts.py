@@ -8,7 +8,7 @@ import numpy as np
 from scipy import optimize, special
 
 from .. import FlowError
-from .kinetics import finite_array, positive
+from .kinetics import finite_array, positive, whole
 
 METHODS = ("mean", "normal", "cpe")
 
@@ -21,14 +21,6 @@ BATCH_VALUES = 10**6
 REMAINDER = 1e-15
 TAIL_SMALLEST = 1e-12
 TINY = float(np.finfo(float).tiny)
-
-
-def _whole(name, value, least):
-    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
-        raise FlowError(f"{name} {value!r} is not an integer")
-    if value < least:
-        raise FlowError(f"{name} {value} is below {least}")
-    return int(value)
 
 
 def _devices(eta, n_t):
@@ -65,8 +57,8 @@ def draws(method, eta, n_t, count, seed, batch=None):
     if not isinstance(method, str) or method not in METHODS:
         raise FlowError(f"method {method!r} is not one of {', '.join(METHODS)}")
     eta, n_t = _devices(eta, n_t)
-    count = _whole("count", count, 1)
-    seed = _whole("seed", seed, 0)
+    count = whole("count", count, 1)
+    seed = whole("seed", seed, 0)
     devices = len(eta)
 
     if method == "mean":
@@ -74,7 +66,7 @@ def draws(method, eta, n_t, count, seed, batch=None):
             raise FlowError(f"count {count} for the mean method, which has one draw")
         return (eta * n_t)[np.newaxis, :]
 
-    rows = max(1, BATCH_VALUES // devices) if batch is None else _whole("batch", batch, 1)
+    rows = max(1, BATCH_VALUES // devices) if batch is None else whole("batch", batch, 1)
     result = np.empty((count, devices))
     generator = np.random.default_rng(seed)
 
