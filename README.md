@@ -253,16 +253,16 @@ Measured on this machine (8 cores). Every budget is a count of runs times a meas
 | constraint transient (one round of an entry's searches) | 265 | 3.25 s each | same run |
 | constraint entry (four tables and two relaxed captures, about 24 captures) | 49 | 17.6 s each, 861 s in all | same run |
 | fresh DFFHQNx1 at tt, all tables | 49 + 6 runs and 49 entries | 16.3 CPU-min against the architecture's 20, in 174 s wall | same run |
-| tests (`make test`) | 516 tests, 52 ngspice runs | 3.2 CPU-min, 171 s wall | `pytest` at commit 5521b54 |
+| tests (`make test`) | 704 tests | 239 s wall | `pytest` at commit 5cae8d9, with a Monte Carlo run sharing the machine (516 tests, 52 ngspice runs, 3.2 CPU-min and 171 s at 5521b54) |
 | ageing step, both configurations: 5 stress runs, a fresh and 3 aged reference entries | 43 ngspice runs | 1.99 CPU-min | `python -m ilex ageing` at commit b93437e |
 | step study (not in CI) | 87 candidate runs and 12 reference searches | 37 CPU-min | `python -m ilex step-study` at commit 7490756 |
 | screening (not in CI) | 25 aged runs at 2 entries, 253 setup and hold transients, 1496 captures | 60.0 s a run, 25.0 CPU-min against the architecture's 8 | `python -m ilex screening` with the code of commit 6941682 (8 workers) |
 | training (not in CI) | 108 aged runs at 1 entry, 606 transients, 3674 captures | 35.7 s a run (16.6 s at the centre, 54.3 s at (0, 6)), 64.2 CPU-min against 24 | `python -m ilex training`, same code |
 | Monte Carlo (not in CI) | 50 aged runs at 2 entries, 364 transients, 2618 captures | 56.3 s a run, 46.9 CPU-min against 18 | `python -m ilex montecarlo` with the code of commit f3e5533 (43.3 CPU-min and 403 transients at f1df09d) |
 | noise floor (not in CI) | 44 aged runs at both steps and 22 pairs of 0.01 ps searches | 43.5 CPU-min | `python -m ilex noise-floor` with the code of commit 6941682 |
-| CI on a clean clone, with an empty HOME | venv, 516 tests, sample with its ageing step, signoff with three faults; 435 ngspice runs | 23.0 CPU-min, 620 s wall (24.9 CPU-min and 611 s at ef03b10; 20.0 CPU-min and 381 s at 0e1b6e0, before the ageing step and two of the faults) | `bash .ci/run` on a clean clone of commit 5521b54 |
+| CI on a clean clone, with an empty HOME | venv, 683 tests, sample with its ageing step, signoff with three faults; 448 ngspice runs | 30.2 CPU-min, 996 s wall with a Monte Carlo run and the tests sharing the machine (23.0 CPU-min and 620 s at 5521b54) | `bash .ci/run` on a clean clone of commit a0583c6 |
 
-CI has not been run on a 2-core machine. Its 23.0 to 24.9 CPU-min of ngspice would take about 12 min of two cores, inside the specification's 60 min and the architecture's 90 CPU-min for CI.
+CI has not been run on a 2-core machine. Its 23.0 to 30.2 CPU-min of ngspice would take about 12 to 15 min of two cores, inside the specification's 60 min and the architecture's 90 CPU-min for CI. Screening, training and Monte Carlo are not in CI. With them, at the figures above, CI's ngspice work would be about 165 CPU-min.
 
 The fresh cell was at 54.5 CPU-min at commit 22384cb (review row 26). Three changes brought it within its row. A search now starts at a value extrapolated from finished entries and takes 5.6 captures on average (1194 less the 98 relaxed captures, over 196 tables) where it took 9.9. Captures take the step that the constraints hold (1.5 ps, 3 ps at the 40 ps slew) rather than the 1 ps that delays need. The slot lost the parts that do not move the values (review row 25), so a setup capture at 40 ps slews spans 0.56 ns where it spanned 0.74 ns.
 
