@@ -203,7 +203,7 @@ The first fit had dv squared per device and only x and y as terms of their own. 
 
 ### Confirmation and its gates
 
-Monte Carlo draws 50 cpe samples of gated-idle, 25 for each held value (seeds 50 and 51), and runs each at the two unseen entries (1, 5) and (5, 1) in one job. Both gates are checked on every table of every sample, and `python -m ilex montecarlo` exits 1 when either misses.
+Monte Carlo draws 50 cpe samples of gated-idle, 25 for each held value (seeds 60 and 61), and runs each at the two unseen entries (1, 5) and (5, 1) in one job. Both gates are checked on every table of every sample, and `python -m ilex montecarlo` exits 1 when either misses.
 
 | Gate | Bound |
 |---|---|
@@ -260,7 +260,7 @@ Measured on this machine (8 cores). Every budget is a count of runs times a meas
 | training (not in CI) | 108 aged runs at 1 entry, 606 transients, 3674 captures | 35.7 s a run (16.6 s at the centre, 54.3 s at (0, 6)), 64.2 CPU-min against 24 | `python -m ilex training`, same code |
 | Monte Carlo (not in CI) | 50 aged runs at 2 entries, 364 transients, 2618 captures | 56.3 s a run, 46.9 CPU-min against 18 | `python -m ilex montecarlo` with the code of commit f3e5533 (43.3 CPU-min and 403 transients at f1df09d) |
 | noise floor (not in CI) | 44 aged runs at both steps and 22 pairs of 0.01 ps searches | 43.5 CPU-min | `python -m ilex noise-floor` with the code of commit 6941682 |
-| CI on a clean clone, with an empty HOME | venv, 683 tests, sample with its ageing step, signoff with three faults; 448 ngspice runs | 30.2 CPU-min, 996 s wall with a Monte Carlo run and the tests sharing the machine (23.0 CPU-min and 620 s at 5521b54) | `bash .ci/run` on a clean clone of commit a0583c6 |
+| CI on a clean clone, with an empty HOME | venv, 704 tests, sample with its ageing step, signoff with three faults; 448 ngspice runs | 28.4 CPU-min, 817 s wall (30.2 CPU-min and 996 s at a0583c6, with a Monte Carlo run sharing the machine; 23.0 CPU-min and 620 s at 5521b54) | `bash .ci/run` on a clean clone of commit d43f77e |
 
 CI has not been run on a 2-core machine. Its 23.0 to 30.2 CPU-min of ngspice would take about 12 to 15 min of two cores, inside the specification's 60 min and the architecture's 90 CPU-min for CI. Screening, training and Monte Carlo are not in CI. With them, at the figures above, CI's ngspice work would be about 165 CPU-min.
 
