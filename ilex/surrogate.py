@@ -205,14 +205,7 @@ class TableModel:
 
     @classmethod
     def from_record(cls, record):
-        if not isinstance(record, dict):
-            raise FlowError(f"model record {record!r} is not a table")
-        for key in MODEL_KEYS:
-            if key not in record:
-                raise FlowError(f"model record misses {key!r}")
-        for key in record:
-            if key not in MODEL_KEYS:
-                raise FlowError(f"model record has an unknown key {key!r}")
+        _exact_keys("model record", record, MODEL_KEYS)
 
         model = cls(record["table"], record["devices"])
         coefficients = record["coefficients"]
@@ -312,15 +305,21 @@ def entry_spread(count, entries):
 
 # Run records
 
-def _values(name, values, names, what):
-    if not isinstance(values, dict):
-        raise FlowError(f"{name} {values!r} is not a table")
-    for key in names:
-        if key not in values:
-            raise FlowError(f"{name} misses {what} {key!r}")
-    for key in values:
-        if key not in names:
+def _exact_keys(name, found, keys, what="key"):
+    """FlowError unless found is a table with exactly the given keys."""
+    if not isinstance(found, dict):
+        raise FlowError(f"{name} {found!r} is not a table")
+    label = "" if what == "key" else f"{what} "
+    for key in keys:
+        if key not in found:
+            raise FlowError(f"{name} misses {label}{key!r}")
+    for key in found:
+        if key not in keys:
             raise FlowError(f"{name} has an unknown {what} {key!r}")
+
+
+def _values(name, values, names, what):
+    _exact_keys(name, values, names, what)
     for key in names:
         _number(f"{name} {key}", values[key])
 
@@ -328,14 +327,7 @@ def _values(name, values, names, what):
 def check_record(record, devices):
     """FlowError naming the first fault of one screening or training run's record."""
     devices = _devices(devices)
-    if not isinstance(record, dict):
-        raise FlowError(f"record {record!r} is not a table")
-    for key in RECORD_KEYS:
-        if key not in record:
-            raise FlowError(f"record misses {key!r}")
-    for key in record:
-        if key not in RECORD_KEYS:
-            raise FlowError(f"record has an unknown key {key!r}")
+    _exact_keys("record", record, RECORD_KEYS)
 
     if record["kind"] not in KINDS:
         raise FlowError(f"kind {record['kind']!r} is not one of {', '.join(KINDS)}")
