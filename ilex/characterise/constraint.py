@@ -67,6 +67,15 @@ def levels(edge):
     return (0, 1) if edge == "rise" else (1, 0)
 
 
+def interpolated(failing, passing, outcomes):
+    """The offset where the push-out crosses its limit between a failing and a passing capture, or the passing
+    one where either has no measured push-out."""
+    below, above = outcomes[failing].margin, outcomes[passing].margin
+    if below is None or above is None or not below > 0 >= above:
+        return passing
+    return failing + below / (below - above) * (passing - failing)
+
+
 class Search:
     """The bisection of one constraint at one entry.
 
@@ -145,11 +154,7 @@ class Search:
         """The push-out crossing inside the last bracket, or its passing end if the failing end has no push-out."""
         if not self.done:
             raise FlowError(f"{self.name}: search has not ended")
-        low, high = self._margin(self.failing), self._margin(self.passing)
-        if low is None or high is None or not low > 0 >= high:
-            return self.passing
-        share = low / (low - high)
-        return self.failing + share * (self.passing - self.failing)
+        return interpolated(self.failing, self.passing, self.outcomes)
 
     @property
     def steps(self):
@@ -285,11 +290,7 @@ class Crossing:
         if not self.done:
             raise FlowError(f"{self.name}: search has not ended")
         failing, passing = self._sides()
-        low, high = failing[-1], passing[0]
-        below, above = self.outcomes[low].margin, self.outcomes[high].margin
-        if below is None or above is None or not below > 0 >= above:
-            return high
-        return low + below / (below - above) * (high - low)
+        return interpolated(failing[-1], passing[0], self.outcomes)
 
     @property
     def steps(self):
