@@ -156,14 +156,18 @@ def test_capacitance_pin_moves_after_the_state(case_bench, stored):
 
 
 def test_cpu_time_against_ngspice_own_figure(kit_bench, tmp_path, monkeypatch):
-    """Our CPU seconds of a run (the kernel's, from getrusage) against the analysis time ngspice prints."""
+    """Our CPU seconds of a run (the kernel's, from getrusage) against the analysis time ngspice prints.
+
+    The run is made long by its count of timepoints (a fifth of the configured step), so that loading the deck
+    is a small part of it on any machine. The ngspice 45 here times its analysis on the clock, not as CPU time,
+    so the two agree while the run has a core to itself, as it has in CI, where the tests run one at a time."""
     ledger = tmp_path / "ledger.txt"
     monkeypatch.setenv("ILEX_CPU_LEDGER", str(ledger))
     bench = kit_bench.at(10e-12)
+    bench = dataclasses.replace(bench, max_step=bench.max_step / 5)
     result = spice.run(delay.clocked_deck(bench, bench.cell.arcs[0], 10e-12, 2.88e-15), tmp_path / "run", bench.osdi)
     analysis = float(re.search(r"Total analysis time \(seconds\) = (\S+)", result.log).group(1))
-    assert analysis > 0.5
-    assert analysis * 0.95 <= result.cpu <= analysis * 1.25 + 0.3
+    assert 0.9 <= result.cpu / analysis <= 1.25
     seconds, path = ledger.read_text().split()
     assert float(seconds) == pytest.approx(result.cpu, abs=1e-3) and path.endswith("deck.sp")
 
