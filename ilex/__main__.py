@@ -1,108 +1,186 @@
 """python -m ilex STEP --config configs/NAME.toml"""
 
 import argparse
+import json
+import re
 import sys
 
-from . import FlowError, config as flowconfig
-from . import checks
-from . import montecarlo
+from . import FlowError, cells as descriptions, config as flowconfig
+from . import checks, kit, montecarlo, spice
 from .ageing import configuration, mean, noisefloor, training
 from .characterise import fresh, stepstudy
 
+DEFAULT_CONFIG = "configs/ci.toml"
 
-# the DC test phase of the all-charged check and the asymmetric test workload of the duty check
-AGEING_CHECKS = {"check-charged": "tests/cases/all-charged.toml", "check-duty": "tests/cases/asymmetric.toml"}
+# the DC test phase of the all-charged check, and the test workloads of the duty check
+AGEING_CHECKS = {"check-charged": ["tests/cases/all-charged.toml"],
+                 "check-duty": ["tests/cases/asymmetric.toml", "tests/cases/symmetric.toml"]}
+
+# step: (what it does, whether it runs ngspice)
+STEPS = {
+    "netlist": ("Write the plain and the wrapped netlist of each cell from the kit's netlist, under "
+                "build/netlist.", False),
+    "fresh": ("Characterise each cell fresh at each corner through the zero-shift wrapper. Writes "
+              "build/fresh/CORNER/CELL.lib with its .json record, or CELL.failed naming each failed entry, in "
+              "which case the last good library stays in place.", True),
+    "check-wrapper": ("Check the wrapper at one delay entry: zero shift against the plain netlist, and a 50 mV "
+                      "shift on every pFET against dvtshift on a copy of the pFET card.", True),
+    "check-charged": ("Check the occupancy path under a DC test phase in which every defect ends charged against "
+                      "nd eta_area through dvtshift.", True),
+    "check-duty": ("Check the closed form on each device's duty factor against a reference chain over a square "
+                   "wave taken from the gate waveform's own crossings, and print the two-level abstraction's "
+                   "error against a chain over the waveform itself, for each test workload.", True),
+    "step-study": ("Find the largest transient step per input slew that holds delays, slews and constraints. "
+                   "Writes build/step-study/CELL-CORNER.json.", True),
+    "ageing": ("Stress, occupancy and the mean method's aged arcs at one reference entry for every ageing "
+               "configuration. Writes build/ageing/CORNER/CELL.json, .md and the draws.", True),
+    "calibration": ("Print the mean shift of each ageing configuration after ten years of DC at 0.7 V and "
+                    "125 C.", False),
+    "screening": ("Run each device alone at its largest draw and print the active devices per table. Writes "
+                  "build/surrogate/CORNER/CELL-screening.json.", True),
+    "training": ("Run the training draws and fit the surrogate. Writes CELL-runs.json and CELL.json under "
+                 "build/surrogate/CORNER.", True),
+    "fit": ("Fit the surrogate again from the stored training runs, without ngspice.", False),
+    "surrogate": ("Screening, training and the fit in one step.", True),
+    "noise-floor": ("Measure the noise floor of the shift gate at the training and unseen entries. Writes "
+                    "results/noise-floor/CELL-CORNER.txt.", True),
+    "montecarlo": ("Monte Carlo runs at the unseen entries against the surrogate, with both gates. Writes "
+                   "build/montecarlo/CORNER/CELL.json and .txt and exits 1 on a miss.", True),
+}
+
+
+def parser():
+    options = argparse.ArgumentParser(add_help=False)
+    options.add_argument("--config", default=DEFAULT_CONFIG, help="flow configuration (default: %(default)s)")
+    options.add_argument("--corner", action="append", help="a corner with a [corner.NAME] table in the "
+                         "configuration; may be repeated (default: the configuration's corners)")
+    options.add_argument("--cell", action="append", help="a described cell; may be repeated (default: the "
+                         "configuration's cells)")
+    options.add_argument("--workers", type=int, help="ngspice runs at once (default: the configuration's)")
+    options.add_argument("--ageing", action="append", help="an ageing configuration; may be repeated (default: "
+                         "the configuration's, or the check's own test workloads)")
+    found = argparse.ArgumentParser(prog="python -m ilex", description="Steps of the ilex-ageing flow. Each "
+                                    "runs from the project's root and writes under the configuration's build "
+                                    "folder.")
+    steps = found.add_subparsers(dest="step", metavar="STEP", required=True)
+    for name, (text, _) in STEPS.items():
+        steps.add_parser(name, parents=[options], help=text.split(". ")[0].rstrip("."), description=text)
+    return found
+
+
+def known_corners(config, given):
+    """The corners to run: each must have its [corner.NAME] table, as the configuration's own list must."""
+    for name in given:
+        if name not in config["corner"]:
+            raise FlowError(f"unknown corner {name}: {config['path']} has corners "
+                            f"{', '.join(sorted(config['corner']))}")
+    return given
+
+
+def known_cells(config, given):
+    """The cells to run: each must have a description in ilex/cells.py."""
+    for name in given:
+        if name in descriptions.CELLS:
+            continue
+        described = ", ".join(sorted(descriptions.CELLS))
+        text = kit.read_file(flowconfig.kit_path(config, "netlist"), "kit netlist")
+        if re.search(rf"^\.subckt\s+{re.escape(name)}\s", text, re.I | re.M):
+            raise FlowError(f"{name} is in the kit's netlist but has no cell description yet; described cells: "
+                            f"{described}")
+        raise FlowError(f"{name} is not a cell of the kit's netlist; described cells: {described}")
+    return given
+
+
+def run_step(args, config, corners, cells, ageing):
+    """The step over every cell and corner; returns the lines of what failed."""
+    failures = []
+    if args.step == "calibration":
+        for path in ageing:
+            found = configuration.load(path)
+            print(f"{found.name}: mean shift after ten years of DC at 0.7 V and 125 C: pFET "
+                  f"{mean.calibration(found, 'p'):.2f} mV, nFET {mean.calibration(found, 'n'):.2f} mV")
+        return failures
+    for cell in cells:
+        if args.step == "netlist":
+            fresh.netlists(config, cell)
+            continue
+        if args.step.startswith("check-"):
+            for corner in corners:
+                folder = f"{config['build']}/checks/{args.step[6:]}/{corner}/{cell}"
+                figures = []
+                if args.step == "check-wrapper":
+                    comparisons, _ = checks.wrapper_checks(config, corner, cell, folder)
+                else:
+                    comparisons = []
+                    for path in args.ageing or AGEING_CHECKS[args.step]:
+                        if args.step == "check-charged":
+                            comparisons += checks.all_charged_check(config, corner, cell, path, folder)
+                        else:
+                            found, _, lines = checks.duty_check(config, corner, cell, path, folder)
+                            comparisons += found
+                            figures += lines
+                for comparison in comparisons:
+                    print(comparison.line(), flush=True)
+                    if not comparison.passed:
+                        failures.append(comparison.line())
+                for line in figures:
+                    print(line, flush=True)
+            continue
+        if args.step in ("noise-floor", "montecarlo"):
+            for corner in corners:
+                if args.step == "noise-floor":
+                    settings = config["montecarlo"]
+                    name = configuration.load(settings["configuration"]).name
+                    floors, rows, seconds = noisefloor.study(config, corner, cell, name, "held 0")
+                    path = f"results/noise-floor/{cell}-{corner}.txt"
+                    noisefloor.write(path, floors, rows, seconds, f"python -m ilex noise-floor on {args.config}, "
+                                     f"the mean shifts of {name}, held 0")
+                    print(f"noise floor {cell} {corner}: delays and slews {floors['delay']:.4f} ps, setup and "
+                          f"hold {floors['constraint']:.4f} ps ({path})", flush=True)
+                    continue
+                path, missed = montecarlo.confirm(config, corner, cell)
+                print(montecarlo.summary(json.loads(path.read_text())), flush=True)
+                failures += [f"{cell} {corner} {item.run} {item.table} {item.entry}" for item in missed]
+            continue
+        steps = {"ageing": lambda corner: mean.characterise(config, ageing, corner, cell),
+                 "surrogate": lambda corner: training.characterise(config, corner, cell),
+                 "screening": lambda corner: training.screen(config, corner, cell),
+                 "training": lambda corner: training.train(config, corner, cell),
+                 "fit": lambda corner: training.fit(config, corner, cell),
+                 "step-study": lambda corner: stepstudy.study(config, corner, cell)[1],
+                 "fresh": lambda corner: fresh.characterise(config, corner, cell)}
+        for corner in corners:
+            try:
+                path = steps[args.step](corner)
+                print(f"{args.step} {cell} {corner}: {path}", flush=True)
+                if args.step == "screening":
+                    print("\n".join(training.active_lines(path)), flush=True)
+            except FlowError as error:
+                failures.append(str(error))
+                print(f"error: {error}", file=sys.stderr, flush=True)
+    return failures
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ilex")
-    parser.add_argument("step", choices=["netlist", "fresh", "check-wrapper", "check-charged", "check-duty", "step-study", "ageing", "calibration", "screening", "training", "fit", "surrogate",
-                                           "noise-floor", "montecarlo"])
-    parser.add_argument("--config", default="configs/ci.toml")
-    parser.add_argument("--corner", action="append", help="default: the configuration's corners")
-    parser.add_argument("--cell", action="append", help="default: the configuration's cells")
-    parser.add_argument("--workers", type=int, help="ngspice runs at once; default: the configuration's")
-    parser.add_argument("--ageing", action="append", help="ageing configuration; default: the configuration's")
-    args = parser.parse_args(argv)
-
-    failures = []
+    args = parser().parse_args(argv)
     try:
         config = flowconfig.load(args.config)
         if args.workers is not None:
             if args.workers < 1:
                 raise FlowError("--workers takes a count of 1 or more")
             config["simulation"]["workers"] = args.workers
+        corners = known_corners(config, args.corner or config["corners"])
+        cells = known_cells(config, args.cell or config["cells"])
         ageing = args.ageing or config["ageing"]
-        if args.step == "calibration":
-            for path in ageing:
-                found = configuration.load(path)
-                print(f"{found.name}: mean shift after ten years of DC at 0.7 V and 125 C: pFET "
-                      f"{mean.calibration(found, 'p'):.2f} mV, nFET {mean.calibration(found, 'n'):.2f} mV")
-            return 0
-        for cell in args.cell or config["cells"]:
-            if args.step == "netlist":
-                fresh.netlists(config, cell)
-                continue
-            if args.step in ("check-charged", "check-duty"):
-                for corner in args.corner or config["corners"]:
-                    folder = f"{config['build']}/checks/{args.step[6:]}/{corner}/{cell}"
-                    for path in args.ageing or [AGEING_CHECKS[args.step]]:
-                        if args.step == "check-charged":
-                            comparisons = checks.all_charged_check(config, corner, cell, path, folder)
-                        else:
-                            comparisons, _ = checks.duty_check(config, corner, cell, path, folder)
-                        for comparison in comparisons:
-                            print(comparison.line(), flush=True)
-                            if not comparison.passed:
-                                failures.append(comparison.line())
-                continue
-            if args.step == "check-wrapper":
-                for corner in args.corner or config["corners"]:
-                    folder = f"{config['build']}/checks/wrapper/{corner}/{cell}"
-                    comparisons, _ = checks.wrapper_checks(config, corner, cell, folder)
-                    for comparison in comparisons:
-                        print(comparison.line(), flush=True)
-                        if not comparison.passed:
-                            failures.append(comparison.line())
-                continue
-            if args.step in ("noise-floor", "montecarlo"):
-                for corner in args.corner or config["corners"]:
-                    if args.step == "noise-floor":
-                        settings = config["montecarlo"]
-                        name = configuration.load(settings["configuration"]).name
-                        floors, rows, seconds = noisefloor.study(config, corner, cell, name, "held 0")
-                        path = f"results/noise-floor/{cell}-{corner}.txt"
-                        noisefloor.write(path, floors, rows, seconds, f"python -m ilex noise-floor on {args.config}, "
-                                         f"the mean shifts of {name}, held 0")
-                        print(f"noise floor {cell} {corner}: delays and slews {floors['delay']:.4f} ps, setup and "
-                              f"hold {floors['constraint']:.4f} ps ({path})", flush=True)
-                        continue
-                    path, missed = montecarlo.confirm(config, corner, cell)
-                    text = montecarlo.summary(path)
-                    path.with_suffix(".txt").write_text(f"# Generated by python -m ilex montecarlo --config "
-                                                        f"{args.config} from {path.name}.\n{text}\n")
-                    print(text, flush=True)
-                    failures += [f"{cell} {corner} {item.run} {item.table} {item.entry}" for item in missed]
-                continue
-            steps = {"ageing": lambda corner: mean.characterise(config, ageing, corner, cell),
-                     "surrogate": lambda corner: training.characterise(config, corner, cell),
-                     "screening": lambda corner: training.screen(config, corner, cell),
-                     "training": lambda corner: training.train(config, corner, cell),
-                     "fit": lambda corner: training.fit(config, corner, cell),
-                     "step-study": lambda corner: stepstudy.study(config, corner, cell)[1],
-                     "fresh": lambda corner: fresh.characterise(config, corner, cell)}
-            for corner in args.corner or config["corners"]:
-                try:
-                    path = steps[args.step](corner)
-                    print(f"{args.step} {cell} {corner}: {path}", flush=True)
-                    if args.step == "screening":
-                        print("\n".join(training.active_lines(path)), flush=True)
-                except FlowError as error:
-                    failures.append(str(error))
-                    print(f"error: {error}", file=sys.stderr, flush=True)
+
+        # every tool and kit file once, before any run
+        if STEPS[args.step][1]:
+            spice.preflight(flowconfig.kit_path(config, "osdi"),
+                            [flowconfig.kit_path(config, "models", corner) for corner in corners])
+        failures = run_step(args, config, corners, cells, ageing)
     except FlowError as error:
-        failures.append(str(error))
-        print(f"error: {error}", file=sys.stderr)
+        print(f"error: {error}", file=sys.stderr, flush=True)
+        return 1
     return 1 if failures else 0
 
 

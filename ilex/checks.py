@@ -1,6 +1,8 @@
 """Our own checks of the wrapper against second simulations, at one delay table entry."""
 
 import dataclasses
+import math
+import numbers
 from pathlib import Path
 
 import numpy as np
@@ -146,15 +148,115 @@ def all_charged_check(config, corner, cell_name, ageing_path, folder, slew=10e-1
             for edge in ("rise", "fall")]
 
 
-# Ageing: duty factors against a reference chain on the gate waveforms
+# Ageing: duty factors against a reference chain on square waves from the gate waveforms
 
-# The aged CLK to Q of the closed form against the reference chain's, as a share of the reference's ageing.
-# The closed form sees two levels and misses the edges, which alone put it 5.2 and 11.5 % (rise, fall) below the
-# chain on the asymmetric test workload, where a swapped duty factor put it 49 and 207 % above (review row 27).
-DUTY_SHARE = 0.25
+# The aged CLK to Q of the closed form against the chain on each device's square wave, as a share of that chain's
+# ageing. Both see the same two levels, so their difference is our code's. The closed form's miss of the edges,
+# the thesis's own abstraction, shows against the chain on the gate waveform and is printed as a figure that never
+# fails the check (review row 27).
+DUTY_SHARE = 0.10
 # the reference chain's resampling step, and the bias change below which neighbouring intervals are merged
 REFERENCE_STEP = 1e-12
 MERGE_VOLTS = 1e-4
+
+
+@dataclasses.dataclass(frozen=True)
+class SquareWave:
+    """A gate bias as two levels over the window: high above VDD/2 and low below. boundaries run from 0 to the
+    window's length and levels hold each interval's bias. A gate that never crosses has one interval at its mean,
+    and high or low is None for the level it never reaches."""
+
+    boundaries: np.ndarray
+    levels: np.ndarray
+    duty: float
+    frequency: float
+    high: object
+    low: object
+    mean: float
+
+    def samples(self):
+        """(times, volts) for occupancy.markov_reference, which holds each interval at the mean of its ends."""
+        # Each level goes in as a peak of twice its value at the interval's middle between zeros at its ends, so
+        # both halves of the interval are held at exactly that level and no edge is invented between levels.
+        middles = (self.boundaries[:-1] + self.boundaries[1:]) / 2
+        times = np.empty(2 * len(self.levels) + 1)
+        volts = np.zeros_like(times)
+        times[0::2] = self.boundaries
+        times[1::2] = middles
+        volts[1::2] = 2 * self.levels
+        return times, volts
+
+
+def square_wave(times, values, window, vdd):
+    """The square wave of one gate bias over the window, from its own VDD/2 crossings.
+
+    The bias is taken as linear between samples and below zero as zero. Each crossing is interpolated between
+    the two samples either side of it, and high and low are the time-weighted means of the bias above and below
+    VDD/2."""
+    times = _waveform_row("times", times)
+    values = _waveform_row("values", values)
+    if values.shape != times.shape:
+        raise FlowError(f"{len(times)} times but {len(values)} values")
+    if np.any(np.diff(times) < 0):
+        raise FlowError("times run backwards")
+    if isinstance(vdd, bool) or not isinstance(vdd, numbers.Real) or not 0 < vdd < math.inf:
+        raise FlowError(f"VDD {vdd!r} is not a positive number")
+    if not (math.isfinite(window.start) and math.isfinite(window.end) and window.end > window.start):
+        raise FlowError(f"window {window.start!r} to {window.end!r} s is empty")
+    if times[0] > window.start or times[-1] < window.end:
+        raise FlowError(f"the waveform from {times[0] * 1e9:g} to {times[-1] * 1e9:g} ns does not cover the "
+                        f"window {window.start * 1e9:g} to {window.end * 1e9:g} ns")
+
+    # the window's piece of the bias, from 0
+    inside = (times > window.start) & (times < window.end)
+    nodes = np.concatenate(([window.start], times[inside], [window.end])) - window.start
+    volts = np.clip(np.concatenate(([np.interp(window.start, times, values)], values[inside],
+                                    [np.interp(window.end, times, values)])), 0.0, None)
+
+    # crossings as nodes at VDD/2
+    half = 0.5 * vdd
+    above = volts > half
+    crossed = np.flatnonzero(above[:-1] != above[1:])
+    fraction = (half - volts[crossed]) / (volts[crossed + 1] - volts[crossed])
+    instants = nodes[crossed] + fraction * (nodes[crossed + 1] - nodes[crossed])
+    nodes = np.insert(nodes, crossed + 1, instants)
+    volts = np.insert(volts, crossed + 1, half)
+
+    # every piece now lies on one side of VDD/2
+    steps = np.diff(nodes)
+    kept = steps > 0
+    beginnings = nodes[:-1][kept]
+    steps = steps[kept]
+    areas = steps * (volts[:-1] + volts[1:])[kept] / 2
+    high = ((volts[:-1] + volts[1:]) / 2 > half)[kept]
+    length = float(nodes[-1])
+    mean = float(areas.sum() / length)
+
+    changes = np.flatnonzero(high[1:] != high[:-1]) + 1
+    if not len(changes):
+        return SquareWave(np.array([0.0, length]), np.array([mean]), float(high[0]), 0.0,
+                          mean if high[0] else None, None if high[0] else mean, mean)
+    high_level = float(areas[high].sum() / steps[high].sum())
+    low_level = float(areas[~high].sum() / steps[~high].sum())
+    starts = np.concatenate(([0], changes))
+    boundaries = np.append(beginnings[starts], length)
+    levels = np.where(high[starts], high_level, low_level)
+    rises = int(np.count_nonzero(high[changes]))
+    return SquareWave(boundaries, levels, float(steps[high].sum() / length), rises / length, high_level,
+                      low_level, mean)
+
+
+def _waveform_row(name, value):
+    try:
+        row = np.asarray(value, dtype=float)
+    except (TypeError, ValueError):
+        raise FlowError(f"{name} are not numbers") from None
+    if row.ndim != 1 or len(row) < 2:
+        raise FlowError(f"{name} must be one row of at least 2 samples, not shape {row.shape}")
+    bad = np.flatnonzero(~np.isfinite(row))
+    if len(bad):
+        raise FlowError(f"{name}[{bad[0]}] is {row[bad[0]]}, not a finite number")
+    return row
 
 
 def merged(grid, volts):
@@ -169,8 +271,9 @@ def merged(grid, volts):
 
 
 def duty_shifts(ageing, netlist, models, times, biases, window):
-    """{path: {device: shift in V}} of the closed form on each device's duty factor and of the reference chain
-    on its gate waveform, for the single enabled phase of a test workload."""
+    """{path: {device: shift in V}} for the single enabled phase of a test workload, by three paths: the closed
+    form on each device's DF, f, VH and VL, the reference chain on the square wave of its own crossings, and the
+    reference chain on its gate waveform."""
     from .ageing import occupancy, stress
 
     phase = ageing.phases[0]
@@ -178,30 +281,37 @@ def duty_shifts(ageing, netlist, models, times, biases, window):
     if abs(periods - round(periods)) > 1e-6 * periods:
         raise FlowError(f"{ageing.path}: the phase of {phase.seconds:g} s is not a whole number of "
                         f"{window.seconds:g} s stress windows")
+    periods = int(round(periods))
     grid = np.arange(0.0, window.seconds + 0.5 * REFERENCE_STEP, REFERENCE_STEP)
     populations = {polarity: found.coefficients() for polarity, found in ageing.kinetics.items()}
-    shifts = {"closed form": {}, "reference": {}}
+    shifts = {"closed form": {}, "square wave": {}, "gate waveform": {}}
     for device in netlist.devices:
         rows = populations[device.polarity]
         defects = ageing.defects[device.polarity]
         start = occupancy.reference(rows, phase.kelvin, defects.tinv)
+
+        def chained(chain_times, chain_volts):
+            after = occupancy.markov_reference(rows, chain_times, chain_volts, phase.kelvin, defects.tinv, periods,
+                                               start)
+            return float(np.mean(after - start))
+
         summary = stress.summarise(times, biases[device.name], phase.vdd, window, phase.seconds, phase.kelvin)
-        closed = occupancy.mean_charged(rows, [summary], 1, defects.tinv)
+        charged = {"closed form": occupancy.mean_charged(rows, [summary], 1, defects.tinv),
+                   "square wave": chained(*square_wave(times, biases[device.name], window, phase.vdd).samples())}
         volts = np.clip(np.interp(window.start + grid, times, biases[device.name]), 0.0, None)
-        times_kept, volts_kept = merged(grid, volts)
-        after = occupancy.markov_reference(rows, times_kept, volts_kept, phase.kelvin, defects.tinv,
-                                           int(round(periods)), start)
-        chained = float(np.mean(after - start))
+        charged["gate waveform"] = chained(*merged(grid, volts))
+
         width, length = kit.gate_area(models, device)
-        for path, charged in (("closed form", closed), ("reference", chained)):
-            count, eta = occupancy.device_mean(defects.density, defects.eta_area, width, length, charged)
+        for path, value in charged.items():
+            count, eta = occupancy.device_mean(defects.density, defects.eta_area, width, length, value)
             shifts[path][device.name] = eta * count
     return shifts
 
 
 def duty_check(config, corner, cell_name, ageing_path, folder, slew=10e-12, load=2.88e-15):
-    """Aged CLK to Q from the closed form against the same arc from the reference chain, for an asymmetric test
-    workload, within DUTY_SHARE of the reference's ageing."""
+    """(comparisons, shifts, figures) of a test workload at one entry. The aged CLK to Q of the closed form is
+    compared with the chain's on the square waves, within DUTY_SHARE of that chain's ageing, and each figure line
+    gives the closed form's error against the chain on the gate waveforms, which never fails."""
     from .ageing import configuration, stress
 
     ageing = configuration.load(ageing_path)
@@ -211,30 +321,39 @@ def duty_check(config, corner, cell_name, ageing_path, folder, slew=10e-12, load
     netlist, paths = fresh.netlists(config, cell_name, folder)
     header = kit.read_header(flowconfig.kit_path(config, "liberty", corner))
     models = flowconfig.kit_path(config, "models", corner)
-    folder = Path(folder)
+    runs = Path(folder) / ageing.name
 
     def run(name, shifts=None):
         words = wrap.instance_parameters(netlist, shifts) if shifts else ""
-        return measure(config, corner, description, netlist, header, paths["wrapped"], folder / name, slew, load,
+        return measure(config, corner, description, netlist, header, paths["wrapped"], runs / name, slew, load,
                        words)
 
     bench = fresh.make_bench(config, corner, description, netlist, paths["wrapped"], header)
-    times, biases, window = stress.waveforms(folder / "stress", bench, netlist, ageing.phases[0], None,
+    times, biases, window = stress.waveforms(runs / "stress", bench, netlist, ageing.phases[0], None,
                                              ageing.cycles, ageing.stress_seed)
     shifts = duty_shifts(ageing, netlist, models, times, biases, window)
     unaged = run("fresh")
     closed = run("closed", shifts["closed form"])
-    chained = run("reference", shifts["reference"])
+    square = run("square", shifts["square wave"])
+    waveform = run("waveform", shifts["gate waveform"])
 
     entry = f"{cell_name} {corner} slew {slew * 1e12:g} ps load {load * 1e15:g} fF"
-    comparisons = []
+    comparisons, figures = [], []
     for edge in ("rise", "fall"):
-        ageing_ps = chained[edge].delay - unaged[edge].delay
-        name = (f"duty factors of {ageing.name}, closed form against the reference chain (ageing "
-                f"{ageing_ps * 1e12:.3f} ps, bound {DUTY_SHARE * abs(ageing_ps) * 1e12:.3f} ps), {entry}")
-        comparisons.append(Comparison(name, edge, closed[edge].delay, chained[edge].delay,
-                                      within_ageing(closed[edge].delay, chained[edge].delay, unaged[edge].delay)))
-    return comparisons, shifts
+        ageing_ps = (square[edge].delay - unaged[edge].delay) * 1e12
+        name = (f"duty factors of {ageing.name}, closed form against the chain on the crossings' square waves "
+                f"(ageing {ageing_ps:.3f} ps, bound {DUTY_SHARE * abs(ageing_ps):.3f} ps), {entry}")
+        comparisons.append(Comparison(name, edge, closed[edge].delay, square[edge].delay,
+                                      within_ageing(closed[edge].delay, square[edge].delay, unaged[edge].delay)))
+
+        reference_ps = (waveform[edge].delay - unaged[edge].delay) * 1e12
+        error_ps = (closed[edge].delay - waveform[edge].delay) * 1e12
+        share = f"{100 * error_ps / reference_ps:+.1f} %" if reference_ps else "no ageing"
+        figures.append(f"figure two-level abstraction of {ageing.name} {edge}, closed form against the chain on the "
+                       f"gate waveforms, {entry}: {closed[edge].delay * 1e12:.4f} ps against "
+                       f"{waveform[edge].delay * 1e12:.4f} ps ({error_ps:+.4f} ps, {share} of the chain's ageing "
+                       f"{reference_ps:.3f} ps)")
+    return comparisons, shifts, figures
 
 
 def within_ageing(first, reference, fresh_value, share=DUTY_SHARE):

@@ -3,7 +3,7 @@
 import tomllib
 from pathlib import Path
 
-from . import FlowError
+from . import FlowError, cells
 
 KEYS = {
     "": {"name", "cells", "corners", "build", "ageing", "kit", "corner", "simulation", "surrogate", "montecarlo"},
@@ -42,6 +42,12 @@ def load(path):
     for name in data["corners"]:
         if name not in data["corner"]:
             raise FlowError(f"{path}: corner {name} has no [corner.{name}] table")
+    if not isinstance(data["cells"], list) or not data["cells"]:
+        raise FlowError(f"{path}: cells must list the cells to run")
+    for name in data["cells"]:
+        if name not in cells.CELLS:
+            raise FlowError(f"{path}: cell {name} has no cell description; described cells: "
+                            f"{', '.join(sorted(cells.CELLS))}")
     if not isinstance(data["ageing"], list) or not all(isinstance(item, str) and item for item in data["ageing"]):
         raise FlowError(f"{path}: ageing must list ageing configuration files")
     simulation = data["simulation"]

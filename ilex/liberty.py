@@ -118,9 +118,14 @@ def library(kit_header, name, comment, cells):
     return group
 
 
-def write(group, path):
-    text = str(group)
-    if not text.rstrip().endswith("}"):
+def text(group, path):
+    """The library's text for path, which must end with its closing brace."""
+    found = str(group)
+    if not found.rstrip().endswith("}"):
         raise FlowError(f"Liberty for {path} is incomplete")
+    return found + "\n"
+
+
+def write(group, path):
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text + "\n")
+    path.write_text(text(group, path))

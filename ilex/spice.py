@@ -90,6 +90,20 @@ def ledger(seconds, path):
             file.write(f"{seconds:.3f} {path}\n")
 
 
+def preflight(osdi, models):
+    """One error before any run when ngspice, the OSDI file or a model card is missing, naming each."""
+    missing = []
+    if shutil.which("ngspice") is None:
+        missing.append("ngspice is not on PATH")
+    if not Path(osdi).is_file():
+        missing.append(f"OSDI file {osdi} not found")
+    for path in models:
+        if not Path(path).is_file():
+            missing.append(f"model card {path} not found")
+    if missing:
+        raise FlowError("cannot simulate: " + "; ".join(missing))
+
+
 def run(deck, folder, osdi, name="deck"):
     """Run one deck in batch mode in folder. An ngspice error, a crash or a missing ngspice raises FlowError."""
     if shutil.which("ngspice") is None:
@@ -171,11 +185,28 @@ class Pool:
         self.executor.shutdown(cancel_futures=exception[0] is not None)
 
 
-def run_all(jobs, root, count):
+class Progress:
+    """Runs done out of the total, printed once per wave of `every` runs and at the last one."""
+
+    def __init__(self, label, total, every):
+        self.label, self.total, self.every = label, total, max(1, every)
+        self.done = 0
+
+    def step(self):
+        self.done += 1
+        if self.label and (self.done % self.every == 0 or self.done == self.total):
+            print(f"{self.label}: {self.done} of {self.total} runs", flush=True)
+
+
+def run_all(jobs, root, count, label=None):
     """Run (function, arguments) jobs as function(folder, *arguments) on count workers.
 
     Returns [(value, error, ngspice CPU seconds)] in job order. Every job runs even when others fail, and a
-    failed run's deck and log are kept under root/failed/INDEX."""
+    failed run's deck and log are kept under root/failed/INDEX. With a label, progress is printed once per
+    wave of count runs."""
+    progress = Progress(label, len(jobs), workers(count))
     with Pool(root, count) as pool:
         futures = [pool.submit(function, arguments) for function, arguments in jobs]
+        for _ in concurrent.futures.as_completed(futures):
+            progress.step()
         return [future.result() for future in futures]

@@ -5,12 +5,13 @@ impact follow from occupancy.py, and the mean method shifts each device by eta N
 four setup and hold values are then simulated at the centre entry of their tables, fresh and aged side by side.
 """
 
+import io
 import json
 from pathlib import Path
 
 import numpy as np
 
-from .. import FlowError, cells, config as flowconfig, kit, spice, wrap
+from .. import FlowError, cells, config as flowconfig, kit, outputs, spice, wrap
 from ..characterise import constraint, delay, fresh
 from . import configuration, occupancy, shifts, stress
 
@@ -111,7 +112,7 @@ def characterise(config, ageing_paths, corner, cell_name):
         for key, job in stress_jobs(ageing, plain, netlist):
             jobs.append(job)
             keys.append((ageing.name, key))
-    results = spice.run_all(jobs, runs / "stress", workers)
+    results = spice.run_all(jobs, runs / "stress", workers, f"ageing {cell_name} {corner} stress")
     errors = [error for _, error, _ in results if error]
     if errors:
         raise FlowError(f"{cell_name} at {corner}: stress run failed: {errors[0]}")
@@ -148,7 +149,7 @@ def characterise(config, ageing_paths, corner, cell_name):
             shifts = {device: figures["shift_mv"] * 1e-3 for device, figures in devices.items()}
             jobs.append((arcs, (bench_with(shifts), arc, check, delay_point, constraint_point, starts)))
             keys.append((name, case))
-    results = spice.run_all(jobs, runs / "aged", workers)
+    results = spice.run_all(jobs, runs / "aged", workers, f"ageing {cell_name} {corner} aged reference entry")
     spent["aged"] = sum(seconds for _, _, seconds in results)
     errors = [f"{name} {case}: {error}" for (name, case), (_, error, _) in zip(keys, results) if error]
     if errors:
@@ -168,11 +169,12 @@ def characterise(config, ageing_paths, corner, cell_name):
         }
     record["ngspice_cpu_s"] = {key: round(value, 1) for key, value in spent.items()}
     out = Path(config["build"]) / "ageing" / corner
-    out.mkdir(parents=True, exist_ok=True)
-    np.savez_compressed(out / f"{cell_name}-draws.npz", **{"|".join(key): value for key, value in drawn.items()})
+    draws = io.BytesIO()
+    np.savez_compressed(draws, **{"|".join(key): value for key, value in drawn.items()})
     path = out / f"{cell_name}.json"
-    path.write_text(json.dumps(record, indent=1) + "\n")
-    (out / f"{cell_name}.md").write_text(report(record, f"python -m ilex ageing on {config['path']}"))
+    outputs.publish({out / f"{cell_name}-draws.npz": draws.getvalue(),
+                     path: json.dumps(record, indent=1) + "\n",
+                     out / f"{cell_name}.md": report(record, f"python -m ilex ageing on {config['path']}")})
     return path
 
 

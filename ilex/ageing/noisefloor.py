@@ -10,7 +10,7 @@ import copy
 import json
 from pathlib import Path
 
-from .. import FlowError, cells, config as flowconfig, kit, spice, surrogate, wrap
+from .. import FlowError, cells, config as flowconfig, kit, outputs, spice, surrogate, wrap
 from ..characterise import constraint, fresh
 from . import aged, training
 
@@ -69,7 +69,7 @@ def study(config, corner, cell_name, configuration_name, case):
                                         for table in aged.CONSTRAINT_TABLES}}
                 jobs.append((aged.measure, (bench_with(settings, vector), description, [entry], starts)))
                 keys.append((step, name, entry.index))
-    results = spice.run_all(jobs, runs / "steps", workers)
+    results = spice.run_all(jobs, runs / "steps", workers, f"noise floor {cell_name} {corner} steps")
     errors = [error for _, error, _ in results if error]
     if errors:
         raise FlowError(f"{cell_name} at {corner}: noise-floor run failed: {errors[0]}")
@@ -83,7 +83,7 @@ def study(config, corner, cell_name, configuration_name, case):
             jobs.append((fine_job, (bench_with(config, vector), description, entry,
                                     values[("configured", name, entry.index)])))
             keys.append((name, entry.index))
-    results = spice.run_all(jobs, runs / "fine", workers)
+    results = spice.run_all(jobs, runs / "fine", workers, f"noise floor {cell_name} {corner} 0.01 ps searches")
     errors = [error for _, error, _ in results if error]
     if errors:
         raise FlowError(f"{cell_name} at {corner}: 0.01 ps search failed: {errors[0]}")
@@ -134,5 +134,4 @@ def write(path, floors, rows, seconds, run):
         lines.append(f"{index[0]},{index[1]}     {table:16s} {shift:9.3f} {by_step:10.4f} {search:>15s}")
     lines.append(f"floor: delays and slews {floors['delay']:.4f} ps, setup and hold {floors['constraint']:.4f} ps, "
                  f"{seconds / 60:.1f} ngspice CPU-min")
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(lines) + "\n")
+    outputs.publish({path: "\n".join(lines) + "\n"})

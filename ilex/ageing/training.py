@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import FlowError, cells, config as flowconfig, kit, spice, surrogate, wrap
+from .. import FlowError, cells, config as flowconfig, kit, outputs, spice, surrogate, wrap
 from ..characterise import fresh
 from . import aged
 
@@ -98,7 +98,7 @@ def record_of(kind, index, shift_vector, values, fresh_ps):
 
 def run_set(name, jobs, folder, workers):
     """Results of a set of aged runs; any failed run fails the step, naming it."""
-    results = spice.run_all(jobs, folder, workers)
+    results = spice.run_all(jobs, folder, workers, name)
     errors = [f"run {number}: {error}" for number, (_, error, _) in enumerate(results) if error]
     if errors:
         raise FlowError(f"{name}: {len(errors)} of {len(jobs)} runs failed; " + "; ".join(errors))
@@ -171,9 +171,8 @@ def screen(config, corner, cell_name):
               {device: shift * 1e3 for device, shift in unit_shifts.items()},
               "change_ps": {f"{index[0]},{index[1]}": found for index, found in screened.items()},
               "share": config["surrogate"]["share"], "active": active, "ngspice": cost, "records": records}
-    setting.out.mkdir(parents=True, exist_ok=True)
     path = setting.out / f"{cell_name}-screening.json"
-    path.write_text(json.dumps(record, indent=1) + "\n")
+    outputs.publish({path: json.dumps(record, indent=1) + "\n"})
     return path
 
 
@@ -225,7 +224,7 @@ def train(config, corner, cell_name):
                    "held_at_mean_mv": {device: float(setting.pooled[:, number].mean()) * 1e3
                                        for number, device in enumerate(devices) if not varied[number]},
                    "ngspice": {"screening": screening["ngspice"], "training": cost}, "records": records}
-    (setting.out / f"{cell_name}-runs.json").write_text(json.dumps(runs_record, indent=0) + "\n")
+    outputs.publish({setting.out / f"{cell_name}-runs.json": json.dumps(runs_record, indent=0) + "\n"})
     return fit(config, corner, cell_name)
 
 
@@ -278,7 +277,7 @@ def fit(config, corner, cell_name):
         "ngspice": runs_record["ngspice"],
     }
     path = setting.out / f"{cell_name}.json"
-    path.write_text(json.dumps(record, indent=1) + "\n")
+    outputs.publish({path: json.dumps(record, indent=1) + "\n"})
     return path
 
 

@@ -8,7 +8,7 @@ import json
 import math
 from pathlib import Path
 
-from .. import FlowError, cells, config as flowconfig, kit, spice
+from .. import FlowError, cells, config as flowconfig, kit, outputs, spice
 from . import constraint, delay, fresh
 
 REFERENCE = 0.1e-12
@@ -240,7 +240,8 @@ def study(config, corner, cell_name):
                 keys.append(("delay", step, slew, load))
     print(f"step study {cell_name} {corner}: {len(jobs)} runs at the candidate steps and the reference delays",
           flush=True)
-    results = list(zip(keys, spice.run_all(jobs, runs / "candidates", workers)))
+    results = list(zip(keys, spice.run_all(jobs, runs / "candidates", workers,
+                                           f"step study {cell_name} {corner} candidates")))
 
     # reference constraints, one table per job
     jobs, keys = [], []
@@ -255,7 +256,8 @@ def study(config, corner, cell_name):
             jobs.append((constraint_entry, (at(REFERENCE), check, slew, constraint_load, starts, [table])))
             keys.append(("constraint", REFERENCE, slew, table))
     print(f"step study {cell_name} {corner}: {len(jobs)} reference constraint runs", flush=True)
-    results += list(zip(keys, spice.run_all(jobs, runs / "reference", workers)))
+    results += list(zip(keys, spice.run_all(jobs, runs / "reference", workers,
+                                            f"step study {cell_name} {corner} references")))
     measured, records = gather(results, steps, slews)
 
     # judge and pick per slew
@@ -298,10 +300,8 @@ def study(config, corner, cell_name):
         print("\n".join(lines))
     print(f"CPU: {ngspice_seconds:.0f} s in ngspice, {failed_runs} runs failed", flush=True)
 
-    out = Path(config["build"]) / "step-study"
-    out.mkdir(parents=True, exist_ok=True)
-    path = out / f"{cell_name}-{corner}.json"
-    path.write_text(json.dumps({
+    path = Path(config["build"]) / "step-study" / f"{cell_name}-{corner}.json"
+    outputs.publish({path: json.dumps({
         "cell": cell_name, "corner": corner, "reltol": config["simulation"]["reltol"],
         "reference_ps": ps(REFERENCE), "candidates_ps": [ps(step) for step in CANDIDATES],
         "bounds": {"figure_ps": ps(FIGURE_FLOOR), "figure_share": FIGURE_SHARE,
@@ -311,7 +311,7 @@ def study(config, corner, cell_name):
         "slews": report, "chosen": lines,
         "cpu_s": round(ngspice_seconds, 1),
         "failed_runs": failed_runs,
-    }, indent=1) + "\n")
+    }, indent=1) + "\n"})
     if errors:
         raise FlowError(f"{cell_name} at {corner}: {'; '.join(errors)}; figures in {path}")
     return chosen, path
