@@ -273,15 +273,26 @@ names the test that covers it.
      - The closed form of the thesis sees a switching gate as two levels and a duty factor, and misses its edges.
        Under the asymmetric test workload (1 GHz, 20 % clock duty, 25 ps edges) it put the aged CLK to QN 0.242
        and 0.292 ps below a reference chain that integrates the Markov equation over the gate waveforms, that is
-       5.2 % and 11.5 % of the chain's ageing (rise, fall). The duty check's first bound, 10 % of that ageing,
-       failed on the fall edge with the model as specified.
+       5.2 % and 11.5 % of the chain's ageing (rise, fall). With that chain as its reference, the duty check's
+       first bound of 10 % failed on the fall edge with the model as specified.
      - medium
-     - The bound is 25 % of the chain's ageing, set between the abstraction error above and the smallest error
-       of the planted DF swap (49 % and 207 %, 2.235 and 5.254 ps), so the check tells the two apart with about
-       a factor of two each way. The abstraction itself stays as the thesis gives it. At 50 % duty and 1 GHz, as
-       in both configurations, its error on the sample was not measured.
-     - ``make check-duty`` at commit 74da43f, and the same on a copy with ``tests/faults/df_swapped.patch``
-       applied.
+     - The check and the abstraction's error are split. The check compares the closed form with the reference
+       chain over a square wave that it derives from each device's gate waveform, from the waveform's own VDD/2
+       crossings interpolated between samples, at the time-weighted means of the bias above and below VDD/2. It
+       shares no code with the stress summary, so a fault planted there is caught, and it holds the first bound of
+       10 % of that chain's ageing. The closed form's error against the chain over the gate waveform is printed as
+       a figure of its own and never fails the check. The abstraction itself stays as the thesis gives it. With
+       ``python -m ilex check-duty`` at commit fa687bd, the check gave +0.13 % and +0.27 % of the chain's
+       ageing (rise, fall) on the asymmetric workload and +0.21 % and -0.08 % on the symmetric one (the sample's 1 GHz at 50 % duty, data in half the cycles). The abstraction's error
+       was -5.2 % and -11.5 % (-0.2417 and -0.2924 ps) on the asymmetric workload and -4.2 % and -5.1 % (-0.2036
+       and -0.2690 ps) on the symmetric one. The same run on a copy patched with
+       ``tests/faults/df_swapped.patch`` put the closed form 57 % and 248 % (2.4823 and 5.5525 ps) above the
+       square-wave chain on the asymmetric workload, failing both edges, and 47 % and 6.5 % (2.1603 and 0.3216
+       ps) above it on the symmetric one, where the clock's devices sit at DF 0.50 and the fall edge passes.
+     - ``tests/test_checks.py`` (the square wave of a trapezoid against a hand calculation, unequal levels
+       started high and started low, a bias that only touches VDD/2 and one just past it, and garbled waveforms,
+       and ``test_duty_check_on_the_asymmetric_workload`` in ngspice), and ``make check-duty`` on both workloads,
+       which must fail on a copy with ``tests/faults/df_swapped.patch`` applied.
    * - 28
      - The aged search as first planned, from the fresh value plus and minus 2 ps bisected to 0.1 ps, took 4 to 7
        transients at the centre entry under the mean shifts, and a 0.5 ps bisection with a linear crossing
@@ -388,3 +399,45 @@ names the test that covers it.
      - ``tests/test_surrogate.py`` for the features, and ``python -m ilex montecarlo`` with seed 60 for the
        confirmation. The comparison of forms was run outside the repository on the stored runs of
        ``python -m ilex training`` with the code of commit 6941682.
+   * - 36
+     - The test of the CPU ledger asserted that ngspice's own analysis time was above 0.5 s. On an 8-core machine
+       it was 0.40 to 0.47 s, so ``make test`` failed on a clean clone with nothing wrong in the code. The test
+       had set a figure of the machine's speed as a limit.
+     - medium
+     - The run is made long by its count of timepoints (a fifth of the configured maximum step) and the two
+       figures are compared as a ratio (0.9 to 1.25) with no absolute floor or allowance. A probe on this
+       machine showed that ngspice 45 as installed times its analysis on the clock, not as CPU time: pinned to
+       one core beside a busy loop it printed 3.29 s of analysis where the kernel gave it 1.66 s of CPU. The
+       two figures agree only while the run has a core to itself, as it has in CI, where the tests run one at
+       a time.
+     - ``tests/test_characterise.py::test_cpu_time_against_ngspice_own_figure``
+   * - 37
+     - A corner given on the command line without a table in the configuration (``--corner sf``) ended in a
+       Python traceback, and a cell without a description gave one message whether or not the kit has it.
+     - low
+     - Corners and cells from the command line are checked before any step runs, as strictly as the
+       configuration's own lists, and the error names the known ones. A cell is told apart as one in the kit's
+       netlist with no description yet or one the kit does not have. The configuration's own cells must have a
+       description too.
+     - ``tests/test_cli.py`` (an unknown corner for three steps, both kinds of unknown cell, nothing written)
+       and ``tests/test_config.py``.
+   * - 38
+     - With ngspice missing from PATH the fresh step failed every one of its 104 runs and entries, wrote the same
+       message 104 times to the ``.failed`` file without naming ngspice in its summary, and deleted the last good
+       library while keeping its ``.json``.
+     - high
+     - Every step that simulates checks ngspice, the OSDI file and the model card of each corner once before any
+       run and stops with one error naming each missing part. A step's result files are written under temporary
+       names and moved into place together once all are written (``ilex/outputs.py``), so a failed rebuild
+       leaves the library and record of the last good run as they were, and only the ``.failed`` file is new.
+     - ``tests/test_cli.py`` (ngspice missing, OSDI file and model card missing, a failed rebuild by a stand-in
+       for ngspice whose every run fails, and the temporary files of a write that fails part way)
+   * - 39
+     - The fresh step ran 69 s and the ageing step 27 s without printing anything, and ``--help`` did not say
+       what a step does.
+     - low
+     - Steps that run the pool print the runs done out of the total once per wave (a wave is as many runs as
+       there are workers) and at the last run, counted in runs. Each step is a subcommand with its own
+       description, and its help shows the default configuration.
+     - ``tests/test_cli.py`` (progress once per wave and at the last run, the pool's progress lines, a step's
+       help)

@@ -95,6 +95,8 @@ def test_failed_rebuild_keeps_the_earlier_library(project, kit_available, tmp_pa
     stand_in.write_text("#!/bin/sh\necho 'Error: every run of this stand-in for ngspice fails'\nexit 1\n")
     stand_in.chmod(0o755)
     monkeypatch.setenv("PATH", f"{stand_in.parent}{os.pathsep}{os.environ['PATH']}")
+    # the stand-in's runs are not ngspice's, so they stay out of CI's ledger
+    monkeypatch.delenv("ILEX_CPU_LEDGER", raising=False)
     assert main(["fresh", "--config", str(config), "--workers", "2"]) == 1
     errors = error_lines(capsys.readouterr().err)
     assert len(errors) == 1 and "so no library is written" in errors[0]

@@ -29,7 +29,7 @@ The project needs these tools on the machine. They are not installed by the proj
 
 ## How a cell is characterised
 
-The flow runs as steps under `.venv/bin/python -m ilex STEP --config configs/NAME.toml` from the project's root, each writing under `build/`.
+The flow runs as steps under `.venv/bin/python -m ilex STEP --config configs/NAME.toml` from the project's root, each writing under `build/`. `python -m ilex STEP --help` says what a step does and lists its options. `--corner` and `--cell` narrow a step to corners that have a `[corner.NAME]` table in the configuration and to cells that have a description in `ilex/cells.py`, and anything else stops the step before it runs, naming the known ones. A step that simulates first checks that ngspice, the OSDI file and the model card of each corner are there. While the pool runs, a step prints the runs done out of the total once per wave of runs. A step writes its result files under temporary names and moves them into place together, so a step that fails leaves the files of its last good run as they were (the fresh step adds only `CELL.failed`).
 
 | Step | Module | Writes |
 |---|---|---|
@@ -165,8 +165,8 @@ Under gated-idle the held value decides which half of the devices sits under DC 
 |---|---|---|
 | occupancy: the closed form and its chain against scipy's LSODA integration of the two-state Markov equation over square waves, at DF 0, DF 1, DF 0.2 and 0.8, DC phases of a device that does not switch, and three unlike phases repeated three times, with scaled kinetics (limit 1e-6 on every defect's occupancy) | worst difference 3.66e-11, at a DC phase of 0.7 V | `tests/test_markov_ode.py` on the tree of commit 40a0ddd |
 | all-charged: CLK to QN at slew 10 ps, 2.88 fF, with the occupancy path's shifts under a DC test phase in which every defect ends charged (`tests/cases/all-charged.toml`), against `nd eta_area` (56.028 mV pFET, 28.014 mV nFET) on both model cards through `dvtshift` (limit 0.1 %) | rise 76.9911 against 76.9911 ps, fall 76.2606 against 76.2605 ps | `make check-charged` at commit 74da43f |
-| duty: the same arc under an asymmetric, time-scaled workload (`tests/cases/asymmetric.toml`, 20 % clock duty), closed form on DF, f, VH and VL against a reference chain that integrates the two-state Markov equation over each device's gate waveform (limit 25 % of the chain's ageing, review row 27) | rise 68.7533 against 68.9950 ps (ageing 4.607 ps), fall 66.8810 against 67.1734 ps (ageing 2.537 ps) | `make check-duty` at commit 74da43f |
-| planted faults: eta 1000 times too small, DF swapped with 1 - DF (`tests/faults/`) | each makes its check fail on both edges; with DF swapped the closed form is 2.235 and 5.254 ps above the chain | `signoff run signoff/sample-fresh.toml` at commit 74da43f (3 of 3 faults caught), and a patched copy for the figures |
+| duty: the same arc under two time-scaled test workloads, `tests/cases/asymmetric.toml` (20 % clock duty, data in a quarter of the cycles) and `tests/cases/symmetric.toml` (the sample's 1 GHz at 50 % duty, data in half the cycles). The closed form on DF, f, VH and VL is compared with a reference chain that integrates the two-state Markov equation over a square wave taken from each device's gate waveform, at its time-weighted VH and VL between its own interpolated VDD/2 crossings (limit 10 % of that chain's ageing). The closed form's error against the chain over the gate waveform itself is the two-level abstraction's own, and is printed as a figure that never fails the check (review row 27) | asymmetric: rise 68.7533 against 68.7478 ps (+0.13 % of 4.360 ps ageing), fall 66.8810 against 66.8749 ps (+0.27 % of 2.239 ps). Symmetric: rise 69.0200 against 69.0102 ps (+0.21 % of 4.623 ps), fall 69.6005 against 69.6043 ps (-0.08 % of 4.968 ps). Abstraction error: asymmetric -0.2417 ps (-5.2 %) rise and -0.2924 ps (-11.5 %) fall, symmetric -0.2036 ps (-4.2 %) rise and -0.2690 ps (-5.1 %) fall | `python -m ilex check-duty` at commit fa687bd |
+| planted faults: eta 1000 times too small, DF swapped with 1 - DF (`tests/faults/`) | eta too small makes its check fail on both edges. With DF swapped the closed form is 2.4823 and 5.5525 ps above the square-wave chain on the asymmetric workload (57 % and 248 % of its ageing), so both edges fail. On the symmetric workload the rise edge fails at 2.1603 ps (47 %) and the fall edge passes at 0.3216 ps (6.5 %), because the clock's devices switch at DF 0.50, which the swap leaves in place | `signoff run signoff/sample-fresh.toml` at commit 74da43f (3 of 3 faults caught), and for the DF figures `python -m ilex check-duty` on a copy of commit fa687bd patched with `tests/faults/df_swapped.patch` |
 
 ## Aged runs and the surrogate
 
@@ -235,7 +235,7 @@ Before the form was changed, other feature sets were also fitted on the stored r
 | CLK rise capacitance, the deck's measure against the charge integrated from the driver's current waveform (limit 5 %) | 0.4696 against 0.4697 fF (-0.02 %) | the calculation of `tests/test_characterise.py::test_capacitance_against_the_driver_charge`, run at commit 4dd1752 |
 | aged search against a 0.01 ps search, setup and hold at the centre entry with 40 mV on every pFET and 20 mV on every nFET (limit 0.02 ps) | 10.9145 against 10.9151, -0.4506 against -0.4516, -5.4159 against -5.4141, 16.1930 against 16.1930 ps, in 4 transients from the fresh values | `tests/test_aged.py::test_aged_search_against_a_finer_search` on the tree of commit e459087 |
 | surrogate against one direct run, CLK to QN shift at (1, 5) with the same shifts (limit half the simulated shift) | cell_rise 22.286 against 19.947 ps, cell_fall 16.417 against 12.625 ps (19.377 and 11.919 ps with the first form) | `tests/test_aged.py::test_surrogate_against_a_direct_run` with `results/surrogate/tt/DFFHQNx1_ASAP7_75t_R.json` of commit f3e5533 |
-| CPU seconds of one delay run, ours (getrusage) against the analysis time ngspice prints (limit 0.95 to 1.25 times, plus 0.3 s) | within the limit | `tests/test_characterise.py::test_cpu_time_against_ngspice_own_figure` on the tree of commit 22384cb |
+| CPU seconds of one delay run at a fifth of the configured step, ours (getrusage) against the analysis time ngspice prints (limit 0.9 to 1.25 times). ngspice 45 as installed times its analysis on the clock, so this holds while the run has a core to itself | 0.998, 0.997 and 0.999 times in three runs of the test's deck (6.8 to 8.7 s each) on an otherwise idle machine | the test's deck run three times at commit fa687bd; the test itself passed in `bash .ci/run` on clean clones of fa687bd and HEAD_RUN |
 
 The QN fall at the wrapper's entry is about 1.4 ps later than the 63.274 ps of the issue's figure, and the pFET shift moves it by the same 6.12 ps. Our input edge is the header's driver waveform, whose tail is slower than a straight ramp of the same 10 to 90 % time.
 
@@ -253,16 +253,17 @@ Measured on this machine (8 cores). Every budget is a count of runs times a meas
 | constraint transient (one round of an entry's searches) | 265 | 3.25 s each | same run |
 | constraint entry (four tables and two relaxed captures, about 24 captures) | 49 | 17.6 s each, 861 s in all | same run |
 | fresh DFFHQNx1 at tt, all tables | 49 + 6 runs and 49 entries | 16.3 CPU-min against the architecture's 20, in 174 s wall | same run |
-| tests (`make test`) | 704 tests | 239 s wall | `pytest` at commit 5cae8d9, with a Monte Carlo run sharing the machine (516 tests, 52 ngspice runs, 3.2 CPU-min and 171 s at 5521b54) |
+| tests (`make test`) | 746 tests | 342 s wall | `bash .ci/run` on a clean clone of commit fa687bd, with a run of `python -m ilex check-duty` sharing the machine for its first two minutes (704 tests and 239 s at 5cae8d9) |
 | ageing step, both configurations: 5 stress runs, a fresh and 3 aged reference entries | 43 ngspice runs | 1.99 CPU-min | `python -m ilex ageing` at commit b93437e |
 | step study (not in CI) | 87 candidate runs and 12 reference searches | 37 CPU-min | `python -m ilex step-study` at commit 7490756 |
 | screening (not in CI) | 25 aged runs at 2 entries, 253 setup and hold transients, 1496 captures | 60.0 s a run, 25.0 CPU-min against the architecture's 8 | `python -m ilex screening` with the code of commit 6941682 (8 workers) |
 | training (not in CI) | 108 aged runs at 1 entry, 606 transients, 3674 captures | 35.7 s a run (16.6 s at the centre, 54.3 s at (0, 6)), 64.2 CPU-min against 24 | `python -m ilex training`, same code |
 | Monte Carlo (not in CI) | 50 aged runs at 2 entries, 364 transients, 2618 captures | 56.3 s a run, 46.9 CPU-min against 18 | `python -m ilex montecarlo` with the code of commit f3e5533 (43.3 CPU-min and 403 transients at f1df09d) |
 | noise floor (not in CI) | 44 aged runs at both steps and 22 pairs of 0.01 ps searches | 43.5 CPU-min | `python -m ilex noise-floor` with the code of commit 6941682 |
-| CI on a clean clone, with an empty HOME | venv, 704 tests, sample with its ageing step, signoff with three faults; 448 ngspice runs | 28.4 CPU-min, 817 s wall (30.2 CPU-min and 996 s at a0583c6, with a Monte Carlo run sharing the machine; 23.0 CPU-min and 620 s at 5521b54) | `bash .ci/run` on a clean clone of commit d43f77e |
+| duty check, both test workloads (`make check-duty`) | 2 stress runs and 8 delay runs | 56.7 CPU-s. CI runs it once patched, for the DF-swap fault, and the asymmetric workload alone in `tests/test_checks.py` | `python -m ilex check-duty` at commit fa687bd, with the ledger |
+| CI on a clean clone, with an empty HOME | venv, 746 tests, sample with its ageing step, signoff with three faults; CI_RUNS ngspice runs | CI_FIGURES (30.8 CPU-min and 1144 s at fa687bd, with a check-duty run sharing the machine at first; 28.4 CPU-min and 817 s at d43f77e) | `bash .ci/run` on a clean clone of commit HEAD_RUN |
 
-CI has not been run on a 2-core machine. Its 23.0 to 30.2 CPU-min of ngspice would take about 12 to 15 min of two cores, inside the specification's 60 min and the architecture's 90 CPU-min for CI. Screening, training and Monte Carlo are not in CI. With them, at the figures above, CI's ngspice work would be about 165 CPU-min.
+CI has not been run on a 2-core machine. Its 23.0 to 30.8 CPU-min of ngspice would take about 12 to 16 min of two cores, inside the specification's 60 min and the architecture's 90 CPU-min for CI. Screening, training and Monte Carlo are not in CI. With them, at the figures above, CI's ngspice work would be about 165 CPU-min.
 
 The fresh cell was at 54.5 CPU-min at commit 22384cb (review row 26). Three changes brought it within its row. A search now starts at a value extrapolated from finished entries and takes 5.6 captures on average (1194 less the 98 relaxed captures, over 196 tables) where it took 9.9. Captures take the step that the constraints hold (1.5 ps, 3 ps at the 40 ps slew) rather than the 1 ps that delays need. The slot lost the parts that do not move the values (review row 25), so a setup capture at 40 ps slews spans 0.56 ns where it spanned 0.74 ns.
 
