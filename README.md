@@ -235,7 +235,7 @@ Before the form was changed, other feature sets were also fitted on the stored r
 | CLK rise capacitance, the deck's measure against the charge integrated from the driver's current waveform (limit 5 %) | 0.4696 against 0.4697 fF (-0.02 %) | the calculation of `tests/test_characterise.py::test_capacitance_against_the_driver_charge`, run at commit 4dd1752 |
 | aged search against a 0.01 ps search, setup and hold at the centre entry with 40 mV on every pFET and 20 mV on every nFET (limit 0.02 ps) | 10.9145 against 10.9151, -0.4506 against -0.4516, -5.4159 against -5.4141, 16.1930 against 16.1930 ps, in 4 transients from the fresh values | `tests/test_aged.py::test_aged_search_against_a_finer_search` on the tree of commit e459087 |
 | surrogate against one direct run, CLK to QN shift at (1, 5) with the same shifts (limit half the simulated shift) | cell_rise 22.286 against 19.947 ps, cell_fall 16.417 against 12.625 ps (19.377 and 11.919 ps with the first form) | `tests/test_aged.py::test_surrogate_against_a_direct_run` with `results/surrogate/tt/DFFHQNx1_ASAP7_75t_R.json` of commit f3e5533 |
-| CPU seconds of one delay run at a fifth of the configured step, ours (getrusage) against the analysis time ngspice prints (limit 0.9 to 1.25 times). ngspice 45 as installed times its analysis on the clock, so this holds while the run has a core to itself | 0.998, 0.997 and 0.999 times in three runs of the test's deck (6.8 to 8.7 s each) on an otherwise idle machine | the test's deck run three times at commit fa687bd; the test itself passed in `bash .ci/run` on clean clones of fa687bd and HEAD_RUN |
+| CPU seconds of one delay run at a fifth of the configured step, ours (getrusage) against the analysis time ngspice prints (limit 0.9 to 1.25 times). ngspice 45 as installed times its analysis on the clock, so this holds while the run has a core to itself | 0.998, 0.997 and 0.999 times in three runs of the test's deck (6.8 to 8.7 s each) on an otherwise idle machine | the test's deck run three times at commit fa687bd; the test itself passed in `bash .ci/run` on clean clones of fa687bd and 5bb4a7e |
 
 The QN fall at the wrapper's entry is about 1.4 ps later than the 63.274 ps of the issue's figure, and the pFET shift moves it by the same 6.12 ps. Our input edge is the header's driver waveform, whose tail is slower than a straight ramp of the same 10 to 90 % time.
 
@@ -261,7 +261,7 @@ Measured on this machine (8 cores). Every budget is a count of runs times a meas
 | Monte Carlo (not in CI) | 50 aged runs at 2 entries, 364 transients, 2618 captures | 56.3 s a run, 46.9 CPU-min against 18 | `python -m ilex montecarlo` with the code of commit f3e5533 (43.3 CPU-min and 403 transients at f1df09d) |
 | noise floor (not in CI) | 44 aged runs at both steps and 22 pairs of 0.01 ps searches | 43.5 CPU-min | `python -m ilex noise-floor` with the code of commit 6941682 |
 | duty check, both test workloads (`make check-duty`) | 2 stress runs and 8 delay runs | 56.7 CPU-s. CI runs it once patched, for the DF-swap fault, and the asymmetric workload alone in `tests/test_checks.py` | `python -m ilex check-duty` at commit fa687bd, with the ledger |
-| CI on a clean clone, with an empty HOME | venv, 746 tests, sample with its ageing step, signoff with three faults; CI_RUNS ngspice runs | CI_FIGURES (30.8 CPU-min and 1144 s at fa687bd, with a check-duty run sharing the machine at first; 28.4 CPU-min and 817 s at d43f77e) | `bash .ci/run` on a clean clone of commit HEAD_RUN |
+| CI on a clean clone, with an empty HOME | venv, 746 tests, sample with its ageing step, signoff with three faults; 465 ngspice runs | 28.2 CPU-min, 1024 s wall, the tests 328 s of it (30.8 CPU-min and 1144 s at fa687bd, with a check-duty run sharing the machine at first; 28.4 CPU-min and 817 s at d43f77e) | `bash .ci/run` on a clean clone of commit 5bb4a7e |
 
 CI has not been run on a 2-core machine. Its 23.0 to 30.8 CPU-min of ngspice would take about 12 to 16 min of two cores, inside the specification's 60 min and the architecture's 90 CPU-min for CI. Screening, training and Monte Carlo are not in CI. With them, at the figures above, CI's ngspice work would be about 165 CPU-min.
 
