@@ -16,6 +16,7 @@ from . import FlowError
 DECKS = Path(__file__).parent / "decks"
 
 _PLACEHOLDER = re.compile(r"@(\w+)@")
+_START = re.compile(r"#start (\S+)\n")
 _MEASURE_FAILED = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\w+)\b.*failed!", re.I | re.M)
 _MEASURE_ERROR = re.compile(r"^\s*Error: measure\s+(\w+)", re.I)
 _ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small"
@@ -25,8 +26,18 @@ _VALUE = re.compile(r"^(\w+)\s+=\s+(\S+)")
 
 
 def render(template, values):
-    """A deck from a template in ilex/decks: each @name@ filled, and no placeholder left over or unused."""
+    """A deck from a template in ilex/decks: each @name@ filled, and no placeholder left over or unused.
+
+    A template whose first line is `#start NAME` is the common part NAME followed by its own lines,
+    so the title line of the common part stays first in the deck.
+    """
     text = (DECKS / template).read_text()
+    start = _START.match(text)
+    if start:
+        common = DECKS / start.group(1)
+        if not common.is_file():
+            raise FlowError(f"deck {template}: common part {start.group(1)} not found in {DECKS}")
+        text = common.read_text() + text[start.end():]
     wanted = set(_PLACEHOLDER.findall(text))
     missing = sorted(wanted - set(values))
     extra = sorted(set(values) - wanted)

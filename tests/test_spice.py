@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from ilex import FlowError, kit, spice
@@ -42,6 +44,37 @@ def test_render_placeholders():
         spice.render("delay.sp", {key: value for key, value in values.items() if key != "load"})
     with pytest.raises(FlowError, match=r"values \['extra'\] have no placeholder"):
         spice.render("delay.sp", dict(values, extra="x"))
+
+
+def filled(template):
+    """Every placeholder of a template and of the common bench part, each filled with its own name."""
+    text = (spice.DECKS / "bench.sp").read_text() + (spice.DECKS / template).read_text()
+    return {name: f"<{name}>" for name in re.findall(r"@(\w+)@", text)}
+
+
+@pytest.mark.parametrize("template", ["delay.sp", "capacitance.sp", "constraint.sp", "stress.sp"])
+def test_render_common_opening(template):
+    values = filled(template)
+    opening = spice.render("bench.sp", {name: values[name] for name in filled("bench.sp")})
+    deck = spice.render(template, values)
+    assert deck.startswith(opening)
+    assert deck.splitlines()[0] == "* <title>"
+    assert "#start" not in deck
+
+
+def test_render_composed_refusals():
+    values = filled("stress.sp")
+    with pytest.raises(FlowError, match=r"stress.sp: placeholders \['vdd'\] have no value"):
+        spice.render("stress.sp", {key: value for key, value in values.items() if key != "vdd"})
+    with pytest.raises(FlowError, match=r"values \['load'\] have no placeholder"):
+        spice.render("stress.sp", dict(values, load="1f"))
+
+
+def test_render_missing_common_part(tmp_path, monkeypatch):
+    (tmp_path / "odd.sp").write_text("#start nothere.sp\n.end\n")
+    monkeypatch.setattr(spice, "DECKS", tmp_path)
+    with pytest.raises(FlowError, match="deck odd.sp: common part nothere.sp not found"):
+        spice.render("odd.sp", {})
 
 
 def test_ngspice_error(tmp_path, kit_available):

@@ -1,14 +1,4 @@
-* @title@
-.include "@models@"
-.include "@netlist@"
-.temp @temp@
-.option @options@
-
-vvdd vdd 0 @vdd@
-vvss vss 0 0
-@sources@
-
-xdut @ports@ @cell@ @shifts@
+#start bench.sp
 cload @output@ 0 @load@
 
 * flip-flop state comes from an initialising clock edge, so no operating point

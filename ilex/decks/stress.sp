@@ -1,14 +1,4 @@
-* @title@
-.include "@models@"
-.include "@netlist@"
-.temp @temp@
-.option @options@
-
-vvdd vdd 0 @vdd@
-vvss vss 0 0
-@sources@
-
-xdut @ports@ @cell@ @shifts@
+#start bench.sp
 @measures@
 
 * every device's terminals written out for the duty factors, so no .meas
