@@ -8,7 +8,7 @@ import sys
 from . import FlowError, cells as descriptions, config as flowconfig
 from . import checks, kit, montecarlo, spice
 from .ageing import configuration, mean, noisefloor, training
-from .characterise import fresh, stepstudy
+from .characterise import bench as benches, fresh, stepstudy
 
 DEFAULT_CONFIG = "configs/ci.toml"
 
@@ -102,7 +102,7 @@ def run_step(args, config, corners, cells, ageing):
         return failures
     for cell in cells:
         if args.step == "netlist":
-            fresh.netlists(config, cell)
+            benches.netlists(config, cell)
             continue
         if args.step.startswith("check-"):
             for corner in corners:

@@ -2,13 +2,13 @@
 
 import dataclasses
 import math
-import numbers
 from pathlib import Path
 
 import numpy as np
 
 from . import FlowError, cells, config as flowconfig, kit, wrap
-from .characterise import delay, fresh
+from .characterise import bench as benches, delay
+from .inputs import finite_array, positive
 
 # the wrapped netlist at zero shift against the plain one
 ZERO_SHIFT_PS = 0.01
@@ -50,7 +50,7 @@ def compare_dvtshift(name, wrapper, card):
 
 def measure(config, corner, description, netlist, header, path, folder, slew, load, shifts="", models=None):
     """The cell's first clocked arc at one entry, from the netlist at path, optionally on another model file."""
-    bench = fresh.make_bench(config, corner, description, netlist, path, header, shifts)
+    bench = benches.make_bench(config, corner, description, netlist, path, header, shifts)
     if models is not None:
         bench = dataclasses.replace(bench, models=str(models))
     return delay.measure(folder, bench.at(slew), description.arcs[0], slew, load)
@@ -59,7 +59,7 @@ def measure(config, corner, description, netlist, header, path, folder, slew, lo
 def wrapper_checks(config, corner, cell_name, folder, slew=10e-12, load=2.88e-15, shift=0.05):
     """Zero-shift wrapped against plain, and a uniform pFET shift against dvtshift on a copy of the pFET card."""
     description = cells.find(cell_name)
-    netlist, paths = fresh.netlists(config, cell_name, folder)
+    netlist, paths = benches.netlists(config, cell_name, folder)
     header = kit.read_header(flowconfig.kit_path(config, "liberty", corner))
     folder = Path(folder)
 
@@ -116,7 +116,7 @@ def all_charged_check(config, corner, cell_name, ageing_path, folder, slew=10e-1
 
     ageing = configuration.load(ageing_path)
     description = cells.find(cell_name)
-    netlist, paths = fresh.netlists(config, cell_name, folder)
+    netlist, paths = benches.netlists(config, cell_name, folder)
     header = kit.read_header(flowconfig.kit_path(config, "liberty", corner))
     models = flowconfig.kit_path(config, "models", corner)
     folder = Path(folder)
@@ -153,7 +153,7 @@ def all_charged_check(config, corner, cell_name, ageing_path, folder, slew=10e-1
 # The aged CLK to Q of the closed form against the chain on each device's square wave, as a share of that chain's
 # ageing. Both see the same two levels, so their difference is our code's. The closed form's miss of the edges,
 # the thesis's own abstraction, shows against the chain on the gate waveform and is printed as a figure that never
-# fails the check (review row 27).
+# fails the check (design review, duty-abstraction).
 DUTY_SHARE = 0.10
 # the reference chain's resampling step, and the bias change below which neighbouring intervals are merged
 REFERENCE_STEP = 1e-12
@@ -199,8 +199,7 @@ def square_wave(times, values, window, vdd):
         raise FlowError(f"{len(times)} times but {len(values)} values")
     if np.any(np.diff(times) < 0):
         raise FlowError("times run backwards")
-    if isinstance(vdd, bool) or not isinstance(vdd, numbers.Real) or not 0 < vdd < math.inf:
-        raise FlowError(f"VDD {vdd!r} is not a positive number")
+    positive("VDD", vdd)
     if not (math.isfinite(window.start) and math.isfinite(window.end) and window.end > window.start):
         raise FlowError(f"window {window.start!r} to {window.end!r} s is empty")
     if times[0] > window.start or times[-1] < window.end:
@@ -247,15 +246,9 @@ def square_wave(times, values, window, vdd):
 
 
 def _waveform_row(name, value):
-    try:
-        row = np.asarray(value, dtype=float)
-    except (TypeError, ValueError):
-        raise FlowError(f"{name} are not numbers") from None
+    row = finite_array(name, value)
     if row.ndim != 1 or len(row) < 2:
         raise FlowError(f"{name} must be one row of at least 2 samples, not shape {row.shape}")
-    bad = np.flatnonzero(~np.isfinite(row))
-    if len(bad):
-        raise FlowError(f"{name}[{bad[0]}] is {row[bad[0]]}, not a finite number")
     return row
 
 
@@ -318,7 +311,7 @@ def duty_check(config, corner, cell_name, ageing_path, folder, slew=10e-12, load
     if len(ageing.phases) != 1 or ageing.repeats != 1 or not ageing.phases[0].enable:
         raise FlowError(f"{ageing.path}: the duty check takes one enabled phase run once")
     description = cells.find(cell_name)
-    netlist, paths = fresh.netlists(config, cell_name, folder)
+    netlist, paths = benches.netlists(config, cell_name, folder)
     header = kit.read_header(flowconfig.kit_path(config, "liberty", corner))
     models = flowconfig.kit_path(config, "models", corner)
     runs = Path(folder) / ageing.name
@@ -328,7 +321,7 @@ def duty_check(config, corner, cell_name, ageing_path, folder, slew=10e-12, load
         return measure(config, corner, description, netlist, header, paths["wrapped"], runs / name, slew, load,
                        words)
 
-    bench = fresh.make_bench(config, corner, description, netlist, paths["wrapped"], header)
+    bench = benches.make_bench(config, corner, description, netlist, paths["wrapped"], header)
     times, biases, window = stress.waveforms(runs / "stress", bench, netlist, ageing.phases[0], None,
                                              ageing.cycles, ageing.stress_seed)
     shifts = duty_shifts(ageing, netlist, models, times, biases, window)

@@ -4,6 +4,7 @@ import tomllib
 from pathlib import Path
 
 from . import FlowError, cells
+from .inputs import is_number, is_whole
 
 KEYS = {
     "": {"name", "cells", "corners", "build", "ageing", "kit", "corner", "simulation", "surrogate", "montecarlo"},
@@ -55,26 +56,26 @@ def load(path):
         steps = simulation[key]
         if (not isinstance(steps, list) or not steps
                 or not all(isinstance(pair, list) and len(pair) == 2 for pair in steps)
-                or not all(isinstance(value, (int, float)) and value > 0 for pair in steps for value in pair)):
+                or not all(is_number(value) and value > 0 for pair in steps for value in pair)):
             raise FlowError(f"{path} [simulation]: {key} must be a list of [slew, step] pairs of positive numbers")
         if len({slew for slew, _ in steps}) != len(steps):
             raise FlowError(f"{path} [simulation]: {key} names a slew twice")
     for key in ("side_slew_ps", "capacitance_slew_ps", "reltol", "abstol"):
-        if not isinstance(simulation[key], (int, float)) or simulation[key] <= 0:
+        if not is_number(simulation[key]) or simulation[key] <= 0:
             raise FlowError(f"{path} [simulation]: {key} must be a positive number")
     surrogate = data["surrogate"]
     for key in ("share", "tail_share"):
-        if not isinstance(surrogate[key], (int, float)) or not 0 < surrogate[key] < 1:
+        if not is_number(surrogate[key]) or not 0 < surrogate[key] < 1:
             raise FlowError(f"{path} [surrogate]: {key} must be a share between 0 and 1")
-    if not isinstance(surrogate["seed"], int) or isinstance(surrogate["seed"], bool) or surrogate["seed"] < 0:
+    if not is_whole(surrogate["seed"]) or surrogate["seed"] < 0:
         raise FlowError(f"{path} [surrogate]: seed must be a whole number")
     montecarlo = data["montecarlo"]
     if montecarlo["method"] not in ("normal", "cpe"):
         raise FlowError(f"{path} [montecarlo]: method must be normal or cpe")
     for key in ("samples", "seed"):
-        if not isinstance(montecarlo[key], int) or isinstance(montecarlo[key], bool) or montecarlo[key] < 1:
+        if not is_whole(montecarlo[key]) or montecarlo[key] < 1:
             raise FlowError(f"{path} [montecarlo]: {key} must be a count of 1 or more")
-    if not isinstance(simulation["workers"], int) or simulation["workers"] < 0:
+    if not is_whole(simulation["workers"]) or simulation["workers"] < 0:
         raise FlowError(f"{path} [simulation]: workers must be a count, 0 for one per core")
     data["path"] = path
     return data

@@ -9,6 +9,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from . import FlowError
+from .inputs import number
 
 
 def expand(path):
@@ -190,9 +191,10 @@ def _number(group, name, path):
     if value is None:
         raise FlowError(f"{path}: header has no {name}")
     try:
-        return float(str(value).strip('"'))
+        parsed = float(str(value).strip('"'))
     except ValueError:
         raise FlowError(f"{path}: {name} is {value!r}, not a number") from None
+    return number(f"{path}: {name}", parsed)
 
 
 def _unit(text, units, path, name):

@@ -1,4 +1,4 @@
-"""Step 8: Monte Carlo samples run in ngspice at the unseen entries, against the surrogate's prediction."""
+"""Monte Carlo samples run in ngspice at the unseen entries, against the surrogate's prediction."""
 
 import dataclasses
 import json
@@ -8,11 +8,12 @@ import numpy as np
 
 from . import FlowError, cells, config as flowconfig, kit, outputs, surrogate, wrap
 from .ageing import aged, configuration, shifts, training
-from .characterise import fresh
+from .characterise import bench as benches
+from .inputs import is_number
 
 PS = 1e-12
 
-# the specification's bounds: the aged value within 5 % or 2 ps, whichever is larger, and 3 ps for setup and
+# gate bounds: the aged value within 5 % or 2 ps, whichever is larger, and 3 ps for setup and
 # hold; the predicted shift within 10 % of the simulated one, or the noise floor of its class of table
 VALUE_SHARE = 0.05
 VALUE_FLOOR_PS = 2.0
@@ -53,7 +54,7 @@ def check_floors(floors):
     if not isinstance(floors, dict) or set(floors) != {"delay", "constraint"}:
         raise FlowError("the noise floor needs exactly a delay and a constraint figure")
     for name, value in floors.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value < 1:
+        if not is_number(value) or not 0 <= value < 1:
             raise FlowError(f"noise floor {name} {value!r} is not a figure in ps between 0 and 1")
     return floors
 
@@ -124,7 +125,7 @@ def confirm(config, corner, cell_name):
     settings = config["montecarlo"]
     floors = check_floors(settings["noise_floor_ps"])
     description = cells.find(cell_name)
-    netlist, paths = fresh.netlists(config, cell_name)
+    netlist, paths = benches.netlists(config, cell_name)
     header = kit.read_header(flowconfig.kit_path(config, "liberty", corner))
     devices = [device.name for device in netlist.devices]
     fresh_ps = training.fresh_tables(config, corner, cell_name)
@@ -145,7 +146,7 @@ def confirm(config, corner, cell_name):
         starts = {index: {table: (fresh_ps[table][index] + predicted[index][table]) * PS
                           for table in aged.CONSTRAINT_TABLES} for index in surrogate.UNSEEN_ENTRIES}
         words = wrap.instance_parameters(netlist, dict(zip(devices, (float(value) for value in vector))))
-        bench = fresh.make_bench(config, corner, description, netlist, paths["wrapped"], header, words)
+        bench = benches.make_bench(config, corner, description, netlist, paths["wrapped"], header, words)
         jobs.append((aged.measure, (bench, description, points, starts)))
         predictions.append(predicted)
     runs = Path(config["build"]) / "runs" / f"montecarlo-{corner}-{cell_name}"

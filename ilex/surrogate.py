@@ -3,14 +3,13 @@ table."""
 
 import json
 import math
-import numbers
 from pathlib import Path
 
 import numpy as np
 from sklearn.linear_model import LinearRegression
 
 from . import FlowError
-from .ageing.kinetics import finite_array, whole
+from .inputs import exact_keys, finite_array, is_whole, number, whole
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
           "setup_rise", "setup_fall", "hold_rise", "hold_fall")
@@ -34,16 +33,8 @@ MODEL_KEYS = ("table", "devices", "coefficients", "intercept")
 
 # Checks of single values
 
-def _number(name, value):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise FlowError(f"{name} {value!r} is not a number")
-    if not math.isfinite(value):
-        raise FlowError(f"{name} is {value!r}, not a finite number")
-    return float(value)
-
-
 def _between(name, value, low, high):
-    value = _number(name, value)
+    value = number(name, value)
     if not low < value < high:
         raise FlowError(f"{name} {value!r} is outside ({low}, {high})")
     return value
@@ -59,12 +50,11 @@ def table_class(table):
 def scaled(index, size=GRID):
     """Table index 0 to size - 1 mapped linearly onto -1 to 1."""
     size = whole("table size", size, 2)
-    if isinstance(index, bool) or not isinstance(index, numbers.Integral):
-        raise FlowError(f"table index {index!r} is not an integer")
+    index = whole("table index", index)
     if not 0 <= index < size:
         raise FlowError(f"table index {index} is outside 0 to {size - 1}")
     half = (size - 1) / 2
-    return (int(index) - half) / half
+    return (index - half) / half
 
 
 def on_axis(index, axis):
@@ -86,7 +76,7 @@ def _entry(name, entry):
     if not isinstance(entry, (list, tuple)) or len(entry) != 2:
         raise FlowError(f"{name} {entry!r} is not a pair of table indices")
     for index in entry:
-        if isinstance(index, bool) or not isinstance(index, numbers.Integral) or not 0 <= index < GRID:
+        if not is_whole(index) or not 0 <= index < GRID:
             raise FlowError(f"{name} {list(entry)!r} is off the {GRID} by {GRID} grid")
     return int(entry[0]), int(entry[1])
 
@@ -119,7 +109,7 @@ def active_devices(sensitivities, share):
         if not isinstance(changes, dict) or not changes:
             raise FlowError(f"{table}: sensitivities {changes!r} are not a table of at least one device")
         _devices(list(changes))
-        sizes = {device: abs(_number(f"{table} {device} change", change)) for device, change in changes.items()}
+        sizes = {device: abs(number(f"{table} {device} change", change)) for device, change in changes.items()}
         largest = max(sizes.values())
         if largest == 0:
             raise FlowError(f"{table}: every device changes the table by 0 ps, so none can be screened in")
@@ -205,7 +195,7 @@ class TableModel:
 
     @classmethod
     def from_record(cls, record):
-        _exact_keys("model record", record, MODEL_KEYS)
+        exact_keys("model record", record, MODEL_KEYS)
 
         model = cls(record["table"], record["devices"])
         coefficients = record["coefficients"]
@@ -214,9 +204,9 @@ class TableModel:
         if len(coefficients) != model.coefficient_count - 1:
             raise FlowError(f"{model.table}: {len(coefficients)} coefficients and an intercept, but "
                             f"{len(model.devices)} devices need {model.coefficient_count - 1} and an intercept")
-        model.coefficients = np.array([_number(f"{model.table} coefficient {index}", value)
+        model.coefficients = np.array([number(f"{model.table} coefficient {index}", value)
                                        for index, value in enumerate(coefficients)])
-        model.intercept = _number(f"{model.table} intercept", record["intercept"])
+        model.intercept = number(f"{model.table} intercept", record["intercept"])
         return model
 
 
@@ -260,7 +250,7 @@ def training_draws(pooled, varied, count, tail_share, seed, band=TAIL_BAND):
     pooled = _pooled(pooled)
     mask = _mask(varied, pooled.shape[1])
     count = whole("count", count, 1)
-    tail_share = _number("tail share", tail_share)
+    tail_share = number("tail share", tail_share)
     if not 0 <= tail_share < 1:
         raise FlowError(f"tail share {tail_share!r} is outside [0, 1)")
     seed = whole("seed", seed, 0)
@@ -305,29 +295,16 @@ def entry_spread(count, entries):
 
 # Run records
 
-def _exact_keys(name, found, keys, what="key"):
-    """FlowError unless found is a table with exactly the given keys."""
-    if not isinstance(found, dict):
-        raise FlowError(f"{name} {found!r} is not a table")
-    label = "" if what == "key" else f"{what} "
-    for key in keys:
-        if key not in found:
-            raise FlowError(f"{name} misses {label}{key!r}")
-    for key in found:
-        if key not in keys:
-            raise FlowError(f"{name} has an unknown {what} {key!r}")
-
-
 def _values(name, values, names, what):
-    _exact_keys(name, values, names, what)
+    exact_keys(name, values, names, what)
     for key in names:
-        _number(f"{name} {key}", values[key])
+        number(f"{name} {key}", values[key])
 
 
 def check_record(record, devices):
     """FlowError naming the first fault of one screening or training run's record."""
     devices = _devices(devices)
-    _exact_keys("record", record, RECORD_KEYS)
+    exact_keys("record", record, RECORD_KEYS)
 
     if record["kind"] not in KINDS:
         raise FlowError(f"kind {record['kind']!r} is not one of {', '.join(KINDS)}")
@@ -360,7 +337,7 @@ def _field(record, index, group, key):
     values = record.get(group) if isinstance(record, dict) else None
     if not isinstance(values, dict) or key not in values:
         raise FlowError(f"record {index}: {group} misses {key!r}")
-    return _number(f"record {index} {group} {key}", values[key])
+    return number(f"record {index} {group} {key}", values[key])
 
 
 def design(records, table, devices, axes=None):

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from ilex import FlowError, config as flowconfig, spice
-from ilex.characterise import constraint
+from ilex.characterise import capture
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -30,15 +30,15 @@ def kit_available():
 
 def sweep(folder, bench, arc, slew, load, captures):
     """Outcomes of ((kind, edge), offset) captures in one transient, behind the relaxed captures they need."""
-    transient = constraint.Transient(bench, arc, slew, slew, load)
-    edges = sorted({constraint.relaxed_edge(arc, kind, edge) for (kind, edge), _ in captures
-                    if constraint.needs_relaxed(arc, kind)})
+    transient = capture.Transient(bench, arc, slew, slew, load)
+    edges = sorted({capture.relaxed_edge(arc, kind, edge) for (kind, edge), _ in captures
+                    if capture.needs_relaxed(arc, kind)})
     for edge in edges:
-        transient.add(constraint.Capture("setup", edge, transient.relaxed_offset()))
+        transient.add(capture.Capture("setup", edge, transient.relaxed_offset()))
     for (kind, edge), offset in captures:
-        transient.add(constraint.Capture(kind, edge, offset))
+        transient.add(capture.Capture(kind, edge, offset))
     result = spice.run(transient.deck("sweep"), folder, bench.osdi)
-    measured = constraint.read(transient, result, "sweep")
+    measured = capture.read(transient, result, "sweep")
 
     relaxed = {}
     for number, edge in enumerate(edges):
@@ -48,8 +48,8 @@ def sweep(folder, bench, arc, slew, load, captures):
         relaxed[edge] = delay
     outcomes = []
     for number, ((kind, edge), _) in enumerate(captures, start=len(edges)):
-        reference = relaxed.get(constraint.relaxed_edge(arc, kind, edge))
-        outcomes.append(constraint.judge(measured[number], reference, bench.vdd))
+        reference = relaxed.get(capture.relaxed_edge(arc, kind, edge))
+        outcomes.append(capture.judge(measured[number], reference, bench.vdd))
     return outcomes
 
 

@@ -1,6 +1,6 @@
 from ilex import cells, kit, montecarlo, wrap
 from ilex.ageing import aged, noisefloor
-from ilex.characterise import delay, fresh
+from ilex.characterise import bench as benches, delay
 from conftest import ROOT
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
@@ -17,10 +17,10 @@ def uniform(netlist, p_volts, n_volts):
 def test_aged_search_against_a_finer_search(ci_config, kit_available, tmp_path):
     # 40 mV on every pFET and 20 mV on every nFET, near the mean shifts after ten years
     description = cells.find(CELL)
-    netlist, paths = fresh.netlists(ci_config, CELL)
+    netlist, paths = benches.netlists(ci_config, CELL)
     header = kit.read_header(kit.expand(HEADER))
-    bench = fresh.make_bench(ci_config, "tt", description, netlist, paths["wrapped"], header,
-                             wrap.instance_parameters(netlist, uniform(netlist, 0.04, 0.02)))
+    bench = benches.make_bench(ci_config, "tt", description, netlist, paths["wrapped"], header,
+                               wrap.instance_parameters(netlist, uniform(netlist, 0.04, 0.02)))
     entry, = aged.entries(header, [(3, 3)])
     starts = {(3, 3): {table: value * PS for table, value in FRESH_CENTRE.items()}}
 
@@ -43,7 +43,7 @@ POINT_ENTRY = (1, 5)
 def test_surrogate_against_a_direct_run(ci_config, kit_available, tmp_path):
     models, fitted = montecarlo.load_models(ROOT / SURROGATE)
     description = cells.find(CELL)
-    netlist, paths = fresh.netlists(ci_config, CELL)
+    netlist, paths = benches.netlists(ci_config, CELL)
     header = kit.read_header(kit.expand(HEADER))
     vector = uniform(netlist, 0.04, 0.02)
     devices = [device.name for device in netlist.devices]
@@ -53,8 +53,8 @@ def test_surrogate_against_a_direct_run(ci_config, kit_available, tmp_path):
     entry, = aged.entries(header, [POINT_ENTRY])
     found = {}
     for name, shifts in (("fresh", uniform(netlist, 0.0, 0.0)), ("aged", vector)):
-        bench = fresh.make_bench(ci_config, "tt", description, netlist, paths["wrapped"], header,
-                                 wrap.instance_parameters(netlist, shifts))
+        bench = benches.make_bench(ci_config, "tt", description, netlist, paths["wrapped"], header,
+                                   wrap.instance_parameters(netlist, shifts))
         found[name] = delay.measure(tmp_path / name, bench.at(entry.slew), description.arcs[0], entry.slew, entry.load)
     simulated = {"cell_rise": found["aged"]["rise"].delay - found["fresh"]["rise"].delay,
                  "cell_fall": found["aged"]["fall"].delay - found["fresh"]["fall"].delay}

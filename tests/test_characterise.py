@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from ilex import FlowError, cells, kit, spice
-from ilex.characterise import bench as benches, capacitance, delay, fresh
+from ilex.characterise import bench as benches, capacitance, delay
 from conftest import CASES
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
@@ -21,9 +21,9 @@ def case_bench():
 @pytest.fixture
 def kit_bench(ci_config, kit_available):
     description = cells.find(CELL)
-    netlist, paths = fresh.netlists(ci_config, CELL)
+    netlist, paths = benches.netlists(ci_config, CELL)
     header = kit.read_header(kit.expand("$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"))
-    return fresh.make_bench(ci_config, "tt", description, netlist, paths["wrapped"], header)
+    return benches.make_bench(ci_config, "tt", description, netlist, paths["wrapped"], header)
 
 
 def test_edge_interpolation(case_bench):
@@ -130,7 +130,7 @@ def test_delay_table_entry_shape(kit_bench, tmp_path):
 
 
 def test_zero_shift_netlist_is_plain_plus_sources(ci_config, kit_available):
-    netlist, paths = fresh.netlists(ci_config, CELL)
+    netlist, paths = benches.netlists(ci_config, CELL)
     wrapped, plain = paths["wrapped"].read_text(), paths["plain"].read_text()
     assert wrapped.count("Vbti_") == len(netlist.devices) and "Vbti_" not in plain
 

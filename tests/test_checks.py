@@ -61,10 +61,10 @@ def test_merged_keeps_every_step_above_the_bound():
 def test_all_charged_shift_is_nd_eta_area(ci_config, kit_available, tmp_path):
     from ilex import config as flowconfig
     from ilex.ageing import configuration
-    from ilex.characterise import fresh
+    from ilex.characterise import bench as benches
 
     ageing = configuration.load(ROOT / "tests" / "cases" / "all-charged.toml")
-    netlist, _ = fresh.netlists(ci_config, "DFFHQNx1_ASAP7_75t_R", tmp_path)
+    netlist, _ = benches.netlists(ci_config, "DFFHQNx1_ASAP7_75t_R", tmp_path)
     shifts, charged = checks.all_charged_shifts(ageing, netlist, flowconfig.kit_path(ci_config, "models", "tt"))
     assert charged["p"] == pytest.approx(1, abs=1e-9) and charged["n"] == pytest.approx(1, abs=1e-9)
     # whatever the fin count: 0.0087 x 6440 and 0.00435 x 6440 mV
@@ -78,12 +78,12 @@ def test_duty_check_needs_whole_windows(ci_config, kit_available, tmp_path):
 
     from ilex import FlowError, config as flowconfig
     from ilex.ageing import configuration, stress
-    from ilex.characterise import fresh
+    from ilex.characterise import bench as benches
 
     ageing = configuration.load(ROOT / "tests" / "cases" / "asymmetric.toml")
     phase = dataclasses.replace(ageing.phases[0], seconds=1.6e-3 + 8e-9)
     ageing = dataclasses.replace(ageing, phases=(phase,))
-    netlist, _ = fresh.netlists(ci_config, "DFFHQNx1_ASAP7_75t_R", tmp_path)
+    netlist, _ = benches.netlists(ci_config, "DFFHQNx1_ASAP7_75t_R", tmp_path)
     with pytest.raises(FlowError, match="not a whole number"):
         checks.duty_shifts(ageing, netlist, flowconfig.kit_path(ci_config, "models", "tt"), None, None,
                            stress.Window(0.0, 16e-9))

@@ -3,8 +3,9 @@ import math
 import pytest
 
 from ilex import FlowError, cells, kit, spice
-from ilex.characterise import bench as benches, constraint, fresh
-from ilex.characterise.constraint import Capture, Outcome, Search
+from ilex.characterise import bench as benches, capture, constraint
+from ilex.characterise.capture import Capture, Outcome
+from ilex.characterise.search import DOUBLINGS, EXTRA, RESOLUTION, Search, bracket, predict, start
 from conftest import CASES, first_passing, sweep
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
@@ -60,7 +61,7 @@ def test_bracket_that_never_closes():
     search = Search(f"{ENTRY} setup rise", -2 * PS, 2 * PS)
     with pytest.raises(FlowError, match=f"{ENTRY} setup rise: bracket never closes"):
         drive(search, lambda offset: Outcome(False))
-    assert search.doubled == constraint.DOUBLINGS
+    assert search.doubled == DOUBLINGS
 
 
 # From (-2, 2) ps the passing end after each doubling is at 10, 26, 58, 122, 250 and 506 ps.
@@ -69,7 +70,7 @@ def test_last_doubling(threshold, closes):
     search = Search(f"{ENTRY} hold rise", -2 * PS, 2 * PS)
     if closes:
         drive(search, linear(threshold))
-        assert search.doubled == constraint.DOUBLINGS
+        assert search.doubled == DOUBLINGS
         assert abs(search.value - threshold) < 1e-6 * PS
     else:
         with pytest.raises(FlowError, match="never closes"):
@@ -83,14 +84,14 @@ def test_bracket_the_wrong_way():
 
 
 def test_bracket_around_a_prediction_or_open():
-    assert in_ps(*constraint.bracket(3 * PS, 1 * PS)) == pytest.approx([2, 4])
-    assert in_ps(*constraint.bracket()) == pytest.approx([-2, 2])
-    assert in_ps(*constraint.start((3 * PS, "plane"))) == pytest.approx([2.85, 3.15])
-    assert in_ps(*constraint.start((3 * PS, "parabola"))) == pytest.approx([2.65, 3.35])
-    assert in_ps(*constraint.start((3 * PS, "seed"))) == pytest.approx([2, 4])
-    assert in_ps(*constraint.start(None)) == pytest.approx([-2, 2])
+    assert in_ps(*bracket(3 * PS, 1 * PS)) == pytest.approx([2, 4])
+    assert in_ps(*bracket()) == pytest.approx([-2, 2])
+    assert in_ps(*start((3 * PS, "plane"))) == pytest.approx([2.85, 3.15])
+    assert in_ps(*start((3 * PS, "parabola"))) == pytest.approx([2.65, 3.35])
+    assert in_ps(*start((3 * PS, "seed"))) == pytest.approx([2, 4])
+    assert in_ps(*start(None)) == pytest.approx([-2, 2])
     with pytest.raises(FlowError, match="no half-width"):
-        constraint.bracket(3 * PS)
+        bracket(3 * PS)
 
 
 SHAPE = (7, 7)
@@ -103,9 +104,9 @@ def test_prediction_on_the_seeds_row_and_column_in_both_orders(near, middle, far
     for entry, points in (((5, 3), [(4, 3), SEED, (2, 3)]), ((1, 3), [(2, 3), SEED, (4, 3)]),
                           ((3, 0), [(3, 1), (3, 2), SEED])):
         found = dict(zip(points, (near, middle, far)))
-        assert constraint.predict(entry, found, SHAPE) == (3 * near - 3 * middle + far, "parabola")
+        assert predict(entry, found, SHAPE) == (3 * near - 3 * middle + far, "parabola")
     # a seed on the edge leaves a line through two for the entry two steps out
-    assert constraint.predict((3, 2), {(3, 1): near, (3, 0): middle}, SHAPE, seed=(3, 0)) == (
+    assert predict((3, 2), {(3, 1): near, (3, 0): middle}, SHAPE, seed=(3, 0)) == (
         2 * near - middle, "line")
 
 
@@ -114,41 +115,41 @@ def test_prediction_off_the_axes_takes_both_neighbours_in_either_order(first, se
     # entry (5, 1): neighbours (4, 1) and (5, 2), the square's far corner (4, 2)
     found = {(4, 1): first, (5, 2): second, (4, 2): 2.0}
     swapped = {(4, 1): second, (5, 2): first, (4, 2): 2.0}
-    assert constraint.predict((5, 1), found, SHAPE) == constraint.predict((5, 1), swapped, SHAPE) == (4.0, "plane")
+    assert predict((5, 1), found, SHAPE) == predict((5, 1), swapped, SHAPE) == (4.0, "plane")
 
 
 def test_prediction_next_to_the_seed_and_at_it():
-    assert constraint.predict((3, 4), {SEED: 1.5}, SHAPE) == (1.5, "seed")
-    assert constraint.predict(SEED, {}, SHAPE) is None
+    assert predict((3, 4), {SEED: 1.5}, SHAPE) == (1.5, "seed")
+    assert predict(SEED, {}, SHAPE) is None
 
 
 def test_prediction_without_its_neighbour_fails():
     with pytest.raises(FlowError, match=r"entry \(5, 1\): no value at \(4, 2\)"):
-        constraint.predict((5, 1), {(4, 1): 1.0, (5, 2): 1.0}, SHAPE)
+        predict((5, 1), {(4, 1): 1.0, (5, 2): 1.0}, SHAPE)
 
 
 # Limits
 
 @pytest.mark.parametrize("share, passed", [(1 - 1e-6, True), (1 + 1e-6, False)])
 def test_pushout_limit(share, passed):
-    outcome = constraint.judge((True, RELAXED * 1.1 * share, None), RELAXED, VDD)
+    outcome = capture.judge((True, RELAXED * 1.1 * share, None), RELAXED, VDD)
     assert outcome.passed == passed
     assert (outcome.margin > 0) == (not passed)
 
 
 @pytest.mark.parametrize("share, passed", [(1 - 1e-6, True), (1 + 1e-6, False)])
 def test_glitch_limit(share, passed):
-    outcome = constraint.judge((True, None, 0.1 * VDD * share), None, VDD)
+    outcome = capture.judge((True, None, 0.1 * VDD * share), None, VDD)
     assert outcome.passed == passed
     assert (outcome.margin > 0) == (not passed)
 
 
 def test_small_glitch_but_output_moved():
-    assert not constraint.judge((False, None, 0.01 * VDD), None, VDD).passed
+    assert not capture.judge((False, None, 0.01 * VDD), None, VDD).passed
 
 
 def test_output_that_never_switches_has_no_margin():
-    outcome = constraint.judge((False, None, None), RELAXED, VDD)
+    outcome = capture.judge((False, None, None), RELAXED, VDD)
     assert not outcome.passed and outcome.margin is None
 
 
@@ -165,9 +166,9 @@ def test_value_without_margin_at_the_failing_end():
     search = drive(Search("entry", -2 * PS, 2 * PS),
                    lambda offset: pushout(offset) if offset >= threshold else Outcome(False))
     assert search.value == search.passing
-    assert threshold <= search.value <= threshold + constraint.RESOLUTION / 2 ** constraint.EXTRA
-    assert search.extra_used == constraint.EXTRA
-    assert search.steps == 2 + math.ceil(math.log2(4 * PS / constraint.RESOLUTION)) + constraint.EXTRA
+    assert threshold <= search.value <= threshold + RESOLUTION / 2 ** EXTRA
+    assert search.extra_used == EXTRA
+    assert search.steps == 2 + math.ceil(math.log2(4 * PS / RESOLUTION)) + EXTRA
 
 
 # ceil(log2(W / 0.1 ps)) halvings, with widths on and just past the powers of two
@@ -182,7 +183,7 @@ def test_value_without_margin_at_the_failing_end():
 def test_halvings(width, halvings):
     search = drive(Search("entry", -0.5 * width, 0.5 * width), linear(0.2 * width))
     assert search.doubled == 0
-    assert search.steps - 2 == halvings == math.ceil(math.log2(width / constraint.RESOLUTION))
+    assert search.steps - 2 == halvings == math.ceil(math.log2(width / RESOLUTION))
 
 
 # Garbled input
@@ -217,7 +218,7 @@ def case_transient():
     header = kit.read_header(CASES / "header.lib")
     netlist = kit.CellNetlist(CELL, ["VSS", "VDD", "CLK", "D", "QN"], [], [], [])
     bench = benches.bench(cells.DFFHQNx1, netlist, "cell.sp", header, "models.pm", "bsimcmg.osdi", max_step=0.4e-12)
-    transient = constraint.Transient(bench, FLIP_FLOP, SLEW, SLEW, LOAD)
+    transient = capture.Transient(bench, FLIP_FLOP, SLEW, SLEW, LOAD)
     transient.add(Capture("setup", "rise", 10 * PS))
     return transient
 
@@ -239,10 +240,10 @@ def test_read_a_capture(case_transient):
     lead = slot.clock - slot.watch_from
     assert lead > 5 * PS
     values = {"before0": 0.7, "level0": 0.01, "delay0": 60 * PS + lead}
-    found = constraint.read(case_transient, fake_result(values), "entry")
+    found = capture.read(case_transient, fake_result(values), "entry")
     assert found[0][0] and found[0][2] is None
     assert found[0][1] == pytest.approx(60 * PS, abs=1e-6 * PS)
-    found = constraint.read(case_transient, fake_result({"before0": 0.7, "level0": 0.69}), "entry")
+    found = capture.read(case_transient, fake_result({"before0": 0.7, "level0": 0.69}), "entry")
     assert found[0] == (False, None, None)
 
 
@@ -250,10 +251,10 @@ def test_read_an_output_ahead_of_the_clock_crossing(case_transient):
     # a slow clock edge that the capture races through: QN crosses before the clock does
     slot = case_transient.slots[0]
     lead = slot.clock - slot.watch_from
-    found = constraint.read(case_transient, fake_result({"before0": 0.7, "level0": 0.01, "delay0": 0.5 * lead}),
-                            "entry")
+    found = capture.read(case_transient, fake_result({"before0": 0.7, "level0": 0.01, "delay0": 0.5 * lead}),
+                         "entry")
     assert found[0][0] and found[0][1] == pytest.approx(-0.5 * lead)
-    assert constraint.judge(found[0], 60 * PS, VDD).passed
+    assert capture.judge(found[0], 60 * PS, VDD).passed
 
 
 @pytest.mark.parametrize("level, stayed", [(0.0701, False), (0.0699, True), (0.3499, False), (0.3501, False)])
@@ -263,15 +264,15 @@ def test_read_an_output_still_moving_without_a_crossing(case_transient, level, s
     values = {"before0": 0.7, "level0": level}
     if stayed:
         with pytest.raises(FlowError, match="measure delay0 failed"):
-            constraint.read(case_transient, fake_result(values), "entry")
+            capture.read(case_transient, fake_result(values), "entry")
     else:
-        assert constraint.read(case_transient, fake_result(values), "entry")[0] == (False, None, None)
+        assert capture.read(case_transient, fake_result(values), "entry")[0] == (False, None, None)
 
 
 def test_read_an_output_still_moving_with_a_crossing(case_transient):
     slot = case_transient.slots[0]
     values = {"before0": 0.7, "level0": 0.15, "delay0": 67 * PS + slot.clock - slot.watch_from}
-    found = constraint.read(case_transient, fake_result(values), "entry")
+    found = capture.read(case_transient, fake_result(values), "entry")
     assert found[0][0] and found[0][1] == pytest.approx(67 * PS)
 
 
@@ -283,7 +284,7 @@ def test_read_an_output_still_moving_with_a_crossing(case_transient):
 ])
 def test_read_missing_or_garbled(case_transient, values, message):
     with pytest.raises(FlowError, match=message):
-        constraint.read(case_transient, fake_result(values), "entry")
+        capture.read(case_transient, fake_result(values), "entry")
 
 
 def crossings(points, level):
@@ -332,16 +333,16 @@ SEARCHED = {}
 @pytest.fixture
 def kit_bench(ci_config, kit_available):
     description = cells.find(CELL)
-    netlist, paths = fresh.netlists(ci_config, CELL)
+    netlist, paths = benches.netlists(ci_config, CELL)
     header = kit.read_header(kit.expand("$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"))
-    return fresh.make_bench(ci_config, "tt", description, netlist, paths["wrapped"], header).at_constraint(SLEW, SLEW)
+    return benches.make_bench(ci_config, "tt", description, netlist, paths["wrapped"], header).at_constraint(SLEW, SLEW)
 
 
 @pytest.fixture
 def searched(kit_bench, tmp_path):
     """The 0.1 ps searches of the four tables and the 0.01 ps search of one, run side by side once per file."""
     if not SEARCHED:
-        starts = {table: constraint.bracket(centre * PS, 0.5 * PS) for table, centre in CENTRES.items()}
+        starts = {table: bracket(centre * PS, 0.5 * PS) for table, centre in CENTRES.items()}
         common = (kit_bench, FLIP_FLOP, SLEW, SLEW, LOAD, starts)
         jobs = [(constraint.search_entry, common),
                 (constraint.search_entry, common + ("constraint", (FINE_TABLE,), 0.01 * PS))]
@@ -354,14 +355,14 @@ def searched(kit_bench, tmp_path):
 
 
 def test_output_that_never_switches(kit_bench, tmp_path, monkeypatch):
-    deck = constraint.Transient.deck
+    deck = capture.Transient.deck
 
     def held_data(self, title):
         return "\n".join("vd d 0 0" if line.startswith("vd ") else line for line in deck(self, title).split("\n"))
 
     # D held low: QN stays high, so not even the relaxed capture switches
-    monkeypatch.setattr(constraint.Transient, "deck", held_data)
-    starts = {("setup", "rise"): constraint.bracket()}
+    monkeypatch.setattr(capture.Transient, "deck", held_data)
+    starts = {("setup", "rise"): bracket()}
     with pytest.raises(FlowError, match=f"{ENTRY}: .*did not switch"):
         constraint.search_entry(tmp_path, kit_bench, FLIP_FLOP, SLEW, SLEW, LOAD, starts, tables=(("setup", "rise"),))
 

@@ -3,11 +3,10 @@ import math
 import pytest
 
 from ilex import FlowError
-from ilex.characterise import constraint
-from ilex.characterise.constraint import Crossing, Outcome
+from ilex.characterise.capture import Outcome
+from ilex.characterise.search import DOUBLINGS, EXTRA, RESOLUTION, Crossing
 
 PS = 1e-12
-RESOLUTION = constraint.RESOLUTION
 
 
 def curved(threshold, floor=None):
@@ -51,7 +50,7 @@ def test_steps_outward_to_a_far_crossing(threshold):
     search = Crossing("entry", [-0.25 * PS, 0.25 * PS])
     drive(search, curved(threshold))
     assert abs(search.value - threshold) < 0.005 * PS
-    assert 1 <= search.outward <= constraint.DOUBLINGS
+    assert 1 <= search.outward <= DOUBLINGS
 
 
 def test_never_closes():
@@ -67,7 +66,7 @@ def test_failing_end_without_pushout():
     drive(search, curved(threshold, floor=threshold))
     assert search.value == min(offset for offset, outcome in search.outcomes.items() if outcome.passed)
     assert threshold <= search.value <= threshold + RESOLUTION
-    assert search.extra_used == constraint.EXTRA
+    assert search.extra_used == EXTRA
 
 
 def test_round_limit_just_reached_and_past():

@@ -3,7 +3,7 @@ import types
 
 import pytest
 
-from ilex.characterise import constraint, fresh
+from ilex.characterise import constraint, fresh, search
 
 TABLES = constraint.TABLES
 
@@ -21,19 +21,19 @@ def entry_value(number):
 
 def test_needed_entries_lie_nearer_the_seed():
     shape = (7, 7)
-    assert constraint.needed((3, 3), shape) == (None, [])
-    assert constraint.needed((3, 4), shape) == ("seed", [(3, 3)])
-    assert constraint.needed((4, 4), shape) == ("plane", [(3, 4), (4, 3), (3, 3)])
-    assert constraint.needed((0, 6), shape) == ("plane", [(1, 6), (0, 5), (1, 5)])
+    assert search.needed((3, 3), shape) == (None, [])
+    assert search.needed((3, 4), shape) == ("seed", [(3, 3)])
+    assert search.needed((4, 4), shape) == ("plane", [(3, 4), (4, 3), (3, 3)])
+    assert search.needed((0, 6), shape) == ("plane", [(1, 6), (0, 5), (1, 5)])
     # two steps out, the parabola's third point is past the seed
-    assert constraint.needed((5, 3), shape) == ("parabola", [(4, 3), (3, 3), (2, 3)])
-    assert constraint.needed((3, 0), shape) == ("parabola", [(3, 1), (3, 2), (3, 3)])
+    assert search.needed((5, 3), shape) == ("parabola", [(4, 3), (3, 3), (2, 3)])
+    assert search.needed((3, 0), shape) == ("parabola", [(3, 1), (3, 2), (3, 3)])
     # a seed on the edge leaves no third point for the entry two steps out
-    assert constraint.needed((3, 2), shape, seed=(3, 0)) == ("line", [(3, 1), (3, 0)])
+    assert search.needed((3, 2), shape, seed=(3, 0)) == ("line", [(3, 1), (3, 0)])
 
 
 def test_grid_waves_start_from_the_seed(monkeypatch):
-    monkeypatch.setattr(constraint, "SEED", (1, 1))
+    monkeypatch.setattr(search, "SEED", (1, 1))
     grid = fake_grid()
     first = grid.ready()
     assert [entry for entry, _ in first] == [(1, 1)]
@@ -72,7 +72,7 @@ def test_entry_waits_for_the_far_side_of_its_parabola():
 
 
 def test_failed_neighbour_stops_the_entries_behind_it(monkeypatch):
-    monkeypatch.setattr(constraint, "SEED", (1, 1))
+    monkeypatch.setattr(search, "SEED", (1, 1))
     grid = fake_grid()
     grid.ready()
     grid.finish((1, 1), (None, "CELL D entry (1, 1): bracket never closes", 1.0))
@@ -97,7 +97,7 @@ def double(folder, number):
 
 
 def test_schedule_returns_the_jobs_in_order(monkeypatch):
-    monkeypatch.setattr(constraint, "SEED", (1, 1))
+    monkeypatch.setattr(search, "SEED", (1, 1))
     monkeypatch.setattr(constraint, "measure", lambda folder, *arguments: entry_value(1))
     grid = fake_grid()
     pool = ImmediatePool()

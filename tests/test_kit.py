@@ -87,6 +87,8 @@ def garbled(tmp_path, old, new):
 @pytest.mark.parametrize("old, new, message", [
     ("  time_unit : \"1ps\";", "  time_unit : : \"1ps\";", "does not parse"),
     ("  nom_voltage : 0.7;", "  nom_voltage : 0.7x;", "nom_voltage"),
+    ("  nom_voltage : 0.7;", "  nom_voltage : nan;", "nom_voltage is nan, not a finite number"),
+    ("  nom_voltage : 0.7;", "  nom_voltage : inf;", "nom_voltage is inf, not a finite number"),
     ("  slew_derate_from_library : 1;\n", "", "no slew_derate_from_library"),
     ("  time_unit : \"1ps\";", "  time_unit : \"1parsec\";", "time_unit"),
     ("index_1 (\"10, 20, 40\");\n    index_2 (\"0, 0.1", "index_1 (\"10, 2x0, 40\");\n    index_2 (\"0, 0.1", "not a list of numbers"),

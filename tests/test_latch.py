@@ -4,7 +4,8 @@ import shutil
 import pytest
 
 from ilex import FlowError, cells, config as flowconfig, kit, spice
-from ilex.characterise import constraint, fresh
+from ilex.characterise import bench as benches, capture, constraint
+from ilex.characterise.search import bracket
 from conftest import ROOT, first_passing, sweep
 
 PS = 1e-12
@@ -74,15 +75,15 @@ def latch_bench(tmp_path_factory):
         pytest.fail("ngspice, PDK_ROOT or FLOW_HOME is missing; these tests need the kit and ngspice")
     config = flowconfig.load(ROOT / "configs" / "ci.toml")
     config["build"] = str(tmp_path_factory.mktemp("latch") / "build")
-    netlist, paths = fresh.netlists(config, DLLX1.name)
+    netlist, paths = benches.netlists(config, DLLX1.name)
     header = kit.read_header(kit.expand("$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"))
-    bench = fresh.make_bench(config, "tt", DLLX1, netlist, paths["wrapped"], header)
+    bench = benches.make_bench(config, "tt", DLLX1, netlist, paths["wrapped"], header)
     return bench.at_constraint(SLEW, SLEW)
 
 
 @pytest.fixture(scope="module")
 def searched(latch_bench, tmp_path_factory):
-    starts = {key: constraint.bracket() for key in constraint.TABLES}
+    starts = {key: bracket() for key in constraint.TABLES}
     folder = tmp_path_factory.mktemp("search")
     return constraint.search_entry(folder, latch_bench, ARC, SLEW, SLEW, LOAD, starts)
 
@@ -134,9 +135,9 @@ def test_dllx1_early_hold_is_a_failing_step(latch_bench, tmp_path, offset):
     # A hold search from the default bracket that keeps passing moves down to -10, -26 and -58 ps. A data
     # edge that early passes through the open latch before the closing edge, which must be judged a failing
     # step and not stop the search as a broken run.
-    transient = constraint.Transient(latch_bench, ARC, SLEW, SLEW, LOAD)
-    transient.add(constraint.Capture("hold", "rise", offset))
+    transient = capture.Transient(latch_bench, ARC, SLEW, SLEW, LOAD)
+    transient.add(capture.Capture("hold", "rise", offset))
     result = spice.run(transient.deck("early"), tmp_path, latch_bench.osdi)
-    measured = constraint.read(transient, result, f"hold rise {offset / PS:g} ps")
-    outcome = constraint.judge(measured[0], None, latch_bench.vdd)
+    measured = capture.read(transient, result, f"hold rise {offset / PS:g} ps")
+    outcome = capture.judge(measured[0], None, latch_bench.vdd)
     assert not outcome.passed and outcome.margin > 0

@@ -7,7 +7,7 @@ import pytest
 from ilex import FlowError, cells, config as flowconfig, kit
 from ilex.ageing import configuration, mean, stress
 from ilex.ageing.occupancy import Constant, Switching
-from ilex.characterise import fresh
+from ilex.characterise import bench as benches
 from conftest import ROOT
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
@@ -25,9 +25,9 @@ def ageing(name):
 
 @pytest.fixture
 def kit_cell(ci_config, kit_available):
-    netlist, paths = fresh.netlists(ci_config, CELL)
+    netlist, paths = benches.netlists(ci_config, CELL)
     header = kit.read_header(flowconfig.kit_path(ci_config, "liberty", "tt"))
-    bench = fresh.make_bench(ci_config, "tt", cells.find(CELL), netlist, paths["wrapped"], header)
+    bench = benches.make_bench(ci_config, "tt", cells.find(CELL), netlist, paths["wrapped"], header)
     return bench.at(bench.side_slew), netlist
 
 
@@ -406,9 +406,9 @@ def test_clock_gate_under_gated_idle(ci_config, kit_available, tmp_path):
     # While gated the clock gate still sees the running clock: the devices whose gate follows it switch at
     # the clock's 50 % duty, and every other device holds a DC level because ENA is low.
     name = "ICGx2_ASAP7_75t_R"
-    netlist, paths = fresh.netlists(ci_config, name)
+    netlist, paths = benches.netlists(ci_config, name)
     header = kit.read_header(flowconfig.kit_path(ci_config, "liberty", "tt"))
-    bench = fresh.make_bench(ci_config, "tt", cells.find(name), netlist, paths["wrapped"], header)
+    bench = benches.make_bench(ci_config, "tt", cells.find(name), netlist, paths["wrapped"], header)
     gated = ageing("gated-idle")
     phase = gated.phases[1]
     times, biases, window = stress.waveforms(tmp_path, bench, netlist, phase, None, gated.cycles, gated.stress_seed)
@@ -449,6 +449,10 @@ def test_worse_held_value_tie_and_bad_input():
         mean.worse({}, "cell_rise", "late")
     with pytest.raises(FlowError, match="not a number"):
         mean.worse({"held 0": float("nan"), "held 1": 1.0}, "cell_rise", "late")
+    with pytest.raises(FlowError, match="not a number"):
+        mean.worse({"held 0": 1.0, "held 1": float("inf")}, "cell_rise", "late")
+    with pytest.raises(FlowError, match="not a number"):
+        mean.worse({"held 0": True, "held 1": 1.0}, "cell_rise", "late")
 
 
 # draws and the training box of the ageing step

@@ -3,7 +3,7 @@
 import dataclasses
 
 from .. import FlowError
-from ..characterise import constraint, delay, fresh
+from ..characterise import bench as benches, constraint, delay
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "setup_rise", "setup_fall", "hold_rise",
           "hold_fall")
@@ -32,8 +32,8 @@ class Entry:
 def entries(header, indices):
     """Entry for each (i, j) of the corner's delay and constraint templates."""
     unit_t, unit_c = header.time_unit, header.capacitance_unit
-    _, (slews, loads) = fresh.delay_template(header)
-    _, (constrained, related) = fresh.template(header, fresh.CONSTRAINT_VARIABLES)
+    _, (slews, loads) = benches.delay_template(header)
+    _, (constrained, related) = benches.template(header, benches.CONSTRAINT_VARIABLES)
     found = []
     for i, j in indices:
         if not (0 <= i < min(len(slews), len(constrained)) and 0 <= j < min(len(loads), len(related))):

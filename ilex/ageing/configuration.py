@@ -1,11 +1,11 @@
 """Ageing configurations (configs/NAME.toml other than the flow's own): defects, kinetics, workload and study."""
 
 import dataclasses
-import math
 import tomllib
 from pathlib import Path
 
 from .. import FlowError
+from ..inputs import is_number, is_whole, positive
 from . import kinetics
 
 POLARITIES = ("p", "n")
@@ -89,14 +89,14 @@ def _keys(table, allowed, where):
 
 def _number(table, key, where):
     value = table[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+    if not is_number(value):
         raise FlowError(f"{where}: {key} must be a finite number, not {value!r}")
     return float(value)
 
 
 def _count(table, key, where, least=1):
     value = table[key]
-    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+    if not is_whole(value) or value < least:
         raise FlowError(f"{where}: {key} must be a whole number of at least {least}, not {value!r}")
     return value
 
@@ -116,10 +116,7 @@ def _share(table, key, where):
 
 
 def _positive(table, key, where):
-    value = _number(table, key, where)
-    if value <= 0:
-        raise FlowError(f"{where}: {key} is {value:.12g}; it must be positive")
-    return value
+    return positive(f"{where}: {key}", _number(table, key, where))
 
 
 def _defects(table, where):

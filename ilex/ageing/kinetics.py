@@ -1,10 +1,9 @@
 """Capture and emission time constants of oxide defects, and the correlated spread of their coefficients."""
 
-import numbers
-
 import numpy as np
 
 from .. import FlowError
+from ..inputs import finite_array, positive, whole
 
 # order of the BTI variability thesis, Equation 5.28
 COEFFICIENTS = ("ae", "be", "ce", "de", "ac", "bc", "cc", "dc")
@@ -12,36 +11,6 @@ COEFFICIENTS = ("ae", "be", "ce", "de", "ac", "bc", "cc", "dc")
 # a time constant outside these logs is subnormal or inf in double precision
 LOG_SMALLEST = float(np.log(np.finfo(float).tiny))
 LOG_LARGEST = float(np.log(np.finfo(float).max))
-
-
-def finite_array(name, value):
-    """value as a float array, or FlowError naming the first entry that is not a finite number."""
-    try:
-        array = np.asarray(value, dtype=float)
-    except (TypeError, ValueError):
-        raise FlowError(f"{name} {value!r} is not numeric") from None
-    bad = np.argwhere(~np.isfinite(array))
-    if len(bad):
-        index = tuple(int(axis) for axis in bad[0])
-        where = f"{name}[{', '.join(map(str, index))}]" if index else name
-        raise FlowError(f"{where} is {array[tuple(bad[0])]}, not a finite number")
-    return array
-
-
-def whole(name, value, least):
-    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
-        raise FlowError(f"{name} {value!r} is not an integer")
-    if value < least:
-        raise FlowError(f"{name} {value} is below {least}")
-    return int(value)
-
-
-def positive(name, value):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise FlowError(f"{name} {value!r} is not a number")
-    if not value > 0 or not np.isfinite(value):
-        raise FlowError(f"{name} is {value!r}, not a finite positive number")
-    return float(value)
 
 
 def coefficient_rows(coefficients):
@@ -71,13 +40,8 @@ def population(mean, cholesky, size, seed):
     if len(bad):
         raise FlowError(f"cholesky[{bad[0]}, {bad[0]}] is {diagonal[bad[0]]:g}, but the diagonal must be positive")
 
-    for name, value in (("population size", size), ("population seed", seed)):
-        if isinstance(value, bool) or not isinstance(value, numbers.Integral):
-            raise FlowError(f"{name} {value!r} is not an integer")
-    if size < 1:
-        raise FlowError(f"population size {size} is not positive")
-    if seed < 0:
-        raise FlowError(f"population seed {seed} is negative")
+    size = whole("population size", size, 1)
+    seed = whole("population seed", seed, 0)
 
     draws = np.random.default_rng(seed).standard_normal((size, count))
     return mean + draws @ factor.T

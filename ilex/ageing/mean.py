@@ -1,4 +1,4 @@
-"""Steps 3 and 4 for one cell and corner, and the mean method's aged arcs at one reference entry.
+"""Stress and occupancy for one cell and corner, and the mean method's aged arcs at one reference entry.
 
 Every ageing configuration's phases are run by stress.py, each device's mean number of charged defects and mean
 impact follow from occupancy.py, and the mean method shifts each device by eta N_T. The aged CLK to QN and the
@@ -12,7 +12,9 @@ from pathlib import Path
 import numpy as np
 
 from .. import FlowError, cells, config as flowconfig, kit, outputs, spice, wrap
-from ..characterise import constraint, delay, fresh
+from ..characterise import bench as benches, constraint, delay
+from ..characterise.search import bracket
+from ..inputs import is_number
 from . import configuration, occupancy, shifts, stress
 
 # reference entries: the centre of the delay table and of the constraint table
@@ -87,20 +89,20 @@ def characterise(config, ageing_paths, corner, cell_name):
     description = cells.find(cell_name)
     if not description.arcs or not description.constraints:
         raise FlowError(f"{cell_name}: the mean method's reference entry needs a clocked arc and a constraint")
-    netlist, paths = fresh.netlists(config, cell_name)
+    netlist, paths = benches.netlists(config, cell_name)
     header = kit.read_header(flowconfig.kit_path(config, "liberty", corner))
     models = flowconfig.kit_path(config, "models", corner)
     ageings = [configuration.load(path) for path in ageing_paths]
     unit_t, unit_c = header.time_unit, header.capacitance_unit
-    _, (slews, loads) = fresh.delay_template(header)
-    _, (constrained, related) = fresh.template(header, fresh.CONSTRAINT_VARIABLES)
+    _, (slews, loads) = benches.delay_template(header)
+    _, (constrained, related) = benches.template(header, benches.CONSTRAINT_VARIABLES)
     delay_point = (slews[DELAY_ENTRY[0]] * unit_t, loads[DELAY_ENTRY[1]] * unit_c)
     constraint_point = (constrained[CONSTRAINT_ENTRY[0]] * unit_t, related[CONSTRAINT_ENTRY[1]] * unit_t,
                         loads[0] * unit_c)
 
     def bench_with(shifts):
         words = wrap.instance_parameters(netlist, shifts) if shifts else ""
-        return fresh.make_bench(config, corner, description, netlist, paths["wrapped"], header, words)
+        return benches.make_bench(config, corner, description, netlist, paths["wrapped"], header, words)
 
     runs = Path(config["build"]) / "runs" / f"ageing-{corner}-{cell_name}"
     workers = config["simulation"]["workers"]
@@ -134,14 +136,14 @@ def characterise(config, ageing_paths, corner, cell_name):
                        for key, value in drawn.items()}
 
     # fresh at the reference entries, then every case aged from the fresh values
-    open_starts = {table: constraint.bracket() for table in constraint.TABLES}
+    open_starts = {table: bracket() for table in constraint.TABLES}
     check, arc = description.constraints[0], description.arcs[0]
     (fresh_value, error, seconds), = spice.run_all(
         [(arcs, (plain, arc, check, delay_point, constraint_point, open_starts))], runs / "fresh", 1)
     if error:
         raise FlowError(f"{cell_name} at {corner}: fresh reference entry failed: {error}")
     spent["fresh"] = seconds
-    starts = {table: constraint.bracket(fresh_value[f"{table[0]}_{table[1]}"], AGED_HALF_WIDTH)
+    starts = {table: bracket(fresh_value[f"{table[0]}_{table[1]}"], AGED_HALF_WIDTH)
               for table in constraint.TABLES}
     jobs, keys = [], []
     for name, found in record["configurations"].items():
@@ -243,7 +245,7 @@ def worse(values, arc, view):
     if not values:
         raise FlowError(f"{arc}: no cases to pick from")
     for case, value in values.items():
-        if not isinstance(value, (int, float)) or value != value:
+        if not is_number(value):
             raise FlowError(f"{arc} of {case} is {value!r}, not a number")
     pick = VIEWS[view][arc]
     best = pick(values.values())

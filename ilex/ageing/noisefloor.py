@@ -11,7 +11,8 @@ import json
 from pathlib import Path
 
 from .. import FlowError, cells, config as flowconfig, kit, outputs, spice, surrogate, wrap
-from ..characterise import constraint, fresh
+from ..characterise import bench as benches, constraint
+from ..characterise.search import bracket
 from . import aged, training
 
 PS = 1e-12
@@ -31,7 +32,7 @@ def halved(config):
 def fine_job(folder, bench, description, entry, crossings):
     """Job: {constraint table: value in s} of 0.01 ps searches around the given crossings."""
     _, check = aged.arcs_of(description)
-    starts = {(kind, edge): constraint.bracket(crossings[f"{kind}_{edge}"], FINE_HALF_WIDTH)
+    starts = {(kind, edge): bracket(crossings[f"{kind}_{edge}"], FINE_HALF_WIDTH)
               for kind, edge in constraint.TABLES}
     searches, _, _ = constraint.search_entry(folder, bench.at_constraint(entry.constrained, entry.related), check,
                                              entry.constrained, entry.related, entry.constraint_load, starts,
@@ -42,7 +43,7 @@ def fine_job(folder, bench, description, entry, crossings):
 def study(config, corner, cell_name, configuration_name, case):
     """Floors in ps of both classes, with every entry's figures; writes results/noise-floor/CELL-CORNER.txt."""
     description = cells.find(cell_name)
-    netlist, paths = fresh.netlists(config, cell_name)
+    netlist, paths = benches.netlists(config, cell_name)
     header = kit.read_header(flowconfig.kit_path(config, "liberty", corner))
     fresh_ps = training.fresh_tables(config, corner, cell_name)
     record = json.loads((Path(config["build"]) / "ageing" / corner / f"{cell_name}.json").read_text())
@@ -57,8 +58,8 @@ def study(config, corner, cell_name, configuration_name, case):
     runs = Path(config["build"]) / "runs" / f"noise-floor-{corner}-{cell_name}"
 
     def bench_with(settings, vector):
-        return fresh.make_bench(settings, corner, description, netlist, paths["wrapped"], header,
-                                wrap.instance_parameters(netlist, vector))
+        return benches.make_bench(settings, corner, description, netlist, paths["wrapped"], header,
+                                  wrap.instance_parameters(netlist, vector))
 
     # every entry at both steps, starting each search at the fresh value
     jobs, keys = [], []

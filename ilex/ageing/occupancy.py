@@ -6,12 +6,12 @@ as exponents and rates come from the logs of the time constants, so very short o
 
 import dataclasses
 import math
-import numbers
 
 import numpy as np
 
 from .. import FlowError
-from .kinetics import LOG_LARGEST, coefficient_rows, finite_array, log_time_constants, positive
+from ..inputs import finite_array, nonnegative, number, positive, whole
+from .kinetics import LOG_LARGEST, coefficient_rows, log_time_constants
 
 # Below this exponent an expm1 ratio is replaced by its first-order limit. The limit's relative error is about
 # the exponent, so the switch is exact in double precision, and it avoids dividing subnormal numbers.
@@ -19,18 +19,7 @@ SMALL = 1e-20
 
 
 def _field(phase, name, least=None, above=None, most=None):
-    value = getattr(phase, name)
-    kind = type(phase).__name__
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise FlowError(f"{kind} {name} {value!r} is not a number")
-    if not math.isfinite(value):
-        raise FlowError(f"{kind} {name} is {value!r}, not a finite number")
-    if least is not None and value < least:
-        raise FlowError(f"{kind} {name} is {value!r}, below {least}")
-    if above is not None and not value > above:
-        raise FlowError(f"{kind} {name} is {value!r}, but must be above {above}")
-    if most is not None and value > most:
-        raise FlowError(f"{kind} {name} is {value!r}, above {most}")
+    number(f"{type(phase).__name__} {name}", getattr(phase, name), least, above, most)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -189,12 +178,6 @@ def _repeat(log_scale, offset, repeats, start):
         return power * start + offset * ratio
 
 
-def _count(name, value):
-    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 1:
-        raise FlowError(f"{name} {value!r} is not a positive integer")
-    return int(value)
-
-
 def _start(p0, defects):
     start = finite_array("p0", p0)
     if start.ndim > 1 or start.ndim == 1 and start.shape != (defects,):
@@ -227,7 +210,7 @@ def chain(coefficients, phases, repeats, tinv, p0):
     rows = coefficient_rows(coefficients)
     tinv = positive("tinv", tinv)
     phases = _workload(phases)
-    repeats = _count("repeats", repeats)
+    repeats = whole("repeats", repeats, 1)
     start = _start(p0, len(rows))
 
     log_scale, offset = _compose(_terms(rows, phase, tinv) for phase in phases)
@@ -257,8 +240,7 @@ def device_mean(density, eta_area, width, length, charged):
     """(N_T, eta in V) of one device: the mean number of charged defects and the mean impact of one."""
     for name, value in (("width", width), ("length", length), ("eta_area", eta_area)):
         positive(name, value)
-    if isinstance(density, bool) or not isinstance(density, numbers.Real) or not 0 <= density < math.inf:
-        raise FlowError(f"density {density!r} is not a finite number of at least 0")
+    nonnegative("density", density)
     charged = finite_array("charged", charged)
     if np.any(np.abs(charged) > 1):
         raise FlowError(f"charged {charged!r} is a change of occupancy outside -1 to 1")
@@ -292,7 +274,7 @@ def markov_reference(coefficients, times, volts, kelvin, tinv, periods, p0):
         raise FlowError(f"volts[{negative[0]}] is {volts[negative[0]]!r}, but the bias is a magnitude")
     kelvin = positive("kelvin", kelvin)
     tinv = positive("tinv", tinv)
-    periods = _count("periods", periods)
+    periods = whole("periods", periods, 1)
     start = _start(p0, len(rows))
 
     def interval(step, bias):

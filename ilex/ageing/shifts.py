@@ -2,13 +2,12 @@
 shifts that the timing model is trained on."""
 
 import math
-import numbers
 
 import numpy as np
 from scipy import optimize, special
 
 from .. import FlowError
-from .kinetics import finite_array, positive, whole
+from ..inputs import finite_array, is_number, nonnegative, positive, whole
 
 METHODS = ("mean", "normal", "cpe")
 
@@ -91,10 +90,7 @@ def draws(method, eta, n_t, count, seed, batch=None):
 # Exact cpe distribution
 
 def _device(eta, n_t):
-    eta = positive("eta", eta)
-    if isinstance(n_t, bool) or not isinstance(n_t, numbers.Real) or not 0 <= n_t < math.inf:
-        raise FlowError(f"n_t {n_t!r} is not a finite number of at least 0")
-    return eta, float(n_t)
+    return positive("eta", eta), nonnegative("n_t", n_t)
 
 
 def _weights(n_t):
@@ -154,7 +150,7 @@ def cpe_tail_point(p, eta, n_t):
     """
     eta, n_t = _device(eta, n_t)
     largest = -math.expm1(-n_t)
-    if isinstance(p, bool) or not isinstance(p, numbers.Real) or not TAIL_SMALLEST <= p < largest:
+    if not is_number(p) or not TAIL_SMALLEST <= p < largest:
         raise FlowError(f"tail probability {p!r} is outside [{TAIL_SMALLEST:g}, 1 - exp(-N_T)) "
                         f"= [{TAIL_SMALLEST:g}, {largest!r}) for N_T {n_t!r}")
     target = math.log(p)
@@ -205,8 +201,7 @@ def box(draw_sets, widen=0.10):
     A device with the same value in every draw keeps the box [value, value].
     """
     arrays = _draw_sets(draw_sets)
-    if isinstance(widen, bool) or not isinstance(widen, numbers.Real) or not 0 <= widen < math.inf:
-        raise FlowError(f"widen {widen!r} is not a finite number of at least 0")
+    nonnegative("widen", widen)
     smallest = np.min([array.min(axis=0) for array in arrays], axis=0)
     largest = np.max([array.max(axis=0) for array in arrays], axis=0)
     span = largest - smallest

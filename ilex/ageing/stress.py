@@ -1,4 +1,4 @@
-"""Step 3: every device's gate bias under each workload phase, from a transient of the fresh cell.
+"""Every device's gate bias under each workload phase, from a transient of the fresh cell.
 
 A cell's stimulus follows from its place in the counter. A register sits behind the clock gate, so in a phase
 with the enable on it sees the running clock and data at the phase's activity, and in a gated phase its clock

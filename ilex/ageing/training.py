@@ -1,4 +1,4 @@
-"""Step 6 for one cell and corner: screening, training runs and the fitted surrogate of every table.
+"""Screening, training runs and the fitted surrogate of every table, for one cell and corner.
 
 Screening runs the cell at zero shift and with each device alone at its largest draw, at the two screening
 entries. Devices whose change of a table is below the stated share of that table's largest change are held at
@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import FlowError, cells, config as flowconfig, kit, outputs, spice, surrogate, wrap
-from ..characterise import fresh
+from ..characterise import bench as benches
 from . import aged
 
 PS = 1e-12
@@ -57,8 +57,8 @@ def pooled_draws(config, corner, cell_name, devices):
 
 def axes(header):
     """{class of table: its two lists of index values} in the header's units."""
-    _, delay_axes = fresh.delay_template(header)
-    _, constraint_axes = fresh.template(header, fresh.CONSTRAINT_VARIABLES)
+    _, delay_axes = benches.delay_template(header)
+    _, constraint_axes = benches.template(header, benches.CONSTRAINT_VARIABLES)
     return {"delay": [list(map(float, values)) for values in delay_axes],
             "constraint": [list(map(float, values)) for values in constraint_axes]}
 
@@ -117,7 +117,7 @@ class Setting:
     def __init__(self, config, corner, cell_name):
         self.config, self.corner, self.cell_name = config, corner, cell_name
         self.description = cells.find(cell_name)
-        self.netlist, self.paths = fresh.netlists(config, cell_name)
+        self.netlist, self.paths = benches.netlists(config, cell_name)
         self.header = kit.read_header(flowconfig.kit_path(config, "liberty", corner))
         self.devices = [device.name for device in self.netlist.devices]
         self.fresh_ps = fresh_tables(config, corner, cell_name)
@@ -129,8 +129,8 @@ class Setting:
 
     def bench_with(self, shift_vector):
         words = wrap.instance_parameters(self.netlist, shift_vector)
-        return fresh.make_bench(self.config, self.corner, self.description, self.netlist, self.paths["wrapped"],
-                                self.header, words)
+        return benches.make_bench(self.config, self.corner, self.description, self.netlist, self.paths["wrapped"],
+                                  self.header, words)
 
     def vector(self, row):
         return dict(zip(self.devices, (float(value) for value in row)))

@@ -1,9 +1,13 @@
 """What every characterisation deck shares: the corner, the netlist, the thresholds and the driver waveform."""
 
 import dataclasses
+from pathlib import Path
 
-from .. import FlowError
+from .. import FlowError, config as flowconfig, kit, wrap
 from ..kit import driver_times
+
+DELAY_VARIABLES = ["input_net_transition", "total_output_net_capacitance"]
+CONSTRAINT_VARIABLES = ["constrained_pin_transition", "related_pin_transition"]
 
 
 @dataclasses.dataclass(frozen=True)
@@ -104,6 +108,40 @@ def bench(cell, netlist, path, header, models, osdi, shifts="", **settings):
     return Bench(cell, tuple(ports), str(models), str(path), str(osdi), header.vdd, header.temperature, thresholds,
                  header.values["slew_derate_from_library"], header.driver, header.time_unit,
                  header.capacitance_unit, shifts, **settings)
+
+
+def template(header, variables):
+    for name, (found, indices) in header.templates.items():
+        if found == variables:
+            return name, indices
+    raise FlowError(f"{header.path}: no lu_table_template over {variables}")
+
+
+def delay_template(header):
+    return template(header, DELAY_VARIABLES)
+
+
+def netlists(config, cell_name, folder=None):
+    """The plain and the wrapped netlist of a kit cell, under build/netlist unless a folder is given."""
+    cell = kit.cell_netlist(flowconfig.kit_path(config, "netlist"), cell_name)
+    folder = Path(folder or Path(config["build"]) / "netlist")
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = {"plain": folder / f"{cell_name}.plain.sp", "wrapped": folder / f"{cell_name}.wrapped.sp"}
+    paths["plain"].write_text(f"* {cell_name} from the kit, M devices as OSDI N instances\n" + wrap.plain(cell))
+    paths["wrapped"].write_text(f"* {cell_name} with a threshold-shift source at every gate\n" + wrap.wrapped(cell))
+    return cell, paths
+
+
+def make_bench(config, corner, description, netlist, path, header, shifts=""):
+    simulation = config["simulation"]
+    return bench(
+        description, netlist, Path(path).resolve(), header,
+        flowconfig.kit_path(config, "models", corner), flowconfig.kit_path(config, "osdi"), shifts,
+        steps=tuple((slew * 1e-12, step * 1e-12) for slew, step in simulation["max_step_ps"]),
+        constraint_steps=tuple((slew * 1e-12, step * 1e-12) for slew, step in simulation["constraint_max_step_ps"]),
+        side_slew=simulation["side_slew_ps"] * 1e-12,
+        options=f"reltol={simulation['reltol']:g} abstol={simulation['abstol']:g}")
+
 
 
 def max_step(steps, *slews):

@@ -7,48 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import FlowError, cells, config as flowconfig, kit, liberty, outputs, spice, wrap
-from . import bench as benches, capacitance, constraint, delay
-
-DELAY_VARIABLES = ["input_net_transition", "total_output_net_capacitance"]
-CONSTRAINT_VARIABLES = ["constrained_pin_transition", "related_pin_transition"]
-
-
-def template(header, variables):
-    for name, (found, indices) in header.templates.items():
-        if found == variables:
-            return name, indices
-    raise FlowError(f"{header.path}: no lu_table_template over {variables}")
-
-
-def delay_template(header):
-    return template(header, DELAY_VARIABLES)
-
-
-def netlists(config, cell_name, folder=None):
-    """Step 1: the plain and the wrapped netlist of a kit cell, under build/netlist unless a folder is given."""
-    cell = kit.cell_netlist(flowconfig.kit_path(config, "netlist"), cell_name)
-    folder = Path(folder or Path(config["build"]) / "netlist")
-    folder.mkdir(parents=True, exist_ok=True)
-    paths = {"plain": folder / f"{cell_name}.plain.sp", "wrapped": folder / f"{cell_name}.wrapped.sp"}
-    paths["plain"].write_text(f"* {cell_name} from the kit, M devices as OSDI N instances\n" + wrap.plain(cell))
-    paths["wrapped"].write_text(f"* {cell_name} with a threshold-shift source at every gate\n" + wrap.wrapped(cell))
-    return cell, paths
-
-
-def make_bench(config, corner, description, netlist, path, header, shifts=""):
-    simulation = config["simulation"]
-    return benches.bench(
-        description, netlist, Path(path).resolve(), header,
-        flowconfig.kit_path(config, "models", corner), flowconfig.kit_path(config, "osdi"), shifts,
-        steps=tuple((slew * 1e-12, step * 1e-12) for slew, step in simulation["max_step_ps"]),
-        constraint_steps=tuple((slew * 1e-12, step * 1e-12) for slew, step in simulation["constraint_max_step_ps"]),
-        side_slew=simulation["side_slew_ps"] * 1e-12,
-        options=f"reltol={simulation['reltol']:g} abstol={simulation['abstol']:g}")
+from .. import FlowError, cells, config as flowconfig, kit, liberty, outputs, spice
+from . import capacitance, constraint, delay, search
+from .bench import CONSTRAINT_VARIABLES, delay_template, make_bench, netlists, template
 
 
 def characterise(config, corner, cell_name):
-    """Steps 1 and 2 for one cell. Writes build/fresh/CORNER/CELL.lib and .json together, or .failed naming each
+    """The netlists and every fresh table of one cell. Writes build/fresh/CORNER/CELL.lib and .json together, or .failed naming each
     failed entry, in which case the library and record of the last good run stay in place."""
     description = cells.find(cell_name)
     if not description.arcs:
@@ -181,7 +146,7 @@ class Grid:
         while lost_any:
             lost_any = False
             for entry in sorted(self.waiting):
-                _, before = constraint.needed(entry, self.shape)
+                _, before = search.needed(entry, self.shape)
                 if any(point in self.waiting or point in self.running for point in before):
                     continue
                 self.waiting.discard(entry)
@@ -191,9 +156,9 @@ class Grid:
                                        f"entry {lost[0]}, which predicts it, failed")
                     lost_any = True
                     continue
-                predictions = {table: constraint.predict(entry, {point: done["values"][table]
-                                                                 for point, done in self.entries.items()},
-                                                        self.shape)
+                predictions = {table: search.predict(entry, {point: done["values"][table]
+                                                             for point, done in self.entries.items()},
+                                                    self.shape)
                                for table in constraint.TABLES}
                 self.running.add(entry)
                 found.append((entry, (constraint.measure, (self.bench, self.arc, self.constrained[entry[0]],

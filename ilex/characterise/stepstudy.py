@@ -5,11 +5,12 @@ for the captures of setup and hold searches, held by the constraints."""
 
 import dataclasses
 import json
-import math
 from pathlib import Path
 
 from .. import FlowError, cells, config as flowconfig, kit, outputs, spice
-from . import constraint, delay, fresh
+from ..inputs import is_number
+from . import bench as benches, constraint, delay
+from .search import bracket
 
 REFERENCE = 0.1e-12
 CANDIDATES = (0.2e-12, 0.5e-12, 1e-12, 1.25e-12, 1.5e-12, 2e-12, 3e-12, 5e-12, 8e-12)
@@ -50,10 +51,6 @@ def figure_bound(reference):
     return max(FIGURE_FLOOR, FIGURE_SHARE * abs(reference))
 
 
-def _number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
-
 def differences(what, reference, candidate):
     """{name: (|candidate - reference|, reference)} over figures both sides must have."""
     if not reference:
@@ -64,7 +61,7 @@ def differences(what, reference, candidate):
         if name not in candidate:
             raise FlowError(f"{what}: {name} is missing at the candidate step")
         for side, value in (("reference", reference[name]), ("candidate", candidate[name])):
-            if not _number(value):
+            if not is_number(value):
                 raise FlowError(f"{what}: {name} at the {side} step is {value!r}, not a number")
     return {name: (abs(candidate[name] - value), value) for name, value in reference.items()}
 
@@ -211,10 +208,10 @@ def study(config, corner, cell_name):
         raise FlowError(f"{cell_name}: the step study needs a clocked arc and a constraint")
     arc, check = description.arcs[0], description.constraints[0]
     runs = Path(config["build"]) / "runs" / f"step-study-{corner}-{cell_name}"
-    netlist, paths = fresh.netlists(config, cell_name, runs / "netlist")
+    netlist, paths = benches.netlists(config, cell_name, runs / "netlist")
     header = kit.read_header(flowconfig.kit_path(config, "liberty", corner))
-    bench = fresh.make_bench(config, corner, description, netlist, paths["wrapped"], header)
-    _, (template_slews, template_loads) = fresh.delay_template(header)
+    bench = benches.make_bench(config, corner, description, netlist, paths["wrapped"], header)
+    _, (template_slews, template_loads) = benches.delay_template(header)
     all_slews = sorted(float(slew) * header.time_unit for slew in template_slews)
     all_loads = sorted(float(load) * header.capacitance_unit for load in template_loads)
     slews = [all_slews[0], all_slews[len(all_slews) // 2], all_slews[-1]]
@@ -230,7 +227,7 @@ def study(config, corner, cell_name):
     jobs, keys = [], []
     for step in CANDIDATES:
         for slew in reversed(slews):
-            starts = {table: constraint.bracket() for table in constraint.TABLES}
+            starts = {table: bracket() for table in constraint.TABLES}
             jobs.append((constraint_entry, (at(step), check, slew, constraint_load, starts, constraint.TABLES)))
             keys.append(("constraint", step, slew, None))
     for step in steps:
@@ -250,9 +247,9 @@ def study(config, corner, cell_name):
         for table in constraint.TABLES:
             name = " ".join(table)
             if name in centres:
-                starts = {table: constraint.bracket(centres[name], REFERENCE_HALF_WIDTH)}
+                starts = {table: bracket(centres[name], REFERENCE_HALF_WIDTH)}
             else:
-                starts = {table: constraint.bracket()}
+                starts = {table: bracket()}
             jobs.append((constraint_entry, (at(REFERENCE), check, slew, constraint_load, starts, [table])))
             keys.append(("constraint", REFERENCE, slew, table))
     print(f"step study {cell_name} {corner}: {len(jobs)} reference constraint runs", flush=True)

@@ -1,4 +1,4 @@
-"""Probe of a capture's dependence on the captures before it in one transient (design review row 22).
+"""Probe of a capture's dependence on the captures before it in one transient (design review, capture-history).
 
 Six setup-fall captures of DFFHQNx1 at tt near the boundary (0.46 ps, slews 20 ps, 0.72 fF) run once behind
 captures of their own kind and once each behind a setup-rise and a hold-fall capture, and the clock-to-QN of
@@ -13,8 +13,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from ilex import cells, config as flowconfig, kit, spice  # noqa: E402
-from ilex.characterise import constraint  # noqa: E402
-from ilex.characterise.fresh import make_bench, netlists  # noqa: E402
+from ilex.characterise import capture  # noqa: E402
+from ilex.characterise.bench import make_bench, netlists  # noqa: E402
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
 SLEW = 20e-12
@@ -23,15 +23,15 @@ LOAD = 0.72e-15
 
 def run(folder, bench, mixed):
     arc = bench.cell.constraints[0]
-    transient = constraint.Transient(bench, arc, SLEW, SLEW, LOAD)
+    transient = capture.Transient(bench, arc, SLEW, SLEW, LOAD)
     for _ in range(6):
         if mixed:
-            transient.add(constraint.Capture("setup", "rise", 9.2e-12))
-            transient.add(constraint.Capture("hold", "fall", 13.3e-12))
-        transient.add(constraint.Capture("setup", "fall", 0.46e-12))
-    transient.add(constraint.Capture("setup", "fall", transient.relaxed_offset()))
+            transient.add(capture.Capture("setup", "rise", 9.2e-12))
+            transient.add(capture.Capture("hold", "fall", 13.3e-12))
+        transient.add(capture.Capture("setup", "fall", 0.46e-12))
+    transient.add(capture.Capture("setup", "fall", transient.relaxed_offset()))
     result = spice.run(transient.deck("capture history"), folder, bench.osdi)
-    measured = constraint.read(transient, result, "capture history")
+    measured = capture.read(transient, result, "capture history")
     return [measured[number][1] for number, slot in enumerate(transient.slots)
             if slot.capture.kind == "setup" and slot.capture.edge == "fall"], result.cpu
 

@@ -10,8 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from ilex import cells, config as flowconfig, kit, spice  # noqa: E402
-from ilex.characterise.bench import Waveform  # noqa: E402
-from ilex.characterise.fresh import make_bench, netlists  # noqa: E402
+from ilex.characterise.bench import Waveform, make_bench, netlists  # noqa: E402
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
 

@@ -10,8 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from ilex import config as flowconfig, kit, spice  # noqa: E402
-from ilex.characterise.fresh import netlists  # noqa: E402
-from ilex.characterise.bench import Waveform, bench as make_bench  # noqa: E402
+from ilex.characterise.bench import Waveform, bench as make_bench, netlists  # noqa: E402
 from ilex.cells import Cell, Pin  # noqa: E402
 
 CELL = "ICGx2_ASAP7_75t_R"

@@ -1,7 +1,7 @@
-"""Probe of the setup and hold values' dependence on a capture slot's timing (design review row 25).
+"""Probe of the setup and hold values' dependence on a capture slot's timing (design review, slot-timing).
 
 Searches the four tables of DFFHQNx1 at tt at one entry (constrained and related slew 40 ps, 0.72 fF) with
-each named slot constant of ilex/characterise/constraint.py set to each given value in turn, the others as
+each named slot constant of ilex/characterise/capture.py set to each given value in turn, the others as
 built, and prints the four values and the CPU seconds of each search. Every search starts from the same
 bracket, 0.35 ps either side of the values given. Run from the project's root:
 python tests/cases/slot_timing.py NAME=PS[,PS...] [NAME=PS...]
@@ -14,8 +14,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from ilex import FlowError, cells, config as flowconfig, kit, spice  # noqa: E402
-from ilex.characterise import constraint  # noqa: E402
-from ilex.characterise.fresh import make_bench, netlists  # noqa: E402
+from ilex.characterise import capture, constraint  # noqa: E402
+from ilex.characterise.bench import make_bench, netlists  # noqa: E402
+from ilex.characterise.search import bracket  # noqa: E402
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
 SLEW = 40e-12
@@ -24,15 +25,15 @@ LOAD = 0.72e-15
 CENTRES = {("setup", "rise"): 9.32205, ("setup", "fall"): -1.57713, ("hold", "rise"): -4.66881,
            ("hold", "fall"): 16.9682}
 NAMES = ("INIT_SETUP", "PULSE", "HELD", "GAP", "SETTLE")
-BUILT = {name: getattr(constraint, name) for name in NAMES}
+BUILT = {name: getattr(capture, name) for name in NAMES}
 
 
 def search(folder, bench, name, value):
     # a worker runs several cases, so every constant is set back to its built value first
     for built, built_value in BUILT.items():
-        setattr(constraint, built, built_value)
-    setattr(constraint, name, value)
-    starts = {table: constraint.bracket(centre * 1e-12, 0.35e-12) for table, centre in CENTRES.items()}
+        setattr(capture, built, built_value)
+    setattr(capture, name, value)
+    starts = {table: bracket(centre * 1e-12, 0.35e-12) for table, centre in CENTRES.items()}
     searches, _, _ = constraint.search_entry(folder, bench, bench.cell.constraints[0], SLEW, SLEW, LOAD, starts,
                                              title="slot timing")
     return {table: found.value for table, found in searches.items()}

@@ -1,0 +1,238 @@
+"""The capture transient of a setup and hold search: its deck, its measures and each capture's outcome."""
+
+import dataclasses
+
+import numpy as np
+
+from .. import FlowError, spice
+from .bench import Waveform
+from .delay import SETTLE_PER_LOAD
+
+# push-out limit of a passing capture, and the largest glitch of a held output as a share of VDD
+PUSHOUT = 0.10
+GLITCH = 0.10
+
+# slot timing: data to the initialising clock edge, that edge's pulse, the time an old data level is held
+# before the measured clock edge, and the gap between other events. The values found move by about 0.1 ps for
+# each doubling of the pulse or of the rest (design review, slot-timing), so both are part of the definition of every
+# fresh and aged value. Cutting the set-up time from 50 ps and the gap from 40 ps moved them by at most 0.02 ps.
+INIT_SETUP = 30e-12
+PULSE = 60e-12
+HELD = 150e-12
+GAP = 15e-12
+# the probe's time after the start of the measured clock edge: the edge, then this, and SETTLE_PER_LOAD per F
+SETTLE = 60e-12
+
+
+@dataclasses.dataclass(frozen=True)
+class Capture:
+    kind: str
+    edge: str
+    offset: float
+
+
+@dataclasses.dataclass(frozen=True)
+class Outcome:
+    """passed, and the push-out above its limit where it was measured (negative when within it)."""
+
+    passed: bool
+    margin: float = None
+
+
+def opposite(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+def levels(edge):
+    """(old, new) data level for a data edge."""
+    return (0, 1) if edge == "rise" else (1, 0)
+
+
+# Transients
+
+def crossing_time(bench, edge, slew, start):
+    """When an input edge starting at start crosses the input threshold."""
+    times, volts = bench.edge(edge, slew)
+    level = bench.level("input", edge)
+    if edge == "fall":
+        times, volts = times[::-1], volts[::-1]
+    return start + float(np.interp(level, volts, times))
+
+
+@dataclasses.dataclass
+class Slot:
+    capture: Capture
+    clock: float
+    data: float
+    probe: float
+    end: float
+    watch_from: float
+
+
+class Transient:
+    """One run holding a sequence of captures, each with its own initialising edge."""
+
+    def __init__(self, bench, arc, constrained_slew, related_slew, load):
+        self.bench, self.arc = bench, arc
+        self.constrained_slew, self.related_slew, self.load = constrained_slew, related_slew, load
+        self.closing = arc.closing
+        self.idle = 0 if arc.closing == "rise" else 1
+        self.clock = Waveform(bench, self.idle)
+        self.data = Waveform(bench, 0)
+        self.slots = []
+        self.time = 50e-12
+
+    def output(self, level):
+        return 1 - level if self.arc.inverting else level
+
+    def output_levels(self, capture):
+        """The output's level before the capture and the one it must hold after it."""
+        old, new = levels(capture.edge)
+        before = old if capture.kind == "setup" or self.arc.storage == "latch" else new
+        after = new if capture.kind == "setup" else old
+        return self.output(before), self.output(after)
+
+    def window(self):
+        return self.bench.duration(self.related_slew) + SETTLE + SETTLE_PER_LOAD * self.load
+
+    def relaxed_offset(self):
+        return self.bench.duration(self.constrained_slew) + self.window()
+
+    def add(self, capture):
+        bench, arc = self.bench, self.arc
+        old, new = levels(capture.edge)
+        stored = old if capture.kind == "setup" or arc.storage == "latch" else new
+        start = self.time
+        side = bench.side_duration
+
+        # store the other value and then this one, each with a pulse of the clock, then set the data's old level.
+        # The first pulse makes every capture's history the same: without it the delay near the boundary
+        # moved by 0.11 ps with the kind of capture before it, through internal nodes that only a switching
+        # clock drives.
+        self.data.to(1 - stored, start)
+        self.clock.to(1 - self.idle, start + INIT_SETUP).to(self.idle, start + INIT_SETUP + PULSE)
+        start += INIT_SETUP + PULSE + side + GAP
+        self.data.to(stored, start)
+        down = start + INIT_SETUP + PULSE
+        self.clock.to(1 - self.idle, start + INIT_SETUP).to(self.idle, down)
+        # The clock rests at its idle level, and the old data level is held, long enough before the measured
+        # edge that neither pushes the output out. A short idle time moved the delay near the boundary by 0.2 ps.
+        earliest_data = down + side + GAP
+        earliest_clock = down + side + HELD
+        if old != stored:
+            self.data.to(old, down + side + GAP)
+            earliest_data = down + 2 * side + 2 * GAP
+            earliest_clock = down + 2 * side + GAP + HELD
+
+        # the measured clock edge and the data edge at the offset, both no earlier than the set-up allows
+        to_clock = crossing_time(bench, self.closing, self.related_slew, 0.0)
+        to_data = crossing_time(bench, capture.edge, self.constrained_slew, 0.0)
+        sign = -1 if capture.kind == "setup" else 1
+        clock = max(earliest_clock, earliest_data + to_data - to_clock - sign * capture.offset)
+        clock_crossing = clock + to_clock
+        data_crossing = clock_crossing + sign * capture.offset
+        data_start = data_crossing - to_data
+        self.clock.to(1 - self.idle, clock, self.related_slew)
+        self.data.to(new, data_start, self.constrained_slew)
+
+        probe = clock + self.window()
+        data_end = data_start + bench.duration(self.constrained_slew)
+        back = max(probe, data_end + GAP)
+        self.clock.to(self.idle, back)
+        end = back + side + GAP
+        watch_from = min(clock, data_start) if arc.storage == "latch" else clock
+        self.slots.append(Slot(capture, clock_crossing, data_crossing, probe, back, watch_from))
+        self.time = end
+        return self.slots[-1]
+
+    def deck(self, title):
+        bench, arc = self.bench, self.arc
+        out = arc.output.lower()
+        sources = [self.clock.source(arc.related.lower()), self.data.source(arc.pin.lower())]
+        for pin, level in arc.side:
+            sources.append(Waveform(bench, level).source(pin.lower()))
+        driven = {arc.related, arc.pin} | {pin for pin, _ in arc.side}
+        for pin in bench.cell.inputs:
+            if pin.name not in driven:
+                raise FlowError(f"{bench.cell.name}: input {pin.name} has no level in the constraint of {arc.pin}")
+        measures = []
+        for number, slot in enumerate(self.slots):
+            before, after = self.output_levels(slot.capture)
+            measures.append(f".meas tran before{number} find v({out}) at={slot.watch_from:.12g}")
+            measures.append(f".meas tran level{number} find v({out}) at={slot.probe:.12g}")
+            if before != after:
+                edge = "rise" if after else "fall"
+                # Timed in the deck from the start of the watch, because ngspice prints a crossing time to six
+                # digits but a difference to more. read() takes off the lead of the clock or data crossing,
+                # so an output that moves before that crossing (a slow edge racing through) gets a negative
+                # delay rather than a failed measure.
+                measures.append(f".meas tran delay{number} trig at={slot.watch_from:.12g} targ v({out}) "
+                                f"val={bench.level('output', edge):.6g} {edge}=last from={slot.watch_from:.12g} "
+                                f"to={slot.probe:.12g}")
+            else:
+                extreme = "min" if before else "max"
+                measures.append(f".meas tran swing{number} {extreme} v({out}) from={slot.watch_from:.12g} "
+                                f"to={slot.end:.12g}")
+        stop = self.time
+        values = bench.values(f"{title} {bench.cell.name} {arc.pin} against {arc.related} "
+                              f"slews {self.constrained_slew:.4g} {self.related_slew:.4g}",
+                              sources, measures, stop, {"output": out, "load": f"{self.load:.6g}"})
+        return spice.render("constraint.sp", values)
+
+
+def settled_at(bench, volts, level):
+    return abs(volts - level * bench.vdd) <= 0.1 * bench.vdd
+
+
+def read(transient, result, what):
+    """{slot number: (switched and stayed, delay or None, swing or None)} from a run's measures."""
+    bench, arc = transient.bench, transient.arc
+    found = {}
+    for number, slot in enumerate(transient.slots):
+        capture = slot.capture
+        before, after = transient.output_levels(capture)
+        volts = result.get(f"before{number}")
+        if not settled_at(bench, volts, before):
+            raise FlowError(f"{what}: {arc.output} was at {volts:.3g} V before capture {number} "
+                            f"({capture.kind} {capture.edge} {capture.offset * 1e12:.3f} ps), not at its "
+                            f"{'high' if before else 'low'} level; see {result.deck}")
+        level = result.get(f"level{number}")
+        if before == after:
+            swing = result.get(f"swing{number}")
+            found[number] = (settled_at(bench, level, after), None, abs(swing - before * bench.vdd))
+            continue
+        stayed = (level > 0.5 * bench.vdd) == bool(after)
+        delay = None
+        name = f"delay{number}"
+        if stayed and not settled_at(bench, level, after) and (name in result.failed or name not in result.values):
+            # Past half-way but still moving at the probe, with the crossing so close to the window's end
+            # that ngspice's measure failed: a near-metastable capture, taken as failed without a push-out.
+            stayed = False
+        elif stayed:
+            start = slot.data if arc.storage == "latch" else slot.clock
+            delay = result.get(name) - (start - slot.watch_from)
+        found[number] = (stayed, delay, None)
+    return found
+
+
+def judge(measured, relaxed, vdd):
+    """The outcome of one capture from (stayed, delay, swing) and the relaxed delay of the same output edge."""
+    stayed, delay, swing = measured
+    if swing is not None:
+        margin = swing / vdd - GLITCH
+        return Outcome(stayed and margin <= 0, margin)
+    if not stayed:
+        return Outcome(False)
+    margin = delay / relaxed - (1 + PUSHOUT)
+    return Outcome(margin <= 0, margin)
+
+
+def relaxed_edge(arc, kind, edge):
+    """The data edge of the relaxed setup capture that makes the same output edge as this capture."""
+    if kind == "hold" and arc.storage != "latch":
+        return opposite(edge)
+    return edge
+
+
+def needs_relaxed(arc, kind):
+    return not (kind == "hold" and arc.storage == "latch")
