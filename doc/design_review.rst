@@ -1,21 +1,25 @@
 Design review
 =============
 
-This table keeps every failing case found in the design of ilex-ageing, with what was done about it and the test
-or run that covers it. Rows 1 to 10 are the findings of the review of the architecture. Later rows are cases found
-while building. A part marked "not built yet" stands in ``signoff/pending`` until it is built, and its row then
-names the test that covers it.
+These tables keep every failing case found in the design of ilex-ageing, with what was done about it and the test
+or run that covers it. The first holds the findings of the review of the architecture, and the second the cases
+found while building. Every row has a short name, which code and documents cite, and a new case is added at the end
+of the second table under a name of its own. A part marked "not built yet" stands in ``signoff/pending`` until it is
+built, and its row then names the test that covers it.
+
+Findings of the architecture review
+-----------------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 36 8 30 22
+   :widths: 14 34 8 26 18
 
-   * - #
+   * - Name
      - Failing case
      - Severity
      - Fix, or reason for none
      - Covered by
-   * - 1
+   * - training-box
      - A training box at each device's 1e-5 and 1 - 1e-5 quantiles puts about 24 of 10^5 draws outside it, so every
        normal and cpe library would stop at propagation.
      - high
@@ -23,7 +27,7 @@ names the test that covers it.
        the range, and the count outside stays as a guard.
      - ``tests/test_shifts.py`` (the box of fixed-seed draws with zero outside, and a draw moved just outside
        that is counted), and ``python -m ilex ageing``, which counts 0 of its draws outside the box.
-   * - 2
+   * - ci-sample-scope
      - The CI sample and CI's checks disagreed: the counter needs ICGx2 and the fresh configuration named corners
        that CI never builds, and the sample cost far more than CI's time.
      - high
@@ -32,7 +36,7 @@ names the test that covers it.
      - ``signoff/sample-fresh.toml`` names exactly the sample that ``make sample`` builds (DFFHQNx1 at tt). The
        measured run times and CI wall time are in the README's budget table. Study configurations are not built
        yet.
-   * - 3
+   * - latch-rule
      - The flip-flop rule gives no meaning to latch setup and hold: a transparent DLLx1 moves Q before the closing
        edge, and hold at the closing edge has no output edge.
      - high
@@ -41,7 +45,7 @@ names the test that covers it.
      - Built behind the flip-flop's search and tested on DLLx1 at one entry:
        ``tests/test_latch.py::test_dllx1_entry`` and ``test_dllx1_sweep_agrees`` (a 0.1 ps sweep of the data edge
        against each bisected value, within 0.2 ps). DHLx2 and the latches' Liberty groups are not built yet.
-   * - 4
+   * - gated-phase-stimulus
      - In a gated phase the ICG's clock keeps running, and a flip-flop with its clock held low has devices with
        f = 0, so Equation 5.35 of the BTI variability thesis gives 0/0.
      - high
@@ -50,13 +54,13 @@ names the test that covers it.
      - Built for DFFHQNx1: ``tests/test_stress.py`` (a held register gives every device a DC level) and
        ``tests/test_occupancy.py`` (duty 0 and 1 exact, a square wave against direct Markov integration, NaN
        rejected). The stress stimulus of ICGx2 stands with its row in ``signoff/pending``.
-   * - 5
+   * - early-late-views
      - One aged library at the upper quantile makes clock-to-Q slow for hold too, so hold slack seems to improve
        with ageing.
      - high
      - Each aged library has a late and an early view, read with ``read_liberty -max`` and ``-min``.
      - Not built yet. An OpenSTA case with hold slack computed from the early view's entries will cover it.
-   * - 6
+   * - bisection-bracket
      - Bisection judged by a measure that fails on half the steps, and a bracket too narrow for neighbouring
        entries that differ by up to 28.9 ps.
      - high
@@ -64,33 +68,33 @@ names the test that covers it.
        doubles up to a fixed count. A bracket that never closes is an error.
      - ``tests/test_constraint.py``: ``test_bracket_doubles_once``, ``test_bracket_that_never_closes``,
        ``test_last_doubling`` and ``test_bisection_against_a_sweep`` (a 0.1 ps sweep at one entry of each table,
-       within 0.2 ps). The sample's 196 searches are run in every CI run, each starting at a value predicted
-       from finished entries (row 26).
-   * - 7
+       within 0.2 ps). The sample's 196 searches are run in every CI run, each starting at a value predicted from
+       finished entries (``fresh-cell-cost``).
+   * - training-sample-count
      - 48 training samples over 28 inputs, with few points where the 0.99865 quantile lies.
      - high
      - Supply and temperature stay at the corner, devices are screened first, training follows the draws'
        marginals with a tail share, and there are at least three samples per coefficient.
-     - Screening, training through the draws' marginals with a tail share and three runs per coefficient,
-       and the Monte Carlo comparison at the unseen entries are built (``python -m ilex surrogate`` and
-       ``python -m ilex montecarlo``). The fit holds the value gate and misses the shift gate (rows 32, 34 and
-       35), and neither step is in CI yet
-       (row 31). The quantile-rank gate is not built yet.
-   * - 8
+     - Screening, training through the draws' marginals with a tail share and three runs per coefficient, and the
+       Monte Carlo comparison at the unseen entries are built (``python -m ilex surrogate`` and
+       ``python -m ilex montecarlo``). The fit holds the value gate and misses the shift gate
+       (``first-fit-residuals``, ``screening-shift-gate`` and ``model-form``), and neither step is in CI yet
+       (``screening-training-cost``). The quantile-rank gate is not built yet.
+   * - study-cpu-hours
      - With 200 Monte Carlo samples per method everywhere the full study needs about 225 CPU-h.
      - medium
      - One run for the mean method, 50 Monte Carlo samples per method (200 only for DFFHQNx1 at tt), one surrogate
        per cell and corner shared by both configurations.
      - Not built yet. The study's run times will be recorded in its report per cell and corner.
-   * - 9
+   * - quantile-rank-runs
      - 50 Monte Carlo samples almost never reach the 0.99865 quantile, and the sampler's 1e-4 check on 10^5 draws
        passes a 5 % error in eta half the time.
      - medium
      - Quantile-rank ngspice runs at the draws nearest each view's rank, and the sampler tested with 10^7 draws.
      - Not built yet. The quantile-rank gate in CI and the sampler tail test will cover it.
-   * - 10
+   * - planted-fault-references
      - A DF swap planted where DF is computed is invisible to a reference that reads the same DF, the eta check
-       crashed through case 4, and the wrong-tail check passed by chance.
+       crashed through the case of ``gated-phase-stimulus``, and the wrong-tail check passed by chance.
      - medium
      - The Markov reference integrates each device's gate waveform, the eta check uses a DC test phase, and the
        wrong-tail check compares each view with its quantile-rank runs at a wide cpe entry.
@@ -98,36 +102,49 @@ names the test that covers it.
        ``signoff/sample-fresh.toml`` must make ``make check-wrapper``, ``make check-charged`` and
        ``make check-duty`` fail on the patched copy (3 of 3 caught at commit 74da43f). The wrong-tail fault is not
        built yet.
-   * - 11
+
+Cases found while building
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 8 26 18
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - delay-timestep-stop
      - Delay runs with a maximum step of exactly 0.5 ps stopped with "timestep too small" at the stop time in 2 of
        49 entries of DFFHQNx1 at tt, and the plain netlist did the same. No stop time we tried between 1.26 and
        1.305 ns passed for one of them.
      - medium
      - The maximum step is 0.4 ps. With 0.49 ps and 1 ps that entry passed at six stop times each. The cause inside
        ngspice is not known, so a run that fails this way is still an error for its entry and never given a value.
-     - The step study now sets the step (1 ps at every slew) and ``abstol = 1e-10`` removed the other
-       "timestep too small" stops we saw (row 24). ``make sample`` runs all 49 delay entries and 196 constraint
+     - The step study now sets the step (1 ps at every slew) and ``abstol = 1e-10`` removed the other "timestep too
+       small" stops we saw (``gate-source-abstol``). ``make sample`` runs all 49 delay entries and 196 constraint
        searches, and the failure record ``build/fresh/CORNER/CELL.failed`` names any entry that fails.
-   * - 12
+   * - stopped-clock-run
      - A delay run whose clock never moves took 102 s in ngspice, where a normal run takes 3 s. Runs have no time
        limit, because every limit is a count.
      - low
      - None. The flow never writes a stopped clock, and such a run still ends and fails on its measures. The test
        of an output that never switches holds D instead.
      - ``tests/test_characterise.py::test_output_that_never_switches``
-   * - 13
+   * - training-entries
      - Training and confirmation both use only the four corners and the centre of each 7 by 7 table. With the
        indices scaled to -1..1, slew squared and load squared are 1 at every corner and 0 at the centre, so a fit
        cannot tell curvature in slew from curvature in load, and the other 44 entries are never checked.
      - high
-     - Training adds the four mid-edge entries. Confirmation also measures entries that training never used,
-       among them entries in the first and last intervals of both axes, under the same gate. This case was
-       reasoned from the plan, not simulated, because the surrogate was not built then.
-     - Training runs at the four corners, the four mid-edges and the centre, and Monte Carlo at (1, 5) and
-       (5, 1) (``surrogate.TRAINING_ENTRIES``, ``UNSEEN_ENTRIES``). The Monte Carlo comparison of
-       ``python -m ilex montecarlo`` with the code of commit f3e5533 measured both entries; its value gate holds
-       and its shift gate misses (rows 32, 34 and 35).
-   * - 14
+     - Training adds the four mid-edge entries. Confirmation also measures entries that training never used, among
+       them entries in the first and last intervals of both axes, under the same gate. This case was reasoned from the
+       architecture, not simulated, because the surrogate was not built then.
+     - Training runs at the four corners, the four mid-edges and the centre, and Monte Carlo at (1, 5) and (5, 1)
+       (``surrogate.TRAINING_ENTRIES``, ``UNSEEN_ENTRIES``). The Monte Carlo comparison of
+       ``python -m ilex montecarlo`` with the code of commit f3e5533 measured both entries; its value gate holds and
+       its shift gate misses (``first-fit-residuals``, ``screening-shift-gate`` and ``model-form``).
+   * - icg-gclk-window
      - ICGx2 setup and hold judged only by GCLK's level at a fixed time after the clock edge. At tt (20 ps
        edges, 2.88 fF, ENA falling before CLK rises) ENA 34.442 ps before CLK's 50 % crossing gives a full
        0.7 V GCLK pulse within the clock-high time, yet GCLK is still below 10 % of VDD 100 ps after the edge,
@@ -139,42 +156,43 @@ names the test that covers it.
        the push-out limit.
      - Not built yet. The rule stands with the ICGx2 row of ``signoff/pending``. The run that showed the case is
        ``python tests/cases/icg_runt.py -34.45 -34.44 0.001`` and ``-36 -34 0.1``.
-   * - 15
+   * - held-value-stress
      - A gated register is aged for one held value, but the counter's bits hold both. With DFFHQNx1's clock
        held low at tt, 16 of its 24 devices change stress state between storing 0 and storing 1 (D held at the
        stored value), among them the output nFET M11 (stressed while QN is low) and the output pFET M23
        (stressed while QN is high). One stress run per gated phase would leave half the bits optimistic.
      - high
-     - In each gated phase, step 3 runs the cell for both held values, the cell is aged for each, and each view
-       takes the worse of the two results per entry.
-     - Built: ``python -m ilex ageing`` runs the gated phase of gated-idle for both held values and ages the cell
-       for each (README, the tables of gated-idle). ``tests/test_stress.py`` checks one held run. The views that
-       take the worse of the two are not built yet. The run that showed the case is
+     - In each gated phase, the stress run simulates the cell for both held values, the cell is aged for each, and
+       each view takes the worse of the two results per entry.
+     - Built: ``python -m ilex ageing`` runs the gated phase of gated-idle for both held values and ages the cell for
+       each (Ageing a cell, section Aged arcs at the reference entry). ``tests/test_stress.py`` checks one held run.
+       The views that take the worse of the two are not built yet. The run that showed the case is
        ``python tests/cases/held_state_stress.py``.
-   * - 16
-     - The unseen-point gate of 5 % or 2 ps on the aged value lets through an error as large as the shift that
-       the study compares. With a 40 ps fresh delay, a 3.0 ps true cpe shift and a surrogate that predicts
-       1.6 ps in the tail, every run passes while the difference between methods is wrong by 1.4 ps. This
-       follows from the plan's own bounds.
+   * - shift-gate
+     - The unseen-point gate of 5 % or 2 ps on the aged value lets through an error as large as the shift that the
+       study compares. With a 40 ps fresh delay, a 3.0 ps true cpe shift and a surrogate that predicts 1.6 ps in the
+       tail, every run passes while the difference between methods is wrong by 1.4 ps. This follows from the gate's
+       own bounds.
      - high
      - The 5 % or 2 ps gate stays. A second gate compares predicted and simulated shift on the quantile-rank
        runs, within 10 % of the simulated shift, with a floor at the measured simulation noise of that entry.
-     - ``ilex/montecarlo.py`` and ``tests/test_montecarlo.py`` (each bound just past, both orders of the worst
-       pick, a doubled and a flipped shift). The noise floor is measured by ``python -m ilex noise-floor``
-       (0.0178 ps for delays and slews, 0.0467 ps for setup and hold with the code of commit 6941682). On the 50 Monte Carlo
-       samples the shift gate misses on every table (row 32). The step is not in CI yet (row 31).
-   * - 17
+     - ``ilex/montecarlo.py`` and ``tests/test_montecarlo.py`` (each bound just past, both orders of the worst pick, a
+       doubled and a flipped shift). The noise floor is measured by ``python -m ilex noise-floor`` (0.0178 ps for
+       delays and slews, 0.0467 ps for setup and hold with the code of commit 6941682). On the 50 Monte Carlo samples
+       the shift gate misses on every table (``first-fit-residuals``). The step is not in CI yet
+       (``screening-training-cost``).
+   * - constraint-search-budget
      - The CI budget left out the setup and hold searches in training and confirmation. At 4 constraint tables
        times 5 entries times 11 steps of 0.37 s, plus 5 delay runs of 3.78 s, one training sample takes about
        100 s, not 20 s, so 85 screening and training samples take about 142 CPU-min against 30.
      - medium
-     - Each aged search starts at the fresh constraint and interpolates on push-out, at about three runs per
-       entry (about 41 s a sample at 5 entries, 74 s at the 9 entries of row 13). The budget is recomputed
+     - Each aged search starts at the fresh constraint and interpolates on push-out, at about three runs per entry
+       (about 41 s a sample at 5 entries, 74 s at the 9 entries of ``training-entries``). The budget is recomputed
        with constraints included, and the CI sample counts are set from it before training is built.
-     - The fresh search is built. Its measured cost per capture, transient and entry is in the README's budget
-       table (row 26 has how it was brought within its row). The aged search is built (row 28), and training
-       costs far more than this row's estimate (row 31).
-   * - 18
+     - The fresh search is built. Its measured cost per capture, transient and entry is in the README's budget table
+       (``fresh-cell-cost`` has how it was brought within its row). The aged search is built (``aged-search``), and
+       training costs far more than this row's estimate (``screening-training-cost``).
+   * - interpolated-crossing
      - The shift gate on setup and hold. An aged setup 0.6 ps above fresh gets 0.06 ps of allowed error, but
        searches that stop at 0.1 ps can be 0.1 ps off with an exact surrogate, and a noise floor from halving the
        step is zero when both searches land in the same 0.1 ps cell (finding 11 of the second review).
@@ -182,9 +200,9 @@ names the test that covers it.
      - A search's value is the push-out crossing interpolated inside its last bracket, held to a 0.01 ps search
        within 0.02 ps at one entry. The noise floor is one figure per class of table.
      - ``tests/test_constraint.py::test_crossing_against_a_finer_search`` and, for the aged search,
-       ``tests/test_aged.py::test_aged_search_against_a_finer_search``. The shift gate and its noise floor are
-       built (row 16).
-   * - 19
+       ``tests/test_aged.py::test_aged_search_against_a_finer_search``. The shift gate and its noise floor are built
+       (``shift-gate``).
+   * - step-rule
      - The step rule against the budget's rates. At the 5 ps slew a 2 ps step moved the output slew by 0.13 ps
        (0.7 %), and a constraint compared by two 0.1 ps searches passes or fails by chance (finding 12).
      - medium
@@ -192,22 +210,22 @@ names the test that covers it.
        interpolated crossing.
      - ``python -m ilex step-study``, whose run and choice are recorded in ``configs/ci.toml``, and
        ``tests/test_stepstudy.py`` for the bounds and the pick.
-   * - 20
+   * - ci-cpu-budget
      - The CI budget, recounted with four transients per entry and both held values in Monte Carlo, came to 138 to
        210 CPU-min against the 60 min limit (finding 13).
      - medium
      - One draw at one entry per training run, Monte Carlo at two unseen entries split over the held values,
        screening at two entries, and CI prints its ngspice CPU-minutes.
-     - ``.ci/run`` prints the ngspice CPU-minutes of every run of ours (the ledger of ``ILEX_CPU_LEDGER``), and
-       the README's budget table has the measured figures. Screening, training and Monte Carlo are built and
-       measured outside CI, and are far over their rows (row 31).
-   * - 21
+     - ``.ci/run`` prints the ngspice CPU-minutes of every run of ours (the ledger of ``ILEX_CPU_LEDGER``), and the
+       README's budget table has the measured figures. Screening, training and Monte Carlo are built and measured
+       outside CI, and are far over their rows (``screening-training-cost``).
+   * - wrong-tail-fault
      - The planted wrong-tail fault. Quantile-rank draws taken at each view's own rank send a wrong view's runs to
        the same wrong tail, so ngspice agrees and the fault passes (finding 14).
      - medium
      - The draws are picked from the configuration's q and 1 - q by a sort that shares no code with the views.
      - Not built yet. It stands as ``ilex:fault:quantile-wrong-tail`` in ``signoff/pending``.
-   * - 22
+   * - capture-history
      - A capture's clock-to-output near the setup boundary depended on the captures before it in the same
        transient. In a scratch run of the probe below on the slot timing of that time (not committed), six
        setup-fall captures at 0.46 ps gave 59.94 ps behind captures of their own kind and 60.05 ps behind
@@ -221,7 +239,7 @@ names the test that covers it.
      - ``python tests/cases/capture_history.py 2`` at commit 6a739c7, and
        ``tests/test_constraint.py::test_bisection_against_a_sweep``, whose sweep puts the captures of one table
        in an order that the search never uses.
-   * - 23
+   * - pwl-time-digits
      - PWL corners and measure times were written with six significant digits, so past 10 ns every corner was
        rounded to 0.1 ps, the search's own resolution, and runs longer than about 15 ns stopped with "timestep
        too small" at a clock corner.
@@ -229,18 +247,18 @@ names the test that covers it.
      - Times are written with twelve digits.
      - ``tests/test_constraint.py::test_deck_places_the_offsets`` (offsets in a transient past 10 ns within
        0.001 ps).
-   * - 24
+   * - gate-source-abstol
      - A 0.1 ps reference search of the step study stopped with "timestep too small; trouble with node
        xdut.vbti_m23#branch" near the setup boundary at the 320 ps slew. The branch is a wrapper's gate source,
        whose current is gate leakage of a few pA, so ngspice's default current tolerance of 1 pA held the step
        down.
      - medium
-     - ``abstol = 1e-10`` in the configuration. The kept deck, rerun outside the flow with that option, ran to
-       its end in about half the time, and the probe of row 22 gives the same delays to 0.001 ps in 5.0 and 13.1
-       CPU-s against 8.7 and 21.1 CPU-s at the default.
+     - ``abstol = 1e-10`` in the configuration. The kept deck, rerun outside the flow with that option, ran to its end
+       in about half the time, and the probe of ``capture-history`` gives the same delays to 0.001 ps in 5.0 and
+       13.1 CPU-s against 8.7 and 21.1 CPU-s at the default.
      - ``python tests/cases/capture_history.py 2 1e-12`` against ``... 2 1e-10`` at commit 6a739c7, and the step
        study's reference runs, which now end.
-   * - 25
+   * - slot-timing
      - Setup and hold depend on the timing of the capture slot itself. At constrained and related slew 40 ps, a
        clock rest of 100, 150, 250, 400 and 800 ps before the measured edge gave setup rise 9.232, 9.302, 9.386,
        9.463 and 9.571 ps and hold rise -4.594, -4.681, -4.784, -4.881 and -5.026 ps, and an initialising pulse
@@ -254,27 +272,26 @@ names the test that covers it.
        The node inside the cell that keeps this memory was not looked for.
      - ``python tests/cases/slot_timing.py HELD=100,150,250,400,800 PULSE=45,60,80,120`` and
        ``... INIT_SETUP=50,30 GAP=40,15 SETTLE=150,60`` at commit 7490756.
-   * - 26
+   * - fresh-cell-cost
      - The fresh DFFHQNx1 at tt took 54.5 ngspice CPU-min against the architecture's 20. The step study held
        1 ps at every slew where the budget assumed 2 ps, a capture spanned about 0.8 ns, and a search from its
        neighbours' values plus and minus 2 ps took 9.9 captures.
      - high
-     - Each search starts at a value extrapolated from finished entries: the plane through the finished square
-       off the centre's row and column (plus and minus 0.15 ps), the parabola through three entries on them
-       (0.35 ps), the centre's value next to it (1 ps). The half-widths were set by replaying the bisection
-       on the committed tables of the sample before this change, outside the repository. The step study
-       judges captures by the constraints alone, which hold at 1.5 ps at the smallest and largest slew and at
-       3 ps at the middle one, and a slew between two studied ones takes the lesser step. The slot was
-       shortened as row 25 allows.
+     - Each search starts at a value extrapolated from finished entries: a plane through the finished square off the
+       centre's row and column (plus and minus 0.15 ps), the parabola through three entries on them (0.35 ps), the
+       centre's value next to it (1 ps). The half-widths were set by replaying the bisection on the committed tables
+       of the sample before this change, outside the repository. The step study judges captures by the constraints
+       alone, which hold at 1.5 ps at the smallest and largest slew and at 3 ps at the middle one, and a slew between
+       two studied ones takes the lesser step. The slot was shortened as ``slot-timing`` allows.
      - ``make sample`` at commit 7490756: 16.3 ngspice CPU-min, 1194 captures for 196 searches. The
        predictions by ``tests/test_constraint.py::test_prediction_*`` and ``tests/test_fresh.py``, the step rule
        by ``tests/test_characterise.py::test_max_step_between_unequal_neighbours``.
-   * - 27
+   * - duty-abstraction
      - The closed form of the thesis sees a switching gate as two levels and a duty factor, and misses its edges.
-       Under the asymmetric test workload (1 GHz, 20 % clock duty, 25 ps edges) it put the aged CLK to QN 0.242
-       and 0.292 ps below a reference chain that integrates the Markov equation over the gate waveforms, that is
-       5.2 % and 11.5 % of the chain's ageing (rise, fall). With that chain as its reference, the duty check's
-       first bound of 10 % failed on the fall edge with the model as specified.
+       Under the asymmetric test workload (1 GHz, 20 % clock duty, 25 ps edges) it put the aged CLK to QN 0.242 and
+       0.292 ps below a reference chain that integrates the Markov equation over the gate waveforms, that is 5.2 % and
+       11.5 % of the chain's ageing (rise, fall). With that chain as its reference, the duty check's first bound of
+       10 % failed on the fall edge with the model as the thesis gives it.
      - medium
      - The check and the abstraction's error are split. The check compares the closed form with the reference
        chain over a square wave that it derives from each device's gate waveform, from the waveform's own VDD/2
@@ -293,7 +310,7 @@ names the test that covers it.
        started high and started low, a bias that only touches VDD/2 and one just past it, and garbled waveforms,
        and ``test_duty_check_on_the_asymmetric_workload`` in ngspice), and ``make check-duty`` on both workloads,
        which must fail on a copy with ``tests/faults/df_swapped.patch`` applied.
-   * - 28
+   * - aged-search
      - The aged search as first planned, from the fresh value plus and minus 2 ps bisected to 0.1 ps, took 4 to 7
        transients at the centre entry under the mean shifts, and a 0.5 ps bisection with a linear crossing
        missed the 0.1 ps search by up to 0.070 ps against the 0.02 ps allowed.
@@ -304,11 +321,11 @@ names the test that covers it.
        starts with a pair 0.25 ps either side of a predicted value. On the fresh centre entry's measured margin
        curves, replayed outside the repository with the search of commit 29c98af, that start took 2.5
        transients a table with predictions within 1 ps, against 2.9 for a pair at 0.05 ps and 3.2 at 0.5 ps.
-     - ``tests/test_crossing.py`` (curved push-out, a far crossing, a failing end without push-out, the round
-       limit just reached and just past) and ``tests/test_aged.py::test_aged_search_against_a_finer_search``
-       (within 0.002 ps of a 0.01 ps search on all four tables at the centre entry, 4 transients from the fresh
-       values). The average of at most four transients per entry is not met in training (row 31).
-   * - 29
+     - ``tests/test_crossing.py`` (curved push-out, a far crossing, a failing end without push-out, the round limit
+       just reached and just past) and ``tests/test_aged.py::test_aged_search_against_a_finer_search`` (within
+       0.002 ps of a 0.01 ps search on all four tables at the centre entry, 4 transients from the fresh values). The
+       average of at most four transients per entry is not met in training (``screening-training-cost``).
+   * - slow-edge-captures
      - At the largest slews one device alone at its largest draw moves a setup or hold by tens of ps (M0, the
        clock input nFET, at 84 mV: hold rise +42.5 ps at 320 and 320 ps; M14, the data input pFET, at 133 mV:
        hold fall -82.6 ps), because the switching point of an input stage moves against a slow edge. Two
@@ -326,7 +343,7 @@ names the test that covers it.
      - ``tests/test_constraint.py::test_read_an_output_ahead_of_the_clock_crossing``,
        ``test_read_an_output_still_moving_without_a_crossing`` and ``..._with_a_crossing``; the screening run
        of ``python -m ilex screening`` with the code of commit 6941682 ran all 25 runs.
-   * - 30
+   * - geometric-grid
      - The surrogate as first built took each entry's position on the 0..6 grid as its index. The grids are
        geometric (5 to 320 ps, 0.72 to 46 fF), and a moved switching point shifts a constraint in proportion to
        the slew, so a model linear in the position could not follow a sensitivity that changes 6 times from
@@ -335,19 +352,19 @@ names the test that covers it.
      - The model sees the index values, scaled linearly so that each axis's ends are -1 and 1
        (``surrogate.on_axis``). Positions are kept only where no axis is given.
      - ``tests/test_surrogate.py``
-   * - 31
+   * - screening-training-cost
      - Screening and training cost far more than their rows. Screening took 25.0 ngspice CPU-min against 8
        (25 runs at two entries, 60 s a run) and training 64.2 CPU-min against 24 (108 runs, 35.7 s a run,
        5.6 setup and hold transients per entry). A run costs 16.6 s at the centre and up to 54 s at
        (0, 6), where a slow related edge makes every capture long and the screening's guess of the shift is
        furthest off. With Monte Carlo on top, CI would need well over the 90 CPU-min of the architecture.
      - high
-     - Not fixed. Screening, training and Monte Carlo run as their own steps and are not part of CI. The cost
-       stands in ``signoff/pending`` with these figures. The fit also misses (row 32).
+     - Not fixed. Screening, training and Monte Carlo run as their own steps and are not part of CI. The cost stands
+       in ``signoff/pending`` with these figures. The fit also misses (``first-fit-residuals``).
      - ``python -m ilex screening`` and ``python -m ilex training`` with the code of commit 6941682, and
        ``python -m ilex montecarlo`` at commit f1df09d (their records carry the counts and seconds, and the
        README's budget table has them).
-   * - 32
+   * - first-fit-residuals
      - The first fit of the surrogate (per table, dv, dv x, dv y and dv squared of each active device, x and
        y, least squares) left residuals on its own runs of up to 11.4 ps on cell_rise, 16.3 ps on
        rise_transition and 2.0 to 3.9 ps on setup and hold. About a third to a half of the training runs are
@@ -355,13 +372,14 @@ names the test that covers it.
        because they are active for another, and the 5 % share is taken against the largest change of the
        table, which is at the (6, 6) corner, so devices that matter at small slews and loads are left out.
      - high
-     - The form changed (row 35), after which the value gate holds on seed 60 and the shift gate still misses
-       on every table. The worst errors are in the README, and each table's model stands in
-       ``signoff/pending`` by name with them. No aged table is written from the surrogate.
+     - The form changed (``model-form``), after which the value gate holds on seed 60 and the shift gate still misses
+       on every table. The worst errors are in Aged runs and the surrogate, section Confirmation and its gates, and
+       each table's model stands in ``signoff/pending`` by name with them. No aged table is written from the
+       surrogate.
      - ``python -m ilex fit`` on those training runs (``largest_residual_ps`` of
-       ``results/surrogate/tt/DFFHQNx1_ASAP7_75t_R.json``), ``python -m ilex montecarlo`` at commit f1df09d,
-       and the probes of other feature sets named in the README.
-   * - 33
+       ``results/surrogate/tt/DFFHQNx1_ASAP7_75t_R.json``), ``python -m ilex montecarlo`` at commit f1df09d, and the
+       probes of other feature sets in Aged runs and the surrogate, section Earlier forms of the model.
+   * - aged-run-batches
      - The architecture's aged run is one deck in one ngspice process. A setup and hold search chooses each
        transient's offsets from the last one's margins, so its transients cannot be written into one deck in
        advance.
@@ -370,7 +388,7 @@ names the test that covers it.
        its four constraint tables share each transient of the search. Each transient is a separate ngspice
        batch process.
      - ``ilex/ageing/aged.py``
-   * - 34
+   * - screening-shift-gate
      - The shift gate against screening. A device held at its mean for a table still varies in every Monte Carlo
        sample, and its part of the shift is not in the surrogate. Taking each device's screened change as
        linear in its shift, the devices inactive for a table move it by 0.04 to 0.79 ps RMS over the 50 Monte
@@ -384,7 +402,7 @@ names the test that covers it.
        Monte Carlo shift vectors, not a simulation.
      - ``python -m ilex screening`` with the code of commit 6941682 and ``python -m ilex montecarlo`` at commit
        f1df09d, whose records the calculation read.
-   * - 35
+   * - model-form
      - The first form of the surrogate (dv, dv x, dv y and dv squared per device, x and y) did worse between
        training entries than on them. Fitted with one of the five inner training entries left out, its worst
        table had an RMS error of 2.90 ps there, and 28 left-out runs were past the value gate. Its dv squared
@@ -399,7 +417,7 @@ names the test that covers it.
      - ``tests/test_surrogate.py`` for the features, and ``python -m ilex montecarlo`` with seed 60 for the
        confirmation. The comparison of forms was run outside the repository on the stored runs of
        ``python -m ilex training`` with the code of commit 6941682.
-   * - 36
+   * - cpu-ledger-speed
      - The test of the CPU ledger asserted that ngspice's own analysis time was above 0.5 s. On an 8-core machine
        it was 0.40 to 0.47 s, so ``make test`` failed on a clean clone with nothing wrong in the code. The test
        had set a figure of the machine's speed as a limit.
@@ -411,7 +429,7 @@ names the test that covers it.
        two figures agree only while the run has a core to itself, as it has in CI, where the tests run one at
        a time.
      - ``tests/test_characterise.py::test_cpu_time_against_ngspice_own_figure``
-   * - 37
+   * - unknown-corner-cell
      - A corner given on the command line without a table in the configuration (``--corner sf``) ended in a
        Python traceback, and a cell without a description gave one message whether or not the kit has it.
      - low
@@ -421,7 +439,7 @@ names the test that covers it.
        description too.
      - ``tests/test_cli.py`` (an unknown corner for three steps, both kinds of unknown cell, nothing written)
        and ``tests/test_config.py``.
-   * - 38
+   * - missing-ngspice
      - With ngspice missing from PATH the fresh step failed every one of its 104 runs and entries, wrote the same
        message 104 times to the ``.failed`` file without naming ngspice in its summary, and deleted the last good
        library while keeping its ``.json``.
@@ -432,7 +450,7 @@ names the test that covers it.
        leaves the library and record of the last good run as they were, and only the ``.failed`` file is new.
      - ``tests/test_cli.py`` (ngspice missing, OSDI file and model card missing, a failed rebuild by a stand-in
        for ngspice whose every run fails, and the temporary files of a write that fails part way)
-   * - 39
+   * - step-progress
      - The fresh step ran 69 s and the ageing step 27 s without printing anything, and ``--help`` did not say
        what a step does.
      - low

@@ -1,0 +1,88 @@
+Characterising a cell
+=====================
+
+Netlist and wrapper
+-------------------
+
+The kit's ``.sp`` holds each cell with its Calibre parasitic children. ``kit.py`` pulls out the cell and its children,
+joins continuation lines, drops the ``$`` annotations, and turns each ``M`` device into an OSDI ``N`` instance without
+``W`` (the fin count sets the width). The wrapper puts ``Vbti_k g gk dc {sign*dvth_k}`` in series with every gate,
+with sign +1 for an nFET (the gate it sees is lowered) and -1 for a pFET (raised), so a positive shift slows both. The
+shifts are parameters of the wrapped subcircuit, zero by default, and a deck sets them on the instance line.
+
+Decks and measures
+------------------
+
+Deck templates are plain ngspice decks in ``ilex/decks/`` with ``@name@`` placeholders. They start from the opening
+they share in ``ilex/decks/bench.sp`` (title line, includes, temperature, options, supplies and the cell's instance).
+A delay run of a clocked arc stores one level with an initialising clock edge (the flip-flop has no easy operating
+point, so every transient starts with ``uic``), then gives two measured clock edges with the table's input slew, the
+first making the output rise and the second making it fall. Measured edges follow the header's normalized driver
+waveform scaled to the slew. Edges that only set a state are straight ramps of the side slew (20 ps), because each of
+the driver waveform's seventeen corners is a breakpoint at which ngspice restarts its step. Delay is measured at the
+header's delay thresholds and slew between its slew thresholds, divided by ``slew_derate_from_library``. An output
+that does not reach within 10 % of its new rail, or a failed measure, is an error for that entry, and a cell with any
+failed entry is left out of the written library. Pin capacitance is the charge the driver delivers over one edge
+divided by the swing, in every listed side state (the output holds still in each), and the greatest is written. Runs
+go through one process pool with one folder a worker, ``set num_threads=1`` and fixed counts.
+
+Maximum step
+------------
+
+The maximum transient step depends on the slews of the run's measured edges. ``configs/ci.toml`` lists a step for the
+smallest, middle and largest slew of the delay grid, chosen by ``python -m ilex step-study`` (its figures are in the
+README, section Results): ``max_step_ps`` for delay, slew and capacitance runs, held to the delays and slews, and
+``constraint_max_step_ps`` for the captures of setup and hold searches, held to the constraints. An edge at a listed
+slew takes its step, one between two listed slews the lesser of their two, and one beyond the list the step of its
+end. A run takes the least step over its measured edges.
+
+Setup and hold
+--------------
+
+Setup and hold of D against CLK are found by bisection on the data edge, on the header's 7 by 7 constraint grid
+(constrained pin slew by related pin slew), with the output loaded by the delay grid's smallest load. Offsets carry
+Liberty's sign, so a larger setup or hold is always the easier one. Each step is a capture: two clock pulses store
+first the other value and then the one that makes the output switch (so that every capture has the same history,
+design review ``capture-history``), the data pin takes its old level, the clock rests for 150 ps, and the measured
+clock edge comes with the data edge at the offset. The output level at a fixed time after the clock edge decides
+whether the capture took, a measure that cannot fail. Only where it took is the clock-to-output delay measured, from
+the clock edge's crossing to the output's last crossing inside the window. A flip-flop step passes when the output
+takes the value with a delay at most 10 % above that of a relaxed capture, whose data edge ends long before the clock
+edge. For hold the old value must be captured by the same rule.
+
+The four tables of one entry are searched together, and each round of the searches is one transient that holds one
+capture for every offset still wanted, each in its own slot. A search starts from a value predicted from entries
+already found. Off the centre's row and column it is a plane through the other three entries of the square that the
+entry completes, with a bracket of plus and minus 0.15 ps. On them it is the parabola through the three entries before
+it on that line (plus and minus 0.35 ps), and next to the centre it is the centre's value (plus and minus 1 ps). The
+centre itself starts at 0 plus and minus 2 ps. Both ends are simulated first, and while they agree the bracket doubles
+outward, up to 6 times. It is then halved until it is at most 0.1 ps wide, and up to 4 more times while its failing
+end has no measured push-out. The value written is the offset where the push-out crosses 10 %, interpolated linearly
+inside the last bracket, so that the aged searches to come are not rounded to the step. A bracket that never closes is
+an error for that entry. Entries run in waves outward from the centre of the grid. Each starts once the entries it is
+predicted from are done, so the values do not depend on which worker finished first.
+
+The values depend on the slot's own timing. They move by about 0.1 ps for each doubling of the initialising clock
+pulse (60 ps) or of the clock's rest before the measured edge (150 ps), and neither had settled at the longest value
+tried, 120 ps of pulse and 800 ps of rest (design review ``slot-timing``). Both are part of the definition of every
+value, fresh and aged, and are the same in every run.
+
+Setup fall sits where the push-out rises slowly with the offset, so a small change in a capture's delay moves it most.
+Before every capture was given the same history (design review ``capture-history``) it moved by more than the 0.1 ps
+resolution between runs.
+
+A latch is searched through the same code. Its transparent phase is the clock's idle level, the push-out is timed from
+the data edge against the transparent D to Q delay, a setup step passes only if Q still holds the new value after the
+closing edge, and a hold step passes while Q's swing away from the held level stays under 10 % of VDD. The latch rule
+is tested on DLLx1 at one entry. No latch is in the written library yet.
+
+Cost of the fresh cell
+----------------------
+
+The fresh cell was at 54.5 CPU-min at commit 22384cb (design review ``fresh-cell-cost``). Three changes brought it
+within the architecture's budget of 20 CPU-min. A search now starts at a value extrapolated from finished entries and
+takes 5.6 captures on average in ``make sample`` at commit 7490756 (the constraint captures of the README's budget
+table, less the 98 relaxed captures, over 196 tables) where it took 9.9. Captures take the step that the constraints
+hold rather than the one that delays need (both are in the README's results table, from the step study). The slot lost
+the parts that do not move the values (design review ``slot-timing``), so a setup capture at 40 ps slews spans 0.56 ns
+where it spanned 0.74 ns.
