@@ -459,3 +459,17 @@ Cases found while building
        description, and its help shows the default configuration.
      - ``tests/test_cli.py`` (progress once per wave and at the last run, the pool's progress lines, a step's
        help)
+   * - package-structure
+     - The ageing modules, the checks and Monte Carlo reached into the fresh step 29 times for bench and netlist
+       building, ``surrogate.py`` imported two input checks back up from the ageing kinetics, and one module of
+       620 lines held the search state, the capture deck, its reading, the entry runs and the prediction. Every
+       new cell and method would have grown the same knots.
+     - medium
+     - Bench and netlist building live in ``ilex/characterise/bench.py``, the search in ``search.py`` and the
+       capture deck and its reading in ``capture.py``, with ``constraint.py`` keeping the runs of one entry. The
+       input checks are one module below every user (``ilex/inputs.py``), and the four deck templates start from
+       one common opening. Behaviour is unchanged: the rendered decks were compared before and after the change
+       and are identical, and the sample's Liberty rebuilds byte for byte in CI.
+     - ``tests/test_structure.py`` (no import circle, the modules below the steps import no step, and nothing
+       of the ageing path imports the fresh step), ``tests/test_spice.py`` (the common opening of every deck),
+       ``tests/test_inputs.py``, and signoff's ``[[rebuilt]]`` in ``bash .ci/run``.
