@@ -88,7 +88,7 @@ Measured on this machine (8 cores). Every budget is a count of runs times a meas
 | constraint transient (one round of an entry's searches) | 265 | 3.25 s each | same run |
 | constraint entry (four tables and two relaxed captures, about 24 captures) | 49 | 17.6 s each, 861 s in all | same run |
 | fresh DFFHQNx1 at tt, all tables | 49 + 6 runs and 49 entries | 16.3 CPU-min against the architecture's 20, in 174 s wall | same run |
-| tests (`make test`) | 746 tests | 342 s wall | `bash .ci/run` on a clean clone of commit fa687bd, with a run of `python -m ilex check-duty` sharing the machine for its first two minutes (704 tests and 239 s at 5cae8d9) |
+| tests (`make test`) | 843 tests | 331 s wall | `bash .ci/run` on a clean clone of commit ae7831c (834 tests and 293 s at 04f4fc6, 746 and 328 s at 5bb4a7e) |
 | ageing step, both configurations: 5 stress runs, a fresh and 3 aged reference entries | 43 ngspice runs | 1.99 CPU-min | `python -m ilex ageing` at commit b93437e |
 | step study (not in CI) | 87 candidate runs and 12 reference searches | 37 CPU-min | `python -m ilex step-study` at commit 7490756 |
 | screening (not in CI) | 25 aged runs at 2 entries, 253 setup and hold transients, 1496 captures | 60.0 s a run, 25.0 CPU-min against the architecture's 8 | `python -m ilex screening` with the code of commit 6941682 (8 workers) |
@@ -96,9 +96,9 @@ Measured on this machine (8 cores). Every budget is a count of runs times a meas
 | Monte Carlo (not in CI) | 50 aged runs at 2 entries, 364 transients, 2618 captures | 56.3 s a run, 46.9 CPU-min against 18 | `python -m ilex montecarlo` with the code of commit f3e5533 (43.3 CPU-min and 403 transients at f1df09d) |
 | noise floor (not in CI) | 44 aged runs at both steps and 22 pairs of 0.01 ps searches | 43.5 CPU-min | `python -m ilex noise-floor` with the code of commit 6941682 |
 | duty check, both test workloads (`make check-duty`) | 2 stress runs and 8 delay runs | 56.7 CPU-s. CI runs it once patched, for the DF-swap fault, and the asymmetric workload alone in `tests/test_checks.py` | `python -m ilex check-duty` at commit fa687bd, with the ledger |
-| CI on a clean clone, with an empty HOME | venv, 746 tests, sample with its ageing step, signoff with three faults; 465 ngspice runs | 28.2 CPU-min, 1024 s wall, the tests 328 s of it (30.8 CPU-min and 1144 s at fa687bd, with a check-duty run sharing the machine at first; 28.4 CPU-min and 817 s at d43f77e) | `bash .ci/run` on a clean clone of commit 5bb4a7e |
+| CI on a clean clone, with an empty HOME | venv, 843 tests, sample with its ageing step, signoff with three faults; 465 ngspice runs | 32.0 CPU-min, 1161 s wall (28.6 CPU-min and 996 s at 04f4fc6; 28.2 CPU-min and 1024 s at 5bb4a7e; 30.8 CPU-min and 1144 s at fa687bd, with a check-duty run sharing the machine at first) | `bash .ci/run` on a clean clone of commit ae7831c |
 
-CI has not been run on a 2-core machine. Its 23.0 to 30.8 CPU-min of ngspice would take about 12 to 16 min of two cores, inside CI's limit of 60 min and the architecture's 90 CPU-min of ngspice work for CI. Screening, training and Monte Carlo are not in CI. With them, at the figures above, CI's ngspice work would be about 165 CPU-min.
+CI has not been run on a 2-core machine. Its 23.0 to 32.0 CPU-min of ngspice would take about 12 to 16 min of two cores, inside CI's limit of 60 min and the architecture's 90 CPU-min of ngspice work for CI. Screening, training and Monte Carlo are not in CI. With them, at the figures above, CI's ngspice work would be about 165 CPU-min.
 
 The fresh cell was brought within the architecture's budget of 20 CPU-min by three changes, which [Characterising a cell](doc/characterisation.rst) describes under Cost of the fresh cell.
 
