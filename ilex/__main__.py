@@ -6,8 +6,8 @@ import re
 import sys
 
 from . import FlowError, cells as descriptions, config as flowconfig
-from . import checks, kit, montecarlo, spice
-from .ageing import configuration, mean, noisefloor, training
+from . import checks, kit, montecarlo, pending, spice
+from .ageing import configuration, direct, fitting, mean, noisefloor, recheck, training
 from .characterise import bench as benches, fresh, stepstudy
 
 DEFAULT_CONFIG = "configs/ci.toml"
@@ -34,18 +34,24 @@ STEPS = {
                    "Writes build/step-study/CELL-CORNER.json.", True),
     "ageing": ("Stress, occupancy and the mean method's aged arcs at one reference entry for every ageing "
                "configuration. Writes build/ageing/CORNER/CELL.json, .md and the draws.", True),
+    "pending": ("Check that every row of signoff/pending is an unbuilt part, a written model's miss or a fault "
+                "of signoff, and that none says a written model's accuracy check is not run in CI.", False),
     "calibration": ("Print the mean shift of each ageing configuration after ten years of DC at 0.7 V and "
                     "125 C.", False),
-    "screening": ("Run each device alone at its largest draw and print the active devices per table. Writes "
-                  "build/surrogate/CORNER/CELL-screening.json.", True),
-    "training": ("Run the training draws and fit the surrogate. Writes CELL-runs.json and CELL.json under "
-                 "build/surrogate/CORNER.", True),
-    "fit": ("Fit the surrogate again from the stored training runs, without ngspice.", False),
-    "surrogate": ("Screening, training and the fit in one step.", True),
+    "training": ("Make the training record: check draws at every entry but the unseen ones, then designed and "
+                 "sampled runs at the modelled entries. Writes the record named by [surrogate] record.", True),
+    "fit": ("Check the training record against the current ageing configurations, kit files and draws, and fit "
+            "the surrogate from it. Writes build/surrogate/CORNER/CELL.json.", False),
+    "recheck": ("Simulate a fixed handful of the training record's runs again and compare them with the record "
+                "within the noise floor.", True),
     "noise-floor": ("Measure the noise floor of the shift gate at the training and unseen entries. Writes "
                     "results/noise-floor/CELL-CORNER.txt.", True),
-    "montecarlo": ("Monte Carlo runs at the unseen entries against the surrogate, with both gates. Writes "
-                   "build/montecarlo/CORNER/CELL.json and .txt and exits 1 on a miss.", True),
+    "montecarlo": ("Monte Carlo runs at the configured unseen entries against the surrogate, with the value gate "
+                   "on every value. Writes build/montecarlo/CORNER/CELL.json, .txt and .png and exits 1 on a "
+                   "miss.", True),
+    "direct": ("Simulate the mean method's shift vectors at every entry of the configured tables against the "
+               "surrogate, with the value gate. Writes build/direct/CORNER/CELL.json and .txt and exits 1 on a "
+               "miss.", True),
 }
 
 
@@ -94,6 +100,10 @@ def known_cells(config, given):
 def run_step(args, config, corners, cells, ageing):
     """The step over every cell and corner; returns the lines of what failed."""
     failures = []
+    if args.step == "pending":
+        found = pending.check_file("signoff/pending")
+        print(f"signoff/pending: {len(found)} rows of the project's own, each of a known kind", flush=True)
+        return failures
     if args.step == "calibration":
         for path in ageing:
             found = configuration.load(path)
@@ -126,7 +136,7 @@ def run_step(args, config, corners, cells, ageing):
                 for line in figures:
                     print(line, flush=True)
             continue
-        if args.step in ("noise-floor", "montecarlo"):
+        if args.step in ("noise-floor", "montecarlo", "direct", "recheck"):
             for corner in corners:
                 if args.step == "noise-floor":
                     settings = config["montecarlo"]
@@ -137,24 +147,27 @@ def run_step(args, config, corners, cells, ageing):
                                      f"the mean shifts of {name}, held 0")
                     print(f"noise floor {cell} {corner}: delays and slews {floors['delay']:.4f} ps, setup and "
                           f"hold {floors['constraint']:.4f} ps ({path})", flush=True)
-                    continue
-                path, missed = montecarlo.confirm(config, corner, cell)
-                print(montecarlo.summary(json.loads(path.read_text())), flush=True)
-                failures += [f"{cell} {corner} {item.run} {item.table} {item.entry}" for item in missed]
+                elif args.step == "recheck":
+                    for item in recheck.run(config, corner, cell):
+                        print(item.line(), flush=True)
+                        if not item.passed:
+                            failures.append(item.line())
+                else:
+                    step = montecarlo if args.step == "montecarlo" else direct
+                    path, missed = step.confirm(config, corner, cell) if step is montecarlo else \
+                        step.run(config, corner, cell)
+                    print(step.summary(json.loads(path.read_text())), flush=True)
+                    failures += [f"{cell} {corner} {item.run} {item.table} {item.entry}" for item in missed]
             continue
         steps = {"ageing": lambda corner: mean.characterise(config, ageing, corner, cell),
-                 "surrogate": lambda corner: training.characterise(config, corner, cell),
-                 "screening": lambda corner: training.screen(config, corner, cell),
-                 "training": lambda corner: training.train(config, corner, cell),
-                 "fit": lambda corner: training.fit(config, corner, cell),
+                 "training": lambda corner: training.train(config, corner, cell, ageing),
+                 "fit": lambda corner: fitting.fit(config, corner, cell, ageing),
                  "step-study": lambda corner: stepstudy.study(config, corner, cell)[1],
                  "fresh": lambda corner: fresh.characterise(config, corner, cell)}
         for corner in corners:
             try:
                 path = steps[args.step](corner)
                 print(f"{args.step} {cell} {corner}: {path}", flush=True)
-                if args.step == "screening":
-                    print("\n".join(training.active_lines(path)), flush=True)
             except FlowError as error:
                 failures.append(str(error))
                 print(f"error: {error}", file=sys.stderr, flush=True)

@@ -7,12 +7,16 @@ from . import FlowError, cells
 from .inputs import is_number, is_whole
 
 KEYS = {
-    "": {"name", "cells", "corners", "build", "ageing", "kit", "corner", "simulation", "surrogate", "montecarlo"},
+    "": {"name", "cells", "corners", "build", "ageing", "kit", "corner", "simulation", "surrogate", "montecarlo",
+         "direct"},
     "kit": {"netlist", "models", "osdi", "liberty", "lef"},
     "simulation": {"workers", "max_step_ps", "constraint_max_step_ps", "side_slew_ps", "capacitance_slew_ps", "reltol", "abstol"},
     "corner.*": {"process"},
-    "surrogate": {"share", "tail_share", "seed"},
-    "montecarlo": {"configuration", "method", "samples", "seed", "noise_floor_ps"},
+    "surrogate": {"record", "delay_rule", "delay_rule_bound_ps", "constraint_rule", "constraint_options", "quantiles",
+                  "pair_quantile", "screening_entries", "curve_share", "curve_devices", "pair_share", "pair_devices",
+                  "sampled_per_entry", "check_draws", "rechecks", "seed"},
+    "montecarlo": {"configuration", "method", "samples", "seed", "entries", "ks_level", "noise_floor_ps"},
+    "direct": {"configuration", "tables"},
 }
 
 
@@ -34,7 +38,7 @@ def load(path):
     except tomllib.TOMLDecodeError as error:
         raise FlowError(f"{path}: {error}") from None
     _check(data, KEYS[""], str(path))
-    for group in ("kit", "simulation", "surrogate", "montecarlo"):
+    for group in ("kit", "simulation", "surrogate", "montecarlo", "direct"):
         if not isinstance(data[group], dict):
             raise FlowError(f"{path}: {group} must be a table")
         _check(data[group], KEYS[group], f"{path} [{group}]")
@@ -63,22 +67,61 @@ def load(path):
     for key in ("side_slew_ps", "capacitance_slew_ps", "reltol", "abstol"):
         if not is_number(simulation[key]) or simulation[key] <= 0:
             raise FlowError(f"{path} [simulation]: {key} must be a positive number")
-    surrogate = data["surrogate"]
-    for key in ("share", "tail_share"):
-        if not is_number(surrogate[key]) or not 0 < surrogate[key] < 1:
-            raise FlowError(f"{path} [surrogate]: {key} must be a share between 0 and 1")
-    if not is_whole(surrogate["seed"]) or surrogate["seed"] < 0:
-        raise FlowError(f"{path} [surrogate]: seed must be a whole number")
+    surrogate_settings(path, data["surrogate"])
     montecarlo = data["montecarlo"]
     if montecarlo["method"] not in ("normal", "cpe"):
         raise FlowError(f"{path} [montecarlo]: method must be normal or cpe")
     for key in ("samples", "seed"):
         if not is_whole(montecarlo[key]) or montecarlo[key] < 1:
             raise FlowError(f"{path} [montecarlo]: {key} must be a count of 1 or more")
+    entries = montecarlo["entries"]
+    if (not isinstance(entries, list) or not entries
+            or not all(isinstance(entry, list) and len(entry) == 2 and all(is_whole(index) for index in entry)
+                       for entry in entries)):
+        raise FlowError(f"{path} [montecarlo]: entries must list [row, column] pairs")
+    if not is_number(montecarlo["ks_level"]) or not 0 < montecarlo["ks_level"] < 1:
+        raise FlowError(f"{path} [montecarlo]: ks_level must be a level between 0 and 1")
+    direct = data["direct"]
+    if not isinstance(direct["configuration"], str) or not isinstance(direct["tables"], list) or not direct["tables"]:
+        raise FlowError(f"{path} [direct]: configuration must name a file and tables list the tables")
     if not is_whole(simulation["workers"]) or simulation["workers"] < 0:
         raise FlowError(f"{path} [simulation]: workers must be a count, 0 for one per core")
     data["path"] = path
     return data
+
+
+def surrogate_settings(path, settings):
+    where = f"{path} [surrogate]"
+    if not isinstance(settings["record"], str) or not settings["record"]:
+        raise FlowError(f"{where}: record must name the training record's file")
+    for key in ("curve_share", "pair_share"):
+        if not is_number(settings[key]) or not 0 < settings[key] < 1:
+            raise FlowError(f"{where}: {key} must be a share between 0 and 1")
+    if not is_whole(settings["rechecks"]) or settings["rechecks"] < 1:
+        raise FlowError(f"{where}: rechecks must be a count of 1 or more")
+    for key in ("curve_devices", "pair_devices", "sampled_per_entry", "check_draws"):
+        counts = settings[key]
+        if (not isinstance(counts, dict) or set(counts) != {"delay", "constraint"}
+                or not all(is_whole(value) and value >= 1 for value in counts.values())):
+            raise FlowError(f"{where}: {key} must give a count of 1 or more for delay and for constraint")
+    entries = settings["screening_entries"]
+    if (not isinstance(entries, list) or len(entries) < 2
+            or not all(isinstance(entry, list) and len(entry) == 2 and all(is_whole(index) for index in entry)
+                       for entry in entries)):
+        raise FlowError(f"{where}: screening_entries must list at least two [row, column] pairs")
+    if not is_whole(settings["seed"]) or settings["seed"] < 0:
+        raise FlowError(f"{where}: seed must be a whole number")
+    if not is_number(settings["delay_rule_bound_ps"]) or settings["delay_rule_bound_ps"] <= 0:
+        raise FlowError(f"{where}: delay_rule_bound_ps must be a positive figure")
+    quantiles = settings["quantiles"]
+    if (not isinstance(quantiles, list) or not quantiles or not all(is_number(value) and 0 < value < 1
+                                                                        for value in quantiles)
+            or quantiles != sorted(set(quantiles))):
+        raise FlowError(f"{where}: quantiles must be a rising list of levels between 0 and 1")
+    if settings["pair_quantile"] not in quantiles:
+        raise FlowError(f"{where}: pair_quantile must be one of the quantiles")
+    if not isinstance(settings["constraint_options"], dict) or not settings["constraint_options"]:
+        raise FlowError(f"{where}: constraint_options must name at least one rule")
 
 
 def kit_path(config, key, corner=None):

@@ -1,109 +1,17 @@
 """Monte Carlo samples run in ngspice at the unseen entries, against the surrogate's prediction."""
 
 import dataclasses
+import io
 import json
 from pathlib import Path
 
 import numpy as np
 
-from . import FlowError, cells, config as flowconfig, kit, outputs, surrogate, wrap
-from .ageing import aged, configuration, shifts, training
-from .characterise import bench as benches
-from .inputs import is_number
+from . import FlowError, outputs, spice, surrogate
+from .ageing import aged, configuration, fitting, shifts, training
+from .gates import GATES, Comparison, check_floors, worst
 
 PS = 1e-12
-
-# gate bounds: the aged value within 5 % or 2 ps, whichever is larger, and 3 ps for setup and
-# hold; the predicted shift within 10 % of the simulated one, or the noise floor of its class of table
-VALUE_SHARE = 0.05
-VALUE_FLOOR_PS = 2.0
-CONSTRAINT_BOUND_PS = 3.0
-SHIFT_SHARE = 0.10
-GATES = ("value", "shift")
-
-
-@dataclasses.dataclass(frozen=True)
-class Comparison:
-    """One table at one entry of one run: fresh, simulated aged and predicted aged values in ps."""
-
-    run: str
-    entry: tuple
-    table: str
-    fresh: float
-    simulated: float
-    predicted: float
-
-    def error(self, gate):
-        if gate == "value":
-            return abs(self.predicted - self.simulated)
-        return abs((self.predicted - self.fresh) - (self.simulated - self.fresh))
-
-    def bound(self, gate, floors):
-        if gate == "value":
-            if surrogate.table_class(self.table) == "constraint":
-                return CONSTRAINT_BOUND_PS
-            return max(VALUE_SHARE * abs(self.simulated), VALUE_FLOOR_PS)
-        return max(SHIFT_SHARE * abs(self.simulated - self.fresh), floors[surrogate.table_class(self.table)])
-
-    def passed(self, gate, floors):
-        return self.error(gate) <= self.bound(gate, floors)
-
-
-def check_floors(floors):
-    """The noise floor of each class of table, in ps, as the configuration gives it."""
-    if not isinstance(floors, dict) or set(floors) != {"delay", "constraint"}:
-        raise FlowError("the noise floor needs exactly a delay and a constraint figure")
-    for name, value in floors.items():
-        if not is_number(value) or not 0 <= value < 1:
-            raise FlowError(f"noise floor {name} {value!r} is not a figure in ps between 0 and 1")
-    return floors
-
-
-def worst(comparisons, gate, floors):
-    """{table: the comparison nearest its bound or furthest past it}. A tie takes the first in (run, entry)
-    order."""
-    if gate not in GATES:
-        raise FlowError(f"gate {gate!r} is not one of {', '.join(GATES)}")
-    found = {}
-    for comparison in sorted(comparisons, key=lambda item: (item.run, item.entry)):
-        for value in (comparison.fresh, comparison.simulated, comparison.predicted):
-            if not np.isfinite(value):
-                raise FlowError(f"{comparison.run} {comparison.table} at {comparison.entry}: {value!r} is not "
-                                f"a number")
-        ratio = comparison.error(gate) / comparison.bound(gate, floors)
-        best = found.get(comparison.table)
-        if best is None or ratio > best[0]:
-            found[comparison.table] = (ratio, comparison)
-    if not found:
-        raise FlowError(f"the {gate} gate has no comparisons")
-    return {table: comparison for table, (_, comparison) in found.items()}
-
-
-def load_models(path):
-    """{table: TableModel} and the record of a fitted surrogate."""
-    if not Path(path).is_file():
-        raise FlowError(f"{path} not found; the surrogate step comes first")
-    try:
-        record = json.loads(Path(path).read_text())
-    except json.JSONDecodeError as error:
-        raise FlowError(f"{path}: {error}") from None
-    models = {table: surrogate.TableModel.from_record(found) for table, found in record["models"].items()}
-    if set(models) != set(surrogate.TABLES):
-        raise FlowError(f"{path}: models must cover exactly {', '.join(surrogate.TABLES)}")
-    return models, record
-
-
-def predict(models, axes, devices, vector_mv, index):
-    """{table: predicted shift in ps} of one shift vector (mV, in device order) at one entry."""
-    found = {}
-    for table, model in models.items():
-        first, second = axes[surrogate.table_class(table)]
-        x, y = surrogate.on_axis(index[0], first), surrogate.on_axis(index[1], second)
-        columns = [devices.index(device) for device in model.devices]
-        value = model.predict(np.asarray(vector_mv)[None, columns], np.array([x]), np.array([y]))
-        found[table] = float(value[0])
-    return found
-
 
 def samples(ageing_record, ageing, method, count, seed, devices):
     """(case, shift vector in V) of count samples of the method, split evenly over the configuration's cases,
@@ -120,75 +28,155 @@ def samples(ageing_record, ageing, method, count, seed, devices):
     return found
 
 
-def confirm(config, corner, cell_name):
-    """Monte Carlo runs and both gates; writes build/montecarlo/CORNER/CELL.json and returns (path, failures)."""
+def shift_figures(comparisons):
+    """{(table, entry): {"rms_ps", "worst_ps", "errors_ps"}} of the predicted shift's error."""
+    found = {}
+    for item in comparisons:
+        found.setdefault((item.table, item.entry), []).append(item.error("shift"))
+    return {key: {"rms_ps": float(np.sqrt(np.mean(np.square(errors)))), "worst_ps": float(np.max(errors)),
+                  "errors_ps": errors} for key, errors in found.items()}
+
+
+def propagated(models, devices, draw_sets, entries):
+    """{(table, entry): shifts in ps} of the surrogate over every draw of the given sets."""
+    found = {}
+    for values in draw_sets:
+        for table, model in models.items():
+            tables = model.predict(values * 1e3, devices)
+            for entry in entries:
+                found.setdefault((table, entry), []).append(tables[:, entry[0], entry[1]])
+    return {key: np.concatenate(parts) for key, parts in found.items()}
+
+
+def histogram(path, figures, title):
+    """A PNG of the shift errors, one panel per table."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    keys = sorted(figures, key=lambda key: (surrogate.TABLES.index(key[0]), key[1]))
+    columns = 4
+    rows = -(-len(keys) // columns)
+    figure, panels = pyplot.subplots(rows, columns, figsize=(3.2 * columns, 2.6 * rows), squeeze=False)
+    for panel, key in zip(panels.flat, keys):
+        errors = figures[key]["signed_ps"]
+        panel.hist(errors, bins=20, color="tab:blue")
+        panel.set_title(f"{key[0]} ({key[1][0]}, {key[1][1]})", fontsize=9)
+        panel.set_xlabel("predicted - simulated shift (ps)", fontsize=8)
+        panel.tick_params(labelsize=7)
+    for panel in list(panels.flat)[len(keys):]:
+        panel.axis("off")
+    figure.suptitle(title, fontsize=10)
+    figure.tight_layout()
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=80)
+    pyplot.close(figure)
+    return {path: buffer.getvalue()}
+
+
+def confirm(config, corner, cell_name, results=None):
+    """Monte Carlo runs against the surrogate; writes build/montecarlo/CORNER/CELL.json, .txt and .png and
+    returns (path, value gate misses)."""
+    from scipy.stats import ks_2samp
+
     settings = config["montecarlo"]
     floors = check_floors(settings["noise_floor_ps"])
-    description = cells.find(cell_name)
-    netlist, paths = benches.netlists(config, cell_name)
-    header = kit.read_header(flowconfig.kit_path(config, "liberty", corner))
-    devices = [device.name for device in netlist.devices]
-    fresh_ps = training.fresh_tables(config, corner, cell_name)
-    models, fitted = load_models(Path(config["build"]) / "surrogate" / corner / f"{cell_name}.json")
+    setting = training.Setting(config, corner, cell_name)
+    devices, fresh_ps = setting.devices, setting.fresh_ps
+    models, fitted = fitting.load(setting.out / f"{cell_name}.json")
     ageing = configuration.load(settings["configuration"])
-    ageing_path = Path(config["build"]) / "ageing" / corner / f"{cell_name}.json"
-    if not ageing_path.is_file():
-        raise FlowError(f"{ageing_path} not found; the ageing step comes first")
-    ageing_record = json.loads(ageing_path.read_text())
+    ageing_record = training.ageing_record(config, corner, cell_name)
     if ageing.name not in ageing_record["configurations"]:
-        raise FlowError(f"{ageing_path} has no configuration {ageing.name}")
+        raise FlowError(f"the ageing record has no configuration {ageing.name}")
+    entries = [surrogate.check_entry("Monte Carlo entry", entry) for entry in settings["entries"]]
+    for entry in entries:
+        if entry not in surrogate.UNSEEN_ENTRIES:
+            raise FlowError(f"Monte Carlo entry {entry} is not one of the unseen entries")
     drawn = samples(ageing_record, ageing, settings["method"], settings["samples"], settings["seed"], devices)
-    points = aged.entries(header, surrogate.UNSEEN_ENTRIES)
+    points = aged.entries(setting.header, entries)
 
     jobs, predictions = [], []
     for case, vector in drawn:
-        predicted = {index: predict(models, fitted["axes"], devices, vector * 1e3, index) for index in surrogate.UNSEEN_ENTRIES}
-        starts = {index: {table: (fresh_ps[table][index] + predicted[index][table]) * PS
-                          for table in aged.CONSTRAINT_TABLES} for index in surrogate.UNSEEN_ENTRIES}
-        words = wrap.instance_parameters(netlist, dict(zip(devices, (float(value) for value in vector))))
-        bench = benches.make_bench(config, corner, description, netlist, paths["wrapped"], header, words)
-        jobs.append((aged.measure, (bench, description, points, starts)))
+        tables = {table: model.predict(vector[None, :] * 1e3, devices)[0] for table, model in models.items()}
+        predicted = {entry: {table: float(values[entry]) for table, values in tables.items()} for entry in entries}
+        starts = {entry: {table: (fresh_ps[table][entry] + predicted[entry][table]) * PS
+                          for table in aged.CONSTRAINT_TABLES} for entry in entries}
+        jobs.append((aged.measure, (setting.bench_with(vector), setting.description, points, starts)))
         predictions.append(predicted)
     runs = Path(config["build"]) / "runs" / f"montecarlo-{corner}-{cell_name}"
-    found, cost = training.run_set(f"{cell_name} at {corner}: Monte Carlo", jobs, runs, config["simulation"]["workers"])
+    found = spice.run_all(jobs, runs, config["simulation"]["workers"], f"{cell_name} at {corner}: Monte Carlo")
+    errors = [f"sample {number}: {error}" for number, (_, error, _) in enumerate(found) if error]
+    if errors:
+        raise FlowError(f"Monte Carlo: {len(errors)} of {len(jobs)} runs failed; " + "; ".join(errors[:5]))
+    spent = [seconds for _, _, seconds in found]
+    transients = sum(value["constraint_transients"] for value, _, _ in found)
 
     comparisons = []
-    for number, ((case, _), predicted, value) in enumerate(zip(drawn, predictions, found)):
-        for index in surrogate.UNSEEN_ENTRIES:
+    for number, ((case, _), predicted, (value, _, _)) in enumerate(zip(drawn, predictions, found)):
+        for entry in entries:
             for table in aged.TABLES:
-                base = float(fresh_ps[table][index])
-                comparisons.append(Comparison(f"{number:03d} {case}", index, table, base,
-                                              value["values"][index][table] / PS, base + predicted[index][table]))
-    failures = [item for gate in GATES for item in comparisons if not item.passed(gate, floors)]
+                base = float(fresh_ps[table][entry])
+                comparisons.append(Comparison(f"{number:03d} {case}", entry, table, base,
+                                              value["values"][entry][table] / PS, base + predicted[entry][table]))
+    missed = [item for item in comparisons if not item.passed("value", floors)]
+
+    # shift errors against the propagated shifts of the same method and configuration
+    sets = training.draw_sets(config, corner, cell_name, devices)
+    chosen = [values for key, values in sets.items()
+              if key.startswith(f"{ageing.name}|") and key.endswith(f"|{settings['method']}")]
+    spread = propagated(models, devices, chosen, entries)
+    figures = {}
+    for key, item in shift_figures(comparisons).items():
+        simulated = [one.simulated - one.fresh for one in comparisons if (one.table, one.entry) == key]
+        signed = [(one.predicted - one.simulated) for one in comparisons if (one.table, one.entry) == key]
+        test = ks_2samp(simulated, spread[key])
+        figures[key] = {"rms_ps": item["rms_ps"], "worst_ps": item["worst_ps"], "signed_ps": signed,
+                        "ks_p": float(test.pvalue), "ks_statistic": float(test.statistic)}
     record = {
+        "generated_by": f"python -m ilex montecarlo --config {config['path']}",
         "cell": cell_name, "corner": corner, "configuration": ageing.name, "method": settings["method"],
-        "samples": settings["samples"], "seed": settings["seed"], "noise_floor_ps": floors,
-        "ngspice": cost,
+        "samples": settings["samples"], "seed": settings["seed"], "entries": [list(entry) for entry in entries],
+        "noise_floor_ps": floors, "ks_level": settings["ks_level"], "propagated_draws": int(sum(len(values)
+                                                                                              for values in chosen)),
+        "ngspice": {"runs": len(jobs), "cpu_seconds": round(sum(spent), 1),
+                    "constraint_transients": transients},
         "worst": {gate: {table: dataclasses.asdict(item) | {"error_ps": item.error(gate),
                                                              "bound_ps": item.bound(gate, floors)}
                          for table, item in worst(comparisons, gate, floors).items()} for gate in GATES},
-        "failures": [dataclasses.asdict(item) for item in failures],
+        "shift": {f"{table} {entry[0]},{entry[1]}": {key: value for key, value in item.items() if key != "signed_ps"}
+                  for (table, entry), item in figures.items()},
+        "value_misses": [dataclasses.asdict(item) for item in missed],
         "runs": [{"run": item.run, "entry": list(item.entry), "table": item.table, "fresh_ps": item.fresh,
                   "simulated_ps": item.simulated, "predicted_ps": item.predicted} for item in comparisons],
     }
     path = Path(config["build"]) / "montecarlo" / corner / f"{cell_name}.json"
-    outputs.publish({path: json.dumps(record, indent=1) + "\n",
-                     path.with_suffix(".txt"): f"# Generated by python -m ilex montecarlo --config {config['path']} "
-                                               f"from {path.name}.\n{summary(record)}\n"})
-    return path, failures
+    text = f"# Generated by python -m ilex montecarlo --config {config['path']} from {path.name}.\n{summary(record)}\n"
+    files = {path: json.dumps(record, indent=1) + "\n", path.with_suffix(".txt"): text}
+    files.update(histogram(path.with_suffix(".png"), figures, f"{cell_name} {corner}: predicted less simulated "
+                           f"shift of {settings['samples']} {settings['method']} samples of {ageing.name}"))
+    outputs.publish(files)
+    return path, missed
 
 
 def summary(record):
-    """Lines of a confirmation record: the worst comparison per table for each gate, and the misses."""
+    """Lines of a confirmation record: the value gate's worst per table, and the shift error per table and
+    entry with its Kolmogorov-Smirnov p-value."""
     cost = record["ngspice"]
+    entries = len(record["entries"])
     lines = [f"Monte Carlo {record['cell']} {record['corner']}: {record['samples']} {record['method']} samples of "
-             f"{record['configuration']}, {cost['runs']} runs, {cost['cpu_seconds'] / 60:.1f} ngspice CPU-min, "
-             f"{cost['constraint_transients'] / (2 * cost['runs']):.2f} setup and hold transients an entry"]
-    for gate in GATES:
-        for table, item in record["worst"][gate].items():
-            state = "holds" if item["error_ps"] <= item["bound_ps"] else "MISSED"
-            lines.append(f"  {gate:5s} gate {table:16s} worst {item['error_ps']:7.3f} ps against "
-                         f"{item['bound_ps']:.3f} ps at ({item['entry'][0]}, {item['entry'][1]}) in run "
-                         f"{item['run']}: {state}")
-    lines.append(f"  {len(record['failures'])} comparisons past their bound")
+             f"{record['configuration']} at {', '.join(f'({row}, {column})' for row, column in record['entries'])}, "
+             f"{cost['runs']} runs, {cost['cpu_seconds'] / 60:.1f} ngspice CPU-min, "
+             f"{cost['constraint_transients'] / (entries * cost['runs']):.2f} setup and hold transients an entry"]
+    for table, item in record["worst"]["value"].items():
+        state = "holds" if item["error_ps"] <= item["bound_ps"] else "MISSED"
+        lines.append(f"  value gate {table:16s} worst {item['error_ps']:7.3f} ps against {item['bound_ps']:.3f} ps "
+                     f"at ({item['entry'][0]}, {item['entry'][1]}) in run {item['run']}: {state}")
+    lines.append(f"  {len(record['value_misses'])} values past the value gate")
+    lines.append(f"  shift error per table and entry (RMS, worst) and the Kolmogorov-Smirnov p-value of the "
+                 f"samples' shifts against {record['propagated_draws']} propagated draws (level "
+                 f"{record['ks_level']}):")
+    for key, item in record["shift"].items():
+        verdict = "below the level" if item["ks_p"] < record["ks_level"] else "not below the level"
+        lines.append(f"  shift {key:20s} RMS {item['rms_ps']:6.3f} ps  worst {item['worst_ps']:6.3f} ps  "
+                     f"p {item['ks_p']:.3f} ({verdict})")
     return "\n".join(lines)

@@ -1,11 +1,10 @@
-"""Screening, training draws and the per-table regression from device threshold shifts to the change of a timing
-table."""
+"""Per-entry models of the timing tables in the devices' threshold shifts, and the rules that join the modelled
+entries into whole tables."""
 
-import json
-import math
-from pathlib import Path
+import itertools
 
 import numpy as np
+from scipy.interpolate import RectBivariateSpline
 from sklearn.linear_model import LinearRegression
 
 from . import FlowError
@@ -14,31 +13,19 @@ from .inputs import exact_keys, finite_array, is_whole, number, whole
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
           "setup_rise", "setup_fall", "hold_rise", "hold_fall")
 CLASSES = {table: "delay" if index < 4 else "constraint" for index, table in enumerate(TABLES)}
+CLASS_TABLES = {kind: tuple(table for table in TABLES if CLASSES[table] == kind) for kind in ("delay", "constraint")}
 
-# table entries on the 7 by 7 grid
+# table entries on the 7 by 7 grid; the unseen entries are never modelled and never fitted on
 GRID = 7
-SCREENING_ENTRIES = ((3, 3), (6, 6))
-TRAINING_ENTRIES = ((0, 0), (0, 3), (0, 6), (3, 0), (3, 3), (3, 6), (6, 0), (6, 3), (6, 6))
+CENTRE = GRID // 2
 UNSEEN_ENTRIES = ((1, 5), (5, 1))
+RULES = ("cross", "spline")
+SPLINE_AXES = ("position", "value")
 
-# training runs per coefficient of the largest table model, intercept included
-PER_COEFFICIENT = 3
-# quantile band of each tail that the tail points of training are drawn from
-TAIL_BAND = 0.01
-
-KINDS = ("screening", "training")
-RECORD_KEYS = ("kind", "entry", "shifts_mv", "aged_ps", "fresh_ps")
-MODEL_KEYS = ("table", "devices", "coefficients", "intercept")
+MODEL_KEYS = ("table", "entry", "devices", "scale_mv", "curved", "pairs", "coefficients", "intercept")
 
 
 # Checks of single values
-
-def _between(name, value, low, high):
-    value = number(name, value)
-    if not low < value < high:
-        raise FlowError(f"{name} {value!r} is outside ({low}, {high})")
-    return value
-
 
 def table_class(table):
     """"delay" for the delay and slew tables, "constraint" for setup and hold."""
@@ -47,41 +34,16 @@ def table_class(table):
     return CLASSES[table]
 
 
-def scaled(index, size=GRID):
-    """Table index 0 to size - 1 mapped linearly onto -1 to 1."""
-    size = whole("table size", size, 2)
-    index = whole("table index", index)
-    if not 0 <= index < size:
-        raise FlowError(f"table index {index} is outside 0 to {size - 1}")
-    half = (size - 1) / 2
-    return (index - half) / half
-
-
-def on_axis(index, axis):
-    """The table's index value at this position, scaled linearly so that the axis's ends are -1 and 1.
-
-    Our grids are geometric (5 to 320 ps, 0.72 to 46 fF), and a shift of a device's switching point moves a
-    constraint roughly in proportion to the slew, so the model sees the value rather than the position."""
-    if axis is None:
-        return scaled(index)
-    values = finite_array("axis", axis)
-    if values.ndim != 1 or len(values) < 2 or not np.all(np.diff(values) > 0):
-        raise FlowError(f"axis {axis!r} is not a rising list of at least two index values")
-    scaled(index, len(values))
-    half = 0.5 * (values[-1] - values[0])
-    return float((values[int(index)] - values[0]) / half - 1.0)
-
-
-def _entry(name, entry):
+def check_entry(name, entry, size=GRID):
     if not isinstance(entry, (list, tuple)) or len(entry) != 2:
         raise FlowError(f"{name} {entry!r} is not a pair of table indices")
     for index in entry:
-        if not is_whole(index) or not 0 <= index < GRID:
-            raise FlowError(f"{name} {list(entry)!r} is off the {GRID} by {GRID} grid")
+        if not is_whole(index) or not 0 <= index < size:
+            raise FlowError(f"{name} {list(entry)!r} is off the {size} by {size} grid")
     return int(entry[0]), int(entry[1])
 
 
-def _devices(devices):
+def check_devices(devices):
     if not isinstance(devices, (list, tuple)) or not devices:
         raise FlowError(f"devices {devices!r} are not a list of at least one device name")
     for device in devices:
@@ -92,280 +54,248 @@ def _devices(devices):
     return list(devices)
 
 
-# Screening
+def every_entry(size=GRID):
+    return [(row, column) for row in range(size) for column in range(size)]
 
-def active_devices(sensitivities, share):
-    """{table: devices} whose screening change is at least `share` of the table's largest, both taken as |change|.
 
-    sensitivities is {table: {device: change in ps}}, and the devices keep their given order.
-    """
-    share = _between("share", share, 0, 1)
-    if not isinstance(sensitivities, dict) or not sensitivities:
-        raise FlowError(f"sensitivities {sensitivities!r} are not a table of at least one timing table")
+# Joining rules
 
-    active = {}
-    for table, changes in sensitivities.items():
+def cross_entries(size=GRID):
+    """The centre row and column, the centre first."""
+    centre = size // 2
+    return [(centre, centre)] + [(centre, column) for column in range(size) if column != centre] + \
+        [(row, centre) for row in range(size) if row != centre]
+
+
+def subset_entries(indices, size=GRID):
+    indices = check_indices(indices, size)
+    return [(row, column) for row in indices for column in indices]
+
+
+def check_indices(indices, size=GRID):
+    if (not isinstance(indices, (list, tuple)) or len(indices) < 2
+            or not all(is_whole(index) and 0 <= index < size for index in indices)
+            or list(indices) != sorted(set(indices))):
+        raise FlowError(f"subset {indices!r} is not a rising list of at least two indices of the {size} by {size} "
+                        "grid")
+    return [int(index) for index in indices]
+
+
+def cross_matrix(size=GRID):
+    """(size^2, 13) weights that give every entry as its row's shift plus its column's less the centre's."""
+    modelled = cross_entries(size)
+    position = {entry: number for number, entry in enumerate(modelled)}
+    centre = size // 2
+    weights = np.zeros((size * size, len(modelled)))
+    for row, column in every_entry(size):
+        target = row * size + column
+        weights[target, position[(centre, column)]] += 1.0
+        weights[target, position[(row, centre)]] += 1.0
+        weights[target, position[(centre, centre)]] -= 1.0
+    return modelled, weights
+
+
+def spline_matrix(indices, axes=None, size=GRID):
+    """(size^2, len(indices)^2) weights of an interpolating bicubic spline through the subset's entries.
+
+    The spline runs over the index positions, or over the two axes' index values when axes are given. With
+    fewer than four indices the spline's degree drops to fit. A spline is linear in the values it passes
+    through, so the weights come from one spline per modelled entry through a unit value there."""
+    indices = check_indices(indices, size)
+    if axes is None:
+        first = second = np.arange(size, dtype=float)
+    else:
+        first, second = (finite_array("axis", axis) for axis in axes)
+        for axis in (first, second):
+            if axis.shape != (size,) or not np.all(np.diff(axis) > 0):
+                raise FlowError(f"axis {axis.tolist()!r} is not a rising list of {size} index values")
+    degree = min(3, len(indices) - 1)
+    modelled = subset_entries(indices, size)
+    weights = np.zeros((size * size, len(modelled)))
+    for number in range(len(modelled)):
+        unit = np.zeros(len(modelled))
+        unit[number] = 1.0
+        spline = RectBivariateSpline(first[indices], second[indices], unit.reshape(len(indices), len(indices)),
+                                     kx=degree, ky=degree, s=0)
+        weights[:, number] = spline(first, second).reshape(-1)
+    return modelled, weights
+
+
+def rule_matrix(rule, axes=None, size=GRID):
+    """(modelled entries, weights) of a rule as the configuration states it: {"rule": "cross"} or
+    {"rule": "spline", "indices": [...], "on": "position" or "value"}."""
+    if not isinstance(rule, dict) or rule.get("rule") not in RULES:
+        raise FlowError(f"rule {rule!r} is not one of {', '.join(RULES)}")
+    if rule["rule"] == "cross":
+        exact_keys("cross rule", rule, ("rule",))
+        return cross_matrix(size)
+    exact_keys("spline rule", rule, ("rule", "indices", "on"))
+    if rule["on"] not in SPLINE_AXES:
+        raise FlowError(f"spline rule on {rule['on']!r} is not one of {', '.join(SPLINE_AXES)}")
+    return spline_matrix(rule["indices"], axes if rule["on"] == "value" else None, size)
+
+
+def join(weights, modelled_values):
+    """(n, size, size) whole tables from (n, modelled entries) values."""
+    values = finite_array("modelled values", modelled_values)
+    if values.ndim != 2 or values.shape[1] != weights.shape[1]:
+        raise FlowError(f"modelled values have shape {values.shape}, not (rows, {weights.shape[1]})")
+    size = int(round(weights.shape[0] ** 0.5))
+    return (values @ weights.T).reshape(len(values), size, size)
+
+
+# Which devices get curvature and which pairs get a product
+
+def strong_devices(changes, share, most):
+    """Devices whose one-device change is at least `share` of the largest, both as |change|, largest first, at
+    most `most` of them. changes is {device: change in ps}. A tie keeps the given order."""
+    share = number("share", share)
+    if not 0 < share < 1:
+        raise FlowError(f"share {share!r} is outside (0, 1)")
+    most = whole("most", most, 1)
+    if not isinstance(changes, dict) or not changes:
+        raise FlowError(f"changes {changes!r} are not a table of at least one device")
+    check_devices(list(changes))
+    sizes = {device: abs(number(f"{device} change", change)) for device, change in changes.items()}
+    largest = max(sizes.values())
+    if largest == 0:
+        return []
+    ranked = sorted(sizes, key=lambda device: -sizes[device])
+    return [device for device in ranked if sizes[device] >= share * largest][:int(most)]
+
+
+def pairs_of(devices):
+    return [tuple(pair) for pair in itertools.combinations(devices, 2)]
+
+
+# Model of one table at one entry
+
+class EntryModel:
+    """Shift of one table at one entry in ps, linear in each device's shift, the square and cube of the curved
+    devices' shifts and the product of each pair's.
+
+    Shifts enter scaled by each device's scale (its largest designed level), so every feature is of order one."""
+
+    def __init__(self, table, entry, devices, scale_mv, curved, pairs):
         table_class(table)
-        if not isinstance(changes, dict) or not changes:
-            raise FlowError(f"{table}: sensitivities {changes!r} are not a table of at least one device")
-        _devices(list(changes))
-        sizes = {device: abs(number(f"{table} {device} change", change)) for device, change in changes.items()}
-        largest = max(sizes.values())
-        if largest == 0:
-            raise FlowError(f"{table}: every device changes the table by 0 ps, so none can be screened in")
-        active[table] = [device for device, size in sizes.items() if size >= share * largest]
-    return active
-
-
-# Model of one table
-
-def coefficient_count(device_count):
-    """Coefficients of a table model with device_count active devices, the intercept included."""
-    return 3 * device_count + 6
-
-
-def features(shifts, x, y):
-    """Per device dv, dv x and dv y, then x, y, x^2, y^2 and x y, from shifts (n, devices) in mV and scaled
-    entries x, y. The terms in x and y alone carry the part of the devices held at their mean."""
-    shifts = finite_array("shifts", shifts)
-    x = finite_array("x", x)
-    y = finite_array("y", y)
-    if shifts.ndim != 2 or not shifts.shape[0] or not shifts.shape[1]:
-        raise FlowError(f"shifts have shape {shifts.shape}, not (rows, devices) with at least one of each")
-    for name, values in (("x", x), ("y", y)):
-        if values.shape != (shifts.shape[0],):
-            raise FlowError(f"{name} has shape {values.shape}, but the shifts have {shifts.shape[0]} rows")
-
-    x, y = x[:, np.newaxis], y[:, np.newaxis]
-    terms = np.stack([shifts, shifts * x, shifts * y], axis=2)
-    return np.hstack([terms.reshape(len(shifts), -1), x, y, x * x, y * y, x * y])
-
-
-class TableModel:
-    """Change of one timing table in ps, linear in the features of its active devices' shifts."""
-
-    def __init__(self, table, devices):
-        table_class(table)
-        self.table = table
-        self.devices = _devices(devices)
-        self.coefficient_count = coefficient_count(len(self.devices))
+        self.table, self.entry = table, check_entry("entry", entry)
+        self.devices = check_devices(devices)
+        scale = finite_array("scale_mv", scale_mv)
+        if scale.shape != (len(self.devices),) or not (scale > 0).all():
+            raise FlowError(f"{table} {self.entry}: scale_mv must be {len(self.devices)} positive figures")
+        self.scale = scale
+        for device in curved:
+            if device not in self.devices:
+                raise FlowError(f"{table} {self.entry}: curved device {device!r} is not a device of the model")
+        self.curved = [device for device in self.devices if device in curved]
+        self.pairs = []
+        for pair in pairs:
+            if (not isinstance(pair, (list, tuple)) or len(pair) != 2 or pair[0] == pair[1]
+                    or any(device not in self.devices for device in pair)):
+                raise FlowError(f"{table} {self.entry}: pair {pair!r} is not two devices of the model")
+            self.pairs.append((pair[0], pair[1]))
         self.coefficients = None
         self.intercept = None
 
-    def _features(self, shifts, x, y):
-        columns = features(shifts, x, y)
-        if columns.shape[1] != self.coefficient_count - 1:
-            raise FlowError(f"{self.table}: shifts have {(columns.shape[1] - 2) // 4} devices, "
-                            f"but the model has {len(self.devices)}")
-        return columns
+    @property
+    def coefficient_count(self):
+        """Coefficients with the intercept."""
+        return len(self.devices) + 2 * len(self.curved) + len(self.pairs) + 1
 
-    def fit(self, shifts, x, y, target):
-        """Fit on shifts (n, devices) in mV, scaled entries x, y and table changes target (n,) in ps."""
-        columns = self._features(shifts, x, y)
+    def features(self, shifts_mv):
+        shifts = finite_array("shifts", shifts_mv)
+        if shifts.ndim != 2 or shifts.shape[1] != len(self.devices):
+            raise FlowError(f"{self.table} {self.entry}: shifts have shape {shifts.shape}, not (rows, "
+                            f"{len(self.devices)})")
+        unit = shifts / self.scale
+        position = {device: number for number, device in enumerate(self.devices)}
+        curved = unit[:, [position[device] for device in self.curved]]
+        products = [unit[:, position[first]] * unit[:, position[second]] for first, second in self.pairs]
+        products = np.stack(products, axis=1) if products else np.empty((len(unit), 0))
+        return np.hstack([unit, curved ** 2, curved ** 3, products])
+
+    def fit(self, shifts_mv, target):
+        """Least squares on shifts (n, devices) in mV and shifts of the table (n,) in ps."""
+        columns = self.features(shifts_mv)
         target = finite_array("target", target)
         if target.shape != (len(columns),):
-            raise FlowError(f"{self.table}: target has shape {target.shape}, but there are {len(columns)} rows")
-        least = PER_COEFFICIENT * self.coefficient_count
-        if len(columns) < least:
-            raise FlowError(f"{self.table}: {len(columns)} rows for {self.coefficient_count} coefficients, "
-                            f"but at least {least} are needed")
-
+            raise FlowError(f"{self.table} {self.entry}: target has shape {target.shape}, but there are "
+                            f"{len(columns)} rows")
+        if len(columns) < self.coefficient_count:
+            raise FlowError(f"{self.table} {self.entry}: {len(columns)} runs for {self.coefficient_count} "
+                            "coefficients")
         regression = LinearRegression().fit(columns, target)
 
-        # A singular design would still give the least-norm solution, so refuse it. It comes from a device whose
-        # shift never varies or from runs that all sit at one table entry.
+        # A singular design would still give the least-norm solution, so refuse it. It comes from a device or pair
+        # that no run moves.
         if regression.rank_ < columns.shape[1]:
-            raise FlowError(f"{self.table}: the features have rank {regression.rank_} of {columns.shape[1]}, "
-                            "so the coefficients are not determined")
+            raise FlowError(f"{self.table} {self.entry}: the features have rank {regression.rank_} of "
+                            f"{columns.shape[1]}, so the coefficients are not determined")
         self.coefficients = np.array(regression.coef_, dtype=float)
         self.intercept = float(regression.intercept_)
         return self
 
-    def predict(self, shifts, x, y):
-        """Table change in ps of every row."""
+    def predict(self, shifts_mv):
         if self.coefficients is None:
-            raise FlowError(f"{self.table}: the model has not been fitted")
-        return self._features(shifts, x, y) @ self.coefficients + self.intercept
+            raise FlowError(f"{self.table} {self.entry}: the model has not been fitted")
+        return self.features(shifts_mv) @ self.coefficients + self.intercept
 
     def record(self):
         if self.coefficients is None:
-            raise FlowError(f"{self.table}: the model has not been fitted")
-        return {"table": self.table, "devices": list(self.devices),
+            raise FlowError(f"{self.table} {self.entry}: the model has not been fitted")
+        return {"table": self.table, "entry": list(self.entry), "devices": list(self.devices),
+                "scale_mv": [float(value) for value in self.scale], "curved": list(self.curved),
+                "pairs": [list(pair) for pair in self.pairs],
                 "coefficients": [float(value) for value in self.coefficients], "intercept": self.intercept}
 
     @classmethod
     def from_record(cls, record):
         exact_keys("model record", record, MODEL_KEYS)
-
-        model = cls(record["table"], record["devices"])
+        model = cls(record["table"], record["entry"], record["devices"], record["scale_mv"], record["curved"],
+                    record["pairs"])
         coefficients = record["coefficients"]
-        if not isinstance(coefficients, list):
-            raise FlowError(f"{model.table}: coefficients {coefficients!r} are not a list")
-        if len(coefficients) != model.coefficient_count - 1:
-            raise FlowError(f"{model.table}: {len(coefficients)} coefficients and an intercept, but "
-                            f"{len(model.devices)} devices need {model.coefficient_count - 1} and an intercept")
+        if not isinstance(coefficients, list) or len(coefficients) != model.coefficient_count - 1:
+            raise FlowError(f"{model.table} {model.entry}: {coefficients!r} are not "
+                            f"{model.coefficient_count - 1} coefficients")
         model.coefficients = np.array([number(f"{model.table} coefficient {index}", value)
                                        for index, value in enumerate(coefficients)])
         model.intercept = number(f"{model.table} intercept", record["intercept"])
         return model
 
 
-# Training plan
+class TableModel:
+    """Shift of one whole table: a model at each modelled entry and the rule's weights that join them."""
 
-def training_count(active, entries=len(TRAINING_ENTRIES)):
-    """PER_COEFFICIENT runs per coefficient of the largest table model, rounded up to a multiple of entries."""
-    entries = whole("entries", entries, 1)
-    if not isinstance(active, dict) or not active:
-        raise FlowError(f"active devices {active!r} are not a table of at least one timing table")
-    largest = 0
-    for table, devices in active.items():
+    def __init__(self, table, models, weights, modelled):
         table_class(table)
-        largest = max(largest, coefficient_count(len(_devices(devices))))
-    return math.ceil(PER_COEFFICIENT * largest / entries) * entries
+        self.table = table
+        self.modelled = [check_entry("modelled entry", entry) for entry in modelled]
+        found = {model.entry: model for model in models}
+        if set(found) != set(self.modelled) or len(models) != len(self.modelled):
+            raise FlowError(f"{table}: models are at {sorted(found)}, but the rule models {sorted(self.modelled)}")
+        if weights.shape[1] != len(self.modelled):
+            raise FlowError(f"{table}: the rule has {weights.shape[1]} modelled entries, not {len(self.modelled)}")
+        for model in models:
+            if model.table != table:
+                raise FlowError(f"{table}: a model of {model.table} is among its entries")
+        self.models = [found[entry] for entry in self.modelled]
+        self.weights = weights
 
+    def at_modelled(self, shifts_mv, devices):
+        """(n, modelled entries) shifts in ps; shifts_mv (n, devices) in the given device order."""
+        shifts = finite_array("shifts", shifts_mv)
+        columns = {}
+        found = np.empty((len(shifts), len(self.models)))
+        for number, model in enumerate(self.models):
+            key = tuple(model.devices)
+            if key not in columns:
+                missing = [device for device in model.devices if device not in devices]
+                if missing:
+                    raise FlowError(f"{self.table}: shifts lack device {missing[0]}")
+                columns[key] = [devices.index(device) for device in model.devices]
+            found[:, number] = model.predict(shifts[:, columns[key]])
+        return found
 
-def _pooled(pooled):
-    pooled = finite_array("pooled", pooled)
-    if pooled.ndim != 2 or pooled.shape[0] < 2 or not pooled.shape[1]:
-        raise FlowError(f"pooled draws have shape {pooled.shape}, not (draws, devices) with at least 2 draws")
-    return pooled
-
-
-def _mask(varied, devices):
-    mask = np.asarray(varied)
-    if mask.dtype != bool or mask.shape != (devices,):
-        raise FlowError(f"varied {varied!r} is not a mask of {devices} booleans")
-    if not mask.any():
-        raise FlowError("varied marks no device")
-    return mask
-
-
-def training_draws(pooled, varied, count, tail_share, seed, band=TAIL_BAND):
-    """(count, devices) shifts in V through the inverse of the pooled draws' empirical marginals.
-
-    The first round(tail_share count) rows are tail points, where every varied device takes its lower or upper
-    band of quantiles by a fair coin. The other rows follow a Latin hypercube over each varied device's
-    quantiles. Devices that are not varied stay at their pooled mean.
-    """
-    pooled = _pooled(pooled)
-    mask = _mask(varied, pooled.shape[1])
-    count = whole("count", count, 1)
-    tail_share = number("tail share", tail_share)
-    if not 0 <= tail_share < 1:
-        raise FlowError(f"tail share {tail_share!r} is outside [0, 1)")
-    seed = whole("seed", seed, 0)
-    band = _between("band", band, 0, 0.5)
-
-    generator = np.random.default_rng(seed)
-    columns = np.flatnonzero(mask)
-    tails = round(tail_share * count)
-    spread = count - tails
-
-    # tail points
-    upper = generator.integers(0, 2, (tails, len(columns))).astype(bool)
-    depth = generator.uniform(0, band, (tails, len(columns)))
-    tail_levels = np.where(upper, 1 - depth, depth)
-
-    # Latin hypercube, one stratum per row
-    spread_levels = np.empty((spread, len(columns)))
-    for column in range(len(columns)):
-        spread_levels[:, column] = (generator.permutation(spread) + generator.random(spread)) / spread
-
-    levels = np.vstack([tail_levels, spread_levels])
-    # Column by column, because the mean over axis 0 of the whole array sums in another order and can differ
-    # from the column's own mean in the last bit.
-    result = np.empty((count, pooled.shape[1]))
-    for device in np.flatnonzero(~mask):
-        result[:, device] = pooled[:, device].mean()
-    for column, device in enumerate(columns):
-        result[:, device] = np.quantile(pooled[:, device], levels[:, column])
-    return result
-
-
-def entry_spread(count, entries):
-    """Table entry of each training run, run k at entries[k mod len(entries)]."""
-    if not isinstance(entries, (list, tuple)) or not entries:
-        raise FlowError(f"entries {entries!r} are not a list of at least one table entry")
-    entries = [_entry(f"entry {index}", entry) for index, entry in enumerate(entries)]
-    count = whole("count", count, 1)
-    if count % len(entries):
-        raise FlowError(f"{count} runs do not spread evenly over {len(entries)} entries")
-    return [entries[run % len(entries)] for run in range(count)]
-
-
-# Run records
-
-def _values(name, values, names, what):
-    exact_keys(name, values, names, what)
-    for key in names:
-        number(f"{name} {key}", values[key])
-
-
-def check_record(record, devices):
-    """FlowError naming the first fault of one screening or training run's record."""
-    devices = _devices(devices)
-    exact_keys("record", record, RECORD_KEYS)
-
-    if record["kind"] not in KINDS:
-        raise FlowError(f"kind {record['kind']!r} is not one of {', '.join(KINDS)}")
-    _entry("entry", record["entry"])
-    _values("shifts_mv", record["shifts_mv"], devices, "device")
-    _values("aged_ps", record["aged_ps"], TABLES, "table")
-    _values("fresh_ps", record["fresh_ps"], TABLES, "table")
-
-
-def read_records(path, devices):
-    """Checked run records from a JSON file holding a list of them."""
-    path = Path(path)
-    try:
-        records = json.loads(path.read_text())
-    except OSError as error:
-        raise FlowError(f"{path}: cannot read the run records ({error.strerror})") from None
-    except (UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise FlowError(f"{path}: the run records are not valid JSON ({error})") from None
-    if not isinstance(records, list) or not records:
-        raise FlowError(f"{path} does not hold a list of at least one run record")
-    for index, record in enumerate(records):
-        try:
-            check_record(record, devices)
-        except FlowError as error:
-            raise FlowError(f"{path} record {index}: {error}") from None
-    return records
-
-
-def _field(record, index, group, key):
-    values = record.get(group) if isinstance(record, dict) else None
-    if not isinstance(values, dict) or key not in values:
-        raise FlowError(f"record {index}: {group} misses {key!r}")
-    return number(f"record {index} {group} {key}", values[key])
-
-
-def design(records, table, devices, axes=None):
-    """(shifts (n, devices) in mV, x, y, aged - fresh in ps) of one table over every record.
-
-    axes maps each class of table to its two lists of index values; without it x and y are the scaled
-    positions."""
-    kind = table_class(table)
-    first, second = (None, None) if axes is None else axes[kind]
-    devices = _devices(devices)
-    if not isinstance(records, list) or not records:
-        raise FlowError(f"records {records!r} are not a list of at least one run record")
-
-    shifts = np.empty((len(records), len(devices)))
-    x, y, target = np.empty(len(records)), np.empty(len(records)), np.empty(len(records))
-    for index, record in enumerate(records):
-        if not isinstance(record, dict) or "entry" not in record:
-            raise FlowError(f"record {index} has no entry")
-        row, column = _entry(f"record {index} entry", record["entry"])
-        x[index], y[index] = on_axis(row, first), on_axis(column, second)
-        shifts[index] = [_field(record, index, "shifts_mv", device) for device in devices]
-        target[index] = _field(record, index, "aged_ps", table) - _field(record, index, "fresh_ps", table)
-    return shifts, x, y, target
-
-
-def fit_tables(records, active, axes=None):
-    """{table: TableModel} fitted on every record, screening and training alike."""
-    if not isinstance(active, dict) or not active:
-        raise FlowError(f"active devices {active!r} are not a table of at least one timing table")
-    return {table: TableModel(table, devices).fit(*design(records, table, devices, axes))
-            for table, devices in active.items()}
+    def predict(self, shifts_mv, devices):
+        """(n, size, size) shifts in ps of the whole table."""
+        return join(self.weights, self.at_modelled(shifts_mv, devices))

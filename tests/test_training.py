@@ -3,190 +3,213 @@ import json
 import numpy as np
 import pytest
 
-from ilex import FlowError, kit, montecarlo, surrogate
-from ilex.ageing import aged, noisefloor, training
+from ilex import FlowError, spice, surrogate
+from ilex.ageing import aged, fitting, record as records, recheck, training
 
+CELL = "DFFHQNx1_ASAP7_75t_R"
 PS = 1e-12
-DEVICES = ["M0", "M1"]
-ENTRY = (1, 5)
 
 
-# Noise floor
+# A stand-in simulator with a known shift: separable in the delay tables' two indices and a quadratic in the
+# constraint tables' positions, so that both joining rules rebuild it exactly. Three devices are curved and
+# one pair interacts; the model form holds it exactly.
 
-def step_values(changes):
-    """Values in s of the four runs at ENTRY, where changes maps (step, table) to the aged run's offset in ps."""
-    values = {}
-    for step in ("configured", "halved"):
-        values[(step, "zero", ENTRY)] = {table: 10 * PS for table in aged.TABLES}
-        values[(step, "aged", ENTRY)] = {table: (12 + changes.get((step, table), 0.0)) * PS for table in aged.TABLES}
-    fine = {("zero", ENTRY): {table: 10 * PS for table in aged.CONSTRAINT_TABLES},
-            ("aged", ENTRY): {table: 12 * PS for table in aged.CONSTRAINT_TABLES}}
-    return values, fine
-
-
-@pytest.mark.parametrize("first, second", [(0.01, 0.03), (0.03, 0.01)])
-def test_floor_takes_the_largest_change_in_both_orders(first, second):
-    values, fine = step_values({("halved", "cell_rise"): first, ("halved", "fall_transition"): second,
-                                ("halved", "setup_rise"): -first, ("halved", "hold_fall"): second})
-    floors, rows = noisefloor.figures(values, fine, [ENTRY])
-    assert floors["delay"] == pytest.approx(0.03)
-    assert floors["constraint"] == pytest.approx(0.03)
-    assert len(rows) == len(aged.TABLES)
+def truth(table, index, shifts_mv):
+    row, column = index
+    weights = np.linspace(2.0, 0.2, len(shifts_mv))
+    first, second, third = shifts_mv[:3]
+    base = weights @ shifts_mv + 0.002 * first ** 2 + 2e-5 * second ** 3 + 0.004 * first * second
+    if surrogate.table_class(table) == "delay":
+        return base * (1 + 0.1 * row) + 0.03 * third * column
+    return base * (1 + 0.05 * row + 0.01 * row * column + 0.02 * column ** 2) - 0.01 * third * row
 
 
-@pytest.mark.parametrize("by_step, by_search", [(0.02, 0.05), (0.05, 0.02)])
-def test_constraint_floor_takes_the_larger_of_step_and_search(by_step, by_search):
-    values, fine = step_values({("halved", "setup_fall"): by_step})
-    fine[("aged", ENTRY)]["setup_fall"] += by_search * PS
-    floors, _ = noisefloor.figures(values, fine, [ENTRY])
-    assert floors["constraint"] == pytest.approx(0.05)
-    assert floors["delay"] == 0.0
+class StandIn:
+    def __init__(self, fresh):
+        self.fresh = fresh
+        self.calls = 0
+
+    def measure(self, folder, vector, description, points, predicted, tables=aged.TABLES):
+        values = {}
+        for entry in points:
+            values[entry.index] = {table: (self.fresh[table][entry.index] + truth(table, entry.index, vector * 1e3))
+                                   * PS for table in tables}
+            if any(table in aged.CONSTRAINT_TABLES for table in tables):
+                for table in aged.CONSTRAINT_TABLES:
+                    if not np.isfinite(predicted[entry.index][table]):
+                        raise FlowError("a constraint run came without a start")
+        self.calls += 1
+        return {"values": values, "delay_runs": 1, "constraint_transients": 2, "captures": 4}
 
 
-def test_floor_refuses_a_missing_or_garbled_value():
-    values, fine = step_values({})
-    del fine[("aged", ENTRY)]["hold_rise"]
-    with pytest.raises(FlowError, match="no hold_rise"):
-        noisefloor.figures(values, fine, [ENTRY])
-    values, fine = step_values({})
-    values[("halved", "aged", ENTRY)]["cell_fall"] = float("nan")
-    with pytest.raises(FlowError, match="cell_fall .* not a number"):
-        noisefloor.figures(values, fine, [ENTRY])
+def in_process(jobs, root, count, label=None):
+    return [(function(root, *arguments), None, 0.5) for function, arguments in jobs]
 
 
-# Entries and starting guesses
+@pytest.fixture
+def study(ci_config, tmp_path, monkeypatch, kit_available):
+    """A build folder with fresh tables, an ageing record and draw sets, and the stand-in simulator."""
+    config = ci_config
+    config["surrogate"]["record"] = str(tmp_path / "record-{cell}-{corner}.npz")
+    setting_devices = training.Setting.__init__
+    build = tmp_path / "build"
+    generator = np.random.default_rng(3)
+    rows, columns = np.meshgrid(np.arange(7), np.arange(7), indexing="ij")
+    fresh = {table: 20.0 + number + 3.0 * rows + 2.0 * columns + 0.1 * rows * columns
+             for number, table in enumerate(surrogate.TABLES)}
+    (build / "fresh" / "tt").mkdir(parents=True)
+    (build / "fresh" / "tt" / f"{CELL}.json").write_text(json.dumps(
+        {"tables_ps": {table: values.tolist() for table, values in fresh.items()}}))
 
-def test_entries_of_the_header(kit_available):
-    header = kit.read_header(kit.expand("$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"))
-    entry, = aged.entries(header, [(6, 0)])
-    assert entry.index == (6, 0)
-    assert entry.slew > entry.related and entry.load < entry.constraint_load * 1.0001
-    assert entry.slew == pytest.approx(entry.constrained)
-    with pytest.raises(FlowError, match="off the table grid"):
-        aged.entries(header, [(7, 0)])
-    with pytest.raises(FlowError, match="off the table grid"):
-        aged.entries(header, [(0, -1)])
+    from ilex.characterise import bench as benches
+    netlist, _ = benches.netlists(config, CELL)
+    devices = [device.name for device in netlist.devices]
+    sets = {f"gated-idle|held {held}|{method}": np.abs(generator.normal(0.01, 0.006, (400, len(devices))))
+            for held in (0, 1) for method in ("cpe", "normal")}
+    pooled = np.vstack(list(sets.values()))
+    low, high = pooled.min(axis=0), pooled.max(axis=0)
+    spread = high - low
+    ageing = {"configurations": {"gated-idle": {"cases": {f"held {held}": {"devices": {
+        device: {"shift_mv": 10.0, "eta_mv": 1.0, "n_t": 10.0} for device in devices}} for held in (0, 1)}}},
+        "training_box": {device: {"low_mv": (low[number] - 0.1 * spread[number]) * 1e3,
+                                  "high_mv": (high[number] + 0.1 * spread[number]) * 1e3}
+                         for number, device in enumerate(devices)}}
+    (build / "ageing" / "tt").mkdir(parents=True)
+    (build / "ageing" / "tt" / f"{CELL}.json").write_text(json.dumps(ageing))
+    np.savez(build / "ageing" / "tt" / f"{CELL}-draws.npz", **sets)
 
-
-def fresh_table(base):
-    # every entry differs
-    return np.array([[base + 10 * i + j for j in range(7)] for i in range(7)], dtype=float)
-
-
-def test_predicted_starts_between_the_screening_entries():
-    axes = [[5, 10, 20, 40, 80, 160, 320], [5, 10, 20, 40, 80, 160, 320]]
-    fresh_ps = {table: fresh_table(number) for number, table in enumerate(aged.CONSTRAINT_TABLES)}
-    screened = {(3, 3): {table: {"M0": 2.0, "M1": -1.0} for table in aged.CONSTRAINT_TABLES},
-                (6, 6): {table: {"M0": 8.0, "M1": -3.0} for table in aged.CONSTRAINT_TABLES}}
-    unit = {"M0": 0.1, "M1": 0.05}
-    vector = {"M0": 0.05, "M1": 0.05}
-    found = training.predicted_starts(fresh_ps, screened, unit, vector, [(3, 3), (6, 6), (6, 0), (0, 6)],
-                                      axes)
-    table = "setup_rise"
-    assert found[(3, 3)][table] / PS == pytest.approx(fresh_ps[table][3, 3] + 0.5 * 2.0 - 1.0)
-    assert found[(6, 6)][table] / PS == pytest.approx(fresh_ps[table][6, 6] + 0.5 * 8.0 - 3.0)
-    # (6, 0) and (0, 6) lie at the same mean scaled slew, between the two screening entries
-    centre = 0.5 * 2 * surrogate.on_axis(3, axes[0])
-    share = (0.0 - centre) / (1.0 - centre)
-    guess = 0.5 * (2.0 + share * 6.0) - (1.0 + share * 2.0)
-    assert found[(6, 0)][table] / PS == pytest.approx(fresh_ps[table][6, 0] + guess)
-    assert found[(0, 6)][table] / PS == pytest.approx(fresh_ps[table][0, 6] + guess)
-
-
-# Stored records
-
-def good_record():
-    return {"kind": "training", "entry": [3, 3], "shifts_mv": {"M0": 10.0, "M1": 20.0},
-            "aged_ps": {table: 1.0 for table in surrogate.TABLES},
-            "fresh_ps": {table: 0.5 for table in surrogate.TABLES}}
+    stand_in = StandIn({table: values for table, values in fresh.items()})
+    monkeypatch.setattr(aged, "measure", stand_in.measure)
+    monkeypatch.setattr(spice, "run_all", in_process)
+    monkeypatch.setattr(training.Setting, "bench_with", lambda self, vector: np.asarray(vector, dtype=float))
+    del setting_devices
+    ageing_paths = [str(path) for path in config["ageing"]]
+    return config, stand_in, devices, sets, ageing_paths
 
 
-def write_runs(path, records, drop=None):
-    found = {"training_runs": 9, "tail_share": 0.2, "seed": 12, "held_at_mean_mv": {}, "ngspice": {},
-             "records": records}
-    if drop:
-        del found[drop]
-    path.write_text(json.dumps(found))
-    return path
+def test_training_and_fit_recover_a_known_shift(study):
+    config, stand_in, devices, sets, ageing_paths = study
+    path = training.train(config, "tt", CELL, ageing_paths)
+    assert path.stat().st_size < records.LIMIT_BYTES
+    meta, vectors, arrays = records.read(path)
+    assert meta["commit"] and meta["devices"] == devices
+    for device in devices:
+        low, high = meta["designed_range_mv"][device]
+        assert low < high
+
+    fitted_path = fitting.fit(config, "tt", CELL, ageing_paths)
+    models, fitted = fitting.load(fitted_path)
+    assert fitted["delay_rule_worst_ps"] < 1e-6
+
+    # every entry, the unseen ones too, for draws the fit never saw
+    draws = np.vstack([values[:5] for values in sets.values()]) * 1e3
+    for table, model in models.items():
+        predicted = model.predict(draws, devices)
+        for index in surrogate.UNSEEN_ENTRIES + ((0, 0), (6, 6), (3, 3)):
+            expected = [truth(table, index, row) for row in draws]
+            assert np.allclose(predicted[:, index[0], index[1]], expected, atol=1e-6), (table, index)
 
 
-def test_runs_read_back(tmp_path):
-    found = training.read_runs(write_runs(tmp_path / "runs.json", [good_record()]), DEVICES)
-    assert found["records"][0]["entry"] == [3, 3]
+def test_training_goes_on_where_it_stopped(study):
+    config, stand_in, devices, sets, ageing_paths = study
+    training.train(config, "tt", CELL, ageing_paths)
+    first = stand_in.calls
+    training.train(config, "tt", CELL, ageing_paths)
+    assert first > 0 and stand_in.calls == first
 
 
-def test_runs_missing_or_garbled(tmp_path):
+def test_fit_refuses_another_digest_or_a_draw_past_the_designed_range(study, tmp_path):
+    config, _, devices, sets, ageing_paths = study
+    path = training.train(config, "tt", CELL, ageing_paths)
+
+    # eta_area doubled in a copy of the ageing configuration
+    edited = tmp_path / "gated-idle.toml"
+    text = open(ageing_paths[-1]).read()
+    edited.write_text(text.replace("eta_area = 6440.0", "eta_area = 12880.0"))
+    with pytest.raises(FlowError, match="other ageing configurations or kit files"):
+        fitting.fit(config, "tt", CELL, ageing_paths[:-1] + [str(edited)])
+
+    # one draw moved just past its device's designed range
+    meta, _, _ = records.read(path)
+    draws_path = tmp_path / "build" / "ageing" / "tt" / f"{CELL}-draws.npz"
+    moved = dict(sets)
+    key = next(iter(moved))
+    moved[key] = moved[key].copy()
+    moved[key][7, 2] = meta["designed_range_mv"][devices[2]][1] * 1e-3 + 1e-6
+    np.savez(draws_path, **moved)
+    with pytest.raises(FlowError, match=f"1 current draws of {devices[2]} lie outside"):
+        fitting.fit(config, "tt", CELL, ageing_paths)
+
+    # and one just inside passes
+    moved[key][7, 2] = meta["designed_range_mv"][devices[2]][1] * 1e-3 - 1e-6
+    np.savez(draws_path, **moved)
+    fitting.fit(config, "tt", CELL, ageing_paths)
+
+
+def test_garbled_or_missing_record_fails(study, tmp_path):
+    config, _, _, _, ageing_paths = study
     with pytest.raises(FlowError, match="not found"):
-        training.read_runs(tmp_path / "none.json", DEVICES)
-    (tmp_path / "bad.json").write_text("{\"records\": [")
-    with pytest.raises(FlowError, match="not valid JSON"):
-        training.read_runs(tmp_path / "bad.json", DEVICES)
-    with pytest.raises(FlowError, match="needs training_runs"):
-        training.read_runs(write_runs(tmp_path / "key.json", [good_record()], drop="seed"), DEVICES)
-    with pytest.raises(FlowError, match="holds no run records"):
-        training.read_runs(write_runs(tmp_path / "empty.json", []), DEVICES)
-    record = good_record()
-    record["aged_ps"]["hold_fall"] = "1.0"
-    with pytest.raises(FlowError, match="record 1: .*hold_fall"):
-        training.read_runs(write_runs(tmp_path / "garbled.json", [good_record(), record]), DEVICES)
-    record = good_record()
-    del record["shifts_mv"]["M1"]
-    with pytest.raises(FlowError, match="record 0: .*M1"):
-        training.read_runs(write_runs(tmp_path / "device.json", [record]), DEVICES)
+        records.read(tmp_path / "none.npz")
+    garbled = tmp_path / "garbled.npz"
+    garbled.write_bytes(b"PK\x03\x04 not a record")
+    with pytest.raises(FlowError, match="not a training record"):
+        records.read(garbled)
+    path = training.train(config, "tt", CELL, ageing_paths)
+    with np.load(path) as stored:
+        found = {key: stored[key] for key in stored.files}
+    found["aged_ps"] = found["aged_ps"].copy()
+    found["aged_ps"][3, 1] = np.nan
+    np.savez(garbled, **found)
+    with pytest.raises(FlowError, match="aged_ps holds a value that is not a number"):
+        records.read(garbled)
+    del found["transients"]
+    np.savez(garbled, **found)
+    with pytest.raises(FlowError, match="has no transients"):
+        records.read(garbled)
 
 
-def test_fresh_tables_missing_or_garbled(tmp_path):
-    config = {"build": str(tmp_path)}
-    with pytest.raises(FlowError, match="the fresh step comes first"):
-        training.fresh_tables(config, "tt", "CELL")
-    folder = tmp_path / "fresh" / "tt"
-    folder.mkdir(parents=True)
-    tables = {table: fresh_table(0).tolist() for table in aged.TABLES}
-    (folder / "CELL.json").write_text(json.dumps({"tables_ps": tables}))
-    assert training.fresh_tables(config, "tt", "CELL")["hold_fall"][6, 6] == 66.0
-    tables["hold_fall"] = tables["hold_fall"][:6]
-    (folder / "CELL.json").write_text(json.dumps({"tables_ps": tables}))
-    with pytest.raises(FlowError, match="hold_fall is not a finite 7 by 7"):
-        training.fresh_tables(config, "tt", "CELL")
-    del tables["hold_fall"]
-    (folder / "CELL.json").write_text(json.dumps({"tables_ps": tables}))
-    with pytest.raises(FlowError, match="must hold exactly"):
-        training.fresh_tables(config, "tt", "CELL")
+def test_record_past_its_size_limit_is_refused(monkeypatch, study):
+    config, _, _, _, ageing_paths = study
+    monkeypatch.setattr(records, "LIMIT_BYTES", 1000)
+    with pytest.raises(FlowError, match="past its limit of 1000"):
+        training.train(config, "tt", CELL, ageing_paths)
 
 
-# Fitted models
-
-def fitted_record():
-    models = {}
-    for number, table in enumerate(surrogate.TABLES):
-        models[table] = {"table": table, "devices": ["M1"],
-                         "coefficients": [0.1 * (number + 1)] + [0.0] * 7, "intercept": 0.0}
-    axes = [[5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]] * 2
-    return {"models": models, "axes": {"delay": axes, "constraint": axes}}
+def test_recheck_against_the_record(study):
+    config, stand_in, devices, _, ageing_paths = study
+    training.train(config, "tt", CELL, ageing_paths)
+    found = recheck.run(config, "tt", CELL)
+    assert len(found) == 2 * config["surrogate"]["rechecks"] * 4
+    assert all(item.passed for item in found)
+    assert {surrogate.table_class(item.table) for item in found} == {"delay", "constraint"}
 
 
-def test_models_predict_their_own_coefficients(tmp_path):
-    path = tmp_path / "fit.json"
-    path.write_text(json.dumps(fitted_record()))
-    models, record = montecarlo.load_models(path)
-    found = montecarlo.predict(models, record["axes"], DEVICES, [50.0, 20.0], (1, 5))
-    assert found["cell_rise"] == pytest.approx(0.1 * 20.0)
-    assert found["hold_fall"] == pytest.approx(0.8 * 20.0)
+@pytest.mark.parametrize("change, passed", [(0.0177, True), (-0.0177, True), (0.0179, False), (-0.0179, False)])
+def test_recheck_bound_is_the_noise_floor(change, passed):
+    item = recheck.Recheck(0, "sampled", (3, 3), "cell_rise", 50.0, 50.0 + change, 0.0178)
+    assert item.passed == passed
 
 
-def test_models_missing_or_garbled(tmp_path):
-    with pytest.raises(FlowError, match="the surrogate step comes first"):
-        montecarlo.load_models(tmp_path / "none.json")
-    (tmp_path / "bad.json").write_text("{")
-    with pytest.raises(FlowError, match="bad.json"):
-        montecarlo.load_models(tmp_path / "bad.json")
-    record = fitted_record()
-    del record["models"]["setup_fall"]
-    (tmp_path / "short.json").write_text(json.dumps(record))
-    with pytest.raises(FlowError, match="must cover exactly"):
-        montecarlo.load_models(tmp_path / "short.json")
-    record = fitted_record()
-    record["models"]["cell_fall"]["coefficients"] = [1.0, 2.0]
-    (tmp_path / "count.json").write_text(json.dumps(record))
-    with pytest.raises(FlowError):
-        montecarlo.load_models(tmp_path / "count.json")
+def test_check_draws_come_from_each_set_in_turn():
+    sets = {"a|x|cpe": np.arange(300.0).reshape(100, 3), "b|x|normal": -np.arange(300.0).reshape(100, 3),
+            "mean": np.zeros((2, 3))}
+    found = training.check_draws(sets, 3)
+    assert found[0].sum() > 0 and found[1].sum() < 0 and found[2].sum() > 0
+    # the draw nearest the 99th percentile of the summed shift
+    assert found[0][0] == 294.0
+
+
+def test_levels_rise_from_the_box_edges():
+    pooled = np.array([[0.0, 1.0], [1.0, 3.0], [2.0, 5.0], [3.0, 7.0]])
+    found = training.levels(pooled, (np.array([-0.3, 0.4]), np.array([3.3, 7.6])), [0.5])
+    assert np.allclose(found, [[-0.3, 1.5, 3.3], [0.4, 4.0, 7.6]])
+    with pytest.raises(FlowError, match="do not rise"):
+        training.levels(pooled, (np.array([2.0, 0.4]), np.array([3.3, 7.6])), [0.5])
+
+
+def test_movers_take_either_screening_entry():
+    changes = [{"setup_rise": {"M0": 10.0, "M1": 0.4, "M2": 0.6}},
+               {"setup_rise": {"M0": -1.0, "M1": 0.2, "M2": 0.01}}]
+    # M1 is 20 % of the largest at the second entry, M2 6 % at the first
+    assert training.movers(changes, 0.05) == {"M0", "M1", "M2"}
+    assert training.movers(changes, 0.07) == {"M0", "M1"}

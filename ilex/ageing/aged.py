@@ -51,28 +51,35 @@ def arcs_of(description):
     return description.arcs[0], description.constraints[0]
 
 
-def measure(folder, bench, description, points, predicted):
-    """Job for the pool: every table at each entry with the bench's shifts.
+def measure(folder, bench, description, points, predicted, tables=TABLES):
+    """Job for the pool: the given tables at each entry with the bench's shifts.
 
     predicted maps each entry's index to {constraint table: predicted aged value in s}, which places the first
-    captures of its search. Returns {"values": {index: {table: s}}, "delay_runs", "constraint_transients",
-    "captures"}."""
+    captures of its search. tables chooses the delay tables, the constraint tables or both. Returns
+    {"values": {index: {table: s}}, "delay_runs", "constraint_transients", "captures"}."""
     arc, check = arcs_of(description)
+    delays = any(table in DELAY_TABLES for table in tables)
+    constraints = any(table in CONSTRAINT_TABLES for table in tables)
+    if not delays and not constraints:
+        raise FlowError(f"tables {tables!r} name no table of an aged run")
     values, transients, captures = {}, 0, 0
     for entry in points:
-        edges = delay.measure(folder, bench.at(entry.slew), arc, entry.slew, entry.load)
-        found = {"cell_rise": edges["rise"].delay, "cell_fall": edges["fall"].delay,
-                 "rise_transition": edges["rise"].slew, "fall_transition": edges["fall"].slew}
-        guesses = predicted[entry.index]
-        starts = {(kind, edge): [guesses[f"{kind}_{edge}"] - START_HALF, guesses[f"{kind}_{edge}"] + START_HALF]
-                  for kind, edge in constraint.TABLES}
-        searches, relaxed, rounds = constraint.search_entry(
-            folder, bench.at_constraint(entry.constrained, entry.related), check, entry.constrained, entry.related,
-            entry.constraint_load, starts, title="aged", aged=True)
-        for (kind, edge), search in searches.items():
-            found[f"{kind}_{edge}"] = search.value
+        found = {}
+        if delays:
+            edges = delay.measure(folder, bench.at(entry.slew), arc, entry.slew, entry.load)
+            found.update({"cell_rise": edges["rise"].delay, "cell_fall": edges["fall"].delay,
+                          "rise_transition": edges["rise"].slew, "fall_transition": edges["fall"].slew})
+        if constraints:
+            guesses = predicted[entry.index]
+            starts = {(kind, edge): [guesses[f"{kind}_{edge}"] - START_HALF, guesses[f"{kind}_{edge}"] + START_HALF]
+                      for kind, edge in constraint.TABLES}
+            searches, relaxed, rounds = constraint.search_entry(
+                folder, bench.at_constraint(entry.constrained, entry.related), check, entry.constrained,
+                entry.related, entry.constraint_load, starts, title="aged", aged=True)
+            for (kind, edge), search in searches.items():
+                found[f"{kind}_{edge}"] = search.value
+            transients += rounds
+            captures += sum(search.steps for search in searches.values()) + len(relaxed)
         values[entry.index] = found
-        transients += rounds
-        captures += sum(search.steps for search in searches.values()) + len(relaxed)
-    return {"values": values, "delay_runs": len(points), "constraint_transients": transients,
+    return {"values": values, "delay_runs": len(points) if delays else 0, "constraint_transients": transients,
             "captures": captures}

@@ -1,6 +1,6 @@
 """The simulation noise of a shift, one figure per class of table, which floors the shift gate.
 
-A shift is measured at every training and unseen entry at zero shift and with one aged draw, once with the
+A shift is measured at the corners, mid-edges and centre of the grid and at the unseen entries at zero shift and with one aged draw, once with the
 configured maximum steps and once with them halved. The floor of the delays and slews is the largest change of
 their shifts. A constraint's floor is the larger of that change and the change of its shift when both of its
 crossings are replaced by 0.01 ps searches.
@@ -19,7 +19,8 @@ PS = 1e-12
 FINE = 0.01e-12
 # half-width of a 0.01 ps search's bracket around the aged search's value
 FINE_HALF_WIDTH = 0.1e-12
-ENTRIES = surrogate.TRAINING_ENTRIES + surrogate.UNSEEN_ENTRIES
+# the corners, the mid-edges and the centre of the grid, and the unseen entries
+ENTRIES = tuple((row, column) for row in (0, 3, 6) for column in (0, 3, 6)) + surrogate.UNSEEN_ENTRIES
 
 
 def halved(config):

@@ -1,11 +1,12 @@
-"""Screening, training runs and the fitted surrogate of every table, for one cell and corner.
+"""Training runs of the surrogate and its fit from the committed training record.
 
-Screening runs the cell at zero shift and with each device alone at its largest draw, at the two screening
-entries. Devices whose change of a table is below the stated share of that table's largest change are held at
-their mean. Training draws the active devices through the pooled draws' marginals and runs each draw at one
-training entry. Every table gets a linear model in the active shifts and the entry's indices (surrogate.py).
+Check draws run at every entry but the unseen ones and measure how well each joining rule rebuilds a whole
+table. Designed runs put each device alone at fixed levels and each strong pair at its 99th percentile, and
+sampled runs take draws of the methods, all at the modelled entries. Each run is one vector at one entry of one
+class of table.
 """
 
+import hashlib
 import json
 from pathlib import Path
 
@@ -13,9 +14,10 @@ import numpy as np
 
 from .. import FlowError, cells, config as flowconfig, kit, outputs, spice, surrogate, wrap
 from ..characterise import bench as benches
-from . import aged
+from . import aged, record as records, rules
 
 PS = 1e-12
+CLASS_NUMBER = records.CLASS_NUMBER
 
 
 def fresh_tables(config, corner, cell_name):
@@ -33,26 +35,31 @@ def fresh_tables(config, corner, cell_name):
     return found
 
 
-def pooled_draws(config, corner, cell_name, devices):
-    """Every draw of every method, configuration and case as one (draws, devices) array in V, with the mean
-    method's shifts as rows of their own."""
-    folder = Path(config["build"]) / "ageing" / corner
-    record_path, draws_path = folder / f"{cell_name}.json", folder / f"{cell_name}-draws.npz"
-    for path in (record_path, draws_path):
-        if not path.is_file():
-            raise FlowError(f"{path} not found; the ageing step comes first")
-    record = json.loads(record_path.read_text())
+def ageing_record(config, corner, cell_name):
+    path = Path(config["build"]) / "ageing" / corner / f"{cell_name}.json"
+    if not path.is_file():
+        raise FlowError(f"{path} not found; the ageing step comes first")
+    return json.loads(path.read_text())
+
+
+def draw_sets(config, corner, cell_name, devices):
+    """{"configuration|case|method": (draws, devices) in V} of the ageing step, and the mean shifts as a set of
+    their own."""
+    found = ageing_record(config, corner, cell_name)
+    draws_path = Path(config["build"]) / "ageing" / corner / f"{cell_name}-draws.npz"
+    if not draws_path.is_file():
+        raise FlowError(f"{draws_path} not found; the ageing step comes first")
     rows = []
-    for name, found in record["configurations"].items():
-        for case, figures in found["cases"].items():
-            devices_found = figures["devices"]
-            rows.append([devices_found[device]["shift_mv"] * 1e-3 for device in devices])
+    for name, configuration in found["configurations"].items():
+        for case, figures in configuration["cases"].items():
+            rows.append([figures["devices"][device]["shift_mv"] * 1e-3 for device in devices])
     with np.load(draws_path) as stored:
-        sets = [stored[key] for key in sorted(stored.files)]
-    for values in sets:
+        sets = {key: stored[key] for key in sorted(stored.files)}
+    for key, values in sets.items():
         if values.ndim != 2 or values.shape[1] != len(devices):
-            raise FlowError(f"{draws_path}: a draw set has shape {values.shape}, not (draws, {len(devices)})")
-    return np.vstack([np.asarray(rows)] + sets)
+            raise FlowError(f"{draws_path}: draw set {key} has shape {values.shape}, not (draws, {len(devices)})")
+    sets["mean"] = np.asarray(rows)
+    return sets
 
 
 def axes(header):
@@ -63,56 +70,53 @@ def axes(header):
             "constraint": [list(map(float, values)) for values in constraint_axes]}
 
 
-def at_entry(tables, index, which=aged.TABLES):
-    return {table: float(tables[table][index]) for table in which}
-
-
-def predicted_starts(fresh_ps, screened, unit_shifts, shift_vector, indices, constraint_axes):
-    """{index: {constraint table: value in s}}: the fresh value plus the screening's linear guess of the shift.
-
-    Each device's change at the two screening entries is scaled by its shift over its screening shift and
-    taken along the line between the two entries in the mean of the two scaled slews. It only places the
-    first captures of a search."""
-    first, second = constraint_axes
-    def along(index):
-        return 0.5 * (surrogate.on_axis(index[0], first) + surrogate.on_axis(index[1], second))
-    centre, corner = (along(index) for index in surrogate.SCREENING_ENTRIES)
+def joining_rules(config, grids):
+    """{class: (modelled entries, weights)} of the configured joining rules."""
+    settings = config["surrogate"]
     found = {}
-    for index in indices:
-        share = (along(index) - centre) / (corner - centre)
-        found[index] = {}
-        for table in aged.CONSTRAINT_TABLES:
-            low, high = (screened[entry][table] for entry in surrogate.SCREENING_ENTRIES)
-            guess = sum((low[device] + share * (high[device] - low[device])) * shift / unit_shifts[device]
-                        for device, shift in shift_vector.items())
-            found[index][table] = (float(fresh_ps[table][index]) + guess) * PS
+    for kind in ("delay", "constraint"):
+        modelled, weights = surrogate.rule_matrix(settings[f"{kind}_rule"], grids[kind])
+        if set(modelled) & set(surrogate.UNSEEN_ENTRIES):
+            raise FlowError(f"the {kind} rule models an unseen entry")
+        found[kind] = (modelled, weights)
     return found
 
 
-def record_of(kind, index, shift_vector, values, fresh_ps):
-    return {"kind": kind, "entry": list(index),
-            "shifts_mv": {device: shift * 1e3 for device, shift in shift_vector.items()},
-            "aged_ps": {table: value / PS for table, value in values.items()},
-            "fresh_ps": at_entry(fresh_ps, index)}
+# Levels and draws
+
+def levels(pooled, box, quantiles):
+    """(devices, levels) designed shifts in V: each device's box edges and its pooled draws' quantiles, rising."""
+    pooled = np.asarray(pooled, dtype=float)
+    low, high = (np.asarray(edge, dtype=float) for edge in box)
+    inner = np.quantile(pooled, quantiles, axis=0).T
+    found = np.hstack([low[:, None], inner, high[:, None]])
+    if not (np.diff(found, axis=1) > 0).all():
+        raise FlowError("the designed levels of a device do not rise from its box's low edge to its high edge")
+    return found
 
 
-def run_set(name, jobs, folder, workers):
-    """Results of a set of aged runs; any failed run fails the step, naming it."""
-    results = spice.run_all(jobs, folder, workers, name)
-    errors = [f"run {number}: {error}" for number, (_, error, _) in enumerate(results) if error]
-    if errors:
-        raise FlowError(f"{name}: {len(errors)} of {len(jobs)} runs failed; " + "; ".join(errors))
-    spent = [seconds for _, _, seconds in results]
-    counts = {"runs": len(jobs), "cpu_seconds": round(sum(spent), 1),
-              "seconds_each": round(sum(spent) / len(spent), 2),
-              "constraint_transients": sum(value["constraint_transients"] for value, _, _ in results),
-              "captures": sum(value["captures"] for value, _, _ in results),
-              "per_run": [[round(seconds, 1), value["constraint_transients"]] for value, _, seconds in results]}
-    return [value for value, _, _ in results], counts
+def check_draws(sets, count):
+    """count draws from the upper tails of the random sets, in turn: from each set the draw nearest the 99th
+    percentile of its summed shift."""
+    keys = [key for key in sets if key != "mean"]
+    found = []
+    for number in range(count):
+        values = sets[keys[number % len(keys)]]
+        total = values.sum(axis=1)
+        found.append(values[int(np.argmin(np.abs(total - np.quantile(total, 0.99))))])
+    return found
+
+
+def sampled_draws(sets, count, seed):
+    """count draws of the random sets, in turn, each picked with one generator."""
+    keys = [key for key in sets if key != "mean"]
+    generator = np.random.default_rng(seed)
+    return [sets[keys[number % len(keys)]][generator.integers(len(sets[keys[number % len(keys)]]))]
+            for number in range(count)]
 
 
 class Setting:
-    """What screening and training share for one cell and corner."""
+    """What every training and fitting step shares for one cell and corner."""
 
     def __init__(self, config, corner, cell_name):
         self.config, self.corner, self.cell_name = config, corner, cell_name
@@ -121,166 +125,306 @@ class Setting:
         self.header = kit.read_header(flowconfig.kit_path(config, "liberty", corner))
         self.devices = [device.name for device in self.netlist.devices]
         self.fresh_ps = fresh_tables(config, corner, cell_name)
-        self.pooled = pooled_draws(config, corner, cell_name, self.devices)
         self.workers = config["simulation"]["workers"]
-        self.runs = Path(config["build"]) / "runs" / f"surrogate-{corner}-{cell_name}"
+        self.runs = Path(config["build"]) / "runs" / f"training-{corner}-{cell_name}"
         self.out = Path(config["build"]) / "surrogate" / corner
         self.grids = axes(self.header)
+        self.rules = joining_rules(config, self.grids)
+        self.record_path = Path(config["surrogate"]["record"].format(cell=cell_name, corner=corner))
 
-    def bench_with(self, shift_vector):
-        words = wrap.instance_parameters(self.netlist, shift_vector)
+    def bench_with(self, vector):
+        words = wrap.instance_parameters(self.netlist, dict(zip(self.devices, (float(value) for value in vector))))
         return benches.make_bench(self.config, self.corner, self.description, self.netlist, self.paths["wrapped"],
                                   self.header, words)
 
-    def vector(self, row):
-        return dict(zip(self.devices, (float(value) for value in row)))
+    def fresh_at(self, kind, index):
+        return [float(self.fresh_ps[table][index]) for table in surrogate.CLASS_TABLES[kind]]
 
 
-def screen(config, corner, cell_name):
-    """Screening runs and the active devices of every table; writes build/surrogate/CORNER/CELL-screening.json."""
-    setting = Setting(config, corner, cell_name)
-    devices, fresh_ps = setting.devices, setting.fresh_ps
+class Plan:
+    """Runs waiting to be made: each a shift vector at one entry of one class, with its start."""
 
-    # zero shift, then each device alone at its largest draw
-    largest = setting.pooled.max(axis=0)
-    if not (largest > 0).all():
-        raise FlowError(f"{cell_name}: device {devices[int(np.argmin(largest))]} has no positive draw to screen with")
-    unit_shifts = dict(zip(devices, (float(value) for value in largest)))
-    vectors = [dict.fromkeys(devices, 0.0)]
-    for device in devices:
-        vectors.append({**dict.fromkeys(devices, 0.0), device: unit_shifts[device]})
-    points = aged.entries(setting.header, surrogate.SCREENING_ENTRIES)
-    starts = {index: {table: float(fresh_ps[table][index]) * PS for table in aged.CONSTRAINT_TABLES}
-              for index in surrogate.SCREENING_ENTRIES}
-    found, cost = run_set(f"{cell_name} at {corner}: screening",
-                          [(aged.measure, (setting.bench_with(vector), setting.description, points, starts))
-                           for vector in vectors], setting.runs / "screening", setting.workers)
-    records = []
-    for vector, value in zip(vectors, found):
-        for index in surrogate.SCREENING_ENTRIES:
-            records.append(record_of("screening", index, vector, value["values"][index], fresh_ps))
+    def __init__(self, setting):
+        self.setting = setting
+        self.vectors, self.runs = [], []
 
-    zero = found[0]["values"]
-    screened = {index: {table: {device: (value["values"][index][table] - zero[index][table]) / PS
-                                for device, value in zip(devices, found[1:])} for table in aged.TABLES}
-                for index in surrogate.SCREENING_ENTRIES}
-    changes = {table: {device: max((screened[index][table][device] for index in surrogate.SCREENING_ENTRIES),
-                                   key=abs) for device in devices} for table in aged.TABLES}
-    active = surrogate.active_devices(changes, config["surrogate"]["share"])
-    record = {"cell": cell_name, "corner": corner, "devices": devices, "screening_shift_mv":
-              {device: shift * 1e3 for device, shift in unit_shifts.items()},
-              "change_ps": {f"{index[0]},{index[1]}": found for index, found in screened.items()},
-              "share": config["surrogate"]["share"], "active": active, "ngspice": cost, "records": records}
-    path = setting.out / f"{cell_name}-screening.json"
-    outputs.publish({path: json.dumps(record, indent=1) + "\n"})
-    return path
+    def vector(self, values):
+        self.vectors.append(np.asarray(values, dtype=float))
+        return len(self.vectors) - 1
+
+    def add(self, kind, vector, table_class, index, start_ps=None):
+        self.runs.append({"kind": kind, "vector": vector, "class": table_class, "entry": tuple(index),
+                          "start_ps": start_ps})
+
+    def jobs(self, runs):
+        setting, found = self.setting, []
+        points = {}
+        for run in runs:
+            index = run["entry"]
+            if index not in points:
+                points[index] = aged.entries(setting.header, [index])
+            predicted = {}
+            if run["class"] == "constraint":
+                predicted = {index: {table: value * PS for table, value in
+                                     zip(aged.CONSTRAINT_TABLES, run["start_ps"])}}
+            found.append((aged.measure, (setting.bench_with(self.vectors[run["vector"]]), setting.description,
+                                         points[index], predicted, surrogate.CLASS_TABLES[run["class"]])))
+        return found
+
+    def key(self, run):
+        start = None if run["start_ps"] is None else [round(float(value), 9) for value in run["start_ps"]]
+        vector = [round(float(value) * 1e3, 9) for value in self.vectors[run["vector"]]]
+        return hashlib.sha256(json.dumps([vector, run["class"], list(run["entry"]), start]).encode()).hexdigest()
+
+    def make(self, label, first=0):
+        """Run every run from `first` on; a failed run fails the step, naming it.
+
+        Runs already made with the same vector, entry, class and start are taken from the runs folder's store,
+        which holds only runs of the same simulation settings and fresh tables, so that an interrupted training
+        goes on where it stopped."""
+        setting = self.setting
+        store_path = setting.runs / "made.json"
+        stamp = hashlib.sha256(json.dumps([setting.config["simulation"], {table: values.tolist() for table, values
+                                                                           in setting.fresh_ps.items()}],
+                                          sort_keys=True).encode()).hexdigest()
+        store = {}
+        if store_path.is_file():
+            found = json.loads(store_path.read_text())
+            if found.get("stamp") == stamp:
+                store = found["runs"]
+        waiting = [run for run in self.runs[first:] if self.key(run) not in store]
+        jobs = self.jobs(waiting)
+        results = spice.run_all(jobs, setting.runs / label.replace(" ", "-"), setting.workers,
+                                f"{setting.cell_name} {setting.corner} training: {label}")
+        errors = [f"{waiting[number]['kind']} run at {waiting[number]['entry']}: {error}"
+                  for number, (_, error, _) in enumerate(results) if error]
+        for run, (value, error, seconds) in zip(waiting, results):
+            if error:
+                continue
+            found = value["values"][run["entry"]]
+            store[self.key(run)] = {"aged_ps": [found[table] / PS for table in surrogate.CLASS_TABLES[run["class"]]],
+                                    "transients": value["constraint_transients"], "cpu_s": seconds}
+        outputs.publish({store_path: json.dumps({"stamp": stamp, "runs": store}) + "\n"})
+        if errors:
+            raise FlowError(f"training {label}: {len(errors)} of {len(jobs)} runs failed; " + "; ".join(errors[:5]))
+        for run in self.runs[first:]:
+            run.update(store[self.key(run)])
+
+    def shifts_of(self, kind, table_class, index):
+        """(changes (runs, 4) in ps against the zero run, vectors in V) of the runs of one kind."""
+        chosen = [run for run in self.runs if run["kind"] == kind and run["class"] == table_class
+                  and run["entry"] == tuple(index)]
+        fresh = np.array(self.setting.fresh_at(table_class, index))
+        return (np.array([run["aged_ps"] for run in chosen]) - fresh,
+                np.array([self.vectors[run["vector"]] for run in chosen]))
+
+    def arrays(self):
+        count = len(self.runs)
+        found = {"run_vector": np.array([run["vector"] for run in self.runs], dtype=np.int32),
+                 "run_entry": np.array([run["entry"] for run in self.runs], dtype=np.int8).reshape(count, 2),
+                 "run_class": np.array([CLASS_NUMBER[run["class"]] for run in self.runs], dtype=np.int8),
+                 "run_kind": np.array([records.KINDS.index(run["kind"]) for run in self.runs], dtype=np.int8),
+                 "aged_ps": np.array([run["aged_ps"] for run in self.runs]),
+                 "fresh_ps": np.array([self.setting.fresh_at(run["class"], run["entry"]) for run in self.runs]),
+                 "start_ps": np.array([run["start_ps"] if run["start_ps"] is not None else [np.nan] * 4
+                                       for run in self.runs], dtype=float),
+                 "transients": np.array([run["transients"] for run in self.runs], dtype=np.int16),
+                 "cpu_s": np.array([run["cpu_s"] for run in self.runs])}
+        return found
 
 
-def active_lines(path):
-    """The active devices of every table in a screening record, one line a table."""
-    record = json.loads(Path(path).read_text())
-    return [f"  {table}: {' '.join(devices)} ({len(devices)} of {len(record['devices'])})"
-            for table, devices in record["active"].items()]
+def one_device_changes(plan, kind, index, devices):
+    """{table: {device: change in ps}} of each device run alone at this entry, against the zero run."""
+    zero, _ = plan.shifts_of("zero", kind, index)
+    changes, vectors = plan.shifts_of("one", kind, index)
+    if len(zero) != 1 or not len(changes):
+        raise FlowError(f"{kind} at {index}: {len(zero)} zero runs and {len(changes)} one-device runs")
+    found = {table: {} for table in surrogate.CLASS_TABLES[kind]}
+    for change, vector in zip(changes, vectors):
+        device = devices[int(np.flatnonzero(vector)[0])]
+        for number, table in enumerate(surrogate.CLASS_TABLES[kind]):
+            found[table][device] = float(change[number] - zero[0][number])
+    return found
 
 
-def read_screening(setting):
-    path = setting.out / f"{setting.cell_name}-screening.json"
-    if not path.is_file():
-        raise FlowError(f"{path} not found; screening comes first")
-    record = json.loads(path.read_text())
-    if record.get("devices") != setting.devices:
-        raise FlowError(f"{path} was screened on other devices")
-    screened = {tuple(int(part) for part in key.split(",")): found for key, found in record["change_ps"].items()}
-    if set(screened) != set(surrogate.SCREENING_ENTRIES):
-        raise FlowError(f"{path}: changes must be given at exactly the screening entries")
-    return record, screened
+def choose(changes, settings, kind):
+    """({table: curved devices}, {table: strong pairs}) at one entry from its one-device changes."""
+    curved = {table: surrogate.strong_devices(found, settings["curve_share"], settings["curve_devices"][kind])
+              for table, found in changes.items()}
+    pairs = {table: surrogate.pairs_of(surrogate.strong_devices(found, settings["pair_share"],
+                                                                settings["pair_devices"][kind]))
+             for table, found in changes.items()}
+    return curved, pairs
 
 
-def train(config, corner, cell_name):
-    """Training runs and the fit; writes build/surrogate/CORNER/CELL.json and CELL-runs.json."""
+def movers(changes, share):
+    """Devices that move some table by at least `share` of its largest change at some screening entry."""
+    found = set()
+    for at_entry in changes:
+        for table_changes in at_entry.values():
+            found |= set(surrogate.strong_devices(table_changes, share, len(table_changes)))
+    return found
+
+
+def train(config, corner, cell_name, ageing_paths):
+    """Every training run; writes the training record."""
     setting = Setting(config, corner, cell_name)
     settings = config["surrogate"]
-    devices, fresh_ps = setting.devices, setting.fresh_ps
-    screening, screened = read_screening(setting)
-    active = screening["active"]
-    unit_shifts = {device: value * 1e-3 for device, value in screening["screening_shift_mv"].items()}
+    devices = setting.devices
+    sets = draw_sets(config, corner, cell_name, devices)
+    box = ageing_record(config, corner, cell_name)["training_box"]
+    low = np.array([box[device]["low_mv"] for device in devices]) * 1e-3
+    high = np.array([box[device]["high_mv"] for device in devices]) * 1e-3
+    designed = levels(np.vstack(list(sets.values())), (low, high), settings["quantiles"])
+    top = list(settings["quantiles"]).index(settings["pair_quantile"]) + 1
+    plan = Plan(setting)
+    modelled = {kind: setting.rules[kind][0] for kind in ("delay", "constraint")}
+    seen = [index for index in surrogate.every_entry() if index not in surrogate.UNSEEN_ENTRIES]
+    screening = [tuple(entry) for entry in settings["screening_entries"]]
+    zero = plan.vector(np.zeros(len(devices)))
+    alone = {}
 
-    # one draw at one entry a run
-    varied = np.array([any(device in chosen for chosen in active.values()) for device in devices])
-    count = surrogate.training_count(active)
-    draws = surrogate.training_draws(setting.pooled, varied, count, settings["tail_share"], settings["seed"])
-    where = surrogate.entry_spread(count, surrogate.TRAINING_ENTRIES)
-    jobs = []
-    for row, index in zip(draws, where):
-        guess = predicted_starts(fresh_ps, screened, unit_shifts, setting.vector(row), [index],
-                                 setting.grids["constraint"])
-        jobs.append((aged.measure, (setting.bench_with(setting.vector(row)), setting.description,
-                                    aged.entries(setting.header, [index]), guess)))
-    found, cost = run_set(f"{cell_name} at {corner}: training", jobs, setting.runs / "training", setting.workers)
-    records = list(screening["records"])
-    for row, index, value in zip(draws, where, found):
-        records.append(record_of("training", index, setting.vector(row), value["values"][index], fresh_ps))
-    runs_record = {"training_runs": count, "tail_share": settings["tail_share"], "seed": settings["seed"],
-                   "held_at_mean_mv": {device: float(setting.pooled[:, number].mean()) * 1e3
-                                       for number, device in enumerate(devices) if not varied[number]},
-                   "ngspice": {"screening": screening["ngspice"], "training": cost}, "records": records}
-    outputs.publish({setting.out / f"{cell_name}-runs.json": json.dumps(runs_record, indent=0) + "\n"})
-    return fit(config, corner, cell_name)
+    def single(device, level):
+        if (device, level) not in alone:
+            vector = np.zeros(len(devices))
+            vector[device] = designed[device, level]
+            alone[(device, level)] = plan.vector(vector)
+        return alone[(device, level)]
+
+    def fresh_start(index):
+        return setting.fresh_at("constraint", index)
+
+    # check draws at every entry but the unseen ones; the delay tables' one-device runs at every modelled
+    # entry and the constraint tables' at the screening entries, every device at its pair level
+    for kind in ("delay", "constraint"):
+        for vector in check_draws(sets, settings["check_draws"][kind]):
+            number = plan.vector(vector)
+            for index in seen:
+                plan.add("check", number, kind, index, fresh_start(index) if kind == "constraint" else None)
+    for kind, indices in (("delay", modelled["delay"]), ("constraint", screening)):
+        for index in indices:
+            start = fresh_start(index) if kind == "constraint" else None
+            plan.add("zero", zero, kind, index, start)
+            for device in range(len(devices)):
+                plan.add("one", single(device, top), kind, index, start)
+    plan.make("check draws and screening")
+    options = {"delay": {"cross": settings["delay_rule"]}, "constraint": dict(settings["constraint_options"])}
+    checked = rules.rule_check(np.array(plan.vectors) * 1e3, plan.arrays(), setting.grids, options)
+    report = setting.out / f"{cell_name}-rules.txt"
+    outputs.publish({report: f"# Generated by python -m ilex training --config {config['path']}: joining rules on "
+                             "the check draws.\n" + "\n".join(rules.lines(checked)) + "\n"})
+    print("\n".join(rules.lines(checked)), flush=True)
+
+    # the devices that move setup or hold alone at every constraint entry, started along the line between the
+    # screening entries; the delay tables' levels and pairs
+    screened = {index: one_device_changes(plan, "constraint", index, devices) for index in screening}
+    moving = sorted(movers(screened.values(), settings["curve_share"]), key=devices.index)
+    first = len(plan.runs)
+    for index in modelled["constraint"]:
+        if index in screening:
+            continue
+        share = (index[0] + index[1]) / (2 * (surrogate.GRID - 1))
+        plan.add("zero", zero, "constraint", index, fresh_start(index))
+        for name in moving:
+            start = [fresh + (1 - share) * screened[screening[0]][table][name]
+                     + share * screened[screening[-1]][table][name]
+                     for fresh, table in zip(fresh_start(index), aged.CONSTRAINT_TABLES)]
+            plan.add("one", single(devices.index(name), top), "constraint", index, start)
+    pair_vectors = {}
+    chosen = {}
+
+    def designed_runs(kind, index):
+        changes = one_device_changes(plan, kind, index, devices)
+        curved, pairs = choose(changes, settings, kind)
+        chosen[(kind, index)] = (curved, pairs)
+        base = np.array(setting.fresh_at(kind, index))
+        for name in sorted({device for found in curved.values() for device in found}, key=devices.index):
+            device = devices.index(name)
+            for level in range(designed.shape[1]):
+                if level == top:
+                    continue
+                start = None
+                if kind == "constraint":
+                    share = designed[device, level] / designed[device, top]
+                    start = list(base + share * np.array([changes[table][name]
+                                                          for table in surrogate.CLASS_TABLES[kind]]))
+                plan.add("level", single(device, level), kind, index, start)
+        for pair in sorted({pair for found in pairs.values() for pair in found}):
+            key = tuple(sorted(devices.index(device) for device in pair))
+            if key not in pair_vectors:
+                vector = np.zeros(len(devices))
+                for device in key:
+                    vector[device] = designed[device, top]
+                pair_vectors[key] = plan.vector(vector)
+            start = None
+            if kind == "constraint":
+                start = list(base + np.array([changes[table][pair[0]] + changes[table][pair[1]]
+                                              for table in surrogate.CLASS_TABLES[kind]]))
+            plan.add("pair", pair_vectors[key], kind, index, start)
+
+    for index in modelled["delay"]:
+        designed_runs("delay", index)
+    plan.make("constraint one-device runs, delay levels and pairs", first)
+
+    # the constraint tables' levels and pairs
+    first = len(plan.runs)
+    for index in modelled["constraint"]:
+        designed_runs("constraint", index)
+    plan.make("constraint levels and pairs", first)
+
+    # sampled draws at each modelled entry, started from each device's own curve
+    first = len(plan.runs)
+    counts = settings["sampled_per_entry"]
+    drawn = iter(sampled_draws(sets, sum(counts[kind] * len(modelled[kind]) for kind in counts), settings["seed"]))
+    for kind in ("delay", "constraint"):
+        for index in modelled[kind]:
+            curves = device_curves(plan, kind, index)
+            base = np.array(setting.fresh_at(kind, index))
+            for _ in range(counts[kind]):
+                vector = next(drawn)
+                start = None
+                if kind == "constraint":
+                    start = list(base + sum(curve(vector[device]) for device, curve in curves.items()))
+                plan.add("sampled", plan.vector(vector), kind, index, start)
+    plan.make("sampled draws", first)
+
+    digest, inputs = records.digest_inputs(config, corner, ageing_paths)
+    cost = {kind: {"runs": sum(1 for run in plan.runs if run["kind"] == kind),
+                   "cpu_s": round(sum(run["cpu_s"] for run in plan.runs if run["kind"] == kind), 1)}
+            for kind in records.KINDS}
+    meta = {"cell": cell_name, "corner": corner, "generated_by": f"python -m ilex training --config {config['path']}",
+            "commit": records.commit(), "digest": digest, "inputs": inputs, "devices": devices,
+            "designed_range_mv": {device: [float(designed[number, 0]) * 1e3, float(designed[number, -1]) * 1e3]
+                                  for number, device in enumerate(devices)},
+            "levels_mv": {device: [float(value) * 1e3 for value in designed[number]]
+                          for number, device in enumerate(devices)},
+            "settings": {key: settings[key] for key in DESIGN_KEYS},
+            "rules": {kind: settings[f"{kind}_rule"] for kind in ("delay", "constraint")},
+            "ngspice": cost}
+    vectors_mv = np.array(plan.vectors) * 1e3
+    outputs.publish(records.write(setting.record_path, meta, vectors_mv, plan.arrays()))
+    return setting.record_path
 
 
-RUNS_KEYS = ("training_runs", "tail_share", "seed", "held_at_mean_mv", "ngspice", "records")
+DESIGN_KEYS = ("quantiles", "pair_quantile", "screening_entries", "curve_share", "curve_devices", "pair_share",
+               "pair_devices", "sampled_per_entry", "check_draws", "seed")
 
 
-def read_runs(path, devices):
-    """The stored screening and training runs, every record checked."""
-    path = Path(path)
-    if not path.is_file():
-        raise FlowError(f"{path} not found; training comes first")
-    try:
-        runs_record = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise FlowError(f"{path}: not valid JSON ({error})") from None
-    if not isinstance(runs_record, dict) or any(key not in runs_record for key in RUNS_KEYS):
-        raise FlowError(f"{path}: a record of training runs needs {', '.join(RUNS_KEYS)}")
-    records = runs_record["records"]
-    if not isinstance(records, list) or not records:
-        raise FlowError(f"{path} holds no run records")
-    for number, record in enumerate(records):
-        try:
-            surrogate.check_record(record, devices)
-        except FlowError as error:
-            raise FlowError(f"{path} record {number}: {error}") from None
-    return runs_record
+def device_curves(plan, kind, index):
+    """{device: shift in V -> change (4,) in ps} of the devices with one-device runs at this entry, through
+    zero and every level run there, linear between them and flat beyond them."""
+    zero, _ = plan.shifts_of("zero", kind, index)
+    found = {}
+    for run_kind in ("one", "level"):
+        changes, vectors = plan.shifts_of(run_kind, kind, index)
+        for change, vector in zip(changes, vectors):
+            device = int(np.flatnonzero(vector)[0])
+            found.setdefault(device, [(0.0, np.zeros(4))]).append((float(vector[device]), change - zero[0]))
 
+    def curve(points):
+        points = sorted(points, key=lambda point: point[0])
+        shifts = np.array([point[0] for point in points])
+        values = np.array([point[1] for point in points])
+        return lambda shift: np.array([np.interp(shift, shifts, values[:, column]) for column in range(4)])
 
-def fit(config, corner, cell_name):
-    """The surrogate of every table from the screening and training records; writes build/surrogate/CORNER/CELL.json."""
-    setting = Setting(config, corner, cell_name)
-    screening, _ = read_screening(setting)
-    runs_record = read_runs(setting.out / f"{cell_name}-runs.json", setting.devices)
-    records = runs_record["records"]
-
-    active = screening["active"]
-    models = surrogate.fit_tables(records, active, setting.grids)
-    residuals = {}
-    for table, model in models.items():
-        shifts, x, y, target = surrogate.design(records, table, model.devices, setting.grids)
-        residuals[table] = float(np.max(np.abs(model.predict(shifts, x, y) - target)))
-    record = {
-        "generated_by": f"python -m ilex fit --config {config['path']}",
-        "cell": cell_name, "corner": corner, "devices": setting.devices, "axes": setting.grids,
-        "active": active, "held_at_mean_mv": runs_record["held_at_mean_mv"],
-        "training_runs": runs_record["training_runs"], "tail_share": runs_record["tail_share"],
-        "seed": runs_record["seed"],
-        "models": {table: model.record() for table, model in models.items()},
-        "largest_residual_ps": residuals,
-        "ngspice": runs_record["ngspice"],
-    }
-    path = setting.out / f"{cell_name}.json"
-    outputs.publish({path: json.dumps(record, indent=1) + "\n"})
-    return path
-
-
-def characterise(config, corner, cell_name):
-    screen(config, corner, cell_name)
-    return train(config, corner, cell_name)
+    return {device: curve(points) for device, points in found.items()}

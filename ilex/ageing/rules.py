@@ -1,0 +1,59 @@
+"""How well each joining rule rebuilds whole tables from the check draws, which run at every entry but the unseen
+ones."""
+
+import numpy as np
+
+from .. import FlowError, surrogate
+from . import record as records
+
+CLASS_NUMBER = records.CLASS_NUMBER
+
+
+def rule_check(vectors_mv, arrays, grids, options):
+    """{class: {rule name: figures}} of each joining rule on the check draws: RMS and worst error in ps over the
+    entries that the rule does not model, per table."""
+    found = {}
+    check = records.KINDS.index("check")
+    for kind in ("delay", "constraint"):
+        rows = np.flatnonzero((arrays["run_kind"] == check) & (arrays["run_class"] == CLASS_NUMBER[kind]))
+        draws = sorted(set(arrays["run_vector"][rows].tolist()))
+        tables = surrogate.CLASS_TABLES[kind]
+        full = np.full((len(draws), len(tables), surrogate.GRID, surrogate.GRID), np.nan)
+        for row in rows:
+            index = tuple(arrays["run_entry"][row])
+            full[draws.index(arrays["run_vector"][row]), :, index[0], index[1]] = \
+                arrays["aged_ps"][row] - arrays["fresh_ps"][row]
+        found[kind] = {}
+        for name, rule in options[kind].items():
+            modelled, weights = surrogate.rule_matrix(rule, grids[kind])
+            judged = [index for index in surrogate.every_entry()
+                      if index not in modelled and index not in surrogate.UNSEEN_ENTRIES]
+            missing = [index for index in modelled + judged if np.isnan(full[:, :, index[0], index[1]]).any()]
+            if missing:
+                raise FlowError(f"the record's check draws miss {kind} entry {missing[0]}")
+            figures = {"modelled": len(modelled), "judged": len(judged), "tables": {}}
+            for number, table in enumerate(tables):
+                values = full[:, number]
+                at_modelled = np.array([[values[draw, row, column] for row, column in modelled]
+                                        for draw in range(len(draws))])
+                joined = surrogate.join(weights, at_modelled)
+                errors = np.array([joined[:, row, column] - values[:, row, column] for row, column in judged])
+                figures["tables"][table] = {"rms_ps": float(np.sqrt(np.mean(errors ** 2))),
+                                            "worst_ps": float(np.max(np.abs(errors)))}
+            found[kind][name] = figures
+    return found
+
+
+
+
+def lines(checked, cost_per_entry=None):
+    """Report lines of rule_check's figures, with each rule's modelled entries."""
+    found = []
+    for kind, options in checked.items():
+        for name, figures in options.items():
+            worst = max(item["worst_ps"] for item in figures["tables"].values())
+            found.append(f"{kind} rule {name}: {figures['modelled']} modelled entries, judged at {figures['judged']}, "
+                         f"worst {worst:.3f} ps")
+            for table, item in figures["tables"].items():
+                found.append(f"    {table:16s} RMS {item['rms_ps']:.3f} ps, worst {item['worst_ps']:.3f} ps")
+    return found
