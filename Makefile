@@ -4,8 +4,9 @@ PYTHON ?= python3
 VENV ?= .venv
 PY := $(VENV)/bin/python
 CONFIG ?= configs/ci.toml
+STUDY ?= configs/study.toml
 
-.PHONY: sample test check-wrapper check-charged check-duty signoff clean
+.PHONY: sample study test check-wrapper check-charged check-duty signoff clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -13,9 +14,24 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet --editable '.[test]'
 	touch $@
 
+# the surrogate is fitted from the committed training record and confirmed in ngspice
 sample: $(VENV)/installed
 	$(PY) -m ilex fresh --config $(CONFIG)
 	$(PY) -m ilex ageing --config $(CONFIG)
+	$(PY) -m ilex fit --config $(CONFIG)
+	$(PY) -m ilex recheck --config $(CONFIG)
+	$(PY) -m ilex montecarlo --config $(CONFIG)
+	$(PY) -m ilex direct --config $(CONFIG)
+
+# the study run: a new training record, then the confirmation at both unseen entries and every table
+study: $(VENV)/installed
+	$(PY) -m ilex fresh --config $(STUDY)
+	$(PY) -m ilex ageing --config $(STUDY)
+	$(PY) -m ilex training --config $(STUDY)
+	$(PY) -m ilex fit --config $(STUDY)
+	$(PY) -m ilex recheck --config $(STUDY)
+	$(PY) -m ilex montecarlo --config $(STUDY)
+	$(PY) -m ilex direct --config $(STUDY)
 
 test: $(VENV)/installed
 	$(PY) -m pytest -q

@@ -48,7 +48,7 @@ def check_floors(floors):
     if not isinstance(floors, dict) or set(floors) != {"delay", "constraint"}:
         raise FlowError("the noise floor needs exactly a delay and a constraint figure")
     for name, value in floors.items():
-        if not is_number(value) or not 0 <= value < 1:
+        if not is_number(value) or not 0 < value < 1:
             raise FlowError(f"noise floor {name} {value!r} is not a figure in ps between 0 and 1")
     return floors
 

@@ -8,7 +8,7 @@ from pathlib import Path
 from . import FlowError
 
 KINDS = ("not built yet:", "miss:", "tool:")
-NOT_IN_CI = re.compile(r"\bnot\s+(?:run|simulated|checked)\s+in\s+CI\b", re.I)
+NOT_IN_CI = re.compile(r"\b(?:not\s+(?:(?:run|simulated|checked)\s+)?in|outside(?:\s+of)?|skipped\s+in)\s+CI\b", re.I)
 
 
 def rows(text):

@@ -132,6 +132,8 @@ def rule_matrix(rule, axes=None, size=GRID):
     exact_keys("spline rule", rule, ("rule", "indices", "on"))
     if rule["on"] not in SPLINE_AXES:
         raise FlowError(f"spline rule on {rule['on']!r} is not one of {', '.join(SPLINE_AXES)}")
+    if rule["on"] == "value" and axes is None:
+        raise FlowError("a spline rule on the index values needs the table's axes")
     return spline_matrix(rule["indices"], axes if rule["on"] == "value" else None, size)
 
 
@@ -184,6 +186,8 @@ class EntryModel:
         if scale.shape != (len(self.devices),) or not (scale > 0).all():
             raise FlowError(f"{table} {self.entry}: scale_mv must be {len(self.devices)} positive figures")
         self.scale = scale
+        if not isinstance(curved, (list, tuple)) or not isinstance(pairs, (list, tuple)):
+            raise FlowError(f"{table} {self.entry}: curved devices and pairs must be lists")
         for device in curved:
             if device not in self.devices:
                 raise FlowError(f"{table} {self.entry}: curved device {device!r} is not a device of the model")
@@ -284,6 +288,7 @@ class TableModel:
     def at_modelled(self, shifts_mv, devices):
         """(n, modelled entries) shifts in ps; shifts_mv (n, devices) in the given device order."""
         shifts = finite_array("shifts", shifts_mv)
+        devices = list(devices)
         columns = {}
         found = np.empty((len(shifts), len(self.models)))
         for number, model in enumerate(self.models):

@@ -1,5 +1,7 @@
-from ilex import cells, kit, montecarlo, wrap
-from ilex.ageing import aged, noisefloor
+import numpy as np
+
+from ilex import cells, kit, wrap
+from ilex.ageing import aged, fitting, noisefloor
 from ilex.characterise import bench as benches, delay
 from conftest import ROOT
 
@@ -41,14 +43,15 @@ POINT_ENTRY = (1, 5)
 
 
 def test_surrogate_against_a_direct_run(ci_config, kit_available, tmp_path):
-    models, fitted = montecarlo.load_models(ROOT / SURROGATE)
+    models, fitted = fitting.load(ROOT / SURROGATE)
     description = cells.find(CELL)
     netlist, paths = benches.netlists(ci_config, CELL)
     header = kit.read_header(kit.expand(HEADER))
     vector = uniform(netlist, 0.04, 0.02)
     devices = [device.name for device in netlist.devices]
-    predicted = montecarlo.predict(models, fitted["axes"], devices, [vector[name] * 1e3 for name in devices],
-                                   POINT_ENTRY)
+    shifts_mv = np.array([[vector[name] * 1e3 for name in devices]])
+    predicted = {table: float(models[table].predict(shifts_mv, devices)[0][POINT_ENTRY])
+                 for table in ("cell_rise", "cell_fall")}
 
     entry, = aged.entries(header, [POINT_ENTRY])
     found = {}
@@ -60,7 +63,8 @@ def test_surrogate_against_a_direct_run(ci_config, kit_available, tmp_path):
                  "cell_fall": found["aged"]["fall"].delay - found["fresh"]["fall"].delay}
     for table, shift in simulated.items():
         print(f"{table} at {POINT_ENTRY}: simulated shift {shift / PS:.3f} ps, surrogate {predicted[table]:.3f} ps")
-    # half the simulated shift: a prediction of the wrong sign or of twice the size fails
+    # a quarter of the simulated shift: a prediction of the wrong sign, of the other edge's shift or of twice the
+    # size fails
     for table, shift in simulated.items():
         assert shift > 1 * PS
-        assert abs(predicted[table] * PS - shift) <= 0.5 * shift, table
+        assert abs(predicted[table] * PS - shift) <= 0.25 * shift, table

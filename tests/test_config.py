@@ -15,13 +15,22 @@ def write(tmp_path, text):
 def test_ci_config():
     config = flowconfig.load(ROOT / "configs" / "ci.toml")
     assert config["cells"] == ["DFFHQNx1_ASAP7_75t_R"] and config["corners"] == ["tt"]
-    assert config["surrogate"]["share"] == 0.05 and config["montecarlo"]["samples"] == 50
+    assert config["surrogate"]["curve_share"] == 0.05 and config["montecarlo"]["samples"] == 50
+
+
+def test_study_config_shares_the_record_with_ci():
+    # the study run makes the training record that CI fits from, so both must design and fit it alike
+    ci = flowconfig.load(ROOT / "configs" / "ci.toml")
+    study = flowconfig.load(ROOT / "configs" / "study.toml")
+    for group in ("kit", "corner", "simulation", "surrogate"):
+        assert ci[group] == study[group], group
+    assert study["montecarlo"]["entries"] == [[1, 5], [5, 1]] and len(study["direct"]["tables"]) == 8
 
 
 @pytest.mark.parametrize("share", ["0.999", "0.001"])
 def test_share_just_inside(tmp_path, share):
-    config = flowconfig.load(write(tmp_path, TEXT.replace("share = 0.05", f"share = {share}")))
-    assert config["surrogate"]["share"] == float(share)
+    config = flowconfig.load(write(tmp_path, TEXT.replace("curve_share = 0.05", f"curve_share = {share}")))
+    assert config["surrogate"]["curve_share"] == float(share)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -45,13 +54,25 @@ def test_share_just_inside(tmp_path, share):
     ('cells = ["DFFHQNx1_ASAP7_75t_R"]', "cells = []", "cells must list the cells to run"),
     ('[corner.tt]\nprocess = "TT"', '[corner.tt]\nprocess = "TT"\nvdd = 0.7', r"\[corner.tt\]: unknown key vdd"),
     ('name = "ci"', 'name = "ci', "case.toml"),
-    ("share = 0.05", "share = 1.0", "share must be a share between 0 and 1"),
-    ("share = 0.05", "share = 0", "share must be a share between 0 and 1"),
-    ("tail_share = 0.2", "", "missing key tail_share"),
+    ("curve_share = 0.05", "curve_share = 1.0", "curve_share must be a share between 0 and 1"),
+    ("pair_share = 0.1", "pair_share = 0", "pair_share must be a share between 0 and 1"),
+    ("pair_share = 0.1", "", "missing key pair_share"),
     ("seed = 12", "seed = -1", "seed must be a whole number"),
+    ("rechecks = 2", "rechecks = 0", "rechecks must be a count of 1 or more"),
+    ("curve_devices = {delay = 8, constraint = 3}", "curve_devices = {delay = 8, constraint = 0}",
+     "curve_devices must give a count"),
+    ("check_draws = {delay = 6, constraint = 2}", "check_draws = {delay = 6}", "check_draws must give a count"),
+    ("quantiles = [0.99]", "quantiles = [0.99, 0.5]", "quantiles must be a rising list"),
+    ("quantiles = [0.99]", "quantiles = [1.0]", "quantiles must be a rising list"),
+    ("pair_quantile = 0.99", "pair_quantile = 0.9", "pair_quantile must be one of the quantiles"),
+    ("screening_entries = [[0, 0], [6, 6]]", "screening_entries = [[0, 0]]", "screening_entries must list"),
+    ("delay_rule_bound_ps = 0.1", "delay_rule_bound_ps = 0", "delay_rule_bound_ps must be a positive figure"),
     ('method = "cpe"', 'method = "mean"', "method must be normal or cpe"),
     ("samples = 50", "samples = 0", "samples must be a count of 1 or more"),
-    ("seed = 60", "seed = 60\nentries = 2", r"\[montecarlo\]: unknown key entries"),
+    ("entries = [[5, 1]]", "entries = [5, 1]", "entries must list"),
+    ("ks_level = 0.01", "ks_level = 1.0", "ks_level must be a level"),
+    ("seed = 70", "seed = 70\nlevel = 2", r"\[montecarlo\]: unknown key level"),
+    ('[direct]\nconfiguration = "configs/gated-idle.toml"', '[direct]', r"\[direct\]: missing key configuration"),
 ])
 def test_bad_config(tmp_path, old, new, message):
     assert old in TEXT

@@ -1,100 +1,10 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from ilex import FlowError, montecarlo
-from ilex.montecarlo import Comparison
-
-FLOORS = {"delay": 0.05, "constraint": 0.1}
-
-
-def delay(simulated, predicted, fresh=80.0, run="000 held 0", entry=(1, 5), table="cell_rise"):
-    return Comparison(run, entry, table, fresh, simulated, predicted)
-
-
-# Value gate: 5 % or 2 ps for delays and slews, 3 ps for setup and hold
-
-@pytest.mark.parametrize("simulated, error, passed", [
-    (100.0, 5.0, True), (100.0, 5.001, False),
-    (20.0, 2.0, True), (20.0, 2.001, False),
-])
-def test_value_gate_of_a_delay(simulated, error, passed):
-    assert delay(simulated, simulated + error, fresh=10.0).passed("value", FLOORS) == passed
-    assert delay(simulated, simulated - error, fresh=10.0).passed("value", FLOORS) == passed
-
-
-@pytest.mark.parametrize("error, passed", [(3.0, True), (3.001, False)])
-def test_value_gate_of_a_constraint(error, passed):
-    # 5 % of 200 ps would allow 10 ps; setup and hold keep their 3 ps
-    item = delay(200.0, 200.0 + error, fresh=190.0, table="setup_rise")
-    assert item.passed("value", FLOORS) == passed
-
-
-# Shift gate: 10 % of the simulated shift or the class's noise floor
-
-@pytest.mark.parametrize("shift, error, table, passed", [
-    (10.0, 1.0, "cell_fall", True), (10.0, 1.001, "cell_fall", False),
-    (-10.0, 1.0, "hold_fall", True), (-10.0, 1.001, "hold_fall", False),
-    (0.2, 0.05, "rise_transition", True), (0.2, 0.0501, "rise_transition", False),
-    (0.2, 0.0999, "setup_fall", True), (0.2, 0.1001, "setup_fall", False),
-])
-def test_shift_gate(shift, error, table, passed):
-    item = Comparison("000 held 1", (5, 1), table, 50.0, 50.0 + shift, 50.0 + shift + error)
-    assert item.passed("shift", FLOORS) == passed
-
-
-def test_shift_gate_catches_a_doubled_or_flipped_shift():
-    for predicted in (2 * 4.0, -4.0):
-        assert not Comparison("r", (1, 5), "cell_rise", 80.0, 84.0, 80.0 + predicted).passed("shift", FLOORS)
-
-
-# Worst per table
-
-@pytest.mark.parametrize("gate", montecarlo.GATES)
-def test_worst_in_both_orders(gate):
-    small = delay(100.0, 100.2, run="000 held 0")
-    large = delay(100.0, 101.5, run="001 held 0")
-    other = delay(50.0, 50.1, run="000 held 0", table="setup_rise", fresh=49.0)
-    for order in ([small, large, other], [other, large, small]):
-        found = montecarlo.worst(order, gate, FLOORS)
-        assert found["cell_rise"] is large
-        assert found["setup_rise"] is other
-
-
-def test_worst_ranks_by_share_of_the_bound():
-    # 1.9 ps of a 2 ps bound is worse than 4 ps of a 10 ps bound
-    near = delay(20.0, 21.9, run="001 held 1")
-    far = delay(200.0, 204.0, run="000 held 1")
-    for order in ([near, far], [far, near]):
-        assert montecarlo.worst(order, "value", FLOORS)["cell_rise"] is near
-
-
-def test_worst_tie_takes_the_first_run():
-    first = delay(100.0, 101.0, run="000 held 0")
-    second = delay(100.0, 101.0, run="001 held 0")
-    for order in ([first, second], [second, first]):
-        assert montecarlo.worst(order, "value", FLOORS)["cell_rise"] is first
-
-
-@pytest.mark.parametrize("comparisons, gate, message", [
-    ([], "value", "has no comparisons"),
-    ([delay(100.0, np.nan)], "value", "not a number"),
-    ([delay(100.0, 100.0)], "slack", "not one of"),
-])
-def test_worst_refuses(comparisons, gate, message):
-    with pytest.raises(FlowError, match=message):
-        montecarlo.worst(comparisons, gate, FLOORS)
-
-
-@pytest.mark.parametrize("floors, message", [
-    ({}, "exactly a delay and a constraint"),
-    ({"delay": 0.05}, "exactly a delay and a constraint"),
-    ({"delay": 0.05, "constraint": -0.01}, "constraint -0.01"),
-    ({"delay": 0.05, "constraint": 1.0}, "constraint 1.0"),
-    ({"delay": "0.05", "constraint": 0.1}, "delay '0.05'"),
-])
-def test_floors_refused(floors, message):
-    with pytest.raises(FlowError, match=message):
-        montecarlo.check_floors(floors)
+from ilex.gates import Comparison
 
 
 def test_samples_split_over_the_cases():
@@ -111,3 +21,86 @@ def test_samples_split_over_the_cases():
     assert all(np.array_equal(a, b) for (_, a), (_, b) in zip(found, again))
     with pytest.raises(FlowError, match="do not split evenly"):
         montecarlo.samples(record, Ageing, "cpe", 5, 50, ["M0", "M1"])
+
+
+# Shift error per table and entry
+
+def shifted(run, entry, table, shift, error):
+    return Comparison(run, entry, table, 50.0, 50.0 + shift, 50.0 + shift + error)
+
+
+def test_shift_figures_in_both_orders():
+    items = [shifted("000", (1, 5), "cell_rise", 2.0, 0.3), shifted("001", (1, 5), "cell_rise", 2.0, -0.4),
+             shifted("000", (5, 1), "cell_rise", 1.0, 0.1), shifted("000", (1, 5), "setup_rise", -3.0, 0.2)]
+    for order in (items, items[::-1]):
+        found = montecarlo.shift_figures(order)
+        assert set(found) == {("cell_rise", (1, 5)), ("cell_rise", (5, 1)), ("setup_rise", (1, 5))}
+        assert found[("cell_rise", (1, 5))]["rms_ps"] == pytest.approx(np.sqrt((0.09 + 0.16) / 2))
+        assert found[("cell_rise", (1, 5))]["worst_ps"] == pytest.approx(0.4)
+        assert found[("cell_rise", (5, 1))]["worst_ps"] == pytest.approx(0.1)
+        assert found[("setup_rise", (1, 5))]["rms_ps"] == pytest.approx(0.2)
+
+
+# Propagated shifts of the surrogate
+
+class Scaled:
+    """Each entry's shift is the first device's shift times (row + 1) plus the second's times (column + 1)."""
+
+    def __init__(self, factor):
+        self.factor = factor
+        self.calls = []
+
+    def predict(self, values_mv, devices):
+        self.calls.append(list(devices))
+        rows, columns = np.meshgrid(np.arange(7), np.arange(7), indexing="ij")
+        return self.factor * (values_mv[:, 0, None, None] * (rows + 1) + values_mv[:, 1, None, None] * (columns + 1))
+
+
+def test_propagated_over_every_set():
+    models = {"cell_rise": Scaled(1.0), "hold_fall": Scaled(-2.0)}
+    sets = [np.array([[1e-3, 2e-3], [3e-3, 0.0]]), np.array([[0.0, 1e-3]])]
+    found = montecarlo.propagated(models, ["M0", "M1"], sets, [(1, 5), (5, 1)])
+    assert set(found) == {(table, entry) for table in models for entry in [(1, 5), (5, 1)]}
+    np.testing.assert_allclose(found[("cell_rise", (1, 5))], [2 + 12, 6 + 0, 0 + 6])
+    np.testing.assert_allclose(found[("cell_rise", (5, 1))], [6 + 4, 18 + 0, 0 + 2])
+    np.testing.assert_allclose(found[("hold_fall", (5, 1))], [-20, -36, -4])
+    assert models["cell_rise"].calls == [["M0", "M1"]] * 2
+
+
+def test_histogram_is_a_png():
+    path = Path("build/montecarlo/tt/cell.png")
+    figures = {("setup_fall", (5, 1)): {"signed_ps": [0.1, -0.2, 0.05]},
+               ("cell_rise", (1, 5)): {"signed_ps": [0.3, 0.2, -0.1, 0.0]}}
+    found = montecarlo.histogram(path, figures, "cell tt")
+    assert list(found) == [path]
+    assert found[path].startswith(b"\x89PNG")
+
+
+# Summary lines
+
+def record(value_errors, ks_p):
+    worst = {table: {"run": "003 held 1", "entry": [1, 5], "error_ps": error, "bound_ps": 2.0}
+             for table, error in value_errors.items()}
+    return {"cell": "DFFHQNx1_ASAP7_75t_R", "corner": "tt", "samples": 4, "method": "cpe",
+            "configuration": "gated-idle", "entries": [[1, 5], [5, 1]],
+            "ngspice": {"runs": 4, "cpu_seconds": 120.0, "constraint_transients": 24},
+            "worst": {"value": worst, "shift": worst}, "value_misses": [], "propagated_draws": 1000,
+            "ks_level": 0.01,
+            "shift": {"cell_rise 1,5": {"rms_ps": 0.1, "worst_ps": 0.2, "ks_p": ks_p, "ks_statistic": 0.3}}}
+
+
+def test_summary_has_a_line_per_table():
+    lines = montecarlo.summary(record({"cell_rise": 2.0, "setup_rise": 2.001, "hold_fall": 0.5}, 0.01)).splitlines()
+    assert "2.0 ngspice CPU-min" in lines[0]
+    assert "3.00 setup and hold transients an entry" in lines[0]
+    gated = [line for line in lines if line.startswith("  value gate")]
+    assert len(gated) == 3
+    assert gated[0].split()[2] == "cell_rise" and gated[0].endswith("holds")
+    assert gated[1].split()[2] == "setup_rise" and gated[1].endswith("MISSED")
+    assert gated[2].split()[2] == "hold_fall" and gated[2].endswith("holds")
+    assert lines[-1].startswith("  shift cell_rise 1,5") and lines[-1].endswith("(not below the level)")
+
+
+def test_summary_p_value_just_below_the_level():
+    lines = montecarlo.summary(record({"cell_rise": 1.0}, 0.00999)).splitlines()
+    assert lines[-1].startswith("  shift cell_rise 1,5") and lines[-1].endswith("(below the level)")

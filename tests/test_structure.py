@@ -8,7 +8,7 @@ PACKAGE = ROOT / "ilex"
 
 # modules below every step, which may import only each other
 BASE = {"ilex", "ilex.inputs", "ilex.outputs", "ilex.config", "ilex.cells", "ilex.kit", "ilex.wrap", "ilex.spice",
-        "ilex.liberty", "ilex.surrogate"}
+        "ilex.liberty", "ilex.surrogate", "ilex.gates", "ilex.pending"}
 
 
 def module_name(path, root=ROOT):

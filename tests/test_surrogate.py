@@ -1,416 +1,465 @@
-import copy
 import json
-import math
 
 import numpy as np
 import pytest
-from scipy import stats
 
-from ilex import FlowError
-from ilex.surrogate import (PER_COEFFICIENT, SCREENING_ENTRIES, TABLES, TAIL_BAND, TRAINING_ENTRIES, UNSEEN_ENTRIES,
-                            TableModel, active_devices, check_record, design, entry_spread, features, fit_tables,
-                            read_records, scaled, table_class, training_count, training_draws)
+from ilex import FlowError, surrogate
+from ilex.surrogate import EntryModel, TableModel
 
-DEVICES = ["MN0", "MN1", "MP0", "MP1"]
+ROWS, COLUMNS = np.meshgrid(np.arange(7.0), np.arange(7.0), indexing="ij")
+ROW_PART = np.array([0.0, 1.5, 2.1, 4.0, 3.3, 7.2, 5.9])
+COLUMN_PART = np.array([0.4, -1.1, 2.6, 0.9, 5.5, -2.0, 3.1])
+SEPARABLE = ROW_PART[:, None] + COLUMN_PART[None, :]
 
 
-# Tables and entries
+def cubic(first, second):
+    """A polynomial of degree three in each argument."""
+    return (1 + 0.5 * first - 0.3 * second + 0.07 * first ** 3 - 0.05 * second ** 3 + 0.02 * first ** 2 * second
+            + 0.01 * first ** 3 * second ** 3)
+
+
+def rebuilt(modelled, weights, table):
+    return surrogate.join(weights, [[table[row, column] for row, column in modelled]])[0]
+
+
+def corners(table):
+    return {table[0, 0], table[0, -1], table[-1, 0], table[-1, -1]}
+
+
+# Checks of single values
 
 def test_table_classes():
-    assert [table_class(table) for table in TABLES] == ["delay"] * 4 + ["constraint"] * 4
-    with pytest.raises(FlowError, match="table 'cell_delay'"):
-        table_class("cell_delay")
+    assert [surrogate.table_class(table) for table in surrogate.TABLES] == ["delay"] * 4 + ["constraint"] * 4
 
 
-@pytest.mark.parametrize("index, value", [(0, -1.0), (3, 0.0), (6, 1.0), (1, -2 / 3), (np.int64(5), 2 / 3)])
-def test_scaled(index, value):
-    assert scaled(index) == pytest.approx(value, abs=1e-15)
+@pytest.mark.parametrize("table", ["cell_delay", "", None, 3, ["cell_rise"]])
+def test_table_class_refuses(table):
+    with pytest.raises(FlowError, match="is not one of cell_rise"):
+        surrogate.table_class(table)
 
 
-@pytest.mark.parametrize("index, message", [(7, "outside 0 to 6"), (-1, "outside 0 to 6"), (3.0, "not an integer"),
-                                            (True, "not an integer"), (None, "not an integer")])
-def test_scaled_refuses(index, message):
+def test_check_entry():
+    assert surrogate.check_entry("entry", [np.int64(6), 0]) == (6, 0)
+    assert surrogate.check_entry("entry", (0, 6)) == (0, 6)
+
+
+@pytest.mark.parametrize("entry, message", [
+    ((7, 0), "off the 7 by 7 grid"), ((0, -1), "off the 7 by 7 grid"), ((1.0, 2), "off the 7 by 7 grid"),
+    ((True, 1), "off the 7 by 7 grid"), (("1", 2), "off the 7 by 7 grid"),
+    ((3,), "not a pair"), ((3, 3, 3), "not a pair"), ("33", "not a pair"), (None, "not a pair"),
+])
+def test_check_entry_refuses(entry, message):
     with pytest.raises(FlowError, match=message):
-        scaled(index)
+        surrogate.check_entry("entry", entry)
 
 
-def test_entries_lie_on_the_grid():
-    assert len(set(TRAINING_ENTRIES)) == 9
-    assert {scaled(i) for i, _ in TRAINING_ENTRIES} == {-1.0, 0.0, 1.0}
-    assert set(SCREENING_ENTRIES) <= set(TRAINING_ENTRIES)
-    assert not set(UNSEEN_ENTRIES) & set(TRAINING_ENTRIES)
+def test_check_devices():
+    assert surrogate.check_devices(("MN0", "MP0")) == ["MN0", "MP0"]
 
 
-# Screening
+@pytest.mark.parametrize("devices, message", [
+    ([], "not a list"), ("MN0", "not a list"), (None, "not a list"),
+    (["MN0", ""], "device '' is not a name"), (["MN0", 3], "device 3 is not a name"),
+    (["MN0", "MP0", "MN0"], "name a device twice"),
+])
+def test_check_devices_refuses(devices, message):
+    with pytest.raises(FlowError, match=message):
+        surrogate.check_devices(devices)
+
+
+def test_check_indices():
+    assert surrogate.check_indices((0, np.int64(6))) == [0, 6]
+
+
+@pytest.mark.parametrize("indices", [[3], [], [2, 1], [1, 1, 2], [0, 7], [-1, 2], [0.0, 2], [True, 2], "06", None])
+def test_check_indices_refuses(indices):
+    with pytest.raises(FlowError, match="not a rising list of at least two indices"):
+        surrogate.check_indices(indices)
+
+
+# Cross rule
+
+def test_cross_entries():
+    entries = surrogate.cross_entries()
+    assert len(entries) == len(set(entries)) == 13
+    assert entries[0] == (3, 3)
+    assert all(3 in entry for entry in entries)
+    assert not set(entries) & set(surrogate.UNSEEN_ENTRIES)
+
+
+def test_cross_rebuilds_a_separable_table():
+    assert len(corners(SEPARABLE)) == 4
+    modelled, weights = surrogate.cross_matrix()
+    assert modelled == surrogate.cross_entries()
+    assert weights.shape == (49, 13)
+    np.testing.assert_allclose(rebuilt(modelled, weights, SEPARABLE), SEPARABLE, atol=1e-12)
+
+
+def test_cross_misses_a_table_with_a_product():
+    table = SEPARABLE + 0.1 * ROWS * COLUMNS
+    found = rebuilt(*surrogate.cross_matrix(), table)
+    assert found[5, 5] == pytest.approx(table[5, 5] - 0.1 * 2 * 2)
+    assert found[1, 5] == pytest.approx(table[1, 5] + 0.1 * 2 * 2)
+    assert found[3, 6] == pytest.approx(table[3, 6])
+
+
+# Spline rule
+
+@pytest.mark.parametrize("indices", [[0, 2, 4, 6], [0, 2, 4, 5, 6]])
+def test_spline_rebuilds_a_cubic(indices):
+    table = cubic(ROWS, COLUMNS)
+    assert len(corners(table)) == 4
+    modelled, weights = surrogate.spline_matrix(indices)
+    assert modelled == [(row, column) for row in indices for column in indices]
+    found = rebuilt(modelled, weights, table)
+    for row, column in [(5, 5), (1, 5), (5, 1), (3, 6), (6, 3), (1, 1), (3, 3)]:
+        assert found[row, column] == pytest.approx(table[row, column], abs=1e-9)
+    np.testing.assert_allclose(found, table, atol=1e-9)
+
+
+def test_spline_misses_a_table_that_is_not_cubic():
+    table = np.exp(0.6 * ROWS) + COLUMNS
+    found = rebuilt(*surrogate.spline_matrix([0, 2, 4, 6]), table)
+    assert abs(found[5, 5] - table[5, 5]) > 0.1
+    assert found[6, 6] == pytest.approx(table[6, 6])
+
+
+def test_spline_on_values():
+    rows = np.array([5.0, 10, 20, 40, 80, 160, 320])
+    columns = np.array([1.0, 2, 4, 8, 16, 32, 64])
+    table = cubic(rows[:, None] / 320, columns[None, :] / 64) * 10
+    assert len(corners(table)) == 4
+    rule = {"rule": "spline", "indices": [0, 2, 4, 6], "on": "value"}
+    found = rebuilt(*surrogate.rule_matrix(rule, (rows, columns)), table)
+    for row, column in [(5, 5), (1, 5), (5, 1), (3, 6)]:
+        assert found[row, column] == pytest.approx(table[row, column], abs=1e-9)
+    np.testing.assert_allclose(found, table, atol=1e-9)
+
+    # the same subset over positions does not follow a geometric axis
+    by_position = rebuilt(*surrogate.rule_matrix(rule | {"on": "position"}, (rows, columns)), table)
+    assert abs(by_position[5, 5] - table[5, 5]) > 1e-3
+
+
+def test_spline_of_three_indices_is_quadratic():
+    quadratic = 1 + 0.4 * ROWS - 0.3 * ROWS ** 2 + 0.2 * COLUMNS ** 2 + 0.05 * ROWS ** 2 * COLUMNS ** 2
+    assert len(corners(quadratic)) == 4
+    modelled, weights = surrogate.spline_matrix([0, 3, 6])
+    assert len(modelled) == 9
+    np.testing.assert_allclose(rebuilt(modelled, weights, quadratic), quadratic, atol=1e-9)
+    table = cubic(ROWS, COLUMNS)
+    assert abs(rebuilt(modelled, weights, table)[5, 5] - table[5, 5]) > 1e-3
+
+
+@pytest.mark.parametrize("axes, message", [
+    ((np.arange(7.0), np.arange(6.0)), "not a rising list of 7"),
+    ((np.arange(7.0), np.array([1.0, 2, 3, 3, 4, 5, 6])), "not a rising list of 7"),
+    ((np.arange(7.0)[::-1], np.arange(7.0)), "not a rising list of 7"),
+    ((np.arange(7.0), np.array([1.0, 2, 3, np.nan, 5, 6, 7])), "not a finite number"),
+    ((np.arange(7.0), ["fast"] * 7), "not numeric"),
+    ((np.arange(7.0), "1234567"), "not a rising list of 7"),
+])
+def test_spline_refuses_axes(axes, message):
+    with pytest.raises(FlowError, match=message):
+        surrogate.spline_matrix([0, 2, 4, 6], axes)
+
+
+@pytest.mark.parametrize("rule, message", [
+    ({"rule": "linear"}, "not one of cross, spline"),
+    ("cross", "not one of cross, spline"),
+    ({}, "not one of cross, spline"),
+    ({"rule": "cross", "indices": [0, 6]}, "cross rule has an unknown key 'indices'"),
+    ({"rule": "spline", "indices": [0, 2, 4, 6]}, "spline rule misses 'on'"),
+    ({"rule": "spline", "on": "position"}, "spline rule misses 'indices'"),
+    ({"rule": "spline", "indices": [0, 2, 4, 6], "on": "position", "degree": 3}, "unknown key 'degree'"),
+    ({"rule": "spline", "indices": [0, 2, 4, 6], "on": "log"}, "spline rule on 'log' is not one of"),
+    ({"rule": "spline", "indices": [0, 4, 2], "on": "position"}, "not a rising list"),
+])
+def test_rule_matrix_refuses(rule, message):
+    with pytest.raises(FlowError, match=message):
+        surrogate.rule_matrix(rule, (np.arange(7.0), np.arange(7.0)))
+
+
+@pytest.mark.parametrize("values, message", [
+    (np.zeros(13), "shape \\(13,\\), not \\(rows, 13\\)"),
+    (np.zeros((2, 12)), "shape \\(2, 12\\), not \\(rows, 13\\)"),
+    (np.zeros((2, 13, 1)), "not \\(rows, 13\\)"),
+    ([[np.nan] * 13], "not a finite number"),
+])
+def test_join_refuses(values, message):
+    _, weights = surrogate.cross_matrix()
+    with pytest.raises(FlowError, match=message):
+        surrogate.join(weights, values)
+
+
+def test_join_shape():
+    assert surrogate.join(surrogate.cross_matrix()[1], np.ones((3, 13))).shape == (3, 7, 7)
+
+
+# Strong devices and pairs
 
 @pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0]])
-def test_active_devices_against_the_largest_of_either_sign(order):
-    # the largest change is negative and sits first or last
-    devices = [("MN0", -10.0), ("MN1", 2.0 * (1 + 1e-12)), ("MP0", 2.0 * (1 - 1e-12))]
+def test_strong_devices_at_the_share(order):
+    # 2.0 is exactly a quarter of the largest change, whose sign is negative
+    devices = [("MN0", -8.0), ("MN1", 2.0), ("MP0", float(np.nextafter(2.0, 0.0)))]
     changes = dict(devices[index] for index in order)
-    assert active_devices({"cell_rise": changes}, 0.2) == {"cell_rise": [name for name in changes if name != "MP0"]}
+    assert surrogate.strong_devices(changes, 0.25, 5) == ["MN0", "MN1"]
 
 
-def test_active_devices_at_exactly_the_share():
-    assert active_devices({"hold_fall": {"MN0": 4.0, "MP0": -1.0}}, 0.25) == {"hold_fall": ["MN0", "MP0"]}
+@pytest.mark.parametrize("order", [[0, 1, 2, 3], [3, 2, 1, 0]])
+def test_strong_devices_largest_first_and_capped(order):
+    devices = [("MN0", 3.0), ("MN1", -5.0), ("MP0", 4.0), ("MP1", -1.0)]
+    changes = dict(devices[index] for index in order)
+    assert surrogate.strong_devices(changes, 0.1, 4) == ["MN1", "MP0", "MN0", "MP1"]
+    assert surrogate.strong_devices(changes, 0.1, 2) == ["MN1", "MP0"]
+    assert surrogate.strong_devices(changes, 0.1, 1) == ["MN1"]
 
 
-def test_active_devices_per_table():
-    active = active_devices({"cell_rise": {"MN0": 1.0, "MP0": 5.0}, "setup_fall": {"MN0": 5.0, "MP0": 1.0}}, 0.5)
-    assert active == {"cell_rise": ["MP0"], "setup_fall": ["MN0"]}
+def test_strong_devices_tie_keeps_the_given_order():
+    assert surrogate.strong_devices({"MN0": 2.0, "MP0": -2.0, "MN1": 2.0}, 0.5, 2) == ["MN0", "MP0"]
+    assert surrogate.strong_devices({"MN1": 2.0, "MP0": -2.0, "MN0": 2.0}, 0.5, 2) == ["MN1", "MP0"]
 
 
-@pytest.mark.parametrize("share", [0.0, 1.0, -0.1, math.nan, None, True])
-def test_active_devices_share_limits(share):
-    with pytest.raises(FlowError, match="share"):
-        active_devices({"cell_rise": {"MN0": 1.0}}, share)
+def test_strong_devices_of_no_change():
+    assert surrogate.strong_devices({"MN0": 0.0, "MP0": -0.0}, 0.5, 2) == []
 
 
-@pytest.mark.parametrize("share", [1e-300, np.nextafter(1.0, 0.0)])
-def test_active_devices_share_just_inside(share):
-    assert active_devices({"cell_rise": {"MN0": 1.0, "MP0": 0.0}}, share)["cell_rise"] == ["MN0"]
+@pytest.mark.parametrize("share", [1e-300, float(np.nextafter(1.0, 0.0))])
+def test_strong_devices_share_just_inside(share):
+    assert surrogate.strong_devices({"MN0": 1.0, "MP0": 0.0}, share, 2) == ["MN0"]
 
 
-@pytest.mark.parametrize("sensitivities, message", [
-    ({"cell_rise": {"MN0": 0.0, "MP0": -0.0}}, "by 0 ps"),
-    ({"cell_rise": {"MN0": 1.0, "MP0": math.nan}}, "cell_rise MP0 change is nan"),
-    ({"cell_rise": {"MN0": 1.0, "MP0": "1"}}, "cell_rise MP0 change '1'"),
-    ({"cell_rise": {}}, "cell_rise: sensitivities"),
-    ({"cell_delay": {"MN0": 1.0}}, "table 'cell_delay'"),
-    ({}, "sensitivities"),
+@pytest.mark.parametrize("changes, share, most, message", [
+    ({"MN0": 1.0}, 0.0, 2, "share 0.0 is outside"),
+    ({"MN0": 1.0}, 1.0, 2, "share 1.0 is outside"),
+    ({"MN0": 1.0}, -0.1, 2, "share -0.1 is outside"),
+    ({"MN0": 1.0}, float("nan"), 2, "share is nan"),
+    ({"MN0": 1.0}, "0.5", 2, "share '0.5' is not a number"),
+    ({"MN0": 1.0}, True, 2, "share True is not a number"),
+    ({"MN0": 1.0}, 0.5, 0, "most 0 is below 1"),
+    ({"MN0": 1.0}, 0.5, 1.5, "most 1.5 is not an integer"),
+    ({"MN0": 1.0}, 0.5, True, "most True is not an integer"),
+    ({}, 0.5, 2, "not a table of at least one device"),
+    ([("MN0", 1.0)], 0.5, 2, "not a table of at least one device"),
+    ({"MN0": 1.0, "MP0": "2"}, 0.5, 2, "MP0 change '2' is not a number"),
+    ({"MN0": 1.0, "MP0": float("inf")}, 0.5, 2, "MP0 change is inf"),
+    ({"MN0": 1.0, "": 2.0}, 0.5, 2, "device '' is not a name"),
 ])
-def test_active_devices_refuses(sensitivities, message):
+def test_strong_devices_refuses(changes, share, most, message):
     with pytest.raises(FlowError, match=message):
-        active_devices(sensitivities, 0.1)
+        surrogate.strong_devices(changes, share, most)
 
 
-# Model
+def test_pairs_of():
+    assert surrogate.pairs_of(["MN0", "MN1", "MP0"]) == [("MN0", "MN1"), ("MN0", "MP0"), ("MN1", "MP0")]
+    assert surrogate.pairs_of(["MN0"]) == []
+    assert surrogate.pairs_of([]) == []
 
-def synthetic(count, devices, seed):
-    generator = np.random.default_rng(seed)
-    shifts = generator.uniform(10.0, 60.0, (count, devices))
-    entries = [TRAINING_ENTRIES[run % len(TRAINING_ENTRIES)] for run in range(count)]
-    x = np.array([scaled(i) for i, _ in entries])
-    y = np.array([scaled(j) for _, j in entries])
-    coefficients = generator.uniform(-0.1, 0.1, 3 * devices + 5)
-    return shifts, x, y, features(shifts, x, y) @ coefficients + 0.7, coefficients
+
+# Model of one entry
+
+DEVICES = ["MN0", "MN1", "MP0"]
+SCALE = [10.0, 20.0, 40.0]
+# linear MN0, MN1, MP0; squares MN0, MP0; cubes MN0, MP0; products MN0*MN1, MN1*MP0
+COEFFICIENTS = np.array([1.5, -0.7, 2.2, 0.3, -0.4, 0.15, 0.25, -0.6, 0.35])
+INTERCEPT = 0.05
+
+
+def entry_model(table="cell_rise", entry=(1, 4)):
+    return EntryModel(table, entry, DEVICES, SCALE, ["MP0", "MN0"], [("MN0", "MN1"), ["MN1", "MP0"]])
+
+
+def known(shifts):
+    return entry_model().features(shifts) @ COEFFICIENTS + INTERCEPT
+
+
+def drawn(count, seed=1):
+    return np.random.default_rng(seed).uniform(-1, 1, (count, 3)) * SCALE
 
 
 def test_feature_columns():
-    shifts = np.array([[2.0, 5.0]])
-    assert np.array_equal(features(shifts, [0.5], [-1.0]),
-                          [[2.0, 1.0, -2.0, 5.0, 2.5, -5.0, 0.5, -1.0, 0.25, 1.0, -0.5]])
+    model = entry_model()
+    assert model.curved == ["MN0", "MP0"]
+    assert model.pairs == [("MN0", "MN1"), ("MN1", "MP0")]
+    assert model.coefficient_count == 10
+    found = model.features([[5.0, -4.0, 30.0]])
+    np.testing.assert_allclose(found, [[0.5, -0.2, 0.75, 0.25, 0.5625, 0.125, 0.421875, -0.1, -0.15]])
 
 
-def test_model_recovers_known_coefficients():
-    shifts, x, y, target, coefficients = synthetic(90, 3, 4)
-    model = TableModel("setup_rise", ["MN0", "MN1", "MP0"]).fit(shifts, x, y, target)
-    assert model.coefficient_count == 15
-    assert model.coefficients == pytest.approx(coefficients, rel=1e-9, abs=1e-12)
-    assert model.intercept == pytest.approx(0.7, rel=1e-9)
-    assert model.predict(shifts, x, y) == pytest.approx(target, rel=1e-9, abs=1e-12)
+def test_fit_recovers_the_coefficients():
+    shifts = drawn(40)
+    model = entry_model().fit(shifts, known(shifts))
+    np.testing.assert_allclose(model.coefficients, COEFFICIENTS, atol=1e-9)
+    assert model.intercept == pytest.approx(INTERCEPT, abs=1e-9)
+    other = drawn(5, seed=2)
+    np.testing.assert_allclose(model.predict(other), known(other), atol=1e-9)
 
 
-@pytest.mark.parametrize("extra, passes", [(-1, False), (0, True)])
-def test_fit_needs_three_rows_per_coefficient(extra, passes):
-    rows = PER_COEFFICIENT * 12 + extra
-    shifts, x, y, target, _ = synthetic(rows, 2, 5)
-    model = TableModel("cell_fall", ["MN0", "MP0"])
-    if passes:
-        model.fit(shifts, x, y, target)
-    else:
-        with pytest.raises(FlowError, match="35 rows for 12 coefficients"):
-            model.fit(shifts, x, y, target)
+def test_fit_needs_a_row_per_coefficient():
+    shifts = drawn(10)
+    entry_model().fit(shifts, known(shifts))
+    with pytest.raises(FlowError, match="cell_rise \\(1, 4\\): 9 runs for 10 coefficients"):
+        entry_model().fit(shifts[:9], known(shifts[:9]))
 
 
-@pytest.mark.parametrize("name", ["shifts", "x", "target"])
-def test_fit_refuses_non_finite(name):
-    shifts, x, y, target, _ = synthetic(45, 2, 5)
-    arguments = dict(shifts=shifts, x=x, y=y, target=target)
-    arguments[name] = arguments[name].copy()
-    arguments[name].flat[7] = math.inf
-    with pytest.raises(FlowError, match=f"{name}.* is inf"):
-        TableModel("cell_fall", ["MN0", "MP0"]).fit(**arguments)
-
-
-def test_fit_refuses_a_device_that_never_varies():
-    shifts, x, y, target, _ = synthetic(45, 2, 5)
-    shifts[:, 1] = 30.0
+def test_fit_refuses_a_device_that_never_moves():
+    shifts = drawn(40)
+    shifts[:, 1] = 3.0
     with pytest.raises(FlowError, match="rank"):
-        TableModel("cell_fall", ["MN0", "MP0"]).fit(shifts, x, y, target)
+        entry_model().fit(shifts, known(shifts))
 
 
-def test_predict_refuses_other_devices_and_an_unfitted_model():
-    shifts, x, y, target, _ = synthetic(45, 2, 5)
-    model = TableModel("cell_fall", ["MN0", "MP0"])
-    with pytest.raises(FlowError, match="not been fitted"):
-        model.predict(shifts, x, y)
-    model.fit(shifts, x, y, target)
-    with pytest.raises(FlowError, match="shifts have 3 devices"):
-        model.predict(np.hstack([shifts, shifts[:, :1]]), x, y)
+@pytest.mark.parametrize("where", ["shifts", "target"])
+def test_fit_refuses_a_value_that_is_not_a_number(where):
+    shifts = drawn(40)
+    target = known(shifts)
+    (shifts if where == "shifts" else target)[3] = np.nan
+    with pytest.raises(FlowError, match=f"{where}\\[3.*not a finite number"):
+        entry_model().fit(shifts, target)
+
+
+@pytest.mark.parametrize("shifts, target, message", [
+    (np.zeros((40, 2)), np.zeros(40), "shifts have shape \\(40, 2\\)"),
+    (np.zeros(3), np.zeros(1), "shifts have shape \\(3,\\)"),
+    (drawn(40), np.zeros(39), "target has shape \\(39,\\)"),
+    (drawn(40), np.zeros((40, 1)), "target has shape \\(40, 1\\)"),
+])
+def test_fit_refuses_shapes(shifts, target, message):
+    with pytest.raises(FlowError, match=message):
+        entry_model().fit(shifts, target)
+
+
+def test_unfitted_model_refuses():
+    with pytest.raises(FlowError, match="has not been fitted"):
+        entry_model().predict(drawn(1))
+    with pytest.raises(FlowError, match="has not been fitted"):
+        entry_model().record()
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"table": "cell_delay"}, "table 'cell_delay'"),
+    ({"entry": (7, 0)}, "off the 7 by 7 grid"),
+    ({"devices": ["MN0", "MN0", "MP0"]}, "twice"),
+    ({"scale_mv": [10.0, 20.0]}, "scale_mv must be 3 positive figures"),
+    ({"scale_mv": [10.0, 0.0, 40.0]}, "scale_mv must be 3 positive figures"),
+    ({"curved": ["MP1"]}, "curved device 'MP1'"),
+    ({"pairs": [("MN0", "MN0")]}, "pair \\('MN0', 'MN0'\\)"),
+    ({"pairs": [("MN0", "MN1", "MP0")]}, "is not two devices"),
+    ({"pairs": [("MN0", "MP1")]}, "is not two devices"),
+])
+def test_entry_model_refuses(change, message):
+    settings = {"table": "cell_rise", "entry": (1, 4), "devices": DEVICES, "scale_mv": SCALE, "curved": [],
+                "pairs": []} | change
+    with pytest.raises(FlowError, match=message):
+        EntryModel(**settings)
+
+
+def fitted_record():
+    shifts = drawn(40)
+    return json.loads(json.dumps(entry_model().fit(shifts, known(shifts)).record()))
 
 
 def test_record_round_trip():
-    shifts, x, y, target, _ = synthetic(45, 2, 6)
-    model = TableModel("hold_rise", ["MN1", "MP1"]).fit(shifts, x, y, target)
-    again = TableModel.from_record(json.loads(json.dumps(model.record())))
-    assert (again.table, again.devices, again.coefficient_count) == ("hold_rise", ["MN1", "MP1"], 12)
-    assert np.array_equal(again.coefficients, model.coefficients)
-    assert again.intercept == model.intercept
-    assert np.array_equal(again.predict(shifts, x, y), model.predict(shifts, x, y))
+    stored = fitted_record()
+    model = EntryModel.from_record(stored)
+    assert model.record() == stored
+    assert (model.table, model.entry, model.devices) == ("cell_rise", (1, 4), DEVICES)
+    shifts = drawn(5, seed=3)
+    np.testing.assert_allclose(model.predict(shifts), known(shifts), atol=1e-9)
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda record: record.pop("intercept"), "misses 'intercept'"),
-    (lambda record: record.pop("devices"), "misses 'devices'"),
-    (lambda record: record["coefficients"].pop(), "10 coefficients"),
-    (lambda record: record["coefficients"].append(0.0), "12 coefficients"),
-    (lambda record: record["coefficients"].__setitem__(3, math.nan), "coefficient 3 is nan"),
-    (lambda record: record["coefficients"].__setitem__(3, "0.1"), "coefficient 3 '0.1'"),
-    (lambda record: record.__setitem__("intercept", math.inf), "intercept is inf"),
-    (lambda record: record.__setitem__("table", "cell_delay"), "table 'cell_delay'"),
-    (lambda record: record.__setitem__("devices", []), "devices"),
-    (lambda record: record.__setitem__("scale", 1.0), "unknown key 'scale'"),
+    ({"coefficients": [1.0] * 8}, "are not 9 coefficients"),
+    ({"coefficients": [1.0] * 10}, "are not 9 coefficients"),
+    ({"coefficients": "1.0"}, "are not 9 coefficients"),
+    ({"coefficients": [1.0] * 8 + ["1"]}, "coefficient 8 '1' is not a number"),
+    ({"intercept": None}, "intercept None is not a number"),
+    ({"intercept": float("nan")}, "intercept is nan"),
+    ({"pairs": [["MN0", "MP1"]]}, "pair \\['MN0', 'MP1'\\] is not two devices"),
+    ({"weights": [1.0]}, "unknown key 'weights'"),
 ])
 def test_from_record_refuses(change, message):
-    shifts, x, y, target, _ = synthetic(45, 2, 6)
-    record = TableModel("hold_rise", ["MN1", "MP1"]).fit(shifts, x, y, target).record()
-    change(record)
     with pytest.raises(FlowError, match=message):
-        TableModel.from_record(record)
+        EntryModel.from_record(fitted_record() | change)
 
 
-# Training plan
-
-@pytest.mark.parametrize("devices, entries, count", [
-    (6, 9, 72),   # 24 coefficients, 72 runs
-    (7, 9, 81),   # 27 coefficients, 81 runs
-    (6, 5, 75),   # 72 runs, rounded up
-    (6, 7, 77),
-    (6, 1, 72),
-])
-def test_training_count_rounds_up_to_the_entries(devices, entries, count):
-    active = {"cell_rise": DEVICES[:1], "hold_fall": [f"M{index}" for index in range(devices)]}
-    assert training_count(active, entries) == count
+def test_from_record_refuses_a_missing_key():
+    stored = fitted_record()
+    del stored["scale_mv"]
+    with pytest.raises(FlowError, match="misses 'scale_mv'"):
+        EntryModel.from_record(stored)
 
 
-def test_training_count_takes_the_largest_table_in_either_order():
-    small, large = ("cell_rise", ["MN0"]), ("setup_rise", DEVICES)
-    assert training_count(dict([small, large])) == training_count(dict([large, small])) == 54
+# Model of a whole table
+
+def linear(table, entry, devices=("MN0", "MP0")):
+    """A fitted model whose shift is (row + 1) times the first device's shift in mV plus (column + 1) times
+    the last's."""
+    coefficients = [10.0 * (entry[0] + 1)] + [0.0] * (len(devices) - 2) + [10.0 * (entry[1] + 1)]
+    return EntryModel.from_record({"table": table, "entry": list(entry), "devices": list(devices),
+                                   "scale_mv": [10.0] * len(devices), "curved": [], "pairs": [],
+                                   "coefficients": coefficients[:len(devices)], "intercept": 0.0})
 
 
-@pytest.mark.parametrize("active, entries, message", [
-    ({}, 9, "active devices"),
-    ({"cell_rise": []}, 9, "devices"),
-    ({"cell_delay": ["MN0"]}, 9, "table 'cell_delay'"),
-    ({"cell_rise": ["MN0"]}, 0, "entries 0 is below 1"),
-    ({"cell_rise": ["MN0"]}, 9.0, "entries 9.0"),
-])
-def test_training_count_refuses(active, entries, message):
-    with pytest.raises(FlowError, match=message):
-        training_count(active, entries)
+def cross_models(table="hold_fall"):
+    return [linear(table, entry) for entry in surrogate.cross_entries()]
 
 
-def test_entry_spread():
-    runs = entry_spread(18, TRAINING_ENTRIES)
-    assert runs[:9] == runs[9:] == list(TRAINING_ENTRIES)
-    with pytest.raises(FlowError, match="19 runs do not spread evenly over 9 entries"):
-        entry_spread(19, TRAINING_ENTRIES)
-    with pytest.raises(FlowError, match="off the 7 by 7 grid"):
-        entry_spread(2, [(0, 0), (0, 7)])
+def test_table_model_predicts_through_the_rule():
+    modelled, weights = surrogate.cross_matrix()
+    models = cross_models()
+    models[4] = linear("hold_fall", models[4].entry, ("MN0", "MN1", "MP0"))
+    whole = TableModel("hold_fall", models[::-1], weights, modelled)
+    devices = ["MP0", "MN1", "MN0"]
+    found = whole.predict([[2.0, 5.0, 1.0], [0.0, 0.0, -1.0]], devices)
+    assert found.shape == (2, 7, 7)
+
+    # a row of the first device and a column of the second are linear in the entry, so the cross is exact
+    expected = np.stack([1.0 * (ROWS + 1) + 2.0 * (COLUMNS + 1), -1.0 * (ROWS + 1)])
+    np.testing.assert_allclose(found, expected, atol=1e-12)
 
 
-# Training draws
-
-def pooled_draws():
-    generator = np.random.default_rng(21)
-    return np.column_stack([generator.gamma(8.0, 4.6e-3, 4000), generator.normal(0.02, 0.01, 4000),
-                            generator.gamma(1.5, 4.6e-3, 4000)])
-
-
-VARIED = np.array([True, False, True])
-
-
-def test_training_draws_follow_the_seed():
-    pooled = pooled_draws()
-    first = training_draws(pooled, VARIED, 90, 0.2, 8)
-    assert np.array_equal(first, training_draws(pooled, VARIED, 90, 0.2, 8))
-    assert not np.array_equal(first, training_draws(pooled, VARIED, 90, 0.2, 9))
-
-
-def test_training_draws_stay_within_the_pooled_range_and_hold_unvaried_at_the_mean():
-    pooled = pooled_draws()
-    draws = training_draws(pooled, VARIED, 900, 0.3, 2)
-    assert draws.shape == (900, 3)
-    assert np.all((draws >= pooled.min(axis=0)) & (draws <= pooled.max(axis=0)))
-    assert np.all(draws[:, 1] == pooled[:, 1].mean())
-
-
-def test_tail_rows_lie_beyond_the_band():
-    pooled = pooled_draws()
-    draws = training_draws(pooled, VARIED, 1000, 0.3, 2)
-    tails = draws[:300, VARIED]
-    lower = np.quantile(pooled[:, VARIED], TAIL_BAND, axis=0)
-    upper = np.quantile(pooled[:, VARIED], 1 - TAIL_BAND, axis=0)
-    below, above = tails <= lower, tails >= upper
-    assert np.all(below | above)
-    # a fair coin per device and row, 300 throws at z = 3.29
-    assert np.all(np.abs(below.mean(axis=0) - 0.5) <= 3.29 * math.sqrt(0.25 / 300))
-
-
-def test_spread_rows_follow_the_pooled_marginals():
-    pooled = pooled_draws()
-    draws = training_draws(pooled, VARIED, 5000, 0.1, 3)
-    for device in np.flatnonzero(VARIED):
-        assert stats.ks_2samp(draws[500:, device], pooled[:, device]).statistic < 0.01
-        # the tail rows alone are far from the marginal
-        assert stats.ks_2samp(draws[:500, device], pooled[:, device]).statistic > 0.4
-
-
-def test_spread_rows_take_one_stratum_each():
-    # on an evenly spaced column the quantile is the level itself
-    pooled = np.column_stack([np.linspace(0.0, 1.0, 1001), np.linspace(0.0, 1.0, 1001)])
-    draws = training_draws(pooled, np.array([True, True]), 40, 0.25, 6)
-    for device in range(2):
-        strata = np.floor(draws[10:, device] * 30).astype(int)
-        assert sorted(strata) == list(range(30))
-    assert not np.array_equal(draws[10:, 0], draws[10:, 1])
-    tails = draws[:10]
-    assert np.all((tails <= TAIL_BAND + 1e-12) | (tails >= 1 - TAIL_BAND - 1e-12))
-
-
-@pytest.mark.parametrize("change, passes", [
-    (dict(tail_share=0.0), True), (dict(tail_share=-1e-12), False),
-    (dict(tail_share=np.nextafter(1.0, 0.0)), True), (dict(tail_share=1.0), False),
-    (dict(count=1), True), (dict(count=0), False),
-    (dict(pooled=np.zeros((2, 3)) + [[0.0], [1.0]]), True), (dict(pooled=np.zeros((1, 3))), False),
-    (dict(band=1e-300), True), (dict(band=0.0), False),
-    (dict(band=np.nextafter(0.5, 0.0)), True), (dict(band=0.5), False),
-])
-def test_training_draws_limits(change, passes):
-    arguments = dict(pooled=pooled_draws(), varied=VARIED, count=10, tail_share=0.2, seed=1)
-    arguments.update(change)
-    if passes:
-        assert training_draws(**arguments).shape == (arguments["count"], 3)
-    else:
-        with pytest.raises(FlowError):
-            training_draws(**arguments)
+def test_table_model_of_a_spline():
+    indices = [0, 2, 4, 6]
+    modelled, weights = surrogate.spline_matrix(indices)
+    whole = TableModel("cell_fall", [linear("cell_fall", entry) for entry in modelled], weights, modelled)
+    np.testing.assert_allclose(whole.predict([[1.0, 3.0]], ["MN0", "MP0"])[0], (ROWS + 1) + 3.0 * (COLUMNS + 1),
+                               atol=1e-9)
 
 
 @pytest.mark.parametrize("change, message", [
-    (dict(pooled=[[0.0, math.nan, 0.0], [1.0, 1.0, 1.0]]), r"pooled\[0, 1\] is nan"),
-    (dict(pooled=np.zeros(4)), "pooled draws have shape"),
-    (dict(pooled="draws"), "pooled 'draws' is not numeric"),
-    (dict(varied=np.array([1, 0, 1])), "not a mask of 3 booleans"),
-    (dict(varied=np.array([True, False])), "not a mask of 3 booleans"),
-    (dict(varied=np.zeros(3, dtype=bool)), "marks no device"),
-    (dict(count=2.0), "count 2.0"),
-    (dict(tail_share=None), "tail share None"),
-    (dict(seed=-1), "seed -1"),
-    (dict(seed=None), "seed None"),
+    (lambda models: models[1:], "models are at"),
+    (lambda models: models + [linear("hold_fall", (0, 0))], "models are at"),
+    (lambda models: models + [models[0]], "models are at"),
+    (lambda models: models[:-1] + [linear("hold_fall", (0, 0))], "models are at"),
+    (lambda models: models[:-1] + [linear("hold_rise", models[-1].entry)], "a model of hold_rise"),
 ])
-def test_training_draws_refuse(change, message):
-    arguments = dict(pooled=pooled_draws(), varied=VARIED, count=10, tail_share=0.2, seed=1)
-    arguments.update(change)
+def test_table_model_refuses_models(change, message):
+    modelled, weights = surrogate.cross_matrix()
     with pytest.raises(FlowError, match=message):
-        training_draws(**arguments)
+        TableModel("hold_fall", change(cross_models()), weights, modelled)
 
 
-# Run records
-
-def run_record(kind="training", entry=(0, 6), shifts=None, change=None):
-    shifts = shifts if shifts is not None else {device: 30.0 + index for index, device in enumerate(DEVICES)}
-    fresh = {table: 20.0 + index for index, table in enumerate(TABLES)}
-    aged = {table: value + (change or 1.5) for table, value in fresh.items()}
-    return {"kind": kind, "entry": list(entry), "shifts_mv": dict(shifts), "aged_ps": aged, "fresh_ps": fresh}
+def test_table_model_refuses_weights_of_another_rule():
+    modelled, _ = surrogate.cross_matrix()
+    _, weights = surrogate.spline_matrix([0, 2, 4, 6])
+    with pytest.raises(FlowError, match="the rule has 16 modelled entries, not 13"):
+        TableModel("hold_fall", cross_models(), weights, modelled)
 
 
-def test_good_record_passes():
-    check_record(run_record(), DEVICES)
-    check_record(run_record("screening", (3, 3)), DEVICES)
+def test_table_model_refuses_shifts_lacking_a_device():
+    modelled, weights = surrogate.cross_matrix()
+    whole = TableModel("hold_fall", cross_models(), weights, modelled)
+    with pytest.raises(FlowError, match="hold_fall: shifts lack device MP0"):
+        whole.predict([[1.0, 2.0]], ["MN0", "MN1"])
+    with pytest.raises(FlowError, match="not a finite number"):
+        whole.predict([[1.0, np.nan]], ["MN0", "MP0"])
 
 
-@pytest.mark.parametrize("change, message", [
-    (lambda record: record.pop("aged_ps"), "misses 'aged_ps'"),
-    (lambda record: record.pop("entry"), "misses 'entry'"),
-    (lambda record: record.__setitem__("seed", 3), "unknown key 'seed'"),
-    (lambda record: record.__setitem__("kind", "confirmation"), "kind 'confirmation'"),
-    (lambda record: record.__setitem__("entry", [7, 0]), r"entry \[7, 0\] is off the 7 by 7 grid"),
-    (lambda record: record.__setitem__("entry", [0, -1]), "off the 7 by 7 grid"),
-    (lambda record: record.__setitem__("entry", [0]), "not a pair"),
-    (lambda record: record.__setitem__("entry", [0.0, 1]), "off the 7 by 7 grid"),
-    (lambda record: record["shifts_mv"].pop("MP1"), "shifts_mv misses device 'MP1'"),
-    (lambda record: record["shifts_mv"].__setitem__("MP9", 1.0), "shifts_mv has an unknown device 'MP9'"),
-    (lambda record: record["shifts_mv"].__setitem__("MN0", "30"), "shifts_mv MN0 '30' is not a number"),
-    (lambda record: record["shifts_mv"].__setitem__("MN0", None), "shifts_mv MN0 None"),
-    (lambda record: record["shifts_mv"].__setitem__("MN0", True), "shifts_mv MN0 True"),
-    (lambda record: record["aged_ps"].pop("hold_fall"), "aged_ps misses table 'hold_fall'"),
-    (lambda record: record["fresh_ps"].pop("cell_rise"), "fresh_ps misses table 'cell_rise'"),
-    (lambda record: record["fresh_ps"].__setitem__("cell_delay", 1.0), "unknown table 'cell_delay'"),
-    (lambda record: record["aged_ps"].__setitem__("setup_rise", math.nan), "aged_ps setup_rise is nan"),
-    (lambda record: record["fresh_ps"].__setitem__("cell_fall", -math.inf), "fresh_ps cell_fall is -inf"),
-    (lambda record: record.__setitem__("fresh_ps", [1.0]), "fresh_ps"),
-])
-def test_garbled_record_fails(change, message):
-    record = run_record()
-    change(record)
-    with pytest.raises(FlowError, match=message):
-        check_record(record, DEVICES)
+def test_a_spline_on_values_needs_the_axes():
+    with pytest.raises(FlowError, match="needs the table's axes"):
+        surrogate.rule_matrix({"rule": "spline", "indices": [0, 2, 4, 6], "on": "value"})
 
 
-def test_read_records(tmp_path):
-    path = tmp_path / "runs.json"
-    records = [run_record("screening", (3, 3)), run_record()]
-    path.write_text(json.dumps(records))
-    assert read_records(path, DEVICES) == records
-
-    broken = copy.deepcopy(records)
-    del broken[1]["fresh_ps"]["hold_rise"]
-    path.write_text(json.dumps(broken))
-    with pytest.raises(FlowError, match="record 1: fresh_ps misses table 'hold_rise'"):
-        read_records(path, DEVICES)
-
-
-@pytest.mark.parametrize("text, message", [
-    (None, "cannot read"), ("[{", "not valid JSON"), ("[]", "at least one run record"),
-    ("{}", "at least one run record"),
-])
-def test_read_records_refuses(tmp_path, text, message):
-    path = tmp_path / "runs.json"
-    if text is not None:
-        path.write_text(text)
-    with pytest.raises(FlowError, match=message):
-        read_records(path, DEVICES)
-
-
-def test_design_of_one_table():
-    records = [run_record("screening", (3, 3), change=2.0), run_record("training", (6, 0), change=-0.5)]
-    records[1]["aged_ps"]["hold_rise"] += 1.0
-    shifts, x, y, target = design(records, "hold_rise", ["MP1", "MN0"])
-    assert np.array_equal(shifts, [[33.0, 30.0], [33.0, 30.0]])
-    assert np.array_equal(x, [0.0, 1.0]) and np.array_equal(y, [0.0, -1.0])
-    assert target == pytest.approx([2.0, 0.5], abs=1e-12)
-    with pytest.raises(FlowError, match="shifts_mv misses 'MP7'"):
-        design(records, "hold_rise", ["MP7"])
-
-
-def test_fit_tables_on_screening_and_training_records():
-    generator = np.random.default_rng(12)
-    truth = {table: generator.uniform(-0.05, 0.05, 9) for table in TABLES[:2]}
-    active = {"cell_rise": ["MN0"], "cell_fall": ["MP0"]}
-    entries = list(SCREENING_ENTRIES) + entry_spread(training_count(active), TRAINING_ENTRIES)
-
-    records = []
-    for run, entry in enumerate(entries):
-        shifts = dict(zip(DEVICES, generator.uniform(10.0, 60.0, len(DEVICES))))
-        record = run_record("screening" if run < 2 else "training", entry, shifts)
-        for table, devices in active.items():
-            row = features([[shifts[devices[0]]]], [scaled(entry[0])], [scaled(entry[1])])[0]
-            record["aged_ps"][table] = record["fresh_ps"][table] + row @ truth[table][:8] + truth[table][8]
-        records.append(record)
-
-    models = fit_tables(records, active)
-    assert list(models) == ["cell_rise", "cell_fall"]
-    for table, model in models.items():
-        assert model.devices == active[table]
-        assert np.append(model.coefficients, model.intercept) == pytest.approx(truth[table], rel=1e-8, abs=1e-12)
+def test_curved_devices_must_be_a_list():
+    with pytest.raises(FlowError, match="must be lists"):
+        surrogate.EntryModel("cell_rise", (3, 3), ["M", "N"], [1.0, 1.0], "MN", [])

@@ -15,7 +15,14 @@ def rule_check(vectors_mv, arrays, grids, options):
     found = {}
     check = records.KINDS.index("check")
     for kind in ("delay", "constraint"):
+        if kind not in options:
+            raise FlowError(f"no joining rule of the {kind} tables is given")
         rows = np.flatnonzero((arrays["run_kind"] == check) & (arrays["run_class"] == CLASS_NUMBER[kind]))
+        if not len(rows):
+            raise FlowError(f"the record has no check draws of the {kind} tables, so no rule can be judged")
+        pairs = [(int(arrays["run_vector"][row]), tuple(arrays["run_entry"][row])) for row in rows]
+        if len(set(pairs)) != len(pairs):
+            raise FlowError(f"the record runs a {kind} check draw twice at one entry")
         draws = sorted(set(arrays["run_vector"][rows].tolist()))
         tables = surrogate.CLASS_TABLES[kind]
         full = np.full((len(draws), len(tables), surrogate.GRID, surrogate.GRID), np.nan)
@@ -46,7 +53,7 @@ def rule_check(vectors_mv, arrays, grids, options):
 
 
 
-def lines(checked, cost_per_entry=None):
+def lines(checked):
     """Report lines of rule_check's figures, with each rule's modelled entries."""
     found = []
     for kind, options in checked.items():
