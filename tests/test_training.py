@@ -213,3 +213,36 @@ def test_movers_take_either_screening_entry():
     # M1 is 20 % of the largest at the second entry, M2 6 % at the first
     assert training.movers(changes, 0.05) == {"M0", "M1", "M2"}
     assert training.movers(changes, 0.07) == {"M0", "M1"}
+
+
+def test_montecarlo_and_direct_runs_against_the_stand_in(study, monkeypatch):
+    from ilex import montecarlo
+    from ilex.ageing import direct
+
+    config, stand_in, devices, _, ageing_paths = study
+    config["direct"]["tables"] = list(surrogate.TABLES)
+    training.train(config, "tt", CELL, ageing_paths)
+    fitting.fit(config, "tt", CELL, ageing_paths)
+
+    path, missed = montecarlo.confirm(config, "tt", CELL)
+    record = json.loads(path.read_text())
+    assert not missed and len(record["runs"]) == 50 * 8
+    assert path.with_suffix(".png").read_bytes().startswith(b"\x89PNG")
+    assert all(item["worst_ps"] < 1e-6 for item in record["shift"].values())
+    path, missed = direct.run(config, "tt", CELL)
+    assert not missed and json.loads(path.read_text())["ngspice"]["runs"] == 2 * 49 * 2
+
+    # the simulator moves cell_rise by 40 ps at (5, 1) only, past 5 % of every aged value there
+    measure = stand_in.measure
+
+    def moved(folder, vector, description, points, predicted, tables=aged.TABLES):
+        found = measure(folder, vector, description, points, predicted, tables)
+        if (5, 1) in found["values"] and "cell_rise" in found["values"][(5, 1)]:
+            found["values"][(5, 1)]["cell_rise"] += 40 * PS
+        return found
+
+    monkeypatch.setattr(aged, "measure", moved)
+    _, missed = montecarlo.confirm(config, "tt", CELL)
+    assert len(missed) == 50 and {(item.table, item.entry) for item in missed} == {("cell_rise", (5, 1))}
+    _, missed = direct.run(config, "tt", CELL)
+    assert len(missed) == 2 and {(item.table, item.entry) for item in missed} == {("cell_rise", (5, 1))}

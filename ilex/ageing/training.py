@@ -268,6 +268,7 @@ def movers(changes, share):
 
 def train(config, corner, cell_name, ageing_paths):
     """Every training run; writes the training record."""
+    made_by = records.commit()
     setting = Setting(config, corner, cell_name)
     settings = config["surrogate"]
     devices = setting.devices
@@ -393,7 +394,7 @@ def train(config, corner, cell_name, ageing_paths):
                    "cpu_s": round(sum(run["cpu_s"] for run in plan.runs if run["kind"] == kind), 1)}
             for kind in records.KINDS}
     meta = {"cell": cell_name, "corner": corner, "generated_by": f"python -m ilex training --config {config['path']}",
-            "commit": records.commit(), "digest": digest, "inputs": inputs, "devices": devices,
+            "commit": made_by, "digest": digest, "inputs": inputs, "devices": devices,
             "designed_range_mv": {device: [float(designed[number, 0]) * 1e3, float(designed[number, -1]) * 1e3]
                                   for number, device in enumerate(devices)},
             "levels_mv": {device: [float(value) * 1e3 for value in designed[number]]
