@@ -12,7 +12,8 @@ KEYS = {
     "kit": {"netlist", "models", "osdi", "liberty", "lef"},
     "simulation": {"workers", "max_step_ps", "constraint_max_step_ps", "side_slew_ps", "capacitance_slew_ps", "reltol", "abstol"},
     "corner.*": {"process"},
-    "surrogate": {"record", "delay_rule", "delay_rule_bound_ps", "constraint_rule", "constraint_options", "quantiles",
+    "surrogate": {"record", "delay_rule", "delay_rule_bound_ps", "delay_options", "constraint_rule", "constraint_options",
+                  "quantiles",
                   "pair_quantile", "screening_entries", "curve_share", "curve_devices", "pair_share", "pair_devices",
                   "sampled_per_entry", "check_draws", "rechecks", "seed"},
     "montecarlo": {"configuration", "method", "samples", "seed", "entries", "ks_level", "noise_floor_ps"},
@@ -120,8 +121,11 @@ def surrogate_settings(path, settings):
         raise FlowError(f"{where}: quantiles must be a rising list of levels between 0 and 1")
     if settings["pair_quantile"] not in quantiles:
         raise FlowError(f"{where}: pair_quantile must be one of the quantiles")
-    if not isinstance(settings["constraint_options"], dict) or not settings["constraint_options"]:
-        raise FlowError(f"{where}: constraint_options must name at least one rule")
+    for kind in ("delay", "constraint"):
+        options = settings[f"{kind}_options"]
+        if not isinstance(options, dict) or settings[f"{kind}_rule"] not in options.values():
+            raise FlowError(f"{where}: {kind}_options must name the rules that the check draws compare, "
+                            f"{kind}_rule among them")
 
 
 def kit_path(config, key, corner=None):

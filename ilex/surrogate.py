@@ -19,7 +19,7 @@ CLASS_TABLES = {kind: tuple(table for table in TABLES if CLASSES[table] == kind)
 GRID = 7
 CENTRE = GRID // 2
 UNSEEN_ENTRIES = ((1, 5), (5, 1))
-RULES = ("cross", "spline")
+RULES = ("cross", "neighbours", "spline")
 SPLINE_AXES = ("position", "value")
 
 MODEL_KEYS = ("table", "entry", "devices", "scale_mv", "curved", "pairs", "coefficients", "intercept")
@@ -95,6 +95,39 @@ def cross_matrix(size=GRID):
     return modelled, weights
 
 
+def neighbour_matrix(size=GRID, unseen=UNSEEN_ENTRIES):
+    """(size^2, size^2 - len(unseen)) weights that keep every entry but the unseen ones as modelled and give
+    each unseen entry as the mean of the four crosses through its nearest neighbours, f(i + a, j) + f(i, j + b)
+    - f(i + a, j + b) for a and b of -1 and 1."""
+    unseen = [check_entry("unseen entry", entry, size) for entry in unseen]
+    modelled = [entry for entry in every_entry(size) if entry not in unseen]
+    position = {entry: number for number, entry in enumerate(modelled)}
+    weights = np.zeros((size * size, len(modelled)))
+    for row, column in every_entry(size):
+        target = row * size + column
+        if (row, column) in position:
+            weights[target, position[(row, column)]] = 1.0
+            continue
+        for step_row in (-1, 1):
+            for step_column in (-1, 1):
+                for entry, weight in (((row + step_row, column), 0.25), ((row, column + step_column), 0.25),
+                                      ((row + step_row, column + step_column), -0.25)):
+                    if entry not in position:
+                        raise FlowError(f"unseen entry ({row}, {column}) lacks the modelled neighbour {entry}")
+                    weights[target, position[entry]] += weight
+    return modelled, weights
+
+
+def local_cross(values, row, column):
+    """The mean of the four crosses through the neighbours of (row, column) of a (..., size, size) array."""
+    found = 0.0
+    for step_row in (-1, 1):
+        for step_column in (-1, 1):
+            found = found + (values[..., row + step_row, column] + values[..., row, column + step_column]
+                             - values[..., row + step_row, column + step_column]) / 4
+    return found
+
+
 def spline_matrix(indices, axes=None, size=GRID):
     """(size^2, len(indices)^2) weights of an interpolating bicubic spline through the subset's entries.
 
@@ -122,13 +155,13 @@ def spline_matrix(indices, axes=None, size=GRID):
 
 
 def rule_matrix(rule, axes=None, size=GRID):
-    """(modelled entries, weights) of a rule as the configuration states it: {"rule": "cross"} or
-    {"rule": "spline", "indices": [...], "on": "position" or "value"}."""
+    """(modelled entries, weights) of a rule as the configuration states it: {"rule": "cross"},
+    {"rule": "neighbours"} or {"rule": "spline", "indices": [...], "on": "position" or "value"}."""
     if not isinstance(rule, dict) or rule.get("rule") not in RULES:
         raise FlowError(f"rule {rule!r} is not one of {', '.join(RULES)}")
-    if rule["rule"] == "cross":
-        exact_keys("cross rule", rule, ("rule",))
-        return cross_matrix(size)
+    if rule["rule"] in ("cross", "neighbours"):
+        exact_keys(f"{rule['rule']} rule", rule, ("rule",))
+        return cross_matrix(size) if rule["rule"] == "cross" else neighbour_matrix(size)
     exact_keys("spline rule", rule, ("rule", "indices", "on"))
     if rule["on"] not in SPLINE_AXES:
         raise FlowError(f"spline rule on {rule['on']!r} is not one of {', '.join(SPLINE_AXES)}")

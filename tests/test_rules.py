@@ -88,7 +88,7 @@ def test_a_missing_check_entry_fails(kind, entry):
 
 def test_lines():
     found = lines(rule_check(np.zeros((2, 3)), check_arrays(), GRIDS, OPTIONS))
-    assert found[0] == "delay rule cross: 13 modelled entries, judged at 34, worst 0.000 ps"
+    assert found[0] == "delay rule cross: 13 modelled entries, judged at 34 unmodelled, worst 0.000 ps"
     assert found[1].split() == ["cell_rise", "RMS", "0.000", "ps,", "worst", "0.000", "ps"]
     assert len(found) == 3 * 5
 
@@ -103,3 +103,17 @@ def test_no_check_draws_or_a_doubled_one_fails():
         rule_check(np.zeros((2, 3)), doubled, GRIDS, OPTIONS)
     with pytest.raises(FlowError, match="no joining rule of the constraint tables"):
         rule_check(np.zeros((2, 3)), arrays, GRIDS, {"delay": OPTIONS["delay"]})
+
+
+def test_a_rule_of_every_seen_entry_is_judged_by_leaving_each_out():
+    arrays = check_arrays()
+    options = {"delay": {"neighbours": {"rule": "neighbours"}}, "constraint": {"cross": {"rule": "cross"}}}
+    figures = rule_check(np.zeros((2, 3)), arrays, GRIDS, options)["delay"]["neighbours"]
+    # interior entries whose eight neighbours avoid (1, 5) and (5, 1)
+    assert figures["modelled"] == 47 and figures["left_out"] and figures["judged"] == 25 - 2 * 4
+    assert max(item["worst_ps"] for item in figures["tables"].values()) < 1e-9
+
+    # a bump at (3, 3) is seen there and at each entry that leans on it
+    arrays["aged_ps"][row_of(arrays, 0, (3, 3)), 0] += 0.4
+    tables = rule_check(np.zeros((2, 3)), arrays, GRIDS, options)["delay"]["neighbours"]["tables"]
+    assert tables["cell_rise"]["worst_ps"] == pytest.approx(0.4)

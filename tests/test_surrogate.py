@@ -164,9 +164,9 @@ def test_spline_refuses_axes(axes, message):
 
 
 @pytest.mark.parametrize("rule, message", [
-    ({"rule": "linear"}, "not one of cross, spline"),
-    ("cross", "not one of cross, spline"),
-    ({}, "not one of cross, spline"),
+    ({"rule": "linear"}, "not one of cross, neighbours, spline"),
+    ("cross", "not one of cross, neighbours, spline"),
+    ({}, "not one of cross, neighbours, spline"),
     ({"rule": "cross", "indices": [0, 6]}, "cross rule has an unknown key 'indices'"),
     ({"rule": "spline", "indices": [0, 2, 4, 6]}, "spline rule misses 'on'"),
     ({"rule": "spline", "on": "position"}, "spline rule misses 'indices'"),
@@ -463,3 +463,34 @@ def test_a_spline_on_values_needs_the_axes():
 def test_curved_devices_must_be_a_list():
     with pytest.raises(FlowError, match="must be lists"):
         surrogate.EntryModel("cell_rise", (3, 3), ["M", "N"], [1.0, 1.0], "MN", [])
+
+
+def test_neighbour_rule_keeps_every_seen_entry_and_crosses_the_unseen_ones():
+    modelled, weights = surrogate.rule_matrix({"rule": "neighbours"})
+    assert len(modelled) == 47 and not set(modelled) & set(surrogate.UNSEEN_ENTRIES)
+    rows, columns = np.meshgrid(np.arange(7.0), np.arange(7.0), indexing="ij")
+
+    # separable in the two indices, corners all differ: exact at both unseen entries, off the grid of the
+    # modelled entries in both axes, and (5, 1) and (1, 5) each lie in the last interval of one axis
+    table = 3.0 + rows ** 2 - 0.4 * rows ** 3 + 2.0 * np.exp(0.3 * columns)
+    values = np.array([[table[entry] for entry in modelled]])
+    joined = surrogate.join(weights, values)[0]
+    assert np.allclose(joined, table, atol=1e-12)
+
+    # the four crosses cancel a product of the indices, but not one of their squares
+    bumped = table + 0.1 * rows * columns
+    joined = surrogate.join(weights, np.array([[bumped[entry] for entry in modelled]]))[0]
+    assert np.allclose(joined, bumped, atol=1e-12)
+    bumped = table + 0.1 * rows ** 2 * columns ** 2
+    joined = surrogate.join(weights, np.array([[bumped[entry] for entry in modelled]]))[0]
+    assert joined[1, 5] == pytest.approx(bumped[1, 5] - 0.1)
+    assert joined[5, 1] == pytest.approx(bumped[5, 1] - 0.1)
+
+
+def test_neighbour_rule_needs_modelled_neighbours():
+    with pytest.raises(FlowError, match="lacks the modelled neighbour"):
+        surrogate.neighbour_matrix(unseen=((1, 5), (2, 5)))
+    with pytest.raises(FlowError, match="lacks the modelled neighbour"):
+        surrogate.neighbour_matrix(unseen=((0, 3),))
+    with pytest.raises(FlowError, match="unknown key"):
+        surrogate.rule_matrix({"rule": "neighbours", "indices": [0, 6]})

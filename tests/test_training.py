@@ -51,6 +51,8 @@ def study(ci_config, tmp_path, monkeypatch, kit_available):
     """A build folder with fresh tables, an ageing record and draw sets, and the stand-in simulator."""
     config = ci_config
     config["surrogate"]["record"] = str(tmp_path / "record-{cell}-{corner}.npz")
+    # the stand-in's setup and hold are a polynomial in the index positions
+    config["surrogate"]["constraint_rule"] = config["surrogate"]["constraint_options"]["subset-5"]
     setting_devices = training.Setting.__init__
     build = tmp_path / "build"
     generator = np.random.default_rng(3)

@@ -87,13 +87,13 @@ def fit(config, corner, cell_name, ageing_paths):
                             f"configuration states {settings[f'{kind}_rule']}")
 
     models, residuals = fit_models(meta, vectors_mv, arrays, meta["settings"], setting.grids)
-    options = {"delay": {"cross": settings["delay_rule"]},
-               "constraint": {name: rule for name, rule in settings["constraint_options"].items()}}
+    options = {kind: dict(settings[f"{kind}_options"]) for kind in ("delay", "constraint")}
     checked = rules.rule_check(vectors_mv, arrays, setting.grids, options)
     bound = settings["delay_rule_bound_ps"]
-    worst = max(figures["worst_ps"] for figures in checked["delay"]["cross"]["tables"].values())
+    chosen = next(name for name, rule in options["delay"].items() if rule == settings["delay_rule"])
+    worst = max(figures["worst_ps"] for figures in checked["delay"][chosen]["tables"].values())
     if worst > bound:
-        raise FlowError(f"the delay tables' cross rule misses its bound on the check draws: {worst:.3f} ps "
+        raise FlowError(f"the delay tables' {chosen} rule misses its bound on the check draws: {worst:.3f} ps "
                         f"against {bound} ps")
     fitted = {
         "generated_by": f"python -m ilex fit --config {config['path']}",

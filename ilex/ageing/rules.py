@@ -35,16 +35,30 @@ def rule_check(vectors_mv, arrays, grids, options):
             modelled, weights = surrogate.rule_matrix(rule, grids[kind])
             judged = [index for index in surrogate.every_entry()
                       if index not in modelled and index not in surrogate.UNSEEN_ENTRIES]
-            missing = [index for index in modelled + judged if np.isnan(full[:, :, index[0], index[1]]).any()]
+            missing = [index for index in modelled + judged if index not in surrogate.UNSEEN_ENTRIES
+                       and np.isnan(full[:, :, index[0], index[1]]).any()]
             if missing:
                 raise FlowError(f"the record's check draws miss {kind} entry {missing[0]}")
-            figures = {"modelled": len(modelled), "judged": len(judged), "tables": {}}
+
+            # A rule that models every seen entry is judged by leaving out, one at a time, each entry whose
+            # eight neighbours are seen.
+            local = not judged
+            if local:
+                judged = [(row, column) for row, column in surrogate.every_entry()
+                          if 0 < row < surrogate.GRID - 1 and 0 < column < surrogate.GRID - 1
+                          and all((row + a, column + b) not in surrogate.UNSEEN_ENTRIES
+                                  for a in (-1, 0, 1) for b in (-1, 0, 1))]
+            figures = {"modelled": len(modelled), "judged": len(judged), "left_out": local, "tables": {}}
             for number, table in enumerate(tables):
                 values = full[:, number]
-                at_modelled = np.array([[values[draw, row, column] for row, column in modelled]
-                                        for draw in range(len(draws))])
-                joined = surrogate.join(weights, at_modelled)
-                errors = np.array([joined[:, row, column] - values[:, row, column] for row, column in judged])
+                if local:
+                    errors = np.array([surrogate.local_cross(values, row, column) - values[:, row, column]
+                                       for row, column in judged])
+                else:
+                    at_modelled = np.array([[values[draw, row, column] for row, column in modelled]
+                                            for draw in range(len(draws))])
+                    joined = surrogate.join(weights, at_modelled)
+                    errors = np.array([joined[:, row, column] - values[:, row, column] for row, column in judged])
                 figures["tables"][table] = {"rms_ps": float(np.sqrt(np.mean(errors ** 2))),
                                             "worst_ps": float(np.max(np.abs(errors)))}
             found[kind][name] = figures
@@ -59,8 +73,9 @@ def lines(checked):
     for kind, options in checked.items():
         for name, figures in options.items():
             worst = max(item["worst_ps"] for item in figures["tables"].values())
-            found.append(f"{kind} rule {name}: {figures['modelled']} modelled entries, judged at {figures['judged']}, "
-                         f"worst {worst:.3f} ps")
+            how = "each left out in turn" if figures.get("left_out") else "unmodelled"
+            found.append(f"{kind} rule {name}: {figures['modelled']} modelled entries, judged at {figures['judged']} "
+                         f"{how}, worst {worst:.3f} ps")
             for table, item in figures["tables"].items():
                 found.append(f"    {table:16s} RMS {item['rms_ps']:.3f} ps, worst {item['worst_ps']:.3f} ps")
     return found
