@@ -75,11 +75,9 @@ Findings of the architecture review
      - high
      - Supply and temperature stay at the corner, devices are screened first, training follows the draws'
        marginals with a tail share, and there are at least three samples per coefficient.
-     - Screening, training through the draws' marginals with a tail share and three runs per coefficient, and the
-       Monte Carlo comparison at the unseen entries are built (``python -m ilex surrogate`` and
-       ``python -m ilex montecarlo``). The fit holds the value gate and misses the shift gate
-       (``first-fit-residuals``, ``screening-shift-gate`` and ``model-form``), and neither step is in CI yet
-       (``screening-training-cost``). The quantile-rank gate is not built yet.
+     - Supply and temperature stay at the corner. The training record's designed runs fix each model's curves
+       and products, and its sampled runs follow the draws (``per-entry-models``). The quantile-rank gate is not
+       built yet.
    * - study-cpu-hours
      - With 200 Monte Carlo samples per method everywhere the full study needs about 225 CPU-h.
      - medium
@@ -102,6 +100,89 @@ Findings of the architecture review
        ``signoff/sample-fresh.toml`` must make ``make check-wrapper``, ``make check-charged`` and
        ``make check-duty`` fail on the patched copy (3 of 3 caught at commit 74da43f). The wrong-tail fault is not
        built yet.
+
+Findings of the surrogate review
+--------------------------------
+
+The first surrogate held the value gate and missed the shift gate, and its screening, training and Monte Carlo ran
+outside CI. These rows take the findings of that review (Design review of the architecture, section Review of the
+surrogate after its first confirmation), whose runs on DFFHQNx1 at tt set the surrogate's present form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 8 26 18
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - shift-gate-runs
+     - The shift gate on every Monte Carlo sample. A sample whose device changes cancel (a setup_fall shift of
+       0.18 ps made of changes summing to 11.8 ps) is held to the 0.047 ps floor, which even a model fitted at that
+       entry misses, so no normal or cpe table could be written.
+     - high
+     - The shift gate stands on the quantile-rank runs, whose draws set the written values. Monte Carlo reports
+       its shift errors per table and entry (RMS, worst, a histogram) and compares the samples' shifts with the
+       propagated ones by a two-sample Kolmogorov-Smirnov test.
+     - ``python -m ilex montecarlo`` in CI (the report and histogram). The quantile-rank runs are not built yet
+       and stand in ``signoff/pending`` with the normal and cpe methods.
+   * - per-entry-models
+     - Sensitivities carried across entries. One-device sensitivities at nine entries, carried to (1, 5) by a
+       biquadratic in the index values, missed cell_fall by 0.95 ps RMS.
+     - high
+     - Each table is modelled at the entries it predicts, with one model per table and entry. How the modelled
+       entries are joined was settled on the training record's own check draws (``delay-cross-rule``,
+       ``constraint-rule``).
+     - Monte Carlo at (5, 1) in CI and at both unseen entries in the study run; the rule check of
+       ``python -m ilex fit``.
+   * - gates-in-ci
+     - Screening, training and Monte Carlo ran outside CI at three times their rows, and CI passed with a pending
+       row that said so.
+     - high
+     - The training runs are a committed record that CI fits from, and CI simulates a fixed handful of its runs
+       again, every Monte Carlo sample, and both mean vectors at every delay entry. A pending row that says a
+       written model's check is not run in CI fails CI.
+     - ``bash .ci/run`` (``python -m ilex pending``, ``make sample``), ``tests/test_pending.py``
+   * - ci-budget-recount
+     - Monte Carlo at two entries, quantile-rank runs per table and both mean vectors took CI to about 105
+       CPU-min against 90 at the developers' rates.
+     - high
+     - Monte Carlo in CI at (5, 1) only, both unseen entries in the study run.
+     - CI's printed ngspice CPU-minutes, and the README's budget table
+   * - constraint-training-budget
+     - Designed runs at 29 s for the delay entries left room for only two to four constraint entries of 34 s in
+       the training budget, so most setup and hold entries would have been left out.
+     - high
+     - The constraint rule and its entries were settled first, on the check draws. Devices run alone at every
+       constraint entry only where they move a table at either screening entry, and only the strongest get
+       curvature and pairs. Every designed search starts from a prediction.
+     - The record's cost per kind of run (README budget table). The average count of transients per entry is
+       above two (``training-transients``).
+   * - stale-record
+     - With eta_area doubled in gated-idle every draw doubles, but re-runs of the record's own vectors and a box
+       built from the draws would both pass while the cubic extrapolates.
+     - medium
+     - The record holds a digest of the ageing configurations and kit files and each device's designed range, and
+       the fit refuses a changed digest or any current draw outside a range.
+     - ``tests/test_training.py::test_fit_refuses_another_digest_or_a_draw_past_the_designed_range`` (eta_area
+       doubled, one draw just past and one just inside a range)
+   * - mean-vectors
+     - Under gated-idle the late and early views of the mean method take different held values per table, so
+       one mean vector checked directly covers half the entries.
+     - medium
+     - Both mean vectors are simulated at every entry, the delay tables in CI and every table in the study run,
+       and held to the value gate against the surrogate.
+     - ``python -m ilex direct``; ``tests/test_training.py::test_montecarlo_and_direct_runs_against_the_stand_in``.
+       The views are not built yet.
+   * - pending-kinds
+     - A rule that fails CI on any accuracy row also fails on unbuilt rows such as supply and temperature as
+       surrogate inputs, so CI would stay red.
+     - medium
+     - Every row's reason starts with its kind (``not built yet:``, ``miss:`` or ``tool:``), and only a row that
+       says a check is not run in CI fails CI.
+     - ``tests/test_pending.py`` and ``python -m ilex pending`` in ``.ci/run``. The spot check of committed study
+       libraries is not built yet, because CI uses none so far.
 
 Cases found while building
 --------------------------
@@ -140,10 +221,9 @@ Cases found while building
      - Training adds the four mid-edge entries. Confirmation also measures entries that training never used, among
        them entries in the first and last intervals of both axes, under the same gate. This case was reasoned from the
        architecture, not simulated, because the surrogate was not built then.
-     - Training runs at the four corners, the four mid-edges and the centre, and Monte Carlo at (1, 5) and (5, 1)
-       (``surrogate.TRAINING_ENTRIES``, ``UNSEEN_ENTRIES``). The Monte Carlo comparison of
-       ``python -m ilex montecarlo`` with the code of commit f3e5533 measured both entries; its value gate holds and
-       its shift gate misses (``first-fit-residuals``, ``screening-shift-gate`` and ``model-form``).
+     - Superseded by the per-entry surrogate (``per-entry-models``), which models the delay tables at every entry
+       but the unseen ones and setup and hold on a 5 by 5 subset. Monte Carlo runs at (5, 1) in CI and at (1, 5)
+       and (5, 1) in the study run (``surrogate.UNSEEN_ENTRIES``).
    * - icg-gclk-window
      - ICGx2 setup and hold judged only by GCLK's level at a fixed time after the clock edge. At tt (20 ps
        edges, 2.88 fF, ENA falling before CLK rises) ENA 34.442 ps before CLK's 50 % crossing gives a full
@@ -178,9 +258,8 @@ Cases found while building
        runs, within 10 % of the simulated shift, with a floor at the measured simulation noise of that entry.
      - ``ilex/montecarlo.py`` and ``tests/test_montecarlo.py`` (each bound just past, both orders of the worst pick, a
        doubled and a flipped shift). The noise floor is measured by ``python -m ilex noise-floor`` (0.0178 ps for
-       delays and slews, 0.0467 ps for setup and hold with the code of commit 6941682). On the 50 Monte Carlo samples
-       the shift gate misses on every table (``first-fit-residuals``). The step is not in CI yet
-       (``screening-training-cost``).
+       delays and slews, 0.0467 ps for setup and hold with the code of commit 6941682). The gate now stands on the
+       quantile-rank runs (``shift-gate-runs``), which are not built yet, and ``ilex/gates.py`` holds both gates.
    * - constraint-search-budget
      - The CI budget left out the setup and hold searches in training and confirmation. At 4 constraint tables
        times 5 entries times 11 steps of 0.37 s, plus 5 delay runs of 3.78 s, one training sample takes about
@@ -217,8 +296,8 @@ Cases found while building
      - One draw at one entry per training run, Monte Carlo at two unseen entries split over the held values,
        screening at two entries, and CI prints its ngspice CPU-minutes.
      - ``.ci/run`` prints the ngspice CPU-minutes of every run of ours (the ledger of ``ILEX_CPU_LEDGER``), and the
-       README's budget table has the measured figures. Screening, training and Monte Carlo are built and measured
-       outside CI, and are far over their rows (``screening-training-cost``).
+       README's budget table has the measured figures. CI now fits from the committed training record and runs
+       Monte Carlo at (5, 1) only (``ci-budget-recount``).
    * - wrong-tail-fault
      - The planted wrong-tail fault. Quantile-rank draws taken at each view's own rank send a wrong view's runs to
        the same wrong tail, so ngspice agrees and the fault passes (finding 14).
@@ -324,7 +403,7 @@ Cases found while building
      - ``tests/test_crossing.py`` (curved push-out, a far crossing, a failing end without push-out, the round limit
        just reached and just past) and ``tests/test_aged.py::test_aged_search_against_a_finer_search`` (within
        0.002 ps of a 0.01 ps search on all four tables at the centre entry, 4 transients from the fresh values). The
-       average of at most four transients per entry is not met in training (``screening-training-cost``).
+       training record's averages are in ``training-transients``.
    * - slow-edge-captures
      - At the largest slews one device alone at its largest draw moves a setup or hold by tens of ps (M0, the
        clock input nFET, at 84 mV: hold rise +42.5 ps at 320 and 320 ps; M14, the data input pFET, at 133 mV:
@@ -362,8 +441,8 @@ Cases found while building
      - Not fixed. Screening, training and Monte Carlo run as their own steps and are not part of CI. The cost stands
        in ``signoff/pending`` with these figures. The fit also misses (``first-fit-residuals``).
      - ``python -m ilex screening`` and ``python -m ilex training`` with the code of commit 6941682, and
-       ``python -m ilex montecarlo`` at commit f1df09d (their records carry the counts and seconds, and the
-       README's budget table has them).
+       ``python -m ilex montecarlo`` at commit f1df09d. Superseded by the committed training record that CI fits
+       from (``gates-in-ci``).
    * - first-fit-residuals
      - The first fit of the surrogate (per table, dv, dv x, dv y and dv squared of each active device, x and
        y, least squares) left residuals on its own runs of up to 11.4 ps on cell_rise, 16.3 ps on
@@ -376,9 +455,8 @@ Cases found while building
        on every table. The worst errors are in Aged runs and the surrogate, section Confirmation and its gates, and
        each table's model stands in ``signoff/pending`` by name with them. No aged table is written from the
        surrogate.
-     - ``python -m ilex fit`` on those training runs (``largest_residual_ps`` of
-       ``results/surrogate/tt/DFFHQNx1_ASAP7_75t_R.json``), ``python -m ilex montecarlo`` at commit f1df09d, and the
-       probes of other feature sets in Aged runs and the surrogate, section Earlier forms of the model.
+     - ``python -m ilex fit`` on those training runs and ``python -m ilex montecarlo`` at commit f1df09d.
+       Superseded by the per-entry surrogate (``per-entry-models``).
    * - aged-run-batches
      - The architecture's aged run is one deck in one ngspice process. A setup and hold search chooses each
        transient's offsets from the last one's margins, so its transients cannot be written into one deck in
@@ -401,7 +479,9 @@ Cases found while building
        architecture and goes to its review. The figures are a calculation on the screening record and the
        Monte Carlo shift vectors, not a simulation.
      - ``python -m ilex screening`` with the code of commit 6941682 and ``python -m ilex montecarlo`` at commit
-       f1df09d, whose records the calculation read.
+       f1df09d, whose records the calculation read. The per-entry surrogate keeps every device in its delay models
+       and leaves out of a constraint model only the devices that move no constraint table at either screening
+       entry (``constraint-movers``).
    * - model-form
      - The first form of the surrogate (dv, dv x, dv y and dv squared per device, x and y) did worse between
        training entries than on them. Fitted with one of the five inner training entries left out, its worst
@@ -414,9 +494,9 @@ Cases found while building
        The form was chosen on the training runs alone, by the smallest worst RMS. The Monte Carlo points of
        seed 50 had already been seen when other forms were probed on them, so the confirmation now draws from
        seed 60.
-     - ``tests/test_surrogate.py`` for the features, and ``python -m ilex montecarlo`` with seed 60 for the
-       confirmation. The comparison of forms was run outside the repository on the stored runs of
-       ``python -m ilex training`` with the code of commit 6941682.
+     - The comparison of forms was run outside the repository on the stored runs of ``python -m ilex training``
+       with the code of commit 6941682. Superseded by the per-entry surrogate (``per-entry-models``), whose
+       confirmation draws from seed 70.
    * - cpu-ledger-speed
      - The test of the CPU ledger asserted that ngspice's own analysis time was above 0.5 s. On an 8-core machine
        it was 0.40 to 0.47 s, so ``make test`` failed on a clean clone with nothing wrong in the code. The test
@@ -473,3 +553,47 @@ Cases found while building
      - ``tests/test_structure.py`` (no import circle, the modules below the steps import no step, and nothing
        of the ageing path imports the fresh step), ``tests/test_spice.py`` (the common opening of every deck),
        ``tests/test_inputs.py``, and signoff's ``[[rebuilt]]`` in ``bash .ci/run``.
+   * - delay-cross-rule
+     - The delay tables modelled on the centre row and column, every other entry the row's shift plus the
+       column's less the centre's. On six tail draws of the check (from each draw set the draw nearest the 99th
+       percentile of its summed shift) the rule missed its bound of 0.1 ps at 8 of the 34 entries it does not
+       model: cell_fall by up to 0.750 ps at (6, 6) on a shift of 6.2 ps and by 0.160 to 0.538 ps along the
+       column of largest load from (0, 6) to (5, 6), cell_rise by 0.164 ps at (6, 6) and 0.109 ps at (5, 6), and
+       fall_transition by 0.146 and 0.103 ps at (6, 0) and (6, 1), on the row of largest slew. The architecture's separability figure (within 0.05 ps) was
+       measured on Monte Carlo samples at the two unseen entries only. Modelling rows and columns 3 and 6 still
+       missed by 0.284 ps, and the 5 by 5 spline subsets by 0.40 ps.
+     - high
+     - The delay tables are modelled at every entry but the unseen ones, and each unseen entry is the mean of the
+       four crosses through its neighbours. A delay run costs far less than a constraint entry (README, Budgets),
+       so this adds about @@DELAYCOST CPU-min to the record. This departs from the architecture's thirteen modelled entries, which
+       the architecture's review has not seen.
+     - The rule check of ``python -m ilex fit`` on the record's check draws, each interior entry left out in
+       turn (@@NEIGHBOURS), which fails the fit when past the bound; ``tests/test_surrogate.py`` and
+       ``tests/test_rules.py``
+   * - constraint-rule
+     - The joining rule of setup and hold, settled on the two tail check draws of setup and hold before the
+       designed runs: the cross missed by up to 4.858 ps (hold_fall RMS 1.360 ps), the 4 by 4 subset (indices 0,
+       2, 4, 6) by 0.776 ps (RMS up to 0.323 ps), the 5 by 5 subset (0, 2, 4, 5, 6) over index positions by
+       0.828 ps (RMS 0.046 to 0.259 ps), over index values by 0.649 ps (RMS 0.030 to 0.240 ps), and the subset
+       0, 2, 3, 4, 6 by 0.815 ps.
+     - medium
+     - The 5 by 5 subset over the index values. Its RMS on hold_fall, 0.240 ps, is above the 0.2 ps expected of
+       the shift at the unseen entries before any model error, so hold_fall may not reach it (``signoff/pending``).
+     - ``build/surrogate/tt/DFFHQNx1_ASAP7_75t_R-rules.txt`` of the training run, and the rule check of
+       ``python -m ilex fit``
+   * - constraint-movers
+     - At setup and hold entries away from the screening entries (0, 0) and (6, 6), only the devices that move a
+       constraint table by 5 % of its largest change at either screening entry run alone, to keep the record
+       within its budget. A device that moves setup or hold only at a middle entry is left out of the model there,
+       and its part of a sampled shift stays in the residual.
+     - medium
+     - None yet. @@MOVERS of the 24 devices move a constraint table at a screening entry. The Monte Carlo shift
+       errors at the unseen entries show what is left.
+     - ``python -m ilex montecarlo`` in CI and in the study run
+   * - training-transients
+     - The record's designed constraint searches are to average at most two transients per entry. A search
+       ends on a 0.1 ps pair around its estimate, so it takes two transients when the prediction lies within the
+       first pair's 0.5 ps and a third when the first estimate misses the pair.
+     - low
+     - None. The averages are @@TRANSIENTS. The count stands in ``signoff/pending``.
+     - The record's transient counts, summed by ``python -m ilex training``

@@ -48,6 +48,19 @@ def propagated(models, devices, draw_sets, entries):
     return {key: np.concatenate(parts) for key, parts in found.items()}
 
 
+def kolmogorov_smirnov(first, second):
+    """(statistic, p-value) of the two-sample Kolmogorov-Smirnov test, exact where scipy can give it."""
+    from scipy.stats import ks_2samp
+
+    first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+    if first.ndim != 1 or second.ndim != 1 or len(first) < 2 or len(second) < 2:
+        raise FlowError("the Kolmogorov-Smirnov test needs two samples of at least two values")
+    if not (np.isfinite(first).all() and np.isfinite(second).all()):
+        raise FlowError("the Kolmogorov-Smirnov test got a value that is not a number")
+    test = ks_2samp(first, second)
+    return float(test.statistic), float(test.pvalue)
+
+
 def histogram(path, figures, title):
     """A PNG of the shift errors, one panel per table."""
     import matplotlib
@@ -77,8 +90,6 @@ def histogram(path, figures, title):
 def confirm(config, corner, cell_name, results=None):
     """Monte Carlo runs against the surrogate; writes build/montecarlo/CORNER/CELL.json, .txt and .png and
     returns (path, value gate misses)."""
-    from scipy.stats import ks_2samp
-
     settings = config["montecarlo"]
     floors = check_floors(settings["noise_floor_ps"])
     setting = training.Setting(config, corner, cell_name)
@@ -129,9 +140,9 @@ def confirm(config, corner, cell_name, results=None):
     for key, item in shift_figures(comparisons).items():
         simulated = [one.simulated - one.fresh for one in comparisons if (one.table, one.entry) == key]
         signed = [(one.predicted - one.simulated) for one in comparisons if (one.table, one.entry) == key]
-        test = ks_2samp(simulated, spread[key])
+        statistic, p_value = kolmogorov_smirnov(simulated, spread[key])
         figures[key] = {"rms_ps": item["rms_ps"], "worst_ps": item["worst_ps"], "signed_ps": signed,
-                        "ks_p": float(test.pvalue), "ks_statistic": float(test.statistic)}
+                        "ks_p": p_value, "ks_statistic": statistic}
     record = {
         "generated_by": f"python -m ilex montecarlo --config {config['path']}",
         "cell": cell_name, "corner": corner, "configuration": ageing.name, "method": settings["method"],

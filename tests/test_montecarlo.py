@@ -104,3 +104,24 @@ def test_summary_has_a_line_per_table():
 def test_summary_p_value_just_below_the_level():
     lines = montecarlo.summary(record({"cell_rise": 1.0}, 0.00999)).splitlines()
     assert lines[-1].startswith("  shift cell_rise 1,5") and lines[-1].endswith("(below the level)")
+
+
+def test_kolmogorov_smirnov_against_its_definition():
+    # samples cross at 2.5: the empirical distributions differ most just below 3, by 3/4 - 1/5
+    first = [1.0, 2.0, 2.5, 4.0]
+    second = [3.0, 3.5, 5.0, 6.0, 0.5]
+    statistic, p_value = montecarlo.kolmogorov_smirnov(first, second)
+    points = sorted(first + second)
+    by_hand = max(abs(sum(value <= point for value in first) / 4 - sum(value <= point for value in second) / 5)
+                  for point in points)
+    assert by_hand == pytest.approx(0.75 - 0.2)
+    assert statistic == pytest.approx(by_hand)
+    assert 0 < p_value < 1
+    # the same sample twice cannot be told apart
+    assert montecarlo.kolmogorov_smirnov(first, first) == pytest.approx((0.0, 1.0))
+
+
+@pytest.mark.parametrize("first, second", [([1.0], [1.0, 2.0]), ([1.0, np.nan], [1.0, 2.0]), ([[1.0, 2.0]], [1.0, 2.0])])
+def test_kolmogorov_smirnov_refuses(first, second):
+    with pytest.raises(FlowError):
+        montecarlo.kolmogorov_smirnov(first, second)

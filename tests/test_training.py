@@ -53,7 +53,6 @@ def study(ci_config, tmp_path, monkeypatch, kit_available):
     config["surrogate"]["record"] = str(tmp_path / "record-{cell}-{corner}.npz")
     # the stand-in's setup and hold are a polynomial in the index positions
     config["surrogate"]["constraint_rule"] = config["surrogate"]["constraint_options"]["subset-5"]
-    setting_devices = training.Setting.__init__
     build = tmp_path / "build"
     generator = np.random.default_rng(3)
     rows, columns = np.meshgrid(np.arange(7), np.arange(7), indexing="ij")
@@ -84,7 +83,6 @@ def study(ci_config, tmp_path, monkeypatch, kit_available):
     monkeypatch.setattr(aged, "measure", stand_in.measure)
     monkeypatch.setattr(spice, "run_all", in_process)
     monkeypatch.setattr(training.Setting, "bench_with", lambda self, vector: np.asarray(vector, dtype=float))
-    del setting_devices
     ageing_paths = [str(path) for path in config["ageing"]]
     return config, stand_in, devices, sets, ageing_paths
 

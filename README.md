@@ -2,7 +2,7 @@
 
 We age the timing of ASAP7 sequential cells with the defect-centric BTI model and write the aged Liberty that sign-off reads. Every cell is taken from the kit's transistor netlist, each transistor gets a threshold-shift source in series with its gate, and the cell is characterised in ngspice, fresh at zero shift and aged with shifts drawn three ways (deterministic mean, Normal with matched moments, compound Poisson-Exponential). Every number in a table comes from our own ngspice runs. The kit's shipped Liberty is read only for its header (units, thresholds, index grids, driver waveform) and as the reference that sign-off compares against.
 
-What is built so far is the fresh DFFHQNx1 at the tt corner, which is the CI sample, and its ageing by the mean method at one reference entry under both ageing configurations. The surrogate of the aged DFFHQNx1 (screening, training, the fit and its Monte Carlo confirmation) is built as steps of their own, outside CI. Its models hold the aged-value gate and miss the shift gate, so no aged table is written from it yet. Every part of the project that is not built or not met yet is listed by name in `signoff/pending`.
+What is built so far is the fresh DFFHQNx1 at the tt corner, which is the CI sample, its ageing by the mean method at one reference entry under both ageing configurations, and the surrogate of the aged DFFHQNx1 at tt. The surrogate has one model per table and modelled entry, fitted in CI from a committed training record of designed and sampled ngspice runs, and CI confirms it against ngspice by Monte Carlo samples at an unseen entry and by both mean vectors at every delay entry. No aged library is written from it yet, because propagation and the aged views come next. Every part of the project that is not built or not met yet is listed by name in `signoff/pending`.
 
 ## Set-up and use
 
@@ -10,10 +10,10 @@ Two commands do all set-up on a fresh machine, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make sample` | makes the venv in `.venv` and runs the main job on its default configuration (`configs/ci.toml`): the fresh DFFHQNx1 at tt, written to `build/fresh/tt/`, and its mean-method ageing at one reference entry, written to `build/ageing/tt/` |
+| `make sample` | makes the venv in `.venv` and runs the main job on its default configuration (`configs/ci.toml`): the fresh DFFHQNx1 at tt, written to `build/fresh/tt/`, its mean-method ageing at one reference entry (`build/ageing/tt/`), the surrogate fitted from the committed training record (`build/surrogate/tt/`), a recheck of some of the record's runs, Monte Carlo at (5, 1) (`build/montecarlo/tt/`) and the mean vectors at every delay entry (`build/direct/tt/`) |
 | `make test` | makes the venv and runs the tests (`pytest`) |
 
-`make signoff` runs `signoff run signoff/sample-fresh.toml` on the sample. `make check-wrapper`, `make check-charged` and `make check-duty` run our own checks of the wrapper and of the ageing path. CI (`.ci/run`) runs the tests, builds the sample from scratch and signs it off.
+`make signoff` runs `signoff run signoff/sample-fresh.toml` on the sample. `make check-wrapper`, `make check-charged` and `make check-duty` run our own checks of the wrapper and of the ageing path. `make study` runs the study on `configs/study.toml`: it makes the training record again, which it writes under `tests/cases/`, and confirms the surrogate at both unseen entries and on every table. CI (`.ci/run`) runs the tests, checks the rows of `signoff/pending`, builds the sample from scratch and signs it off.
 
 The project needs these tools on the machine. They are not installed by the project.
 
@@ -40,10 +40,13 @@ The flow runs as steps under `.venv/bin/python -m ilex STEP --config configs/NAM
 | ageing | `ilex/ageing/mean.py`, with `stress.py`, `kinetics.py`, `occupancy.py` and `shifts.py` | stress, occupancy and the mean method's aged arcs at one reference entry in `build/ageing/CORNER/CELL.json` and `.md` |
 | calibration | `ilex/ageing/mean.py` | the mean shift of each ageing configuration after ten years of DC at 0.7 V and 125 C, printed |
 | check-charged, check-duty | `ilex/checks.py`, with `ilex/ageing/` | comparisons printed, decks under `build/checks/` |
-| screening | `ilex/ageing/training.py`, `aged.py` | each device's change of every table and the active devices, `build/surrogate/CORNER/CELL-screening.json` (not run in CI) |
-| training, fit | `ilex/ageing/training.py`, `aged.py`, `ilex/surrogate.py` | the training runs in `CELL-runs.json` and the fitted models in `CELL.json`; `fit` refits from the stored runs without ngspice; `surrogate` runs screening, training and fit (not run in CI) |
-| noise-floor | `ilex/ageing/noisefloor.py` | the noise floor of the shift gate, `results/noise-floor/CELL-CORNER.txt` (not run in CI) |
-| montecarlo | `ilex/montecarlo.py` | Monte Carlo runs at the unseen entries against the surrogate, both gates, `build/montecarlo/CORNER/CELL.json` and `.txt`; exits 1 on a miss (not run in CI) |
+| training | `ilex/ageing/training.py`, with `aged.py`, `rules.py` (the joining rules judged on the check draws) and `record.py` | the training record, `tests/cases/training-CELL-CORNER.npz`, and the rules' figures in `build/surrogate/CORNER/CELL-rules.txt` (study run only) |
+| fit | `ilex/ageing/fitting.py`, `ilex/surrogate.py` | checks the record's digest and designed ranges against the current inputs and draws, fits, and writes `build/surrogate/CORNER/CELL.json` |
+| recheck | `ilex/ageing/recheck.py` | a fixed handful of the record's runs simulated again and compared within the noise floor, printed |
+| noise-floor | `ilex/ageing/noisefloor.py` | the noise floor of the shift gate, `results/noise-floor/CELL-CORNER.txt` (not part of CI or the study run) |
+| montecarlo | `ilex/montecarlo.py`, `ilex/gates.py` | Monte Carlo runs at the configured unseen entries against the surrogate, with the value gate on every value, the shift error per table and entry, a histogram and a Kolmogorov-Smirnov p-value; `build/montecarlo/CORNER/CELL.json`, `.txt` and `.png`; exits 1 on a miss |
+| direct | `ilex/ageing/direct.py` | both mean vectors of gated-idle at every entry of the configured tables against the surrogate, with the value gate, `build/direct/CORNER/CELL.json` and `.txt`; exits 1 on a miss |
+| pending | `ilex/pending.py` | checks that every row of `signoff/pending` is of a known kind and that none says a check is not run in CI |
 
 The command line is `ilex/__main__.py`, which checks corners and cells before any step runs. Every step stands on the same few modules: `ilex/config.py` (flow configurations), `ilex/cells.py` (our description of each cell), `ilex/kit.py` (the kit's netlist, Liberty header and LEF), `ilex/wrap.py` (the threshold-shift wrapper), `ilex/spice.py` (deck rendering, ngspice runs and the pool), `ilex/liberty.py` (writing Liberty), `ilex/inputs.py` (checks of the numbers and arrays a function is given) and `ilex/outputs.py` (result files put in place together). None of them imports a step, and the ageing steps import nothing of the fresh step.
 
@@ -53,7 +56,7 @@ How the steps work is written up in three documents:
 |---|---|
 | [Characterising a cell](doc/characterisation.rst) | the kit's netlist and the wrapper, the decks and their measures, the maximum step, the setup and hold search, and the cost of the fresh cell |
 | [Ageing a cell](doc/ageing.rst) | the ageing configurations, the stress run and the occupancy calculation, the mean method's aged arcs at the reference entry for both configurations, the shift draws and the checks of the ageing path |
-| [Aged runs and the surrogate](doc/surrogate.rst) | aged runs and their search, screening, training, the model, its Monte Carlo confirmation and the earlier forms of the model |
+| [Aged runs and the surrogate](doc/surrogate.rst) | aged runs and their search, the training record, the joining rules, the model, its confirmation and the first surrogate |
 
 ## Results
 
