@@ -10,6 +10,10 @@ TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "setup
 DELAY_TABLES = TABLES[:4]
 CONSTRAINT_TABLES = TABLES[4:]
 
+# An extreme designed level can slow an output edge past the fresh window, so such a delay run is made again once
+# with this many times the settling allowance.
+STRETCH = 4
+
 # An aged search starts with two captures this far either side of its predicted value. With predictions
 # within 1 ps, a pair at 0.25 ps took 2.5 transients a table on the margins of the fresh centre entry, where a
 # pair at 0.05 ps took 2.9 and one at 0.5 ps took 3.2.
@@ -66,7 +70,10 @@ def measure(folder, bench, description, points, predicted, tables=TABLES):
     for entry in points:
         found = {}
         if delays:
-            edges = delay.measure(folder, bench.at(entry.slew), arc, entry.slew, entry.load)
+            try:
+                edges = delay.measure(folder, bench.at(entry.slew), arc, entry.slew, entry.load)
+            except delay.NotSettled:
+                edges = delay.measure(folder, bench.at(entry.slew), arc, entry.slew, entry.load, STRETCH)
             found.update({"cell_rise": edges["rise"].delay, "cell_fall": edges["fall"].delay,
                           "rise_transition": edges["rise"].slew, "fall_transition": edges["fall"].slew})
         if constraints:

@@ -15,24 +15,28 @@ SETTLE_PER_LOAD = 12e-12 / 1e-15
 SETTLED = 0.1
 
 
+class NotSettled(FlowError):
+    """The output did not reach its rail within the entry's window."""
+
+
 @dataclasses.dataclass
 class Edge:
     delay: float
     slew: float
 
 
-def window(bench, slew, load):
-    return bench.duration(slew) + SETTLE + SETTLE_PER_LOAD * load
+def window(bench, slew, load, stretch=1):
+    return bench.duration(slew) + stretch * (SETTLE + SETTLE_PER_LOAD * load)
 
 
-def clocked_deck(bench, arc, slew, load, title="delay"):
+def clocked_deck(bench, arc, slew, load, title="delay", stretch=1):
     """The deck for one entry: a capture of rise_data (the output rises), then of the other level (it falls)."""
     cell = bench.cell
     active = 1 if arc.active_edge == "rise" else 0
     rise_data, fall_data = arc.rise_data, 1 - arc.rise_data
     clock = Waveform(bench, 1 - active)
     data = Waveform(bench, fall_data)
-    span = window(bench, slew, load)
+    span = window(bench, slew, load, stretch)
 
     # initialising capture: the output ends low
     clock.to(active, START).to(1 - active, START + GAP)
@@ -79,16 +83,18 @@ def settled(bench, before, after, edge):
     return before >= high and after <= low
 
 
-def measure(folder, bench, arc, slew, load):
-    """{edge: Edge} for one entry. An output that never switches or never settles is an error for the entry."""
-    result = spice.run(clocked_deck(bench, arc, slew, load), folder, bench.osdi)
+def measure(folder, bench, arc, slew, load, stretch=1):
+    """{edge: Edge} for one entry. An output that never switches or never settles is an error for the entry.
+
+    stretch multiplies the settling allowance of each measured edge."""
+    result = spice.run(clocked_deck(bench, arc, slew, load, stretch=stretch), folder, bench.osdi)
     edges = {}
     entry = f"{bench.cell.name} {arc.related}->{arc.pin} slew {slew * 1e12:g} ps load {load * 1e15:g} fF"
     for edge in ("rise", "fall"):
         before, after = result.get(f"before_{edge}"), result.get(f"after_{edge}")
         if not settled(bench, before, after, edge):
-            raise FlowError(f"{entry}: {arc.pin} did not {edge} and settle ({before:.3g} V to {after:.3g} V)"
-                            f" in {result.deck}")
+            raise NotSettled(f"{entry}: {arc.pin} did not {edge} and settle ({before:.3g} V to {after:.3g} V)"
+                             f" in {result.deck}")
         delay, transition = result.get(f"delay_{edge}"), result.get(f"slew_{edge}")
         if delay <= 0 or transition <= 0:
             raise FlowError(f"{entry}: {edge} delay {delay:.3g} s, slew {transition:.3g} s in {result.deck}")
