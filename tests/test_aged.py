@@ -1,4 +1,5 @@
 import numpy as np
+import pytest
 
 from ilex import cells, kit, wrap
 from ilex.ageing import aged, fitting, noisefloor
@@ -68,3 +69,39 @@ def test_surrogate_against_a_direct_run(ci_config, kit_available, tmp_path):
     for table, shift in simulated.items():
         assert shift > 1 * PS
         assert abs(predicted[table] * PS - shift) <= 0.25 * shift, table
+
+
+def test_an_unsettled_delay_run_is_made_again_with_a_longer_window(monkeypatch, kit_available):
+    description = cells.find(CELL)
+    header = kit.read_header(kit.expand(HEADER))
+    entry, = aged.entries(header, [(3, 6)])
+    calls = []
+
+    def measure(folder, bench, arc, slew, load, stretch=1):
+        calls.append(stretch)
+        if stretch == 1:
+            raise delay.NotSettled("QN did not rise and settle")
+        return {edge: delay.Edge(50e-12, 20e-12) for edge in ("rise", "fall")}
+
+    class Bench:
+        def at(self, slew):
+            return self
+
+    monkeypatch.setattr(delay, "measure", measure)
+    found = aged.measure("folder", Bench(), description, [entry], {}, aged.DELAY_TABLES)
+    assert calls == [1, aged.STRETCH] and found["values"][(3, 6)]["cell_rise"] == 50e-12
+
+    # a run that does not settle in the longer window either fails
+    monkeypatch.setattr(delay, "measure", lambda *arguments: (_ for _ in ()).throw(delay.NotSettled("still not")))
+    with pytest.raises(delay.NotSettled, match="still not"):
+        aged.measure("folder", Bench(), description, [entry], {}, aged.DELAY_TABLES)
+
+
+def test_stretch_lengthens_only_the_settling_allowance(ci_config, kit_available):
+    description = cells.find(CELL)
+    netlist, paths = benches.netlists(ci_config, CELL)
+    header = kit.read_header(kit.expand(HEADER))
+    bench = benches.make_bench(ci_config, "tt", description, netlist, paths["wrapped"], header, "")
+    slew, load = 40e-12, 46.08e-15
+    settle = delay.SETTLE + delay.SETTLE_PER_LOAD * load
+    assert delay.window(bench, slew, load, 4) - delay.window(bench, slew, load) == pytest.approx(3 * settle)
