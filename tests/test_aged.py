@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from ilex import cells, kit, wrap
-from ilex.ageing import aged, fitting, noisefloor
+from ilex.ageing import aged, fitting, noisefloor, record as records, training
 from ilex.characterise import bench as benches, delay
 from conftest import ROOT
 
@@ -39,15 +39,16 @@ def test_aged_search_against_a_finer_search(ci_config, kit_available, tmp_path):
 
 
 # second simulation of the surrogate: one prediction against one direct run, at a point written here
-SURROGATE = "results/surrogate/tt/DFFHQNx1_ASAP7_75t_R.json"
+RECORD = "tests/cases/training-DFFHQNx1_ASAP7_75t_R-tt.npz"
 POINT_ENTRY = (1, 5)
 
 
 def test_surrogate_against_a_direct_run(ci_config, kit_available, tmp_path):
-    models, fitted = fitting.load(ROOT / SURROGATE)
     description = cells.find(CELL)
     netlist, paths = benches.netlists(ci_config, CELL)
     header = kit.read_header(kit.expand(HEADER))
+    meta, vectors, arrays = records.read(ROOT / RECORD)
+    models, _ = fitting.fit_models(meta, vectors, arrays, meta["settings"], training.axes(header))
     vector = uniform(netlist, 0.04, 0.02)
     devices = [device.name for device in netlist.devices]
     shifts_mv = np.array([[vector[name] * 1e3 for name in devices]])
