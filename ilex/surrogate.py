@@ -22,7 +22,7 @@ UNSEEN_ENTRIES = ((1, 5), (5, 1))
 RULES = ("cross", "neighbours", "spline")
 SPLINE_AXES = ("position", "value")
 
-MODEL_KEYS = ("table", "entry", "devices", "scale_mv", "curved", "pairs", "coefficients", "intercept")
+MODEL_KEYS = ("table", "entry", "devices", "scale_mv", "curved", "cubed", "pairs", "coefficients", "intercept")
 
 
 # Checks of single values
@@ -206,12 +206,13 @@ def pairs_of(devices):
 # Model of one table at one entry
 
 class EntryModel:
-    """Shift of one table at one entry in ps, linear in each device's shift, the square and cube of the curved
-    devices' shifts and the product of each pair's.
+    """Shift of one table at one entry in ps, linear in each device's shift, the square of the curved devices'
+    shifts and the cube of those of them that are cubed (every curved device unless told otherwise), and the
+    product of each pair's.
 
     Shifts enter scaled by each device's scale (its largest designed level), so every feature is of order one."""
 
-    def __init__(self, table, entry, devices, scale_mv, curved, pairs):
+    def __init__(self, table, entry, devices, scale_mv, curved, pairs, cubed=None):
         table_class(table)
         self.table, self.entry = table, check_entry("entry", entry)
         self.devices = check_devices(devices)
@@ -225,6 +226,10 @@ class EntryModel:
             if device not in self.devices:
                 raise FlowError(f"{table} {self.entry}: curved device {device!r} is not a device of the model")
         self.curved = [device for device in self.devices if device in curved]
+        cubed = self.curved if cubed is None else cubed
+        if not isinstance(cubed, (list, tuple)) or any(device not in self.curved for device in cubed):
+            raise FlowError(f"{table} {self.entry}: cubed devices {cubed!r} are not a list of curved devices")
+        self.cubed = [device for device in self.curved if device in cubed]
         self.pairs = []
         for pair in pairs:
             if (not isinstance(pair, (list, tuple)) or len(pair) != 2 or pair[0] == pair[1]
@@ -237,7 +242,7 @@ class EntryModel:
     @property
     def coefficient_count(self):
         """Coefficients with the intercept."""
-        return len(self.devices) + 2 * len(self.curved) + len(self.pairs) + 1
+        return len(self.devices) + len(self.curved) + len(self.cubed) + len(self.pairs) + 1
 
     def features(self, shifts_mv):
         shifts = finite_array("shifts", shifts_mv)
@@ -247,9 +252,10 @@ class EntryModel:
         unit = shifts / self.scale
         position = {device: number for number, device in enumerate(self.devices)}
         curved = unit[:, [position[device] for device in self.curved]]
+        cubed = unit[:, [position[device] for device in self.cubed]]
         products = [unit[:, position[first]] * unit[:, position[second]] for first, second in self.pairs]
         products = np.stack(products, axis=1) if products else np.empty((len(unit), 0))
-        return np.hstack([unit, curved ** 2, curved ** 3, products])
+        return np.hstack([unit, curved ** 2, cubed ** 3, products])
 
     def fit(self, shifts_mv, target):
         """Least squares on shifts (n, devices) in mV and shifts of the table (n,) in ps."""
@@ -281,7 +287,7 @@ class EntryModel:
         if self.coefficients is None:
             raise FlowError(f"{self.table} {self.entry}: the model has not been fitted")
         return {"table": self.table, "entry": list(self.entry), "devices": list(self.devices),
-                "scale_mv": [float(value) for value in self.scale], "curved": list(self.curved),
+                "scale_mv": [float(value) for value in self.scale], "curved": list(self.curved), "cubed": list(self.cubed),
                 "pairs": [list(pair) for pair in self.pairs],
                 "coefficients": [float(value) for value in self.coefficients], "intercept": self.intercept}
 
@@ -289,7 +295,7 @@ class EntryModel:
     def from_record(cls, record):
         exact_keys("model record", record, MODEL_KEYS)
         model = cls(record["table"], record["entry"], record["devices"], record["scale_mv"], record["curved"],
-                    record["pairs"])
+                    record["pairs"], record["cubed"])
         coefficients = record["coefficients"]
         if not isinstance(coefficients, list) or len(coefficients) != model.coefficient_count - 1:
             raise FlowError(f"{model.table} {model.entry}: {coefficients!r} are not "

@@ -347,7 +347,7 @@ def test_unfitted_model_refuses():
     ({"pairs": [("MN0", "MP1")]}, "is not two devices"),
 ])
 def test_entry_model_refuses(change, message):
-    settings = {"table": "cell_rise", "entry": (1, 4), "devices": DEVICES, "scale_mv": SCALE, "curved": [],
+    settings = {"table": "cell_rise", "entry": (1, 4), "devices": DEVICES, "scale_mv": SCALE, "curved": [], "cubed": [],
                 "pairs": []} | change
     with pytest.raises(FlowError, match=message):
         EntryModel(**settings)
@@ -396,7 +396,7 @@ def linear(table, entry, devices=("MN0", "MP0")):
     the last's."""
     coefficients = [10.0 * (entry[0] + 1)] + [0.0] * (len(devices) - 2) + [10.0 * (entry[1] + 1)]
     return EntryModel.from_record({"table": table, "entry": list(entry), "devices": list(devices),
-                                   "scale_mv": [10.0] * len(devices), "curved": [], "pairs": [],
+                                   "scale_mv": [10.0] * len(devices), "curved": [], "cubed": [], "pairs": [],
                                    "coefficients": coefficients[:len(devices)], "intercept": 0.0})
 
 

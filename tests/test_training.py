@@ -43,7 +43,13 @@ class StandIn:
 
 
 def in_process(jobs, root, count, label=None):
-    return [(function(root, *arguments), None, 0.5) for function, arguments in jobs]
+    found = []
+    for function, arguments in jobs:
+        try:
+            found.append((function(root, *arguments), None, 0.5))
+        except FlowError as error:
+            found.append((None, str(error), 0.5))
+    return found
 
 
 @pytest.fixture
@@ -246,3 +252,49 @@ def test_montecarlo_and_direct_runs_against_the_stand_in(study, monkeypatch):
     assert len(missed) == 50 and {(item.table, item.entry) for item in missed} == {("cell_rise", (5, 1))}
     _, missed = direct.run(config, "tt", CELL)
     assert len(missed) == 2 and {(item.table, item.entry) for item in missed} == {("cell_rise", (5, 1))}
+
+
+def test_a_failed_level_run_is_kept_out_of_the_fit(study, monkeypatch):
+    config, stand_in, devices, _, ageing_paths = study
+    measure = stand_in.measure
+
+    # the first device at its highest level does not capture at one constraint entry
+    def failing(folder, vector, description, points, predicted, tables=aged.TABLES):
+        if (points[0].index == (2, 4) and "setup_rise" in tables and vector[0] > 0
+                and np.count_nonzero(vector) == 1 and vector[0] * 1e3 > levels_mv[1]):
+            raise FlowError("QN was at 0.7 V before capture 0")
+        return measure(folder, vector, description, points, predicted, tables)
+
+    levels_mv = []
+    original = training.levels
+
+    def levels(pooled, box, quantiles):
+        found = original(pooled, box, quantiles)
+        levels_mv[:] = list(found[0] * 1e3)
+        return found
+
+    monkeypatch.setattr(training, "levels", levels)
+    monkeypatch.setattr(aged, "measure", failing)
+    path = training.train(config, "tt", CELL, ageing_paths)
+    meta, _, _ = records.read(path)
+    assert len(meta["failed_runs"]) == 1
+    assert meta["failed_runs"][0]["entry"] == [2, 4] and "capture 0" in meta["failed_runs"][0]["error"]
+
+    models, _ = fitting.load(fitting.fit(config, "tt", CELL, ageing_paths))
+    at_entry = {model.entry: model for model in models["setup_rise"].models}
+    assert devices[0] in at_entry[(2, 4)].curved and devices[0] not in at_entry[(2, 4)].cubed
+    assert devices[0] in at_entry[(2, 2)].cubed
+
+
+def test_a_failed_run_of_another_kind_fails_the_step(study, monkeypatch):
+    config, stand_in, devices, _, ageing_paths = study
+    measure = stand_in.measure
+
+    def failing(folder, vector, description, points, predicted, tables=aged.TABLES):
+        if points[0].index == (2, 4) and "setup_rise" in tables and not np.any(vector):
+            raise FlowError("QN was at 0.7 V before capture 0")
+        return measure(folder, vector, description, points, predicted, tables)
+
+    monkeypatch.setattr(aged, "measure", failing)
+    with pytest.raises(FlowError, match="1 of .* runs failed; zero run at \\(2, 4\\)"):
+        training.train(config, "tt", CELL, ageing_paths)

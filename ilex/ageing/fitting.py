@@ -45,6 +45,15 @@ class Runs:
                 found[table][devices[int(moved[0])]] = float(change[number] - zero[0][number])
         return found
 
+    def levels(self, kind, index, devices):
+        """{device: count of the distinct shifts at which it ran alone at this entry}."""
+        vectors, _, _ = self.select(kind, index, ["one", "level"])
+        found = {}
+        for vector in vectors:
+            moved = np.flatnonzero(vector)
+            found.setdefault(devices[int(moved[0])], set()).add(float(vector[moved[0]]))
+        return {device: len(shifts) for device, shifts in found.items()}
+
 
 def fit_models(meta, vectors_mv, arrays, settings, grids):
     """{table: TableModel} from the record's designed and sampled runs, and {table: in-sample RMS in ps}."""
@@ -62,8 +71,13 @@ def fit_models(meta, vectors_mv, arrays, settings, grids):
             names = list(changes[surrogate.CLASS_TABLES[kind][0]])
             columns = [devices.index(name) for name in names]
             shifts, targets, _ = runs.select(kind, index, FITTED)
+            # A device whose designed run at a level failed has fewer points there: a square needs two levels
+            # besides zero and a cube three.
+            counts = runs.levels(kind, index, devices)
             for number, table in enumerate(surrogate.CLASS_TABLES[kind]):
-                model = surrogate.EntryModel(table, index, names, scale[columns], curved[table], pairs[table])
+                squared = [device for device in curved[table] if counts.get(device, 0) >= 2]
+                cubed = [device for device in squared if counts[device] >= 3]
+                model = surrogate.EntryModel(table, index, names, scale[columns], squared, pairs[table], cubed)
                 model.fit(shifts[:, columns], targets[:, number])
                 by_table[table].append(model)
                 squares[table] += list((model.predict(shifts[:, columns]) - targets[:, number]) ** 2)

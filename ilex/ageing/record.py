@@ -19,7 +19,7 @@ CLASS_NUMBER = {kind: number for number, kind in enumerate(CLASSES)}
 RUN_ARRAYS = ("run_vector", "run_entry", "run_class", "run_kind", "aged_ps", "fresh_ps", "start_ps",
               "transients", "cpu_s")
 META_KEYS = ("cell", "corner", "generated_by", "commit", "digest", "inputs", "devices", "designed_range_mv",
-             "levels_mv", "settings", "rules", "ngspice")
+             "levels_mv", "settings", "rules", "failed_runs", "ngspice")
 LIMIT_BYTES = 1_000_000
 
 

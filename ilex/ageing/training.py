@@ -176,8 +176,9 @@ class Plan:
         vector = [round(float(value) * 1e3, 9) for value in self.vectors[run["vector"]]]
         return hashlib.sha256(json.dumps([vector, run["class"], list(run["entry"]), start]).encode()).hexdigest()
 
-    def make(self, label, first=0):
-        """Run every run from `first` on; a failed run fails the step, naming it.
+    def make(self, label, first=0, may_fail=()):
+        """Run every run from `first` on; a failed run fails the step, naming it, unless it is of a kind in
+        may_fail, in which case it is kept as failed, with its error, and left out of every fit.
 
         Runs already made with the same vector, entry, class and start are taken from the runs folder's store,
         which holds only runs of the same simulation settings and fresh tables, so that an interrupted training
@@ -193,13 +194,18 @@ class Plan:
             if found.get("stamp") == stamp:
                 store = found["runs"]
         waiting = [run for run in self.runs[first:] if self.key(run) not in store]
+        for run in self.runs[first:]:
+            if "failed" in store.get(self.key(run), {}) and run["kind"] not in may_fail:
+                waiting.append(run)
         jobs = self.jobs(waiting)
         results = spice.run_all(jobs, setting.runs / label.replace(" ", "-"), setting.workers,
                                 f"{setting.cell_name} {setting.corner} training: {label}")
         errors = [f"{waiting[number]['kind']} run at {waiting[number]['entry']}: {error}"
-                  for number, (_, error, _) in enumerate(results) if error]
+                  for number, (_, error, _) in enumerate(results) if error and waiting[number]["kind"] not in may_fail]
         for run, (value, error, seconds) in zip(waiting, results):
             if error:
+                if run["kind"] in may_fail:
+                    store[self.key(run)] = {"failed": error.splitlines()[0], "cpu_s": seconds}
                 continue
             found = value["values"][run["entry"]]
             store[self.key(run)] = {"aged_ps": [found[table] / PS for table in surrogate.CLASS_TABLES[run["class"]]],
@@ -211,25 +217,32 @@ class Plan:
             run.update(store[self.key(run)])
 
     def shifts_of(self, kind, table_class, index):
-        """(changes (runs, 4) in ps against the zero run, vectors in V) of the runs of one kind."""
+        """(changes (runs, 4) in ps against the zero run, vectors in V) of the runs of one kind that did not fail."""
         chosen = [run for run in self.runs if run["kind"] == kind and run["class"] == table_class
-                  and run["entry"] == tuple(index)]
+                  and run["entry"] == tuple(index) and "failed" not in run]
+        if not chosen:
+            return np.empty((0, 4)), np.empty((0, len(self.setting.devices)))
         fresh = np.array(self.setting.fresh_at(table_class, index))
         return (np.array([run["aged_ps"] for run in chosen]) - fresh,
                 np.array([self.vectors[run["vector"]] for run in chosen]))
 
+    def failed(self):
+        """[run] of the runs kept as failed."""
+        return [run for run in self.runs if "failed" in run]
+
     def arrays(self):
-        count = len(self.runs)
-        found = {"run_vector": np.array([run["vector"] for run in self.runs], dtype=np.int32),
-                 "run_entry": np.array([run["entry"] for run in self.runs], dtype=np.int8).reshape(count, 2),
-                 "run_class": np.array([CLASS_NUMBER[run["class"]] for run in self.runs], dtype=np.int8),
-                 "run_kind": np.array([records.KINDS.index(run["kind"]) for run in self.runs], dtype=np.int8),
-                 "aged_ps": np.array([run["aged_ps"] for run in self.runs]),
-                 "fresh_ps": np.array([self.setting.fresh_at(run["class"], run["entry"]) for run in self.runs]),
+        made = [run for run in self.runs if "failed" not in run]
+        count = len(made)
+        found = {"run_vector": np.array([run["vector"] for run in made], dtype=np.int32),
+                 "run_entry": np.array([run["entry"] for run in made], dtype=np.int8).reshape(count, 2),
+                 "run_class": np.array([CLASS_NUMBER[run["class"]] for run in made], dtype=np.int8),
+                 "run_kind": np.array([records.KINDS.index(run["kind"]) for run in made], dtype=np.int8),
+                 "aged_ps": np.array([run["aged_ps"] for run in made]),
+                 "fresh_ps": np.array([self.setting.fresh_at(run["class"], run["entry"]) for run in made]),
                  "start_ps": np.array([run["start_ps"] if run["start_ps"] is not None else [np.nan] * 4
-                                       for run in self.runs], dtype=float),
-                 "transients": np.array([run["transients"] for run in self.runs], dtype=np.int16),
-                 "cpu_s": np.array([run["cpu_s"] for run in self.runs])}
+                                       for run in made], dtype=float),
+                 "transients": np.array([run["transients"] for run in made], dtype=np.int16),
+                 "cpu_s": np.array([run["cpu_s"] for run in made])}
         return found
 
 
@@ -371,7 +384,7 @@ def train(config, corner, cell_name, ageing_paths):
     first = len(plan.runs)
     for index in modelled["constraint"]:
         designed_runs("constraint", index)
-    plan.make("constraint levels and pairs", first)
+    plan.make("constraint levels and pairs", first, may_fail=("level",))
 
     # sampled draws at each modelled entry, started from each device's own curve
     first = len(plan.runs)
@@ -391,6 +404,7 @@ def train(config, corner, cell_name, ageing_paths):
 
     digest, inputs = records.digest_inputs(config, corner, ageing_paths)
     cost = {kind: {"runs": sum(1 for run in plan.runs if run["kind"] == kind),
+                   "transients": sum(run.get("transients", 0) for run in plan.runs if run["kind"] == kind),
                    "cpu_s": round(sum(run["cpu_s"] for run in plan.runs if run["kind"] == kind), 1)}
             for kind in records.KINDS}
     meta = {"cell": cell_name, "corner": corner, "generated_by": f"python -m ilex training --config {config['path']}",
@@ -401,6 +415,10 @@ def train(config, corner, cell_name, ageing_paths):
                           for number, device in enumerate(devices)},
             "settings": {key: settings[key] for key in DESIGN_KEYS},
             "rules": {kind: settings[f"{kind}_rule"] for kind in ("delay", "constraint")},
+            "failed_runs": [{"kind": run["kind"], "class": run["class"], "entry": list(run["entry"]),
+                             "shifts_mv": {devices[device]: float(plan.vectors[run["vector"]][device]) * 1e3
+                                           for device in np.flatnonzero(plan.vectors[run["vector"]])},
+                             "error": run["failed"]} for run in plan.failed()],
             "ngspice": cost}
     vectors_mv = np.array(plan.vectors) * 1e3
     outputs.publish(records.write(setting.record_path, meta, vectors_mv, plan.arrays()))
