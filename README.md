@@ -4,6 +4,8 @@ We age the timing of ASAP7 sequential cells with the defect-centric BTI model an
 
 What is built so far is the fresh DFFHQNx1 at the tt corner, which is the CI sample, its ageing by the mean method at one reference entry under both ageing configurations, and the surrogate of the aged DFFHQNx1 at tt. The surrogate has one model per table and modelled entry, fitted in CI from a committed training record of designed and sampled ngspice runs, and CI confirms it against ngspice by Monte Carlo samples at an unseen entry and by both mean vectors at every delay entry. No aged library is written from it yet, because propagation and the aged views come next. Every part of the project that is not built or not met yet is listed by name in `signoff/pending`.
 
+The surrogate predicts each table's shift from the 24 device shifts of DFFHQNx1. At every modelled entry it is scikit-learn's `LinearRegression` (ordinary least squares) on each device's shift, the square and cube of the strongest devices' shifts and the product of the strongest pairs'. We chose plain least squares because the designed runs fix each device's curve and each pair's product almost exactly and the sampled runs then weigh them against draws where every device moves, whereas a penalised fit would shrink the tail of the curves, where the aged views take their values. The delay tables are modelled at every entry but the two unseen ones, and setup and hold at a 5 by 5 subset joined by a bicubic spline, each rule chosen on measured check draws. [Aged runs and the surrogate](doc/surrogate.rst) gives the design, the record and the figures.
+
 ## Set-up and use
 
 Two commands do all set-up on a fresh machine, from the project's root:
