@@ -565,10 +565,10 @@ Cases found while building
      - high
      - The delay tables are modelled at every entry but the unseen ones, and each unseen entry is the mean of the
        four crosses through its neighbours. A delay run costs far less than a constraint entry (README, Budgets),
-       so this adds about @@DELAYCOST CPU-min to the record. This departs from the architecture's thirteen modelled entries, which
+       so this adds about 85 CPU-min to the record. This departs from the architecture's thirteen modelled entries, which
        the architecture's review has not seen.
      - The rule check of ``python -m ilex fit`` on the record's check draws, each interior entry left out in
-       turn (@@NEIGHBOURS), which fails the fit when past the bound; ``tests/test_surrogate.py`` and
+       turn (RMS 0.001 to 0.011 ps and worst 0.037 ps at 17 entries on the six check draws, training with the code of commit 8cd7c88), which fails the fit when past the bound; ``tests/test_surrogate.py`` and
        ``tests/test_rules.py``
    * - constraint-rule
      - The joining rule of setup and hold, settled on the two tail check draws of setup and hold before the
@@ -587,7 +587,7 @@ Cases found while building
        within its budget. A device that moves setup or hold only at a middle entry is left out of the model there,
        and its part of a sampled shift stays in the residual.
      - medium
-     - None yet. @@MOVERS of the 24 devices move a constraint table at a screening entry. The Monte Carlo shift
+     - None yet. 16 of the 24 devices move a constraint table at a screening entry. The Monte Carlo shift
        errors at the unseen entries show what is left.
      - ``python -m ilex montecarlo`` in CI and in the study run
    * - training-transients
@@ -595,5 +595,26 @@ Cases found while building
        ends on a 0.1 ps pair around its estimate, so it takes two transients when the prediction lies within the
        first pair's 0.5 ps and a third when the first estimate misses the pair.
      - low
-     - None. The averages are @@TRANSIENTS. The count stands in ``signoff/pending``.
+     - None. With predicted starts the record's constraint searches averaged 3.86 transients per entry for levels, 3.02 for pairs and 3.24 for sampled draws, 3.46 over the three (the one-device runs, started from the screening line, 4.10). The count stands in ``signoff/pending``.
      - The record's transient counts, summed by ``python -m ilex training``
+   * - aged-settle-window
+     - A delay level run at (3, 6), slew 40 ps and 46.08 fF, with one device at its training box's high edge: QN
+       rose from 0.0013 V to only 0.619 V within the fresh window, so the run failed as not settled and stopped
+       the training.
+     - medium
+     - An aged delay run that does not settle is made again once with four times the settling allowance, and
+       fails if it still does not settle. Fresh runs keep their window.
+     - ``tests/test_aged.py::test_an_unsettled_delay_run_is_made_again_with_a_longer_window`` and
+       ``test_stretch_lengthens_only_the_settling_allowance``
+   * - failed-level-runs
+     - M18 alone at its training box's high edge, 200.2 mV, at the 20 setup and hold entries with a related slew of
+       at most 160 ps: the capture deck found QN high before its first capture, so the cell did not capture, and
+       the training stopped. At 320 ps it captured. No draw of the study reaches 200.2 mV, which is the box's 10 %
+       widening above the largest draw, and whether the largest draws make the cell fail too was not run.
+     - medium
+     - A level run that fails is kept in the record as failed, with its error, and left out of the fit. A device
+       with fewer levels at an entry gets a square without a cube, or only its linear term. Every other kind of
+       run that fails still fails the training. M18 above its 99th percentile is therefore extrapolated by a
+       square at those entries, and the row stands in ``signoff/pending``.
+     - ``tests/test_training.py::test_a_failed_level_run_is_kept_out_of_the_fit`` and
+       ``test_a_failed_run_of_another_kind_fails_the_step``; the record's ``failed_runs``

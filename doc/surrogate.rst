@@ -71,7 +71,20 @@ Joining rules
 The check draws judge each rule at the entries it does not model. The rule that models every entry but the unseen
 ones is judged by leaving out, in turn, each entry whose eight neighbours are seen.
 
-@@RULES
+The figures below are from the training run with the code of commit 8cd7c88
+(``results/surrogate/tt/DFFHQNx1_ASAP7_75t_R-rules.txt``), RMS and worst error over the judged entries and check draws.
+
+==========  ================================  ========  ======  =========================================
+Class       Rule                              Modelled  Judged  RMS per table (worst), ps
+==========  ================================  ========  ======  =========================================
+delay       centre row and column (cross)     13        34      0.010 to 0.091 (0.750 on cell_fall)
+delay       every seen entry (neighbours)     47        17      0.001 to 0.011 (0.037 on fall_transition)
+constraint  centre row and column             13        34      0.134 to 1.360 (4.858 on hold_fall)
+constraint  4 by 4 spline, positions          16        31      0.225 to 0.323 (0.776 on hold_fall)
+constraint  5 by 5 spline, positions          25        22      0.046 to 0.259 (0.828 on hold_fall)
+constraint  5 by 5 spline, index values       25        22      0.030 to 0.240 (0.649 on hold_fall)
+constraint  0, 2, 3, 4, 6 spline, positions   25        22      0.165 to 0.259 (0.815 on hold_fall)
+==========  ================================  ========  ======  =========================================
 
 The delay tables are modelled at every entry but the unseen ones, and each unseen entry is the mean of the four
 crosses through its nearest neighbours, f(i + a, j) + f(i, j + b) - f(i + a, j + b) for a and b of -1 and 1. The
@@ -94,7 +107,15 @@ is where the views take their values. The fit refuses a design whose features ar
 hold entries away from the screening entries, devices that moved no constraint table at either screening entry are
 left out of the model, and their part of a sampled shift is left in its residual.
 
-@@FIT
+The record of commit 8cd7c88 holds 4479 runs at 359 shift vectors in 228 kB. Its runs were made by the training step
+at commits 786a554, bf882b3, 2dd8c4c and 8cd7c88, each going on from the last one's store after a failure that
+the later commits mend (``aged-settle-window``, ``failed-level-runs``). These commits render the same decks and run
+the same searches, and ``python -m ilex recheck`` gave every one of its four runs' values again to 0.0000 ps with the
+code of commit 979be3f. Twenty level runs failed, all of M18 at its box's high edge of 200.2 mV at the setup and hold
+entries with a related slew of at most 160 ps, where the cell no longer captures (the QN before the first capture was
+high), and M18 has a square but no cube there. Sixteen of the 24 devices move a setup or hold table by 5 % at a
+screening entry, and these run alone at every constraint entry. The fit's residual RMS on its own runs is 0.060 to
+0.118 ps on the delay tables and 0.180 to 0.272 ps on setup and hold (``python -m ilex fit`` on that record).
 
 Confirmation
 ------------
@@ -121,7 +142,33 @@ when the maximum step is halved, and for setup and hold also when both crossings
 ``python -m ilex direct`` simulates both mean vectors of gated-idle at every entry, the delay tables in CI and every
 table in the study run, and holds each value to the value gate.
 
-@@CONFIRMATION
+The study run with the code of commit 979be3f (``results/montecarlo/tt/`` and ``results/direct/tt/``) gave these
+figures. No value was past the value gate, in Monte Carlo or in the direct runs of the mean vectors.
+
+=================  ===================  ===================  ==========================
+Table              Shift RMS (worst)    Shift RMS (worst)    Value gate, worst of the
+                   at (1, 5), ps        at (5, 1), ps        mean vectors, ps
+=================  ===================  ===================  ==========================
+cell_rise          0.069 (0.247)        0.084 (0.203)        0.111 of 3.441
+cell_fall          0.152 (0.424)        0.303 (0.858)        0.435 of 3.206
+rise_transition    0.114 (0.266)        0.094 (0.201)        0.389 of 2.156
+fall_transition    0.106 (0.205)        0.142 (0.238)        0.216 of 2.000
+setup_rise         0.253 (0.777)        0.196 (0.579)        0.841 of 3.000
+setup_fall         0.200 (0.454)        0.103 (0.296)        0.314 of 3.000
+hold_rise          0.180 (0.361)        0.061 (0.171)        1.023 of 3.000
+hold_fall          0.121 (0.239)        0.564 (1.182)        1.385 of 3.000
+=================  ===================  ===================  ==========================
+
+The Kolmogorov-Smirnov p-values were 0.17 to 0.96, none below the level. Three tables are above the 0.2 ps expected of
+the shift and stand in ``signoff/pending``: cell_fall at (5, 1), setup_rise at (1, 5) and hold_fall at (5, 1). The
+cell_fall error at (5, 1) is one-sided, every sample over-predicted. Six of the samples were also run at the eight
+neighbours of (5, 1) outside the repository: the neighbour rule, fed with the simulated shifts there, gave the
+simulated shift at (5, 1) within 0.001 ps, while the per-entry models at the neighbours were off by up to 0.99 ps. So
+the miss is in the models, which see every device move together only in their four sampled runs per entry, and
+not in the rule. The mean vectors show the same at modelled entries (cell_fall 0.435 ps off at (0, 2)).
+
+Monte Carlo at both entries took 30.1 ngspice CPU-min for 50 runs, with 2.42 setup and hold transients per entry
+from the surrogate's predictions, and the direct runs of every table 28.7 CPU-min for 196 runs.
 
 The first surrogate
 -------------------

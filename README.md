@@ -76,7 +76,11 @@ How the steps work is written up in three documents:
 | pin capacitance CLK, D (rise, fall), the greatest over the side states | 0.4695, 0.4696 fF; 0.5490, 0.5482 fF | `make sample` at commit 7490756 |
 | CLK rise capacitance, the deck's measure against the charge integrated from the driver's current waveform (limit 5 %) | 0.4696 against 0.4697 fF (-0.02 %) | the calculation of `tests/test_characterise.py::test_capacitance_against_the_driver_charge`, run at commit 4dd1752 |
 | aged search against a 0.01 ps search, setup and hold at the centre entry with 40 mV on every pFET and 20 mV on every nFET (limit 0.02 ps) | 10.9145 against 10.9151, -0.4506 against -0.4516, -5.4159 against -5.4141, 16.1930 against 16.1930 ps, in 4 transients from the fresh values | `tests/test_aged.py::test_aged_search_against_a_finer_search` on the tree of commit e459087 |
-| surrogate against one direct run, CLK to QN shift at (1, 5) with the same shifts (limit half the simulated shift) | cell_rise 22.286 against 19.947 ps, cell_fall 16.417 against 12.625 ps (19.377 and 11.919 ps with the first form) | `tests/test_aged.py::test_surrogate_against_a_direct_run` with `results/surrogate/tt/DFFHQNx1_ASAP7_75t_R.json` of commit f3e5533 |
+| surrogate against one direct run, CLK to QN shift at (1, 5) with the same shifts (limit a quarter of the simulated shift) | cell_rise 19.812 against 19.947 ps, cell_fall 12.273 against 12.625 ps (the first surrogate: 22.286 and 16.417 ps) | `tests/test_aged.py::test_surrogate_against_a_direct_run`, fitted from the training record of commit 8cd7c88 |
+| joining rules on the training record's check draws, worst error at the entries they do not model | delays: every seen entry with the neighbour rule 0.037 ps (bound 0.1 ps), the centre cross 0.750 ps; setup and hold: 5 by 5 spline over index values 0.649 ps (RMS 0.030 to 0.240 ps) | `python -m ilex training` with the code of commit 8cd7c88, `results/surrogate/tt/DFFHQNx1_ASAP7_75t_R-rules.txt` |
+| shift RMS of the surrogate at the unseen entries, 50 cpe samples of gated-idle (expected at most 0.2 ps) | delays and slews 0.069 to 0.152 ps at (1, 5) and 0.084 to 0.303 ps at (5, 1); setup and hold 0.121 to 0.253 ps and 0.061 to 0.564 ps; over 0.2 ps: cell_fall at (5, 1), setup_rise at (1, 5), hold_fall at (5, 1) | `python -m ilex montecarlo --config configs/study.toml` with the code of commit 979be3f, `results/montecarlo/tt/` |
+| value gate on every Monte Carlo value and on both mean vectors at all 49 entries of every table | no value past its bound; worst 0.858 ps of 4.904 ps (cell_fall) and 1.385 ps of 3 ps (hold_fall) | same run, and `python -m ilex direct --config configs/study.toml`, `results/direct/tt/` |
+| record runs simulated again (limit the noise floor of the class) | 16 values of 4 runs, each within 0.0000 ps | `python -m ilex recheck --config configs/study.toml`, same code |
 | CPU seconds of one delay run at a fifth of the configured step, ours (getrusage) against the analysis time ngspice prints (limit 0.9 to 1.25 times). ngspice 45 as installed times its analysis on the clock, so this holds while the run has a core to itself | 0.998, 0.997 and 0.999 times in three runs of the test's deck (6.8 to 8.7 s each) on an otherwise idle machine | the test's deck run three times at commit fa687bd; the test itself passed in `bash .ci/run` on clean clones of fa687bd and 5bb4a7e |
 
 The QN fall at the wrapper's entry is about 1.4 ps later than the 63.274 ps of the issue's figure, and the pFET shift moves it by the same 6.12 ps. Our input edge is the header's driver waveform, whose tail is slower than a straight ramp of the same 10 to 90 % time.
@@ -96,9 +100,7 @@ Measured on this machine (8 cores). Every budget is a count of runs times a meas
 | tests (`make test`) | 843 tests | 331 s wall | `bash .ci/run` on a clean clone of commit ae7831c (834 tests and 293 s at 04f4fc6, 746 and 328 s at 5bb4a7e) |
 | ageing step, both configurations: 5 stress runs, a fresh and 3 aged reference entries | 43 ngspice runs | 1.99 CPU-min | `python -m ilex ageing` at commit b93437e |
 | step study (not in CI) | 87 candidate runs and 12 reference searches | 37 CPU-min | `python -m ilex step-study` at commit 7490756 |
-| screening (not in CI) | 25 aged runs at 2 entries, 253 setup and hold transients, 1496 captures | 60.0 s a run, 25.0 CPU-min against the architecture's 8 | `python -m ilex screening` with the code of commit 6941682 (8 workers) |
-| training (not in CI) | 108 aged runs at 1 entry, 606 transients, 3674 captures | 35.7 s a run (16.6 s at the centre, 54.3 s at (0, 6)), 64.2 CPU-min against 24 | `python -m ilex training`, same code |
-| Monte Carlo (not in CI) | 50 aged runs at 2 entries, 364 transients, 2618 captures | 56.3 s a run, 46.9 CPU-min against 18 | `python -m ilex montecarlo` with the code of commit f3e5533 (43.3 CPU-min and 403 transients at f1df09d) |
+| training record (study run only) | 4499 runs, of which 20 level runs failed: 376 check runs at 47 entries, 72 zero, 1544 one-device, 1172 level, 1097 pair and 238 sampled runs | 548 CPU-min against the architecture's 300: check draws 68.6 (57.3 of it setup and hold from fresh starts, 36.6 s an entry), delay designed and sampled runs 112.9 (2.0 to 2.5 s a run), setup and hold designed and sampled runs 363.1 (17.4 to 25.0 s an entry), the failed runs 3.3 | `python -m ilex training` with the code of commits 786a554 to 8cd7c88, the record's `ngspice` figures |
 | noise floor (not in CI) | 44 aged runs at both steps and 22 pairs of 0.01 ps searches | 43.5 CPU-min | `python -m ilex noise-floor` with the code of commit 6941682 |
 | duty check, both test workloads (`make check-duty`) | 2 stress runs and 8 delay runs | 56.7 CPU-s. CI runs it once patched, for the DF-swap fault, and the asymmetric workload alone in `tests/test_checks.py` | `python -m ilex check-duty` at commit fa687bd, with the ledger |
 | CI on a clean clone, with an empty HOME | venv, 843 tests, sample with its ageing step, signoff with three faults; 465 ngspice runs | 32.0 CPU-min, 1161 s wall (28.6 CPU-min and 996 s at 04f4fc6; 28.2 CPU-min and 1024 s at 5bb4a7e; 30.8 CPU-min and 1144 s at fa687bd, with a check-duty run sharing the machine at first) | `bash .ci/run` on a clean clone of commit ae7831c |
