@@ -438,8 +438,8 @@ Cases found while building
        (0, 6), where a slow related edge makes every capture long and the screening's guess of the shift is
        furthest off. With Monte Carlo on top, CI would need well over the 90 CPU-min of the architecture.
      - high
-     - Not fixed. Screening, training and Monte Carlo run as their own steps and are not part of CI. The cost stands
-       in ``signoff/pending`` with these figures. The fit also misses (``first-fit-residuals``).
+     - Not fixed for that surrogate, whose screening, training and Monte Carlo ran as steps outside CI. The
+       per-entry surrogate replaced them with a committed record that CI fits from (``gates-in-ci``).
      - ``python -m ilex screening`` and ``python -m ilex training`` with the code of commit 6941682, and
        ``python -m ilex montecarlo`` at commit f1df09d. Superseded by the committed training record that CI fits
        from (``gates-in-ci``).
@@ -451,10 +451,9 @@ Cases found while building
        because they are active for another, and the 5 % share is taken against the largest change of the
        table, which is at the (6, 6) corner, so devices that matter at small slews and loads are left out.
      - high
-     - The form changed (``model-form``), after which the value gate holds on seed 60 and the shift gate still misses
-       on every table. The worst errors are in Aged runs and the surrogate, section Confirmation and its gates, and
-       each table's model stands in ``signoff/pending`` by name with them. No aged table is written from the
-       surrogate.
+     - The form changed (``model-form``), after which the value gate held on seed 60 and the shift gate still
+       missed on every table. That surrogate was replaced by the per-entry surrogate, whose misses stand in
+       ``signoff/pending``.
      - ``python -m ilex fit`` on those training runs and ``python -m ilex montecarlo`` at commit f1df09d.
        Superseded by the per-entry surrogate (``per-entry-models``).
    * - aged-run-batches
@@ -474,10 +473,9 @@ Cases found while building
        of the whole shift in 15 to 26 of the 50 samples for setup and hold at the centre entry. So with a 5 %
        share no surrogate of the active devices can meet the shift gate, however well it fits them.
      - high
-     - Not fixed. Meeting the gate needs nearly every device as an input, which at three runs per coefficient
-       takes training far past its row, or a gate that allows for the screening. Either is a change to the
-       architecture and goes to its review. The figures are a calculation on the screening record and the
-       Monte Carlo shift vectors, not a simulation.
+     - Not fixed for that surrogate. The figures are a calculation on the screening record and the Monte Carlo
+       shift vectors, not a simulation. The architecture's review then moved the shift gate to the quantile-rank
+       runs and the model to every entry it predicts (``shift-gate-runs``, ``per-entry-models``).
      - ``python -m ilex screening`` with the code of commit 6941682 and ``python -m ilex montecarlo`` at commit
        f1df09d, whose records the calculation read. The per-entry surrogate keeps every device in its delay models
        and leaves out of a constraint model only the devices that move no constraint table at either screening

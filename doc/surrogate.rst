@@ -31,6 +31,7 @@ The training record
 per device, and each device's designed levels are the two edges of its training box (the smallest and largest draw
 over every method, configuration and held value, widened by 10 % of the range) and the 99th percentile of the pooled
 draws. The box edges make every draw lie within the designed range, and the 99th percentile is the level of the pairs.
+No other set of levels was run for comparison, so the choice of three levels rests on these two needs alone.
 
 =====================  ===========================================================================================
 Kind of run            What it is
