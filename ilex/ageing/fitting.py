@@ -12,54 +12,11 @@ from . import record as records, rules, training
 FITTED = ("zero", "one", "level", "pair", "sampled")
 
 
-class Runs:
-    """The record's runs, looked up by class, entry and kind."""
-
-    def __init__(self, vectors_mv, arrays):
-        self.vectors = vectors_mv
-        self.arrays = arrays
-
-    def select(self, kind, index, kinds):
-        arrays = self.arrays
-        mask = ((arrays["run_class"] == training.CLASS_NUMBER[kind])
-                & (arrays["run_entry"][:, 0] == index[0]) & (arrays["run_entry"][:, 1] == index[1])
-                & np.isin(arrays["run_kind"], [records.KINDS.index(name) for name in kinds]))
-        rows = np.flatnonzero(mask)
-        return (self.vectors[arrays["run_vector"][rows]], arrays["aged_ps"][rows] - arrays["fresh_ps"][rows],
-                arrays["run_kind"][rows])
-
-    def one_device_changes(self, kind, index, devices):
-        """{table: {device: change in ps}} of each device run alone at this entry against the zero run, in
-        device order."""
-        _, zero, _ = self.select(kind, index, ["zero"])
-        vectors, changes, _ = self.select(kind, index, ["one"])
-        if len(zero) != 1 or not len(vectors):
-            raise FlowError(f"the record has {len(zero)} zero runs and {len(vectors)} one-device runs of {kind} "
-                            f"at {index}, not 1 and at least 1")
-        found = {table: {} for table in surrogate.CLASS_TABLES[kind]}
-        for vector, change in sorted(zip(vectors, changes), key=lambda pair: int(np.flatnonzero(pair[0])[0])):
-            moved = np.flatnonzero(vector)
-            if len(moved) != 1:
-                raise FlowError(f"a one-device run of {kind} at {index} moves {len(moved)} devices")
-            for number, table in enumerate(surrogate.CLASS_TABLES[kind]):
-                found[table][devices[int(moved[0])]] = float(change[number] - zero[0][number])
-        return found
-
-    def levels(self, kind, index, devices):
-        """{device: count of the distinct shifts at which it ran alone at this entry}."""
-        vectors, _, _ = self.select(kind, index, ["one", "level"])
-        found = {}
-        for vector in vectors:
-            moved = np.flatnonzero(vector)
-            found.setdefault(devices[int(moved[0])], set()).add(float(vector[moved[0]]))
-        return {device: len(shifts) for device, shifts in found.items()}
-
-
 def fit_models(meta, vectors_mv, arrays, settings, grids):
     """{table: TableModel} from the record's designed and sampled runs, and {table: in-sample RMS in ps}."""
     devices = meta["devices"]
     scale = np.array([max(abs(value) for value in meta["levels_mv"][device]) for device in devices])
-    runs = Runs(vectors_mv, arrays)
+    runs = records.Runs(vectors_mv, arrays)
     models, residuals = {}, {}
     for kind in ("delay", "constraint"):
         modelled, weights = surrogate.rule_matrix(meta["rules"][kind], grids[kind])

@@ -139,3 +139,46 @@ def check_current(meta, digest, pooled_mv, devices):
         if outside:
             raise FlowError(f"{outside} current draws of {device} lie outside its designed range {low:.3f} to "
                             f"{high:.3f} mV; make the training record again")
+
+
+class Runs:
+    """The record's runs, looked up by class, entry and kind."""
+
+    def __init__(self, vectors_mv, arrays):
+        self.vectors = vectors_mv
+        self.arrays = arrays
+
+    def select(self, kind, index, kinds):
+        arrays = self.arrays
+        mask = ((arrays["run_class"] == CLASS_NUMBER[kind])
+                & (arrays["run_entry"][:, 0] == index[0]) & (arrays["run_entry"][:, 1] == index[1])
+                & np.isin(arrays["run_kind"], [KINDS.index(name) for name in kinds]))
+        rows = np.flatnonzero(mask)
+        return (self.vectors[arrays["run_vector"][rows]], arrays["aged_ps"][rows] - arrays["fresh_ps"][rows],
+                arrays["run_kind"][rows])
+
+    def one_device_changes(self, kind, index, devices):
+        """{table: {device: change in ps}} of each device run alone at this entry against the zero run, in
+        device order."""
+        _, zero, _ = self.select(kind, index, ["zero"])
+        vectors, changes, _ = self.select(kind, index, ["one"])
+        if len(zero) != 1 or not len(vectors):
+            raise FlowError(f"the record has {len(zero)} zero runs and {len(vectors)} one-device runs of {kind} "
+                            f"at {index}, not 1 and at least 1")
+        found = {table: {} for table in surrogate.CLASS_TABLES[kind]}
+        for vector, change in sorted(zip(vectors, changes), key=lambda pair: int(np.flatnonzero(pair[0])[0])):
+            moved = np.flatnonzero(vector)
+            if len(moved) != 1:
+                raise FlowError(f"a one-device run of {kind} at {index} moves {len(moved)} devices")
+            for number, table in enumerate(surrogate.CLASS_TABLES[kind]):
+                found[table][devices[int(moved[0])]] = float(change[number] - zero[0][number])
+        return found
+
+    def levels(self, kind, index, devices):
+        """{device: count of the distinct shifts at which it ran alone at this entry}."""
+        vectors, _, _ = self.select(kind, index, ["one", "level"])
+        found = {}
+        for vector in vectors:
+            moved = np.flatnonzero(vector)
+            found.setdefault(devices[int(moved[0])], set()).add(float(vector[moved[0]]))
+        return {device: len(shifts) for device, shifts in found.items()}

@@ -216,22 +216,16 @@ class Plan:
         for run in self.runs[first:]:
             run.update(store[self.key(run)])
 
-    def shifts_of(self, kind, table_class, index):
-        """(changes (runs, 4) in ps against the zero run, vectors in V) of the runs of one kind that did not fail."""
-        chosen = [run for run in self.runs if run["kind"] == kind and run["class"] == table_class
-                  and run["entry"] == tuple(index) and "failed" not in run]
-        if not chosen:
-            return np.empty((0, 4)), np.empty((0, len(self.setting.devices)))
-        fresh = np.array(self.setting.fresh_at(table_class, index))
-        return (np.array([run["aged_ps"] for run in chosen]) - fresh,
-                np.array([self.vectors[run["vector"]] for run in chosen]))
+    def made(self):
+        """records.Runs of the runs made so far, failed ones left out."""
+        return records.Runs(np.array(self.vectors) * 1e3, self.arrays())
 
     def failed(self):
         """[run] of the runs kept as failed."""
         return [run for run in self.runs if "failed" in run]
 
     def arrays(self):
-        made = [run for run in self.runs if "failed" not in run]
+        made = [run for run in self.runs if "aged_ps" in run]
         count = len(made)
         found = {"run_vector": np.array([run["vector"] for run in made], dtype=np.int32),
                  "run_entry": np.array([run["entry"] for run in made], dtype=np.int8).reshape(count, 2),
@@ -244,20 +238,6 @@ class Plan:
                  "transients": np.array([run["transients"] for run in made], dtype=np.int16),
                  "cpu_s": np.array([run["cpu_s"] for run in made])}
         return found
-
-
-def one_device_changes(plan, kind, index, devices):
-    """{table: {device: change in ps}} of each device run alone at this entry, against the zero run."""
-    zero, _ = plan.shifts_of("zero", kind, index)
-    changes, vectors = plan.shifts_of("one", kind, index)
-    if len(zero) != 1 or not len(changes):
-        raise FlowError(f"{kind} at {index}: {len(zero)} zero runs and {len(changes)} one-device runs")
-    found = {table: {} for table in surrogate.CLASS_TABLES[kind]}
-    for change, vector in zip(changes, vectors):
-        device = devices[int(np.flatnonzero(vector)[0])]
-        for number, table in enumerate(surrogate.CLASS_TABLES[kind]):
-            found[table][device] = float(change[number] - zero[0][number])
-    return found
 
 
 def choose(changes, settings, kind):
@@ -331,7 +311,7 @@ def train(config, corner, cell_name, ageing_paths):
 
     # the devices that move setup or hold alone at every constraint entry, started along the line between the
     # screening entries; the delay tables' levels and pairs
-    screened = {index: one_device_changes(plan, "constraint", index, devices) for index in screening}
+    screened = {index: plan.made().one_device_changes("constraint", index, devices) for index in screening}
     moving = sorted(movers(screened.values(), settings["curve_share"]), key=devices.index)
     first = len(plan.runs)
     for index in modelled["constraint"]:
@@ -348,7 +328,7 @@ def train(config, corner, cell_name, ageing_paths):
     chosen = {}
 
     def designed_runs(kind, index):
-        changes = one_device_changes(plan, kind, index, devices)
+        changes = plan.made().one_device_changes(kind, index, devices)
         curved, pairs = choose(changes, settings, kind)
         chosen[(kind, index)] = (curved, pairs)
         base = np.array(setting.fresh_at(kind, index))
@@ -432,13 +412,13 @@ DESIGN_KEYS = ("quantiles", "pair_quantile", "screening_entries", "curve_share",
 def device_curves(plan, kind, index):
     """{device: shift in V -> change (4,) in ps} of the devices with one-device runs at this entry, through
     zero and every level run there, linear between them and flat beyond them."""
-    zero, _ = plan.shifts_of("zero", kind, index)
+    runs = plan.made()
+    _, zero, _ = runs.select(kind, index, ["zero"])
+    vectors, changes, _ = runs.select(kind, index, ["one", "level"])
     found = {}
-    for run_kind in ("one", "level"):
-        changes, vectors = plan.shifts_of(run_kind, kind, index)
-        for change, vector in zip(changes, vectors):
-            device = int(np.flatnonzero(vector)[0])
-            found.setdefault(device, [(0.0, np.zeros(4))]).append((float(vector[device]), change - zero[0]))
+    for vector, change in zip(vectors * 1e-3, changes):
+        device = int(np.flatnonzero(vector)[0])
+        found.setdefault(device, [(0.0, np.zeros(4))]).append((float(vector[device]), change - zero[0]))
 
     def curve(points):
         points = sorted(points, key=lambda point: point[0])
