@@ -154,8 +154,7 @@ def run_step(args, config, corners, cells, ageing):
                             failures.append(item.line())
                 else:
                     step = montecarlo if args.step == "montecarlo" else direct
-                    path, missed = step.confirm(config, corner, cell) if step is montecarlo else \
-                        step.run(config, corner, cell)
+                    path, missed = step.run(config, corner, cell)
                     print(step.summary(json.loads(path.read_text())), flush=True)
                     failures += [f"{cell} {corner} {item.run} {item.table} {item.entry}" for item in missed]
             continue

@@ -87,7 +87,7 @@ def histogram(path, figures, title):
     return {path: buffer.getvalue()}
 
 
-def confirm(config, corner, cell_name, results=None):
+def run(config, corner, cell_name):
     """Monte Carlo runs against the surrogate; writes build/montecarlo/CORNER/CELL.json, .txt and .png and
     returns (path, value gate misses)."""
     settings = config["montecarlo"]

@@ -230,7 +230,7 @@ def test_montecarlo_and_direct_runs_against_the_stand_in(study, monkeypatch):
     training.train(config, "tt", CELL, ageing_paths)
     fitting.fit(config, "tt", CELL, ageing_paths)
 
-    path, missed = montecarlo.confirm(config, "tt", CELL)
+    path, missed = montecarlo.run(config, "tt", CELL)
     record = json.loads(path.read_text())
     assert not missed and len(record["runs"]) == 50 * 8
     assert path.with_suffix(".png").read_bytes().startswith(b"\x89PNG")
@@ -248,7 +248,7 @@ def test_montecarlo_and_direct_runs_against_the_stand_in(study, monkeypatch):
         return found
 
     monkeypatch.setattr(aged, "measure", moved)
-    _, missed = montecarlo.confirm(config, "tt", CELL)
+    _, missed = montecarlo.run(config, "tt", CELL)
     assert len(missed) == 50 and {(item.table, item.entry) for item in missed} == {("cell_rise", (5, 1))}
     _, missed = direct.run(config, "tt", CELL)
     assert len(missed) == 2 and {(item.table, item.entry) for item in missed} == {("cell_rise", (5, 1))}
