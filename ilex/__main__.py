@@ -6,7 +6,7 @@ import re
 import sys
 
 from . import FlowError, cells as descriptions, config as flowconfig
-from . import checks, kit, montecarlo, pending, spice
+from . import checks, kit, montecarlo, pending, propagate, quantilerank, spice, views
 from .ageing import configuration, direct, fitting, mean, noisefloor, recheck, training
 from .characterise import bench as benches, fresh, stepstudy
 
@@ -52,6 +52,17 @@ STEPS = {
     "direct": ("Simulate the mean method's shift vectors at every entry of the configured tables against the "
                "surrogate, with the value gate. Writes build/direct/CORNER/CELL.json and .txt and exits 1 on a "
                "miss.", True),
+    "propagate": ("Evaluate the surrogate over every draw of each method and held value, and take each entry's shift "
+                  "at the stated quantile and its complement. Writes build/propagate/CORNER/CELL.json and "
+                  "CELL-unseen.npz.", False),
+    "views": ("Write the late and early aged views of each configured method as Liberty, each entry the fresh one "
+              "plus the shift of the held value that the view takes. Writes build/views/NAME/CELL.lib and "
+              "build/views/CORNER/CELL.json.", False),
+    "quantile-rank": ("Run the draws nearest the stated quantile and its complement at one entry, for every written "
+                      "table and view, against each view's entry and the surrogate. Writes "
+                      "build/quantile-rank/CORNER/CELL.json and .txt and exits 1 on a miss.", True),
+    "check-tail": ("Propagate the planted wrong-tail fault's configuration afresh and hold its view's entry to the "
+                   "quantile-rank runs at its own tail.", False),
 }
 
 
@@ -136,7 +147,15 @@ def run_step(args, config, corners, cells, ageing):
                 for line in figures:
                     print(line, flush=True)
             continue
-        if args.step in ("noise-floor", "montecarlo", "direct", "recheck"):
+        if args.step == "check-tail":
+            for corner in corners:
+                lines, passed = quantilerank.check_tail(config, corner, cell)
+                for line in lines:
+                    print(line, flush=True)
+                if not passed:
+                    failures += lines
+            continue
+        if args.step in ("noise-floor", "montecarlo", "direct", "recheck", "quantile-rank"):
             for corner in corners:
                 if args.step == "noise-floor":
                     settings = config["montecarlo"]
@@ -153,7 +172,7 @@ def run_step(args, config, corners, cells, ageing):
                         if not item.passed:
                             failures.append(item.line())
                 else:
-                    step = montecarlo if args.step == "montecarlo" else direct
+                    step = {"montecarlo": montecarlo, "direct": direct, "quantile-rank": quantilerank}[args.step]
                     path, missed = step.run(config, corner, cell)
                     print(step.summary(json.loads(path.read_text())), flush=True)
                     failures += [f"{cell} {corner} {item.run} {item.table} {item.entry}" for item in missed]
@@ -161,6 +180,8 @@ def run_step(args, config, corners, cells, ageing):
         steps = {"ageing": lambda corner: mean.characterise(config, ageing, corner, cell),
                  "training": lambda corner: training.train(config, corner, cell, ageing),
                  "fit": lambda corner: fitting.fit(config, corner, cell, ageing),
+                 "propagate": lambda corner: propagate.run(config, corner, cell, ageing),
+                 "views": lambda corner: views.run(config, corner, cell),
                  "step-study": lambda corner: stepstudy.study(config, corner, cell)[1],
                  "fresh": lambda corner: fresh.characterise(config, corner, cell)}
         for corner in corners:

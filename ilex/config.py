@@ -8,7 +8,7 @@ from .inputs import is_number, is_whole
 
 KEYS = {
     "": {"name", "cells", "corners", "build", "ageing", "kit", "corner", "simulation", "surrogate", "montecarlo",
-         "direct"},
+         "direct", "views", "quantile_rank"},
     "kit": {"netlist", "models", "osdi", "liberty", "lef"},
     "simulation": {"workers", "max_step_ps", "constraint_max_step_ps", "side_slew_ps", "capacitance_slew_ps", "reltol", "abstol"},
     "corner.*": {"process"},
@@ -18,6 +18,8 @@ KEYS = {
                   "sampled_per_entry", "check_draws", "rechecks", "seed"},
     "montecarlo": {"configuration", "method", "samples", "seed", "entries", "ks_level", "noise_floor_ps"},
     "direct": {"configuration", "tables"},
+    "views": {"configurations", "methods", "left_out"},
+    "quantile_rank": {"configuration", "methods", "entry", "draws", "fault"},
 }
 
 
@@ -39,7 +41,7 @@ def load(path):
     except tomllib.TOMLDecodeError as error:
         raise FlowError(f"{path}: {error}") from None
     _check(data, KEYS[""], str(path))
-    for group in ("kit", "simulation", "surrogate", "montecarlo", "direct"):
+    for group in ("kit", "simulation", "surrogate", "montecarlo", "direct", "views", "quantile_rank"):
         if not isinstance(data[group], dict):
             raise FlowError(f"{path}: {group} must be a table")
         _check(data[group], KEYS[group], f"{path} [{group}]")
@@ -85,6 +87,8 @@ def load(path):
     direct = data["direct"]
     if not isinstance(direct["configuration"], str) or not isinstance(direct["tables"], list) or not direct["tables"]:
         raise FlowError(f"{path} [direct]: configuration must name a file and tables list the tables")
+    views_settings(path, data["views"])
+    quantile_rank_settings(path, data["quantile_rank"])
     if not is_whole(simulation["workers"]) or simulation["workers"] < 0:
         raise FlowError(f"{path} [simulation]: workers must be a count, 0 for one per core")
     data["path"] = path
@@ -126,6 +130,40 @@ def surrogate_settings(path, settings):
         if not isinstance(options, dict) or settings[f"{kind}_rule"] not in options.values():
             raise FlowError(f"{where}: {kind}_options must name the rules that the check draws compare, "
                             f"{kind}_rule among them")
+
+
+def views_settings(path, settings):
+    where = f"{path} [views]"
+    if (not isinstance(settings["configurations"], list) or not settings["configurations"]
+            or not all(isinstance(item, str) and item for item in settings["configurations"])):
+        raise FlowError(f"{where}: configurations must list ageing configuration files")
+    methods = settings["methods"]
+    if (not isinstance(methods, list) or not methods or len(set(methods)) != len(methods)
+            or not set(methods) <= {"mean", "normal", "cpe"}):
+        raise FlowError(f"{where}: methods must list some of mean, normal and cpe, each once")
+    if not isinstance(settings["left_out"], dict) or not all(isinstance(reason, str) and reason
+                                                             for reason in settings["left_out"].values()):
+        raise FlowError(f"{where}: left_out must give each table that is left out with its reason")
+
+
+def quantile_rank_settings(path, settings):
+    where = f"{path} [quantile_rank]"
+    if not isinstance(settings["configuration"], str) or not settings["configuration"]:
+        raise FlowError(f"{where}: configuration must name an ageing configuration file")
+    methods = settings["methods"]
+    if (not isinstance(methods, list) or not methods or len(set(methods)) != len(methods)
+            or not set(methods) <= {"normal", "cpe"}):
+        raise FlowError(f"{where}: methods must list normal, cpe or both, each once")
+    entry = settings["entry"]
+    if not isinstance(entry, list) or len(entry) != 2 or not all(is_whole(index) for index in entry):
+        raise FlowError(f"{where}: entry must be a [row, column] pair")
+    if not is_whole(settings["draws"]) or settings["draws"] < 1:
+        raise FlowError(f"{where}: draws must be a count of 1 or more")
+    fault = settings["fault"]
+    if not isinstance(fault, dict) or set(fault) != {"configuration", "method", "view", "table"}:
+        raise FlowError(f"{where}: fault must give configuration, method, view and table")
+    if fault["method"] not in ("normal", "cpe") or fault["view"] not in ("late", "early"):
+        raise FlowError(f"{where}: the fault's method must be normal or cpe and its view late or early")
 
 
 def kit_path(config, key, corner=None):

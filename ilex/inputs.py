@@ -61,6 +61,8 @@ def finite_array(name, value):
         array = np.asarray(value, dtype=float)
     except (TypeError, ValueError):
         raise FlowError(f"{name} {value!r} is not numeric") from None
+    if np.isfinite(array).all():
+        return array
     bad = np.argwhere(~np.isfinite(array))
     if len(bad):
         index = tuple(int(axis) for axis in bad[0])

@@ -69,23 +69,37 @@ def state_group(state):
     return group
 
 
-def timing_group(arc, template, indices, tables):
-    """tables: {'cell_rise': 2-D array, ...} in library units."""
+def tables_in_order(kinds, tables, required):
+    """The given kinds that tables holds, in order; with required, every kind must be there."""
+    unknown = sorted(set(tables) - set(kinds))
+    if unknown:
+        raise FlowError(f"{unknown[0]} is not one of {', '.join(kinds)}")
+    missing = [kind for kind in kinds if kind not in tables]
+    if required and missing:
+        raise FlowError(f"no {missing[0]} table")
+    if not required and len(missing) == len(kinds):
+        raise FlowError(f"none of {', '.join(kinds)} is given")
+    return [kind for kind in kinds if kind in tables]
+
+
+def timing_group(arc, template, indices, tables, required=True):
+    """tables: {'cell_rise': 2-D array, ...} in library units. Without required, a table not given is left
+    out."""
     group = Group("timing", [])
     group.attributes = [Attribute("related_pin", EscapedString(arc.related)),
                         Attribute("timing_sense", arc.timing_sense),
                         Attribute("timing_type", arc.timing_type)]
-    for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+    for kind in tables_in_order(("cell_rise", "rise_transition", "cell_fall", "fall_transition"), tables, required):
         group.groups.append(table(kind, template, indices, tables[kind]))
     return group
 
 
-def constraint_group(arc, timing_type, template, indices, tables):
+def constraint_group(arc, timing_type, template, indices, tables, required=True):
     """tables: {'rise_constraint': 2-D array, 'fall_constraint': ...}, over (constrained, related) slews."""
     group = Group("timing", [])
     group.attributes = [Attribute("related_pin", EscapedString(arc.related)),
                         Attribute("timing_type", timing_type)]
-    for kind in ("rise_constraint", "fall_constraint"):
+    for kind in tables_in_order(("rise_constraint", "fall_constraint"), tables, required):
         group.groups.append(table(kind, template, indices, tables[kind]))
     return group
 

@@ -279,9 +279,26 @@ class EntryModel:
         return self
 
     def predict(self, shifts_mv):
+        """The features' sum term by term, which is what features() @ coefficients gives, without building the
+        feature matrix: propagation calls this on 10^5 draws at every modelled entry."""
         if self.coefficients is None:
             raise FlowError(f"{self.table} {self.entry}: the model has not been fitted")
-        return self.features(shifts_mv) @ self.coefficients + self.intercept
+        shifts = finite_array("shifts", shifts_mv)
+        if shifts.ndim != 2 or shifts.shape[1] != len(self.devices):
+            raise FlowError(f"{self.table} {self.entry}: shifts have shape {shifts.shape}, not (rows, "
+                            f"{len(self.devices)})")
+        unit = shifts / self.scale
+        position = {device: number for number, device in enumerate(self.devices)}
+        terms = iter(np.split(self.coefficients, np.cumsum([len(self.devices), len(self.curved), len(self.cubed)])))
+        found = unit @ next(terms) + self.intercept
+        squares, cubes, products = next(terms), next(terms), next(terms)
+        if len(squares):
+            found += unit[:, [position[device] for device in self.curved]] ** 2 @ squares
+        if len(cubes):
+            found += unit[:, [position[device] for device in self.cubed]] ** 3 @ cubes
+        for (first, second), coefficient in zip(self.pairs, products):
+            found += unit[:, position[first]] * unit[:, position[second]] * coefficient
+        return found
 
     def record(self):
         if self.coefficients is None:
@@ -328,7 +345,7 @@ class TableModel:
         """(n, modelled entries) shifts in ps; shifts_mv (n, devices) in the given device order."""
         shifts = finite_array("shifts", shifts_mv)
         devices = list(devices)
-        columns = {}
+        columns, chosen = {}, {}
         found = np.empty((len(shifts), len(self.models)))
         for number, model in enumerate(self.models):
             key = tuple(model.devices)
@@ -337,7 +354,9 @@ class TableModel:
                 if missing:
                     raise FlowError(f"{self.table}: shifts lack device {missing[0]}")
                 columns[key] = [devices.index(device) for device in model.devices]
-            found[:, number] = model.predict(shifts[:, columns[key]])
+            if key not in chosen:
+                chosen[key] = shifts[:, columns[key]]
+            found[:, number] = model.predict(chosen[key])
         return found
 
     def predict(self, shifts_mv, devices):

@@ -59,7 +59,7 @@ def measure(folder, bench, description, points, predicted, tables=TABLES):
     """Job for the pool: the given tables at each entry with the bench's shifts.
 
     predicted maps each entry's index to {constraint table: predicted aged value in s}, which places the first
-    captures of its search. tables chooses the delay tables, the constraint tables or both. Returns
+    captures of its search. tables chooses the tables; a constraint table not named is not searched. Returns
     {"values": {index: {table: s}}, "delay_runs", "constraint_transients", "captures"}."""
     arc, check = arcs_of(description)
     delays = any(table in DELAY_TABLES for table in tables)
@@ -78,11 +78,12 @@ def measure(folder, bench, description, points, predicted, tables=TABLES):
                           "rise_transition": edges["rise"].slew, "fall_transition": edges["fall"].slew})
         if constraints:
             guesses = predicted[entry.index]
+            wanted = [(kind, edge) for kind, edge in constraint.TABLES if f"{kind}_{edge}" in tables]
             starts = {(kind, edge): [guesses[f"{kind}_{edge}"] - START_HALF, guesses[f"{kind}_{edge}"] + START_HALF]
-                      for kind, edge in constraint.TABLES}
+                      for kind, edge in wanted}
             searches, relaxed, rounds = constraint.search_entry(
                 folder, bench.at_constraint(entry.constrained, entry.related), check, entry.constrained,
-                entry.related, entry.constraint_load, starts, title="aged", aged=True)
+                entry.related, entry.constraint_load, starts, title="aged", tables=wanted, aged=True)
             for (kind, edge), search in searches.items():
                 found[f"{kind}_{edge}"] = search.value
             transients += rounds

@@ -1,0 +1,133 @@
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from ilex import FlowError, cells, config as flowconfig, kit, liberty, views
+
+GRID = (7, 7)
+
+
+def flat(value):
+    return np.full(GRID, float(value))
+
+
+# The worse held value
+
+def test_late_view_takes_the_larger_in_either_order():
+    first, second = flat(1.0), flat(2.0)
+    first[3, 4] = 5.0
+    shift, held = views.worse({"held 0": first, "held 1": second}, "cell_rise", "late")
+    assert shift[3, 4] == 5.0 and held[3, 4] == "held 0"
+    assert shift[0, 0] == 2.0 and held[0, 0] == "held 1"
+    shift, held = views.worse({"held 0": second, "held 1": first}, "cell_rise", "late")
+    assert shift[3, 4] == 5.0 and held[3, 4] == "held 1"
+    assert shift[0, 0] == 2.0 and held[0, 0] == "held 0"
+
+
+def test_early_view_takes_the_smaller_delay_and_the_larger_hold():
+    first, second = flat(1.0), flat(2.0)
+    shift, held = views.worse({"held 1": first, "held 0": second}, "cell_fall", "early")
+    assert shift[0, 0] == 1.0 and held[0, 0] == "held 1"
+    shift, held = views.worse({"held 1": first, "held 0": second}, "hold_rise", "early")
+    assert shift[0, 0] == 2.0 and held[0, 0] == "held 0"
+
+
+def test_a_tie_takes_the_first_held_value_in_order():
+    _, held = views.worse({"held 1": flat(1.0), "held 0": flat(1.0)}, "cell_rise", "late")
+    assert held[0, 0] == "held 0"
+
+
+def test_views_take_their_own_tables():
+    with pytest.raises(FlowError, match="takes no hold_rise"):
+        views.case_tables({}, "cpe", "late", "hold_rise")
+    with pytest.raises(FlowError, match="takes no setup_fall"):
+        views.case_tables({}, "cpe", "early", "setup_fall")
+
+
+def propagated(upper, lower, middle):
+    cases = {}
+    for case in ("held 0", "held 1"):
+        methods = {"mean": {"shift_ps": {table: flat(middle).tolist() for table in views.DELAY_TABLES}}}
+        for method in ("normal", "cpe"):
+            methods[method] = {"upper_ps": {table: flat(upper).tolist() for table in views.DELAY_TABLES},
+                               "lower_ps": {table: flat(lower).tolist() for table in views.DELAY_TABLES}}
+        cases[case] = methods
+    return {"configurations": {"case": {"quantile": 0.99865, "cases": cases}}}
+
+
+def all_views(record):
+    return {(method, view): views.view_shifts(record, "case", method, view, list(views.DELAY_TABLES))
+            for method in views.METHODS for view in views.VIEWS}
+
+
+def test_order_against_the_mean_method_holds():
+    views.check_order(all_views(propagated(3.0, -1.0, 1.0)))
+
+
+@pytest.mark.parametrize("method,view", [("normal", "late"), ("cpe", "early")])
+def test_order_fails_with_one_entry_swapped(method, view):
+    found = all_views(propagated(3.0, -1.0, 1.0))
+    shift, held = found[(method, view)]["fall_transition"]
+    shift = shift.copy()
+    shift[6, 2] = 0.5 if view == "late" else 1.5
+    found[(method, view)]["fall_transition"] = (shift, held)
+    with pytest.raises(FlowError, match=f"{view} view of {method} has fall_transition at \\(6, 2\\)"):
+        views.check_order(found)
+
+
+# Liberty of a view
+
+def kit_header():
+    config = flowconfig.load(ROOT / "configs" / "ci.toml")
+    return kit.read_header(flowconfig.kit_path(config, "liberty", "tt"))
+
+
+def cell_text(tables):
+    header = kit_header()
+    description = cells.find("DFFHQNx1_ASAP7_75t_R")
+    capacitances = {"CLK": (0.47, 0.46), "D": (0.55, 0.52)}
+    group = views.cell_group(description, header, 0.3, capacitances, tables)
+    return liberty.text(liberty.library(header, "case_lib", "written by the test", [group]), "case.lib")
+
+
+def table_values(index):
+    return np.arange(49.0).reshape(GRID) + 100 * index
+
+
+def test_late_view_has_no_hold_and_early_no_setup():
+    late = cell_text({table: table_values(number) for number, table in enumerate(views.TAILS["late"])})
+    early = cell_text({table: table_values(number) for number, table in enumerate(views.TAILS["early"])})
+    assert "setup_rising" in late and "hold_rising" not in late
+    assert "hold_rising" in early and "setup_rising" not in early
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint", "fall_constraint"):
+        assert f"{kind} (" in late and f"{kind} (" in early
+
+
+def test_a_left_out_table_is_not_written():
+    tables = {table: table_values(number) for number, table in enumerate(views.TAILS["late"]) if table != "cell_fall"}
+    text = cell_text(tables)
+    assert "cell_fall (" not in text and "cell_rise (" in text
+
+
+def test_view_writer_rebuilds_the_fresh_cell():
+    """The committed fresh library read back and written by the views' writer at zero shift gives its cell."""
+    from liberty.parser import parse_liberty
+
+    fresh = (ROOT / "results" / "fresh" / "tt" / "DFFHQNx1_ASAP7_75t_R.lib").read_text()
+    cell = parse_liberty(fresh).get_groups("cell")[0]
+    tables, capacitances = {}, {}
+    for pin in cell.get_groups("pin"):
+        if pin["direction"] == "input":
+            capacitances[str(pin.args[0])] = (float(pin["rise_capacitance"]), float(pin["fall_capacitance"]))
+        for timing in pin.get_groups("timing"):
+            kind = str(timing["timing_type"])
+            for group in timing.groups:
+                name = group.group_name
+                if kind.startswith(("setup", "hold")):
+                    name = f"{kind.split('_')[0]}_{name.split('_')[0]}"
+                tables[name] = np.array(group.get_array("values"))
+    header = kit_header()
+    rebuilt = views.cell_group(cells.find("DFFHQNx1_ASAP7_75t_R"), header, float(cell["area"]), capacitances, tables)
+    library = parse_liberty(fresh)
+    text = liberty.text(liberty.library(header, str(library.args[0]), str(library["comment"]).strip("\""), [rebuilt]), "fresh")
+    assert text == fresh
