@@ -6,7 +6,7 @@ import re
 import sys
 
 from . import FlowError, cells as descriptions, config as flowconfig
-from . import checks, kit, montecarlo, pending, propagate, quantilerank, spice, views
+from . import checks, kit, montecarlo, pending, playback, propagate, quantilerank, report, spice, views
 from .ageing import configuration, direct, fitting, mean, noisefloor, recheck, training
 from .characterise import bench as benches, fresh, stepstudy
 
@@ -58,6 +58,12 @@ STEPS = {
     "views": ("Write the late and early aged views of each configured method as Liberty, each entry the fresh one "
               "plus the shift of the held value that the view takes. Writes build/views/NAME/CELL.lib and "
               "build/views/CORNER/CELL.json.", False),
+    "playback": ("Find one shift vector per view whose surrogate shifts lie within 10 % of the view's at the modelled "
+                 "entries of its tables, by a minimum-norm solve in the standard-normal space of the method's "
+                 "marginals. Writes build/playback/NAME/CELL.sp and build/playback/CORNER/CELL.json and .txt.", False),
+    "report": ("Write the short report of each cell and corner: the propagated shifts at the unseen entries, their "
+               "histograms with the Monte Carlo samples, and every parameter of the ageing configurations as an "
+               "assumption. Writes build/report/CORNER/CELL.md and CELL-shifts.png.", False),
     "quantile-rank": ("Run the draws nearest the stated quantile and its complement at one entry, for every written "
                       "table and view, against each view's entry and the surrogate. Writes "
                       "build/quantile-rank/CORNER/CELL.json and .txt and exits 1 on a miss.", True),
@@ -182,6 +188,8 @@ def run_step(args, config, corners, cells, ageing):
                  "fit": lambda corner: fitting.fit(config, corner, cell, ageing),
                  "propagate": lambda corner: propagate.run(config, corner, cell, ageing),
                  "views": lambda corner: views.run(config, corner, cell),
+                 "playback": lambda corner: playback.run(config, corner, cell),
+                 "report": lambda corner: report.run(config, corner, cell, ageing),
                  "step-study": lambda corner: stepstudy.study(config, corner, cell)[1],
                  "fresh": lambda corner: fresh.characterise(config, corner, cell)}
         for corner in corners:

@@ -141,9 +141,12 @@ def views_settings(path, settings):
     if (not isinstance(methods, list) or not methods or len(set(methods)) != len(methods)
             or not set(methods) <= {"mean", "normal", "cpe"}):
         raise FlowError(f"{where}: methods must list some of mean, normal and cpe, each once")
-    if not isinstance(settings["left_out"], dict) or not all(isinstance(reason, str) and reason
-                                                             for reason in settings["left_out"].values()):
-        raise FlowError(f"{where}: left_out must give each table that is left out with its reason")
+    left_out = settings["left_out"]
+    if not isinstance(left_out, dict) or not all(
+            isinstance(tables, dict) and all(isinstance(reason, str) and reason for reason in tables.values())
+            for tables in left_out.values()):
+        raise FlowError(f"{where}: left_out must give, per ageing configuration by name, each table that is left "
+                        "out with its reason")
 
 
 def quantile_rank_settings(path, settings):

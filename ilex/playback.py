@@ -1,0 +1,492 @@
+"""Playback netlists: one threshold-shift vector per aged view, found by a minimum-norm solve in normal space."""
+
+import dataclasses
+import json
+import math
+import re
+import types
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize, special
+
+from . import FlowError, outputs, wrap
+from .ageing import fitting, shifts, training
+from .characterise import bench as benches
+from .inputs import finite_array, number
+
+METHODS = ("mean", "normal", "cpe")
+
+# z is clipped here because Phi(-7) = 1.28e-12 lies just above the smallest tail that shifts.cpe_tail_point
+# accepts (1e-12).
+Z_LIMIT = 7.0
+TAIL = float(special.ndtr(-Z_LIMIT))
+
+# Each device's cpe inverse table has TABLE_POINTS points evenly spaced in x from 0 to the shift at z = Z_LIMIT,
+# and as many spaced geometrically from NEAREST of that shift. The geometric points crowd toward the atom, where
+# x grows from 0 and an even grid gives a large relative error. Against the exact quantile at N_T from 0.05 to
+# 300, the largest relative error we measured was 2.6e-5, and the tests hold the table to TABLE_TOLERANCE.
+TABLE_POINTS = 1000
+NEAREST = 1e-9
+TABLE_TOLERANCE = 1e-4
+
+# step of the forward differences, and the weight that keeps the least-squares stage near z = 0
+STEP_MV = 1e-3
+PULL = 1e-3
+
+# The constraints handed to SLSQP are tightened by this share of their width, because SLSQP can end a hair outside
+# an active constraint and the point would then fail the exact check.
+MARGIN = 1e-6
+
+LEAST_SQUARES_EVALUATIONS = 200
+SLSQP_ITERATIONS = 200
+
+
+# Per-device marginals
+
+def _held(eta_v, n_t):
+    eta = finite_array("eta_v", eta_v)
+    n_t = finite_array("n_t", n_t)
+    for name, values in (("eta_v", eta), ("n_t", n_t)):
+        if values.ndim != 1 or not len(values):
+            raise FlowError(f"{name} has shape {values.shape}, not (devices,) with at least one device")
+    if eta.shape != n_t.shape:
+        raise FlowError(f"eta_v has {len(eta)} devices but n_t has {len(n_t)}")
+    bad = np.flatnonzero(~(eta > 0))
+    if len(bad):
+        raise FlowError(f"eta_v[{bad[0]}] is {float(eta[bad[0]])!r} V, but a mean impact must be positive")
+    bad = np.flatnonzero(n_t < 0)
+    if len(bad):
+        raise FlowError(f"n_t[{bad[0]}] is {float(n_t[bad[0]])!r}, but a mean number of defects cannot be negative")
+    return eta, n_t
+
+
+def _inverse_table(eta, n_t, points):
+    """(z, x) of one device's cpe shift, z rising, or None when the atom at zero holds all of [-Z_LIMIT, Z_LIMIT].
+
+    We tabulate z(x) rather than the probability, because x is close to linear in z in both tails and linear
+    interpolation of x against a probability near 1 would be poor. Each side takes z from its own small tail.
+    """
+    if -math.expm1(-n_t) <= TAIL:
+        return None
+    top = shifts.cpe_tail_point(TAIL, eta, n_t)
+    x = np.union1d(np.linspace(0.0, top, points), np.geomspace(top * NEAREST, top, points))
+    below = shifts.cpe_cdf(x, eta, n_t)
+    above = shifts.cpe_survival(x, eta, n_t)
+    z = np.where(below < 0.5, special.ndtri(below), -special.ndtri(above))
+
+    # drop the points that lie wholly below -Z_LIMIT
+    first = max(0, int(np.searchsorted(z, -Z_LIMIT, side="right")) - 1)
+    z, x = z[first:], x[first:]
+    if not np.isfinite(z[0]):
+        raise FlowError(f"cpe table of eta {eta!r} V, N_T {n_t!r}: the point below z = {-Z_LIMIT} has no finite z, "
+                        "so the grid is too coarse there")
+    if not (np.diff(z) > 0).all():
+        raise FlowError(f"cpe table of eta {eta!r} V, N_T {n_t!r}: z does not rise along the grid")
+    return z, x
+
+
+class Marginals:
+    """The shift of every device as a function of its own standard-normal z, for one method and one held value.
+
+    normal gives eta N_T + eta sqrt(2 N_T) z. cpe gives the exact quantile F^-1(Phi(z)) of the compound
+    Poisson-Exponential shift from a table built here, so every z up to the atom's z (Phi(z) = exp(-N_T)) gives 0.
+    mean is degenerate: every device stays at eta N_T whatever z is, so a solve has nothing to move.
+    """
+
+    def __init__(self, method, eta_v, n_t, points=TABLE_POINTS):
+        if not isinstance(method, str) or method not in METHODS:
+            raise FlowError(f"method {method!r} is not one of {', '.join(METHODS)}")
+        self.method = method
+        self.eta_v, self.n_t = _held(eta_v, n_t)
+        self.devices = len(self.eta_v)
+
+        # z at and below which a device's shift is 0: -inf without an atom in range, inf when it covers the range
+        self.atom_z = np.full(self.devices, -np.inf)
+        self.tables = None
+        if method == "cpe":
+            if isinstance(points, bool) or not isinstance(points, int) or points < 2:
+                raise FlowError(f"table points {points!r} is not an integer of at least 2")
+            self.tables = [_inverse_table(float(eta), float(n_t), points)
+                           for eta, n_t in zip(self.eta_v, self.n_t)]
+            for device, table in enumerate(self.tables):
+                if table is None:
+                    self.atom_z[device] = np.inf
+                elif table[1][0] == 0:
+                    self.atom_z[device] = table[0][0]
+
+    def _rows(self, z):
+        z = finite_array("z", z)
+        if z.ndim != 2 or z.shape[1] != self.devices:
+            raise FlowError(f"z has shape {z.shape}, not (rows, {self.devices})")
+        return np.clip(z, -Z_LIMIT, Z_LIMIT)
+
+    def shifts(self, z):
+        """(rows, devices) shifts in V for z of shape (rows, devices), z clipped to [-Z_LIMIT, Z_LIMIT]."""
+        z = self._rows(z)
+        if self.method == "mean":
+            return np.broadcast_to(self.eta_v * self.n_t, z.shape).copy()
+        if self.method == "normal":
+            return self.eta_v * self.n_t + self.eta_v * np.sqrt(2 * self.n_t) * z
+        result = np.zeros(z.shape)
+        for device, table in enumerate(self.tables):
+            if table is not None:
+                result[:, device] = np.interp(z[:, device], *table)
+        return result
+
+    def slopes(self, z, reach=False):
+        """(rows, devices) dx/dz in V, from the table's segment at z for cpe.
+
+        With reach, a device at or below its atom gets the slope just above the atom instead of 0. A solver
+        started at z = 0 can then see that raising z past the atom raises the shift.
+        """
+        z = self._rows(z)
+        if self.method == "mean":
+            return np.zeros(z.shape)
+        if self.method == "normal":
+            return np.broadcast_to(self.eta_v * np.sqrt(2 * self.n_t), z.shape).copy()
+        result = np.zeros(z.shape)
+        for device, table in enumerate(self.tables):
+            if table is None:
+                continue
+            points, values = table
+            segment = np.clip(np.searchsorted(points, z[:, device], side="right") - 1, 0, len(points) - 2)
+            slope = (values[segment + 1] - values[segment]) / (points[segment + 1] - points[segment])
+            if not reach:
+                slope[z[:, device] <= self.atom_z[device]] = 0.0
+            result[:, device] = slope
+        return result
+
+    def settle(self, z):
+        """z (devices,) with every device held at its atom moved to the z of least size that still gives 0.
+
+        That is 0 when the atom's z is positive and the atom's z otherwise, so the norm falls and no shift moves.
+        """
+        z = np.clip(finite_array("z", z), -Z_LIMIT, Z_LIMIT)
+        held = z <= self.atom_z
+        return np.where(held, np.where(self.atom_z > 0, 0.0, self.atom_z), z)
+
+
+# Minimum-norm solve
+
+@dataclasses.dataclass(frozen=True)
+class Solution:
+    z: np.ndarray
+    shifts_v: np.ndarray
+    predicted_ps: np.ndarray
+    gap_ps: np.ndarray
+    share: np.ndarray
+    met: bool
+
+
+class _Problem:
+    """The surrogate seen from z, with the last evaluation kept because SLSQP asks for values and gradients apart."""
+
+    def __init__(self, predict, targets, marginals, share):
+        if not callable(predict):
+            raise FlowError(f"predict {predict!r} is not callable")
+        self.predict = predict
+        self.targets = targets
+        self.marginals = marginals
+        self.share = share
+        largest = float(np.max(np.abs(targets)))
+        floor = 1e-9 * largest if largest > 0 else 1e-9
+        self.scale = np.maximum(np.abs(targets), floor)
+        self.width = share * np.abs(targets) / self.scale
+        self.reach = False
+        self.cache = {}
+
+    def _call(self, shifts_mv):
+        found = self.predict(shifts_mv)
+        try:
+            found = np.asarray(found, dtype=float)
+        except (TypeError, ValueError):
+            raise FlowError("predict gave values that are not numeric") from None
+        expected = (len(shifts_mv), len(self.targets))
+        if found.shape != expected:
+            raise FlowError(f"predict gave shape {found.shape} for {len(shifts_mv)} rows, but there are "
+                            f"{len(self.targets)} targets, so {expected} was expected")
+        bad = np.argwhere(~np.isfinite(found))
+        if len(bad):
+            row, target = bad[0]
+            raise FlowError(f"predict gave {found[row, target]} at target {target} for shifts "
+                            f"{np.array2string(shifts_mv[row], precision=6)} mV")
+        return found
+
+    def evaluate(self, z):
+        """Predicted shifts (targets,) in ps and their Jacobian (targets, devices) in ps per unit z."""
+        key = (z.tobytes(), self.reach)
+        if key not in self.cache:
+            row = z[np.newaxis, :]
+            centre = 1e3 * self.marginals.shifts(row)[0]
+            found = self._call(np.vstack([centre, centre + STEP_MV * np.eye(len(centre))]))
+            per_mv = (found[1:] - found[0]).T / STEP_MV
+            self.cache = {key: (found[0], per_mv * 1e3 * self.marginals.slopes(row, self.reach)[0])}
+        return self.cache[key]
+
+    def relative(self, z):
+        return (self.evaluate(z)[0] - self.targets) / self.scale
+
+    def gradient(self, z):
+        return self.evaluate(z)[1] / self.scale[:, np.newaxis]
+
+    # least squares
+
+    def residuals(self, z):
+        return np.concatenate([self.relative(z), PULL * z])
+
+    def residual_jacobian(self, z):
+        return np.vstack([self.gradient(z), PULL * np.eye(len(z))])
+
+    # least norm
+
+    def slack(self, z):
+        width = self.width * (1 - MARGIN)
+        relative = self.relative(z)
+        return np.concatenate([width - relative, width + relative])
+
+    def slack_jacobian(self, z):
+        gradient = self.gradient(z)
+        return np.vstack([-gradient, gradient])
+
+    # least overshoot, on (z, overshoot)
+
+    def overshoot_slack(self, point):
+        return self.slack(point[:-1]) + point[-1]
+
+    def overshoot_jacobian(self, point):
+        jacobian = self.slack_jacobian(point[:-1])
+        return np.hstack([jacobian, np.ones((len(jacobian), 1))])
+
+    # outcome
+
+    def solution(self, z):
+        row = z[np.newaxis, :]
+        predicted = self._call(1e3 * self.marginals.shifts(row))[0]
+        gap = predicted - self.targets
+        size = np.abs(self.targets)
+        share = np.where(gap == 0, 0.0, np.inf)
+        share[size > 0] = np.abs(gap[size > 0]) / size[size > 0]
+        met = bool((np.abs(gap) <= self.share * size).all())
+        return Solution(z=z, shifts_v=self.marginals.shifts(row)[0], predicted_ps=predicted, gap_ps=gap,
+                        share=share, met=met)
+
+    def excess(self, solution):
+        """The largest overshoot past a target's limit, relative to the target."""
+        return float(np.max((np.abs(solution.gap_ps) - self.share * np.abs(self.targets)) / self.scale))
+
+    def best(self, solutions):
+        """The solution of least norm that meets every target, else the one of least overshoot."""
+        met = [solution for solution in solutions if solution.met]
+        if met:
+            return min(met, key=lambda solution: float(solution.z @ solution.z))
+        return min(solutions, key=self.excess)
+
+
+def solve(predict, targets_ps, marginals, share=0.10):
+    """The z of least norm whose shifts put predict within share of every target, else the z of least overshoot.
+
+    predict takes shifts in mV of shape (rows, devices) and gives (rows, targets) shifts in ps. A least-squares
+    stage on the relative residuals, held near z = 0 by a small pull, finds a point that meets the targets when
+    they can be met. SLSQP then minimises |z|^2 under the two-sided limits from there. Of z = 0 and those points,
+    the one of least norm that meets every target is kept. When none does, SLSQP minimises the largest relative
+    overshoot from the best of them, and the point of least overshoot is kept. The solve is local, because the
+    surrogate and the cpe quantile need not be convex in z.
+    """
+    if not isinstance(marginals, Marginals):
+        raise FlowError(f"marginals {marginals!r} are not a Marginals")
+    targets = finite_array("targets_ps", targets_ps)
+    if targets.ndim != 1 or not len(targets):
+        raise FlowError(f"targets_ps has shape {targets.shape}, not (targets,) with at least one target")
+    share = number("share", share, above=0)
+    problem = _Problem(predict, targets, marginals, share)
+    devices = marginals.devices
+    bounds = [(-Z_LIMIT, Z_LIMIT)] * devices
+    solutions = [problem.solution(np.zeros(devices))]
+    if marginals.method == "mean":
+        return solutions[0]
+
+    # Devices start at their atoms in this stage, so they see the slope above the atom.
+    problem.reach = True
+    fitted = optimize.least_squares(problem.residuals, np.zeros(devices), jac=problem.residual_jacobian,
+                                    bounds=(-Z_LIMIT, Z_LIMIT), method="trf", max_nfev=LEAST_SQUARES_EVALUATIONS)
+    problem.reach = False
+    start = marginals.settle(fitted.x)
+    solutions.append(problem.solution(start))
+
+    smallest = optimize.minimize(lambda z: float(z @ z), start, jac=lambda z: 2 * z, method="SLSQP", bounds=bounds,
+                                 constraints=[{"type": "ineq", "fun": problem.slack, "jac": problem.slack_jacobian}],
+                                 options={"maxiter": SLSQP_ITERATIONS, "ftol": 1e-12})
+    if np.isfinite(smallest.x).all():
+        solutions.append(problem.solution(marginals.settle(smallest.x)))
+
+    best = problem.best(solutions)
+    if best.met:
+        return best
+
+    # least overshoot, with a small pull toward z = 0 so the point is defined
+    point = np.append(best.z, problem.excess(best))
+    pull = PULL ** 2
+    fewest = optimize.minimize(lambda point: point[-1] + pull * float(point[:-1] @ point[:-1]), point,
+                               jac=lambda point: np.append(2 * pull * point[:-1], 1.0), method="SLSQP",
+                               bounds=bounds + [(None, None)],
+                               constraints=[{"type": "ineq", "fun": problem.overshoot_slack,
+                                             "jac": problem.overshoot_jacobian}],
+                               options={"maxiter": SLSQP_ITERATIONS, "ftol": 1e-12})
+    if np.isfinite(fewest.x).all():
+        solutions.append(problem.solution(marginals.settle(fewest.x[:-1])))
+    return problem.best(solutions)
+
+
+# Netlist
+
+def _parameter_name(device):
+    if isinstance(device, str) and device:
+        return wrap.parameter(types.SimpleNamespace(name=device))
+    if isinstance(getattr(device, "name", None), str) and device.name:
+        return wrap.parameter(device)
+    raise FlowError(f"device {device!r} is neither a device nor a device name")
+
+
+def netlist_text(wrapped_text, cell_name, shifts_v, devices):
+    """The wrapped netlist with the defaults of the cell's shift parameters set to shifts_v in V.
+
+    devices are names or kit devices in the order of shifts_v. Only the cell's own .subckt line, with any '+'
+    lines that continue it, is changed.
+    """
+    if not isinstance(wrapped_text, str):
+        raise FlowError(f"wrapped netlist is a {type(wrapped_text).__name__}, not text")
+    if not isinstance(cell_name, str) or not cell_name:
+        raise FlowError(f"cell name {cell_name!r} is not a name")
+    if not isinstance(devices, (list, tuple)) or not devices:
+        raise FlowError(f"devices {devices!r} are not a list of at least one device")
+    names = [_parameter_name(device) for device in devices]
+    if len(set(names)) != len(names):
+        raise FlowError(f"devices {[str(getattr(device, 'name', device)) for device in devices]} name a device twice")
+    values = finite_array("shifts_v", shifts_v)
+    if values.shape != (len(names),):
+        raise FlowError(f"shifts_v has shape {values.shape}, but there are {len(names)} devices")
+
+    lines = wrapped_text.splitlines(keepends=True)
+    heads = [index for index, line in enumerate(lines)
+             if len(line.split()) > 1 and line.split()[0].lower() == ".subckt"
+             and line.split()[1].lower() == cell_name.lower()]
+    if not heads:
+        raise FlowError(f"wrapped netlist has no .subckt {cell_name} line")
+    if len(heads) > 1:
+        raise FlowError(f"wrapped netlist defines .subckt {cell_name} {len(heads)} times")
+    first = last = heads[0]
+    while last + 1 < len(lines) and lines[last + 1].lstrip().startswith("+"):
+        last += 1
+
+    # Each parameter must appear exactly once on the line or its continuations, and only its value is replaced.
+    for name, value in zip(names, values):
+        pattern = re.compile(rf"(?<![\w.]){re.escape(name)}\s*=\s*(\{{[^}}]*\}}|[^\s{{}}]+)", re.I)
+        found = [(index, match) for index in range(first, last + 1)
+                 for match in pattern.finditer(lines[index])]
+        if not found:
+            raise FlowError(f".subckt {cell_name} has no parameter {name}")
+        if len(found) > 1:
+            raise FlowError(f".subckt {cell_name} has the parameter {name} {len(found)} times")
+        index, match = found[0]
+        line = lines[index]
+        lines[index] = line[:match.start(1)] + f"{value:.9g}" + line[match.end(1):]
+
+    newline = "\r\n" if wrapped_text.endswith("\r\n") else "\n"
+    header = f"* Generated by python -m ilex playback: {cell_name} with one threshold-shift vector{newline}"
+    return header + "".join(lines)
+
+
+# The playback step
+
+def targets_of(models, shift_ps, tables):
+    """(targets in ps, [(table, entry)]) of the written tables at their modelled entries."""
+    values, keys = [], []
+    for table in tables:
+        for entry in models[table].modelled:
+            values.append(float(shift_ps[table][entry[0]][entry[1]]))
+            keys.append((table, entry))
+    return np.array(values), keys
+
+
+def predictor(models, devices, tables):
+    def predict(shifts_mv):
+        return np.hstack([models[table].at_modelled(shifts_mv, devices) for table in tables])
+    return predict
+
+
+def choose(solutions):
+    """(case, solution): a solution that meets every target before one that does not, then the least worst
+    share, then the least norm; a tie keeps the first case in sorted order."""
+    if not solutions:
+        raise FlowError("no held value to play back")
+
+    def rank(item):
+        case, solution = item
+        return (not solution.met, float(np.max(solution.share)), float(np.linalg.norm(solution.z)), case)
+    return min(solutions.items(), key=rank)
+
+
+def gaps(solution, keys):
+    """{table: (worst gap in ps, worst share, entry of the worst share)}."""
+    found = {}
+    for (table, entry), gap, share in zip(keys, solution.gap_ps, solution.share):
+        best = found.get(table)
+        if best is None or share > best[1]:
+            found[table] = (float(abs(gap)), float(share), list(entry))
+    return found
+
+
+def run(config, corner, cell_name):
+    """A playback netlist for every view in build/playback/NAME/CELL.sp, and build/playback/CORNER/CELL.json and
+    .txt with each view's held value, vector and gap per table."""
+    setting = training.Setting(config, corner, cell_name)
+    devices = setting.devices
+    models, _ = fitting.load(setting.out / f"{cell_name}.json")
+    views_path = Path(config["build"]) / "views" / corner / f"{cell_name}.json"
+    if not views_path.is_file():
+        raise FlowError(f"{views_path} not found; the views step comes first")
+    found_views = json.loads(views_path.read_text())["views"]
+    ageing = training.ageing_record(config, corner, cell_name)
+    _, paths = benches.netlists(config, cell_name)
+    wrapped = Path(paths["wrapped"]).read_text()
+
+    record, files = {}, {}
+    for name, view in found_views.items():
+        tables = list(view["shift_ps"])
+        targets, keys = targets_of(models, view["shift_ps"], tables)
+        predict = predictor(models, devices, tables)
+        cases = ageing["configurations"][view["configuration"]]["cases"]
+        solutions = {}
+        for case, figures in cases.items():
+            eta = np.array([figures["devices"][device]["eta_mv"] * 1e-3 for device in devices])
+            n_t = np.array([figures["devices"][device]["n_t"] for device in devices])
+            solutions[case] = solve(predict, targets, Marginals(view["method"], eta, n_t))
+        case, solution = choose(solutions)
+        files[Path(config["build"]) / "playback" / name / f"{cell_name}.sp"] = netlist_text(
+            wrapped, cell_name, solution.shifts_v, devices)
+        record[name] = {"held": case, "met": bool(solution.met), "z_norm": float(np.linalg.norm(solution.z)),
+                        "shift_mv": {device: float(value) * 1e3 for device, value in zip(devices, solution.shifts_v)},
+                        "targets": len(targets),
+                        "gap": {table: {"worst_ps": gap, "worst_share": share, "entry": entry}
+                                for table, (gap, share, entry) in gaps(solution, keys).items()}}
+    out = Path(config["build"]) / "playback" / corner
+    result = {"generated_by": f"python -m ilex playback --config {config['path']}", "cell": cell_name,
+              "corner": corner, "share": 0.10, "views": record}
+    files[out / f"{cell_name}.json"] = json.dumps(result, indent=1) + "\n"
+    files[out / f"{cell_name}.txt"] = (f"# Generated by python -m ilex playback --config {config['path']} from "
+                                       f"{cell_name}.json.\n{summary(result)}\n")
+    outputs.publish(files)
+    return out / f"{cell_name}.json"
+
+
+def summary(result):
+    lines = [f"Playback vectors {result['cell']} {result['corner']}: the surrogate's shift of each written table at "
+             f"its modelled entries against the view's, within {result['share']:.0%}"]
+    for name, view in result["views"].items():
+        state = "every target met" if view["met"] else "NOT every target met"
+        lines.append(f"  {name}: {view['held']}, |z| {view['z_norm']:.3f}, {view['targets']} targets, {state}")
+        for table, gap in view["gap"].items():
+            lines.append(f"    {table:16s} worst gap {gap['worst_ps']:.3f} ps, {gap['worst_share']:.1%} of the view's "
+                         f"shift at ({gap['entry'][0]}, {gap['entry'][1]})")
+    return "\n".join(lines)

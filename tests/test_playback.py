@@ -1,0 +1,187 @@
+import numpy as np
+import pytest
+from scipy import special
+
+from ilex import FlowError
+from ilex.ageing.shifts import cpe_cdf, cpe_survival, cpe_tail_point
+from ilex.playback import TABLE_TOLERANCE, Marginals, netlist_text, solve
+
+ETA = np.array([4.6e-3, 3.0e-3, 5.0e-3])
+N_T = np.array([8.0, 2.0, 0.5])
+GAINS = np.array([[0.8, 0.3, 0.1],
+                  [0.1, 0.5, 0.9]])
+
+
+def linear(gains):
+    return lambda shifts_mv: shifts_mv @ np.asarray(gains).T
+
+
+def column(values):
+    return np.asarray(values, dtype=float)[:, np.newaxis]
+
+
+def bracketed(function, x, probability, rising=True):
+    """True when the probability lies between function at x(1 -+ TABLE_TOLERANCE)."""
+    low, high = function(x * (1 - TABLE_TOLERANCE)), function(x * (1 + TABLE_TOLERANCE))
+    return low <= probability <= high if rising else high <= probability <= low
+
+
+# Marginals
+
+def test_normal_and_mean_marginals():
+    z = np.array([[-2.0, 0.0, 1.5], [3.0, -0.5, 0.0]])
+    normal = Marginals("normal", ETA, N_T).shifts(z)
+    assert np.allclose(normal, ETA * N_T + ETA * np.sqrt(2 * N_T) * z, rtol=1e-14, atol=0)
+    assert np.array_equal(Marginals("mean", ETA, N_T).shifts(z), np.tile(ETA * N_T, (2, 1)))
+
+
+def test_cpe_below_the_atom_is_zero():
+    eta, n_t = 4.6e-3, 0.5
+    atom = special.ndtri(np.exp(-n_t))
+    marginals = Marginals("cpe", [eta], [n_t])
+    assert np.array_equal(marginals.shifts(column([-7.0, 0.0, atom - 1e-9]))[:, 0], [0.0, 0.0, 0.0])
+    assert marginals.shifts(column([atom + 1e-3]))[0, 0] > 0
+
+
+def test_cpe_upper_tail_matches_the_tail_point():
+    eta, n_t = 4.6e-3, 8.0
+    found = Marginals("cpe", [eta], [n_t]).shifts(column([3.0, 5.5]))[:, 0]
+    exact = [cpe_tail_point(float(special.ndtr(-z)), eta, n_t) for z in (3.0, 5.5)]
+    assert np.allclose(found, exact, rtol=TABLE_TOLERANCE, atol=0)
+
+
+@pytest.mark.parametrize("n_t", [0.5, 8.0])
+def test_cpe_off_grid_and_last_interval(n_t):
+    eta = 4.6e-3
+    marginals = Marginals("cpe", [eta], [n_t])
+    points = marginals.tables[0][0]
+
+    # halfway between table points, above the atom
+    middles = (points[:-1] + points[1:]) / 2
+    for z in middles[np.linspace(1, len(middles) - 2, 7).astype(int)]:
+        x = marginals.shifts(column([z]))[0, 0]
+        assert bracketed(lambda value: cpe_cdf(value, eta, n_t), x, special.ndtr(z))
+
+    # The tail there is near 1e-12, which the distribution function cannot resolve, so the survival is compared.
+    z = middles[-1]
+    x = marginals.shifts(column([z]))[0, 0]
+    assert bracketed(lambda value: cpe_survival(value, eta, n_t), x, special.ndtr(-z), rising=False)
+
+
+@pytest.mark.parametrize("method, eta, n_t", [
+    ("median", ETA, N_T),
+    ("normal", ETA[:2], N_T),
+    ("cpe", [4.6e-3, 0.0, 5e-3], N_T),
+    ("normal", ETA, [8.0, -1.0, 1.0]),
+    ("cpe", ETA, [8.0, np.nan, 1.0]),
+])
+def test_marginals_refuse_bad_input(method, eta, n_t):
+    with pytest.raises(FlowError):
+        Marginals(method, eta, n_t)
+
+
+def test_marginals_refuse_wrong_shape_of_z():
+    with pytest.raises(FlowError, match="shape"):
+        Marginals("normal", ETA, N_T).shifts(np.zeros((2, 4)))
+
+
+# Solve
+
+def test_one_target_reaches_the_nearer_edge():
+    marginals = Marginals("normal", ETA, N_T)
+    gains = GAINS[:1]
+    solution = solve(linear(gains), [60.0], marginals)
+
+    # The prediction is linear in z, so the least-norm point lies on the slab's edge nearer z = 0.
+    base = gains @ (1e3 * ETA * N_T)
+    row = gains[0] * 1e3 * ETA * np.sqrt(2 * N_T)
+    exact = row * (0.9 * 60.0 - base) / (row @ row)
+    assert solution.met
+    assert np.allclose(solution.z, exact, rtol=1e-4, atol=1e-6)
+
+
+def test_two_targets_beat_an_exact_hit():
+    marginals = Marginals("normal", ETA, N_T)
+    targets = np.array([50.0, 25.0])
+    solution = solve(linear(GAINS), targets, marginals)
+    hit = np.linalg.pinv(GAINS * 1e3 * ETA * np.sqrt(2 * N_T)) @ (targets - GAINS @ (1e3 * ETA * N_T))
+    assert solution.met and (solution.share <= 0.10).all()
+    assert np.allclose(solution.gap_ps, solution.predicted_ps - targets)
+    assert solution.z @ solution.z <= hit @ hit
+    assert np.array_equal(solve(linear(GAINS), targets, marginals).z, solution.z)
+
+
+def test_cpe_solve_meets_its_targets():
+    solution = solve(linear(GAINS), [20.0, 12.0], Marginals("cpe", ETA, N_T))
+    assert solution.met
+    assert (solution.shifts_v >= 0).all()
+
+
+def test_conflicting_targets_report_the_gap():
+    solution = solve(linear([GAINS[0], GAINS[0]]), [40.0, 80.0], Marginals("normal", ETA, N_T))
+    assert not solution.met
+
+    # The least overshoot puts both targets a third away (53.3 ps).
+    assert np.allclose(solution.share, [1 / 3, 1 / 3], rtol=1e-4)
+
+
+@pytest.mark.parametrize("ratio, met", [(1.1 - 1e-6, True), (1.1 + 1e-6, False)])
+def test_met_flag_at_the_limit(ratio, met):
+    predicted = float(GAINS[0] @ (1e3 * ETA * N_T))
+    solution = solve(linear(GAINS[:1]), [predicted / ratio], Marginals("mean", ETA, N_T))
+    assert solution.met is met
+    assert np.array_equal(solution.z, np.zeros(3))
+
+
+def test_zero_target_needs_zero_gap():
+    solution = solve(lambda shifts_mv: np.zeros((len(shifts_mv), 2)), [0.0, 1.0], Marginals("mean", ETA, N_T))
+    assert np.array_equal(solution.share, [0.0, 1.0]) and not solution.met
+
+
+@pytest.mark.parametrize("predict, targets", [
+    (linear(GAINS), [60.0]),
+    (linear(GAINS), [60.0, 80.0, 90.0]),
+    (lambda shifts_mv: np.full((len(shifts_mv), 2), np.nan), [60.0, 80.0]),
+    (lambda shifts_mv: shifts_mv @ GAINS.T, [60.0, np.inf]),
+    (lambda shifts_mv: (shifts_mv @ GAINS.T)[0], [60.0, 80.0]),
+])
+def test_solve_refuses_garbled_input(predict, targets):
+    with pytest.raises(FlowError):
+        solve(predict, targets, Marginals("normal", ETA, N_T))
+
+
+# Netlist
+
+WRAPPED = """* CELL with a threshold-shift source at every gate
+.subckt CHILD vss 1 2
+r1 1 2 1.5
+.ends
+.subckt CELL VSS VDD A Y dvth_m0=0 dvth_m1=0
++ dvth_m10=0
+Vbti_M0 A A_bti_M0 dc {1*dvth_m0}
+NM0 Y A_bti_M0 VSS VSS nmos_rvt l=2e-08 nfin=2
+Vbti_M1 A A_bti_M1 dc {-1*dvth_m1}
+NM1 Y A_bti_M1 VDD VDD pmos_rvt l=2e-08 nfin=2
+Vbti_M10 A A_bti_M10 dc {-1*dvth_m10}
+NM10 Y A_bti_M10 VDD VDD pmos_rvt l=2e-08 nfin=2
+.ends
+"""
+
+
+def test_netlist_sets_the_defaults():
+    text = netlist_text(WRAPPED, "CELL", [0.012, -0.0015, 0.25], ["M0", "M1", "M10"])
+    lines = text.splitlines()
+    assert lines[0].startswith("* Generated by python -m ilex playback")
+    assert lines[5:7] == [".subckt CELL VSS VDD A Y dvth_m0=0.012 dvth_m1=-0.0015", "+ dvth_m10=0.25"]
+    assert lines[1:5] + lines[7:] == WRAPPED.splitlines()[:4] + WRAPPED.splitlines()[6:]
+
+
+@pytest.mark.parametrize("cell, devices, shifts, message", [
+    ("OTHER", ["M0"], [0.01], "no .subckt OTHER"),
+    ("CELL", ["M0", "M2"], [0.01, 0.02], "no parameter dvth_m2"),
+    ("CHILD", ["M0"], [0.01], "no parameter dvth_m0"),
+    ("CELL", ["M0"], [np.nan], "shifts_v"),
+])
+def test_netlist_refuses(cell, devices, shifts, message):
+    with pytest.raises(FlowError, match=message):
+        netlist_text(WRAPPED, cell, shifts, devices)
