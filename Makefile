@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CONFIG ?= configs/ci.toml
 STUDY ?= configs/study.toml
 
-.PHONY: sample study test check-wrapper check-charged check-duty signoff clean
+.PHONY: sample study test check-wrapper check-charged check-duty check-tail signoff clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -14,14 +14,20 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet --editable '.[test]'
 	touch $@
 
-# the surrogate is fitted from the committed training record and confirmed in ngspice
+# the surrogate is fitted from the committed training record, propagated into the aged views and confirmed in
+# ngspice
 sample: $(VENV)/installed
 	$(PY) -m ilex fresh --config $(CONFIG)
 	$(PY) -m ilex ageing --config $(CONFIG)
 	$(PY) -m ilex fit --config $(CONFIG)
 	$(PY) -m ilex recheck --config $(CONFIG)
+	$(PY) -m ilex propagate --config $(CONFIG)
+	$(PY) -m ilex views --config $(CONFIG)
+	$(PY) -m ilex playback --config $(CONFIG)
+	$(PY) -m ilex quantile-rank --config $(CONFIG)
 	$(PY) -m ilex montecarlo --config $(CONFIG)
 	$(PY) -m ilex direct --config $(CONFIG)
+	$(PY) -m ilex report --config $(CONFIG)
 
 # the study run: a new training record, then the confirmation at both unseen entries and every table
 study: $(VENV)/installed
@@ -30,8 +36,13 @@ study: $(VENV)/installed
 	$(PY) -m ilex training --config $(STUDY)
 	$(PY) -m ilex fit --config $(STUDY)
 	$(PY) -m ilex recheck --config $(STUDY)
+	$(PY) -m ilex propagate --config $(STUDY)
+	$(PY) -m ilex views --config $(STUDY)
+	$(PY) -m ilex playback --config $(STUDY)
+	$(PY) -m ilex quantile-rank --config $(STUDY)
 	$(PY) -m ilex montecarlo --config $(STUDY)
 	$(PY) -m ilex direct --config $(STUDY)
+	$(PY) -m ilex report --config $(STUDY)
 
 test: $(VENV)/installed
 	$(PY) -m pytest -q
@@ -45,8 +56,12 @@ check-charged: $(VENV)/installed
 check-duty: $(VENV)/installed
 	$(PY) -m ilex check-duty --config $(CONFIG)
 
+check-tail: $(VENV)/installed
+	$(PY) -m ilex check-tail --config $(CONFIG)
+
 signoff: sample
 	signoff run signoff/sample-fresh.toml
+	signoff run signoff/sample-aged.toml
 
 clean:
 	rm -rf build

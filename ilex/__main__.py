@@ -5,6 +5,8 @@ import json
 import re
 import sys
 
+from threadpoolctl import threadpool_limits
+
 from . import FlowError, cells as descriptions, config as flowconfig
 from . import checks, kit, montecarlo, pending, playback, propagate, quantilerank, report, spice, views
 from .ageing import configuration, direct, fitting, mean, noisefloor, recheck, training
@@ -131,6 +133,14 @@ def run_step(args, config, corners, cells, ageing):
         if args.step == "netlist":
             benches.netlists(config, cell)
             continue
+        if args.step == "check-tail":
+            for corner in corners:
+                lines, passed = quantilerank.check_tail(config, corner, cell)
+                for line in lines:
+                    print(line, flush=True)
+                if not passed:
+                    failures += lines
+            continue
         if args.step.startswith("check-"):
             for corner in corners:
                 folder = f"{config['build']}/checks/{args.step[6:]}/{corner}/{cell}"
@@ -152,14 +162,6 @@ def run_step(args, config, corners, cells, ageing):
                         failures.append(comparison.line())
                 for line in figures:
                     print(line, flush=True)
-            continue
-        if args.step == "check-tail":
-            for corner in corners:
-                lines, passed = quantilerank.check_tail(config, corner, cell)
-                for line in lines:
-                    print(line, flush=True)
-                if not passed:
-                    failures += lines
             continue
         if args.step in ("noise-floor", "montecarlo", "direct", "recheck", "quantile-rank"):
             for corner in corners:
@@ -204,6 +206,14 @@ def run_step(args, config, corners, cells, ageing):
 
 def main(argv=None):
     args = parser().parse_args(argv)
+
+    # One thread for numpy's and scipy's linear algebra, so that each step takes one core as an ngspice run does.
+    # Propagation and the playback solve work on small matrices.
+    with threadpool_limits(1):
+        return run_main(args)
+
+
+def run_main(args):
     try:
         config = flowconfig.load(args.config)
         if args.workers is not None:

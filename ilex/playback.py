@@ -10,8 +10,9 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize, special
 
-from . import FlowError, outputs, wrap
+from . import FlowError, outputs, surrogate, wrap
 from .ageing import fitting, shifts, training
+from .gates import check_floors
 from .characterise import bench as benches
 from .inputs import finite_array, number
 
@@ -167,7 +168,42 @@ class Marginals:
         return np.where(held, np.where(self.atom_z > 0, 0.0, self.atom_z), z)
 
 
+class Between:
+    """Shifts between two vectors, device by device: low + Phi(z) (high - low), so z = 0 is their midpoint.
+
+    The mean method's marginals are points, one vector per held value. A view that takes held 0 at some entries
+    and held 1 at others is played back by a vector between the two, found by the same solve."""
+
+    method = "between"
+
+    def __init__(self, low_v, high_v):
+        self.low = finite_array("low_v", low_v)
+        self.high = finite_array("high_v", high_v)
+        if self.low.ndim != 1 or self.low.shape != self.high.shape or not len(self.low):
+            raise FlowError(f"the two vectors have shapes {self.low.shape} and {self.high.shape}, not one (devices,)")
+        self.devices = len(self.low)
+
+    def _rows(self, z):
+        z = finite_array("z", z)
+        if z.ndim != 2 or z.shape[1] != self.devices:
+            raise FlowError(f"z has shape {z.shape}, not (rows, {self.devices})")
+        return np.clip(z, -Z_LIMIT, Z_LIMIT)
+
+    def shifts(self, z):
+        return self.low + special.ndtr(self._rows(z)) * (self.high - self.low)
+
+    def slopes(self, z, reach=False):
+        z = self._rows(z)
+        return np.exp(-z ** 2 / 2) / math.sqrt(2 * math.pi) * (self.high - self.low)
+
+    def settle(self, z):
+        return np.clip(finite_array("z", z), -Z_LIMIT, Z_LIMIT)
+
+
 # Minimum-norm solve
+
+# a playback vector's shift of a table within this share of the view's, or the noise floor of the table's class
+SHARE = 0.10
 
 @dataclasses.dataclass(frozen=True)
 class Solution:
@@ -182,7 +218,7 @@ class Solution:
 class _Problem:
     """The surrogate seen from z, with the last evaluation kept because SLSQP asks for values and gradients apart."""
 
-    def __init__(self, predict, targets, marginals, share):
+    def __init__(self, predict, targets, marginals, share, floor):
         if not callable(predict):
             raise FlowError(f"predict {predict!r} is not callable")
         self.predict = predict
@@ -190,9 +226,10 @@ class _Problem:
         self.marginals = marginals
         self.share = share
         largest = float(np.max(np.abs(targets)))
-        floor = 1e-9 * largest if largest > 0 else 1e-9
-        self.scale = np.maximum(np.abs(targets), floor)
-        self.width = share * np.abs(targets) / self.scale
+        least = 1e-9 * largest if largest > 0 else 1e-9
+        self.allowed = np.maximum(share * np.abs(targets), floor)
+        self.scale = np.maximum(np.maximum(np.abs(targets), floor), least)
+        self.width = self.allowed / self.scale
         self.reach = False
         self.cache = {}
 
@@ -267,13 +304,13 @@ class _Problem:
         size = np.abs(self.targets)
         share = np.where(gap == 0, 0.0, np.inf)
         share[size > 0] = np.abs(gap[size > 0]) / size[size > 0]
-        met = bool((np.abs(gap) <= self.share * size).all())
+        met = bool((np.abs(gap) <= self.allowed).all())
         return Solution(z=z, shifts_v=self.marginals.shifts(row)[0], predicted_ps=predicted, gap_ps=gap,
                         share=share, met=met)
 
     def excess(self, solution):
         """The largest overshoot past a target's limit, relative to the target."""
-        return float(np.max((np.abs(solution.gap_ps) - self.share * np.abs(self.targets)) / self.scale))
+        return float(np.max((np.abs(solution.gap_ps) - self.allowed) / self.scale))
 
     def best(self, solutions):
         """The solution of least norm that meets every target, else the one of least overshoot."""
@@ -283,8 +320,9 @@ class _Problem:
         return min(solutions, key=self.excess)
 
 
-def solve(predict, targets_ps, marginals, share=0.10):
-    """The z of least norm whose shifts put predict within share of every target, else the z of least overshoot.
+def solve(predict, targets_ps, marginals, share=0.10, floor_ps=0.0):
+    """The z of least norm whose shifts put predict within share of every target, or within floor_ps (a figure
+    or one per target) where that is larger, else the z of least overshoot.
 
     predict takes shifts in mV of shape (rows, devices) and gives (rows, targets) shifts in ps. A least-squares
     stage on the relative residuals, held near z = 0 by a small pull, finds a point that meets the targets when
@@ -293,13 +331,16 @@ def solve(predict, targets_ps, marginals, share=0.10):
     overshoot from the best of them, and the point of least overshoot is kept. The solve is local, because the
     surrogate and the cpe quantile need not be convex in z.
     """
-    if not isinstance(marginals, Marginals):
-        raise FlowError(f"marginals {marginals!r} are not a Marginals")
+    if not isinstance(marginals, (Marginals, Between)):
+        raise FlowError(f"marginals {marginals!r} are neither Marginals nor Between")
     targets = finite_array("targets_ps", targets_ps)
     if targets.ndim != 1 or not len(targets):
         raise FlowError(f"targets_ps has shape {targets.shape}, not (targets,) with at least one target")
     share = number("share", share, above=0)
-    problem = _Problem(predict, targets, marginals, share)
+    floor = np.broadcast_to(finite_array("floor_ps", floor_ps), targets.shape).copy()
+    if (floor < 0).any():
+        raise FlowError("floor_ps must not be negative")
+    problem = _Problem(predict, targets, marginals, share, floor)
     devices = marginals.devices
     bounds = [(-Z_LIMIT, Z_LIMIT)] * devices
     solutions = [problem.solution(np.zeros(devices))]
@@ -415,26 +456,28 @@ def predictor(models, devices, tables):
     return predict
 
 
-def choose(solutions):
-    """(case, solution): a solution that meets every target before one that does not, then the least worst
-    share, then the least norm; a tie keeps the first case in sorted order."""
+def choose(solutions, allowed):
+    """(case, solution): a solution that meets every target before one that does not, then the least worst gap
+    against its allowed gap, then the least norm; a tie keeps the first case in sorted order."""
     if not solutions:
         raise FlowError("no held value to play back")
 
     def rank(item):
         case, solution = item
-        return (not solution.met, float(np.max(solution.share)), float(np.linalg.norm(solution.z)), case)
+        return (not solution.met, float(np.max(np.abs(solution.gap_ps) / allowed)), float(np.linalg.norm(solution.z)),
+                case)
     return min(solutions.items(), key=rank)
 
 
-def gaps(solution, keys):
-    """{table: (worst gap in ps, worst share, entry of the worst share)}."""
+def gaps(solution, keys, allowed):
+    """{table: (gap in ps, gap as a share of the target, entry)} at the entry whose gap is largest against its
+    allowed gap."""
     found = {}
-    for (table, entry), gap, share in zip(keys, solution.gap_ps, solution.share):
+    for (table, entry), gap, share, limit in zip(keys, solution.gap_ps, solution.share, allowed):
         best = found.get(table)
-        if best is None or share > best[1]:
-            found[table] = (float(abs(gap)), float(share), list(entry))
-    return found
+        if best is None or abs(gap) / limit > best[3]:
+            found[table] = (float(abs(gap)), float(share), list(entry), float(abs(gap) / limit))
+    return {table: figures[:3] for table, figures in found.items()}
 
 
 def run(config, corner, cell_name):
@@ -442,6 +485,7 @@ def run(config, corner, cell_name):
     .txt with each view's held value, vector and gap per table."""
     setting = training.Setting(config, corner, cell_name)
     devices = setting.devices
+    floors = check_floors(config["montecarlo"]["noise_floor_ps"])
     models, _ = fitting.load(setting.out / f"{cell_name}.json")
     views_path = Path(config["build"]) / "views" / corner / f"{cell_name}.json"
     if not views_path.is_file():
@@ -454,25 +498,36 @@ def run(config, corner, cell_name):
     record, files = {}, {}
     for name, view in found_views.items():
         tables = list(view["shift_ps"])
+        if not tables:
+            record[name] = {"held": None, "met": None, "targets": 0, "gap": {},
+                            "skipped": "every table of the view is left out, so it has no library to play back"}
+            continue
         targets, keys = targets_of(models, view["shift_ps"], tables)
         predict = predictor(models, devices, tables)
+        floor = np.array([floors[surrogate.table_class(table)] for table, _ in keys])
+        allowed = np.maximum(SHARE * np.abs(targets), floor)
         cases = ageing["configurations"][view["configuration"]]["cases"]
-        solutions = {}
+        solutions, vectors = {}, {}
         for case, figures in cases.items():
             eta = np.array([figures["devices"][device]["eta_mv"] * 1e-3 for device in devices])
             n_t = np.array([figures["devices"][device]["n_t"] for device in devices])
-            solutions[case] = solve(predict, targets, Marginals(view["method"], eta, n_t))
-        case, solution = choose(solutions)
+            solutions[case] = solve(predict, targets, Marginals(view["method"], eta, n_t), SHARE, floor)
+            vectors[case] = eta * n_t
+        if view["method"] == "mean" and len(cases) == 2:
+            first, second = sorted(cases)
+            solutions[f"between {first} and {second}"] = solve(predict, targets,
+                                                               Between(vectors[first], vectors[second]), SHARE, floor)
+        case, solution = choose(solutions, allowed)
         files[Path(config["build"]) / "playback" / name / f"{cell_name}.sp"] = netlist_text(
             wrapped, cell_name, solution.shifts_v, devices)
         record[name] = {"held": case, "met": bool(solution.met), "z_norm": float(np.linalg.norm(solution.z)),
                         "shift_mv": {device: float(value) * 1e3 for device, value in zip(devices, solution.shifts_v)},
                         "targets": len(targets),
                         "gap": {table: {"worst_ps": gap, "worst_share": share, "entry": entry}
-                                for table, (gap, share, entry) in gaps(solution, keys).items()}}
+                                for table, (gap, share, entry) in gaps(solution, keys, allowed).items()}}
     out = Path(config["build"]) / "playback" / corner
     result = {"generated_by": f"python -m ilex playback --config {config['path']}", "cell": cell_name,
-              "corner": corner, "share": 0.10, "views": record}
+              "corner": corner, "share": SHARE, "noise_floor_ps": floors, "views": record}
     files[out / f"{cell_name}.json"] = json.dumps(result, indent=1) + "\n"
     files[out / f"{cell_name}.txt"] = (f"# Generated by python -m ilex playback --config {config['path']} from "
                                        f"{cell_name}.json.\n{summary(result)}\n")
@@ -481,9 +536,14 @@ def run(config, corner, cell_name):
 
 
 def summary(result):
+    floors = result["noise_floor_ps"]
     lines = [f"Playback vectors {result['cell']} {result['corner']}: the surrogate's shift of each written table at "
-             f"its modelled entries against the view's, within {result['share']:.0%}"]
+             f"its modelled entries against the view's, within {result['share']:.0%} or the noise floor of its class "
+             f"({floors['delay']} ps for delays and slews, {floors['constraint']} ps for setup and hold)"]
     for name, view in result["views"].items():
+        if view["held"] is None:
+            lines.append(f"  {name}: no playback, {view['skipped']}")
+            continue
         state = "every target met" if view["met"] else "NOT every target met"
         lines.append(f"  {name}: {view['held']}, |z| {view['z_norm']:.3f}, {view['targets']} targets, {state}")
         for table, gap in view["gap"].items():

@@ -149,13 +149,12 @@ def write_views(config, corner, cell_name, propagated):
     for path in settings["configurations"]:
         ageing = configuration.load(path)
         left_out = settings["left_out"].get(ageing.name, {})
-        shifts = {}
-        for method in settings["methods"]:
-            for view in VIEWS:
-                tables = [table for table in TAILS[view] if table not in left_out]
-                shifts[(method, view)] = view_shifts(propagated, ageing.name, method, view, tables)
+        # the order against the mean method holds for every table, written or left out
+        shifts = {(method, view): view_shifts(propagated, ageing.name, method, view)
+                  for method in settings["methods"] for view in VIEWS}
         check_order(shifts)
-        for (method, view), found in shifts.items():
+        for (method, view), every in shifts.items():
+            found = {table: values for table, values in every.items() if table not in left_out}
             name = view_name(corner, ageing.name, method, view)
             if not found:
                 record[name] = {"configuration": ageing.name, "method": method, "view": view,

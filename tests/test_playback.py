@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 from scipy import special
 
-from ilex import FlowError
+from ilex import FlowError, playback
 from ilex.ageing.shifts import cpe_cdf, cpe_survival, cpe_tail_point
 from ilex.playback import TABLE_TOLERANCE, Marginals, netlist_text, solve
 
@@ -185,3 +185,57 @@ def test_netlist_sets_the_defaults():
 def test_netlist_refuses(cell, devices, shifts, message):
     with pytest.raises(FlowError, match=message):
         netlist_text(WRAPPED, cell, shifts, devices)
+
+
+# The mean method between its two held values, and the pick of a held value
+
+def test_between_runs_from_one_vector_to_the_other():
+    between = playback.Between([1.0, 2.0], [3.0, 2.0])
+    assert between.shifts(np.zeros((1, 2)))[0].tolist() == [2.0, 2.0]
+    assert between.shifts(np.array([[-7.0, 7.0]]))[0] == pytest.approx([1.0, 2.0], abs=1e-11)
+    assert between.shifts(np.array([[7.0, 7.0]]))[0] == pytest.approx([3.0, 2.0], abs=1e-11)
+    with pytest.raises(FlowError, match="shapes"):
+        playback.Between([1.0, 2.0], [3.0])
+
+
+def test_between_meets_a_target_that_neither_end_meets():
+    def predict(shifts_mv):
+        return shifts_mv[:, :1]
+    solution = playback.solve(predict, [2.5], playback.Between([0.001, 0.0], [0.003, 0.0]))
+    assert solution.met and 2.25 <= solution.predicted_ps[0] <= 2.75
+
+
+def test_floor_lets_a_near_zero_target_be_met():
+    def predict(shifts_mv):
+        return shifts_mv * 0 + 0.01
+    marginals = playback.Marginals("mean", [1e-3], [1.0])
+    assert not playback.solve(predict, [0.001], marginals).met
+    assert playback.solve(predict, [0.001], marginals, floor_ps=0.0178).met
+    assert not playback.solve(predict, [0.001], marginals, floor_ps=0.0089).met
+    with pytest.raises(FlowError, match="negative"):
+        playback.solve(predict, [0.001], marginals, floor_ps=-1.0)
+
+
+def solution(gap, met, norm=1.0):
+    return playback.Solution(z=np.array([norm]), shifts_v=np.zeros(1), predicted_ps=np.array(gap),
+                             gap_ps=np.array(gap), share=np.abs(np.array(gap)), met=met)
+
+
+def test_choose_takes_a_met_solution_then_the_smaller_gap_in_either_order():
+    allowed = np.array([1.0, 1.0])
+    small, large = solution([0.2, 0.5], False), solution([0.1, 0.9], False)
+    assert playback.choose({"held 0": small, "held 1": large}, allowed)[0] == "held 0"
+    assert playback.choose({"held 0": large, "held 1": small}, allowed)[0] == "held 1"
+    met = solution([0.8, 0.8], True)
+    assert playback.choose({"held 0": small, "held 1": met}, allowed)[0] == "held 1"
+    near, far = solution([0.2, 0.5], True, 1.0), solution([0.2, 0.5], True, 2.0)
+    assert playback.choose({"held 0": far, "held 1": near}, allowed)[0] == "held 1"
+    with pytest.raises(FlowError, match="no held value"):
+        playback.choose({}, allowed)
+
+
+def test_gaps_report_the_entry_furthest_past_its_allowed_gap():
+    keys = [("hold_rise", (0, 0)), ("hold_rise", (1, 1)), ("hold_fall", (2, 2))]
+    found = playback.gaps(solution([0.3, -0.2, 0.1], False), keys, np.array([1.0, 0.1, 1.0]))
+    assert found["hold_rise"] == (pytest.approx(0.2), pytest.approx(0.2), [1, 1])
+    assert found["hold_fall"][2] == [2, 2]
