@@ -19,7 +19,7 @@ KEYS = {
     "montecarlo": {"configuration", "method", "samples", "seed", "entries", "ks_level", "noise_floor_ps"},
     "direct": {"configuration", "tables"},
     "views": {"configurations", "methods", "left_out"},
-    "quantile_rank": {"configuration", "methods", "entry", "draws", "fault"},
+    "quantile_rank": {"configurations", "methods", "entry", "draws", "fault"},
 }
 
 
@@ -151,8 +151,9 @@ def views_settings(path, settings):
 
 def quantile_rank_settings(path, settings):
     where = f"{path} [quantile_rank]"
-    if not isinstance(settings["configuration"], str) or not settings["configuration"]:
-        raise FlowError(f"{where}: configuration must name an ageing configuration file")
+    if (not isinstance(settings["configurations"], list) or not settings["configurations"]
+            or not all(isinstance(item, str) and item for item in settings["configurations"])):
+        raise FlowError(f"{where}: configurations must list ageing configuration files")
     methods = settings["methods"]
     if (not isinstance(methods, list) or not methods or len(set(methods)) != len(methods)
             or not set(methods) <= {"normal", "cpe"}):

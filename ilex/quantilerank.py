@@ -58,7 +58,6 @@ def picks_for(shifts_at_entry, configuration_name, case, method, table, quantile
 def plan(views_record, propagated, unseen, settings, corner, entry):
     """(picks, roles): every run once, and for each view and table the picks at its own tail and the view's
     entry in ps of shift. roles is [(view name, table, tail of the view, view shift, [pick indices])]."""
-    ageing = configuration.load(settings["configuration"])
     column = surrogate.UNSEEN_ENTRIES.index(entry)
     picks, index, roles = [], {}, []
 
@@ -80,16 +79,18 @@ def plan(views_record, propagated, unseen, settings, corner, entry):
         roles.append((views.view_name(corner, configuration_name, method, view), table, views.TAILS[view][table],
                       float(shift), own))
 
-    for method in settings["methods"]:
-        for view in views.VIEWS:
-            name = views.view_name(corner, ageing.name, method, view)
-            if name not in views_record:
-                raise FlowError(f"the views record has no view {name}; the views step comes first")
-            for table, held in views_record[name]["held"].items():
-                table_picks(ageing.name, ageing.quantile, method, view, table, held[entry[0]][entry[1]],
-                            views_record[name]["shift_ps"][table][entry[0]][entry[1]])
+    for path in settings["configurations"]:
+        ageing = configuration.load(path)
+        for method in settings["methods"]:
+            for view in views.VIEWS:
+                name = views.view_name(corner, ageing.name, method, view)
+                if name not in views_record:
+                    raise FlowError(f"the views record has no view {name}; the views step comes first")
+                for table, held in views_record[name]["held"].items():
+                    table_picks(ageing.name, ageing.quantile, method, view, table, held[entry[0]][entry[1]],
+                                views_record[name]["shift_ps"][table][entry[0]][entry[1]])
 
-    # the planted wrong-tail fault's entry, from a view that CI does not write
+    # the planted wrong-tail fault's entry, from a view that need not be written
     fault = settings["fault"]
     other = configuration.load(fault["configuration"])
     shift, held = views.view_shifts(propagated, other.name, fault["method"], fault["view"],
