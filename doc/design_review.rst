@@ -59,7 +59,9 @@ Findings of the architecture review
        with ageing.
      - high
      - Each aged library has a late and an early view, read with ``read_liberty -max`` and ``-min``.
-     - Not built yet. An OpenSTA case with hold slack computed from the early view's entries will cover it.
+     - Built for DFFHQNx1 at tt: ``python -m ilex views`` writes both views of every method (``ilex/views.py``,
+       ``tests/test_views.py``). The OpenSTA case with hold slack computed from the early view's entries comes
+       with the counter, which is not built yet.
    * - bisection-bracket
      - Bisection judged by a measure that fails on half the steps, and a bracket too narrow for neighbouring
        entries that differ by up to 28.9 ps.
@@ -76,8 +78,8 @@ Findings of the architecture review
      - Supply and temperature stay at the corner, devices are screened first, training follows the draws'
        marginals with a tail share, and there are at least three samples per coefficient.
      - Supply and temperature stay at the corner. The training record's designed runs fix each model's curves
-       and products, and its sampled runs follow the draws (``per-entry-models``). The quantile-rank gate is not
-       built yet.
+       and products, and its sampled runs follow the draws (``per-entry-models``). The quantile-rank gates run in
+       CI (``quantile-rank-misses``).
    * - study-cpu-hours
      - With 200 Monte Carlo samples per method everywhere the full study needs about 225 CPU-h.
      - medium
@@ -89,7 +91,9 @@ Findings of the architecture review
        passes a 5 % error in eta half the time.
      - medium
      - Quantile-rank ngspice runs at the draws nearest each view's rank, and the sampler tested with 10^7 draws.
-     - Not built yet. The quantile-rank gate in CI and the sampler tail test will cover it.
+     - ``python -m ilex quantile-rank`` in CI, both gates on every run at (5, 1) (``tests/test_quantilerank.py``),
+       and ``tests/test_shifts.py::test_cpe_tail_matches_exact_distribution`` and
+       ``test_cpe_tail_notices_eta_five_percent_high`` with 10^7 draws.
    * - planted-fault-references
      - A DF swap planted where DF is computed is invisible to a reference that reads the same DF, the eta check
        crashed through the case of ``gated-phase-stimulus``, and the wrong-tail check passed by chance.
@@ -98,8 +102,8 @@ Findings of the architecture review
        wrong-tail check compares each view with its quantile-rank runs at a wide cpe entry.
      - The fault entries ``pfet-sign-flipped``, ``eta-off-by-1000`` and ``df-swapped`` in
        ``signoff/sample-fresh.toml`` must make ``make check-wrapper``, ``make check-charged`` and
-       ``make check-duty`` fail on the patched copy (3 of 3 caught at commit 74da43f). The wrong-tail fault is not
-       built yet.
+       ``make check-duty`` fail on the patched copy (3 of 3 caught at commit 74da43f). The wrong-tail fault
+       ``quantile-wrong-tail`` in ``signoff/sample-aged.toml`` makes ``make check-tail`` fail (``wrong-tail-fault``).
 
 Findings of the surrogate review
 --------------------------------
@@ -125,8 +129,8 @@ surrogate after its first confirmation), whose runs on DFFHQNx1 at tt set the su
      - The shift gate stands on the quantile-rank runs, whose draws set the written values. Monte Carlo reports
        its shift errors per table and entry (RMS, worst, a histogram) and compares the samples' shifts with the
        propagated ones by a two-sample Kolmogorov-Smirnov test.
-     - ``python -m ilex montecarlo`` in CI (the report and histogram). The quantile-rank runs are not built yet
-       and stand in ``signoff/pending`` with the normal and cpe methods.
+     - ``python -m ilex montecarlo`` in CI (the report and histogram), and ``python -m ilex quantile-rank`` in CI,
+       which holds the shift gate on every quantile-rank run (``quantile-rank-misses``).
    * - per-entry-models
      - Sensitivities carried across entries. One-device sensitivities at nine entries, carried to (1, 5) by a
        biquadratic in the index values, missed cell_fall by 0.95 ps RMS.
@@ -174,7 +178,7 @@ surrogate after its first confirmation), whose runs on DFFHQNx1 at tt set the su
      - Both mean vectors are simulated at every entry, the delay tables in CI and every table in the study run,
        and held to the value gate against the surrogate.
      - ``python -m ilex direct``; ``tests/test_training.py::test_montecarlo_and_direct_runs_against_the_stand_in``.
-       The views are not built yet.
+       The views take the worse of the two mean vectors' shifts at each entry (``python -m ilex views``).
    * - pending-kinds
      - A rule that fails CI on any accuracy row also fails on unbuilt rows such as supply and temperature as
        surrogate inputs, so CI would stay red.
@@ -246,7 +250,8 @@ Cases found while building
        each view takes the worse of the two results per entry.
      - Built: ``python -m ilex ageing`` runs the gated phase of gated-idle for both held values and ages the cell for
        each (Ageing a cell, section Aged arcs at the reference entry). ``tests/test_stress.py`` checks one held run.
-       The views that take the worse of the two are not built yet. The run that showed the case is
+       The views take the worse of the two at each entry (``python -m ilex views``, and ``tests/test_views.py``,
+       which picks it in both orders). The run that showed the case is
        ``python tests/cases/held_state_stress.py``.
    * - shift-gate
      - The unseen-point gate of 5 % or 2 ps on the aged value lets through an error as large as the shift that the
@@ -259,7 +264,8 @@ Cases found while building
      - ``ilex/montecarlo.py`` and ``tests/test_montecarlo.py`` (each bound just past, both orders of the worst pick, a
        doubled and a flipped shift). The noise floor is measured by ``python -m ilex noise-floor`` (0.0178 ps for
        delays and slews, 0.0467 ps for setup and hold with the code of commit 6941682). The gate now stands on the
-       quantile-rank runs (``shift-gate-runs``), which are not built yet, and ``ilex/gates.py`` holds both gates.
+       quantile-rank runs (``shift-gate-runs``), which CI runs (``python -m ilex quantile-rank``), and
+       ``ilex/gates.py`` holds both gates.
    * - constraint-search-budget
      - The CI budget left out the setup and hold searches in training and confirmation. At 4 constraint tables
        times 5 entries times 11 steps of 0.37 s, plus 5 delay runs of 3.78 s, one training sample takes about
@@ -303,7 +309,12 @@ Cases found while building
        the same wrong tail, so ngspice agrees and the fault passes (finding 14).
      - medium
      - The draws are picked from the configuration's q and 1 - q by a sort that shares no code with the views.
-     - Not built yet. It stands as ``ilex:fault:quantile-wrong-tail`` in ``signoff/pending``.
+     - ``quantilerank.nearest_ranks`` sorts the propagated shifts itself (``tests/test_quantilerank.py``), and the
+       fault ``quantile-wrong-tail`` of ``signoff/sample-aged.toml`` swaps q and 1 - q where propagation takes its
+       tails. ``make check-tail`` then propagates the fault's configuration afresh and holds the late view's
+       setup_fall of cpe under ten-year-always-on at (5, 1) to its three runs nearest rank q. On a patched copy of
+       commit f1febde it printed three FAIL lines, 21.1 to 21.3 ps against 3 ps, and on a clean tree three PASS
+       lines, 0.18 to 0.40 ps.
    * - capture-history
      - A capture's clock-to-output near the setup boundary depended on the captures before it in the same
        transient. In a scratch run of the probe below on the slot timing of that time (not committed), six
@@ -616,3 +627,63 @@ Cases found while building
        square at those entries, and the row stands in ``signoff/pending``.
      - ``tests/test_training.py::test_a_failed_level_run_is_kept_out_of_the_fit`` and
        ``test_a_failed_run_of_another_kind_fails_the_step``; the record's ``failed_runs``
+   * - quantile-rank-misses
+     - The shift gate on the quantile-rank runs at the draws nearest 1 - q. There a delay or slew shift of
+       DFFHQNx1 at (5, 1) lies within a few tenths of a ps of zero, so its bound is the 0.0178 ps floor, while the
+       surrogate was up to 0.4 ps off, mostly 0.1 to 0.3 ps too high, as the Monte Carlo samples at (5, 1) had
+       shown (cell_fall over-predicted on every sample). The first run with every table written missed on 35 of
+       150 runs in cell_rise, cell_fall, rise_transition, fall_transition and setup_rise.
+     - high
+     - Not fixed in the model. The five tables are left out of every view and stand in ``signoff/pending`` with
+       their largest error, and the gates stay as they are. A surrogate that meets the floor near zero shift needs
+       a finer model than one with the curves of the strongest devices and the products of the strongest pairs,
+       whose worst errors on both mean vectors were 0.11 to 0.44 ps per delay table, at modelled entries too.
+     - ``python -m ilex quantile-rank --config configs/ci.toml`` with the code of commit ff68490 (the misses), and
+       the same step in CI on the written tables; ``[views.left_out]`` of ``configs/ci.toml``
+   * - fault-table-listed
+     - The wrong-tail fault's own runs, setup_fall of cpe under ten-year-always-on at (5, 1), missed the shift gate
+       at 1 - q (0.243 and 0.130 ps against 0.047 ps). The fault had first taken cell_rise, whose runs held both
+       gates, and moved to setup_fall when cell_rise was left out of every gated-idle view.
+     - medium
+     - setup_fall is left out of the ten-year-always-on views, which only the study run writes. The runs of a
+       table that is left out of its configuration's views are still made, and their misses are printed as listed
+       misses that do not fail the step. The fault keeps setup_fall, so the miss stays in CI's output rather than
+       being swapped for a table that passes.
+     - ``python -m ilex quantile-rank`` in CI (its listed misses), with the code of commit 43305a3 for the
+       figures; ``signoff/pending`` row ``ilex:views:DFFHQNx1_ASAP7_75t_R:ten-year-always-on:setup_fall``
+   * - playback-targets
+     - The architecture puts the playback vector's targets on the delay tables alone, but every delay table is
+       left out of the views (``quantile-rank-misses``), which would leave no target. A target of a thousandth of a
+       ps also cannot be met within 10 % by any vector, and it ruled the solve's relative gaps.
+     - medium
+     - The targets are every written table at its modelled entries, and a gap within the noise floor of the
+       table's class counts as met where that is larger than 10 %, as in the shift gate.
+     - ``tests/test_playback.py::test_floor_lets_a_near_zero_target_be_met``; ``python -m ilex playback``
+   * - playback-early-views
+     - No early view's playback vector meets its targets. The view takes hold_rise and hold_fall each at its own
+       0.99865 quantile, and one vector cannot sit there for two tables (20.9 % for normal, 23.8 % for cpe). The
+       mean method's early view takes hold_rise from held 0 and hold_fall from held 1, so neither mean vector comes
+       near both (16.2 ps off with held 0's).
+     - medium
+     - The gap per table is reported and stands in ``signoff/pending``. For the mean method under gated-idle the
+       solve also tries a vector that lies device by device between the two held values' vectors, which brought
+       the worst gap from 16.2 to 3.8 ps. Every view still passed signoff against its playback netlist.
+     - ``python -m ilex playback`` in CI and the study run (``results/playback/tt/``);
+       ``tests/test_playback.py::test_between_meets_a_target_that_neither_end_meets``
+   * - view-without-delays
+     - With every delay table left out, the views' writer built a timing group with no table in it, which is not
+       valid Liberty. A view with every table left out would also have been written as a cell with no timing.
+     - low
+     - A timing group with no table is left out, and a view with no table is not written and has no playback.
+     - ``tests/test_views.py::test_a_left_out_table_is_not_written`` and
+       ``test_a_view_without_delay_tables_has_no_clocked_timing_group``; the ten-year-always-on late views of the
+       study run, which are not written
+   * - propagation-cost
+     - Propagation of 6 draw sets of 10^5 draws took 3.9 min wall and 25.4 CPU-min on this machine's 8 cores,
+       because each entry model built its feature matrix for every batch and the linear algebra ran on every
+       core for small matrices.
+     - low
+     - The entry model sums its terms without building the matrix (the same values to 1e-9 ps), and every step
+       runs its linear algebra on one thread. One batch of 20000 draws went from 6.8 to 1.6 s on one thread, and
+       the whole step takes about 1.5 min.
+     - ``tests/test_surrogate.py`` (the model's predictions); ``python -m ilex propagate``

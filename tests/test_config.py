@@ -26,6 +26,10 @@ def test_study_config_shares_the_record_with_ci():
         assert ci[group] == study[group], group
     assert study["montecarlo"]["entries"] == [[1, 5], [5, 1]] and len(study["direct"]["tables"]) == 8
 
+    # CI writes the views of gated-idle and leaves out the study's tables for them
+    assert ci["views"]["left_out"] == study["views"]["left_out"]
+    assert set(ci["quantile_rank"]["configurations"]) < set(study["quantile_rank"]["configurations"])
+
 
 @pytest.mark.parametrize("share", ["0.999", "0.001"])
 def test_share_just_inside(tmp_path, share):
@@ -73,6 +77,17 @@ def test_share_just_inside(tmp_path, share):
     ("ks_level = 0.01", "ks_level = 1.0", "ks_level must be a level"),
     ("seed = 70", "seed = 70\nlevel = 2", r"\[montecarlo\]: unknown key level"),
     ('[direct]\nconfiguration = "configs/gated-idle.toml"', '[direct]', r"\[direct\]: missing key configuration"),
+    ('methods = ["mean", "normal", "cpe"]', 'methods = ["mean", "mean"]', "methods must list some of"),
+    ('methods = ["mean", "normal", "cpe"]', 'methods = ["nokit"]', "methods must list some of"),
+    ('[views.left_out]\ngated-idle = {', '[views.left_out]\ngated-idle = "cell_rise"\nold = {',
+     "left_out must give, per ageing configuration"),
+    ('methods = ["normal", "cpe"]', 'methods = ["mean"]', "methods must list normal, cpe or both"),
+    ("entry = [5, 1]", "entry = [5]", "entry must be a"),
+    ("draws = 3", "draws = 0", "draws must be a count"),
+    ('view = "late", table = "setup_fall"}', 'view = "middle", table = "setup_fall"}', "its view late or early"),
+    ('view = "late", table = "setup_fall"}', 'view = "late"}', "fault must give configuration"),
+    ('configurations = ["configs/gated-idle.toml"]\nmethods = ["normal"', 'configurations = []\nmethods = ["normal"',
+     r"\[quantile_rank\]: configurations must list"),
 ])
 def test_bad_config(tmp_path, old, new, message):
     assert old in TEXT

@@ -494,3 +494,16 @@ def test_neighbour_rule_needs_modelled_neighbours():
         surrogate.neighbour_matrix(unseen=((0, 3),))
     with pytest.raises(FlowError, match="unknown key"):
         surrogate.rule_matrix({"rule": "neighbours", "indices": [0, 6]})
+
+
+def test_prediction_term_by_term_equals_the_feature_matrix():
+    rng = np.random.default_rng(9)
+    model = EntryModel("cell_rise", (2, 3), ["M0", "M1", "M2", "M3"], [40.0, 30.0, 20.0, 10.0], ["M2", "M0"],
+                       [("M0", "M2"), ("M1", "M3")], ["M2"])
+    shifts = rng.uniform(-5, 40, (60, 4))
+    model.fit(shifts, rng.normal(0, 1, 60))
+    assert model.cubed == ["M2"] and model.curved == ["M0", "M2"]
+    direct = model.features(shifts) @ model.coefficients + model.intercept
+    assert np.allclose(model.predict(shifts), direct, rtol=0, atol=1e-12)
+    with pytest.raises(FlowError, match="shape"):
+        model.predict(shifts[:, :3])

@@ -131,3 +131,8 @@ def test_view_writer_rebuilds_the_fresh_cell():
     library = parse_liberty(fresh)
     text = liberty.text(liberty.library(header, str(library.args[0]), str(library["comment"]).strip("\""), [rebuilt]), "fresh")
     assert text == fresh
+
+
+def test_a_view_without_delay_tables_has_no_clocked_timing_group():
+    text = cell_text({"setup_fall": table_values(1)})
+    assert "rising_edge" not in text and "setup_rising" in text and "rise_constraint" not in text

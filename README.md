@@ -2,7 +2,7 @@
 
 We age the timing of ASAP7 sequential cells with the defect-centric BTI model and write the aged Liberty that sign-off reads. Every cell is taken from the kit's transistor netlist, each transistor gets a threshold-shift source in series with its gate, and the cell is characterised in ngspice, fresh at zero shift and aged with shifts drawn three ways (deterministic mean, Normal with matched moments, compound Poisson-Exponential). Every number in a table comes from our own ngspice runs. The kit's shipped Liberty is read only for its header (units, thresholds, index grids, driver waveform) and as the reference that sign-off compares against.
 
-What is built so far is the fresh DFFHQNx1 at the tt corner, which is the CI sample, its ageing by the mean method at one reference entry under both ageing configurations, and the surrogate of the aged DFFHQNx1 at tt. The surrogate has one model per table and modelled entry, fitted in CI from a committed training record of designed and sampled ngspice runs, and CI confirms it against ngspice by Monte Carlo samples at an unseen entry and by both mean vectors at every delay entry. No aged library is written from it yet, because propagation and the aged views come next. Every part of the project that is not built or not met yet is listed by name in `signoff/pending`.
+What is built so far is the fresh DFFHQNx1 at the tt corner, which is the CI sample, its ageing under both ageing configurations, the surrogate of the aged DFFHQNx1 at tt, and the late and early aged views of that cell under gated-idle for all three methods. The surrogate has one model per table and modelled entry, fitted in CI from a committed training record of designed and sampled ngspice runs, and CI confirms it against ngspice by Monte Carlo samples at an unseen entry, by both mean vectors at every delay entry and by quantile-rank runs at the draws that set the views' values. Five of the eight tables missed the shift gate on those runs and are left out of the views, so the views hold setup_fall (late) and hold_rise and hold_fall (early) for now. Every part of the project that is not built or not met yet is listed by name in `signoff/pending`.
 
 The surrogate predicts each table's shift from the 24 device shifts of DFFHQNx1. At every modelled entry it is scikit-learn's `LinearRegression` (ordinary least squares) on each device's shift, the square and cube of the strongest devices' shifts and the product of the strongest pairs'. We chose plain least squares because the designed runs fix each device's curve and each pair's product almost exactly and the sampled runs then weigh them against draws where every device moves, whereas a penalised fit would shrink the tail of the curves, where the aged views take their values. The delay tables are modelled at every entry but the two unseen ones, and setup and hold at a 5 by 5 subset joined by a bicubic spline, each rule chosen on measured check draws. [Aged runs and the surrogate](doc/surrogate.rst) gives the design, the record and the figures.
 
@@ -12,10 +12,10 @@ Two commands do all set-up on a fresh machine, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make sample` | makes the venv in `.venv` and runs the main job on its default configuration (`configs/ci.toml`): the fresh DFFHQNx1 at tt, written to `build/fresh/tt/`, its mean-method ageing at one reference entry (`build/ageing/tt/`), the surrogate fitted from the committed training record (`build/surrogate/tt/`), a recheck of some of the record's runs, Monte Carlo at (5, 1) (`build/montecarlo/tt/`) and the mean vectors at every delay entry (`build/direct/tt/`) |
+| `make sample` | makes the venv in `.venv` and runs the main job on its default configuration (`configs/ci.toml`): the fresh DFFHQNx1 at tt, written to `build/fresh/tt/`, its ageing (`build/ageing/tt/`), the surrogate fitted from the committed training record (`build/surrogate/tt/`), a recheck of some of the record's runs, propagation (`build/propagate/tt/`), the late and early views of gated-idle for every method (`build/views/`), their playback netlists (`build/playback/`), the quantile-rank runs (`build/quantile-rank/tt/`), Monte Carlo at (5, 1) (`build/montecarlo/tt/`), the mean vectors at every delay entry (`build/direct/tt/`) and the short report (`build/report/tt/`) |
 | `make test` | makes the venv and runs the tests (`pytest`) |
 
-`make signoff` runs `signoff run signoff/sample-fresh.toml` on the sample. `make check-wrapper`, `make check-charged` and `make check-duty` run our own checks of the wrapper and of the ageing path. `make study` runs the study on `configs/study.toml`: it makes the training record again, which it writes under `tests/cases/`, and confirms the surrogate at both unseen entries and on every table. CI (`.ci/run`) runs the tests, checks the rows of `signoff/pending`, builds the sample from scratch and signs it off.
+`make signoff` runs `signoff run` on `signoff/sample-fresh.toml` and `signoff/sample-aged.toml`. `make check-wrapper`, `make check-charged`, `make check-duty` and `make check-tail` run our own checks of the wrapper, the ageing path and the views' quantiles. `make study` runs the study on `configs/study.toml`: it makes the training record again, which it writes under `tests/cases/`, writes the views of both ageing configurations, and confirms the surrogate at both unseen entries and on every table. CI (`.ci/run`) runs the tests, checks the rows of `signoff/pending`, builds the sample from scratch and signs off its fresh library and its aged views.
 
 The project needs these tools on the machine. They are not installed by the project.
 
@@ -48,17 +48,24 @@ The flow runs as steps under `.venv/bin/python -m ilex STEP --config configs/NAM
 | noise-floor | `ilex/ageing/noisefloor.py` | the noise floor of the shift gate, `results/noise-floor/CELL-CORNER.txt` (not part of CI or the study run) |
 | montecarlo | `ilex/montecarlo.py`, `ilex/gates.py` | Monte Carlo runs at the configured unseen entries against the surrogate, with the value gate on every value, the shift error per table and entry, a histogram and a Kolmogorov-Smirnov p-value; `build/montecarlo/CORNER/CELL.json`, `.txt` and `.png`; exits 1 on a miss |
 | direct | `ilex/ageing/direct.py` | both mean vectors of gated-idle at every entry of the configured tables against the surrogate, with the value gate, `build/direct/CORNER/CELL.json` and `.txt`; exits 1 on a miss |
+| propagate | `ilex/propagate.py` | the surrogate over the 10^5 draws of each method and held value, each entry's shift at q and at 1 - q and the mean vectors' shifts in `build/propagate/CORNER/CELL.json`, and every draw's shift at the unseen entries in `CELL-unseen.npz` |
+| views | `ilex/views.py`, with `ilex/liberty.py` | the late and early view of every configured method as Liberty, `build/views/CORNER-CONFIGURATION-METHOD-VIEW/CELL.lib`, and the shift and held value of each entry in `build/views/CORNER/CELL.json` |
+| playback | `ilex/playback.py` | one shift vector per view by a minimum-norm solve, the playback netlist `build/playback/NAME/CELL.sp`, and each view's gap per table in `build/playback/CORNER/CELL.json` and `.txt` |
+| quantile-rank | `ilex/quantilerank.py`, `ilex/gates.py` | the draws nearest q and 1 - q at (5, 1) for every written table and view, against the view's entry and the surrogate, `build/quantile-rank/CORNER/CELL.json` and `.txt`; exits 1 on a miss of a written table |
+| check-tail | `ilex/quantilerank.py` | the planted wrong-tail fault's check: the fault's view entry propagated afresh against its quantile-rank runs, printed |
+| report | `ilex/report.py` | the shifts at the unseen entries per method, their histograms with the Monte Carlo samples, and every ageing parameter as an assumption, `build/report/CORNER/CELL.md` and `CELL-shifts.png` |
 | pending | `ilex/pending.py` | checks that every row of `signoff/pending` is of a known kind and that none says a check is not run in CI |
 
 The command line is `ilex/__main__.py`, which checks corners and cells before any step runs. Every step stands on the same few modules: `ilex/config.py` (flow configurations), `ilex/cells.py` (our description of each cell), `ilex/kit.py` (the kit's netlist, Liberty header and LEF), `ilex/wrap.py` (the threshold-shift wrapper), `ilex/spice.py` (deck rendering, ngspice runs and the pool), `ilex/liberty.py` (writing Liberty), `ilex/inputs.py` (checks of the numbers and arrays a function is given) and `ilex/outputs.py` (result files put in place together). None of them imports a step, and the ageing steps import nothing of the fresh step.
 
-How the steps work is written up in three documents:
+How the steps work is written up in four documents:
 
 | Document | Contents |
 |---|---|
 | [Characterising a cell](doc/characterisation.rst) | the kit's netlist and the wrapper, the decks and their measures, the maximum step, the setup and hold search, and the cost of the fresh cell |
 | [Ageing a cell](doc/ageing.rst) | the ageing configurations, the stress run and the occupancy calculation, the mean method's aged arcs at the reference entry for both configurations, the shift draws and the checks of the ageing path |
 | [Aged runs and the surrogate](doc/surrogate.rst) | aged runs and their search, the training record, the joining rules, the model, its confirmation and the first surrogate |
+| [Aged views and their sign-off](doc/views.rst) | propagation, the late and early views, the quantile-rank runs and the tables they left out, the wrong-tail fault, the playback netlists, the aged sign-off and the report |
 
 ## Results
 
@@ -80,6 +87,11 @@ How the steps work is written up in three documents:
 | joining rules on the training record's check draws, worst error at the entries they do not model | delays: every seen entry with the neighbour rule 0.037 ps (bound 0.1 ps), the centre cross 0.750 ps; setup and hold: 5 by 5 spline over index values 0.649 ps (RMS 0.030 to 0.240 ps) | `python -m ilex training` with the code of commit 8cd7c88, `results/surrogate/tt/DFFHQNx1_ASAP7_75t_R-rules.txt` |
 | shift RMS of the surrogate at the unseen entries, 50 cpe samples of gated-idle (expected at most 0.2 ps) | delays and slews 0.069 to 0.152 ps at (1, 5) and 0.084 to 0.303 ps at (5, 1); setup and hold 0.121 to 0.253 ps and 0.061 to 0.564 ps; over 0.2 ps: cell_fall at (5, 1), setup_rise at (1, 5), hold_fall at (5, 1) | `python -m ilex montecarlo --config configs/study.toml` with the code of commit 979be3f, `results/montecarlo/tt/` |
 | value gate on every Monte Carlo value and on both mean vectors at all 49 entries of every table | no value past its bound; worst 0.858 ps of 4.904 ps (cell_fall) and 1.385 ps of 3 ps (hold_fall) | same run, and `python -m ilex direct --config configs/study.toml`, `results/direct/tt/` |
+| quantile-rank runs at (5, 1), every table written (both gates) | value gate held on all 150 runs (worst 0.953 ps against 5.077 ps); shift gate missed on 35, in cell_rise, cell_fall, rise_transition, fall_transition and setup_rise, which are left out of the views | `python -m ilex quantile-rank` with the code of commit ff68490 |
+| quantile-rank runs at (5, 1) on the written tables, gated-idle and ten-year-always-on | 66 runs, none past a gate; tightest shift gate hold_rise 0.082 ps against 0.084 ps (ten-year-always-on) and hold_fall 0.505 ps against 0.521 ps (gated-idle); the wrong-tail fault's setup_fall of ten-year-always-on, left out of its views, 2 listed misses (0.243 ps against 0.047 ps) | `python -m ilex quantile-rank --config configs/study.toml` with the code of commit dc3bbaa, `results/quantile-rank/tt/` |
+| playback vectors, surrogate shift of each written table at its modelled entries against the view's (within 10 % or the noise floor) | late views met; early views 20.9 % (normal), 23.8 % (cpe) and 3.829 ps at a 0.874 ps shift (mean, between its two held values) | `python -m ilex playback --config configs/study.toml`, same code, `results/playback/tt/` |
+| hand check of a view entry: one cpe device (eta 2 mV, N_T 4), the propagated quantile against the exact distribution function (limit 2 %) | late entry within 2 % at two entries, early entry 0 as the atom at zero requires | `tests/test_propagate.py::test_one_device_cpe_view_entry_against_the_exact_distribution` |
+| wrong-tail check on a patched copy (late setup_fall of cpe under ten-year-always-on at (5, 1), limit 3 ps) | FAIL at 21.153, 21.126 and 21.347 ps; clean tree PASS at 0.210, 0.183 and 0.404 ps | `python -m ilex check-tail` on the tree of commit f1febde, patched and clean |
 | record runs simulated again (limit the noise floor of the class) | 16 values of 4 runs, each within 0.0000 ps | `python -m ilex recheck --config configs/study.toml`, same code |
 | CPU seconds of one delay run at a fifth of the configured step, ours (getrusage) against the analysis time ngspice prints (limit 0.9 to 1.25 times). ngspice 45 as installed times its analysis on the clock, so this holds while the run has a core to itself | 0.998, 0.997 and 0.999 times in three runs of the test's deck (6.8 to 8.7 s each) on an otherwise idle machine | the test's deck run three times at commit fa687bd; the test itself passed in `bash .ci/run` on clean clones of fa687bd and 5bb4a7e |
 
@@ -115,6 +127,8 @@ The fresh cell was brought within the architecture's budget of 20 CPU-min by thr
 
 ## Sign-off and open items
 
-`signoff/sample-fresh.toml` judges the sample against the kit's own netlist: OpenSTA and Yosys read the Liberty, logic and arcs are simulated again, the kit median is at most 25 %, the committed `results/fresh/tt/DFFHQNx1_ASAP7_75t_R.lib` equals the rebuilt one, and three planted faults in `tests/faults/` must each make our own check fail on an arc value: the pFET shift sign flipped (`make check-wrapper`), eta 1000 times too small (`make check-charged`) and DF swapped with 1 - DF (`make check-duty`). `signoff/pending` lists every cell, arc, corner, method and fault that is not built yet (a reason starting `not built yet:`) and every miss of a written model with its measured figure (`miss:`), and CI prints it. A row that says a written model's check is not run in CI fails CI (`python -m ilex pending`). The surrogate's accuracy checks (the record's digest and designed ranges, the recheck of its runs, Monte Carlo at (5, 1) and the mean vectors at every delay entry) all run in CI and fail it when missed. Only SIGNOFF PASS from `signoff run` is signed off.
+`signoff/sample-fresh.toml` judges the sample against the kit's own netlist: OpenSTA and Yosys read the Liberty, logic and arcs are simulated again, the kit median is at most 25 %, the committed `results/fresh/tt/DFFHQNx1_ASAP7_75t_R.lib` equals the rebuilt one, and three planted faults in `tests/faults/` must each make our own check fail on an arc value: the pFET shift sign flipped (`make check-wrapper`), eta 1000 times too small (`make check-charged`) and DF swapped with 1 - DF (`make check-duty`). `signoff/pending` lists every cell, arc, corner, method and fault that is not built yet (a reason starting `not built yet:`) and every miss of a written model with its measured figure (`miss:`), and CI prints it. A row that says a written model's check is not run in CI fails CI (`python -m ilex pending`). The surrogate's accuracy checks (the record's digest and designed ranges, the recheck of its runs, Monte Carlo at (5, 1), the mean vectors at every delay entry and both gates on the quantile-rank runs of every written table) all run in CI and fail it when missed.
+
+`signoff/sample-aged.toml` judges the aged views of gated-idle, a corner per method and view, each marked `unlike_kit` with its configuration, method, view and quantile, against its playback netlist. The committed `results/views/` libraries must equal the rebuilt ones, and the fourth planted fault, the quantile taken from the wrong tail, must make `make check-tail` fail. Only SIGNOFF PASS from `signoff run` is signed off.
 
 Every failing case found in the design, with what was done about it and the test or run that covers it, is kept in the [Design review](doc/design_review.rst). Its rows are cited by name, for example `capture-history` or `duty-abstraction`.
