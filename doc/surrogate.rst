@@ -134,7 +134,8 @@ aged value  5 % of the simulated value or 2 ps, whichever is larger; 3 ps for se
 shift       10 % of the simulated shift or the noise floor of the class of table, whichever is larger
 ==========  =========================================================================================
 
-The shift gate belongs to the quantile-rank runs, which are not built yet (design review ``shift-gate-runs``). Its noise
+The shift gate belongs to the quantile-rank runs (design review ``shift-gate-runs``), which Aged views and their
+sign-off describes with the five tables that missed it. Its noise
 floor is the largest change of a shift at the corners, mid-edges and centre of the grid and at both unseen entries
 when the maximum step is halved, and for setup and hold also when both crossings come from 0.01 ps searches. It is
 0.0178 ps for delays and slews and 0.0467 ps for setup and hold (``python -m ilex noise-floor`` with the code of commit

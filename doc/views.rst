@@ -18,9 +18,9 @@ configuration (0.99865 in both) and at 1 - q, with numpy's linear quantile over 
 vector per held value and so one shift per entry. The step also keeps every draw's shift at the two unseen entries,
 which the quantile-rank runs and the report read.
 
-The propagated quantile is checked by hand on a one-device case in ``tests/test_propagate.py``. A table whose shift
-is a fixed multiple of one cpe device's shift (eta 2 mV, N_T 4) must take, at q, that multiple of the device's
-quantile from the exact distribution function of the thesis's Equation 3.17, within 2 %. The early view must take 0,
+The propagated quantile is compared with the exact distribution on a one-device case in ``tests/test_propagate.py``.
+A table whose shift is a fixed multiple of one cpe device's shift (eta 2 mV, N_T 4) must take, at q, that multiple of
+the device's quantile from the exact distribution function of the thesis's Equation 3.17, within 2 %. The early view must take 0,
 because the atom at zero shift, exp(-4) = 0.018, lies above 1 - q. A view from the wrong tail would give 0 in the
 late view, and twice the shift would be 100 % off.
 

@@ -45,22 +45,6 @@ SLSQP_ITERATIONS = 200
 
 # Per-device marginals
 
-def _held(eta_v, n_t):
-    eta = finite_array("eta_v", eta_v)
-    n_t = finite_array("n_t", n_t)
-    for name, values in (("eta_v", eta), ("n_t", n_t)):
-        if values.ndim != 1 or not len(values):
-            raise FlowError(f"{name} has shape {values.shape}, not (devices,) with at least one device")
-    if eta.shape != n_t.shape:
-        raise FlowError(f"eta_v has {len(eta)} devices but n_t has {len(n_t)}")
-    bad = np.flatnonzero(~(eta > 0))
-    if len(bad):
-        raise FlowError(f"eta_v[{bad[0]}] is {float(eta[bad[0]])!r} V, but a mean impact must be positive")
-    bad = np.flatnonzero(n_t < 0)
-    if len(bad):
-        raise FlowError(f"n_t[{bad[0]}] is {float(n_t[bad[0]])!r}, but a mean number of defects cannot be negative")
-    return eta, n_t
-
 
 def _inverse_table(eta, n_t, points):
     """(z, x) of one device's cpe shift, z rising, or None when the atom at zero holds all of [-Z_LIMIT, Z_LIMIT].
@@ -87,6 +71,14 @@ def _inverse_table(eta, n_t, points):
     return z, x
 
 
+def rows_of(z, devices):
+    """z as a (rows, devices) array clipped to [-Z_LIMIT, Z_LIMIT]."""
+    z = finite_array("z", z)
+    if z.ndim != 2 or z.shape[1] != devices:
+        raise FlowError(f"z has shape {z.shape}, not (rows, {devices})")
+    return np.clip(z, -Z_LIMIT, Z_LIMIT)
+
+
 class Marginals:
     """The shift of every device as a function of its own standard-normal z, for one method and one held value.
 
@@ -99,7 +91,7 @@ class Marginals:
         if not isinstance(method, str) or method not in METHODS:
             raise FlowError(f"method {method!r} is not one of {', '.join(METHODS)}")
         self.method = method
-        self.eta_v, self.n_t = _held(eta_v, n_t)
+        self.eta_v, self.n_t = shifts.check_devices(eta_v, n_t)
         self.devices = len(self.eta_v)
 
         # z at and below which a device's shift is 0: -inf without an atom in range, inf when it covers the range
@@ -117,10 +109,7 @@ class Marginals:
                     self.atom_z[device] = table[0][0]
 
     def _rows(self, z):
-        z = finite_array("z", z)
-        if z.ndim != 2 or z.shape[1] != self.devices:
-            raise FlowError(f"z has shape {z.shape}, not (rows, {self.devices})")
-        return np.clip(z, -Z_LIMIT, Z_LIMIT)
+        return rows_of(z, self.devices)
 
     def shifts(self, z):
         """(rows, devices) shifts in V for z of shape (rows, devices), z clipped to [-Z_LIMIT, Z_LIMIT]."""
@@ -184,10 +173,7 @@ class Between:
         self.devices = len(self.low)
 
     def _rows(self, z):
-        z = finite_array("z", z)
-        if z.ndim != 2 or z.shape[1] != self.devices:
-            raise FlowError(f"z has shape {z.shape}, not (rows, {self.devices})")
-        return np.clip(z, -Z_LIMIT, Z_LIMIT)
+        return rows_of(z, self.devices)
 
     def shifts(self, z):
         return self.low + special.ndtr(self._rows(z)) * (self.high - self.low)

@@ -3,7 +3,6 @@ the Monte Carlo samples, and every assumption of the ageing configurations."""
 
 import io
 import json
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -72,12 +71,7 @@ def _table(header, rows):
 
 
 def _assumptions_of(path):
-    if not path.is_file():
-        raise FlowError(f"ageing configuration not found: {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise FlowError(f"{path}: {error}") from None
+    data = configuration.read(path)
     where = str(path)
     _exact(data, TOP_KEYS, where)
     name = _value(data["name"], f"{where} name")

@@ -156,15 +156,21 @@ def _phase(table, where):
                  _share(table, "data_activity", where), table["enable"])
 
 
-def load(path):
-    """An ageing configuration, every key checked. Raises FlowError naming the key that is wrong."""
+def read(path):
+    """The parsed TOML of an ageing configuration, keys not yet checked."""
     path = Path(path)
     if not path.is_file():
         raise FlowError(f"ageing configuration not found: {path}")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise FlowError(f"{path}: {error}") from None
+
+
+def load(path):
+    """An ageing configuration, every key checked. Raises FlowError naming the key that is wrong."""
+    path = Path(path)
+    data = read(path)
     where = str(path)
     _keys(data, KEYS[""], where)
     if not isinstance(data["name"], str) or data["name"] != path.stem:

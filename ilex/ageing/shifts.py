@@ -22,7 +22,8 @@ TAIL_SMALLEST = 1e-12
 TINY = float(np.finfo(float).tiny)
 
 
-def _devices(eta, n_t):
+def check_devices(eta, n_t):
+    """(eta, n_t) as float arrays of one device each, or FlowError naming the first bad value."""
     eta = finite_array("eta", eta)
     n_t = finite_array("n_t", n_t)
     for name, values in (("eta", eta), ("n_t", n_t)):
@@ -55,7 +56,7 @@ def draws(method, eta, n_t, count, seed, batch=None):
     """
     if not isinstance(method, str) or method not in METHODS:
         raise FlowError(f"method {method!r} is not one of {', '.join(METHODS)}")
-    eta, n_t = _devices(eta, n_t)
+    eta, n_t = check_devices(eta, n_t)
     count = whole("count", count, 1)
     seed = whole("seed", seed, 0)
     devices = len(eta)
