@@ -667,7 +667,8 @@ Cases found while building
      - medium
      - The gap per table is reported and stands in ``signoff/pending``. For the mean method under gated-idle the
        solve also tries a vector that lies device by device between the two held values' vectors, which brought
-       the worst gap from 16.2 to 3.8 ps. Every view still passed signoff against its playback netlist.
+       the worst gap from 16.2 to 3.8 ps. Every view still passed signoff against its playback netlist (CI on a
+       clean clone of commit 88000e1).
      - ``python -m ilex playback`` in CI and the study run (``results/playback/tt/``);
        ``tests/test_playback.py::test_between_meets_a_target_that_neither_end_meets``
    * - view-without-delays

@@ -97,7 +97,8 @@ fall_transition    14 of 24              0.273 ps against 0.018 ps (cpe, held 1,
 setup_rise         2 of 12               0.149 ps against 0.093 ps (normal, held 1, at 1 - q)
 =================  ====================  ==============================================================================
 
-With them left out, CI makes 42 runs in 3.3 CPU-min, and no written table misses. In the study run, which also
+With them left out, CI makes 42 runs, in 3.6 CPU-min on a clean clone of commit 88000e1, and no written table
+misses. In the study run, which also
 checks the ten-year-always-on views, 66 runs took 5.0 CPU-min, and the tightest figures were hold_rise of
 ten-year-always-on (0.082 ps against 0.084 ps) and hold_fall of gated-idle (0.505 ps against 0.521 ps).
 
@@ -157,8 +158,9 @@ Sign-off
 
 ``signoff/sample-aged.toml`` has a corner per method and view of gated-idle at tt, each with ``unlike_kit`` naming the
 configuration, method, view and quantile, and its library is simulated against its playback netlist
-(``netlist = "build/playback/{corner}/{cell}.sp"``, included as it is). A first run on all six corners passed every
-check (liberty, logic and arcs) and noted the arcs that the views leave out. The committed views under
+(``netlist = "build/playback/{corner}/{cell}.sp"``, included as it is). In CI on a clean clone of commit 88000e1 it
+passed every check on all six corners (rebuilt, liberty, logic, arcs and the fault), noting the arcs that the views
+leave out. The committed views under
 ``results/views/`` are held to the rebuilt ones by ``[[rebuilt]]``, and the wrong-tail fault must make
 ``make check-tail`` fail.
 

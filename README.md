@@ -109,19 +109,22 @@ Measured on this machine (8 cores). Every budget is a count of runs times a meas
 | constraint transient (one round of an entry's searches) | 265 | 3.25 s each | same run |
 | constraint entry (four tables and two relaxed captures, about 24 captures) | 49 | 17.6 s each, 861 s in all | same run |
 | fresh DFFHQNx1 at tt, all tables | 49 + 6 runs and 49 entries | 16.3 CPU-min against the architecture's 20, in 174 s wall | same run |
-| tests (`make test`) | 916 tests | 364 s wall | `bash .ci/run` on a clean clone of commit c5a73c9 (843 tests and 331 s at ae7831c) |
+| tests (`make test`) | 986 tests | 422 s wall | `bash .ci/run` on a clean clone of commit 88000e1 (916 tests and 364 s at c5a73c9) |
 | ageing step, both configurations: 5 stress runs, a fresh and 3 aged reference entries | 43 ngspice runs | 1.99 CPU-min | `python -m ilex ageing` at commit b93437e |
 | step study (not in CI) | 87 candidate runs and 12 reference searches | 37 CPU-min | `python -m ilex step-study` at commit 7490756 |
 | training record (study run only) | 4499 runs, of which 20 level runs failed: 376 check runs at 47 entries, 72 zero, 1544 one-device, 1172 level, 1097 pair and 238 sampled runs | 548 CPU-min against the architecture's 300: check draws 68.6 (57.3 of it setup and hold from fresh starts, 36.6 s an entry), delay designed and sampled runs 112.9 (2.0 to 2.5 s a run), setup and hold designed and sampled runs 363.1 (17.4 to 25.0 s an entry), the failed runs 3.3 | `python -m ilex training` with the code of commits 786a554 to 8cd7c88, the record's `ngspice` figures |
 | noise floor (not in CI) | 44 aged runs at both steps and 22 pairs of 0.01 ps searches | 43.5 CPU-min | `python -m ilex noise-floor` with the code of commit 6941682 |
 | duty check, both test workloads (`make check-duty`) | 2 stress runs and 8 delay runs | 56.7 CPU-s. CI runs it once patched, for the DF-swap fault, and the asymmetric workload alone in `tests/test_checks.py` | `python -m ilex check-duty` at commit fa687bd, with the ledger |
 | Monte Carlo in CI | 50 cpe samples of gated-idle at (5, 1), each a delay run and a setup and hold search | 16.1 CPU-min against the architecture's 25, 2.16 transients per entry | `bash .ci/run` on a clean clone of commit c5a73c9 |
-| mean vectors in CI | both vectors of gated-idle at the 49 delay entries, 98 runs | 3.7 CPU-min against 4 | same run |
+| mean vectors in CI | both vectors of gated-idle at the 49 delay entries, 98 runs | 3.7 CPU-min against 4 | same run (3.6 CPU-min at 88000e1) |
+| quantile-rank runs in CI | 42 runs at (5, 1): the written setup_fall, hold_rise and hold_fall of normal and cpe under gated-idle, and the wrong-tail fault's setup_fall of cpe under ten-year-always-on, each a search of one table | 3.6 CPU-min against the architecture's 16 | `bash .ci/run` on a clean clone of commit 88000e1 |
+| quantile-rank runs, every table written | 150 runs, of which 102 delay runs | 7.3 CPU-min | `python -m ilex quantile-rank` with the code of commit ff68490 |
+| propagation, playback and the wrong-tail check (no ngspice, one core each) | 6 draw sets of 10^5 draws; 6 views, each solved for both held values; 2 sets of the fault's configuration | about 90 s, 45 s and 30 s wall, 693 MB at most | `python -m ilex propagate` with the code of commit ff68490, `playback` and `check-tail` with that of f1febde |
 | record recheck in CI | 2 delay runs and 2 setup and hold runs of the record | within the CI total; not counted apart | same run |
 | Monte Carlo and mean vectors in the study run | 50 samples at both unseen entries; both vectors at every entry of every table, 196 runs | 30.1 and 28.7 CPU-min | `python -m ilex montecarlo` and `direct --config configs/study.toml` with the code of commit 979be3f |
-| CI on a clean clone, with an empty HOME | venv, 916 tests, the pending rows, sample with its ageing step, the fit, the recheck, Monte Carlo at (5, 1) and the mean vectors at every delay entry, signoff with three faults; 729 ngspice runs | 50.5 CPU-min, 1337 s wall (32.0 CPU-min and 1161 s at ae7831c, before the surrogate's checks were in CI) | `bash .ci/run` on a clean clone of commit c5a73c9 |
+| CI on a clean clone, with an empty HOME | venv, 986 tests, the pending rows, sample with its ageing step, the fit, the recheck, propagation, the views and their playback, the quantile-rank runs, Monte Carlo at (5, 1), the mean vectors at every delay entry and the report, signoff of the fresh library with three faults and of the six aged views with one; 813 ngspice runs | 54.0 CPU-min, 1678 s wall (50.5 CPU-min and 1337 s at c5a73c9, before the views) | `bash .ci/run` on a clean clone of commit 88000e1 |
 
-CI has not been run on a 2-core machine. Its 50.5 CPU-min of ngspice would take about 25 min of two cores, inside CI's limit of 60 min and the architecture's 90 CPU-min of ngspice work for CI, with the quantile-rank runs (16 CPU-min in the architecture's table) still to come. The training record is made by the study run only and costs 548 CPU-min, over its row of 300 (it stands in `signoff/pending`).
+CI has not been run on a 2-core machine. Its 54.0 CPU-min of ngspice, within the architecture's 90 CPU-min of ngspice work for CI, would take about 27 min of two cores. On this machine the rest of the 1678 s was mostly the tests (422 s), the two sign-off runs with their four faults and the steps that run no ngspice, and how long these take on two cores was not measured. The training record is made by the study run only and costs 548 CPU-min, over its row of 300 (it stands in `signoff/pending`).
 
 The fresh cell was brought within the architecture's budget of 20 CPU-min by three changes, which [Characterising a cell](doc/characterisation.rst) describes under Cost of the fresh cell.
 
