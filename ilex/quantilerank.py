@@ -132,14 +132,10 @@ def run(config, corner, cell_name):
         raise FlowError(f"quantile-rank runs: {len(errors)} of {len(jobs)} failed; " + "; ".join(errors[:5]))
     simulated = [value["values"][entry][pick.table] / PS for pick, (value, _, _) in zip(picks, found)]
 
-    # A table left out of its configuration's views has no written value to guard, so its misses are listed with
-    # their error and stand in signoff/pending, and only the written tables' misses fail the step.
     left_out = {(name, table) for name, tables in config["views"]["left_out"].items() for table in tables}
     comparisons = judged(picks, simulated, roles, setting.fresh_ps, entry)
-    failing = [(gate, item) for gate, number, item in comparisons if not item.passed(gate, floors)]
-    listed = [(gate, item) for gate, number, item in comparisons if not item.passed(gate, floors)
-              and (picks[number].configuration, picks[number].table) in left_out]
-    missed = [item for gate, item in failing if (gate, item) not in listed]
+    failing, listed = misses(comparisons, picks, left_out, floors)
+    missed = [item for _, item in failing]
     spread = fault_spread(settings, picks, simulated, floors, setting.fresh_ps, entry)
 
     record = {
@@ -156,7 +152,7 @@ def run(config, corner, cell_name):
                          for table, item in worst([item for kind, number, item in comparisons if kind == gate
                                                    and (picks[number].configuration, picks[number].table)
                                                    not in left_out], gate, floors).items()} for gate in GATES},
-        "misses": [dataclasses.asdict(item) | {"gate": gate} for gate, item in failing if (gate, item) not in listed],
+        "misses": [dataclasses.asdict(item) | {"gate": gate} for gate, item in failing],
         "listed": [dataclasses.asdict(item) | {"gate": gate, "error_ps": item.error(gate),
                                                "bound_ps": item.bound(gate, floors)}
                    for gate, item in listed],
@@ -189,6 +185,18 @@ def judged(picks, simulated, roles, fresh_ps, entry):
             found.append(("value", number, Comparison(label(pick), entry, pick.table, fresh, value,
                                                       fresh + pick.predicted_ps)))
     return found
+
+
+def misses(comparisons, picks, left_out, floors):
+    """([(gate, comparison)] past a gate on a written table, the same on a table left out of its configuration's
+    views). A left-out table has no written value to guard, so its misses are listed with their error and stand
+    in signoff/pending, and only the written tables' misses fail the step."""
+    failing, listed = [], []
+    for gate, number, item in comparisons:
+        if not item.passed(gate, floors):
+            pick = picks[number]
+            (listed if (pick.configuration, pick.table) in left_out else failing).append((gate, item))
+    return failing, listed
 
 
 def label(pick):

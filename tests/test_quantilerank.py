@@ -52,3 +52,22 @@ def test_wrong_tail_view_misses_where_the_spread_is_wide():
     right = Comparison("late", (5, 1), "setup_fall", 20.0, 40.3, 40.0)
     wrong = Comparison("late", (5, 1), "setup_fall", 20.0, 40.3, 19.5)
     assert right.passed("value", FLOORS) and not wrong.passed("value", FLOORS)
+
+
+def test_misses_of_a_left_out_table_are_listed_and_of_a_written_one_fail():
+    picks = [quantilerank.Pick("gated-idle", "held 0", "cpe", "hold_rise", "upper", 1, 2.0),
+             quantilerank.Pick("ten-year-always-on", "enabled", "cpe", "setup_fall", "lower", 2, -0.58)]
+    fresh = {"hold_rise": np.full((7, 7), 10.0), "setup_fall": np.full((7, 7), 25.0)}
+    comparisons = quantilerank.judged(picks, [12.3, 24.66], [], fresh, (5, 1))
+    failing, listed = quantilerank.misses(comparisons, picks, {("ten-year-always-on", "setup_fall")}, FLOORS)
+    assert [(gate, item.table) for gate, item in failing] == [("shift", "hold_rise")]
+    assert [(gate, item.table) for gate, item in listed] == [("shift", "setup_fall")]
+    failing, listed = quantilerank.misses(comparisons, picks, set(), FLOORS)
+    assert len(failing) == 2 and not listed
+
+    # the shift gate's floor, just inside and just past
+    small = [quantilerank.Pick("gated-idle", "held 0", "cpe", "hold_rise", "lower", 3, 0.1)]
+    inside = quantilerank.judged(small, [10.1 - 0.0466], [], fresh, (5, 1))
+    assert quantilerank.misses(inside, small, set(), FLOORS) == ([], [])
+    past = quantilerank.judged(small, [10.1 - 0.0468], [], fresh, (5, 1))
+    assert [gate for gate, _ in quantilerank.misses(past, small, set(), FLOORS)[0]] == ["shift"]
