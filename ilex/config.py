@@ -132,15 +132,19 @@ def surrogate_settings(path, settings):
                             f"{kind}_rule among them")
 
 
-def views_settings(path, settings):
-    where = f"{path} [views]"
+def _files_and_methods(settings, where, methods, words):
     if (not isinstance(settings["configurations"], list) or not settings["configurations"]
             or not all(isinstance(item, str) and item for item in settings["configurations"])):
         raise FlowError(f"{where}: configurations must list ageing configuration files")
-    methods = settings["methods"]
-    if (not isinstance(methods, list) or not methods or len(set(methods)) != len(methods)
-            or not set(methods) <= {"mean", "normal", "cpe"}):
-        raise FlowError(f"{where}: methods must list some of mean, normal and cpe, each once")
+    found = settings["methods"]
+    if (not isinstance(found, list) or not found or len(set(found)) != len(found)
+            or not set(found) <= set(methods)):
+        raise FlowError(f"{where}: methods must list {words}, each once")
+
+
+def views_settings(path, settings):
+    where = f"{path} [views]"
+    _files_and_methods(settings, where, ("mean", "normal", "cpe"), "some of mean, normal and cpe")
     left_out = settings["left_out"]
     if not isinstance(left_out, dict) or not all(
             isinstance(tables, dict) and all(isinstance(reason, str) and reason for reason in tables.values())
@@ -151,13 +155,7 @@ def views_settings(path, settings):
 
 def quantile_rank_settings(path, settings):
     where = f"{path} [quantile_rank]"
-    if (not isinstance(settings["configurations"], list) or not settings["configurations"]
-            or not all(isinstance(item, str) and item for item in settings["configurations"])):
-        raise FlowError(f"{where}: configurations must list ageing configuration files")
-    methods = settings["methods"]
-    if (not isinstance(methods, list) or not methods or len(set(methods)) != len(methods)
-            or not set(methods) <= {"normal", "cpe"}):
-        raise FlowError(f"{where}: methods must list normal, cpe or both, each once")
+    _files_and_methods(settings, where, ("normal", "cpe"), "normal, cpe or both")
     entry = settings["entry"]
     if not isinstance(entry, list) or len(entry) != 2 or not all(is_whole(index) for index in entry):
         raise FlowError(f"{where}: entry must be a [row, column] pair")

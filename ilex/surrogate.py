@@ -244,12 +244,16 @@ class EntryModel:
         """Coefficients with the intercept."""
         return len(self.devices) + len(self.curved) + len(self.cubed) + len(self.pairs) + 1
 
-    def features(self, shifts_mv):
+    def unit(self, shifts_mv):
+        """(rows, devices) shifts divided by each device's scale."""
         shifts = finite_array("shifts", shifts_mv)
         if shifts.ndim != 2 or shifts.shape[1] != len(self.devices):
             raise FlowError(f"{self.table} {self.entry}: shifts have shape {shifts.shape}, not (rows, "
                             f"{len(self.devices)})")
-        unit = shifts / self.scale
+        return shifts / self.scale
+
+    def features(self, shifts_mv):
+        unit = self.unit(shifts_mv)
         position = {device: number for number, device in enumerate(self.devices)}
         curved = unit[:, [position[device] for device in self.curved]]
         cubed = unit[:, [position[device] for device in self.cubed]]
@@ -283,11 +287,7 @@ class EntryModel:
         feature matrix: propagation calls this on 10^5 draws at every modelled entry."""
         if self.coefficients is None:
             raise FlowError(f"{self.table} {self.entry}: the model has not been fitted")
-        shifts = finite_array("shifts", shifts_mv)
-        if shifts.ndim != 2 or shifts.shape[1] != len(self.devices):
-            raise FlowError(f"{self.table} {self.entry}: shifts have shape {shifts.shape}, not (rows, "
-                            f"{len(self.devices)})")
-        unit = shifts / self.scale
+        unit = self.unit(shifts_mv)
         position = {device: number for number, device in enumerate(self.devices)}
         terms = iter(np.split(self.coefficients, np.cumsum([len(self.devices), len(self.curved), len(self.cubed)])))
         found = unit @ next(terms) + self.intercept
