@@ -680,11 +680,12 @@ Cases found while building
        ``test_a_view_without_delay_tables_has_no_clocked_timing_group``; the ten-year-always-on late views of the
        study run, which are not written
    * - propagation-cost
-     - Propagation of 6 draw sets of 10^5 draws took 3.9 min wall and 25.4 CPU-min on this machine's 8 cores,
+     - Propagation of 6 draw sets of 10^5 draws, run on the uncommitted tree that became commit ff68490 before
+       its model change, took 3.9 min wall and 25.4 CPU-min on this machine's 8 cores,
        because each entry model built its feature matrix for every batch and the linear algebra ran on every
        core for small matrices.
      - low
      - The entry model sums its terms without building the matrix (the same values to 1e-9 ps), and every step
-       runs its linear algebra on one thread. One batch of 20000 draws went from 6.8 to 1.6 s on one thread, and
-       the whole step takes about 1.5 min.
+       runs its linear algebra on one thread. One batch of 20000 draws went from 6.8 to 1.6 s on one thread (a
+       profile of one batch on that tree and on ff68490), and the whole step took 1.5 min at ff68490.
      - ``tests/test_surrogate.py`` (the model's predictions); ``python -m ilex propagate``

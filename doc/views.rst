@@ -12,8 +12,8 @@ Propagation
 
 ``python -m ilex propagate`` evaluates the surrogate at every entry of every table for the 10^5 draws of each method
 and held value (``ilex/propagate.py``). The draws run through the models in batches of 20000, and one set's tables at
-all 49 entries take about 310 MB, so the step peaked at 693 MB (the record's ``peak_memory_mb``) against the
-architecture's 2 GB, which it checks. Each entry's shift is then taken at the stated quantile q of the ageing
+all 49 entries take about 310 MB, so the step peaked at 693 MB (the record's ``peak_memory_mb`` in the study run
+of commit dc3bbaa) against the architecture's 2 GB, which it checks. Each entry's shift is then taken at the stated quantile q of the ageing
 configuration (0.99865 in both) and at 1 - q, with numpy's linear quantile over the draws. The mean method has one
 vector per held value and so one shift per entry. The step also keeps every draw's shift at the two unseen entries,
 which the quantile-rank runs and the report read.
@@ -126,8 +126,8 @@ norm in the standard-normal space of the method's marginals whose surrogate shif
 table's modelled entries, lies within 10 % of the view's shift, or within the noise floor of the table's class where
 that is larger. The floor keeps a target of a thousandth of a ps from ruling the solve. Each device's normal shift is
 eta N_T + eta sqrt(2 N_T) z, and its cpe shift is the exact quantile at Phi(z) from a table of the distribution
-function (within 2.6e-5 of a root-found quantile over N_T from 0.05 to 300), zero below the atom. The solve is a
-least-squares stage on the relative gaps followed by SLSQP on |z|^2 under the two-sided limits, with a fixed start at
+function, zero below the atom. ``tests/test_playback.py`` holds that table within 1e-4 of the exact quantile off
+its grid points, in its last interval and at two upper-tail points. The solve is a least-squares stage on the relative gaps followed by SLSQP on |z|^2 under the two-sided limits, with a fixed start at
 z = 0 and iteration limits. It is tried for each held value, and the solution that meets every target, then the one
 with the smaller worst gap against its limit, is kept.
 

@@ -25,8 +25,8 @@ TAIL = float(special.ndtr(-Z_LIMIT))
 
 # Each device's cpe inverse table has TABLE_POINTS points evenly spaced in x from 0 to the shift at z = Z_LIMIT,
 # and as many spaced geometrically from NEAREST of that shift. The geometric points crowd toward the atom, where
-# x grows from 0 and an even grid gives a large relative error. Against the exact quantile at N_T from 0.05 to
-# 300, the largest relative error we measured was 2.6e-5, and the tests hold the table to TABLE_TOLERANCE.
+# x grows from 0 and an even grid gives a large relative error. The tests hold the table to TABLE_TOLERANCE of the
+# exact quantile.
 TABLE_POINTS = 1000
 NEAREST = 1e-9
 TABLE_TOLERANCE = 1e-4
