@@ -5,6 +5,9 @@ VENV ?= .venv
 PY := $(VENV)/bin/python
 CONFIG ?= configs/ci.toml
 STUDY ?= configs/study.toml
+# cells characterised fresh, beyond the aged cells of each configuration
+SAMPLE_FRESH ?= DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R
+STUDY_FRESH ?= DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R SDFLx1_ASAP7_75t_R
 
 .PHONY: sample study test check-wrapper check-charged check-duty check-tail signoff clean
 
@@ -17,7 +20,7 @@ $(VENV)/installed: pyproject.toml
 # the surrogate is fitted from the committed training record, propagated into the aged views and confirmed in
 # ngspice
 sample: $(VENV)/installed
-	$(PY) -m ilex fresh --config $(CONFIG)
+	$(PY) -m ilex fresh --config $(CONFIG) $(addprefix --cell ,$(SAMPLE_FRESH))
 	$(PY) -m ilex ageing --config $(CONFIG)
 	$(PY) -m ilex fit --config $(CONFIG)
 	$(PY) -m ilex recheck --config $(CONFIG)
@@ -31,7 +34,8 @@ sample: $(VENV)/installed
 
 # the study run: a new training record, then the confirmation at both unseen entries and every table
 study: $(VENV)/installed
-	$(PY) -m ilex fresh --config $(STUDY)
+	$(PY) -m ilex fresh --config $(STUDY) $(addprefix --cell ,$(STUDY_FRESH))
+	signoff run signoff/study-fresh.toml
 	$(PY) -m ilex ageing --config $(STUDY)
 	$(PY) -m ilex training --config $(STUDY)
 	$(PY) -m ilex fit --config $(STUDY)

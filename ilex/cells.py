@@ -50,6 +50,15 @@ class ConstraintArc:
     def suffix(self):
         return "rising" if self.closing == "rise" else "falling"
 
+    @property
+    def when(self):
+        """Liberty's condition of the side levels, empty for an arc without side pins."""
+        return when(self.side)
+
+
+def when(side):
+    return " * ".join(pin if level else f"!{pin}" for pin, level in side)
+
 
 @dataclasses.dataclass(frozen=True)
 class Cell:
@@ -59,6 +68,9 @@ class Cell:
     arcs: tuple
     capacitance_states: dict
     constraints: tuple = ()
+    # the initialising clock pulses of a setup and hold capture, when the slot's own is shorter than the
+    # cell's minimum pulse width
+    capture_pulse: float = None
 
     def pin(self, name):
         for pin in self.pins:
@@ -69,6 +81,20 @@ class Cell:
     @property
     def inputs(self):
         return [pin for pin in self.pins if pin.direction == "input"]
+
+    def timing_groups(self):
+        """(pin, related pin, timing_type, when) of every timing group our library writes for the cell.
+
+        Clocked arcs that differ only in their side levels make one group, the slowest of them. A data pin
+        whose constraints carry side levels gets a group for each, and one without a condition that takes the
+        larger value of them all."""
+        found = {(arc.pin, arc.related, arc.timing_type, "") for arc in self.arcs}
+        for arc in self.constraints:
+            for kind in ("setup", "hold"):
+                found.add((arc.pin, arc.related, f"{kind}_{arc.suffix}", arc.when))
+                if arc.side:
+                    found.add((arc.pin, arc.related, f"{kind}_{arc.suffix}", ""))
+        return found
 
 
 DFFHQNx1 = Cell(
@@ -88,6 +114,68 @@ DFFHQNx1 = Cell(
     },
 )
 
+# A 60 ps initialising pulse stored nothing in DFFHQNx3, whose kit Liberty gives a minimum high pulse of
+# 63 ps, so its captures take 120 ps.
+DFFHQNx3 = dataclasses.replace(DFFHQNx1, name="DFFHQNx3_ASAP7_75t_R", capture_pulse=120e-12)
+
+
+def every_state(pins, clock, selected):
+    """Capacitance side states of a flip-flop: every level of the other inputs with both stored values. A
+    clock pin's states store the value its captures take (selected gives it from the input levels), so that
+    the output holds still while the clock toggles. A data pin's state with the clock at its capturing level
+    captures the selected input when the clock moves there, ahead of the pin's edges, so its two stored values
+    differ only in the history before that."""
+    states = {}
+    for pin in pins:
+        others = [other for other in pins if other != pin]
+        found = []
+        for number in range(2 ** len(others)):
+            levels = {other: (number >> place) & 1 for place, other in enumerate(reversed(others))}
+            stored = (selected(levels),) if pin == clock else (0, 1)
+            found += [dict(levels, stored=value) for value in stored]
+        states[pin] = tuple(found)
+    return states
+
+
+# Negative-edge scan flip-flop: SE high captures SI, low captures D. CLK to QN is the slowest over the data
+# path through D and through SI with the unselected input at either level. Each data pin's setup and hold is
+# taken in the side states of the kit's conditions, with the other two inputs choosing which value is captured.
+SDFLx1 = Cell(
+    name="SDFLx1_ASAP7_75t_R",
+    pins=(
+        Pin("CLK", "input", clock=True),
+        Pin("D", "input"),
+        Pin("SE", "input"),
+        Pin("SI", "input"),
+        Pin("QN", "output", function="IQN"),
+    ),
+    state={"group": "ff", "variables": ("IQN", "IQNN"), "clocked_on": "!CLK",
+           "next_state": "!((D * !SE) + (SI * SE))"},
+    arcs=(
+        ClockedArc("CLK", "QN", "falling_edge", "non_unate", data="D", rise_data=0, side=(("SE", 0), ("SI", 0))),
+        ClockedArc("CLK", "QN", "falling_edge", "non_unate", data="D", rise_data=0, side=(("SE", 0), ("SI", 1))),
+        ClockedArc("CLK", "QN", "falling_edge", "non_unate", data="SI", rise_data=0, side=(("D", 0), ("SE", 1))),
+        ClockedArc("CLK", "QN", "falling_edge", "non_unate", data="SI", rise_data=0, side=(("D", 1), ("SE", 1))),
+    ),
+    constraints=(
+        ConstraintArc("CLK", "D", "QN", closing="fall", inverting=True, storage="flip-flop",
+                      side=(("SE", 0), ("SI", 1))),
+        ConstraintArc("CLK", "D", "QN", closing="fall", inverting=True, storage="flip-flop",
+                      side=(("SE", 0), ("SI", 0))),
+        # SE rising selects SI: with D high and SI low the captured value falls, so QN follows SE
+        ConstraintArc("CLK", "SE", "QN", closing="fall", inverting=False, storage="flip-flop",
+                      side=(("D", 1), ("SI", 0))),
+        ConstraintArc("CLK", "SE", "QN", closing="fall", inverting=True, storage="flip-flop",
+                      side=(("D", 0), ("SI", 1))),
+        ConstraintArc("CLK", "SI", "QN", closing="fall", inverting=True, storage="flip-flop",
+                      side=(("D", 1), ("SE", 1))),
+        ConstraintArc("CLK", "SI", "QN", closing="fall", inverting=True, storage="flip-flop",
+                      side=(("D", 0), ("SE", 1))),
+    ),
+    capacitance_states=every_state(("CLK", "D", "SE", "SI"), "CLK",
+                                   lambda levels: levels["SI"] if levels["SE"] else levels["D"]),
+)
+
 # The clock gate is described only as far as its stress run needs: its pins. It has no arcs yet, so the
 # fresh step refuses it.
 ICGx2 = Cell(
@@ -103,7 +191,7 @@ ICGx2 = Cell(
     capacitance_states={},
 )
 
-CELLS = {cell.name: cell for cell in (DFFHQNx1, ICGx2)}
+CELLS = {cell.name: cell for cell in (DFFHQNx1, DFFHQNx3, SDFLx1, ICGx2)}
 
 
 def find(name):

@@ -7,10 +7,11 @@ from . import FlowError, cells
 from .inputs import is_number, is_whole
 
 KEYS = {
-    "": {"name", "cells", "corners", "build", "ageing", "kit", "corner", "simulation", "surrogate", "montecarlo",
-         "direct", "views", "quantile_rank"},
+    "": {"name", "cells", "corners", "build", "ageing", "kit", "corner", "simulation", "steps", "surrogate",
+         "montecarlo", "direct", "views", "quantile_rank"},
     "kit": {"netlist", "models", "osdi", "liberty", "lef"},
-    "simulation": {"workers", "max_step_ps", "constraint_max_step_ps", "side_slew_ps", "capacitance_slew_ps", "reltol", "abstol"},
+    "simulation": {"workers", "side_slew_ps", "capacitance_slew_ps", "reltol", "abstol"},
+    "steps.*.*": {"max_step_ps", "constraint_max_step_ps"},
     "corner.*": {"process"},
     "surrogate": {"record", "delay_rule", "delay_rule_bound_ps", "delay_options", "constraint_rule", "constraint_options",
                   "quantiles",
@@ -59,14 +60,7 @@ def load(path):
     if not isinstance(data["ageing"], list) or not all(isinstance(item, str) and item for item in data["ageing"]):
         raise FlowError(f"{path}: ageing must list ageing configuration files")
     simulation = data["simulation"]
-    for key in ("max_step_ps", "constraint_max_step_ps"):
-        steps = simulation[key]
-        if (not isinstance(steps, list) or not steps
-                or not all(isinstance(pair, list) and len(pair) == 2 for pair in steps)
-                or not all(is_number(value) and value > 0 for pair in steps for value in pair)):
-            raise FlowError(f"{path} [simulation]: {key} must be a list of [slew, step] pairs of positive numbers")
-        if len({slew for slew, _ in steps}) != len(steps):
-            raise FlowError(f"{path} [simulation]: {key} names a slew twice")
+    step_settings(path, data)
     for key in ("side_slew_ps", "capacitance_slew_ps", "reltol", "abstol"):
         if not is_number(simulation[key]) or simulation[key] <= 0:
             raise FlowError(f"{path} [simulation]: {key} must be a positive number")
@@ -93,6 +87,37 @@ def load(path):
         raise FlowError(f"{path} [simulation]: workers must be a count, 0 for one per core")
     data["path"] = path
     return data
+
+
+def step_settings(path, data):
+    """[steps.CORNER.CELL]: the maximum steps that the step study chose for one cell at one corner."""
+    if not isinstance(data["steps"], dict):
+        raise FlowError(f"{path}: steps must be a table")
+    for corner, found in data["steps"].items():
+        if corner not in data["corner"] or not isinstance(found, dict):
+            raise FlowError(f"{path}: [steps.{corner}] is not a table of a corner with its [corner.{corner}]")
+        for cell, steps in found.items():
+            where = f"{path} [steps.{corner}.{cell}]"
+            if cell not in cells.CELLS or not isinstance(steps, dict):
+                raise FlowError(f"{where}: {cell} is not a described cell")
+            _check(steps, KEYS["steps.*.*"], where)
+            for key in ("max_step_ps", "constraint_max_step_ps"):
+                pairs = steps[key]
+                if (not isinstance(pairs, list) or not pairs
+                        or not all(isinstance(pair, list) and len(pair) == 2 for pair in pairs)
+                        or not all(is_number(value) and value > 0 for pair in pairs for value in pair)):
+                    raise FlowError(f"{where}: {key} must be a list of [slew, step] pairs of positive numbers")
+                if len({slew for slew, _ in pairs}) != len(pairs):
+                    raise FlowError(f"{where}: {key} names a slew twice")
+
+
+def steps(config, corner, cell):
+    """(max_step_ps, constraint_max_step_ps) of a cell at a corner, or None where the step study has not set
+    them."""
+    found = config["steps"].get(corner, {}).get(cell)
+    if found is None:
+        return None
+    return found["max_step_ps"], found["constraint_max_step_ps"]
 
 
 def surrogate_settings(path, settings):

@@ -256,6 +256,61 @@ def read_header(path):
     return Header(Path(path), group, values, time_unit, capacitance_unit, templates, driver)
 
 
+# Timing groups of a shipped cell
+
+def condition(text, what):
+    """{pin: level} of a Liberty when that is one product of pins and negated pins, such as "(!SE * SI)"."""
+    body = str(text).strip().strip('"').strip()
+    while body.startswith("(") and body.endswith(")"):
+        body = body[1:-1].strip()
+    if not body:
+        return {}
+    levels = {}
+    for word in re.split(r"\s*[*&]\s*", body):
+        match = re.fullmatch(r"(!?)\s*([A-Za-z_]\w*)", word.strip())
+        if not match:
+            raise FlowError(f"{what}: condition {text!r} is not a product of pins")
+        pin, level = match.group(2), 0 if match.group(1) else 1
+        if levels.get(pin, level) != level:
+            raise FlowError(f"{what}: condition {text!r} asks for {pin} at both levels")
+        levels[pin] = level
+    return levels
+
+
+def cell_block(text, cell, path):
+    """The text of one cell group of a Liberty file, from its name to its closing brace."""
+    start = re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)\s*{{", text, re.M)
+    if not start:
+        raise FlowError(f"{path}: no cell {cell}")
+    depth = 0
+    for position in range(start.end() - 1, len(text)):
+        if text[position] == "{":
+            depth += 1
+        elif text[position] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[start.start():position + 1]
+    raise FlowError(f"{path}: cell {cell} has no closing brace")
+
+
+def cell_timing(path, cell):
+    """(pin, related pin, timing_type, when) of every timing group of a cell in a shipped Liberty."""
+    block = cell_block(read_file(path, "kit Liberty"), cell, path)
+    try:
+        group = parse_liberty("library (kit) {\n" + block + "\n}\n")
+    except Exception as error:
+        raise FlowError(f"{path}: cell {cell} does not parse: {str(error).splitlines()[0] if str(error) else type(error).__name__}") from None
+    found = []
+    for pin in group.get_groups("cell")[0].get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            related, kind = timing["related_pin"], timing["timing_type"]
+            if related is None or kind is None:
+                raise FlowError(f"{path}: {cell} pin {pin.args[0]} has a timing group without related_pin or "
+                                "timing_type")
+            found.append((str(pin.args[0]), str(related).strip('"'), str(kind), str(timing["when"] or "").strip('"')))
+    return found
+
+
 # LEF
 
 def cell_area(path, cell):

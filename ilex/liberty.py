@@ -94,14 +94,29 @@ def timing_group(arc, template, indices, tables, required=True):
     return group
 
 
-def constraint_group(arc, timing_type, template, indices, tables, required=True):
+def constraint_group(arc, timing_type, template, indices, tables, required=True, when=""):
     """tables: {'rise_constraint': 2-D array, 'fall_constraint': ...}, over (constrained, related) slews."""
     group = Group("timing", [])
     group.attributes = [Attribute("related_pin", EscapedString(arc.related)),
                         Attribute("timing_type", timing_type)]
+    if when:
+        group.attributes.append(Attribute("when", EscapedString(when)))
     for kind in tables_in_order(("rise_constraint", "fall_constraint"), tables, required):
         group.groups.append(table(kind, template, indices, tables[kind]))
     return group
+
+
+def largest(what, tables):
+    """The larger value of the given tables at every entry: the slowest side state of a delay or slew, the
+    most demanding one of a setup or hold."""
+    tables = [np.asarray(values, dtype=float) for values in tables]
+    if not tables:
+        raise FlowError(f"{what}: no table to take the largest of")
+    if any(values.shape != tables[0].shape for values in tables):
+        raise FlowError(f"{what}: tables of shapes {sorted({values.shape for values in tables})}")
+    if not all(np.isfinite(values).all() for values in tables):
+        raise FlowError(f"{what}: a table holds a value that is not finite")
+    return np.max(tables, axis=0)
 
 
 def cell_group(cell, area, capacitances, timings, limits):

@@ -25,8 +25,10 @@ ENTRIES = tuple((row, column) for row in (0, 3, 6) for column in (0, 3, 6)) + su
 
 def halved(config):
     found = copy.deepcopy(config)
-    for key in ("max_step_ps", "constraint_max_step_ps"):
-        found["simulation"][key] = [[slew, step / 2] for slew, step in config["simulation"][key]]
+    for cells_steps in found["steps"].values():
+        for steps in cells_steps.values():
+            for key in ("max_step_ps", "constraint_max_step_ps"):
+                steps[key] = [[slew, step / 2] for slew, step in steps[key]]
     return found
 
 

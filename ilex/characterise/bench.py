@@ -37,11 +37,17 @@ class Bench:
 
     def at(self, *slews):
         """This bench with the maximum step that the step study gives for runs with these input slews."""
-        return dataclasses.replace(self, max_step=max_step(self.steps, *slews))
+        return dataclasses.replace(self, max_step=max_step(self.studied(self.steps), *slews))
 
     def at_constraint(self, *slews):
         """This bench with the step study's maximum step for setup and hold captures with these slews."""
-        return dataclasses.replace(self, max_step=max_step(self.constraint_steps, *slews))
+        return dataclasses.replace(self, max_step=max_step(self.studied(self.constraint_steps), *slews))
+
+    def studied(self, steps):
+        if not steps:
+            raise FlowError(f"{self.cell.name}: no maximum steps at this corner; the configuration's "
+                            f"[steps.CORNER.{self.cell.name}] takes them from python -m ilex step-study")
+        return steps
 
     def level(self, kind, edge):
         return self.thresholds[(kind, edge)] * self.vdd
@@ -133,12 +139,15 @@ def netlists(config, cell_name, folder=None):
 
 
 def make_bench(config, corner, description, netlist, path, header, shifts=""):
+    """A Bench with the cell's maximum steps at the corner, where the configuration has them; without them only
+    a bench given its own step (the step study's) can run."""
     simulation = config["simulation"]
+    delay_steps, constraint_steps = flowconfig.steps(config, corner, description.name) or ((), ())
     return bench(
         description, netlist, Path(path).resolve(), header,
         flowconfig.kit_path(config, "models", corner), flowconfig.kit_path(config, "osdi"), shifts,
-        steps=tuple((slew * 1e-12, step * 1e-12) for slew, step in simulation["max_step_ps"]),
-        constraint_steps=tuple((slew * 1e-12, step * 1e-12) for slew, step in simulation["constraint_max_step_ps"]),
+        steps=tuple((slew * 1e-12, step * 1e-12) for slew, step in delay_steps),
+        constraint_steps=tuple((slew * 1e-12, step * 1e-12) for slew, step in constraint_steps),
         side_slew=simulation["side_slew_ps"] * 1e-12,
         options=f"reltol={simulation['reltol']:g} abstol={simulation['abstol']:g}")
 

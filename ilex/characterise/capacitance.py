@@ -21,14 +21,19 @@ def greatest(values):
 def deck(bench, pin, state, slew, title="capacitance"):
     """A run that sets the stored value and the other inputs, then takes pin up and down again."""
     cell = bench.cell
-    clock = next(p.name for p in cell.pins if p.clock)
-    data = next(p.name for p in cell.inputs if not p.clock)
+    if not cell.arcs:
+        raise FlowError(f"{cell.name}: no clocked arc to store a value through")
+    arc = cell.arcs[0]
+    active = 1 if arc.active_edge == "rise" else 0
+    side = dict(arc.side)
     stored = state["stored"]
-    waves = {p.name: Waveform(bench, 0) for p in cell.inputs}
+    waves = {p.name: Waveform(bench, side.get(p.name, 0)) for p in cell.inputs}
+    waves[arc.related] = Waveform(bench, 1 - active)
 
-    # store a value with a clock pulse, move the other inputs to their state, and only then the pin low
-    waves[data].to(stored, START)
-    waves[clock].to(1, START + GAP).to(0, START + 2 * GAP)
+    # store a value through the first clocked arc's data pin with one clock pulse, move the other inputs to
+    # their state, and only then the pin low
+    waves[arc.data].to(stored, START)
+    waves[arc.related].to(active, START + GAP).to(1 - active, START + 2 * GAP)
     settle = START + 3 * GAP
     for name, wave in waves.items():
         if name != pin:

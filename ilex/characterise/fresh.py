@@ -19,7 +19,11 @@ def characterise(config, corner, cell_name):
     if not description.arcs:
         raise FlowError(f"{cell_name}: no arcs are described yet, so there is no library to write")
     netlist, paths = netlists(config, cell_name)
-    header = kit.read_header(flowconfig.kit_path(config, "liberty", corner))
+    liberty_path = flowconfig.kit_path(config, "liberty", corner)
+    header = kit.read_header(liberty_path)
+    for pin, related, kind, when in check_arcs(description, kit.cell_timing(liberty_path, cell_name), liberty_path):
+        print(f"fresh {cell_name} {corner}: the kit's {kind} of {pin} against {related}"
+              f"{' when ' + when if when else ''} is not characterised", flush=True)
     area = kit.cell_area(flowconfig.kit_path(config, "lef"), cell_name)
     bench = make_bench(config, corner, description, netlist, paths["wrapped"], header)
     delay_name, (slews, loads) = delay_template(header)
@@ -86,10 +90,21 @@ def characterise(config, corner, cell_name):
     # arc has one table of each name
     named = {}
     timings = {}
+    spreads = {}
+    # clocked arcs that differ only in their side levels make one group, the slowest of them
+    groups = {}
     for arc, arc_tables in tables.items():
-        timings.setdefault(arc.pin, []).append(liberty.timing_group(arc, delay_name, (slews, loads), arc_tables))
-        for kind, values in arc_tables.items():
+        groups.setdefault((arc.related, arc.pin, arc.timing_type, arc.timing_sense), []).append((arc, arc_tables))
+    for members in groups.values():
+        arc = members[0][0]
+        found = [arc_tables for _, arc_tables in members]
+        slowest = {kind: liberty.largest(f"{cell_name} {arc.related} to {arc.pin} {kind}",
+                                         [each[kind] for each in found]) for kind in found[0]}
+        spreads[f"{arc.related} to {arc.pin}"] = spread(found, unit_t)
+        timings.setdefault(arc.pin, []).append(liberty.timing_group(arc, delay_name, (slews, loads), slowest))
+        for kind, values in slowest.items():
             named.setdefault(kind, []).append(values * unit_t * 1e12)
+    conditions = {}
     for arc, (entries, _, _) in searched.items():
         for kind in ("setup", "hold"):
             kind_tables = {}
@@ -100,7 +115,19 @@ def characterise(config, corner, cell_name):
                 kind_tables[f"{edge}_constraint"] = values
                 named.setdefault(f"{kind}_{edge}", []).append(values * unit_t * 1e12)
             timings.setdefault(arc.pin, []).append(liberty.constraint_group(
-                arc, f"{kind}_{arc.suffix}", constraint_name, (constrained, related), kind_tables))
+                arc, f"{kind}_{arc.suffix}", constraint_name, (constrained, related), kind_tables, when=arc.when))
+            if arc.side:
+                conditions.setdefault((arc.pin, kind), []).append((arc, kind_tables))
+    # a pin whose constraints are taken under conditions also gets a group without one, the larger value of
+    # them at every entry
+    for (pin, kind), members in conditions.items():
+        arc = members[0][0]
+        found = [kind_tables for _, kind_tables in members]
+        larger = {name: liberty.largest(f"{cell_name} {pin} {kind} {name}", [each[name] for each in found])
+                  for name in found[0]}
+        spreads[f"{pin} {kind}"] = spread(found, unit_t)
+        timings[pin].append(liberty.constraint_group(arc, f"{kind}_{arc.suffix}", constraint_name,
+                                                     (constrained, related), larger))
     limits = {"max_transition": float(header.group["default_max_transition"] or slews[-1]),
               "max_capacitance": float(loads[-1])}
     group = liberty.cell_group(description, area, capacitances, timings, limits)
@@ -118,11 +145,47 @@ def characterise(config, corner, cell_name):
         "constraint_transients": counts["rounds"],
         "constraint_captures": counts["captures"],
         "tables_ps": {kind: found[0].tolist() for kind, found in named.items() if len(found) == 1},
+        "side_state_spread_ps": spreads,
     }
     outputs.publish({out / f"{cell_name}.json": json.dumps(record, indent=1) + "\n",
                      out / f"{cell_name}.lib": library})
     (out / f"{cell_name}.failed").unlink(missing_ok=True)
     return out / f"{cell_name}.lib"
+
+
+BUILT_TYPES = ("combinational", "rising_edge", "falling_edge", "setup_rising", "setup_falling", "hold_rising",
+               "hold_falling")
+
+
+def check_arcs(description, groups, path):
+    """Our timing groups against the kit's (pin, related pin, timing_type, when) for the timing types we
+    characterise. A group that only one side has is an error; the kit's groups of other types are returned."""
+    ours = {(pin, related, kind, frozenset(kit.condition(when, description.name).items()))
+            for pin, related, kind, when in description.timing_groups()}
+    theirs, others = set(), []
+    for pin, related, kind, when in groups:
+        if kind not in BUILT_TYPES:
+            others.append((pin, related, kind, when))
+            continue
+        theirs.add((pin, related, kind, frozenset(kit.condition(when, f"{path}: {description.name} pin {pin}").items())))
+
+    def named(found):
+        return "; ".join(f"{kind} of {pin} against {related}" + (
+            " when " + " * ".join(pin if level else f"!{pin}" for pin, level in sorted(when)) if when else "")
+            for pin, related, kind, when in sorted(found, key=str))
+    if theirs - ours:
+        raise FlowError(f"{description.name}: the kit's Liberty has timing groups that the cell description "
+                        f"lacks: {named(theirs - ours)}")
+    if ours - theirs:
+        raise FlowError(f"{description.name}: the cell description has timing groups that the kit's Liberty "
+                        f"lacks: {named(ours - theirs)}")
+    return others
+
+
+def spread(members, unit):
+    """The largest difference in ps between the tables that one written table takes the larger of, per table."""
+    return {kind: round(float(np.max(np.ptp([found[kind] for found in members], axis=0))) * unit * 1e12, 4)
+            for kind in members[0]}
 
 
 class Grid:

@@ -1,0 +1,220 @@
+import dataclasses
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from ilex import FlowError, cells, kit, liberty
+from ilex.characterise import bench as benches, capacitance, fresh
+from conftest import CASES
+
+SCAN = cells.SDFLx1
+
+
+# Conditions and the kit's arc list
+
+@pytest.mark.parametrize("text, levels", [
+    ("(!SE * SI)", {"SE": 0, "SI": 1}),
+    ('"D"', {"D": 1}),
+    ("!D & SE", {"D": 0, "SE": 1}),
+    ("((D * !SI))", {"D": 1, "SI": 0}),
+    ("", {}),
+])
+def test_condition_of_a_product(text, levels):
+    assert kit.condition(text, "case") == levels
+
+
+@pytest.mark.parametrize("text, message", [
+    ("(D * SE) + (!D * !SE)", "not a product"),
+    ("D * !D", "both levels"),
+    ("D *", "not a product"),
+    ("1", "not a product"),
+])
+def test_garbled_condition(text, message):
+    with pytest.raises(FlowError, match=message):
+        kit.condition(text, "case")
+
+
+def test_cell_timing_of_the_case():
+    found = kit.cell_timing(CASES / "timing.lib", "case_scan")
+    assert found == [("QN", "CLK", "falling_edge", ""),
+                     ("CLK", "CLK", "min_pulse_width", "(D * SE) + (!D * !SE)"),
+                     ("D", "CLK", "setup_falling", "(!SE * SI)"),
+                     ("D", "CLK", "setup_falling", "(SI * !SE)"),
+                     ("D", "CLK", "hold_falling", "")]
+    assert kit.cell_timing(CASES / "timing.lib", "case_other") == [("A", "B", "combinational", "")]
+
+
+def test_cell_timing_of_a_missing_or_unclosed_cell(tmp_path):
+    with pytest.raises(FlowError, match="no cell nokit_cell"):
+        kit.cell_timing(CASES / "timing.lib", "nokit_cell")
+    with pytest.raises(FlowError, match="kit Liberty not found"):
+        kit.cell_timing(tmp_path / "nokit.lib", "case_scan")
+    cut = tmp_path / "cut.lib"
+    cut.write_text((CASES / "timing.lib").read_text().split("timing_type : hold_falling;")[0])
+    with pytest.raises(FlowError, match="no closing brace"):
+        kit.cell_timing(cut, "case_scan")
+
+
+def test_cell_timing_without_a_timing_type(tmp_path):
+    path = tmp_path / "garbled.lib"
+    path.write_text((CASES / "timing.lib").read_text().replace("timing_type : hold_falling;", ""))
+    with pytest.raises(FlowError, match="without related_pin or timing_type"):
+        kit.cell_timing(path, "case_scan")
+
+
+def scan_groups():
+    """The timing groups of SDFLx1 as its kit Liberty names them, with a pulse width that we do not build."""
+    groups = [("QN", "CLK", "falling_edge", ""), ("CLK", "CLK", "min_pulse_width", "(D * SE) + (!D * !SE)")]
+    for pin, conditions in (("D", ("(!SE * SI)", "(!SE * !SI)")), ("SE", ("(D * !SI)", "(!D * SI)")),
+                            ("SI", ("(D * SE)", "(!D * SE)"))):
+        for kind in ("hold_falling", "setup_falling"):
+            groups += [(pin, "CLK", kind, when) for when in conditions + ("",)]
+    return groups
+
+
+def test_scan_arcs_against_the_kit():
+    others = fresh.check_arcs(SCAN, scan_groups(), "case")
+    assert others == [("CLK", "CLK", "min_pulse_width", "(D * SE) + (!D * !SE)")]
+    assert len(SCAN.timing_groups()) == 19
+
+
+def test_a_group_the_description_lacks():
+    groups = scan_groups() + [("SE", "CLK", "setup_falling", "(D * SI)")]
+    with pytest.raises(FlowError, match="the cell description lacks: setup_falling of SE against CLK when D \\* SI"):
+        fresh.check_arcs(SCAN, groups, "case")
+
+
+def test_a_group_the_kit_lacks():
+    groups = [group for group in scan_groups() if group != ("SI", "CLK", "hold_falling", "")]
+    with pytest.raises(FlowError, match="the kit's Liberty lacks: hold_falling of SI against CLK$"):
+        fresh.check_arcs(SCAN, groups, "case")
+
+
+def test_flip_flop_arcs_against_the_kit():
+    groups = [("QN", "CLK", "rising_edge", ""), ("CLK", "CLK", "min_pulse_width", "D"),
+              ("D", "CLK", "hold_rising", ""), ("D", "CLK", "setup_rising", "")]
+    assert fresh.check_arcs(cells.DFFHQNx3, groups, "case") == [("CLK", "CLK", "min_pulse_width", "D")]
+    with pytest.raises(FlowError, match="lacks: falling_edge"):
+        fresh.check_arcs(cells.DFFHQNx3, [("QN", "CLK", "falling_edge", "")] + groups[1:], "case")
+
+
+# The larger of several tables
+
+def test_largest_in_both_orders():
+    first = np.array([[1.0, 5.0], [-3.0, 2.0]])
+    second = np.array([[2.0, 4.0], [-4.0, 2.5]])
+    expected = [[2.0, 5.0], [-3.0, 2.5]]
+    assert liberty.largest("case", [first, second]).tolist() == expected
+    assert liberty.largest("case", [second, first]).tolist() == expected
+    assert liberty.largest("case", [first]).tolist() == first.tolist()
+
+
+def test_largest_of_garbled_tables():
+    with pytest.raises(FlowError, match="no table"):
+        liberty.largest("case", [])
+    with pytest.raises(FlowError, match="shapes"):
+        liberty.largest("case", [np.zeros((2, 2)), np.zeros((2, 3))])
+    with pytest.raises(FlowError, match="not finite"):
+        liberty.largest("case", [np.zeros((2, 2)), np.array([[0.0, np.nan], [0.0, 0.0]])])
+
+
+def test_spread_of_side_states():
+    members = [{"cell_rise": np.array([[1.0, 2.0]])}, {"cell_rise": np.array([[1.5, 1.0]])},
+               {"cell_rise": np.array([[1.25, 1.75]])}]
+    assert fresh.spread(members, 1e-12) == {"cell_rise": 1.0}
+    assert fresh.spread(members[::-1], 1e-12) == {"cell_rise": 1.0}
+
+
+def test_conditional_constraint_group(tmp_path):
+    arc = SCAN.constraints[2]
+    assert arc.pin == "SE" and arc.when == "D * !SI"
+    rows = np.arange(9, dtype=float).reshape(3, 3)
+    indices = (np.array([10.0, 20.0, 40.0]),) * 2
+    conditional = liberty.constraint_group(arc, "setup_falling", "constraint_template_3x3", indices,
+                                           {"rise_constraint": rows, "fall_constraint": rows}, when=arc.when)
+    plain = liberty.constraint_group(arc, "setup_falling", "constraint_template_3x3", indices,
+                                     {"rise_constraint": rows, "fall_constraint": rows})
+    group = liberty.cell_group(SCAN, 1.0, {pin: (0.5, 0.5) for pin in ("CLK", "D", "SE", "SI")},
+                               {"SE": [conditional, plain]}, {"max_transition": 40.0, "max_capacitance": 4.0})
+    path = tmp_path / "case.lib"
+    liberty.write(liberty.library(kit.read_header(CASES / "header.lib"), "case_lib", "case", [group]), path)
+    cell = parse_liberty(path.read_text()).get_groups("cell")[0]
+    pins = {pin.args[0]: pin for pin in cell.get_groups("pin")}
+    found = [timing["when"] for timing in pins["SE"].get_groups("timing")]
+    assert [str(when).strip('"') if when is not None else None for when in found] == ["D * !SI", None]
+    assert str(cell.get_groups("ff")[0]["clocked_on"]).strip('"') == "!CLK"
+
+
+# The scan flop's description
+
+def selected(levels):
+    return levels["SI"] if levels["SE"] else levels["D"]
+
+
+def test_scan_clock_states_store_what_they_capture():
+    states = SCAN.capacitance_states["CLK"]
+    assert len(states) == 8
+    assert all(state["stored"] == selected(state) for state in states)
+    for pin in ("D", "SE", "SI"):
+        assert len(SCAN.capacitance_states[pin]) == 16
+        assert all(pin not in state for state in SCAN.capacitance_states[pin])
+
+
+@pytest.mark.parametrize("arc", SCAN.constraints, ids=lambda arc: f"{arc.pin} {arc.when}")
+def test_scan_constraint_senses(arc):
+    # QN is the inverse of the captured value, which SE chooses between D and SI
+    levels = dict(arc.side)
+    captured = [selected(dict(levels, **{arc.pin: level})) for level in (0, 1)]
+    assert captured[0] != captured[1]
+    output = [1 - value for value in captured]
+    assert arc.inverting == (output == [1, 0])
+
+
+def test_scan_clocked_arcs_capture_their_data():
+    for arc in SCAN.arcs:
+        levels = dict(arc.side)
+        assert [selected(dict(levels, **{arc.data: level})) for level in (0, 1)] == [0, 1]
+        assert arc.rise_data == 0 and arc.timing_type == "falling_edge"
+
+
+def pwl(text, node):
+    line = next(line for line in text.splitlines() if line.startswith(f"v{node} "))
+    numbers = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
+@pytest.fixture
+def scan_bench():
+    header = kit.read_header(CASES / "header.lib")
+    netlist = kit.CellNetlist(SCAN.name, ["VSS", "VDD", "CLK", "D", "QN", "SE", "SI"], [], [], [])
+    return benches.bench(SCAN, netlist, "cell.sp", header, "models.pm", "bsimcmg.osdi", max_step=0.4e-12)
+
+
+def test_scan_capacitance_stores_on_the_falling_edge(scan_bench):
+    text = capacitance.deck(scan_bench, "SI", {"CLK": 1, "D": 1, "SE": 1, "stored": 1}, 20e-12)
+    clock, data, enable = pwl(text, "clk"), pwl(text, "d"), pwl(text, "se")
+    # the clock rests high and its store pulse goes low, while D carries the stored value and SE selects D
+    assert clock[0][1] == pytest.approx(0.7)
+    store = next(time for (time, volts), (_, after) in zip(clock, clock[1:]) if after < volts)
+    assert data[-1][1] == pytest.approx(0.7) and max(time for time, _ in data) < store
+    assert all(volts == 0 for time, volts in enable if time <= store + 2 * capacitance.GAP)
+    assert enable[-1][1] == pytest.approx(0.7)
+
+
+def test_flip_flop_capacitance_deck_unchanged(scan_bench):
+    # the store of DFFHQNx1 goes through its arc's D with a rising edge from a low clock
+    bench = dataclasses.replace(scan_bench, cell=cells.DFFHQNx1, ports=("vss", "vdd", "clk", "d", "qn"))
+    clock = pwl(capacitance.deck(bench, "D", {"CLK": 0, "stored": 1}, 20e-12), "clk")
+    assert [volts for _, volts in clock] == [0, 0, 0.7, 0.7, 0]
+
+
+def test_bench_without_studied_steps(ci_config, kit_available):
+    description = cells.find("DFFHQNx1_ASAP7_75t_R")
+    netlist = kit.CellNetlist(description.name, ["VSS", "VDD", "CLK", "D", "QN"], [], [], [])
+    del ci_config["steps"]["tt"][description.name]
+    header = kit.read_header(CASES / "header.lib")
+    bench = benches.make_bench(ci_config, "tt", description, netlist, "cell.sp", header)
+    for at in (bench.at, bench.at_constraint):
+        with pytest.raises(FlowError, match=r"no maximum steps at this corner.*\[steps.CORNER.DFFHQNx1"):
+            at(20e-12)
