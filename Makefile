@@ -5,8 +5,7 @@ VENV ?= .venv
 PY := $(VENV)/bin/python
 CONFIG ?= configs/ci.toml
 STUDY ?= configs/study.toml
-# cells characterised fresh, beyond the aged cells of each configuration
-SAMPLE_FRESH ?= DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R
+# the study's cells characterised fresh, beyond the aged cells of its configuration
 STUDY_FRESH ?= DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R SDFLx1_ASAP7_75t_R
 
 .PHONY: sample study test check-wrapper check-charged check-duty check-tail signoff clean
@@ -20,7 +19,7 @@ $(VENV)/installed: pyproject.toml
 # the surrogate is fitted from the committed training record, propagated into the aged views and confirmed in
 # ngspice
 sample: $(VENV)/installed
-	$(PY) -m ilex fresh --config $(CONFIG) $(addprefix --cell ,$(SAMPLE_FRESH))
+	$(PY) -m ilex fresh --config $(CONFIG)
 	$(PY) -m ilex ageing --config $(CONFIG)
 	$(PY) -m ilex fit --config $(CONFIG)
 	$(PY) -m ilex recheck --config $(CONFIG)

@@ -10,6 +10,40 @@ joins continuation lines, drops the ``$`` annotations, and turns each ``M`` devi
 with sign +1 for an nFET (the gate it sees is lowered) and -1 for a pFET (raised), so a positive shift slows both. The
 shifts are parameters of the wrapped subcircuit, zero by default, and a deck sets them on the instance line.
 
+Cells and their arcs
+--------------------
+
+Each cell is described in ``ilex/cells.py``: its pins, its ``ff`` group, the clocked arcs to characterise and the
+constraint arcs with the levels of their side pins. The Liberty we write holds one timing group for each
+(pin, related pin, ``timing_type``, ``when``) of the description, and the fresh step reads the same list from the
+kit's Liberty of the corner and stops when the two differ in any timing type we characterise (edge arcs, setup and
+hold). The kit's ``min_pulse_width`` groups are printed as not characterised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 54
+
+   * - Cell
+     - Clocked arc
+     - Setup and hold
+   * - DFFHQNx1, DFFHQNx3
+     - CLK to QN, ``rising_edge``
+     - D against CLK rising, no condition
+   * - SDFLx1
+     - CLK to QN, ``falling_edge``, the slowest of four side states
+     - D when ``!SE * SI`` and ``!SE * !SI``, SE when ``D * !SI`` and ``!D * SI``, SI when ``D * SE`` and
+       ``!D * SE``, each against CLK falling, and for each pin a group without a condition
+
+SDFLx1 is a scan flip-flop that captures on the falling clock edge, D while SE is low and SI while it is high. Its
+clock-to-output delay hardly depends on the side pins, but Liberty has one table for it, so the delay run is made with
+the data edge on D (SE low, SI at either level) and on SI (SE high, D at either level), and each entry takes the
+largest of the four. In the fresh run of commit 6de0d84 the four differed by at most 0.147 ps (cell_fall) and the
+slews by at most 0.014 ps (``side_state_spread_ps`` in the fresh step's record). A data pin's setup and hold are searched once per condition
+of the kit's Liberty, with the other two pins at the levels that make the pin choose the captured value. The
+condition decides the sense: with D high and SI low a rising SE captures SI's low, so QN rises with SE, and with D low
+and SI high it falls. The group without a condition takes the larger value of the pin's two at every entry, which is
+what a timer must meet when it does not know the side levels.
+
 Decks and measures
 ------------------
 
@@ -61,6 +95,10 @@ end has no measured push-out. The value written is the offset where the push-out
 inside the last bracket, so that the aged searches to come are not rounded to the step. A bracket that never closes is
 an error for that entry. Entries run in waves outward from the centre of the grid. Each starts once the entries it is
 predicted from are done, so the values do not depend on which worker finished first.
+
+The initialising pulses must be longer than the cell's minimum pulse width. DFFHQNx3's kit Liberty gives a minimum
+high pulse of 63 ps, and a 60 ps pulse stored nothing, so its captures take 120 ps pulses (``capture_pulse`` in its
+description, ``tests/test_scan.py::test_dffhqnx3_capture_pulse``). Every other cell takes the slot's 60 ps.
 
 The values depend on the slot's own timing. They move by about 0.1 ps for each doubling of the initialising clock
 pulse (60 ps) or of the clock's rest before the measured edge (150 ps), and neither had settled at the longest value

@@ -689,3 +689,33 @@ Cases found while building
        runs its linear algebra on one thread. One batch of 20000 draws went from 6.8 to 1.6 s on one thread (a
        profile of one batch on that tree and on ff68490), and the whole step took 1.5 min at ff68490.
      - ``tests/test_surrogate.py`` (the model's predictions); ``python -m ilex propagate``
+   * - capture-pulse
+     - DFFHQNx3 stored nothing in a capture slot. Its kit Liberty gives a minimum high clock pulse of 63 ps, and
+       the slot's initialising pulses are 60 ps, so QN kept its power-up level and every setup and hold search of
+       the cell's first step study failed before its first capture.
+     - high
+     - A cell description can set its own initialising pulse, and DFFHQNx3's is 120 ps, which lies within the
+       range that ``slot-timing`` measured on DFFHQNx1. Every other cell keeps 60 ps, so no value already written
+       moves.
+     - ``tests/test_scan.py::test_dffhqnx3_capture_pulse`` (60 ps stores nothing, 120 ps does); the step study
+       and the fresh run of DFFHQNx3
+   * - scan-conditions
+     - A scan pin's setup and hold depend on the levels of the other two data pins. At constrained and related
+       slew 20 ps, SE's setup rise was 24.47 ps with D high and SI low and -1.73 ps with D low and SI high (a probe
+       at the code of this row), so a single group taken in one side state would be 26 ps too optimistic in the
+       other.
+     - high
+     - Each data pin of SDFLx1 is searched in the side states of the kit's conditions and written as a group with
+       that ``when``, and a group without a condition takes the larger value of the two at every entry. The
+       fresh step holds our list of groups to the kit's.
+     - ``tests/test_arcs.py`` (the senses of every condition, the list against the kit's, the larger of two tables
+       in both orders); ``tests/test_scan.py::test_scan_constraints_against_a_sweep``; ``signoff run
+       signoff/study-fresh.toml``
+   * - scan-side-states
+     - SDFLx1's CLK to QN has one table in Liberty but four side states (the captured value through D or
+       through SI, with the other data pin at either level), and signoff compares each delay with the slowest
+       state that the group allows.
+     - low
+     - The delay runs are made in all four states and each entry takes the largest. The states' spread is kept in
+       the fresh record.
+     - ``make study``, the record's ``side_state_spread_ps``; ``signoff run signoff/study-fresh.toml``

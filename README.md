@@ -2,7 +2,7 @@
 
 We age the timing of ASAP7 sequential cells with the defect-centric BTI model and write the aged Liberty that sign-off reads. Every cell is taken from the kit's transistor netlist, each transistor gets a threshold-shift source in series with its gate, and the cell is characterised in ngspice, fresh at zero shift and aged with shifts drawn three ways (deterministic mean, Normal with matched moments, compound Poisson-Exponential). Every number in a table comes from our own ngspice runs. The kit's shipped Liberty is read only for its header (units, thresholds, index grids, driver waveform) and as the reference that sign-off compares against.
 
-What is built so far is the fresh DFFHQNx1 at the tt corner, which is the CI sample, its ageing under both ageing configurations, the surrogate of the aged DFFHQNx1 at tt, and the late and early aged views of that cell under gated-idle for all three methods. The surrogate has one model per table and modelled entry, fitted in CI from a committed training record of designed and sampled ngspice runs, and CI confirms it against ngspice by Monte Carlo samples at an unseen entry, by both mean vectors at every delay entry and by quantile-rank runs at the draws that set the views' values. Five of the eight tables missed the shift gate on those runs and are left out of the views, so the views hold setup_fall (late) and hold_rise and hold_fall (early) for now. Every part of the project that is not built or not met yet is listed by name in `signoff/pending`.
+What is built so far is the fresh DFFHQNx1 at the tt corner, which is the CI sample, its ageing under both ageing configurations, the surrogate of the aged DFFHQNx1 at tt, and the late and early aged views of that cell under gated-idle for all three methods. The study run also characterises DFFHQNx3 and the negative-edge scan flip-flop SDFLx1 fresh at tt and signs them off. Neither fits in CI's budget (see Budgets), so CI builds and signs off DFFHQNx1 alone. The surrogate has one model per table and modelled entry, fitted in CI from a committed training record of designed and sampled ngspice runs, and CI confirms it against ngspice by Monte Carlo samples at an unseen entry, by both mean vectors at every delay entry and by quantile-rank runs at the draws that set the views' values. Five of the eight tables missed the shift gate on those runs and are left out of the views, so the views hold setup_fall (late) and hold_rise and hold_fall (early) for now. Every part of the project that is not built or not met yet is listed by name in `signoff/pending`.
 
 The surrogate predicts each table's shift from the 24 device shifts of DFFHQNx1. At every modelled entry it is scikit-learn's `LinearRegression` (ordinary least squares) on each device's shift, the square and cube of the strongest devices' shifts and the product of the strongest pairs'. We chose plain least squares because the designed runs fix each device's curve and each pair's product almost exactly and the sampled runs then weigh them against draws where every device moves, whereas a penalised fit would shrink the tail of the curves, where the aged views take their values. The delay tables are modelled at every entry but the two unseen ones, and setup and hold at a 5 by 5 subset joined by a bicubic spline, each rule chosen on measured check draws. [Aged runs and the surrogate](doc/surrogate.rst) gives the design, the record and the figures.
 
@@ -15,7 +15,7 @@ Two commands do all set-up on a fresh machine, from the project's root:
 | `make sample` | makes the venv in `.venv` and runs the main job on its default configuration (`configs/ci.toml`): the fresh DFFHQNx1 at tt, written to `build/fresh/tt/`, its ageing (`build/ageing/tt/`), the surrogate fitted from the committed training record (`build/surrogate/tt/`), a recheck of some of the record's runs, propagation (`build/propagate/tt/`), the late and early views of gated-idle for every method (`build/views/`), their playback netlists (`build/playback/`), the quantile-rank runs (`build/quantile-rank/tt/`), Monte Carlo at (5, 1) (`build/montecarlo/tt/`), the mean vectors at every delay entry (`build/direct/tt/`) and the short report (`build/report/tt/`) |
 | `make test` | makes the venv and runs the tests (`pytest`) |
 
-`make signoff` runs `signoff run` on `signoff/sample-fresh.toml` and `signoff/sample-aged.toml`. `make check-wrapper`, `make check-charged`, `make check-duty` and `make check-tail` run our own checks of the wrapper, the ageing path and the views' quantiles. `make study` runs the study on `configs/study.toml`: it makes the training record again, which it writes under `tests/cases/`, writes the views of both ageing configurations, and confirms the surrogate at both unseen entries and on every table. CI (`.ci/run`) runs the tests, checks the rows of `signoff/pending`, builds the sample from scratch and signs off its fresh library and its aged views.
+`make signoff` runs `signoff run` on `signoff/sample-fresh.toml` and `signoff/sample-aged.toml`. `make check-wrapper`, `make check-charged`, `make check-duty` and `make check-tail` run our own checks of the wrapper, the ageing path and the views' quantiles. `make study` runs the study on `configs/study.toml`: it characterises DFFHQNx1, DFFHQNx3 and SDFLx1 fresh and signs them off (`signoff/study-fresh.toml`), makes the training record again, which it writes under `tests/cases/`, writes the views of both ageing configurations, and confirms the surrogate at both unseen entries and on every table. CI (`.ci/run`) runs the tests, checks the rows of `signoff/pending`, builds the sample from scratch and signs off its fresh library and its aged views.
 
 The project needs these tools on the machine. They are not installed by the project.
 
@@ -36,7 +36,7 @@ The flow runs as steps under `.venv/bin/python -m ilex STEP --config configs/NAM
 | Step | Module | Writes |
 |---|---|---|
 | netlist | `ilex/kit.py`, `ilex/wrap.py`, `ilex/characterise/bench.py` | `build/netlist/CELL.plain.sp` and `CELL.wrapped.sp` |
-| fresh | `ilex/characterise/fresh.py`, with `bench.py` (the bench and netlists of a cell), `delay.py`, `capacitance.py`, and `constraint.py` with `search.py` and `capture.py` (setup and hold); deck templates in `ilex/decks/`, each starting from `bench.sp` | `build/fresh/CORNER/CELL.lib` and a `.json` record of the run, or `CELL.failed` naming each failed entry |
+| fresh | `ilex/characterise/fresh.py`, with `bench.py` (the bench and netlists of a cell), `delay.py`, `capacitance.py`, and `constraint.py` with `search.py` and `capture.py` (setup and hold); deck templates in `ilex/decks/`, each starting from `bench.sp` | `build/fresh/CORNER/CELL.lib` and a `.json` record of the run, or `CELL.failed` naming each failed entry. The cell's timing groups are first held to those of the kit's Liberty of the corner, and the kit's groups of a type we do not characterise are printed |
 | check-wrapper | `ilex/checks.py` | comparisons printed, decks under `build/checks/` |
 | step-study | `ilex/characterise/stepstudy.py` | the step table printed, figures in `build/step-study/CELL-CORNER.json` (not run in CI) |
 | ageing | `ilex/ageing/mean.py`, with `stress.py`, `kinetics.py`, `occupancy.py` and `shifts.py` | stress, occupancy and the mean method's aged arcs at one reference entry in `build/ageing/CORNER/CELL.json` and `.md` |
@@ -73,8 +73,16 @@ How the steps work is written up in four documents:
 |---|---|---|
 | kit median error, delays and slews of DFFHQNx1 at tt (limit 25 %) | 4.2706 % over 196 entries | `signoff run signoff/sample-fresh.toml` on the sample of commit 7490756 |
 | kit median error, the four constraint tables (not judged by signoff) | 20.372 % | same run |
+| kit median error per cell at tt, delays and slews (limit 25 %) | DFFHQNx1 4.271 % over 196 entries, DFFHQNx3 4.263 % over 168, SDFLx1 4.168 % over 196; all three 4.230 % (signoff's own figure) | `signoff run signoff/study-fresh.toml` on the fresh libraries of commit 6de0d84 (`python -m ilex fresh --config configs/study.toml` for the three cells), medians from its `models/reference.tt.csv` over entries with a nonzero kit value |
+| kit median error per cell at tt, per table: cell_rise, cell_fall, rise_transition, fall_transition | DFFHQNx1 5.09, 6.84, 2.39, 4.00 %; DFFHQNx3 5.35, 7.27, 3.01, 3.88 %; SDFLx1 4.76, 6.07, 2.44, 4.02 % | same run |
+| kit median error per cell at tt, setup and hold tables (not judged by signoff) | DFFHQNx1 20.20 % over 195 entries (rise_constraint 32.73, fall_constraint 15.32 %), DFFHQNx3 19.82 % over 195 (28.06, 15.09 %), SDFLx1 11.25 % over 1762 (10.68, 11.72 %; D 11.72, SE 11.25, SI 10.87 %) | same run |
+| SDFLx1 CLK to QN, the largest difference between its four side states (the table takes the largest) | 0.147 ps (cell_fall), slews 0.014 ps | the fresh run of commit 6de0d84, `side_state_spread_ps` of its record |
+| SDFLx1 at constrained and related slew 20 ps, bisected against a sweep of the data edge in 0.1 ps steps (limit 0.2 ps) | SE setup rise when D * !SI 24.4697 against 24.4697 ps; SI hold rise when !D * SE 12.7640 against 12.7640 ps | `tests/test_scan.py::test_scan_constraints_against_a_sweep` at commit 6de0d84 |
+| DFFHQNx3 capture with the slot's 60 ps initialising pulse and with 120 ps | 60 ps stores nothing (QN at its power-up level before the capture), 120 ps stores and captures | `tests/test_scan.py::test_dffhqnx3_capture_pulse` at commit 6de0d84 |
 | maximum step of delay, slew and capacitance runs, per slew (5, 40 and 320 ps): delay and slew within 0.05 ps or 0.2 % of a 0.1 ps reference | 1 ps at every slew (0.043, 0.044 and 0.043 ps off); at 1.25 ps 0.080, 0.086 and 0.076 ps | `python -m ilex step-study` at commit 7490756, `results/step-study/DFFHQNx1_ASAP7_75t_R-tt.txt` |
 | maximum step of setup and hold captures, per slew: constraint within 0.05 ps of a 0.1 ps reference | 1.5, 3 and 1.5 ps (0.038, 0.038 and 0.0495 ps off); at 2 ps at the smallest and largest slew 0.073 and 0.084 ps, at 5 ps at the middle one 0.081 ps | same run |
+| maximum steps of DFFHQNx3 by the same rule | delays and slews 1 ps at every slew (0.033, 0.046 and 0.040 ps off); captures 0.5, 5 and 1.25 ps (0.042, 0.041 and 0.036 ps off; 1 ps at the smallest slew was 0.054 ps off) | `python -m ilex step-study --cell DFFHQNx3_ASAP7_75t_R` with the decks of commit 6de0d84, `results/step-study/DFFHQNx3_ASAP7_75t_R-tt.txt` |
+| maximum steps of SDFLx1 by the same rule | delays and slews 0.5, 0.5 and 1 ps (0.011, 0.011 and 0.037 ps off; 1 ps at the two smaller slews 0.050 and 0.053 ps off); captures 2, 2 and 1.5 ps (0.032, 0.025 and 0.029 ps off). The rule left the smallest slew undecided, because the 0.2 ps candidate's search stopped on "timestep too small", and the steps there are the rule's over the candidates that ran (`signoff/pending`) | `python -m ilex step-study --cell SDFLx1_ASAP7_75t_R`, same code, `results/step-study/SDFLx1_ASAP7_75t_R-tt.txt` |
 | setup and hold at constrained and related slew 20 ps, bisected against a sweep of the data edge in 0.1 ps steps (limit 0.2 ps) | setup rise 9.2192, setup fall 0.2321, hold rise -4.4046, hold fall 13.3480 ps. The sweep's first passing offset equals hold rise and is 0.1 ps higher for the other three, whose capture at the bisected value fails by a push-out margin below 1e-4 | `tests/test_constraint.py::test_bisection_against_a_sweep` at commit 7490756 |
 | setup rise at the same entry, interpolated crossing of the 0.1 ps search against a 0.01 ps search (limit 0.02 ps) | 9.2192 against 9.2200 ps | `tests/test_constraint.py::test_crossing_against_a_finer_search`, same run |
 | DLLx1 (latch rule) at the same entry, bisected against the sweep (limit 0.2 ps) | setup rise 11.464, setup fall 3.161, hold rise -8.019 and hold fall 0.729 ps, the sweep 0.1 ps higher at each, because its capture at the bisected value fails by a margin below 1e-4 | `tests/test_latch.py::test_dllx1_sweep_agrees`, same run |
@@ -111,7 +119,10 @@ Measured on this machine (8 cores). Every budget is a count of runs times a meas
 | fresh DFFHQNx1 at tt, all tables | 49 + 6 runs and 49 entries | 16.3 CPU-min against the architecture's 20, in 174 s wall | same run |
 | tests (`make test`) | 986 tests | 422 s wall | `bash .ci/run` on a clean clone of commit 88000e1 (916 tests and 364 s at c5a73c9) |
 | ageing step, both configurations: 5 stress runs, a fresh and 3 aged reference entries | 43 ngspice runs | 1.99 CPU-min | `python -m ilex ageing` at commit b93437e |
+| fresh DFFHQNx3 at tt (study run only) | 49 + 6 runs and 49 entries | 26.5 CPU-min in 300 s wall: delay runs 1.72 s each, constraint entries 30.6 s each (1248 captures in 297 transients), because its captures take 0.5 ps steps at the smaller slews and 120 ps initialising pulses | `python -m ilex fresh --config configs/study.toml` at commit 6de0d84 (8 workers; DFFHQNx1 took 12.3 CPU-min in the same run) |
+| fresh SDFLx1 at tt (study run only) | 196 + 56 runs and 294 entries (six conditions of three pins) | 81.1 CPU-min in 613 s wall: delay runs 2.63 s each, capacitance runs 2.97 s, constraint entries 14.2 s each (7210 captures in 1554 transients) | same run |
 | step study (not in CI) | 87 candidate runs and 12 reference searches | 37 CPU-min | `python -m ilex step-study` at commit 7490756 |
+| step study of DFFHQNx3 and SDFLx1 (not in CI) | the same counts per cell | 34.0 and 34.9 CPU-min, run side by side with 4 workers each | `python -m ilex step-study` with the decks of commit 6de0d84 |
 | training record (study run only) | 4499 runs, of which 20 level runs failed: 376 check runs at 47 entries, 72 zero, 1544 one-device, 1172 level, 1097 pair and 238 sampled runs | 548 CPU-min against the architecture's 300: check draws 68.6 (57.3 of it setup and hold from fresh starts, 36.6 s an entry), delay designed and sampled runs 112.9 (2.0 to 2.5 s a run), setup and hold designed and sampled runs 363.1 (17.4 to 25.0 s an entry), the failed runs 3.3 | `python -m ilex training` with the code of commits 786a554 to 8cd7c88, the record's `ngspice` figures |
 | noise floor (not in CI) | 44 aged runs at both steps and 22 pairs of 0.01 ps searches | 43.5 CPU-min | `python -m ilex noise-floor` with the code of commit 6941682 |
 | duty check, both test workloads (`make check-duty`) | 2 stress runs and 8 delay runs | 56.7 CPU-s. CI runs it once patched, for the DF-swap fault, and the asymmetric workload alone in `tests/test_checks.py` | `python -m ilex check-duty` at commit fa687bd, with the ledger |
@@ -124,6 +135,8 @@ Measured on this machine (8 cores). Every budget is a count of runs times a meas
 | Monte Carlo and mean vectors in the study run | 50 samples at both unseen entries; both vectors at every entry of every table, 196 runs | 30.1 and 28.7 CPU-min | `python -m ilex montecarlo` and `direct --config configs/study.toml` with the code of commit 979be3f |
 | CI on a clean clone, with an empty HOME | venv, 986 tests, the pending rows, sample with its ageing step, the fit, the recheck, propagation, the views and their playback, the quantile-rank runs, Monte Carlo at (5, 1), the mean vectors at every delay entry and the report, signoff of the fresh library with three faults and of the six aged views with one; 813 ngspice runs | 54.0 CPU-min, 1678 s wall (50.5 CPU-min and 1337 s at c5a73c9, before the views) | `bash .ci/run` on a clean clone of commit 88000e1 |
 
+Neither new cell is in CI. DFFHQNx3's fresh run (26.5 CPU-min) would take CI's ngspice from 54.0 to about 80 CPU-min, over the architecture's 75, and SDFLx1's (81.1 CPU-min) is over it alone.
+
 CI has not been run on a 2-core machine. Its 54.0 CPU-min of ngspice, within the architecture's 90 CPU-min of ngspice work for CI, would take about 27 min of two cores. On this machine the rest of the 1678 s was mostly the tests (422 s), the two sign-off runs with their four faults and the steps that run no ngspice, and how long these take on two cores was not measured. The training record is made by the study run only and costs 548 CPU-min, over its row of 300 (it stands in `signoff/pending`).
 
 The fresh cell was brought within the architecture's budget of 20 CPU-min by three changes, which [Characterising a cell](doc/characterisation.rst) describes under Cost of the fresh cell.
@@ -131,6 +144,8 @@ The fresh cell was brought within the architecture's budget of 20 CPU-min by thr
 ## Sign-off and open items
 
 `signoff/sample-fresh.toml` judges the sample against the kit's own netlist: OpenSTA and Yosys read the Liberty, logic and arcs are simulated again, the kit median is at most 25 %, the committed `results/fresh/tt/DFFHQNx1_ASAP7_75t_R.lib` equals the rebuilt one, and three planted faults in `tests/faults/` must each make our own check fail on an arc value: the pFET shift sign flipped (`make check-wrapper`), eta 1000 times too small (`make check-charged`) and DF swapped with 1 - DF (`make check-duty`). `signoff/pending` lists every cell, arc, corner, method and fault that is not built yet (a reason starting `not built yet:`) and every miss of a written model with its measured figure (`miss:`), and CI prints it. A row that says a written model's check is not run in CI fails CI (`python -m ilex pending`). The surrogate's accuracy checks (the record's digest and designed ranges, the recheck of its runs, Monte Carlo at (5, 1), the mean vectors at every delay entry and both gates on the quantile-rank runs of every written table) all run in CI and fail it when missed.
+
+`signoff/study-fresh.toml` judges every cell that the study builds fresh (DFFHQNx1, DFFHQNx3 and SDFLx1 at tt) the same way, with the committed `results/fresh/tt/` libraries held to the rebuilt ones, and `make study` runs it after the fresh step. It carries no planted fault of its own, because the three of the sample already stand on the same decks and wrapper.
 
 `signoff/sample-aged.toml` judges the aged views of gated-idle, a corner per method and view, each marked `unlike_kit` with its configuration, method, view and quantile, against its playback netlist. The committed `results/views/` libraries must equal the rebuilt ones, and the fourth planted fault, the quantile taken from the wrong tail, must make `make check-tail` fail. Only SIGNOFF PASS from `signoff run` is signed off.
 
