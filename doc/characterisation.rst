@@ -124,3 +124,9 @@ table, less the 98 relaxed captures, over 196 tables) where it took 9.9. Capture
 hold rather than the one that delays need (both are in the README's results table, from the step study). The slot lost
 the parts that do not move the values (design review ``slot-timing``), so a setup capture at 40 ps slews spans 0.56 ns
 where it spanned 0.74 ns.
+
+DFFHQNx3 and SDFLx1 are built by the study run only. In the fresh run of commit 6de0d84 DFFHQNx3 took 26.5 CPU-min,
+twice DFFHQNx1's 12.3 in the same run, because its step study holds the captures at 0.5 ps at the smaller slews where
+DFFHQNx1's hold at 1.5 ps, and its initialising pulses are twice as long. SDFLx1 took 81.1 CPU-min, of which
+69.7 went to its six conditions of 49 constraint entries each. Both are over what the architecture allows a cell and
+corner on average, which stands in ``signoff/pending``.

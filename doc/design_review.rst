@@ -701,9 +701,9 @@ Cases found while building
        and the fresh run of DFFHQNx3
    * - scan-conditions
      - A scan pin's setup and hold depend on the levels of the other two data pins. At constrained and related
-       slew 20 ps, SE's setup rise was 24.47 ps with D high and SI low and -1.73 ps with D low and SI high (a probe
-       at the code of this row), so a single group taken in one side state would be 26 ps too optimistic in the
-       other.
+       slew 20 ps, SE's setup rise is 24.46 ps with D high and SI low and -1.75 ps with D low and SI high (the
+       committed SDFLx1 library, fresh run of commit 6de0d84), so a single group taken in the second side state
+       would be 26 ps too optimistic in the first.
      - high
      - Each data pin of SDFLx1 is searched in the side states of the kit's conditions and written as a group with
        that ``when``, and a group without a condition takes the larger value of the two at every entry. The

@@ -75,6 +75,8 @@ def latch_bench(tmp_path_factory):
         pytest.fail("ngspice, PDK_ROOT or FLOW_HOME is missing; these tests need the kit and ngspice")
     config = flowconfig.load(ROOT / "configs" / "ci.toml")
     config["build"] = str(tmp_path_factory.mktemp("latch") / "build")
+    # DLLx1 has no step study yet, so its test takes DFFHQNx1's steps, which set the figures it was written with
+    config["steps"]["tt"][DLLX1.name] = config["steps"]["tt"]["DFFHQNx1_ASAP7_75t_R"]
     netlist, paths = benches.netlists(config, DLLX1.name)
     header = kit.read_header(kit.expand("$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"))
     bench = benches.make_bench(config, "tt", DLLX1, netlist, paths["wrapped"], header)

@@ -170,9 +170,8 @@ def check_arcs(description, groups, path):
         theirs.add((pin, related, kind, frozenset(kit.condition(when, f"{path}: {description.name} pin {pin}").items())))
 
     def named(found):
-        return "; ".join(f"{kind} of {pin} against {related}" + (
-            " when " + " * ".join(pin if level else f"!{pin}" for pin, level in sorted(when)) if when else "")
-            for pin, related, kind, when in sorted(found, key=str))
+        return "; ".join(f"{kind} of {pin} against {related}" + (f" when {cells.when(sorted(when))}" if when else "")
+                         for pin, related, kind, when in sorted(found, key=str))
     if theirs - ours:
         raise FlowError(f"{description.name}: the kit's Liberty has timing groups that the cell description "
                         f"lacks: {named(theirs - ours)}")
