@@ -77,7 +77,7 @@ How the steps work is written up in four documents:
 | kit median error per cell at tt, per table: cell_rise, cell_fall, rise_transition, fall_transition | DFFHQNx1 5.09, 6.84, 2.39, 4.00 %; DFFHQNx3 5.35, 7.27, 3.01, 3.88 %; SDFLx1 4.76, 6.07, 2.44, 4.02 % | same run |
 | kit median error per cell at tt, setup and hold tables (not judged by signoff) | DFFHQNx1 20.20 % over 195 entries (rise_constraint 32.73, fall_constraint 15.32 %), DFFHQNx3 19.82 % over 195 (28.06, 15.09 %), SDFLx1 11.25 % over 1762 (10.68, 11.72 %; D 11.72, SE 11.25, SI 10.87 %) | same run |
 | SDFLx1 CLK to QN, the largest difference between its four side states (the table takes the largest) | 0.147 ps (cell_fall), slews 0.014 ps | the fresh run of commit 6de0d84, `side_state_spread_ps` of its record |
-| SDFLx1 at constrained and related slew 20 ps, bisected against a sweep of the data edge in 0.1 ps steps (limit 0.2 ps) | SE setup rise when D * !SI 24.4697 against 24.4697 ps; SI hold rise when !D * SE 12.7640 against 12.7640 ps | `tests/test_scan.py::test_scan_constraints_against_a_sweep` at commit 6de0d84 |
+| SDFLx1 at constrained and related slew 20 ps, bisected against a sweep of the data edge in 0.1 ps steps (limit 0.2 ps) | SE setup rise when `D * !SI` 24.4697 against 24.4697 ps; SI hold rise when `!D * SE` 12.7640 against 12.7640 ps. The sweep passes from the bisected value up and fails 0.1 ps below it | `tests/test_scan.py::test_scan_constraints_against_a_sweep` at commit 6de0d84 |
 | DFFHQNx3 capture with the slot's 60 ps initialising pulse and with 120 ps | 60 ps stores nothing (QN at its power-up level before the capture), 120 ps stores and captures | `tests/test_scan.py::test_dffhqnx3_capture_pulse` at commit 6de0d84 |
 | maximum step of delay, slew and capacitance runs, per slew (5, 40 and 320 ps): delay and slew within 0.05 ps or 0.2 % of a 0.1 ps reference | 1 ps at every slew (0.043, 0.044 and 0.043 ps off); at 1.25 ps 0.080, 0.086 and 0.076 ps | `python -m ilex step-study` at commit 7490756, `results/step-study/DFFHQNx1_ASAP7_75t_R-tt.txt` |
 | maximum step of setup and hold captures, per slew: constraint within 0.05 ps of a 0.1 ps reference | 1.5, 3 and 1.5 ps (0.038, 0.038 and 0.0495 ps off); at 2 ps at the smallest and largest slew 0.073 and 0.084 ps, at 5 ps at the middle one 0.081 ps | same run |
@@ -117,7 +117,7 @@ Measured on this machine (8 cores). Every budget is a count of runs times a meas
 | constraint transient (one round of an entry's searches) | 265 | 3.25 s each | same run |
 | constraint entry (four tables and two relaxed captures, about 24 captures) | 49 | 17.6 s each, 861 s in all | same run |
 | fresh DFFHQNx1 at tt, all tables | 49 + 6 runs and 49 entries | 16.3 CPU-min against the architecture's 20, in 174 s wall | same run |
-| tests (`make test`) | 986 tests | 422 s wall | `bash .ci/run` on a clean clone of commit 88000e1 (916 tests and 364 s at c5a73c9) |
+| tests (`make test`) | 1024 tests | 299 s wall | `bash .ci/run` on a clean clone of commit 3272ceb (986 tests and 422 s at 88000e1, 916 and 364 s at c5a73c9) |
 | ageing step, both configurations: 5 stress runs, a fresh and 3 aged reference entries | 43 ngspice runs | 1.99 CPU-min | `python -m ilex ageing` at commit b93437e |
 | fresh DFFHQNx3 at tt (study run only) | 49 + 6 runs and 49 entries | 26.5 CPU-min in 300 s wall: delay runs 1.72 s each, constraint entries 30.6 s each (1248 captures in 297 transients), because its captures take 0.5 ps steps at the smaller slews and 120 ps initialising pulses | `python -m ilex fresh --config configs/study.toml` at commit 6de0d84 (8 workers; DFFHQNx1 took 12.3 CPU-min in the same run) |
 | fresh SDFLx1 at tt (study run only) | 196 + 56 runs and 294 entries (six conditions of three pins) | 81.1 CPU-min in 613 s wall: delay runs 2.63 s each, capacitance runs 2.97 s, constraint entries 14.2 s each (7210 captures in 1554 transients) | same run |
@@ -134,8 +134,9 @@ Measured on this machine (8 cores). Every budget is a count of runs times a meas
 | record recheck in CI | 2 delay runs and 2 setup and hold runs of the record | within the CI total; not counted apart | same run |
 | Monte Carlo and mean vectors in the study run | 50 samples at both unseen entries; both vectors at every entry of every table, 196 runs | 30.1 and 28.7 CPU-min | `python -m ilex montecarlo` and `direct --config configs/study.toml` with the code of commit 979be3f |
 | CI on a clean clone, with an empty HOME | venv, 986 tests, the pending rows, sample with its ageing step, the fit, the recheck, propagation, the views and their playback, the quantile-rank runs, Monte Carlo at (5, 1), the mean vectors at every delay entry and the report, signoff of the fresh library with three faults and of the six aged views with one; 813 ngspice runs | 54.0 CPU-min, 1678 s wall (50.5 CPU-min and 1337 s at c5a73c9, before the views) | `bash .ci/run` on a clean clone of commit 88000e1 |
+| CI on a clean clone, with an empty HOME, at commit 3272ceb | the same steps with 1024 tests, 839 ngspice runs, both sample sign-offs passed with their four faults caught | 29.8 CPU-min, 985 s wall. Its runs took about half the CPU time of the same runs at 88000e1 (a delay run of the fresh DFFHQNx1 1.17 s against the 2.23 s of this table's first row), so its figures do not compare with the row above or with the architecture's budget | `bash .ci/run` on a clean clone of commit 3272ceb |
 
-Neither new cell is in CI. DFFHQNx3's fresh run (26.5 CPU-min) would take CI's ngspice from 54.0 to about 80 CPU-min, over the architecture's 75, and SDFLx1's (81.1 CPU-min) is over it alone.
+Neither new cell is in CI. DFFHQNx3's fresh run took 26.5 CPU-min where DFFHQNx1's took 12.3 in the same run. Scaled to the rates of the CI row of 88000e1 (DFFHQNx1 fresh at 16.3 CPU-min), that is about 35 CPU-min, which would take CI's ngspice from 54.0 to about 89 CPU-min, over the architecture's 75. SDFLx1's 81.1 CPU-min is over it alone.
 
 CI has not been run on a 2-core machine. Its 54.0 CPU-min of ngspice, within the architecture's 90 CPU-min of ngspice work for CI, would take about 27 min of two cores. On this machine the rest of the 1678 s was mostly the tests (422 s), the two sign-off runs with their four faults and the steps that run no ngspice, and how long these take on two cores was not measured. The training record is made by the study run only and costs 548 CPU-min, over its row of 300 (it stands in `signoff/pending`).
 
