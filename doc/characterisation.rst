@@ -63,12 +63,15 @@ go through one process pool with one folder a worker, ``set num_threads=1`` and 
 Maximum step
 ------------
 
-The maximum transient step depends on the slews of the run's measured edges. ``configs/ci.toml`` lists a step for the
-smallest, middle and largest slew of the delay grid, chosen by ``python -m ilex step-study`` (its figures are in the
-README, section Results): ``max_step_ps`` for delay, slew and capacitance runs, held to the delays and slews, and
+The maximum transient step depends on the cell and on the slews of the run's measured edges. For every cell and
+corner, ``[steps.CORNER.CELL]`` in the flow configuration lists a step for the smallest, middle and largest slew of
+the delay grid, chosen by ``python -m ilex step-study`` (its tables are in ``results/step-study/`` and its figures in
+the README, section Results): ``max_step_ps`` for delay, slew and capacitance runs, held to the delays and slews, and
 ``constraint_max_step_ps`` for the captures of setup and hold searches, held to the constraints. An edge at a listed
 slew takes its step, one between two listed slews the lesser of their two, and one beyond the list the step of its
-end. A run takes the least step over its measured edges.
+end. A run takes the least step over its measured edges, and a cell without its own steps at the corner does not
+run. The steps differ between cells more than the cells' sizes suggest: DFFHQNx3's captures hold at 0.5 ps at the
+smallest slew where DFFHQNx1's hold at 1.5 ps, and SDFLx1's delays need 0.5 ps at the two smaller slews.
 
 Setup and hold
 --------------

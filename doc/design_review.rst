@@ -719,3 +719,14 @@ Cases found while building
      - The delay runs are made in all four states and each entry takes the largest. The states' spread is kept in
        the fresh record.
      - ``make study``, the record's ``side_state_spread_ps``; ``signoff run signoff/study-fresh.toml``
+   * - steps-per-cell
+     - The configuration held one set of maximum steps, DFFHQNx1's, for every cell. Against the 0.1 ps
+       reference, DFFHQNx3's captures at its smallest slew were 0.054 ps off at 1 ps, where DFFHQNx1's step is
+       1.5 ps, and SDFLx1's delays and slews were 0.050 and 0.053 ps off at 1 ps at the two smaller slews, where
+       DFFHQNx1's is 1 ps. Both bounds are 0.05 ps.
+     - medium
+     - The steps are kept per corner and cell in ``[steps.CORNER.CELL]``, each set by the cell's own step study,
+       and a cell without them at a corner does not run. Tests of cells that have no study yet name DFFHQNx1's
+       steps themselves.
+     - ``results/step-study/``; ``tests/test_arcs.py::test_bench_without_studied_steps``; the steps cases of
+       ``tests/test_config.py``

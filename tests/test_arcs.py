@@ -218,3 +218,56 @@ def test_bench_without_studied_steps(ci_config, kit_available):
     for at in (bench.at, bench.at_constraint):
         with pytest.raises(FlowError, match=r"no maximum steps at this corner.*\[steps.CORNER.DFFHQNx1"):
             at(20e-12)
+
+
+# The scan flop's groups from its measured tables
+
+INDICES = (np.array([10.0, 20.0]), np.array([1.0, 2.0]))
+
+
+def test_clocked_group_takes_the_slowest_side_state_at_every_entry():
+    # each side state is the slowest at one entry, and the order of the arcs does not matter
+    base = np.array([[50.0, 60.0], [70.0, 80.0]])
+    bumps = [np.array([[1.0, 0, 0, 0]]), np.array([[0, 2.0, 0, 0]]), np.array([[0, 0, 3.0, 0]]),
+             np.array([[0, 0, 0, 4.0]])]
+    tables = {arc: {kind: base + bump.reshape(2, 2) + offset for offset, kind in
+                    enumerate(("cell_rise", "rise_transition", "cell_fall", "fall_transition"))}
+              for arc, bump in zip(SCAN.arcs, bumps)}
+    expected = [[51.0, 62.0], [73.0, 84.0]]
+    for order in (list(tables), list(tables)[::-1]):
+        timings, named, spreads = fresh.clocked_groups(SCAN.name, {arc: tables[arc] for arc in order},
+                                                       "delay_template_2x2", INDICES, 1e-12)
+        assert list(timings) == ["QN"] and len(timings["QN"]) == 1
+        group = timings["QN"][0]
+        assert group["timing_type"] == "falling_edge"
+        assert group.get_groups("cell_rise")[0].get_array("values").tolist() == expected
+        assert named["cell_rise"][0].tolist() == pytest.approx(np.array(expected))
+        assert spreads["CLK to QN"]["cell_fall"] == 4.0
+
+
+def entries(value):
+    return {(i, j): {table: (value + 10 * i + j) * 1e-12 for table in
+                     (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"))}
+            for i in range(2) for j in range(2)}
+
+
+def test_constraint_groups_by_condition_and_their_larger():
+    values = {arc: entries(number) for number, arc in enumerate(SCAN.constraints)}
+    # the second condition of SE is the larger at one entry only
+    values[SCAN.constraints[3]][(1, 0)][("setup", "rise")] = 50e-12
+    timings, _, spreads = fresh.constraint_groups(SCAN.name, values, "constraint_template_2x2", INDICES, 1e-12)
+    assert sorted(timings) == ["D", "SE", "SI"]
+    setups = [group for group in timings["SE"] if group["timing_type"] == "setup_falling"]
+    whens = [str(group["when"]).strip('"') if group["when"] is not None else None for group in setups]
+    assert whens == ["D * !SI", "!D * SI", None]
+    rise = setups[-1].get_groups("rise_constraint")[0].get_array("values")
+    assert rise.tolist() == [[3.0, 4.0], [50.0, 14.0]]
+    assert spreads["SE setup"]["rise_constraint"] == 38.0
+    assert len(timings["D"]) == 6
+
+
+def test_constraint_group_with_a_missing_entry():
+    values = {SCAN.constraints[0]: entries(0)}
+    del values[SCAN.constraints[0]][(1, 1)]
+    with pytest.raises(FlowError, match="not finite"):
+        fresh.constraint_groups(SCAN.name, values, "constraint_template_2x2", INDICES, 1e-12)

@@ -88,46 +88,16 @@ def characterise(config, corner, cell_name):
 
     # every table in ps by its Liberty name, for the ageing steps; a cell with one clocked and one constraint
     # arc has one table of each name
-    named = {}
-    timings = {}
-    spreads = {}
-    # clocked arcs that differ only in their side levels make one group, the slowest of them
-    groups = {}
-    for arc, arc_tables in tables.items():
-        groups.setdefault((arc.related, arc.pin, arc.timing_type, arc.timing_sense), []).append((arc, arc_tables))
-    for members in groups.values():
-        arc = members[0][0]
-        found = [arc_tables for _, arc_tables in members]
-        slowest = {kind: liberty.largest(f"{cell_name} {arc.related} to {arc.pin} {kind}",
-                                         [each[kind] for each in found]) for kind in found[0]}
-        spreads[f"{arc.related} to {arc.pin}"] = spread(found, unit_t)
-        timings.setdefault(arc.pin, []).append(liberty.timing_group(arc, delay_name, (slews, loads), slowest))
-        for kind, values in slowest.items():
-            named.setdefault(kind, []).append(values * unit_t * 1e12)
-    conditions = {}
-    for arc, (entries, _, _) in searched.items():
-        for kind in ("setup", "hold"):
-            kind_tables = {}
-            for edge in ("rise", "fall"):
-                values = np.zeros((len(constrained), len(related)))
-                for (i, j), entry in entries.items():
-                    values[i, j] = entry["values"][(kind, edge)] / unit_t
-                kind_tables[f"{edge}_constraint"] = values
-                named.setdefault(f"{kind}_{edge}", []).append(values * unit_t * 1e12)
-            timings.setdefault(arc.pin, []).append(liberty.constraint_group(
-                arc, f"{kind}_{arc.suffix}", constraint_name, (constrained, related), kind_tables, when=arc.when))
-            if arc.side:
-                conditions.setdefault((arc.pin, kind), []).append((arc, kind_tables))
-    # a pin whose constraints are taken under conditions also gets a group without one, the larger value of
-    # them at every entry
-    for (pin, kind), members in conditions.items():
-        arc = members[0][0]
-        found = [kind_tables for _, kind_tables in members]
-        larger = {name: liberty.largest(f"{cell_name} {pin} {kind} {name}", [each[name] for each in found])
-                  for name in found[0]}
-        spreads[f"{pin} {kind}"] = spread(found, unit_t)
-        timings[pin].append(liberty.constraint_group(arc, f"{kind}_{arc.suffix}", constraint_name,
-                                                     (constrained, related), larger))
+    timings, named, spreads = clocked_groups(cell_name, tables, delay_name, (slews, loads), unit_t)
+    values = {arc: {entry: found["values"] for entry, found in entries.items()}
+              for arc, (entries, _, _) in searched.items()}
+    checks, checked, check_spreads = constraint_groups(cell_name, values, constraint_name, (constrained, related),
+                                                       unit_t)
+    for pin, groups in checks.items():
+        timings.setdefault(pin, []).extend(groups)
+    for kind, tables_ps in checked.items():
+        named.setdefault(kind, []).extend(tables_ps)
+    spreads.update(check_spreads)
     limits = {"max_transition": float(header.group["default_max_transition"] or slews[-1]),
               "max_capacitance": float(loads[-1])}
     group = liberty.cell_group(description, area, capacitances, timings, limits)
@@ -151,6 +121,55 @@ def characterise(config, corner, cell_name):
                      out / f"{cell_name}.lib": library})
     (out / f"{cell_name}.failed").unlink(missing_ok=True)
     return out / f"{cell_name}.lib"
+
+
+def clocked_groups(cell_name, tables, template, indices, unit):
+    """Timing groups of the clocked arcs by output pin, their tables in ps by Liberty name, and the side states'
+    spread per group. tables maps each arc to its four tables in library units. Arcs that differ only in their
+    side levels make one group, the slowest of them."""
+    timings, named, spreads, groups = {}, {}, {}, {}
+    for arc, arc_tables in tables.items():
+        groups.setdefault((arc.related, arc.pin, arc.timing_type, arc.timing_sense), []).append((arc, arc_tables))
+    for members in groups.values():
+        arc = members[0][0]
+        found = [arc_tables for _, arc_tables in members]
+        slowest = {kind: liberty.largest(f"{cell_name} {arc.related} to {arc.pin} {kind}",
+                                         [each[kind] for each in found]) for kind in found[0]}
+        spreads[f"{arc.related} to {arc.pin}"] = spread(found, unit)
+        timings.setdefault(arc.pin, []).append(liberty.timing_group(arc, template, indices, slowest))
+        for kind, values in slowest.items():
+            named.setdefault(kind, []).append(values * unit * 1e12)
+    return timings, named, spreads
+
+
+def constraint_groups(cell_name, values, template, indices, unit):
+    """Setup and hold groups by data pin, their tables in ps by Liberty name, and the conditions' spread per pin
+    and kind. values maps each constraint arc to {(i, j): {(kind, edge): value in s}}. An arc with side levels
+    is written with its when, and a pin whose arcs have them also gets a group without one that takes the larger
+    value of them at every entry."""
+    timings, named, spreads, conditions = {}, {}, {}, {}
+    shape = tuple(len(index) for index in indices)
+    for arc, entries in values.items():
+        for kind in ("setup", "hold"):
+            kind_tables = {}
+            for edge in ("rise", "fall"):
+                found = np.full(shape, np.nan)
+                for (i, j), entry in entries.items():
+                    found[i, j] = entry[(kind, edge)] / unit
+                kind_tables[f"{edge}_constraint"] = found
+                named.setdefault(f"{kind}_{edge}", []).append(found * unit * 1e12)
+            timings.setdefault(arc.pin, []).append(liberty.constraint_group(
+                arc, f"{kind}_{arc.suffix}", template, indices, kind_tables, when=arc.when))
+            if arc.side:
+                conditions.setdefault((arc.pin, kind), []).append((arc, kind_tables))
+    for (pin, kind), members in conditions.items():
+        arc = members[0][0]
+        found = [kind_tables for _, kind_tables in members]
+        larger = {name: liberty.largest(f"{cell_name} {pin} {kind} {name}", [each[name] for each in found])
+                  for name in found[0]}
+        spreads[f"{pin} {kind}"] = spread(found, unit)
+        timings[pin].append(liberty.constraint_group(arc, f"{kind}_{arc.suffix}", template, indices, larger))
+    return timings, named, spreads
 
 
 BUILT_TYPES = ("combinational", "rising_edge", "falling_edge", "setup_rising", "setup_falling", "hold_rising",
