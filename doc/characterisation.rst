@@ -35,14 +35,14 @@ hold). The kit's ``min_pulse_width`` groups are printed as not characterised.
        ``!D * SE``, each against CLK falling, and for each pin a group without a condition
 
 SDFLx1 is a scan flip-flop that captures on the falling clock edge, D while SE is low and SI while it is high. Its
-clock-to-output delay hardly depends on the side pins, but Liberty has one table for it, so the delay run is made with
-the data edge on D (SE low, SI at either level) and on SI (SE high, D at either level), and each entry takes the
-largest of the four. In the fresh run of commit 6de0d84 the four differed by at most 0.147 ps (cell_fall) and the
-slews by at most 0.014 ps (``side_state_spread_ps`` in the fresh step's record). A data pin's setup and hold are searched once per condition
-of the kit's Liberty, with the other two pins at the levels that make the pin choose the captured value. The
-condition decides the sense: with D high and SI low a rising SE captures SI's low, so QN rises with SE, and with D low
-and SI high it falls. The group without a condition takes the larger value of the pin's two at every entry, which is
-what a timer must meet when it does not know the side levels.
+clock-to-output delay hardly depends on the side pins, but Liberty has one table for it, so the delay run is made
+with the data edge on D (SE low, SI at either level) and on SI (SE high, D at either level), and each entry takes
+the largest of the four. In the fresh run of commit 6de0d84 the four differed by at most 0.147 ps (cell_fall) and
+the slews by at most 0.014 ps (``side_state_spread_ps`` in the fresh step's record). A data pin's setup and hold are
+searched once per condition of the kit's Liberty, with the other two pins at the levels that make the pin choose the
+captured value. The condition decides the sense: with D high and SI low a rising SE captures SI's low, so QN rises
+with SE, and with D low and SI high it falls. The group without a condition takes the larger value of the pin's two
+at every entry, which is what a timer must meet when it does not know the side levels.
 
 Decks and measures
 ------------------
@@ -129,7 +129,7 @@ the parts that do not move the values (design review ``slot-timing``), so a setu
 where it spanned 0.74 ns.
 
 DFFHQNx3 and SDFLx1 are built by the study run only. In the fresh run of commit 6de0d84 DFFHQNx3 took 26.5 CPU-min,
-twice DFFHQNx1's 12.3 in the same run, because its step study holds the captures at 0.5 ps at the smaller slews where
-DFFHQNx1's hold at 1.5 ps, and its initialising pulses are twice as long. SDFLx1 took 81.1 CPU-min, of which
-69.7 went to its six conditions of 49 constraint entries each. Both are over what the architecture allows a cell and
-corner on average, which stands in ``signoff/pending``.
+about twice DFFHQNx1's 12.3 in the same run, because its step study holds the captures at 0.5 ps at the smaller
+slews where DFFHQNx1's hold at 1.5 ps, and its initialising pulses are twice as long. SDFLx1 took 81.1 CPU-min, of
+which 69.7 went to its six conditions of 49 constraint entries each. Both are over what the architecture allows a
+cell and corner on average, which stands in ``signoff/pending``.

@@ -117,7 +117,7 @@ Measured on this machine (8 cores). Every budget is a count of runs times a meas
 | constraint transient (one round of an entry's searches) | 265 | 3.25 s each | same run |
 | constraint entry (four tables and two relaxed captures, about 24 captures) | 49 | 17.6 s each, 861 s in all | same run |
 | fresh DFFHQNx1 at tt, all tables | 49 + 6 runs and 49 entries | 16.3 CPU-min against the architecture's 20, in 174 s wall | same run |
-| tests (`make test`) | 1024 tests | 299 s wall | `bash .ci/run` on a clean clone of commit 3272ceb (986 tests and 422 s at 88000e1, 916 and 364 s at c5a73c9) |
+| tests (`make test`) | 1027 tests | 285 s wall | `bash .ci/run` on a clean clone of commit 75cea4c (986 tests and 422 s at 88000e1, 916 and 364 s at c5a73c9) |
 | ageing step, both configurations: 5 stress runs, a fresh and 3 aged reference entries | 43 ngspice runs | 1.99 CPU-min | `python -m ilex ageing` at commit b93437e |
 | fresh DFFHQNx3 at tt (study run only) | 49 + 6 runs and 49 entries | 26.5 CPU-min in 300 s wall: delay runs 1.72 s each, constraint entries 30.6 s each (1248 captures in 297 transients), because its captures take 0.5 ps steps at the smaller slews and 120 ps initialising pulses | `python -m ilex fresh --config configs/study.toml` at commit 6de0d84 (8 workers; DFFHQNx1 took 12.3 CPU-min in the same run) |
 | fresh SDFLx1 at tt (study run only) | 196 + 56 runs and 294 entries (six conditions of three pins) | 81.1 CPU-min in 613 s wall: delay runs 2.63 s each, capacitance runs 2.97 s, constraint entries 14.2 s each (7210 captures in 1554 transients) | same run |
@@ -134,7 +134,7 @@ Measured on this machine (8 cores). Every budget is a count of runs times a meas
 | record recheck in CI | 2 delay runs and 2 setup and hold runs of the record | within the CI total; not counted apart | same run |
 | Monte Carlo and mean vectors in the study run | 50 samples at both unseen entries; both vectors at every entry of every table, 196 runs | 30.1 and 28.7 CPU-min | `python -m ilex montecarlo` and `direct --config configs/study.toml` with the code of commit 979be3f |
 | CI on a clean clone, with an empty HOME | venv, 986 tests, the pending rows, sample with its ageing step, the fit, the recheck, propagation, the views and their playback, the quantile-rank runs, Monte Carlo at (5, 1), the mean vectors at every delay entry and the report, signoff of the fresh library with three faults and of the six aged views with one; 813 ngspice runs | 54.0 CPU-min, 1678 s wall (50.5 CPU-min and 1337 s at c5a73c9, before the views) | `bash .ci/run` on a clean clone of commit 88000e1 |
-| CI on a clean clone, with an empty HOME, at commit 3272ceb | the same steps with 1024 tests, 839 ngspice runs, both sample sign-offs passed with their four faults caught | 29.8 CPU-min, 985 s wall. Its runs took about half the CPU time of the same runs at 88000e1 (a delay run of the fresh DFFHQNx1 1.17 s against the 2.23 s of this table's first row), so its figures do not compare with the row above or with the architecture's budget | `bash .ci/run` on a clean clone of commit 3272ceb |
+| CI on a clean clone, with an empty HOME, at commit 75cea4c | the same steps with 1027 tests, 839 ngspice runs, both sample sign-offs passed with their four faults caught | 35.7 CPU-min, 1071 s wall (29.8 CPU-min and 985 s at 3272ceb). Its runs took about half the CPU time of the same runs at 88000e1 (a delay run of the fresh DFFHQNx1 1.17 s at 3272ceb against the 2.23 s of this table's first row), so its figures do not compare with the row above or with the architecture's budget | `bash .ci/run` on clean clones of commits 75cea4c and 3272ceb |
 
 Neither new cell is in CI. DFFHQNx3's fresh run took 26.5 CPU-min where DFFHQNx1's took 12.3 in the same run. Scaled to the rates of the CI row of 88000e1 (DFFHQNx1 fresh at 16.3 CPU-min), that is about 35 CPU-min, which would take CI's ngspice from 54.0 to about 89 CPU-min, over the architecture's 75. SDFLx1's 81.1 CPU-min is over it alone.
 
@@ -146,7 +146,7 @@ The fresh cell was brought within the architecture's budget of 20 CPU-min by thr
 
 `signoff/sample-fresh.toml` judges the sample against the kit's own netlist: OpenSTA and Yosys read the Liberty, logic and arcs are simulated again, the kit median is at most 25 %, the committed `results/fresh/tt/DFFHQNx1_ASAP7_75t_R.lib` equals the rebuilt one, and three planted faults in `tests/faults/` must each make our own check fail on an arc value: the pFET shift sign flipped (`make check-wrapper`), eta 1000 times too small (`make check-charged`) and DF swapped with 1 - DF (`make check-duty`). `signoff/pending` lists every cell, arc, corner, method and fault that is not built yet (a reason starting `not built yet:`) and every miss of a written model with its measured figure (`miss:`), and CI prints it. A row that says a written model's check is not run in CI fails CI (`python -m ilex pending`). The surrogate's accuracy checks (the record's digest and designed ranges, the recheck of its runs, Monte Carlo at (5, 1), the mean vectors at every delay entry and both gates on the quantile-rank runs of every written table) all run in CI and fail it when missed.
 
-`signoff/study-fresh.toml` judges every cell that the study builds fresh (DFFHQNx1, DFFHQNx3 and SDFLx1 at tt) the same way, with the committed `results/fresh/tt/` libraries held to the rebuilt ones, and `make study` runs it after the fresh step. It carries no planted fault of its own, because the three of the sample already stand on the same decks and wrapper.
+`signoff/study-fresh.toml` judges every cell that the study builds fresh (DFFHQNx1, DFFHQNx3 and SDFLx1 at tt) the same way, with the committed `results/fresh/tt/` libraries held to the rebuilt ones, and `make study` runs it after the fresh step. It has no planted fault of its own. The sample's three faults are planted in the wrapper and the ageing path, which these fresh libraries do not add to.
 
 `signoff/sample-aged.toml` judges the aged views of gated-idle, a corner per method and view, each marked `unlike_kit` with its configuration, method, view and quantile, against its playback netlist. The committed `results/views/` libraries must equal the rebuilt ones, and the fourth planted fault, the quantile taken from the wrong tail, must make `make check-tail` fail. Only SIGNOFF PASS from `signoff run` is signed off.
 
