@@ -266,6 +266,21 @@ def test_constraint_groups_by_condition_and_their_larger():
     assert len(timings["D"]) == 6
 
 
+def test_written_groups_are_the_described_ones():
+    # the list that the fresh step holds to the kit's is the list that its writer makes
+    tables = {arc: {kind: np.zeros((2, 2)) for kind in ("cell_rise", "rise_transition", "cell_fall",
+                                                        "fall_transition")} for arc in SCAN.arcs}
+    clocked, _, _ = fresh.clocked_groups(SCAN.name, tables, "delay_template_2x2", INDICES, 1e-12)
+    checks, _, _ = fresh.constraint_groups(SCAN.name, {arc: entries(0) for arc in SCAN.constraints},
+                                           "constraint_template_2x2", INDICES, 1e-12)
+    written = set()
+    for pin, groups in list(clocked.items()) + list(checks.items()):
+        for group in groups:
+            when = str(group["when"]).strip('"') if group["when"] is not None else ""
+            written.add((pin, str(group["related_pin"]).strip('"'), str(group["timing_type"]), when))
+    assert written == SCAN.timing_groups()
+
+
 def test_constraint_group_with_a_missing_entry():
     values = {SCAN.constraints[0]: entries(0)}
     del values[SCAN.constraints[0]][(1, 1)]

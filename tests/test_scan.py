@@ -12,8 +12,8 @@ SLEW = 20e-12
 LOAD = 0.72e-15
 TT = "$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"
 
-# one constraint of SE and one of SI of SDFLx1, each the larger of its pin's two conditions at this entry
-# (a probe at the code of this test), swept around the search's value
+# one constraint of SE and one of SI of SDFLx1, each the larger of its pin's two conditions at this entry in
+# the committed library, swept around the search's value
 CASES = {
     "SE setup rise": (cells.SDFLx1.constraints[2], ("setup", "rise")),
     "SI hold rise": (cells.SDFLx1.constraints[5], ("hold", "rise")),
