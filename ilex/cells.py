@@ -11,6 +11,8 @@ class Pin:
     direction: str
     clock: bool = False
     function: str = ""
+    # the pin's part in a clock gate: clock, enable, test or out (Liberty's clock_gate_ROLE_pin)
+    gate_role: str = ""
 
 
 @dataclasses.dataclass(frozen=True)
@@ -35,8 +37,28 @@ class ClockedArc:
 
 
 @dataclasses.dataclass(frozen=True)
+class CombinationalArc:
+    """An arc through logic, or through an open latch: the related pin rises and then falls while the side pins
+    hold their levels, so the output switches both ways."""
+
+    related: str
+    pin: str
+    timing_sense: str
+    side: tuple = ()
+    timing_type: str = "combinational"
+
+    @property
+    def rise_first(self):
+        """Whether the output rises on the related pin's rising edge."""
+        if self.timing_sense not in ("positive_unate", "negative_unate"):
+            raise FlowError(f"arc {self.related} to {self.pin}: timing_sense {self.timing_sense} has no edge order")
+        return self.timing_sense == "positive_unate"
+
+
+@dataclasses.dataclass(frozen=True)
 class ConstraintArc:
-    """Setup and hold of a data pin against the clock edge that captures (flip-flop) or closes (latch)."""
+    """Setup and hold of a data pin against the clock edge that captures (flip-flop) or closes (latch, and the
+    latch of a clock gate). storage is flip-flop, latch or clock-gate, which sets how a capture is judged."""
 
     related: str
     pin: str
@@ -71,6 +93,10 @@ class Cell:
     # the initialising clock pulses of a setup and hold capture, when the slot's own is shorter than the
     # cell's minimum pulse width
     capture_pulse: float = None
+    # Liberty's clock_gating_integrated_cell, for a clock gate
+    clock_gating: str = ""
+    # how the capacitance runs store a value, for a cell whose first arc stores none
+    storage: ClockedArc = None
 
     def pin(self, name):
         for pin in self.pins:
@@ -81,6 +107,16 @@ class Cell:
     @property
     def inputs(self):
         return [pin for pin in self.pins if pin.direction == "input"]
+
+    @property
+    def store(self):
+        """The clocked arc through whose data pin and clock a value is stored."""
+        if self.storage is not None:
+            return self.storage
+        for arc in self.arcs:
+            if isinstance(arc, ClockedArc):
+                return arc
+        raise FlowError(f"{self.name}: no clocked arc to store a value through")
 
     def timing_groups(self):
         """(pin, related pin, timing_type, when) of every timing group our library writes for the cell.
@@ -176,22 +212,67 @@ SDFLx1 = Cell(
                                    lambda levels: levels["SI"] if levels["SE"] else levels["D"]),
 )
 
-# The clock gate is described only as far as its stress run needs: its pins. It has no arcs yet, so the
-# fresh step refuses it.
+# Latch open while CLK is low. CLK to Q is timed from the opening edge, D to Q through the open latch, and
+# D's setup and hold against the closing edge by the latch rule.
+DLLx1 = Cell(
+    name="DLLx1_ASAP7_75t_R",
+    pins=(
+        Pin("CLK", "input", clock=True),
+        Pin("D", "input"),
+        Pin("Q", "output", function="IQ"),
+    ),
+    state={"group": "latch", "variables": ("IQ", "IQN"), "enable": "!CLK", "data_in": "D"},
+    arcs=(
+        ClockedArc("CLK", "Q", "falling_edge", "non_unate", data="D", rise_data=1),
+        CombinationalArc("D", "Q", "positive_unate", side=(("CLK", 0),)),
+    ),
+    constraints=(ConstraintArc("CLK", "D", "Q", closing="rise", inverting=False, storage="latch"),),
+    capacitance_states=every_state(("CLK", "D"), "CLK", lambda levels: levels["D"]),
+)
+
+# the same latch open while CLK is high
+DHLx2 = Cell(
+    name="DHLx2_ASAP7_75t_R",
+    pins=DLLx1.pins,
+    state={"group": "latch", "variables": ("IQ", "IQN"), "enable": "CLK", "data_in": "D"},
+    arcs=(
+        ClockedArc("CLK", "Q", "rising_edge", "non_unate", data="D", rise_data=1),
+        CombinationalArc("D", "Q", "positive_unate", side=(("CLK", 1),)),
+    ),
+    constraints=(ConstraintArc("CLK", "D", "Q", closing="fall", inverting=False, storage="latch"),),
+    capacitance_states=DLLx1.capacitance_states,
+)
+
+# Clock gate: a latch open while CLK is low holds ENA + SE, and GCLK is CLK gated by it. CLK to GCLK is the
+# slowest of the three enabled side states. ENA matters only while SE is low and SE only while ENA is low, so
+# each has its setup and hold in that one state, judged on GCLK over the whole clock-high time.
 ICGx2 = Cell(
     name="ICGx2_ASAP7_75t_R",
     pins=(
-        Pin("CLK", "input", clock=True),
-        Pin("ENA", "input"),
-        Pin("SE", "input"),
-        Pin("GCLK", "output"),
+        Pin("CLK", "input", clock=True, gate_role="clock"),
+        Pin("ENA", "input", gate_role="enable"),
+        Pin("SE", "input", gate_role="test"),
+        Pin("GCLK", "output", function="(CLK * IQ)", gate_role="out"),
     ),
-    state={},
-    arcs=(),
-    capacitance_states={},
+    state={"group": "latch", "variables": ("IQ", "IQN"), "enable": "!CLK", "data_in": "(ENA + SE)"},
+    arcs=(
+        CombinationalArc("CLK", "GCLK", "positive_unate", side=(("ENA", 1), ("SE", 0))),
+        CombinationalArc("CLK", "GCLK", "positive_unate", side=(("ENA", 0), ("SE", 1))),
+        CombinationalArc("CLK", "GCLK", "positive_unate", side=(("ENA", 1), ("SE", 1))),
+    ),
+    constraints=(
+        ConstraintArc("CLK", "ENA", "GCLK", closing="rise", inverting=False, storage="clock-gate",
+                      side=(("SE", 0),)),
+        ConstraintArc("CLK", "SE", "GCLK", closing="rise", inverting=False, storage="clock-gate",
+                      side=(("ENA", 0),)),
+    ),
+    clock_gating="latch_posedge_precontrol",
+    # the latch closes on CLK rising, so a value is stored through ENA with a clock pulse
+    storage=ClockedArc("CLK", "GCLK", "rising_edge", "positive_unate", data="ENA", rise_data=1, side=(("SE", 0),)),
+    capacitance_states=every_state(("CLK", "ENA", "SE"), "CLK", lambda levels: levels["ENA"] | levels["SE"]),
 )
 
-CELLS = {cell.name: cell for cell in (DFFHQNx1, DFFHQNx3, SDFLx1, ICGx2)}
+CELLS = {cell.name: cell for cell in (DFFHQNx1, DFFHQNx3, SDFLx1, DLLx1, DHLx2, ICGx2)}
 
 
 def find(name):

@@ -303,10 +303,10 @@ def cell_timing(path, cell):
     found = []
     for pin in group.get_groups("cell")[0].get_groups("pin"):
         for timing in pin.get_groups("timing"):
-            related, kind = timing["related_pin"], timing["timing_type"]
-            if related is None or kind is None:
-                raise FlowError(f"{path}: {cell} pin {pin.args[0]} has a timing group without related_pin or "
-                                "timing_type")
+            # Liberty's default timing_type is combinational
+            related, kind = timing["related_pin"], timing["timing_type"] or "combinational"
+            if related is None:
+                raise FlowError(f"{path}: {cell} pin {pin.args[0]} has a timing group without related_pin")
             found.append((str(pin.args[0]), str(related).strip('"'), str(kind), str(timing["when"] or "").strip('"')))
     return found
 

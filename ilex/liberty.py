@@ -44,6 +44,8 @@ def pin_group(pin, capacitance=None, driver=True, max_transition=None, max_capac
     attributes = [("direction", pin.direction)]
     if pin.clock:
         attributes.append(("clock", "true"))
+    if pin.gate_role:
+        attributes.append((f"clock_gate_{pin.gate_role}_pin", "true"))
     if pin.function:
         attributes.append(("function", EscapedString(pin.function)))
     attributes += [("related_power_pin", "VDD"), ("related_ground_pin", "VSS")]
@@ -62,10 +64,19 @@ def pin_group(pin, capacitance=None, driver=True, max_transition=None, max_capac
     return group
 
 
+STATE_ATTRIBUTES = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in")}
+
+
 def state_group(state):
-    group = Group(state["group"], [",".join(state["variables"])])
-    group.attributes = [Attribute("clocked_on", EscapedString(state["clocked_on"])),
-                        Attribute("next_state", EscapedString(state["next_state"]))]
+    """The ff or latch group of a cell description's state."""
+    kind = state.get("group")
+    if kind not in STATE_ATTRIBUTES:
+        raise FlowError(f"state group {kind!r} is not one of {', '.join(STATE_ATTRIBUTES)}")
+    missing = [name for name in STATE_ATTRIBUTES[kind] if not state.get(name)]
+    if missing:
+        raise FlowError(f"{kind} group has no {missing[0]}")
+    group = Group(kind, [",".join(state["variables"])])
+    group.attributes = [Attribute(name, EscapedString(state[name])) for name in STATE_ATTRIBUTES[kind]]
     return group
 
 
@@ -123,6 +134,8 @@ def cell_group(cell, area, capacitances, timings, limits):
     """timings: {pin: [timing groups]}. Our cell: area, supplies, state, and pins with their capacitance and timing."""
     group = Group("cell", [cell.name])
     group.attributes = [Attribute("area", area)]
+    if cell.clock_gating:
+        group.attributes.append(Attribute("clock_gating_integrated_cell", cell.clock_gating))
     for name, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
         supply = Group("pg_pin", [name])
         supply.attributes = [Attribute("pg_type", kind), Attribute("voltage_name", EscapedString(name))]

@@ -32,7 +32,7 @@ def sweep(folder, bench, arc, slew, load, captures):
     """Outcomes of ((kind, edge), offset) captures in one transient, behind the relaxed captures they need."""
     transient = capture.Transient(bench, arc, slew, slew, load)
     edges = sorted({capture.relaxed_edge(arc, kind, edge) for (kind, edge), _ in captures
-                    if capture.needs_relaxed(arc, kind)})
+                    if capture.needs_relaxed(arc, kind, edge)})
     for edge in edges:
         transient.add(capture.Capture("setup", edge, transient.relaxed_offset()))
     for (kind, edge), offset in captures:
@@ -49,7 +49,7 @@ def sweep(folder, bench, arc, slew, load, captures):
     outcomes = []
     for number, ((kind, edge), _) in enumerate(captures, start=len(edges)):
         reference = relaxed.get(capture.relaxed_edge(arc, kind, edge))
-        outcomes.append(capture.judge(measured[number], reference, bench.vdd))
+        outcomes.append(capture.judge(measured[number], reference, bench.vdd, capture.glitch_limit(bench, arc)))
     return outcomes
 
 

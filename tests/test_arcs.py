@@ -56,11 +56,17 @@ def test_cell_timing_of_a_missing_or_unclosed_cell(tmp_path):
         kit.cell_timing(cut, "case_scan")
 
 
-def test_cell_timing_without_a_timing_type(tmp_path):
+def test_cell_timing_without_a_timing_type_is_combinational(tmp_path):
+    path = tmp_path / "untyped.lib"
+    path.write_text((CASES / "timing.lib").read_text().replace("timing_type : combinational;", ""))
+    assert kit.cell_timing(path, "case_other") == [("A", "B", "combinational", "")]
+
+
+def test_cell_timing_without_a_related_pin(tmp_path):
     path = tmp_path / "garbled.lib"
-    path.write_text((CASES / "timing.lib").read_text().replace("timing_type : hold_falling;", ""))
-    with pytest.raises(FlowError, match="without related_pin or timing_type"):
-        kit.cell_timing(path, "case_scan")
+    path.write_text((CASES / "timing.lib").read_text().replace('related_pin : "B";', ""))
+    with pytest.raises(FlowError, match="without related_pin"):
+        kit.cell_timing(path, "case_other")
 
 
 def scan_groups():

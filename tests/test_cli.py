@@ -52,8 +52,8 @@ def test_unknown_cell_names_the_described_ones(project, kit_available, capsys, c
     config, build = project
     assert main(["fresh", "--config", str(config), "--cell", cell]) == 1
     errors = error_lines(capsys.readouterr().err)
-    assert errors == [f"error: {message}; described cells: DFFHQNx1_ASAP7_75t_R, DFFHQNx3_ASAP7_75t_R, "
-                      "ICGx2_ASAP7_75t_R, SDFLx1_ASAP7_75t_R"]
+    assert errors == [f"error: {message}; described cells: DFFHQNx1_ASAP7_75t_R, DFFHQNx3_ASAP7_75t_R, DHLx2_ASAP7_75t_R, "
+                      "DLLx1_ASAP7_75t_R, ICGx2_ASAP7_75t_R, SDFLx1_ASAP7_75t_R"]
     assert not build.exists()
 
 

@@ -59,7 +59,7 @@ def test_share_just_inside(tmp_path, share):
     ('corners = ["tt"]', 'corners = ["tt", "nokit"]', "corner nokit has no"),
     ('cells = ["DFFHQNx1_ASAP7_75t_R"]', 'cells = ["DFFHQNx1_nokit"]',
      "cell DFFHQNx1_nokit has no cell description; described cells: DFFHQNx1_ASAP7_75t_R, DFFHQNx3_ASAP7_75t_R, "
-     "ICGx2_ASAP7_75t_R, SDFLx1_ASAP7_75t_R"),
+     "DHLx2_ASAP7_75t_R, DLLx1_ASAP7_75t_R, ICGx2_ASAP7_75t_R, SDFLx1_ASAP7_75t_R"),
     ('cells = ["DFFHQNx1_ASAP7_75t_R"]', "cells = []", "cells must list the cells to run"),
     ('[corner.tt]\nprocess = "TT"', '[corner.tt]\nprocess = "TT"\nvdd = 0.7', r"\[corner.tt\]: unknown key vdd"),
     ('name = "ci"', 'name = "ci', "case.toml"),

@@ -186,19 +186,31 @@ def test_empty_reference():
 def test_gather_keeps_failures_and_cpu():
     slew = 40 * PS
     results = [
-        (("delay", 1 * PS, slew, 0.72e-15), ({"rise": Edge(60 * PS, 18 * PS), "fall": Edge(59 * PS, 19 * PS)},
-                                             None, 4.0)),
+        (("delay", 1 * PS, slew, ("", 0.72e-15)), ({"rise": Edge(60 * PS, 18 * PS), "fall": Edge(59 * PS, 19 * PS)},
+                                                   None, 4.0)),
+        (("delay", 1 * PS, slew, ("D to Q", 0.72e-15)), ({"rise": Edge(30 * PS, 16 * PS),
+                                                         "fall": Edge(31 * PS, 17 * PS)}, None, 2.0)),
         (("constraint", 1 * PS, slew, None), ({"values": {"setup rise": 9.5 * PS}, "captures": {"setup rise": 9},
                                                "relaxed": {"rise": 60 * PS}, "rounds": 9}, None, 30.0)),
-        (("delay", 2 * PS, slew, 0.72e-15), (None, "ngspice failed on deck.sp", 1.0)),
+        (("delay", 2 * PS, slew, ("", 0.72e-15)), (None, "ngspice failed on deck.sp", 1.0)),
     ]
     measured, records = stepstudy.gather(results, (1 * PS, 2 * PS), [slew])
     assert measured[(1 * PS, slew)].figures["fall delay 0.72 fF"] == 59 * PS
+    assert measured[(1 * PS, slew)].figures["D to Q fall delay 0.72 fF"] == 31 * PS
     assert measured[(1 * PS, slew)].constraints == {"setup rise": 9.5 * PS}
-    assert measured[(1 * PS, slew)].seconds == pytest.approx(34.0)
+    assert measured[(1 * PS, slew)].seconds == pytest.approx(36.0)
+    assert records[(1 * PS, slew)][1]["arc"] == "D to Q"
     assert measured[(2 * PS, slew)].failures == ["ngspice failed on deck.sp"]
     assert measured[(2 * PS, slew)].seconds is None
     assert records[(2 * PS, slew)][0]["failure"] == "ngspice failed on deck.sp"
+
+
+def test_studied_arcs_take_the_first_of_each_timing_type():
+    from ilex import cells
+    assert [(label, arc.timing_type) for label, arc in stepstudy.studied_arcs(cells.DLLx1)] == [
+        ("", "falling_edge"), ("D to Q", "combinational")]
+    assert len(stepstudy.studied_arcs(cells.SDFLx1)) == 1
+    assert [label for label, _ in stepstudy.studied_arcs(cells.ICGx2)] == [""]
 
 
 def test_reference_starts_at_the_finest_candidate():

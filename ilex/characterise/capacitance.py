@@ -21,16 +21,14 @@ def greatest(values):
 def deck(bench, pin, state, slew, title="capacitance"):
     """A run that sets the stored value and the other inputs, then takes pin up and down again."""
     cell = bench.cell
-    if not cell.arcs:
-        raise FlowError(f"{cell.name}: no clocked arc to store a value through")
-    arc = cell.arcs[0]
+    arc = cell.store
     active = 1 if arc.active_edge == "rise" else 0
     side = dict(arc.side)
     stored = state["stored"]
     waves = {p.name: Waveform(bench, side.get(p.name, 0)) for p in cell.inputs}
     waves[arc.related] = Waveform(bench, 1 - active)
 
-    # store a value through the first clocked arc's data pin with one clock pulse, move the other inputs to
+    # store a value through the storing arc's data pin with one clock pulse, move the other inputs to
     # their state, and only then the pin low
     waves[arc.data].to(stored, START)
     waves[arc.related].to(active, START + GAP).to(1 - active, START + 2 * GAP)

@@ -48,6 +48,18 @@ def levels(edge):
     return (0, 1) if edge == "rise" else (1, 0)
 
 
+def enabled(arc, capture):
+    """Whether a clock gate's capture must pass the clock: the new level for setup, the old one for hold."""
+    old, new = levels(capture.edge)
+    level = new if capture.kind == "setup" else old
+    return bool(1 - level if arc.inverting else level)
+
+
+def holds_old(arc, capture):
+    """Whether the value stored before the measured edge is the data's old level."""
+    return capture.kind == "setup" or arc.storage in ("latch", "clock-gate")
+
+
 # Transients
 
 def crossing_time(bench, edge, slew, start):
@@ -87,8 +99,10 @@ class Transient:
 
     def output_levels(self, capture):
         """The output's level before the capture and the one it must hold after it."""
+        if self.arc.storage == "clock-gate":
+            return 0, int(enabled(self.arc, capture))
         old, new = levels(capture.edge)
-        before = old if capture.kind == "setup" or self.arc.storage == "latch" else new
+        before = old if holds_old(self.arc, capture) else new
         after = new if capture.kind == "setup" else old
         return self.output(before), self.output(after)
 
@@ -101,7 +115,7 @@ class Transient:
     def add(self, capture):
         bench, arc = self.bench, self.arc
         old, new = levels(capture.edge)
-        stored = old if capture.kind == "setup" or arc.storage == "latch" else new
+        stored = old if holds_old(arc, capture) else new
         start = self.time
         side = bench.side_duration
 
@@ -160,6 +174,9 @@ class Transient:
         for number, slot in enumerate(self.slots):
             before, after = self.output_levels(slot.capture)
             measures.append(f".meas tran before{number} find v({out}) at={slot.watch_from:.12g}")
+            if arc.storage == "clock-gate":
+                measures += self.gate_measures(number, slot, out)
+                continue
             measures.append(f".meas tran level{number} find v({out}) at={slot.probe:.12g}")
             if before != after:
                 edge = "rise" if after else "fall"
@@ -180,6 +197,16 @@ class Transient:
                               sources, measures, stop, {"output": out, "load": f"{self.load:.6g}"})
         return spice.render("constraint.sp", values)
 
+    def gate_measures(self, number, slot, out):
+        """A clock gate's output over the whole clock-high time, which ends where the clock starts to fall. An
+        enabled cycle is timed to its last rising crossing and read at that end, a blocked one by its peak."""
+        bench = self.bench
+        if not enabled(self.arc, slot.capture):
+            return [f".meas tran swing{number} max v({out}) from={slot.watch_from:.12g} to={slot.end:.12g}"]
+        return [f".meas tran level{number} find v({out}) at={slot.end:.12g}",
+                f".meas tran delay{number} trig at={slot.watch_from:.12g} targ v({out}) "
+                f"val={bench.level('output', 'rise'):.6g} rise=last from={slot.watch_from:.12g} to={slot.end:.12g}"]
+
 
 def settled_at(bench, volts, level):
     return abs(volts - level * bench.vdd) <= 0.1 * bench.vdd
@@ -197,6 +224,9 @@ def read(transient, result, what):
             raise FlowError(f"{what}: {arc.output} was at {volts:.3g} V before capture {number} "
                             f"({capture.kind} {capture.edge} {capture.offset * 1e12:.3f} ps), not at its "
                             f"{'high' if before else 'low'} level; see {result.deck}")
+        if arc.storage == "clock-gate":
+            found[number] = read_gate(bench, arc, slot, number, result)
+            continue
         level = result.get(f"level{number}")
         if before == after:
             swing = result.get(f"swing{number}")
@@ -216,11 +246,31 @@ def read(transient, result, what):
     return found
 
 
-def judge(measured, relaxed, vdd):
+def read_gate(bench, arc, slot, number, result):
+    """(full pulse, delay or None, peak or None) of one clock-gate capture. A pulse is full when the output is
+    still at its high slew threshold where the clock starts to fall."""
+    if not enabled(arc, slot.capture):
+        return True, None, result.get(f"swing{number}")
+    name = f"delay{number}"
+    full = result.get(f"level{number}") >= bench.level("slew_upper", "rise")
+    if not full or name in result.failed or name not in result.values:
+        return False, None, None
+    return True, result.get(name) - (slot.clock - slot.watch_from), None
+
+
+def glitch_limit(bench, arc):
+    """The largest excursion of an output that must hold, as a share of VDD. A blocked clock gate must keep
+    its output below the low slew threshold."""
+    if arc.storage == "clock-gate":
+        return bench.thresholds[("slew_lower", "rise")]
+    return GLITCH
+
+
+def judge(measured, relaxed, vdd, glitch=GLITCH):
     """The outcome of one capture from (stayed, delay, swing) and the relaxed delay of the same output edge."""
     stayed, delay, swing = measured
     if swing is not None:
-        margin = swing / vdd - GLITCH
+        margin = swing / vdd - glitch
         return Outcome(stayed and margin <= 0, margin)
     if not stayed:
         return Outcome(False)
@@ -229,11 +279,17 @@ def judge(measured, relaxed, vdd):
 
 
 def relaxed_edge(arc, kind, edge):
-    """The data edge of the relaxed setup capture that makes the same output edge as this capture."""
+    """The data edge of the relaxed setup capture that makes the same output edge as this capture. A clock
+    gate's is the edge that enables it."""
+    if arc.storage == "clock-gate":
+        return "fall" if arc.inverting else "rise"
     if kind == "hold" and arc.storage != "latch":
         return opposite(edge)
     return edge
 
 
-def needs_relaxed(arc, kind):
+def needs_relaxed(arc, kind, edge):
+    """Whether the capture is judged on its push-out: not a latch's hold, nor a clock gate's blocked cycle."""
+    if arc.storage == "clock-gate":
+        return enabled(arc, Capture(kind, edge, 0.0))
     return not (kind == "hold" and arc.storage == "latch")

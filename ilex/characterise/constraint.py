@@ -8,7 +8,7 @@ transient holding one capture for each offset still wanted.
 import math
 
 from .. import FlowError, spice
-from .capture import Capture, Transient, judge, needs_relaxed, read, relaxed_edge
+from .capture import Capture, Transient, glitch_limit, judge, needs_relaxed, read, relaxed_edge
 from .search import DOUBLINGS, EXTRA, RESOLUTION, ROUNDS, Crossing, Search, start
 
 TABLES = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"))
@@ -31,7 +31,7 @@ def search_entry(folder, bench, arc, constrained_slew, related_slew, load, start
             low, high = starts[(kind, edge)]
             searches[(kind, edge)] = Search(name, low, high, resolution)
     relaxed = {}
-    wanted_relaxed = sorted({relaxed_edge(arc, kind, edge) for kind, edge in tables if needs_relaxed(arc, kind)})
+    wanted_relaxed = sorted({relaxed_edge(arc, kind, edge) for kind, edge in tables if needs_relaxed(arc, kind, edge)})
     rounds = 0
     if aged:
         limit = ROUNDS
@@ -64,8 +64,9 @@ def search_entry(folder, bench, arc, constrained_slew, related_slew, load, start
             if owner[0] == "relaxed":
                 continue
             (kind, edge), offset = owner
-            reference = relaxed.get(relaxed_edge(arc, kind, edge)) if needs_relaxed(arc, kind) else None
-            searches[(kind, edge)].record(offset, judge(measured[number], reference, bench.vdd))
+            reference = relaxed.get(relaxed_edge(arc, kind, edge)) if needs_relaxed(arc, kind, edge) else None
+            searches[(kind, edge)].record(offset, judge(measured[number], reference, bench.vdd,
+                                                        glitch_limit(bench, arc)))
     return searches, relaxed, rounds
 
 

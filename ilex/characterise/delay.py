@@ -3,6 +3,7 @@
 import dataclasses
 
 from .. import FlowError, spice
+from ..cells import CombinationalArc
 from .bench import Waveform
 
 # time after power-up before the initialising edge, and between side events
@@ -57,22 +58,56 @@ def clocked_deck(bench, arc, slew, load, title="delay", stretch=1):
         if pin.name not in driven:
             raise FlowError(f"{cell.name}: input {pin.name} has no level in arc {arc.related} to {arc.pin}")
 
-    out, clk = arc.pin.lower(), arc.related.lower()
+    trigger = "rise" if active else "fall"
+    measures = edge_measures(bench, arc, [("rise", first, trigger), ("fall", second, trigger)], span)
+    values = bench.values(f"{title} {cell.name} {arc.related} to {arc.pin} slew {slew:.4g} load {load:.4g}",
+                          sources, measures, stop, {"output": arc.pin.lower(), "load": f"{load:.6g}"})
+    return spice.render("delay.sp", values)
+
+
+def combinational_deck(bench, arc, slew, load, title="delay", stretch=1):
+    """The deck for one entry of an arc through logic or an open latch: the related pin rises, then falls."""
+    cell = bench.cell
+    related = Waveform(bench, 0)
+    span = window(bench, slew, load, stretch)
+    first = START + 3 * GAP
+    second = first + span + GAP
+    related.to(1, first, slew).to(0, second, slew)
+    stop = second + span + 5e-12
+
+    sources = [related.source(arc.related.lower())]
+    for pin, level in arc.side:
+        sources.append(Waveform(bench, level).source(pin.lower()))
+    driven = {arc.related} | {pin for pin, _ in arc.side}
+    for pin in cell.inputs:
+        if pin.name not in driven:
+            raise FlowError(f"{cell.name}: input {pin.name} has no level in arc {arc.related} to {arc.pin}")
+
+    edges = [("rise", first, "rise"), ("fall", second, "fall")]
+    if not arc.rise_first:
+        edges = [("rise", second, "fall"), ("fall", first, "rise")]
+    measures = edge_measures(bench, arc, edges, span)
+    values = bench.values(f"{title} {cell.name} {arc.related} to {arc.pin} slew {slew:.4g} load {load:.4g}",
+                          sources, measures, stop, {"output": arc.pin.lower(), "load": f"{load:.6g}"})
+    return spice.render("delay.sp", values)
+
+
+def edge_measures(bench, arc, edges, span):
+    """Delay, slew and the levels either side of each measured output edge, from (output edge, start of the
+    related pin's edge, that edge) triples."""
+    out, related = arc.pin.lower(), arc.related.lower()
     measures = []
-    for name, start, edge in (("rise", first, "rise"), ("fall", second, "fall")):
-        trigger = "rise" if active else "fall"
+    for edge, start, trigger in edges:
         lower, upper = bench.level("slew_lower", edge), bench.level("slew_upper", edge)
         measures += [
-            f".meas tran delay_{name} trig v({clk}) val={bench.level('input', trigger):.6g} {trigger}=1 td={start:.6g}"
+            f".meas tran delay_{edge} trig v({related}) val={bench.level('input', trigger):.6g} {trigger}=1 td={start:.6g}"
             f" targ v({out}) val={bench.level('output', edge):.6g} {edge}=1 td={start:.6g}",
-            f".meas tran slew_{name} trig v({out}) val={lower if edge == 'rise' else upper:.6g} {edge}=1 td={start:.6g}"
+            f".meas tran slew_{edge} trig v({out}) val={lower if edge == 'rise' else upper:.6g} {edge}=1 td={start:.6g}"
             f" targ v({out}) val={upper if edge == 'rise' else lower:.6g} {edge}=1 td={start:.6g}",
-            f".meas tran before_{name} find v({out}) at={start:.6g}",
-            f".meas tran after_{name} find v({out}) at={start + span:.6g}",
+            f".meas tran before_{edge} find v({out}) at={start:.6g}",
+            f".meas tran after_{edge} find v({out}) at={start + span:.6g}",
         ]
-    values = bench.values(f"{title} {cell.name} {arc.related} to {arc.pin} slew {slew:.4g} load {load:.4g}",
-                          sources, measures, stop, {"output": out, "load": f"{load:.6g}"})
-    return spice.render("delay.sp", values)
+    return measures
 
 
 def settled(bench, before, after, edge):
@@ -87,7 +122,8 @@ def measure(folder, bench, arc, slew, load, stretch=1):
     """{edge: Edge} for one entry. An output that never switches or never settles is an error for the entry.
 
     stretch multiplies the settling allowance of each measured edge."""
-    result = spice.run(clocked_deck(bench, arc, slew, load, stretch=stretch), folder, bench.osdi)
+    make = combinational_deck if isinstance(arc, CombinationalArc) else clocked_deck
+    result = spice.run(make(bench, arc, slew, load, stretch=stretch), folder, bench.osdi)
     edges = {}
     entry = f"{bench.cell.name} {arc.related}->{arc.pin} slew {slew * 1e12:g} ps load {load * 1e15:g} fF"
     for edge in ("rise", "fall"):

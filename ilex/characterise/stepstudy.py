@@ -117,8 +117,19 @@ def constraint_entry(folder, bench, check, slew, load, starts, tables):
     }
 
 
-def delay_names(edge, load):
-    return f"{edge} delay {load * 1e15:g} fF", f"{edge} slew {load * 1e15:g} fF"
+def delay_names(edge, load, label=""):
+    prefix = f"{label} " if label else ""
+    return f"{prefix}{edge} delay {load * 1e15:g} fF", f"{prefix}{edge} slew {load * 1e15:g} fF"
+
+
+def studied_arcs(description):
+    """(label, arc) of the first arc of each timing type; the first arc's figures carry no label."""
+    found, types = [], set()
+    for arc in description.arcs:
+        if arc.timing_type not in types:
+            types.add(arc.timing_type)
+            found.append(("" if not found else f"{arc.related} to {arc.pin}", arc))
+    return found
 
 
 # Report
@@ -158,7 +169,10 @@ def gather(results, steps, slews):
         entry = measured[(step, slew)]
         record = {"kind": kind, "cpu_s": round(seconds, 1)}
         if kind == "delay":
-            record["load_ff"] = round(detail * 1e15, 6)
+            label, load = detail
+            record["load_ff"] = round(load * 1e15, 6)
+            if label:
+                record["arc"] = label
         elif detail is not None:
             record["table"] = " ".join(detail)
         records[(step, slew)].append(record)
@@ -173,7 +187,7 @@ def gather(results, steps, slews):
             entry.seconds += seconds
         if kind == "delay":
             for edge in ("rise", "fall"):
-                delay_name, slew_name = delay_names(edge, detail)
+                delay_name, slew_name = delay_names(edge, detail[1], detail[0])
                 entry.figures[delay_name] = figures[edge].delay
                 entry.figures[slew_name] = figures[edge].slew
         else:
@@ -206,7 +220,7 @@ def study(config, corner, cell_name):
     description = cells.find(cell_name)
     if not description.arcs or not description.constraints:
         raise FlowError(f"{cell_name}: the step study needs a clocked arc and a constraint")
-    arc, check = description.arcs[0], description.constraints[0]
+    arcs, check = studied_arcs(description), description.constraints[0]
     runs = Path(config["build"]) / "runs" / f"step-study-{corner}-{cell_name}"
     netlist, paths = benches.netlists(config, cell_name, runs / "netlist")
     header = kit.read_header(flowconfig.kit_path(config, "liberty", corner))
@@ -232,9 +246,10 @@ def study(config, corner, cell_name):
             keys.append(("constraint", step, slew, None))
     for step in steps:
         for slew in reversed(slews):
-            for load in loads:
-                jobs.append((delay.measure, (at(step), arc, slew, load)))
-                keys.append(("delay", step, slew, load))
+            for label, arc in arcs:
+                for load in loads:
+                    jobs.append((delay.measure, (at(step), arc, slew, load)))
+                    keys.append(("delay", step, slew, (label, load)))
     print(f"step study {cell_name} {corner}: {len(jobs)} runs at the candidate steps and the reference delays",
           flush=True)
     results = list(zip(keys, spice.run_all(jobs, runs / "candidates", workers,
