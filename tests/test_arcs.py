@@ -5,7 +5,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from ilex import FlowError, cells, kit, liberty
-from ilex.characterise import bench as benches, capacitance, fresh
+from ilex.characterise import bench as benches, capacitance, delay, fresh
 from conftest import CASES
 
 SCAN = cells.SDFLx1
@@ -292,3 +292,184 @@ def test_constraint_group_with_a_missing_entry():
     del values[SCAN.constraints[0]][(1, 1)]
     with pytest.raises(FlowError, match="not finite"):
         fresh.constraint_groups(SCAN.name, values, "constraint_template_2x2", INDICES, 1e-12)
+
+
+# Latches and the clock gate
+
+LATCH_GROUPS = {
+    "DLLx1_ASAP7_75t_R": [("Q", "CLK", "falling_edge", ""), ("Q", "D", "combinational", ""),
+                          ("CLK", "CLK", "min_pulse_width", "D"), ("CLK", "CLK", "min_pulse_width", "!D"),
+                          ("D", "CLK", "hold_rising", ""), ("D", "CLK", "setup_rising", "")],
+    "DHLx2_ASAP7_75t_R": [("Q", "CLK", "rising_edge", ""), ("Q", "D", "combinational", ""),
+                          ("CLK", "CLK", "min_pulse_width", "D"), ("CLK", "CLK", "min_pulse_width", "!D"),
+                          ("D", "CLK", "hold_falling", ""), ("D", "CLK", "setup_falling", "")],
+}
+
+
+def gate_groups():
+    """The timing groups of ICGx2 as its kit Liberty names them."""
+    groups = [("GCLK", "CLK", "combinational_fall", "(ENA) + (!ENA * SE)"),
+              ("GCLK", "CLK", "combinational_fall", "(!ENA * !SE)"), ("GCLK", "CLK", "combinational", ""),
+              ("CLK", "CLK", "min_pulse_width", "(ENA) + (!ENA * SE)"),
+              ("CLK", "CLK", "min_pulse_width", "(!ENA * !SE)")]
+    for pin, when in (("ENA", "!SE"), ("SE", "!ENA")):
+        for kind in ("hold_rising", "setup_rising"):
+            groups += [(pin, "CLK", kind, when), (pin, "CLK", kind, "")]
+    return groups
+
+
+@pytest.mark.parametrize("name", sorted(LATCH_GROUPS))
+def test_latch_arcs_against_the_kit(name):
+    others = fresh.check_arcs(cells.find(name), LATCH_GROUPS[name], "case")
+    assert [kind for _, _, kind, _ in others] == ["min_pulse_width", "min_pulse_width"]
+    with pytest.raises(FlowError, match="the kit's Liberty lacks: combinational of Q against D$"):
+        fresh.check_arcs(cells.find(name), [group for group in LATCH_GROUPS[name] if group[1] != "D"], "case")
+
+
+def test_gate_arcs_against_the_kit():
+    others = fresh.check_arcs(cells.ICGx2, gate_groups(), "case")
+    assert sorted({kind for _, _, kind, _ in others}) == ["combinational_fall", "min_pulse_width"]
+    groups = [group for group in gate_groups() if group != ("SE", "CLK", "setup_rising", "!ENA")]
+    with pytest.raises(FlowError, match="the kit's Liberty lacks: setup_rising of SE against CLK when !ENA$"):
+        fresh.check_arcs(cells.ICGx2, groups, "case")
+
+
+@pytest.mark.parametrize("name", ["DLLx1_ASAP7_75t_R", "DHLx2_ASAP7_75t_R", "ICGx2_ASAP7_75t_R"])
+def test_kit_groups_of_the_new_cells(name, kit_available):
+    path = kit.expand("$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib")
+    expected = gate_groups() if name == "ICGx2_ASAP7_75t_R" else LATCH_GROUPS[name]
+    assert sorted(kit.cell_timing(path, name)) == sorted(expected)
+
+
+def test_gate_written_groups_are_the_described_ones():
+    gate = cells.ICGx2
+    tables = {arc: {kind: np.zeros((2, 2)) for kind in ("cell_rise", "rise_transition", "cell_fall",
+                                                        "fall_transition")} for arc in gate.arcs}
+    clocked, _, spreads = fresh.clocked_groups(gate.name, tables, "delay_template_2x2", INDICES, 1e-12)
+    checks, _, _ = fresh.constraint_groups(gate.name, {arc: entries(0) for arc in gate.constraints},
+                                           "constraint_template_2x2", INDICES, 1e-12)
+    written = set()
+    for pin, groups in list(clocked.items()) + list(checks.items()):
+        for group in groups:
+            when = str(group["when"]).strip('"') if group["when"] is not None else ""
+            written.add((pin, str(group["related_pin"]).strip('"'), str(group["timing_type"]), when))
+    assert written == gate.timing_groups()
+    assert len(clocked["GCLK"]) == 1 and list(spreads) == ["CLK to GCLK"]
+
+
+@pytest.mark.parametrize("state, group, attributes", [
+    (cells.DLLx1.state, "latch", {"enable": "!CLK", "data_in": "D"}),
+    (cells.DHLx2.state, "latch", {"enable": "CLK", "data_in": "D"}),
+    (cells.ICGx2.state, "latch", {"enable": "!CLK", "data_in": "(ENA + SE)"}),
+    (cells.DFFHQNx1.state, "ff", {"clocked_on": "CLK", "next_state": "!D"}),
+])
+def test_state_groups(state, group, attributes):
+    written = liberty.state_group(state)
+    assert written.group_name == group
+    assert {name: str(written[name]).strip('"') for name in attributes} == attributes
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"group": "statetable"}, "state group 'statetable' is not one of ff, latch"),
+    ({"enable": ""}, "latch group has no enable"),
+    ({"data_in": None}, "latch group has no data_in"),
+])
+def test_garbled_state_groups(change, message):
+    with pytest.raises(FlowError, match=message):
+        liberty.state_group(dict(cells.DLLx1.state, **change))
+
+
+def test_clock_gate_attributes():
+    gate = cells.ICGx2
+    capacitances = {pin.name: (1.0, 1.0) for pin in gate.inputs}
+    group = liberty.cell_group(gate, 0.27, capacitances, {}, {"max_transition": 320, "max_capacitance": 92.16})
+    text = str(group)
+    assert "clock_gating_integrated_cell : latch_posedge_precontrol;" in text
+    pins = {str(pin.args[0]): pin for pin in group.get_groups("pin")}
+    for name, role in (("CLK", "clock"), ("ENA", "enable"), ("SE", "test"), ("GCLK", "out")):
+        assert pins[name][f"clock_gate_{role}_pin"] == "true"
+    assert pins["ENA"]["clock_gate_clock_pin"] is None
+    assert str(pins["GCLK"]["function"]).strip('"') == "(CLK * IQ)"
+    assert "clock_gating_integrated_cell" not in str(liberty.cell_group(
+        cells.DLLx1, 1.0, {"CLK": (1.0, 1.0), "D": (1.0, 1.0)}, {}, {"max_transition": 320, "max_capacitance": 1}))
+
+
+# Decks of arcs through logic or an open latch
+
+@pytest.fixture
+def latch_bench():
+    header = kit.read_header(CASES / "header.lib")
+    netlist = kit.CellNetlist(cells.DLLx1.name, ["VSS", "VDD", "CLK", "D", "Q"], [], [], [])
+    return benches.bench(cells.DLLx1, netlist, "cell.sp", header, "models.pm", "bsimcmg.osdi", max_step=0.4e-12)
+
+
+def measure_lines(text):
+    return {line.split()[2]: line for line in text.splitlines() if line.startswith(".meas")}
+
+
+def test_combinational_deck_of_the_open_latch(latch_bench):
+    arc = cells.DLLx1.arcs[1]
+    text = delay.combinational_deck(latch_bench, arc, 20e-12, 2.88e-15)
+    data = pwl(text, "d")
+    assert "vclk clk 0 pwl(0 0)" in text
+    assert data[0][1] == 0 and data[-1][1] == 0 and max(volts for _, volts in data) == pytest.approx(0.7)
+    rise_at = next(time for time, volts in data if volts > 0)
+    lines = measure_lines(text)
+    # the output rises on D rising, which starts first, and falls on D falling
+    assert "trig v(d) val=0.35 rise=1" in lines["delay_rise"] and "targ v(q) val=0.35 rise=1" in lines["delay_rise"]
+    assert "trig v(d) val=0.35 fall=1" in lines["delay_fall"] and "targ v(q) val=0.35 fall=1" in lines["delay_fall"]
+    rise_td = float(lines["delay_rise"].split("td=")[1].split()[0])
+    fall_td = float(lines["delay_fall"].split("td=")[1].split()[0])
+    assert rise_td < rise_at < fall_td
+
+
+def test_combinational_deck_of_a_negative_arc(latch_bench):
+    arc = dataclasses.replace(cells.DLLx1.arcs[1], timing_sense="negative_unate")
+    lines = measure_lines(delay.combinational_deck(latch_bench, arc, 20e-12, 2.88e-15))
+    assert "trig v(d) val=0.35 fall=1" in lines["delay_rise"] and "targ v(q) val=0.35 rise=1" in lines["delay_rise"]
+    assert "trig v(d) val=0.35 rise=1" in lines["delay_fall"]
+    rise_td = float(lines["delay_rise"].split("td=")[1].split()[0])
+    fall_td = float(lines["delay_fall"].split("td=")[1].split()[0])
+    assert fall_td < rise_td
+
+
+def test_combinational_deck_refuses_a_non_unate_arc_or_an_input_without_a_level(latch_bench):
+    with pytest.raises(FlowError, match="non_unate has no edge order"):
+        delay.combinational_deck(latch_bench, dataclasses.replace(cells.DLLx1.arcs[1], timing_sense="non_unate"),
+                                 20e-12, 2.88e-15)
+    with pytest.raises(FlowError, match="input CLK has no level"):
+        delay.combinational_deck(latch_bench, dataclasses.replace(cells.DLLx1.arcs[1], side=()), 20e-12, 2.88e-15)
+
+
+def test_latch_clock_deck_opens_on_the_falling_edge(latch_bench):
+    text = delay.clocked_deck(latch_bench, cells.DLLx1.arcs[0], 20e-12, 2.88e-15)
+    clock = pwl(text, "clk")
+    assert clock[0][1] == pytest.approx(0.7)
+    assert "trig v(clk) val=0.35 fall=1" in measure_lines(text)["delay_rise"]
+
+
+def test_gate_capacitance_stores_through_the_enable():
+    header = kit.read_header(CASES / "header.lib")
+    netlist = kit.CellNetlist(cells.ICGx2.name, ["VSS", "VDD", "ENA", "SE", "CLK", "GCLK"], [], [], [])
+    bench = benches.bench(cells.ICGx2, netlist, "cell.sp", header, "models.pm", "bsimcmg.osdi", max_step=0.4e-12)
+    text = capacitance.deck(bench, "SE", {"CLK": 1, "ENA": 1, "stored": 1}, 20e-12)
+    clock, enable = pwl(text, "clk"), pwl(text, "ena")
+    # the latch closes on the clock's rising store pulse with ENA at the stored level
+    assert clock[0][1] == 0
+    closing = next(time for (time, volts), (_, after) in zip(clock, clock[1:]) if after > volts)
+    assert level(enable, closing) == pytest.approx(0.7)
+    assert len(cells.ICGx2.capacitance_states["CLK"]) == 4 and len(cells.ICGx2.capacitance_states["ENA"]) == 8
+
+
+def level(points, time):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= time <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def test_a_cell_without_a_clocked_arc_stores_nothing():
+    cell = dataclasses.replace(cells.ICGx2, storage=None)
+    with pytest.raises(FlowError, match="no clocked arc to store a value through"):
+        cell.store
+    assert cells.DLLx1.store is cells.DLLx1.arcs[0]

@@ -4,7 +4,7 @@ import shutil
 import pytest
 
 from ilex import FlowError, cells, config as flowconfig, kit, spice
-from ilex.characterise import bench as benches, capture, constraint
+from ilex.characterise import bench as benches, capture, constraint, delay
 from ilex.characterise.search import bracket
 from conftest import ROOT, first_passing, sweep
 
@@ -18,20 +18,16 @@ SWEEP_STEP = 0.1e-12
 SWEEP_STEPS = 10
 AGREEMENT = 0.2e-12
 
-# transparent while CLK is low, closing on CLK rising
-DLLX1 = cells.Cell(
-    name="DLLx1_ASAP7_75t_R",
-    pins=(
-        cells.Pin("CLK", "input", clock=True),
-        cells.Pin("D", "input"),
-        cells.Pin("Q", "output", function="IQ"),
-    ),
-    state={"group": "latch", "variables": ("IQ", "IQN"), "enable": "!CLK", "data_in": "D"},
-    arcs=(),
-    capacitance_states={},
-    constraints=(cells.ConstraintArc("CLK", "D", "Q", closing="rise", inverting=False, storage="latch"),),
-)
+LATCHES = {cell.name: cell for cell in (cells.DLLx1, cells.DHLx2)}
+DLLX1 = cells.DLLx1
 ARC = DLLX1.constraints[0]
+
+# The second simulation of D to Q, its fixed step and entry, and how far its delay and slew may differ from the
+# fresh run's. The step study holds a delay within 0.2 % (about 0.08 ps here) of a 0.1 ps step.
+REFERENCE_STEP = 0.1e-12
+DELAY_LOAD = 2.88e-15
+DELAY_AGREEMENT = 0.15e-12
+SLEW_AGREEMENT = 0.01
 
 
 # Sweep reading
@@ -68,30 +64,36 @@ def test_first_passing_without_outcomes():
 
 # DLLx1 in ngspice
 
-@pytest.fixture(scope="module")
-def latch_bench(tmp_path_factory):
-    # module scope, so the search runs once for both tests that read it
+def make_bench(tmp_path_factory, cell):
     if shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT") or not os.environ.get("FLOW_HOME"):
         pytest.fail("ngspice, PDK_ROOT or FLOW_HOME is missing; these tests need the kit and ngspice")
     config = flowconfig.load(ROOT / "configs" / "ci.toml")
     config["build"] = str(tmp_path_factory.mktemp("latch") / "build")
-    # DLLx1 has no step study yet, so its test takes DFFHQNx1's steps, which set the figures it was written with
-    config["steps"]["tt"][DLLX1.name] = config["steps"]["tt"]["DFFHQNx1_ASAP7_75t_R"]
-    netlist, paths = benches.netlists(config, DLLX1.name)
-    header = kit.read_header(kit.expand("$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"))
-    bench = benches.make_bench(config, "tt", DLLX1, netlist, paths["wrapped"], header)
-    return bench.at_constraint(SLEW, SLEW)
+    netlist, paths = benches.netlists(config, cell.name)
+    header = kit.read_header(flowconfig.kit_path(config, "liberty", "tt"))
+    return benches.make_bench(config, "tt", cell, netlist, paths["wrapped"], header), paths
+
+
+@pytest.fixture(scope="module", params=sorted(LATCHES))
+def latch(request, tmp_path_factory):
+    # module scope, so each latch's search runs once for the tests that read it
+    cell = LATCHES[request.param]
+    bench, paths = make_bench(tmp_path_factory, cell)
+    return cell, bench, paths
 
 
 @pytest.fixture(scope="module")
-def searched(latch_bench, tmp_path_factory):
+def searched(latch, tmp_path_factory):
+    cell, bench, _ = latch
     starts = {key: bracket() for key in constraint.TABLES}
     folder = tmp_path_factory.mktemp("search")
-    return constraint.search_entry(folder, latch_bench, ARC, SLEW, SLEW, LOAD, starts)
+    return constraint.search_entry(folder, bench.at_constraint(SLEW, SLEW), cell.constraints[0], SLEW, SLEW, LOAD,
+                                   starts)
 
 
-def test_dllx1_entry(searched):
+def test_latch_entry(latch, searched):
     searches, relaxed, rounds = searched
+    print(latch[0].name)
     for edge, delay in sorted(relaxed.items()):
         print(f"relaxed D to Q, D {edge}: {delay / PS:.3f} ps")
     for key, search in searches.items():
@@ -109,12 +111,14 @@ def test_dllx1_entry(searched):
         assert searches[("setup", edge)].value + searches[("hold", edge)].value > 0
 
 
-def test_dllx1_sweep_agrees(searched, latch_bench, tmp_path):
+def test_latch_sweep_agrees(latch, searched, tmp_path):
+    cell, bench, _ = latch
+    bench, arc = bench.at_constraint(SLEW, SLEW), cell.constraints[0]
     searches, _, _ = searched
     jobs, keys = [], []
     for key, search in searches.items():
         offsets = [search.value + step * SWEEP_STEP for step in range(-SWEEP_STEPS, SWEEP_STEPS + 1)]
-        jobs.append((sweep, (latch_bench, ARC, SLEW, LOAD, [(key, offset) for offset in offsets])))
+        jobs.append((sweep, (bench, arc, SLEW, LOAD, [(key, offset) for offset in offsets])))
         keys.append((key, offsets))
     results = spice.run_all(jobs, tmp_path / "sweep", WORKERS)
 
@@ -130,6 +134,57 @@ def test_dllx1_sweep_agrees(searched, latch_bench, tmp_path):
               f"(margin {outcomes[swept].margin}), failing below at {below / PS:.3f} ps "
               f"(margin {outcomes[below].margin}), {len(outcomes)} captures in {seconds:.0f} s")
     assert all(abs(difference) <= AGREEMENT for difference in differences.values()), differences
+
+
+# D to Q against a second simulation: one edge per run on the plain netlist at a fine fixed step, the crossings
+# taken from the log and subtracted here
+
+def second_deck(bench, plain, arc, edge, load):
+    start = 200e-12
+    times, volts = bench.edge(edge, SLEW)
+    level = 0 if edge == "rise" else 1
+    points = [(0.0, level * bench.vdd)] + [(start + time, volt) for time, volt in zip(times, volts)]
+    data = " ".join(f"{time:.12g} {volt:.6g}" for time, volt in points)
+    (clock, held), = arc.side
+    threshold = bench.level("input", edge)
+    low, high = bench.level("slew_lower", edge), bench.level("slew_upper", edge)
+    return f"""* second simulation of {bench.cell.name} D to Q, D {edge}
+.include "{bench.models}"
+.include "{plain}"
+.temp {bench.temperature:g}
+.option {bench.options}
+vvdd vdd 0 {bench.vdd:g}
+vvss vss 0 0
+v{clock.lower()} {clock.lower()} 0 {held * bench.vdd:g}
+vd d 0 pwl({data})
+xdut {" ".join(bench.ports)} {bench.cell.name}
+cload q 0 {load:g}
+.tran {REFERENCE_STEP:g} {start + 400e-12:.6g} 0 {REFERENCE_STEP:g} uic
+.meas tran input when v(d)={threshold:.6g} {edge}=1
+.meas tran output when v(q)={bench.level('output', edge):.6g} {edge}=1 td={start:.6g}
+.meas tran first when v(q)={low:.6g} {edge}=1 td={start:.6g}
+.meas tran second when v(q)={high:.6g} {edge}=1 td={start:.6g}
+.end
+"""
+
+
+def test_d_to_q_against_a_second_simulation(latch, tmp_path):
+    cell, bench, paths = latch
+    arc = next(arc for arc in cell.arcs if arc.related == "D")
+    fresh = delay.measure(tmp_path / "fresh", bench.at(SLEW), arc, SLEW, DELAY_LOAD)
+    for edge in ("rise", "fall"):
+        result = spice.run(second_deck(bench, paths["plain"], arc, edge, DELAY_LOAD), tmp_path / edge, bench.osdi)
+        second = result.get("output") - result.get("input")
+        slew = abs(result.get("second") - result.get("first")) / bench.slew_derate
+        print(f"{cell.name} D {edge}: D to Q {fresh[edge].delay / PS:.3f} ps fresh, {second / PS:.3f} ps second; "
+              f"slew {fresh[edge].slew / PS:.3f} and {slew / PS:.3f} ps")
+        assert abs(fresh[edge].delay - second) <= DELAY_AGREEMENT
+        assert abs(fresh[edge].slew - slew) <= SLEW_AGREEMENT * slew
+
+
+@pytest.fixture(scope="module")
+def latch_bench(tmp_path_factory):
+    return make_bench(tmp_path_factory, DLLX1)[0].at_constraint(SLEW, SLEW)
 
 
 @pytest.mark.parametrize("offset", [-26 * PS, -58 * PS])
