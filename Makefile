@@ -6,7 +6,8 @@ PY := $(VENV)/bin/python
 CONFIG ?= configs/ci.toml
 STUDY ?= configs/study.toml
 # the study's cells characterised fresh, beyond the aged cells of its configuration
-STUDY_FRESH ?= DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R SDFLx1_ASAP7_75t_R
+STUDY_FRESH ?= DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R SDFLx1_ASAP7_75t_R DLLx1_ASAP7_75t_R DHLx2_ASAP7_75t_R \
+    ICGx2_ASAP7_75t_R
 
 .PHONY: sample study test check-wrapper check-charged check-duty check-tail signoff clean
 

@@ -26,7 +26,7 @@ ARC = DLLX1.constraints[0]
 # fresh run's. The step study holds a delay within 0.2 % (about 0.08 ps here) of a 0.1 ps step.
 REFERENCE_STEP = 0.1e-12
 DELAY_LOAD = 2.88e-15
-DELAY_AGREEMENT = 0.15e-12
+DELAY_AGREEMENT = 0.1e-12
 SLEW_AGREEMENT = 0.01
 
 
@@ -140,7 +140,8 @@ def test_latch_sweep_agrees(latch, searched, tmp_path):
 # taken from the log and subtracted here
 
 def second_deck(bench, plain, arc, edge, load):
-    start = 200e-12
+    # the cell settles from power-up as long as in the fresh deck; after 200 ps D to Q rise came 0.1 ps early
+    start = 500e-12
     times, volts = bench.edge(edge, SLEW)
     level = 0 if edge == "rise" else 1
     points = [(0.0, level * bench.vdd)] + [(start + time, volt) for time, volt in zip(times, volts)]

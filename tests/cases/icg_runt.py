@@ -19,9 +19,10 @@ from ilex.characterise import bench as benches, capture  # noqa: E402
 SLEW = 20e-12
 LOAD = 1.44e-15
 ARC = ICGx2.constraints[0]
-# found by main() below with the code and steps of the commit that wrote it; ENA falls this long before CLK's
-# 50 % crossing
-OFFSET = None
+# found by main() below with the decks of commit 0bd4238 and ICGx2's steps in configs/ci.toml (GCLK peak 0.3012 V;
+# 34.25 ps gave a full 0.6371 V pulse and 34.3125 ps a blocked 0.0020 V); ENA falls this long before CLK's 50 %
+# crossing
+OFFSET = 34.28125e-12
 # the bisection's bracket (a full pulse at its lower end, a blocked cycle at its upper end) and its step count
 BRACKET = (33.0e-12, 35.0e-12)
 STEPS = 60
