@@ -13,18 +13,20 @@ shifts are parameters of the wrapped subcircuit, zero by default, and a deck set
 Cells and their arcs
 --------------------
 
-Each cell is described in ``ilex/cells.py``: its pins, its ``ff`` group, the clocked arcs to characterise and the
-constraint arcs with the levels of their side pins. The Liberty we write holds one timing group for each
-(pin, related pin, ``timing_type``, ``when``) of the description, and the fresh step reads the same list from the
-kit's Liberty of the corner and stops when the two differ in any timing type we characterise (edge arcs, setup and
-hold). The kit's ``min_pulse_width`` groups are printed as not characterised.
+Each cell is described in ``ilex/cells.py``: its pins, its ``ff`` or ``latch`` group, the clocked arcs and the arcs
+through logic or an open latch to characterise, and the constraint arcs with the levels of their side pins. The
+Liberty we write holds one timing group for each (pin, related pin, ``timing_type``, ``when``) of the description,
+and the fresh step reads the same list from the kit's Liberty of the corner and stops when the two differ in any
+timing type we characterise (edge and combinational arcs, setup and hold). A kit group without a ``timing_type`` is
+combinational, as Liberty defines. The kit's ``min_pulse_width`` groups, and ICGx2's two ``combinational_fall``
+groups with a condition, are printed as not characterised.
 
 .. list-table::
    :header-rows: 1
    :widths: 16 30 54
 
    * - Cell
-     - Clocked arc
+     - Delay arcs
      - Setup and hold
    * - DFFHQNx1, DFFHQNx3
      - CLK to QN, ``rising_edge``
@@ -33,6 +35,16 @@ hold). The kit's ``min_pulse_width`` groups are printed as not characterised.
      - CLK to QN, ``falling_edge``, the slowest of four side states
      - D when ``!SE * SI`` and ``!SE * !SI``, SE when ``D * !SI`` and ``!D * SI``, SI when ``D * SE`` and
        ``!D * SE``, each against CLK falling, and for each pin a group without a condition
+   * - DLLx1 (open while CLK is low)
+     - CLK to Q, ``falling_edge``; D to Q, ``combinational`` with CLK low
+     - D against CLK rising, by the latch rule
+   * - DHLx2 (open while CLK is high)
+     - CLK to Q, ``rising_edge``; D to Q, ``combinational`` with CLK high
+     - D against CLK falling, by the latch rule
+   * - ICGx2
+     - CLK to GCLK, ``combinational``, the slowest of ENA and SE at (1, 0), (0, 1) and (1, 1)
+     - ENA when ``!SE`` and SE when ``!ENA`` against CLK rising, judged on GCLK, and for each pin a group
+       without a condition
 
 SDFLx1 is a scan flip-flop that captures on the falling clock edge, D while SE is low and SI while it is high. Its
 clock-to-output delay hardly depends on the side pins, but Liberty has one table for it, so the delay run is made
@@ -44,6 +56,12 @@ captured value. The condition decides the sense: with D high and SI low a rising
 with SE, and with D low and SI high it falls. The group without a condition takes the larger value of the pin's two
 at every entry, which is what a timer must meet when it does not know the side levels.
 
+A latch's CLK to Q is timed from the opening edge, with D already at the new level, so Q follows D as the latch
+opens. Its D to Q is timed with the clock held at the open level. The kit's x2 and x3 cells (DFFHQNx3, DHLx2 and
+ICGx2) have load grids from 1.44 to 92.16 fF in the kit's Liberty, where the header's template, which every table of
+ours takes, ends at 46.08 fF. Their tables therefore cover half the load range of the kit's, which stands in
+``signoff/pending``.
+
 Decks and measures
 ------------------
 
@@ -51,7 +69,8 @@ Deck templates are plain ngspice decks in ``ilex/decks/`` with ``@name@`` placeh
 they share in ``ilex/decks/bench.sp`` (title line, includes, temperature, options, supplies and the cell's instance).
 A delay run of a clocked arc stores one level with an initialising clock edge (the flip-flop has no easy operating
 point, so every transient starts with ``uic``), then gives two measured clock edges with the table's input slew, the
-first making the output rise and the second making it fall. Measured edges follow the header's normalized driver
+first making the output rise and the second making it fall. A run of an arc through logic or an open latch holds
+the side pins at their levels and takes the related pin up and then down. Measured edges follow the header's normalized driver
 waveform scaled to the slew. Edges that only set a state are straight ramps of the side slew (20 ps), because each of
 the driver waveform's seventeen corners is a breakpoint at which ngspice restarts its step. Delay is measured at the
 header's delay thresholds and slew between its slew thresholds, divided by ``slew_derate_from_library``. An output
@@ -71,7 +90,11 @@ the README, section Results): ``max_step_ps`` for delay, slew and capacitance ru
 slew takes its step, one between two listed slews the lesser of their two, and one beyond the list the step of its
 end. A run takes the least step over its measured edges, and a cell without its own steps at the corner does not
 run. The steps differ between cells more than the cells' sizes suggest: DFFHQNx3's captures hold at 0.5 ps at the
-smallest slew where DFFHQNx1's hold at 1.5 ps, and SDFLx1's delays need 0.5 ps at the two smaller slews.
+smallest slew where DFFHQNx1's hold at 1.5 ps, and the delays of SDFLx1, the latches and the clock gate need 0.5 ps
+at some or all slews. The study of a cell with more than one timing type of delay arc (a latch's CLK to Q and D to
+Q) holds the step to both. Its 0.2 ps candidate's first setup and hold transient stopped on "timestep too small" at
+the smallest slew for SDFLx1, DHLx2 and ICGx2, each time at the start of a data edge, so that slew is undecided by the
+rule and takes the rule's step over the candidates that ran (design review ``step-study-timestep``).
 
 Setup and hold
 --------------
@@ -115,7 +138,27 @@ resolution between runs.
 A latch is searched through the same code. Its transparent phase is the clock's idle level, the push-out is timed from
 the data edge against the transparent D to Q delay, a setup step passes only if Q still holds the new value after the
 closing edge, and a hold step passes while Q's swing away from the held level stays under 10 % of VDD. The latch rule
-is tested on DLLx1 at one entry. No latch is in the written library yet.
+is tested on DLLx1 and DHLx2 at one entry against a sweep of the data edge (``tests/test_latch.py``).
+
+Clock gate
+----------
+
+ICGx2 holds ENA + SE in a latch that is open while CLK is low, and GCLK is CLK gated by it. Its Liberty has
+``clock_gating_integrated_cell : latch_posedge_precontrol``, the ``clock_gate_clock_pin``, ``clock_gate_enable_pin``,
+``clock_gate_test_pin`` and ``clock_gate_out_pin`` attributes on CLK, ENA, SE and GCLK, a ``latch`` group with
+``enable : "!CLK"`` and ``data_in : "(ENA + SE)"``, and GCLK's function ``(CLK * IQ)``. The kit writes the same
+logic as a ``statetable``.
+
+ENA's setup and hold are searched with SE low and SE's with ENA low, the only states in which the pin decides the
+cycle. A capture is judged on GCLK over the whole clock-high time, which runs from the measured clock edge to the
+point where the clock starts to fall. A cycle that the old level (hold) or the new level (setup) blocks passes only
+if GCLK's peak in that time stays below the low slew threshold (10 % of VDD). A cycle that it enables passes only if
+GCLK's last rising crossing comes within the push-out limit of a relaxed capture's and GCLK is still at its high slew
+threshold where the clock starts to fall. A level read at a fixed time after the edge, as for a flip-flop, takes a
+runt or a late full pulse for a blocked cycle (design review ``icg-gclk-window``). The runt case of
+``tests/cases/icg_runt.py`` is such a step: with ENA falling 34.28125 ps before CLK at constrained and related slew
+20 ps, GCLK rises to 0.301 V and drops back, and the setup step fails it
+(``tests/test_gate.py::test_runt_fails_the_setup_step``).
 
 Cost of the fresh cell
 ----------------------
@@ -131,5 +174,8 @@ where it spanned 0.74 ns.
 DFFHQNx3 and SDFLx1 are built by the study run only. In the fresh run of commit 6de0d84 DFFHQNx3 took 26.5 CPU-min,
 about twice DFFHQNx1's 12.3 in the same run, because its step study holds the captures at 0.5 ps at the smaller
 slews where DFFHQNx1's hold at 1.5 ps, and its initialising pulses are twice as long. SDFLx1 took 81.1 CPU-min, of
-which 69.7 went to its six conditions of 49 constraint entries each. Both are over what the architecture allows a
-cell and corner on average, which stands in ``signoff/pending``.
+which 69.7 went to its six conditions of 49 constraint entries each. DLLx1, DHLx2 and ICGx2 took 15.5, 12.6 and
+23.6 CPU-min (the README's budget table names the runs). The latches have twice the delay runs of a flip-flop (CLK to
+Q and D to Q), and the clock gate three side states of CLK to GCLK and two pins' setup and hold. The six cells took
+171.6 CPU-min at tt against the architecture's 294 CPU-min for all six at three corners, which stands in
+``signoff/pending``.

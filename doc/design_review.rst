@@ -42,9 +42,10 @@ Findings of the architecture review
      - high
      - For latches the push-out is timed from the data edge, and a step passes only if Q still holds the captured
        value after the closing edge.
-     - Built behind the flip-flop's search and tested on DLLx1 at one entry:
-       ``tests/test_latch.py::test_dllx1_entry`` and ``test_dllx1_sweep_agrees`` (a 0.1 ps sweep of the data edge
-       against each bisected value, within 0.2 ps). DHLx2 and the latches' Liberty groups are not built yet.
+     - Built behind the flip-flop's search and tested on DLLx1 and DHLx2 at one entry:
+       ``tests/test_latch.py::test_latch_entry`` and ``test_latch_sweep_agrees`` (a 0.1 ps sweep of the data edge
+       against each bisected value, within 0.2 ps). Both latches are written with their ``latch`` groups and
+       signed off in ``signoff run signoff/study-fresh.toml``.
    * - gated-phase-stimulus
      - In a gated phase the ICG's clock keeps running, and a flip-flop with its clock held low has devices with
        f = 0, so Equation 5.35 of the BTI variability thesis gives 0/0.
@@ -53,7 +54,8 @@ Findings of the architecture review
        single-level relaxation, and a NaN is an error.
      - Built for DFFHQNx1: ``tests/test_stress.py`` (a held register gives every device a DC level) and
        ``tests/test_occupancy.py`` (duty 0 and 1 exact, a square wave against direct Markov integration, NaN
-       rejected). The stress stimulus of ICGx2 stands with its row in ``signoff/pending``.
+       rejected); ``tests/test_stress.py::test_clock_gate_under_gated_idle`` for the stress run of ICGx2, whose
+       ageing stands with its row in ``signoff/pending``.
    * - early-late-views
      - One aged library at the upper quantile makes clock-to-Q slow for hold too, so hold slack seems to improve
        with ageing.
@@ -238,8 +240,12 @@ Cases found while building
      - For the clock gate, GCLK is judged over the whole clock-high time: a blocked cycle passes only if its
        peak stays below the low slew threshold, and an enabled cycle only if it gives one full pulse within
        the push-out limit.
-     - Not built yet. The rule stands with the ICGx2 row of ``signoff/pending``. The run that showed the case is
-       ``python tests/cases/icg_runt.py -34.45 -34.44 0.001`` and ``-36 -34 0.1``.
+     - Built in the setup and hold capture of a clock gate (``ilex/characterise/capture.py``). The probe that
+       showed the case was rewritten: at commit cb2d14e its own deck (0.4 ps step, CLK high for 300 ps) gave a late
+       full pulse at 33.6020 ps and a runt of 0.218 V at 33.6021 ps, so runts do occur. It now bisects the fresh
+       step's own setup capture, where ENA 34.28125 ps before CLK leaves a 0.301 V runt.
+       ``tests/test_gate.py::test_runt_fails_the_setup_step``, the judgement at its limits in
+       ``tests/test_gate.py``, and ENA's setup against a sweep (``test_enable_setup_agrees_with_a_sweep``).
    * - held-value-stress
      - A gated register is aged for one held value, but the counter's bits hold both. With DFFHQNx1's clock
        held low at tt, 16 of its 24 devices change stress state between storing 0 and storing 1 (D held at the
@@ -730,3 +736,26 @@ Cases found while building
        steps themselves.
      - ``results/step-study/``; ``tests/test_arcs.py::test_bench_without_studied_steps``; the steps cases of
        ``tests/test_config.py``
+   * - latch-second-settle
+     - The second simulation of D to Q, one edge per run on the plain netlist, started its edge 200 ps after
+       power-up and gave DLLx1's and DHLx2's D to Q rise 0.097 and 0.093 ps earlier than the fresh run, whose
+       edge comes after 500 ps.
+     - low
+     - The fresh deck's 500 ps is kept, and the second simulation starts its edge after the same time, where the two
+       agree within 0.012 ps.
+     - ``tests/test_latch.py::test_d_to_q_against_a_second_simulation``
+   * - x2-load-grid
+     - Every table takes the load grid of the header's template, 0.72 to 46.08 fF, while the kit's Liberty gives
+       its x2 and x3 cells (DFFHQNx3, DHLx2, ICGx2) a grid and ``max_capacitance`` up to 92.16 fF. A timer reading
+       our library extrapolates those cells' delays above 46.08 fF.
+     - medium
+     - Not built yet. It stands in ``signoff/pending``.
+     - ``signoff/pending``
+   * - step-study-timestep
+     - The step study's 0.2 ps candidate stopped on ngspice's "timestep too small" in the first setup and hold
+       transient at the smallest slew for SDFLx1, DHLx2 and ICGx2, each time at the start of a data edge, so the
+       study's rule, under which a failed run holds nothing, leaves that slew undecided.
+     - medium
+     - No fix yet. The configurations take the rule's step over the candidates that ran, and each cell stands in
+       ``signoff/pending`` with its figures.
+     - ``results/step-study/``

@@ -406,8 +406,6 @@ def test_clock_gate_under_gated_idle(ci_config, kit_available, tmp_path):
     # While gated the clock gate still sees the running clock: the devices whose gate follows it switch at
     # the clock's 50 % duty, and every other device holds a DC level because ENA is low.
     name = "ICGx2_ASAP7_75t_R"
-    # ICGx2 has no step study yet, so its stress run takes DFFHQNx1's steps, as it did before steps were per cell
-    ci_config["steps"]["tt"][name] = ci_config["steps"]["tt"]["DFFHQNx1_ASAP7_75t_R"]
     netlist, paths = benches.netlists(ci_config, name)
     header = kit.read_header(flowconfig.kit_path(ci_config, "liberty", "tt"))
     bench = benches.make_bench(ci_config, "tt", cells.find(name), netlist, paths["wrapped"], header)
