@@ -60,7 +60,7 @@ def wrapper_checks(config, corner, cell_name, folder, slew=10e-12, load=2.88e-15
     """Zero-shift wrapped against plain, and a uniform pFET shift against dvtshift on a copy of the pFET card."""
     description = cells.find(cell_name)
     netlist, paths = benches.netlists(config, cell_name, folder)
-    header = kit.read_header(flowconfig.kit_path(config, "liberty", corner))
+    header = kit.cell_header(flowconfig.kit_path(config, "liberty", corner), cell_name)
     folder = Path(folder)
 
     def run(path, name, shifts="", models=None):
@@ -117,7 +117,7 @@ def all_charged_check(config, corner, cell_name, ageing_path, folder, slew=10e-1
     ageing = configuration.load(ageing_path)
     description = cells.find(cell_name)
     netlist, paths = benches.netlists(config, cell_name, folder)
-    header = kit.read_header(flowconfig.kit_path(config, "liberty", corner))
+    header = kit.cell_header(flowconfig.kit_path(config, "liberty", corner), cell_name)
     models = flowconfig.kit_path(config, "models", corner)
     folder = Path(folder)
 
@@ -312,7 +312,7 @@ def duty_check(config, corner, cell_name, ageing_path, folder, slew=10e-12, load
         raise FlowError(f"{ageing.path}: the duty check takes one enabled phase run once")
     description = cells.find(cell_name)
     netlist, paths = benches.netlists(config, cell_name, folder)
-    header = kit.read_header(flowconfig.kit_path(config, "liberty", corner))
+    header = kit.cell_header(flowconfig.kit_path(config, "liberty", corner), cell_name)
     models = flowconfig.kit_path(config, "models", corner)
     runs = Path(folder) / ageing.name
 

@@ -293,15 +293,20 @@ def cell_block(text, cell, path):
     raise FlowError(f"{path}: cell {cell} has no closing brace")
 
 
-def cell_timing(path, cell):
-    """(pin, related pin, timing_type, when) of every timing group of a cell in a shipped Liberty."""
+def cell_group(path, cell):
+    """The parsed cell group of one cell of a shipped Liberty."""
     block = cell_block(read_file(path, "kit Liberty"), cell, path)
     try:
         group = parse_liberty("library (kit) {\n" + block + "\n}\n")
     except Exception as error:
         raise FlowError(f"{path}: cell {cell} does not parse: {str(error).splitlines()[0] if str(error) else type(error).__name__}") from None
+    return group.get_groups("cell")[0]
+
+
+def cell_timing(path, cell):
+    """(pin, related pin, timing_type, when) of every timing group of a cell in a shipped Liberty."""
     found = []
-    for pin in group.get_groups("cell")[0].get_groups("pin"):
+    for pin in cell_group(path, cell).get_groups("pin"):
         for timing in pin.get_groups("timing"):
             # Liberty's default timing_type is combinational
             related, kind = timing["related_pin"], timing["timing_type"] or "combinational"
@@ -309,6 +314,44 @@ def cell_timing(path, cell):
                 raise FlowError(f"{path}: {cell} pin {pin.args[0]} has a timing group without related_pin")
             found.append((str(pin.args[0]), str(related).strip('"'), str(kind), str(timing["when"] or "").strip('"')))
     return found
+
+
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+LOAD_VARIABLE = "total_output_net_capacitance"
+
+
+def cell_loads(path, cell):
+    """The output loads (index_2) of a shipped cell's delay and slew tables, which must share one grid."""
+    found = set()
+    for pin in cell_group(path, cell).get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            for table in timing.groups:
+                if table.group_name not in DELAY_TABLES:
+                    continue
+                index = table.get_attribute("index_2")
+                if not index:
+                    raise FlowError(f"{path}: {cell} pin {pin.args[0]} has a {table.group_name} without index_2")
+                found.add(tuple(_floats(index[0], path, f"{cell} {table.group_name} index_2")))
+    if not found:
+        raise FlowError(f"{path}: {cell} has no delay or slew table to take its load grid from")
+    if len(found) > 1:
+        raise FlowError(f"{path}: {cell} has {len(found)} load grids among its delay and slew tables")
+    return np.array(found.pop())
+
+
+def cell_header(path, cell):
+    """The header of a shipped Liberty with its delay template's loads replaced by the cell's own. The kit gives
+    its x2 and x3 cells a grid twice the template's, up to their max_capacitance."""
+    header = read_header(path)
+    loads = cell_loads(path, cell)
+    templates = {}
+    for name, (variables, indices) in header.templates.items():
+        if len(variables) == 2 and variables[1] == LOAD_VARIABLE:
+            if len(indices[1]) != len(loads):
+                raise FlowError(f"{path}: {cell} has {len(loads)} loads where {name} has {len(indices[1])}")
+            indices = [indices[0], loads]
+        templates[name] = (variables, indices)
+    return dataclasses.replace(header, templates=templates)
 
 
 # LEF

@@ -135,7 +135,7 @@ def write_views(config, corner, cell_name, propagated):
     """Every configured view as Liberty; returns the views record and {path: text} to publish."""
     settings = config["views"]
     description = cells.find(cell_name)
-    header = kit.read_header(flowconfig.kit_path(config, "liberty", corner))
+    header = kit.cell_header(flowconfig.kit_path(config, "liberty", corner), cell_name)
     area = kit.cell_area(flowconfig.kit_path(config, "lef"), cell_name)
     fresh_path = Path(config["build"]) / "fresh" / corner / f"{cell_name}.json"
     fresh = training.fresh_tables(config, corner, cell_name)

@@ -53,6 +53,25 @@ def sweep(folder, bench, arc, slew, load, captures):
     return outcomes
 
 
+def sweep_around(folder, bench, arc, slew, load, values, workers, step=0.1e-12, steps=10):
+    """{(kind, edge): (first passing offset, {offset: outcome})} of a sweep of the data edge over steps either
+    side of each value in values ({(kind, edge): offset}), one transient a table."""
+    jobs, keys = [], []
+    for key, value in values.items():
+        offsets = [value + number * step for number in range(-steps, steps + 1)]
+        jobs.append((sweep, (bench, arc, slew, load, [(key, offset) for offset in offsets])))
+        keys.append((key, offsets))
+    results = spice.run_all(jobs, folder, workers)
+    errors = [error for _, error, _ in results if error]
+    if errors:
+        raise FlowError(f"sweep failed: {errors[0]}")
+    found = {}
+    for (key, offsets), (outcomes, _, _) in zip(keys, results):
+        outcomes = dict(zip(offsets, outcomes))
+        found[key] = (first_passing({offset: outcome.passed for offset, outcome in outcomes.items()}), outcomes)
+    return found
+
+
 def first_passing(passed):
     """The least offset of a sweep ({offset: passed}) from which every larger offset passes.
 

@@ -272,19 +272,25 @@ def test_constraint_groups_by_condition_and_their_larger():
     assert len(timings["D"]) == 6
 
 
-def test_written_groups_are_the_described_ones():
-    # the list that the fresh step holds to the kit's is the list that its writer makes
+def written_groups(cell):
+    """(pin, related pin, timing_type, when) of the groups the fresh step writes for a cell, and the clocked
+    groups with the side states' spread."""
     tables = {arc: {kind: np.zeros((2, 2)) for kind in ("cell_rise", "rise_transition", "cell_fall",
-                                                        "fall_transition")} for arc in SCAN.arcs}
-    clocked, _, _ = fresh.clocked_groups(SCAN.name, tables, "delay_template_2x2", INDICES, 1e-12)
-    checks, _, _ = fresh.constraint_groups(SCAN.name, {arc: entries(0) for arc in SCAN.constraints},
+                                                        "fall_transition")} for arc in cell.arcs}
+    clocked, _, spreads = fresh.clocked_groups(cell.name, tables, "delay_template_2x2", INDICES, 1e-12)
+    checks, _, _ = fresh.constraint_groups(cell.name, {arc: entries(0) for arc in cell.constraints},
                                            "constraint_template_2x2", INDICES, 1e-12)
     written = set()
     for pin, groups in list(clocked.items()) + list(checks.items()):
         for group in groups:
             when = str(group["when"]).strip('"') if group["when"] is not None else ""
             written.add((pin, str(group["related_pin"]).strip('"'), str(group["timing_type"]), when))
-    assert written == SCAN.timing_groups()
+    return written, clocked, spreads
+
+
+def test_written_groups_are_the_described_ones():
+    # the list that the fresh step holds to the kit's is the list that its writer makes
+    assert written_groups(SCAN)[0] == SCAN.timing_groups()
 
 
 def test_constraint_group_with_a_missing_entry():
@@ -341,20 +347,12 @@ def test_kit_groups_of_the_new_cells(name, kit_available):
     assert sorted(kit.cell_timing(path, name)) == sorted(expected)
 
 
-def test_gate_written_groups_are_the_described_ones():
-    gate = cells.ICGx2
-    tables = {arc: {kind: np.zeros((2, 2)) for kind in ("cell_rise", "rise_transition", "cell_fall",
-                                                        "fall_transition")} for arc in gate.arcs}
-    clocked, _, spreads = fresh.clocked_groups(gate.name, tables, "delay_template_2x2", INDICES, 1e-12)
-    checks, _, _ = fresh.constraint_groups(gate.name, {arc: entries(0) for arc in gate.constraints},
-                                           "constraint_template_2x2", INDICES, 1e-12)
-    written = set()
-    for pin, groups in list(clocked.items()) + list(checks.items()):
-        for group in groups:
-            when = str(group["when"]).strip('"') if group["when"] is not None else ""
-            written.add((pin, str(group["related_pin"]).strip('"'), str(group["timing_type"]), when))
-    assert written == gate.timing_groups()
-    assert len(clocked["GCLK"]) == 1 and list(spreads) == ["CLK to GCLK"]
+@pytest.mark.parametrize("name", ["DLLx1_ASAP7_75t_R", "DHLx2_ASAP7_75t_R", "ICGx2_ASAP7_75t_R"])
+def test_latch_and_gate_written_groups_are_the_described_ones(name):
+    written, clocked, spreads = written_groups(cells.find(name))
+    assert written == cells.find(name).timing_groups()
+    if name == "ICGx2_ASAP7_75t_R":
+        assert len(clocked["GCLK"]) == 1 and list(spreads) == ["CLK to GCLK"]
 
 
 @pytest.mark.parametrize("state, group, attributes", [

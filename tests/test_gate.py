@@ -7,7 +7,7 @@ from ilex import FlowError, cells, config as flowconfig, kit, spice
 from ilex.characterise import bench as benches, capture, constraint
 from ilex.characterise.capture import Capture
 from ilex.characterise.search import bracket
-from conftest import CASES, ROOT, first_passing, sweep
+from conftest import CASES, ROOT, sweep_around
 
 PS = 1e-12
 SLEW = 20e-12
@@ -233,17 +233,10 @@ def enable_setup(gate_bench, tmp_path_factory):
 def test_enable_setup_agrees_with_a_sweep(enable_setup, gate_bench, tmp_path):
     searches, relaxed = enable_setup
     print(f"relaxed CLK to GCLK: {relaxed['rise'] / PS:.3f} ps")
-    jobs, keys = [], []
-    for key, search in searches.items():
-        offsets = [search.value + step * SWEEP_STEP for step in range(-SWEEP_STEPS, SWEEP_STEPS + 1)]
-        jobs.append((sweep, (gate_bench, ENABLE, SLEW, LOAD, [(key, offset) for offset in offsets])))
-        keys.append((key, offsets))
-    results = spice.run_all(jobs, tmp_path / "sweep", WORKERS)
-
-    assert not [error for _, error, _ in results if error]
+    values = {key: search.value for key, search in searches.items()}
     differences = {}
-    for (key, offsets), (found, _, _) in zip(keys, results):
-        swept = first_passing({offset: outcome.passed for offset, outcome in zip(offsets, found)})
-        differences[key] = swept - searches[key].value
-        print(f"ENA {key[0]} {key[1]}: bisected {searches[key].value / PS:.3f} ps, swept {swept / PS:.3f} ps")
+    for key, (swept, _) in sweep_around(tmp_path / "sweep", gate_bench, ENABLE, SLEW, LOAD, values, WORKERS,
+                                        SWEEP_STEP, SWEEP_STEPS).items():
+        differences[key] = swept - values[key]
+        print(f"ENA {key[0]} {key[1]}: bisected {values[key] / PS:.3f} ps, swept {swept / PS:.3f} ps")
     assert all(abs(difference) <= AGREEMENT for difference in differences.values()), differences

@@ -128,3 +128,71 @@ def test_cell_area(kit_available, tmp_path):
     lef.write_text("MACRO nosize\n  CLASS CORE ;\nEND nosize\n")
     with pytest.raises(FlowError, match="has no SIZE"):
         kit.cell_area(lef, "nosize")
+
+
+# A cell's own load grid
+
+def table(kind, loads):
+    return f"""        {kind} (delay_template_3x3) {{
+          index_1 ("10, 20, 40");
+          index_2 ("{loads}");
+          values ("1, 2, 3", "4, 5, 6", "7, 8, 9");
+        }}
+"""
+
+
+def grid_case(tmp_path, cells):
+    """header.lib with cells whose CLK to Q tables take the given load grids, one list per cell."""
+    text = ""
+    for name, grids in cells.items():
+        tables = "".join(table(kind, loads) for kind, loads in zip(kit.DELAY_TABLES, grids))
+        text += f"""  cell ({name}) {{
+    pin (Q) {{
+      direction : output;
+      timing () {{
+        related_pin : "CLK";
+        timing_type : rising_edge;
+{tables}      }}
+    }}
+  }}
+"""
+    path = tmp_path / "grids.lib"
+    path.write_text((CASES / "header.lib").read_text().replace("  cell (unused) {\n    area : 1;\n  }\n", text))
+    return path
+
+
+def test_cell_header_takes_the_cells_loads(tmp_path):
+    path = grid_case(tmp_path, {"case_x1": ["1, 2, 4"] * 4, "case_x2": ["2, 4, 8"] * 4})
+    for cell, loads in (("case_x1", [1, 2, 4]), ("case_x2", [2, 4, 8])):
+        header = kit.cell_header(path, cell)
+        variables, (slews, found) = header.templates["delay_template_3x3"]
+        assert found.tolist() == loads and slews.tolist() == [10, 20, 40]
+        # the driver's template is not a delay template and keeps its grid
+        assert header.templates["waveform_template_name"][1][1].tolist() == [0, 1, 2]
+    assert kit.read_header(path).templates["delay_template_3x3"][1][1].tolist() == [1, 2, 4]
+
+
+@pytest.mark.parametrize("grids, message", [
+    (["1, 2, 4", "1, 2, 4", "2, 4, 8", "1, 2, 4"], "has 2 load grids"),
+    (["1, 2, 4, 8"] * 4, "has 4 loads where delay_template_3x3 has 3"),
+    (["1, two, 4"] * 4, "not a list of numbers"),
+    ([], "has no delay or slew table"),
+])
+def test_cell_header_of_a_garbled_grid(tmp_path, grids, message):
+    path = grid_case(tmp_path, {"case_cell": grids})
+    with pytest.raises(FlowError, match=message):
+        kit.cell_header(path, "case_cell")
+
+
+def test_cell_header_of_a_missing_cell(tmp_path):
+    with pytest.raises(FlowError, match="no cell nokit_cell"):
+        kit.cell_header(grid_case(tmp_path, {"case_x1": ["1, 2, 4"] * 4}), "nokit_cell")
+
+
+@pytest.mark.parametrize("cell, last", [("DFFHQNx1_ASAP7_75t_R", 46.08), ("DFFHQNx3_ASAP7_75t_R", 92.16),
+                                        ("DHLx2_ASAP7_75t_R", 92.16), ("ICGx2_ASAP7_75t_R", 92.16),
+                                        ("DLLx1_ASAP7_75t_R", 46.08), ("SDFLx1_ASAP7_75t_R", 46.08)])
+def test_kit_cells_load_grids(kit_available, cell, last):
+    path = kit.expand("$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib")
+    loads = kit.cell_loads(path, cell)
+    assert len(loads) == 7 and loads[-1] == pytest.approx(last) and loads[0] == pytest.approx(last / 64)

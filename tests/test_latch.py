@@ -6,7 +6,7 @@ import pytest
 from ilex import FlowError, cells, config as flowconfig, kit, spice
 from ilex.characterise import bench as benches, capture, constraint, delay
 from ilex.characterise.search import bracket
-from conftest import ROOT, first_passing, sweep
+from conftest import ROOT, first_passing, sweep_around
 
 PS = 1e-12
 SLEW = 20e-12
@@ -115,24 +115,15 @@ def test_latch_sweep_agrees(latch, searched, tmp_path):
     cell, bench, _ = latch
     bench, arc = bench.at_constraint(SLEW, SLEW), cell.constraints[0]
     searches, _, _ = searched
-    jobs, keys = [], []
-    for key, search in searches.items():
-        offsets = [search.value + step * SWEEP_STEP for step in range(-SWEEP_STEPS, SWEEP_STEPS + 1)]
-        jobs.append((sweep, (bench, arc, SLEW, LOAD, [(key, offset) for offset in offsets])))
-        keys.append((key, offsets))
-    results = spice.run_all(jobs, tmp_path / "sweep", WORKERS)
-
-    errors = [error for _, error, _ in results if error]
-    assert not errors
+    values = {key: search.value for key, search in searches.items()}
     differences = {}
-    for (key, offsets), (found, _, seconds) in zip(keys, results):
-        outcomes = dict(zip(offsets, found))
-        swept = first_passing({offset: outcome.passed for offset, outcome in outcomes.items()})
-        differences[key] = swept - searches[key].value
+    for key, (swept, outcomes) in sweep_around(tmp_path / "sweep", bench, arc, SLEW, LOAD, values, WORKERS,
+                                               SWEEP_STEP, SWEEP_STEPS).items():
+        differences[key] = swept - values[key]
         below = max(offset for offset in outcomes if offset < swept)
-        print(f"{key[0]} {key[1]}: bisected {searches[key].value / PS:.3f} ps, swept {swept / PS:.3f} ps "
+        print(f"{key[0]} {key[1]}: bisected {values[key] / PS:.3f} ps, swept {swept / PS:.3f} ps "
               f"(margin {outcomes[swept].margin}), failing below at {below / PS:.3f} ps "
-              f"(margin {outcomes[below].margin}), {len(outcomes)} captures in {seconds:.0f} s")
+              f"(margin {outcomes[below].margin})")
     assert all(abs(difference) <= AGREEMENT for difference in differences.values()), differences
 
 

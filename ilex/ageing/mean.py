@@ -90,7 +90,7 @@ def characterise(config, ageing_paths, corner, cell_name):
     if not description.arcs or not description.constraints:
         raise FlowError(f"{cell_name}: the mean method's reference entry needs a clocked arc and a constraint")
     netlist, paths = benches.netlists(config, cell_name)
-    header = kit.read_header(flowconfig.kit_path(config, "liberty", corner))
+    header = kit.cell_header(flowconfig.kit_path(config, "liberty", corner), cell_name)
     models = flowconfig.kit_path(config, "models", corner)
     ageings = [configuration.load(path) for path in ageing_paths]
     unit_t, unit_c = header.time_unit, header.capacitance_unit

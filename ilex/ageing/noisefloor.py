@@ -47,7 +47,7 @@ def study(config, corner, cell_name, configuration_name, case):
     """Floors in ps of both classes, with every entry's figures; writes results/noise-floor/CELL-CORNER.txt."""
     description = cells.find(cell_name)
     netlist, paths = benches.netlists(config, cell_name)
-    header = kit.read_header(flowconfig.kit_path(config, "liberty", corner))
+    header = kit.cell_header(flowconfig.kit_path(config, "liberty", corner), cell_name)
     fresh_ps = training.fresh_tables(config, corner, cell_name)
     record = json.loads((Path(config["build"]) / "ageing" / corner / f"{cell_name}.json").read_text())
     try:

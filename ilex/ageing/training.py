@@ -122,7 +122,7 @@ class Setting:
         self.config, self.corner, self.cell_name = config, corner, cell_name
         self.description = cells.find(cell_name)
         self.netlist, self.paths = benches.netlists(config, cell_name)
-        self.header = kit.read_header(flowconfig.kit_path(config, "liberty", corner))
+        self.header = kit.cell_header(flowconfig.kit_path(config, "liberty", corner), cell_name)
         self.devices = [device.name for device in self.netlist.devices]
         self.fresh_ps = fresh_tables(config, corner, cell_name)
         self.workers = config["simulation"]["workers"]

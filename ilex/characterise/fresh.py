@@ -20,7 +20,7 @@ def characterise(config, corner, cell_name):
         raise FlowError(f"{cell_name}: no arcs are described yet, so there is no library to write")
     netlist, paths = netlists(config, cell_name)
     liberty_path = flowconfig.kit_path(config, "liberty", corner)
-    header = kit.read_header(liberty_path)
+    header = kit.cell_header(liberty_path, cell_name)
     for pin, related, kind, when in check_arcs(description, kit.cell_timing(liberty_path, cell_name), liberty_path):
         print(f"fresh {cell_name} {corner}: the kit's {kind} of {pin} against {related}"
               f"{' when ' + when if when else ''} is not characterised", flush=True)

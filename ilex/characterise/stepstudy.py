@@ -223,7 +223,7 @@ def study(config, corner, cell_name):
     arcs, check = studied_arcs(description), description.constraints[0]
     runs = Path(config["build"]) / "runs" / f"step-study-{corner}-{cell_name}"
     netlist, paths = benches.netlists(config, cell_name, runs / "netlist")
-    header = kit.read_header(flowconfig.kit_path(config, "liberty", corner))
+    header = kit.cell_header(flowconfig.kit_path(config, "liberty", corner), cell_name)
     bench = benches.make_bench(config, corner, description, netlist, paths["wrapped"], header)
     _, (template_slews, template_loads) = benches.delay_template(header)
     all_slews = sorted(float(slew) * header.time_unit for slew in template_slews)
