@@ -57,10 +57,11 @@ with SE, and with D low and SI high it falls. The group without a condition take
 at every entry, which is what a timer must meet when it does not know the side levels.
 
 A latch's CLK to Q is timed from the opening edge, with D already at the new level, so Q follows D as the latch
-opens. Its D to Q is timed with the clock held at the open level. The kit's x2 and x3 cells (DFFHQNx3, DHLx2 and
-ICGx2) have load grids from 1.44 to 92.16 fF in the kit's Liberty, where the header's template, which every table of
-ours takes, ends at 46.08 fF. Their tables therefore cover half the load range of the kit's, which stands in
-``signoff/pending``.
+opens. Its D to Q is timed with the clock held at the open level. Every table of a cell takes the cell's own load grid from
+the kit's Liberty of the corner, and the slews of the header's template. The x1 cells' grid is the template's, 0.72 to
+46.08 fF, and the kit gives its x2 and x3 cells (DFFHQNx3, DHLx2 and ICGx2) twice that, 1.44 to 92.16 fF, so their
+tables span the loads they are sold for. The output's ``max_capacitance`` is the grid's last load, and setup and hold
+take its first.
 
 Decks and measures
 ------------------
@@ -89,12 +90,12 @@ the README, section Results): ``max_step_ps`` for delay, slew and capacitance ru
 ``constraint_max_step_ps`` for the captures of setup and hold searches, held to the constraints. An edge at a listed
 slew takes its step, one between two listed slews the lesser of their two, and one beyond the list the step of its
 end. A run takes the least step over its measured edges, and a cell without its own steps at the corner does not
-run. The steps differ between cells more than the cells' sizes suggest: DFFHQNx3's captures hold at 0.5 ps at the
-smallest slew where DFFHQNx1's hold at 1.5 ps, and the delays of SDFLx1, the latches and the clock gate need 0.5 ps
-at some or all slews. The study of a cell with more than one timing type of delay arc (a latch's CLK to Q and D to
-Q) holds the step to both. Its 0.2 ps candidate's first setup and hold transient stopped on "timestep too small" at
-the smallest slew for SDFLx1, DHLx2 and ICGx2, each time at the start of a data edge, so that slew is undecided by the
-rule and takes the rule's step over the candidates that ran (design review ``step-study-timestep``).
+run. The steps differ between cells more than the cells' sizes suggest: DLLx1's captures hold at 0.5 ps at the smallest
+slew where DFFHQNx1's hold at 1.5 ps, and the delays of SDFLx1, the latches and the clock gate need 0.5 ps at some or
+all slews. The study of a cell with more than one timing type of delay arc (a latch's CLK to Q and D to
+Q) holds the step to both. Its 0.2 ps candidate's setup and hold transient stopped on "timestep too small" at the
+smallest slew for SDFLx1 and ICGx2 and at the largest for DHLx2, so that slew is undecided by the rule and takes the
+rule's step over the candidates that ran (design review ``step-study-timestep``).
 
 Setup and hold
 --------------
@@ -157,7 +158,7 @@ GCLK's last rising crossing comes within the push-out limit of a relaxed capture
 threshold where the clock starts to fall. A level read at a fixed time after the edge, as for a flip-flop, takes a
 runt or a late full pulse for a blocked cycle (design review ``icg-gclk-window``). The runt case of
 ``tests/cases/icg_runt.py`` is such a step: with ENA falling 34.28125 ps before CLK at constrained and related slew
-20 ps, GCLK rises to 0.301 V and drops back, and the setup step fails it
+20 ps, GCLK rises to 0.225 V and drops back, and the setup step fails it
 (``tests/test_gate.py::test_runt_fails_the_setup_step``).
 
 Cost of the fresh cell
@@ -171,11 +172,10 @@ hold rather than the one that delays need (both are in the README's results tabl
 the parts that do not move the values (design review ``slot-timing``), so a setup capture at 40 ps slews spans 0.56 ns
 where it spanned 0.74 ns.
 
-DFFHQNx3 and SDFLx1 are built by the study run only. In the fresh run of commit 6de0d84 DFFHQNx3 took 26.5 CPU-min,
-about twice DFFHQNx1's 12.3 in the same run, because its step study holds the captures at 0.5 ps at the smaller
-slews where DFFHQNx1's hold at 1.5 ps, and its initialising pulses are twice as long. SDFLx1 took 81.1 CPU-min, of
-which 69.7 went to its six conditions of 49 constraint entries each. DLLx1, DHLx2 and ICGx2 took 15.5, 12.6 and
-23.6 CPU-min (the README's budget table names the runs). The latches have twice the delay runs of a flip-flop (CLK to
+The other five cells are built by the study run only. SDFLx1 took 81.1 CPU-min in the fresh run of commit 6de0d84,
+where DFFHQNx1 took 12.3, and 69.7 of them went to its six conditions of 49 constraint entries each. DFFHQNx3 took
+15.9 CPU-min on its own load grid, with initialising pulses twice as long as DFFHQNx1's, and DLLx1, DHLx2 and ICGx2
+took 15.5, 11.5 and 21.7 CPU-min (the README's budget table names the runs). The latches have twice the delay runs of a flip-flop (CLK to
 Q and D to Q), and the clock gate three side states of CLK to GCLK and two pins' setup and hold. The six cells took
-171.6 CPU-min at tt against the architecture's 294 CPU-min for all six at three corners, which stands in
+158.0 CPU-min at tt against the architecture's 294 CPU-min for all six at three corners, which stands in
 ``signoff/pending``.

@@ -243,7 +243,7 @@ Cases found while building
      - Built in the setup and hold capture of a clock gate (``ilex/characterise/capture.py``). The probe that
        showed the case was rewritten: at commit cb2d14e its own deck (0.4 ps step, CLK high for 300 ps) gave a late
        full pulse at 33.6020 ps and a runt of 0.218 V at 33.6021 ps, so runts do occur. It now bisects the fresh
-       step's own setup capture, where ENA 34.28125 ps before CLK leaves a 0.301 V runt.
+       step's own setup capture, where ENA 34.28125 ps before CLK leaves a 0.225 V runt.
        ``tests/test_gate.py::test_runt_fails_the_setup_step``, the judgement at its limits in
        ``tests/test_gate.py``, and ENA's setup against a sweep (``test_enable_setup_agrees_with_a_sweep``).
    * - held-value-stress
@@ -749,12 +749,17 @@ Cases found while building
        its x2 and x3 cells (DFFHQNx3, DHLx2, ICGx2) a grid and ``max_capacitance`` up to 92.16 fF. A timer reading
        our library extrapolates those cells' delays above 46.08 fF.
      - medium
-     - Not built yet. It stands in ``signoff/pending``.
-     - ``signoff/pending``
+     - Every step reads the header through ``kit.cell_header``, which replaces the delay template's loads by the
+       cell's own grid in the kit's Liberty (the same for every delay and slew table of the cell, or an error).
+       The three cells' step studies and fresh runs were made again on their grids, and DFFHQNx1's grid is the
+       template's, so the CI sample is unchanged.
+     - ``tests/test_kit.py`` (the grid of an x1 and an x2 case cell, unequal grids in one cell, a grid of the wrong
+       length, a garbled one and a missing cell, and the kit's six cells); ``signoff run
+       signoff/study-fresh.toml``
    * - step-study-timestep
-     - The step study's 0.2 ps candidate stopped on ngspice's "timestep too small" in the first setup and hold
-       transient at the smallest slew for SDFLx1, DHLx2 and ICGx2, each time at the start of a data edge, so the
-       study's rule, under which a failed run holds nothing, leaves that slew undecided.
+     - The step study's 0.2 ps candidate stopped on ngspice's "timestep too small" in a setup and hold transient
+       for SDFLx1 and ICGx2 at the smallest slew, at the start of a data edge, and for DHLx2 at the largest slew,
+       inside a clock edge. The study's rule, under which a failed run holds nothing, leaves that slew undecided.
      - medium
      - No fix yet. The configurations take the rule's step over the candidates that ran, and each cell stands in
        ``signoff/pending`` with its figures.

@@ -2,7 +2,7 @@
 
 Run from the project's root, python tests/cases/icg_runt.py, to find the offset again. It bisects the offset of
 ENA's falling edge in the fresh step's own setup capture, at the entry and step below, until GCLK's peak over the
-clock-high time lies between the slew thresholds, and prints each step. tests/test_gate.py runs the capture at
+clock-high time lies within a fifth of VDD of half VDD, well between the slew thresholds, and prints each step. tests/test_gate.py runs the capture at
 OFFSET and requires the setup step to fail it.
 """
 
@@ -19,8 +19,8 @@ from ilex.characterise import bench as benches, capture  # noqa: E402
 SLEW = 20e-12
 LOAD = 1.44e-15
 ARC = ICGx2.constraints[0]
-# found by main() below with the decks of commit 0bd4238 and ICGx2's steps in configs/ci.toml (GCLK peak 0.3012 V;
-# 34.25 ps gave a full 0.6371 V pulse and 34.3125 ps a blocked 0.0020 V); ENA falls this long before CLK's 50 %
+# found by main() below with the decks of commit 45f290a and ICGx2's steps in configs/ci.toml (GCLK peak 0.2250 V;
+# 34.25 ps gave a peak of 0.6137 V and 34.3125 ps a blocked 0.0020 V); ENA falls this long before CLK's 50 %
 # crossing
 OFFSET = 34.28125e-12
 # the bisection's bracket (a full pulse at its lower end, a blocked cycle at its upper end) and its step count
@@ -49,6 +49,7 @@ def main():
     folder = ROOT / "build" / "probes" / "icg_runt"
     bench = make_bench(config, folder / "netlist")
     low_limit, high_limit = bench.level("slew_lower", "rise"), bench.level("slew_upper", "rise")
+    half, band = 0.5 * bench.vdd, 0.2 * bench.vdd
     full, blocked = BRACKET
     for end, must in ((full, "full"), (blocked, "blocked")):
         found = peak(bench, folder, end)
@@ -58,10 +59,10 @@ def main():
         middle = 0.5 * (full + blocked)
         found = peak(bench, folder, middle)
         print(f"{middle * 1e12:.12f} ps  peak {found:.4f} V", flush=True)
-        if low_limit < found < high_limit:
+        if abs(found - half) <= band:
             print(f"runt at {middle!r} s")
             return
-        if found >= high_limit:
+        if found >= half:
             full = middle
         else:
             blocked = middle

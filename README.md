@@ -73,26 +73,24 @@ How the steps work is written up in four documents:
 |---|---|---|
 | kit median error, delays and slews of DFFHQNx1 at tt (limit 25 %) | 4.2706 % over 196 entries | `signoff run signoff/sample-fresh.toml` on the sample of commit 7490756 |
 | kit median error, the four constraint tables (not judged by signoff) | 20.372 % | same run |
-| kit median error per cell at tt, delays and slews (limit 25 %) | DFFHQNx1 4.271 % over 196 entries, DFFHQNx3 4.263 % over 168, SDFLx1 4.168 % over 196; all three 4.230 % (signoff's own figure) | `signoff run signoff/study-fresh.toml` on the fresh libraries of commit 6de0d84 (`python -m ilex fresh --config configs/study.toml` for the three cells), medians from its `models/reference.tt.csv` over entries with a nonzero kit value |
-| kit median error of the latches and the clock gate at tt, delays and slews (limit 25 %) | DLLx1 3.965 % over 392 entries (CLK to Q 4.01, D to Q 3.84 %), DHLx2 3.906 % over 336 (3.97, 3.84 %), ICGx2 3.642 % over 168; all six cells 4.010 % (signoff's own figure). DHLx2 and ICGx2 are compared only where our load grid meets the kit's (x2 cells from 1.44 fF) | `signoff run signoff/study-fresh.toml` on the committed libraries of the three cells (`python -m ilex fresh --config configs/study.toml --cell CELL` with the decks of commit 0bd4238 and the steps of ea72110), medians from its `models/reference.tt.csv` as above; SIGNOFF PASS on all six cells |
-| the same, setup and hold tables (not judged by signoff) | DLLx1 17.81 % over 196 entries, DHLx2 10.92 % over 196, ICGx2 9.50 % over 784 (setup 3.49 %, hold 45.86 %: with our rule a blocked cycle's hold rise lets ENA rise up to 36.5 ps before CLK at slews of 20 ps, where the kit has 21.6 ps) | same run |
-| kit median error per cell at tt, per table: cell_rise, cell_fall, rise_transition, fall_transition | DFFHQNx1 5.09, 6.84, 2.39, 4.00 %; DFFHQNx3 5.35, 7.27, 3.01, 3.88 %; SDFLx1 4.76, 6.07, 2.44, 4.02 % | same run |
-| kit median error per cell at tt, setup and hold tables (not judged by signoff) | DFFHQNx1 20.20 % over 195 entries (rise_constraint 32.73, fall_constraint 15.32 %), DFFHQNx3 19.82 % over 195 (28.06, 15.09 %), SDFLx1 11.25 % over 1762 (10.68, 11.72 %; D 11.72, SE 11.25, SI 10.87 %) | same run |
+| kit median error per cell at tt, delays and slews (limit 25 %) | DFFHQNx1 4.271 % over 196 entries, DFFHQNx3 4.233 % over 196, SDFLx1 4.168 % over 196, DLLx1 3.965 % over 392 (CLK to Q 4.01, D to Q 3.84 %), DHLx2 3.920 % over 392 (3.97, 3.88 %), ICGx2 3.680 % over 196; all six 3.988 % (signoff's own figure) | `signoff run signoff/study-fresh.toml` on the committed libraries (DFFHQNx1 and SDFLx1 from `python -m ilex fresh --config configs/study.toml` at commit 6de0d84, the other four from the same command per cell with the code of commit 45f290a and the steps that `configs/study.toml` gives them), medians from its `models/reference.tt.csv` over entries with a nonzero kit value; SIGNOFF PASS on all six |
+| kit median error per cell at tt, per table: cell_rise, cell_fall, rise_transition, fall_transition | DFFHQNx1 5.09, 6.84, 2.39, 4.00 %; DFFHQNx3 5.28, 7.18, 2.77, 3.90 %; SDFLx1 4.76, 6.07, 2.43, 4.02 %; DLLx1 4.57, 5.00, 2.18, 3.77 %; DHLx2 5.13, 5.39, 2.19, 3.63 %; ICGx2 5.13, 4.21, 2.12, 3.71 % | same run |
+| kit median error per cell at tt, setup and hold tables (not judged by signoff) | DFFHQNx1 20.20 % over 195 entries (rise_constraint 32.73, fall_constraint 15.32 %), DFFHQNx3 18.89 % over 195, SDFLx1 11.25 % over 1762 (10.67, 11.72 %), DLLx1 17.81 % over 196, DHLx2 12.77 % over 196, ICGx2 9.40 % over 784 (setup 3.37 %, hold 45.85 %: with our rule a blocked cycle stays blocked with ENA rising up to 36.45 ps before CLK at slews of 20 ps, where the kit's hold rise is 21.59 ps) | same run |
 | SDFLx1 CLK to QN, the largest difference between its four side states (the table takes the largest) | 0.147 ps (cell_fall), slews 0.014 ps | the fresh run of commit 6de0d84, `side_state_spread_ps` of its record |
 | SDFLx1 at constrained and related slew 20 ps, bisected against a sweep of the data edge in 0.1 ps steps (limit 0.2 ps) | SE setup rise when `D * !SI` 24.4697 against 24.4697 ps; SI hold rise when `!D * SE` 12.7640 against 12.7640 ps. The sweep passes from the bisected value up and fails 0.1 ps below it | `tests/test_scan.py::test_scan_constraints_against_a_sweep` at commit 6de0d84 |
 | DFFHQNx3 capture with the slot's 60 ps initialising pulse and with 120 ps | 60 ps stores nothing (QN at its power-up level before the capture), 120 ps stores and captures | `tests/test_scan.py::test_dffhqnx3_capture_pulse` at commit 6de0d84 |
 | maximum step of delay, slew and capacitance runs, per slew (5, 40 and 320 ps): delay and slew within 0.05 ps or 0.2 % of a 0.1 ps reference | 1 ps at every slew (0.043, 0.044 and 0.043 ps off); at 1.25 ps 0.080, 0.086 and 0.076 ps | `python -m ilex step-study` at commit 7490756, `results/step-study/DFFHQNx1_ASAP7_75t_R-tt.txt` |
 | maximum step of setup and hold captures, per slew: constraint within 0.05 ps of a 0.1 ps reference | 1.5, 3 and 1.5 ps (0.038, 0.038 and 0.0495 ps off); at 2 ps at the smallest and largest slew 0.073 and 0.084 ps, at 5 ps at the middle one 0.081 ps | same run |
-| maximum steps of DFFHQNx3 by the same rule | delays and slews 1 ps at every slew (0.033, 0.046 and 0.040 ps off); captures 0.5, 5 and 1.25 ps (0.042, 0.041 and 0.036 ps off; 1 ps at the smallest slew was 0.054 ps off) | `python -m ilex step-study --cell DFFHQNx3_ASAP7_75t_R` with the decks of commit 6de0d84, `results/step-study/DFFHQNx3_ASAP7_75t_R-tt.txt` |
+| maximum steps of DFFHQNx3 by the same rule, on its own load grid (1.44 to 92.16 fF) | delays and slews 1 ps at every slew (0.0420, 0.0367 and 0.0322 ps off; 1.25 ps 0.0600, 0.0565 and 0.0605 ps); captures 1.5, 5 and 1.25 ps (0.0326, 0.0396 and 0.0356 ps off) | `python -m ilex step-study --cell DFFHQNx3_ASAP7_75t_R --workers 3` with the decks of commit 45f290a, `results/step-study/DFFHQNx3_ASAP7_75t_R-tt.txt` |
 | maximum steps of SDFLx1 by the same rule | delays and slews 0.5, 0.5 and 1 ps (0.011, 0.011 and 0.037 ps off; 1 ps at the two smaller slews 0.050 and 0.053 ps off); captures 2, 2 and 1.5 ps (0.032, 0.025 and 0.029 ps off). The rule left the smallest slew undecided, because the 0.2 ps candidate's search stopped on "timestep too small", and the steps there are the rule's over the candidates that ran (`signoff/pending`) | `python -m ilex step-study --cell SDFLx1_ASAP7_75t_R`, same code, `results/step-study/SDFLx1_ASAP7_75t_R-tt.txt` |
 | setup and hold at constrained and related slew 20 ps, bisected against a sweep of the data edge in 0.1 ps steps (limit 0.2 ps) | setup rise 9.2192, setup fall 0.2321, hold rise -4.4046, hold fall 13.3480 ps. The sweep's first passing offset equals hold rise and is 0.1 ps higher for the other three, whose capture at the bisected value fails by a push-out margin below 1e-4 | `tests/test_constraint.py::test_bisection_against_a_sweep` at commit 7490756 |
 | setup rise at the same entry, interpolated crossing of the 0.1 ps search against a 0.01 ps search (limit 0.02 ps) | 9.2192 against 9.2200 ps | `tests/test_constraint.py::test_crossing_against_a_finer_search`, same run |
-| DLLx1 and DHLx2 (latch rule) at slews of 20 ps and 0.72 fF, bisected against the sweep (limit 0.2 ps) | DLLx1 setup rise 11.464, setup fall 3.154, hold rise -8.011, hold fall 0.716 ps; DHLx2 1.160, 19.938, 2.940 and -11.760 ps; the sweep's first passing offset equals the bisected value at all eight | `tests/test_latch.py::test_latch_sweep_agrees` with each latch's own steps, at commit ea72110 |
-| D to Q of DLLx1 and DHLx2 at slew 20 ps and 2.88 fF, fresh run against a second simulation (one D edge per run on the plain netlist at a 0.1 ps step, crossings subtracted in Python; limit 0.1 ps) | DLLx1 rise 36.547 against 36.546 ps, fall 39.833 against 39.836 ps; DHLx2 33.944 against 33.943 ps, 38.992 against 39.004 ps; slews within 0.02 ps | `tests/test_latch.py::test_d_to_q_against_a_second_simulation`, same code |
-| ICGx2 ENA setup at slews of 20 ps and 1.44 fF, bisected against a sweep of the ENA edge in 0.1 ps steps (limit 0.2 ps) | setup rise 43.662 against 43.662 ps, setup fall 34.306 against 34.306 ps; relaxed CLK to GCLK 20.225 ps | `tests/test_gate.py::test_enable_setup_agrees_with_a_sweep`, same code |
-| ICGx2 runt case: ENA falling 34.28125 ps before CLK at the same entry | GCLK peaks at 0.3012 V (between the slew thresholds, 0.07 and 0.63 V) and the setup step fails it; 34.25 ps gives a full pulse and 34.3125 ps a blocked cycle | `python tests/cases/icg_runt.py` and `tests/test_gate.py::test_runt_fails_the_setup_step`, same code |
-| ICGx2 CLK to GCLK, the largest difference between its three enabled side states | 0.0019 ps (cell_rise) | the fresh run of ICGx2, `side_state_spread_ps` of its record |
-| maximum steps of DLLx1, DHLx2 and ICGx2 by the same rule | DLLx1: delays and slews 0.5, 1 and 0.5 ps (0.0148, 0.0418 and 0.0155 ps off), captures 0.5, 8 and 1.5 ps (0.0073, 0.0354 and 0.0436 ps off). DHLx2: 0.5 ps at every slew (0.0250, 0.0227, 0.0254 ps), captures 2, 2 and 1.5 ps (0.0431, 0.0263, 0.0349 ps). ICGx2: 0.5 ps at every slew (0.0226, 0.0181, 0.0189 ps), captures 1.5, 2 and 2 ps (0.0234, 0.0331, 0.0255 ps). The rule left the smallest slew of DHLx2 and ICGx2 undecided, as for SDFLx1 (`signoff/pending`) | `python -m ilex step-study --cell CELL --workers 3` with the decks of commit 0bd4238, the three side by side, `results/step-study/` |
+| DLLx1 and DHLx2 (latch rule) at slews of 20 ps and 0.72 fF, bisected against the sweep (limit 0.2 ps) | DLLx1 setup rise 11.464, setup fall 3.154, hold rise -8.011, hold fall 0.716 ps; DHLx2 1.180, 19.934, 2.921 and -11.762 ps; the sweep's first passing offset equals the bisected value at all eight | `tests/test_latch.py::test_latch_sweep_agrees` with each latch's own steps, on the tree of the commit that follows 45f290a |
+| D to Q of DLLx1 and DHLx2 at slew 20 ps and 2.88 fF, fresh run against a second simulation (one D edge per run on the plain netlist at a 0.1 ps step, crossings subtracted in Python; limit 0.1 ps) | DLLx1 rise 36.547 against 36.546 ps, fall 39.833 against 39.836 ps; DHLx2 33.944 against 33.943 ps, 38.992 against 39.004 ps; slews within 0.02 ps | `tests/test_latch.py::test_d_to_q_against_a_second_simulation`, same run |
+| ICGx2 ENA setup at slews of 20 ps and 1.44 fF, bisected against a sweep of the ENA edge in 0.1 ps steps (limit 0.2 ps) | setup rise 43.674 against 43.674 ps, setup fall 34.306 against 34.306 ps; relaxed CLK to GCLK 20.228 ps | `tests/test_gate.py::test_enable_setup_agrees_with_a_sweep`, same run |
+| ICGx2 runt case: ENA falling 34.28125 ps before CLK at the same entry | GCLK peaks at 0.2250 V (between the slew thresholds, 0.07 and 0.63 V) and the setup step fails it; 34.25 ps gives a peak of 0.6137 V and 34.3125 ps a blocked cycle (0.0020 V) | `python tests/cases/icg_runt.py` and `tests/test_gate.py::test_runt_fails_the_setup_step`, same run |
+| ICGx2 CLK to GCLK, the largest difference between its three enabled side states | 0.0019 ps (cell_rise) | the fresh run of ICGx2 with the code of commit 45f290a, `side_state_spread_ps` of its record |
+| maximum steps of DLLx1, DHLx2 and ICGx2 by the same rule | DLLx1: delays and slews 0.5, 1 and 0.5 ps (0.0148, 0.0418 and 0.0155 ps off), captures 0.5, 8 and 1.5 ps (0.0073, 0.0354 and 0.0436 ps off). DHLx2 on its own load grid: delays 0.5, 0.5 and 1 ps (0.0180, 0.0191, 0.0498 ps), captures 1.25, 1.5 and 2 ps (0.0492, 0.0457, 0.0477 ps). ICGx2 on its own load grid: delays 0.5 ps at every slew (0.0119, 0.0165, 0.0172 ps), captures 2 ps at every slew (0.0255, 0.0175, 0.0285 ps). The rule left the largest slew of DHLx2 and the smallest of ICGx2 undecided, as the smallest of SDFLx1 (`signoff/pending`) | `python -m ilex step-study --cell CELL --workers 3`, DLLx1 with the decks of commit 0bd4238 and the other two with those of 45f290a, each three side by side, `results/step-study/` |
 | CLK to QN at slew 10 ps, 2.88 fF, zero-shift wrapper against plain netlist (limit 0.01 ps) | rise 64.3844 against 64.3844 ps, fall 64.6357 against 64.6357 ps | `make check-wrapper` at commit 7987223 (0.4 ps step; side edges as ramps) |
 | same entry, 50 mV on every pFET, wrapper against `dvtshift = 0.05` on a copy of the pFET card (limit 0.1 %) | rise 72.8839 against 72.8839 ps, fall 70.7569 against 70.7569 ps | same run |
 | pin capacitance CLK, D (rise, fall), the greatest over the side states | 0.4695, 0.4696 fF; 0.5490, 0.5482 fF | `make sample` at commit 7490756 |
@@ -126,13 +124,13 @@ Measured on this machine (8 cores). Every budget is a count of runs times a meas
 | fresh DFFHQNx1 at tt, all tables | 49 + 6 runs and 49 entries | 16.3 CPU-min against the architecture's 20, in 174 s wall | same run |
 | tests (`make test`) | 1027 tests | 285 s wall | `bash .ci/run` on a clean clone of commit 75cea4c (986 tests and 422 s at 88000e1, 916 and 364 s at c5a73c9) |
 | ageing step, both configurations: 5 stress runs, a fresh and 3 aged reference entries | 43 ngspice runs | 1.99 CPU-min | `python -m ilex ageing` at commit b93437e |
-| fresh DFFHQNx3 at tt (study run only) | 49 + 6 runs and 49 entries | 26.5 CPU-min in 300 s wall: delay runs 1.72 s each, constraint entries 30.6 s each (1248 captures in 297 transients), because its captures take 0.5 ps steps at the smaller slews and 120 ps initialising pulses | `python -m ilex fresh --config configs/study.toml` at commit 6de0d84 (8 workers; DFFHQNx1 took 12.3 CPU-min in the same run) |
+| fresh DFFHQNx3 at tt (study run only) | 49 + 6 runs and 49 entries | 15.9 CPU-min in 321 s wall on its own load grid: delay runs 1.53 s each, constraint entries 17.7 s each (1184 captures in 263 transients), with 120 ps initialising pulses. On the header's grid with 0.5 ps captures at the smallest slew it took 26.5 CPU-min at commit 6de0d84 | same runs |
 | fresh SDFLx1 at tt (study run only) | 196 + 56 runs and 294 entries (six conditions of three pins) | 81.1 CPU-min in 613 s wall: delay runs 2.63 s each, capacitance runs 2.97 s, constraint entries 14.2 s each (7210 captures in 1554 transients) | same run |
-| fresh DLLx1 at tt (study run only) | 98 + 6 runs and 49 entries | 15.5 CPU-min in 340 s wall: delay runs 1.25 s each, constraint entries 16.3 s each (1398 captures in 396 transients) | `python -m ilex fresh --config configs/study.toml --cell DLLx1_ASAP7_75t_R --workers 3` with the decks of commit 0bd4238 and the steps of ea72110, beside a step study and the DHLx2 run |
-| fresh DHLx2 at tt (study run only) | 98 + 6 runs and 49 entries | 12.6 CPU-min in 282 s wall: delay runs 1.46 s each, constraint entries 12.4 s each (1612 captures in 461 transients) | the same command for DHLx2, run beside DLLx1's |
-| fresh ICGx2 at tt (study run only) | 147 + 20 runs and 98 entries (ENA and SE) | 23.6 CPU-min in 240 s wall: delay runs 2.25 s each, capacitance runs 2.60 s, constraint entries 10.5 s each (2174 captures in 452 transients) | the same command for ICGx2 with 6 workers, alone |
+| fresh DLLx1 at tt (study run only) | 98 + 6 runs and 49 entries | 15.5 CPU-min in 340 s wall: delay runs 1.25 s each, constraint entries 16.3 s each (1398 captures in 396 transients) | `python -m ilex fresh --config configs/study.toml --cell DLLx1_ASAP7_75t_R --workers 3` with the decks of commit 0bd4238 and the steps of ea72110, beside a step study and another fresh run |
+| fresh DHLx2 at tt (study run only) | 98 + 6 runs and 49 entries | 11.5 CPU-min in 351 s wall: delay runs 1.33 s each, constraint entries 11.3 s each (1440 captures in 437 transients) | the same command for DHLx2 with 2 workers and the code of commit 45f290a, beside the fresh runs of DFFHQNx3 and ICGx2 (3 workers each) |
+| fresh ICGx2 at tt (study run only) | 147 + 20 runs and 98 entries (ENA and SE) | 21.7 CPU-min in 440 s wall: delay runs 2.13 s each, capacitance runs 2.00 s, constraint entries 9.7 s each (2170 captures in 452 transients) | same runs |
 | step study (not in CI) | 87 candidate runs and 12 reference searches | 37 CPU-min | `python -m ilex step-study` at commit 7490756 |
-| step study of DLLx1, DHLx2 and ICGx2 (not in CI) | 147, 147 and 87 candidate runs (the latches time CLK to Q and D to Q) and 12 reference searches each | 16.4, 20.6 and 29.0 CPU-min, run side by side with 3 workers each | `python -m ilex step-study` with the decks of commit 0bd4238 |
+| step study of DLLx1, DHLx2 and ICGx2 (not in CI) | 147, 147 and 87 candidate runs (the latches time CLK to Q and D to Q) and 12 reference searches each | 16.4 CPU-min (DLLx1, decks of 0bd4238); on their own load grids with the decks of 45f290a, 19.1 (DHLx2), 28.4 (ICGx2) and 31.5 (DFFHQNx3); each three side by side with 3 workers each | `python -m ilex step-study` |
 | step study of DFFHQNx3 and SDFLx1 (not in CI) | the same counts per cell | 34.0 and 34.9 CPU-min, run side by side with 4 workers each | `python -m ilex step-study` with the decks of commit 6de0d84 |
 | training record (study run only) | 4499 runs, of which 20 level runs failed: 376 check runs at 47 entries, 72 zero, 1544 one-device, 1172 level, 1097 pair and 238 sampled runs | 548 CPU-min against the architecture's 300: check draws 68.6 (57.3 of it setup and hold from fresh starts, 36.6 s an entry), delay designed and sampled runs 112.9 (2.0 to 2.5 s a run), setup and hold designed and sampled runs 363.1 (17.4 to 25.0 s an entry), the failed runs 3.3 | `python -m ilex training` with the code of commits 786a554 to 8cd7c88, the record's `ngspice` figures |
 | noise floor (not in CI) | 44 aged runs at both steps and 22 pairs of 0.01 ps searches | 43.5 CPU-min | `python -m ilex noise-floor` with the code of commit 6941682 |
@@ -147,7 +145,7 @@ Measured on this machine (8 cores). Every budget is a count of runs times a meas
 | CI on a clean clone, with an empty HOME | venv, 986 tests, the pending rows, sample with its ageing step, the fit, the recheck, propagation, the views and their playback, the quantile-rank runs, Monte Carlo at (5, 1), the mean vectors at every delay entry and the report, signoff of the fresh library with three faults and of the six aged views with one; 813 ngspice runs | 54.0 CPU-min, 1678 s wall (50.5 CPU-min and 1337 s at c5a73c9, before the views) | `bash .ci/run` on a clean clone of commit 88000e1 |
 | CI on a clean clone, with an empty HOME, at commit 75cea4c | the same steps with 1027 tests, 839 ngspice runs, both sample sign-offs passed with their four faults caught | 35.7 CPU-min, 1071 s wall (29.8 CPU-min and 985 s at 3272ceb). Its runs took about half the CPU time of the same runs at 88000e1 (a delay run of the fresh DFFHQNx1 1.17 s at 3272ceb against the 2.23 s of this table's first row), so its figures do not compare with the row above or with the architecture's budget | `bash .ci/run` on clean clones of commits 75cea4c and 3272ceb |
 
-No cell but DFFHQNx1 is built in CI. DFFHQNx3's fresh run took 26.5 CPU-min where DFFHQNx1's took 12.3 in the same run. Scaled to the rates of the CI row of 88000e1 (DFFHQNx1 fresh at 16.3 CPU-min), that is about 35 CPU-min, which would take CI's ngspice from 54.0 to about 89 CPU-min, over the architecture's 75. SDFLx1's 81.1 CPU-min is over it alone. Scaled the same way, DLLx1 (15.5) and ICGx2 (23.6) would each take CI to 75 CPU-min or more, and DHLx2 (12.6) to about 71. CI runs the latches' and the clock gate's own tests instead (`tests/test_latch.py`, `tests/test_gate.py`).
+No cell but DFFHQNx1 is built in CI. At commit 6de0d84 DFFHQNx3's fresh run took 26.5 CPU-min where DFFHQNx1's took 12.3 in the same run. Scaled to the rates of the CI row of 88000e1 (DFFHQNx1 fresh at 16.3 CPU-min), that is about 35 CPU-min, which would take CI's ngspice from 54.0 to about 89 CPU-min, over the architecture's 75. SDFLx1's 81.1 CPU-min is over it alone. Scaled the same way, DFFHQNx3 on its own grid (15.9), DLLx1 (15.5) and ICGx2 (21.7) would each take CI to about 75 CPU-min or more, and DHLx2 (11.5) to about 69. CI runs the latches' and the clock gate's own tests instead (`tests/test_latch.py`, `tests/test_gate.py`).
 
 CI has not been run on a 2-core machine. Its 54.0 CPU-min of ngspice, within the architecture's 90 CPU-min of ngspice work for CI, would take about 27 min of two cores. On this machine the rest of the 1678 s was mostly the tests (422 s), the two sign-off runs with their four faults and the steps that run no ngspice, and how long these take on two cores was not measured. The training record is made by the study run only and costs 548 CPU-min, over its row of 300 (it stands in `signoff/pending`).
 
