@@ -85,7 +85,7 @@ How the steps work is written up in four documents:
 | maximum steps of SDFLx1 by the same rule | delays and slews 0.5, 0.5 and 1 ps (0.011, 0.011 and 0.037 ps off; 1 ps at the two smaller slews 0.050 and 0.053 ps off); captures 2, 2 and 1.5 ps (0.032, 0.025 and 0.029 ps off). The rule left the smallest slew undecided, because the 0.2 ps candidate's search stopped on "timestep too small", and the steps there are the rule's over the candidates that ran (`signoff/pending`) | `python -m ilex step-study --cell SDFLx1_ASAP7_75t_R`, same code, `results/step-study/SDFLx1_ASAP7_75t_R-tt.txt` |
 | setup and hold at constrained and related slew 20 ps, bisected against a sweep of the data edge in 0.1 ps steps (limit 0.2 ps) | setup rise 9.2192, setup fall 0.2321, hold rise -4.4046, hold fall 13.3480 ps. The sweep's first passing offset equals hold rise and is 0.1 ps higher for the other three, whose capture at the bisected value fails by a push-out margin below 1e-4 | `tests/test_constraint.py::test_bisection_against_a_sweep` at commit 7490756 |
 | setup rise at the same entry, interpolated crossing of the 0.1 ps search against a 0.01 ps search (limit 0.02 ps) | 9.2192 against 9.2200 ps | `tests/test_constraint.py::test_crossing_against_a_finer_search`, same run |
-| DLLx1 and DHLx2 (latch rule) at slews of 20 ps and 0.72 fF, bisected against the sweep (limit 0.2 ps) | DLLx1 setup rise 11.464, setup fall 3.154, hold rise -8.011, hold fall 0.716 ps; DHLx2 1.180, 19.934, 2.921 and -11.762 ps; the sweep's first passing offset equals the bisected value at all eight | `tests/test_latch.py::test_latch_sweep_agrees` with each latch's own steps, on the tree of the commit that follows 45f290a |
+| DLLx1 and DHLx2 (latch rule) at slews of 20 ps and 0.72 fF, bisected against the sweep (limit 0.2 ps) | DLLx1 setup rise 11.464, setup fall 3.154, hold rise -8.011, hold fall 0.716 ps; DHLx2 1.180, 19.934, 2.921 and -11.762 ps; the sweep's first passing offset equals the bisected value at all eight | `tests/test_latch.py::test_latch_sweep_agrees` with each latch's own steps, at commit cc53a28 |
 | D to Q of DLLx1 and DHLx2 at slew 20 ps and 2.88 fF, fresh run against a second simulation (one D edge per run on the plain netlist at a 0.1 ps step, crossings subtracted in Python; limit 0.1 ps) | DLLx1 rise 36.547 against 36.546 ps, fall 39.833 against 39.836 ps; DHLx2 33.944 against 33.943 ps, 38.992 against 39.004 ps; slews within 0.02 ps | `tests/test_latch.py::test_d_to_q_against_a_second_simulation`, same run |
 | ICGx2 ENA setup at slews of 20 ps and 1.44 fF, bisected against a sweep of the ENA edge in 0.1 ps steps (limit 0.2 ps) | setup rise 43.674 against 43.674 ps, setup fall 34.306 against 34.306 ps; relaxed CLK to GCLK 20.228 ps | `tests/test_gate.py::test_enable_setup_agrees_with_a_sweep`, same run |
 | ICGx2 runt case: ENA falling 34.28125 ps before CLK at the same entry | GCLK peaks at 0.2250 V (between the slew thresholds, 0.07 and 0.63 V) and the setup step fails it; 34.25 ps gives a peak of 0.6137 V and 34.3125 ps a blocked cycle (0.0020 V) | `python tests/cases/icg_runt.py` and `tests/test_gate.py::test_runt_fails_the_setup_step`, same run |
