@@ -4,11 +4,12 @@ Characterising a cell
 Netlist and wrapper
 -------------------
 
-The kit's ``.sp`` holds each cell with its Calibre parasitic children. ``kit.py`` pulls out the cell and its children,
-joins continuation lines, drops the ``$`` annotations, and turns each ``M`` device into an OSDI ``N`` instance without
-``W`` (the fin count sets the width). The wrapper puts ``Vbti_k g gk dc {sign*dvth_k}`` in series with every gate,
-with sign +1 for an nFET (the gate it sees is lowered) and -1 for a pFET (raised), so a positive shift slows both. The
-shifts are parameters of the wrapped subcircuit, zero by default, and a deck sets them on the instance line.
+The kit's ``.sp`` holds each cell with its Calibre parasitic children. ``kit.py`` pulls out the cell and its
+children, joins continuation lines, drops the ``$`` annotations, and turns each ``M`` device into an OSDI ``N``
+instance without ``W`` (the fin count sets the width). The wrapper puts ``Vbti_k g gk dc {sign*dvth_k}`` in series
+with every gate, with sign +1 for an nFET (the gate it sees is lowered) and -1 for a pFET (raised), so a positive
+shift slows both. The shifts are parameters of the wrapped subcircuit, zero by default, and a deck sets them on the
+instance line.
 
 Cells and their arcs
 --------------------
@@ -57,11 +58,11 @@ with SE, and with D low and SI high it falls. The group without a condition take
 at every entry, which is what a timer must meet when it does not know the side levels.
 
 A latch's CLK to Q is timed from the opening edge, with D already at the new level, so Q follows D as the latch
-opens. Its D to Q is timed with the clock held at the open level. Every table of a cell takes the cell's own load grid from
-the kit's Liberty of the corner, and the slews of the header's template. The x1 cells' grid is the template's, 0.72 to
-46.08 fF, and the kit gives its x2 and x3 cells (DFFHQNx3, DHLx2 and ICGx2) twice that, 1.44 to 92.16 fF, so their
-tables span the loads they are sold for. The output's ``max_capacitance`` is the grid's last load, and setup and hold
-take its first.
+opens. Its D to Q is timed with the clock held at the open level. Every table of a cell takes the cell's own load
+grid from the kit's Liberty of the corner, and the slews of the header's template. The x1 cells' grid is the
+template's, 0.72 to 46.08 fF, and the kit gives its x2 and x3 cells (DFFHQNx3, DHLx2 and ICGx2) twice that, 1.44 to
+92.16 fF, so their tables span the loads they are sold for. The output's ``max_capacitance`` is the grid's last load,
+and setup and hold take its first.
 
 Decks and measures
 ------------------
@@ -70,15 +71,15 @@ Deck templates are plain ngspice decks in ``ilex/decks/`` with ``@name@`` placeh
 they share in ``ilex/decks/bench.sp`` (title line, includes, temperature, options, supplies and the cell's instance).
 A delay run of a clocked arc stores one level with an initialising clock edge (the flip-flop has no easy operating
 point, so every transient starts with ``uic``), then gives two measured clock edges with the table's input slew, the
-first making the output rise and the second making it fall. A run of an arc through logic or an open latch holds
-the side pins at their levels and takes the related pin up and then down. Measured edges follow the header's normalized driver
-waveform scaled to the slew. Edges that only set a state are straight ramps of the side slew (20 ps), because each of
-the driver waveform's seventeen corners is a breakpoint at which ngspice restarts its step. Delay is measured at the
-header's delay thresholds and slew between its slew thresholds, divided by ``slew_derate_from_library``. An output
-that does not reach within 10 % of its new rail, or a failed measure, is an error for that entry, and a cell with any
-failed entry is left out of the written library. Pin capacitance is the charge the driver delivers over one edge
-divided by the swing, in every listed side state (the output holds still in each), and the greatest is written. Runs
-go through one process pool with one folder a worker, ``set num_threads=1`` and fixed counts.
+first making the output rise and the second making it fall. A run of an arc through logic or an open latch holds the
+side pins at their levels and takes the related pin up and then down. Measured edges follow the header's normalized
+driver waveform scaled to the slew. Edges that only set a state are straight ramps of the side slew (20 ps), because
+each of the driver waveform's seventeen corners is a breakpoint at which ngspice restarts its step. Delay is measured
+at the header's delay thresholds and slew between its slew thresholds, divided by ``slew_derate_from_library``. An
+output that does not reach within 10 % of its new rail, or a failed measure, is an error for that entry, and a cell
+with any failed entry is left out of the written library. Pin capacitance is the charge the driver delivers over one
+edge divided by the swing, in every listed side state (the output holds still in each), and the greatest is written.
+Runs go through one process pool with one folder a worker, ``set num_threads=1`` and fixed counts.
 
 Maximum step
 ------------
@@ -89,13 +90,13 @@ the delay grid, chosen by ``python -m ilex step-study`` (its tables are in ``res
 the README, section Results): ``max_step_ps`` for delay, slew and capacitance runs, held to the delays and slews, and
 ``constraint_max_step_ps`` for the captures of setup and hold searches, held to the constraints. An edge at a listed
 slew takes its step, one between two listed slews the lesser of their two, and one beyond the list the step of its
-end. A run takes the least step over its measured edges, and a cell without its own steps at the corner does not
-run. The steps differ between cells more than the cells' sizes suggest: DLLx1's captures hold at 0.5 ps at the smallest
+end. A run takes the least step over its measured edges, and a cell without its own steps at the corner does not run.
+The steps differ between cells more than the cells' sizes suggest: DLLx1's captures hold at 0.5 ps at the smallest
 slew where DFFHQNx1's hold at 1.5 ps, and the delays of SDFLx1, the latches and the clock gate need 0.5 ps at some or
-all slews. The study of a cell with more than one timing type of delay arc (a latch's CLK to Q and D to
-Q) holds the step to both. Its 0.2 ps candidate's setup and hold transient stopped on "timestep too small" at the
-smallest slew for SDFLx1 and ICGx2 and at the largest for DHLx2, so that slew is undecided by the rule and takes the
-rule's step over the candidates that ran (design review ``step-study-timestep``).
+all slews. The study of a cell with more than one timing type of delay arc (a latch's CLK to Q and D to Q) holds the
+step to both. Its 0.2 ps candidate's setup and hold transient stopped on "timestep too small" at the smallest slew
+for SDFLx1 and ICGx2 and at the largest for DHLx2, so that slew is undecided by the rule and takes the rule's step
+over the candidates that ran (design review ``step-study-timestep``).
 
 Setup and hold
 --------------
@@ -114,14 +115,14 @@ edge. For hold the old value must be captured by the same rule.
 The four tables of one entry are searched together, and each round of the searches is one transient that holds one
 capture for every offset still wanted, each in its own slot. A search starts from a value predicted from entries
 already found. Off the centre's row and column it is a plane through the other three entries of the square that the
-entry completes, with a bracket of plus and minus 0.15 ps. On them it is the parabola through the three entries before
-it on that line (plus and minus 0.35 ps), and next to the centre it is the centre's value (plus and minus 1 ps). The
-centre itself starts at 0 plus and minus 2 ps. Both ends are simulated first, and while they agree the bracket doubles
-outward, up to 6 times. It is then halved until it is at most 0.1 ps wide, and up to 4 more times while its failing
-end has no measured push-out. The value written is the offset where the push-out crosses 10 %, interpolated linearly
-inside the last bracket, so that the aged searches to come are not rounded to the step. A bracket that never closes is
-an error for that entry. Entries run in waves outward from the centre of the grid. Each starts once the entries it is
-predicted from are done, so the values do not depend on which worker finished first.
+entry completes, with a bracket of plus and minus 0.15 ps. On them it is the parabola through the three entries
+before it on that line (plus and minus 0.35 ps), and next to the centre it is the centre's value (plus and minus 1
+ps). The centre itself starts at 0 plus and minus 2 ps. Both ends are simulated first, and while they agree the
+bracket doubles outward, up to 6 times. It is then halved until it is at most 0.1 ps wide, and up to 4 more times
+while its failing end has no measured push-out. The value written is the offset where the push-out crosses 10 %,
+interpolated linearly inside the last bracket, so that the aged searches to come are not rounded to the step. A
+bracket that never closes is an error for that entry. Entries run in waves outward from the centre of the grid. Each
+starts once the entries it is predicted from are done, so the values do not depend on which worker finished first.
 
 The initialising pulses must be longer than the cell's minimum pulse width. DFFHQNx3's kit Liberty gives a minimum
 high pulse of 63 ps, and a 60 ps pulse stored nothing, so its captures take 120 ps pulses (``capture_pulse`` in its
@@ -132,14 +133,14 @@ pulse (60 ps) or of the clock's rest before the measured edge (150 ps), and neit
 tried, 120 ps of pulse and 800 ps of rest (design review ``slot-timing``). Both are part of the definition of every
 value, fresh and aged, and are the same in every run.
 
-Setup fall sits where the push-out rises slowly with the offset, so a small change in a capture's delay moves it most.
-Before every capture was given the same history (design review ``capture-history``) it moved by more than the 0.1 ps
-resolution between runs.
+Setup fall sits where the push-out rises slowly with the offset, so a small change in a capture's delay moves it
+most. Before every capture was given the same history (design review ``capture-history``) it moved by more than the
+0.1 ps resolution between runs.
 
-A latch is searched through the same code. Its transparent phase is the clock's idle level, the push-out is timed from
-the data edge against the transparent D to Q delay, a setup step passes only if Q still holds the new value after the
-closing edge, and a hold step passes while Q's swing away from the held level stays under 10 % of VDD. The latch rule
-is tested on DLLx1 and DHLx2 at one entry against a sweep of the data edge (``tests/test_latch.py``).
+A latch is searched through the same code. Its transparent phase is the clock's idle level, the push-out is timed
+from the data edge against the transparent D to Q delay, a setup step passes only if Q still holds the new value
+after the closing edge, and a hold step passes while Q's swing away from the held level stays under 10 % of VDD. The
+latch rule is tested on DLLx1 and DHLx2 at one entry against a sweep of the data edge (``tests/test_latch.py``).
 
 Clock gate
 ----------
@@ -161,6 +162,11 @@ runt or a late full pulse for a blocked cycle (design review ``icg-gclk-window``
 20 ps, GCLK rises to 0.225 V and drops back, and the setup step fails it
 (``tests/test_gate.py::test_runt_fails_the_setup_step``).
 
+The hold of a blocked cycle is where our values and the kit's part most. At slews of 20 ps ENA's hold rise is -36.45
+ps in our library and -21.59 ps in the kit's, because our blocked cycle passes for as long as GCLK's peak stays under
+the low slew threshold, and the kit's Liberty does not state its own criterion. Over the grid the kit median of the
+clock gate's hold tables is 45.85 % and of its setup tables 3.37 % (README, section Results).
+
 Cost of the fresh cell
 ----------------------
 
@@ -168,14 +174,14 @@ The fresh cell was at 54.5 CPU-min at commit 22384cb (design review ``fresh-cell
 within the architecture's budget of 20 CPU-min. A search now starts at a value extrapolated from finished entries and
 takes 5.6 captures on average in ``make sample`` at commit 7490756 (the constraint captures of the README's budget
 table, less the 98 relaxed captures, over 196 tables) where it took 9.9. Captures take the step that the constraints
-hold rather than the one that delays need (both are in the README's results table, from the step study). The slot lost
-the parts that do not move the values (design review ``slot-timing``), so a setup capture at 40 ps slews spans 0.56 ns
-where it spanned 0.74 ns.
+hold rather than the one that delays need (both are in the README's results table, from the step study). The slot
+lost the parts that do not move the values (design review ``slot-timing``), so a setup capture at 40 ps slews spans
+0.56 ns where it spanned 0.74 ns.
 
 The other five cells are built by the study run only. SDFLx1 took 81.1 CPU-min in the fresh run of commit 6de0d84,
 where DFFHQNx1 took 12.3, and 69.7 of them went to its six conditions of 49 constraint entries each. DFFHQNx3 took
 15.9 CPU-min on its own load grid, with initialising pulses twice as long as DFFHQNx1's, and DLLx1, DHLx2 and ICGx2
-took 15.5, 11.5 and 21.7 CPU-min (the README's budget table names the runs). The latches have twice the delay runs of a flip-flop (CLK to
-Q and D to Q), and the clock gate three side states of CLK to GCLK and two pins' setup and hold. The six cells took
-158.0 CPU-min at tt against the architecture's 294 CPU-min for all six at three corners, which stands in
-``signoff/pending``.
+took 15.5, 11.5 and 21.7 CPU-min (the README's budget table names the runs). The latches have twice the delay runs of
+a flip-flop (CLK to Q and D to Q), and the clock gate three side states of CLK to GCLK and two pins' setup and hold.
+The six cells took 158.0 CPU-min at tt against the architecture's 294 CPU-min for all six at three corners, which
+stands in ``signoff/pending``.
