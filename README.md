@@ -122,7 +122,7 @@ Measured on this machine (8 cores). Every budget is a count of runs times a meas
 | constraint transient (one round of an entry's searches) | 265 | 3.25 s each | same run |
 | constraint entry (four tables and two relaxed captures, about 24 captures) | 49 | 17.6 s each, 861 s in all | same run |
 | fresh DFFHQNx1 at tt, all tables | 49 + 6 runs and 49 entries | 16.3 CPU-min against the architecture's 20, in 174 s wall | same run |
-| tests (`make test`) | 1027 tests | 285 s wall | `bash .ci/run` on a clean clone of commit 75cea4c (986 tests and 422 s at 88000e1, 916 and 364 s at c5a73c9) |
+| tests (`make test`) | 1090 tests | 365 s wall | `bash .ci/run` on a clean clone of commit 9f65f6d (1027 tests and 285 s at 75cea4c, 986 and 422 s at 88000e1) |
 | ageing step, both configurations: 5 stress runs, a fresh and 3 aged reference entries | 43 ngspice runs | 1.99 CPU-min | `python -m ilex ageing` at commit b93437e |
 | fresh DFFHQNx3 at tt (study run only) | 49 + 6 runs and 49 entries | 15.9 CPU-min in 321 s wall on its own load grid: delay runs 1.53 s each, constraint entries 17.7 s each (1184 captures in 263 transients), with 120 ps initialising pulses. On the header's grid with 0.5 ps captures at the smallest slew it took 26.5 CPU-min at commit 6de0d84 | same runs |
 | fresh SDFLx1 at tt (study run only) | 196 + 56 runs and 294 entries (six conditions of three pins) | 81.1 CPU-min in 613 s wall: delay runs 2.63 s each, capacitance runs 2.97 s, constraint entries 14.2 s each (7210 captures in 1554 transients) | same run |
@@ -143,6 +143,7 @@ Measured on this machine (8 cores). Every budget is a count of runs times a meas
 | record recheck in CI | 2 delay runs and 2 setup and hold runs of the record | within the CI total; not counted apart | same run |
 | Monte Carlo and mean vectors in the study run | 50 samples at both unseen entries; both vectors at every entry of every table, 196 runs | 30.1 and 28.7 CPU-min | `python -m ilex montecarlo` and `direct --config configs/study.toml` with the code of commit 979be3f |
 | CI on a clean clone, with an empty HOME | venv, 986 tests, the pending rows, sample with its ageing step, the fit, the recheck, propagation, the views and their playback, the quantile-rank runs, Monte Carlo at (5, 1), the mean vectors at every delay entry and the report, signoff of the fresh library with three faults and of the six aged views with one; 813 ngspice runs | 54.0 CPU-min, 1678 s wall (50.5 CPU-min and 1337 s at c5a73c9, before the views) | `bash .ci/run` on a clean clone of commit 88000e1 |
+| CI on a clean clone, with an empty HOME, at commit 9f65f6d | the same steps with 1090 tests (the latch and clock-gate tests added), 880 ngspice runs, both sample sign-offs passed with their four faults caught | 29.9 CPU-min, 973 s wall (35.3 CPU-min and 1127 s at 25c5365), on the same machine and rates as the row below | `bash .ci/run` on clean clones of commits 9f65f6d and 25c5365 |
 | CI on a clean clone, with an empty HOME, at commit 75cea4c | the same steps with 1027 tests, 839 ngspice runs, both sample sign-offs passed with their four faults caught | 35.7 CPU-min, 1071 s wall (29.8 CPU-min and 985 s at 3272ceb). Its runs took about half the CPU time of the same runs at 88000e1 (a delay run of the fresh DFFHQNx1 1.17 s at 3272ceb against the 2.23 s of this table's first row), so its figures do not compare with the row above or with the architecture's budget | `bash .ci/run` on clean clones of commits 75cea4c and 3272ceb |
 
 No cell but DFFHQNx1 is built in CI. At commit 6de0d84 DFFHQNx3's fresh run took 26.5 CPU-min where DFFHQNx1's took 12.3 in the same run. Scaled to the rates of the CI row of 88000e1 (DFFHQNx1 fresh at 16.3 CPU-min), that is about 35 CPU-min, which would take CI's ngspice from 54.0 to about 89 CPU-min, over the architecture's 75. SDFLx1's 81.1 CPU-min is over it alone. Scaled the same way, DFFHQNx3 on its own grid (15.9), DLLx1 (15.5) and ICGx2 (21.7) would each take CI to about 75 CPU-min or more, and DHLx2 (11.5) to about 69. CI runs the latches' and the clock gate's own tests instead (`tests/test_latch.py`, `tests/test_gate.py`).
