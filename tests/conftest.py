@@ -26,6 +26,23 @@ def kit_available():
         pytest.fail("ngspice, PDK_ROOT or FLOW_HOME is missing; these tests need the kit and ngspice")
 
 
+# Deck reading
+
+def pwl(deck, node):
+    """(time, volts) points of the pwl source that drives node."""
+    line = next(line for line in deck.split("\n") if line.startswith(f"v{node} "))
+    numbers = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
+def level_at(points, time):
+    """The level of a pwl source at a time, its last level beyond its last point."""
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= time <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return points[-1][1]
+
+
 # Second simulation of a constraint: a sweep of the data edge, judged capture by capture without Search
 
 def sweep(folder, bench, arc, slew, load, captures):

@@ -6,7 +6,7 @@ from liberty.parser import parse_liberty
 
 from ilex import FlowError, cells, kit, liberty
 from ilex.characterise import bench as benches, capacitance, delay, fresh
-from conftest import CASES
+from conftest import CASES, level_at, pwl
 
 SCAN = cells.SDFLx1
 
@@ -182,12 +182,6 @@ def test_scan_clocked_arcs_capture_their_data():
         levels = dict(arc.side)
         assert [selected(dict(levels, **{arc.data: level})) for level in (0, 1)] == [0, 1]
         assert arc.rise_data == 0 and arc.timing_type == "falling_edge"
-
-
-def pwl(text, node):
-    line = next(line for line in text.splitlines() if line.startswith(f"v{node} "))
-    numbers = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
-    return list(zip(numbers[0::2], numbers[1::2]))
 
 
 @pytest.fixture
@@ -455,15 +449,8 @@ def test_gate_capacitance_stores_through_the_enable():
     # the latch closes on the clock's rising store pulse with ENA at the stored level
     assert clock[0][1] == 0
     closing = next(time for (time, volts), (_, after) in zip(clock, clock[1:]) if after > volts)
-    assert level(enable, closing) == pytest.approx(0.7)
+    assert level_at(enable, closing) == pytest.approx(0.7)
     assert len(cells.ICGx2.capacitance_states["CLK"]) == 4 and len(cells.ICGx2.capacitance_states["ENA"]) == 8
-
-
-def level(points, time):
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if t0 <= time <= t1:
-            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
-    return points[-1][1]
 
 
 def test_a_cell_without_a_clocked_arc_stores_nothing():

@@ -6,7 +6,7 @@ import pytest
 
 from ilex import FlowError, cells, kit, spice
 from ilex.characterise import bench as benches, capacitance, delay
-from conftest import CASES
+from conftest import CASES, pwl
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
 
@@ -133,12 +133,6 @@ def test_zero_shift_netlist_is_plain_plus_sources(ci_config, kit_available):
     netlist, paths = benches.netlists(ci_config, CELL)
     wrapped, plain = paths["wrapped"].read_text(), paths["plain"].read_text()
     assert wrapped.count("Vbti_") == len(netlist.devices) and "Vbti_" not in plain
-
-
-def pwl(deck, node):
-    line = next(line for line in deck.split("\n") if line.startswith(f"v{node} "))
-    numbers = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
-    return list(zip(numbers[0::2], numbers[1::2]))
 
 
 @pytest.mark.parametrize("stored", [0, 1])

@@ -6,7 +6,7 @@ from ilex import FlowError, cells, kit, spice
 from ilex.characterise import bench as benches, capture, constraint
 from ilex.characterise.capture import Capture, Outcome
 from ilex.characterise.search import DOUBLINGS, EXTRA, RESOLUTION, Search, bracket, predict, start
-from conftest import CASES, first_passing, sweep
+from conftest import CASES, first_passing, pwl, sweep
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
 PS = 1e-12
@@ -221,12 +221,6 @@ def case_transient():
     transient = capture.Transient(bench, FLIP_FLOP, SLEW, SLEW, LOAD)
     transient.add(Capture("setup", "rise", 10 * PS))
     return transient
-
-
-def pwl(deck, node):
-    line = next(line for line in deck.split("\n") if line.startswith(f"v{node} "))
-    numbers = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
-    return list(zip(numbers[0::2], numbers[1::2]))
 
 
 def fake_result(values):

@@ -7,7 +7,7 @@ from ilex import FlowError, cells, config as flowconfig, kit, spice
 from ilex.characterise import bench as benches, capture, constraint
 from ilex.characterise.capture import Capture
 from ilex.characterise.search import bracket
-from conftest import CASES, ROOT, sweep_around
+from conftest import CASES, ROOT, level_at, pwl, sweep_around
 
 PS = 1e-12
 SLEW = 20e-12
@@ -40,19 +40,6 @@ def case_bench():
 
 def fake_result(values, failed=()):
     return spice.Result(deck="fake.sp", log="", values=values, failed=list(failed))
-
-
-def pwl(deck, node):
-    line = next(line for line in deck.split("\n") if line.startswith(f"v{node} "))
-    numbers = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
-    return list(zip(numbers[0::2], numbers[1::2]))
-
-
-def level_at(points, time):
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if t0 <= time <= t1:
-            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
-    return points[-1][1]
 
 
 # Which cycles pass the clock
