@@ -163,9 +163,10 @@ runt or a late full pulse for a blocked cycle (design review ``icg-gclk-window``
 (``tests/test_gate.py::test_runt_fails_the_setup_step``).
 
 The hold of a blocked cycle is where our values and the kit's part most. At slews of 20 ps ENA's hold rise is -36.45
-ps in our library and -21.59 ps in the kit's, because our blocked cycle passes for as long as GCLK's peak stays under
-the low slew threshold, and the kit's Liberty does not state its own criterion. Over the grid the kit median of the
-clock gate's hold tables is 45.85 % and of its setup tables 3.37 % (README, section Results).
+ps in our library (the committed one of commit cc53a28) and -21.59 ps in the kit's, because our blocked cycle passes
+for as long as GCLK's peak stays under the low slew threshold, and the kit's Liberty does not state its own
+criterion. Over the grid the kit median of the clock gate's hold tables is 45.85 % and of its setup tables 3.37 %
+(README, section Results).
 
 Cost of the fresh cell
 ----------------------

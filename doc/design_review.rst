@@ -739,10 +739,10 @@ Cases found while building
    * - latch-second-settle
      - The second simulation of D to Q, one edge per run on the plain netlist, started its edge 200 ps after
        power-up and gave DLLx1's and DHLx2's D to Q rise 0.097 and 0.093 ps earlier than the fresh run, whose
-       edge comes after 500 ps.
+       edge comes after 500 ps (the test on the tree of commit ea72110).
      - low
      - The fresh deck's 500 ps is kept, and the second simulation starts its edge after the same time, where the two
-       agree within 0.012 ps.
+       agree within 0.012 ps (the same test at commit cc53a28).
      - ``tests/test_latch.py::test_d_to_q_against_a_second_simulation``
    * - x2-load-grid
      - Every table takes the load grid of the header's template, 0.72 to 46.08 fF, while the kit's Liberty gives
