@@ -15,7 +15,7 @@ KEYS = {
     "corner.*": {"process"},
     "surrogate": {"record", "delay_rule", "delay_rule_bound_ps", "delay_options", "constraint_rule", "constraint_options",
                   "quantiles",
-                  "pair_quantile", "screening_entries", "curve_share", "curve_devices", "pair_share", "pair_devices",
+                  "pair_quantile", "screening_entries", "pair_screen", "curve_share", "curve_devices",
                   "sampled_per_entry", "check_draws", "rechecks", "seed"},
     "montecarlo": {"configuration", "method", "samples", "seed", "entries", "ks_level", "noise_floor_ps"},
     "direct": {"configuration", "tables"},
@@ -120,25 +120,47 @@ def steps(config, corner, cell):
     return found["max_step_ps"], found["constraint_max_step_ps"]
 
 
+def entry_list(entries):
+    return (isinstance(entries, list) and len(entries) >= 2
+            and all(isinstance(entry, list) and len(entry) == 2 and all(is_whole(index) for index in entry)
+                    for entry in entries))
+
+
+def pair_screen(screen, where):
+    """The pair screen: how many devices it pairs, at which entries of each class, the interaction that gets a
+    pair a product and how many pairs each class may take."""
+    if not isinstance(screen, dict) or set(screen) != {"devices", "entries", "floor_ps", "count"}:
+        raise FlowError(f"{where}: pair_screen must give exactly devices, entries, floor_ps and count")
+    if not is_whole(screen["devices"]) or screen["devices"] < 2:
+        raise FlowError(f"{where}: pair_screen devices must be a count of 2 or more")
+    for key in ("entries", "floor_ps", "count"):
+        if not isinstance(screen[key], dict) or set(screen[key]) != {"delay", "constraint"}:
+            raise FlowError(f"{where}: pair_screen {key} must give delay and constraint")
+    for kind in ("delay", "constraint"):
+        if not entry_list(screen["entries"][kind]):
+            raise FlowError(f"{where}: pair_screen entries must list at least two [row, column] pairs for {kind}")
+        if not is_number(screen["floor_ps"][kind]) or screen["floor_ps"][kind] <= 0:
+            raise FlowError(f"{where}: pair_screen floor_ps must be a positive figure for {kind}")
+        if not is_whole(screen["count"][kind]) or screen["count"][kind] < 1:
+            raise FlowError(f"{where}: pair_screen count must be a count of 1 or more for {kind}")
+
+
 def surrogate_settings(path, settings):
     where = f"{path} [surrogate]"
     if not isinstance(settings["record"], str) or not settings["record"]:
         raise FlowError(f"{where}: record must name the training record's file")
-    for key in ("curve_share", "pair_share"):
-        if not is_number(settings[key]) or not 0 < settings[key] < 1:
-            raise FlowError(f"{where}: {key} must be a share between 0 and 1")
+    if not is_number(settings["curve_share"]) or not 0 < settings["curve_share"] < 1:
+        raise FlowError(f"{where}: curve_share must be a share between 0 and 1")
     if not is_whole(settings["rechecks"]) or settings["rechecks"] < 1:
         raise FlowError(f"{where}: rechecks must be a count of 1 or more")
-    for key in ("curve_devices", "pair_devices", "sampled_per_entry", "check_draws"):
+    for key in ("curve_devices", "sampled_per_entry", "check_draws"):
         counts = settings[key]
         if (not isinstance(counts, dict) or set(counts) != {"delay", "constraint"}
                 or not all(is_whole(value) and value >= 1 for value in counts.values())):
             raise FlowError(f"{where}: {key} must give a count of 1 or more for delay and for constraint")
-    entries = settings["screening_entries"]
-    if (not isinstance(entries, list) or len(entries) < 2
-            or not all(isinstance(entry, list) and len(entry) == 2 and all(is_whole(index) for index in entry)
-                       for entry in entries)):
+    if not entry_list(settings["screening_entries"]):
         raise FlowError(f"{where}: screening_entries must list at least two [row, column] pairs")
+    pair_screen(settings["pair_screen"], where)
     if not is_whole(settings["seed"]) or settings["seed"] < 0:
         raise FlowError(f"{where}: seed must be a whole number")
     if not is_number(settings["delay_rule_bound_ps"]) or settings["delay_rule_bound_ps"] <= 0:

@@ -298,3 +298,69 @@ def test_a_failed_run_of_another_kind_fails_the_step(study, monkeypatch):
     monkeypatch.setattr(aged, "measure", failing)
     with pytest.raises(FlowError, match="1 of .* runs failed; zero run at \\(2, 4\\)"):
         training.train(config, "tt", CELL, ageing_paths)
+
+
+# Pairs by measured interaction
+
+def screen_runs(interaction_ps):
+    """A record of three devices at one entry: M0 strong alone, M1 and M2 weak alone, and the given interaction
+    of each pair on the first table."""
+    devices = ["M0", "M1", "M2"]
+    alone = {"M0": 5.0, "M1": 0.05, "M2": 0.04}
+    vectors, rows = [np.zeros(3)], [("zero", 0, np.zeros(4))]
+    for number, device in enumerate(devices):
+        vector = np.zeros(3)
+        vector[number] = 10.0
+        vectors.append(vector)
+        rows.append(("one", len(vectors) - 1, np.array([alone[device], 0.0, 0.0, 0.0])))
+    for (first, second), extra in interaction_ps.items():
+        vector = np.zeros(3)
+        vector[devices.index(first)] = vector[devices.index(second)] = 10.0
+        vectors.append(vector)
+        rows.append(("screen", len(vectors) - 1, np.array([alone[first] + alone[second] + extra, 0.0, 0.0, 0.0])))
+    count = len(rows)
+    arrays = {"run_vector": np.array([row[1] for row in rows]), "run_entry": np.zeros((count, 2), dtype=np.int8),
+              "run_class": np.zeros(count, dtype=np.int8),
+              "run_kind": np.array([records.KINDS.index(row[0]) for row in rows], dtype=np.int8),
+              "aged_ps": np.array([20.0 + row[2] for row in rows]), "fresh_ps": np.full((count, 4), 20.0)}
+    return records.Runs(np.array(vectors), arrays), devices
+
+
+def test_a_strongly_interacting_pair_of_weak_devices_gets_a_product():
+    runs, devices = screen_runs({("M0", "M1"): 0.01, ("M0", "M2"): -0.02, ("M1", "M2"): 0.30})
+    found = {(0, 0): training.interactions(runs, "delay", (0, 0), devices)}
+    assert found[(0, 0)][("M1", "M2")]["cell_rise"] == pytest.approx(0.30)
+    pairs = training.pick_pairs(found, 0.036, 4)
+    assert pairs["cell_rise"] == [("M1", "M2")]
+    assert pairs["cell_fall"] == []
+
+
+@pytest.mark.parametrize("first, second", [(0.30, -0.50), (-0.50, 0.30)])
+def test_pairs_take_the_strongest_first_up_to_the_count(first, second):
+    runs, devices = screen_runs({("M0", "M1"): first, ("M1", "M2"): second, ("M0", "M2"): 0.0})
+    found = {(0, 0): training.interactions(runs, "delay", (0, 0), devices)}
+    stronger = ("M0", "M1") if abs(first) > abs(second) else ("M1", "M2")
+    assert training.pick_pairs(found, 0.036, 1)["cell_rise"] == [stronger]
+    assert sorted(training.pick_pairs(found, 0.036, 2)["cell_rise"]) == [("M0", "M1"), ("M1", "M2")]
+
+
+def test_a_pair_just_under_the_floor_gets_no_product():
+    found = {(0, 0): {("M1", "M2"): {"cell_rise": 0.0359, "cell_fall": 0.0}},
+             (6, 6): {("M1", "M2"): {"cell_rise": -0.035, "cell_fall": 0.0}}}
+    assert training.pick_pairs(found, 0.036, 4)["cell_rise"] == []
+    found[(6, 6)][("M1", "M2")]["cell_rise"] = -0.0361
+    assert training.pick_pairs(found, 0.036, 4)["cell_rise"] == [("M1", "M2")]
+
+
+def test_a_screen_run_of_three_devices_fails():
+    runs, devices = screen_runs({("M0", "M1"): 0.1})
+    runs.vectors[-1][2] = 10.0
+    with pytest.raises(FlowError, match="moves 3 devices, not 2"):
+        training.interactions(runs, "delay", (0, 0), devices)
+
+
+@pytest.mark.parametrize("order", [("M0", "M1"), ("M1", "M0")])
+def test_the_screen_pairs_the_devices_strongest_alone_at_either_entry(order):
+    at_first = {"cell_rise": {order[0]: 3.0, order[1]: 0.1, "M2": 0.2}}
+    at_second = {"cell_rise": {order[0]: 0.0, order[1]: -4.0, "M2": 0.3}}
+    assert training.screened([at_first, at_second], 2) == [order[1], order[0]]

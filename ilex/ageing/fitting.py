@@ -20,21 +20,30 @@ def fit_models(meta, vectors_mv, arrays, settings, grids):
     models, residuals = {}, {}
     for kind in ("delay", "constraint"):
         modelled, weights = surrogate.rule_matrix(meta["rules"][kind], grids[kind])
+        pairs = training.screened_pairs(runs, kind, settings, devices)
+        chosen = {pair for found in pairs.values() for pair in found}
         by_table = {table: [] for table in surrogate.CLASS_TABLES[kind]}
         squares = {table: [] for table in surrogate.CLASS_TABLES[kind]}
         for index in modelled:
             changes = runs.one_device_changes(kind, index, devices)
-            curved, pairs = training.choose(changes, settings, kind)
+            curved = training.choose(changes, settings, kind)
             names = list(changes[surrogate.CLASS_TABLES[kind][0]])
             columns = [devices.index(name) for name in names]
             shifts, targets, _ = runs.select(kind, index, FITTED)
+            # the screen runs of the chosen pairs, which stand for their pair runs at the screening entries
+            screen_shifts, screen_targets, _ = runs.select(kind, index, ["screen"])
+            kept = [number for number, vector in enumerate(screen_shifts)
+                    if tuple(devices[int(device)] for device in np.flatnonzero(vector)) in chosen]
+            shifts = np.vstack([shifts, screen_shifts[kept]]) if kept else shifts
+            targets = np.vstack([targets, screen_targets[kept]]) if kept else targets
             # A device whose designed run at a level failed has fewer points there: a square needs two levels
             # besides zero and a cube three.
             counts = runs.levels(kind, index, devices)
             for number, table in enumerate(surrogate.CLASS_TABLES[kind]):
                 squared = [device for device in curved[table] if counts.get(device, 0) >= 2]
                 cubed = [device for device in squared if counts[device] >= 3]
-                model = surrogate.EntryModel(table, index, names, scale[columns], squared, pairs[table], cubed)
+                products = [pair for pair in pairs[table] if pair[0] in names and pair[1] in names]
+                model = surrogate.EntryModel(table, index, names, scale[columns], squared, products, cubed)
                 model.fit(shifts[:, columns], targets[:, number])
                 by_table[table].append(model)
                 squares[table] += list((model.predict(shifts[:, columns]) - targets[:, number]) ** 2)

@@ -12,7 +12,7 @@ import numpy as np
 from .. import FlowError, config as flowconfig, surrogate
 from ..inputs import exact_keys
 
-KINDS = ("check", "zero", "one", "level", "pair", "sampled")
+KINDS = ("check", "zero", "one", "level", "pair", "sampled", "screen")
 CLASSES = ("delay", "constraint")
 CLASS_NUMBER = {kind: number for number, kind in enumerate(CLASSES)}
 # arrays of one run each, beside the shift vectors

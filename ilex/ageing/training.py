@@ -241,13 +241,64 @@ class Plan:
 
 
 def choose(changes, settings, kind):
-    """({table: curved devices}, {table: strong pairs}) at one entry from its one-device changes."""
-    curved = {table: surrogate.strong_devices(found, settings["curve_share"], settings["curve_devices"][kind])
-              for table, found in changes.items()}
-    pairs = {table: surrogate.pairs_of(surrogate.strong_devices(found, settings["pair_share"],
-                                                                settings["pair_devices"][kind]))
-             for table, found in changes.items()}
-    return curved, pairs
+    """{table: curved devices} at one entry from its one-device changes."""
+    return {table: surrogate.strong_devices(found, settings["curve_share"], settings["curve_devices"][kind])
+            for table, found in changes.items()}
+
+
+def screened(changes, count):
+    """The count devices with the largest one-device change on any table at any screening entry, in device
+    order of first appearance. changes is [{table: {device: change in ps}}], one per screening entry."""
+    sizes = {}
+    for at_entry in changes:
+        for table_changes in at_entry.values():
+            for device, change in table_changes.items():
+                sizes[device] = max(sizes.get(device, 0.0), abs(change))
+    ranked = sorted(sizes, key=lambda device: -sizes[device])
+    return ranked[:count]
+
+
+def interactions(runs, kind, index, devices):
+    """{pair: {table: interaction in ps}} at one entry: each screen run less its two one-device runs, all
+    against the zero run."""
+    ones = runs.one_device_changes(kind, index, devices)
+    _, zero, _ = runs.select(kind, index, ["zero"])
+    vectors, changes, _ = runs.select(kind, index, ["screen"])
+    found = {}
+    for vector, change in zip(vectors, changes):
+        moved = [devices[int(number)] for number in np.flatnonzero(vector)]
+        if len(moved) != 2:
+            raise FlowError(f"a screen run of {kind} at {index} moves {len(moved)} devices, not 2")
+        first, second = moved
+        if first not in ones[surrogate.CLASS_TABLES[kind][0]] or second not in ones[surrogate.CLASS_TABLES[kind][0]]:
+            raise FlowError(f"the screen run of {first} and {second} at {index} has no one-device run of each")
+        found[(first, second)] = {table: float(change[number] - zero[0][number] - ones[table][first]
+                                               - ones[table][second])
+                                  for number, table in enumerate(surrogate.CLASS_TABLES[kind])}
+    return found
+
+
+def pick_pairs(found, floor, count):
+    """{table: [pair]}: the pairs whose measured interaction on a table reaches floor (ps) at some screening
+    entry, at most count pairs over the class, the strongest first. found is {entry: {pair: {table: ps}}}."""
+    strength = {}
+    tables = []
+    for at_entry in found.values():
+        for pair, by_table in at_entry.items():
+            tables = tables or list(by_table)
+            strength[pair] = max(strength.get(pair, 0.0), max(abs(value) for value in by_table.values()))
+    kept = sorted((pair for pair, size in strength.items() if size >= floor),
+                  key=lambda pair: (-strength[pair], pair))[:count]
+    return {table: [pair for pair in kept
+                    if any(abs(at_entry[pair][table]) >= floor for at_entry in found.values() if pair in at_entry)]
+            for table in tables}
+
+
+def screened_pairs(runs, kind, settings, devices):
+    """{table: [pair]} of one class from the record's screen runs."""
+    screen = settings["pair_screen"]
+    found = {tuple(index): interactions(runs, kind, tuple(index), devices) for index in screen["entries"][kind]}
+    return pick_pairs(found, screen["floor_ps"][kind], screen["count"][kind])
 
 
 def movers(changes, share):
@@ -275,8 +326,10 @@ def train(config, corner, cell_name, ageing_paths):
     modelled = {kind: setting.rules[kind][0] for kind in ("delay", "constraint")}
     seen = [index for index in surrogate.every_entry() if index not in surrogate.UNSEEN_ENTRIES]
     screening = [tuple(entry) for entry in settings["screening_entries"]]
+    pair_entries = {kind: [tuple(entry) for entry in settings["pair_screen"]["entries"][kind]]
+                    for kind in ("delay", "constraint")}
     zero = plan.vector(np.zeros(len(devices)))
-    alone = {}
+    alone, pair_vectors = {}, {}
 
     def single(device, level):
         if (device, level) not in alone:
@@ -285,34 +338,58 @@ def train(config, corner, cell_name, ageing_paths):
             alone[(device, level)] = plan.vector(vector)
         return alone[(device, level)]
 
+    def double(pair):
+        key = tuple(sorted(devices.index(device) for device in pair))
+        if key not in pair_vectors:
+            vector = np.zeros(len(devices))
+            for device in key:
+                vector[device] = designed[device, top]
+            pair_vectors[key] = plan.vector(vector)
+        return pair_vectors[key]
+
     def fresh_start(index):
         return setting.fresh_at("constraint", index)
 
-    # check draws at every entry but the unseen ones; the delay tables' one-device runs at every modelled
-    # entry and the constraint tables' at the screening entries, every device at its pair level
-    for kind in ("delay", "constraint"):
-        for vector in check_draws(sets, settings["check_draws"][kind]):
-            number = plan.vector(vector)
-            for index in seen:
-                plan.add("check", number, kind, index, fresh_start(index) if kind == "constraint" else None)
+    def pair_start(kind, index, pair, changes):
+        if kind == "delay":
+            return None
+        return [fresh + changes[table][pair[0]] + changes[table][pair[1]]
+                for fresh, table in zip(fresh_start(index), aged.CONSTRAINT_TABLES)]
+
+    # the delay tables' check draws, and every device alone at its pair level at every modelled delay entry and
+    # at the constraint tables' screening entries
+    for vector in check_draws(sets, settings["check_draws"]["delay"]):
+        number = plan.vector(vector)
+        for index in seen:
+            plan.add("check", number, "delay", index)
     for kind, indices in (("delay", modelled["delay"]), ("constraint", screening)):
         for index in indices:
             start = fresh_start(index) if kind == "constraint" else None
             plan.add("zero", zero, kind, index, start)
             for device in range(len(devices)):
                 plan.add("one", single(device, top), kind, index, start)
-    plan.make("check draws and screening")
-    options = {kind: dict(settings[f"{kind}_options"]) for kind in ("delay", "constraint")}
-    checked = rules.rule_check(np.array(plan.vectors) * 1e3, plan.arrays(), setting.grids, options)
-    report = setting.out / f"{cell_name}-rules.txt"
-    outputs.publish({report: f"# Generated by python -m ilex training --config {config['path']}: joining rules on "
-                             "the check draws.\n" + "\n".join(rules.lines(checked)) + "\n"})
-    print("\n".join(rules.lines(checked)), flush=True)
+    plan.make("delay check draws and one-device screening")
+
+    # the pair screen: every pair among the devices that move a table most at a pair screening entry
+    first = len(plan.runs)
+    for kind in ("delay", "constraint"):
+        changes = {index: plan.made().one_device_changes(kind, index, devices) for index in pair_entries[kind]}
+        strongest = screened(list(changes.values()), settings["pair_screen"]["devices"])
+        for index in pair_entries[kind]:
+            for pair in surrogate.pairs_of(sorted(strongest, key=devices.index)):
+                plan.add("screen", double(pair), kind, index, pair_start(kind, index, pair, changes[index]))
+    plan.make("pair screen", first, may_fail=("screen",))
+    pairs = {kind: screened_pairs(plan.made(), kind, settings, devices) for kind in ("delay", "constraint")}
+    chosen_pairs = {kind: sorted({pair for found in pairs[kind].values() for pair in found})
+                    for kind in ("delay", "constraint")}
+    for kind in ("delay", "constraint"):
+        print(f"{cell_name} {corner} {kind} pairs by measured interaction: "
+              + (", ".join(f"{first} with {second}" for first, second in chosen_pairs[kind]) or "none"), flush=True)
 
     # the devices that move setup or hold alone at every constraint entry, started along the line between the
     # screening entries; the delay tables' levels and pairs
-    screened = {index: plan.made().one_device_changes("constraint", index, devices) for index in screening}
-    moving = sorted(movers(screened.values(), settings["curve_share"]), key=devices.index)
+    screened_changes = {index: plan.made().one_device_changes("constraint", index, devices) for index in screening}
+    moving = sorted(movers(screened_changes.values(), settings["curve_share"]), key=devices.index)
     first = len(plan.runs)
     for index in modelled["constraint"]:
         if index in screening:
@@ -320,17 +397,14 @@ def train(config, corner, cell_name, ageing_paths):
         share = (index[0] + index[1]) / (2 * (surrogate.GRID - 1))
         plan.add("zero", zero, "constraint", index, fresh_start(index))
         for name in moving:
-            start = [fresh + (1 - share) * screened[screening[0]][table][name]
-                     + share * screened[screening[-1]][table][name]
+            start = [fresh + (1 - share) * screened_changes[screening[0]][table][name]
+                     + share * screened_changes[screening[-1]][table][name]
                      for fresh, table in zip(fresh_start(index), aged.CONSTRAINT_TABLES)]
             plan.add("one", single(devices.index(name), top), "constraint", index, start)
-    pair_vectors = {}
-    chosen = {}
 
     def designed_runs(kind, index):
         changes = plan.made().one_device_changes(kind, index, devices)
-        curved, pairs = choose(changes, settings, kind)
-        chosen[(kind, index)] = (curved, pairs)
+        curved = choose(changes, settings, kind)
         base = np.array(setting.fresh_at(kind, index))
         for name in sorted({device for found in curved.values() for device in found}, key=devices.index):
             device = devices.index(name)
@@ -343,18 +417,12 @@ def train(config, corner, cell_name, ageing_paths):
                     start = list(base + share * np.array([changes[table][name]
                                                           for table in surrogate.CLASS_TABLES[kind]]))
                 plan.add("level", single(device, level), kind, index, start)
-        for pair in sorted({pair for found in pairs.values() for pair in found}):
-            key = tuple(sorted(devices.index(device) for device in pair))
-            if key not in pair_vectors:
-                vector = np.zeros(len(devices))
-                for device in key:
-                    vector[device] = designed[device, top]
-                pair_vectors[key] = plan.vector(vector)
-            start = None
-            if kind == "constraint":
-                start = list(base + np.array([changes[table][pair[0]] + changes[table][pair[1]]
-                                              for table in surrogate.CLASS_TABLES[kind]]))
-            plan.add("pair", pair_vectors[key], kind, index, start)
+        # the screen runs stand for the chosen pairs at the pair screening entries
+        if index in pair_entries[kind]:
+            return
+        for pair in chosen_pairs[kind]:
+            if pair[0] in changes[surrogate.CLASS_TABLES[kind][0]] and pair[1] in changes[surrogate.CLASS_TABLES[kind][0]]:
+                plan.add("pair", double(pair), kind, index, pair_start(kind, index, pair, changes))
 
     for index in modelled["delay"]:
         designed_runs("delay", index)
@@ -366,26 +434,51 @@ def train(config, corner, cell_name, ageing_paths):
         designed_runs("constraint", index)
     plan.make("constraint levels and pairs", first, may_fail=("level",))
 
-    # sampled draws at each modelled entry, started from each device's own curve
+    # sampled draws at each modelled entry and the constraint tables' check draws at every entry but the unseen
+    # ones, each started from the devices' own curves, joined across entries by the rule where it has no curves
     first = len(plan.runs)
     counts = settings["sampled_per_entry"]
+    curves = {kind: {index: device_curves(plan, kind, index) for index in modelled[kind]}
+              for kind in ("delay", "constraint")}
+
+    def curve_start(kind, index, vector):
+        if kind == "delay":
+            return None
+        base = np.array(setting.fresh_at(kind, index))
+        return list(base + sum(curve(vector[device]) for device, curve in curves[kind][index].items()))
+
     for kind in ("delay", "constraint"):
         drawn = iter(sampled_draws(sets, counts[kind] * len(modelled[kind]), settings["seed"] + CLASS_NUMBER[kind]))
         for index in modelled[kind]:
-            curves = device_curves(plan, kind, index)
-            base = np.array(setting.fresh_at(kind, index))
             for _ in range(counts[kind]):
                 vector = next(drawn)
-                start = None
-                if kind == "constraint":
-                    start = list(base + sum(curve(vector[device]) for device, curve in curves.items()))
-                plan.add("sampled", plan.vector(vector), kind, index, start)
-    plan.make("sampled draws", first)
+                plan.add("sampled", plan.vector(vector), kind, index, curve_start(kind, index, vector))
+    _, weights = setting.rules["constraint"]
+    for vector in check_draws(sets, settings["check_draws"]["constraint"]):
+        number = plan.vector(vector)
+        predicted = np.array([np.array(curve_start("constraint", index, vector)) - setting.fresh_at("constraint", index)
+                              for index in modelled["constraint"]])
+        joined = surrogate.join(weights, predicted.T)
+        for index in seen:
+            plan.add("check", number, "constraint", index,
+                     list(np.array(fresh_start(index)) + joined[:, index[0], index[1]]))
+    plan.make("sampled and check draws", first)
+
+    options = {kind: dict(settings[f"{kind}_options"]) for kind in ("delay", "constraint")}
+    checked = rules.rule_check(np.array(plan.vectors) * 1e3, plan.arrays(), setting.grids, options)
+    report = setting.out / f"{cell_name}-rules.txt"
+    outputs.publish({report: f"# Generated by python -m ilex training --config {config['path']}: joining rules on "
+                             "the check draws.\n" + "\n".join(rules.lines(checked)) + "\n"})
+    print("\n".join(rules.lines(checked)), flush=True)
 
     digest, inputs = records.digest_inputs(config, corner, ageing_paths)
-    cost = {kind: {"runs": sum(1 for run in plan.runs if run["kind"] == kind),
-                   "transients": sum(run.get("transients", 0) for run in plan.runs if run["kind"] == kind),
-                   "cpu_s": round(sum(run["cpu_s"] for run in plan.runs if run["kind"] == kind), 1)}
+    cost = {kind: {table_class: {"runs": sum(1 for run in plan.runs if run["kind"] == kind
+                                             and run["class"] == table_class),
+                                 "transients": sum(run.get("transients", 0) for run in plan.runs
+                                                   if run["kind"] == kind and run["class"] == table_class),
+                                 "cpu_s": round(sum(run["cpu_s"] for run in plan.runs
+                                                    if run["kind"] == kind and run["class"] == table_class), 1)}
+                   for table_class in ("delay", "constraint")}
             for kind in records.KINDS}
     meta = {"cell": cell_name, "corner": corner, "generated_by": f"python -m ilex training --config {config['path']}",
             "commit": made_by, "digest": digest, "inputs": inputs, "devices": devices,
@@ -405,8 +498,8 @@ def train(config, corner, cell_name, ageing_paths):
     return setting.record_path
 
 
-DESIGN_KEYS = ("quantiles", "pair_quantile", "screening_entries", "curve_share", "curve_devices", "pair_share",
-               "pair_devices", "sampled_per_entry", "check_draws", "seed")
+DESIGN_KEYS = ("quantiles", "pair_quantile", "screening_entries", "pair_screen", "curve_share", "curve_devices",
+               "sampled_per_entry", "check_draws", "seed")
 
 
 def device_curves(plan, kind, index):
