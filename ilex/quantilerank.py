@@ -1,5 +1,5 @@
-"""Quantile-rank runs: the draws whose propagated shift ranks nearest the stated quantile and its complement, run
-in ngspice at one entry against each view's entry and against the surrogate."""
+"""Quantile-rank runs: the draws whose propagated shift ranks nearest the stated quantile, run in ngspice at one
+entry against each library's entry and against the surrogate."""
 
 import dataclasses
 import json
@@ -45,10 +45,13 @@ class Pick:
     predicted_ps: float
 
 
-def picks_for(shifts_at_entry, configuration_name, case, method, table, quantile, count):
-    """Picks of the count draws nearest rank q (upper) and 1 - q (lower) of one table's shifts at the entry."""
+def picks_for(shifts_at_entry, configuration_name, case, method, table, quantile, count, tails=("upper",)):
+    """Picks of the count draws nearest rank q (upper), and with tails also 1 - q (lower), of one table's shifts
+    at the entry."""
     found = []
     for tail, level in (("upper", quantile), ("lower", 1 - quantile)):
+        if tail not in tails:
+            continue
         for draw in nearest_ranks(shifts_at_entry, level, count):
             found.append(Pick(configuration_name, case, method, table, tail, int(draw),
                               float(shifts_at_entry[draw])))
@@ -68,13 +71,13 @@ def plan(views_record, propagated, unseen, settings, corner, entry):
             picks.append(pick)
         return index[key]
 
-    def table_picks(configuration_name, quantile, method, view, table, held, shift):
+    def table_picks(configuration_name, quantile, method, view, table, held, shift, tails=("upper",)):
         key = propagate.set_key(configuration_name, held, method)
         if key not in unseen:
             raise FlowError(f"no propagated shifts of {key}")
         values = unseen[key][:, surrogate.TABLES.index(table), column]
         found = [add(pick) for pick in picks_for(values, configuration_name, held, method, table, quantile,
-                                                 settings["draws"])]
+                                                 settings["draws"], tails)]
         own = [number for number in found if picks[number].tail == views.TAILS[view][table]]
         roles.append((views.view_name(corner, configuration_name, method, view), table, views.TAILS[view][table],
                       float(shift), own))
@@ -90,12 +93,14 @@ def plan(views_record, propagated, unseen, settings, corner, entry):
                     table_picks(ageing.name, ageing.quantile, method, view, table, held[entry[0]][entry[1]],
                                 views_record[name]["shift_ps"][table][entry[0]][entry[1]])
 
-    # the planted wrong-tail fault's entry, from a view that need not be written
+    # The planted wrong-tail fault's entry, from a library that need not be written. Its runs at 1 - q set no
+    # written value, and show that the two tails lie far enough apart for a library from the wrong one to miss.
     fault = settings["fault"]
     other = configuration.load(fault["configuration"])
     shift, held = views.view_shifts(propagated, other.name, fault["method"], fault["view"],
                                     [fault["table"]])[fault["table"]]
-    table_picks(other.name, other.quantile, fault["method"], fault["view"], fault["table"], held[entry], shift[entry])
+    table_picks(other.name, other.quantile, fault["method"], fault["view"], fault["table"], held[entry], shift[entry],
+                ("upper", "lower"))
     return picks, roles
 
 
@@ -132,7 +137,8 @@ def run(config, corner, cell_name):
         raise FlowError(f"quantile-rank runs: {len(errors)} of {len(jobs)} failed; " + "; ".join(errors[:5]))
     simulated = [value["values"][entry][pick.table] / PS for pick, (value, _, _) in zip(picks, found)]
 
-    left_out = {(name, table) for name, tables in config["views"]["left_out"].items() for table in tables}
+    left_out = {(name, table) for name, tables in config["views"]["left_out"].items()
+                for table in surrogate.TABLES if table not in views.written_tables(tables)}
     comparisons = judged(picks, simulated, roles, setting.fresh_ps, entry)
     failing, listed = misses(comparisons, picks, left_out, floors)
     missed = [item for _, item in failing]

@@ -1,4 +1,4 @@
-"""The late and early aged views of each method: the fresh tables plus the propagated shift that each view takes,
+"""The late and early aged libraries of each method: the fresh tables plus the propagated shift that each takes,
 written as Liberty."""
 
 import json
@@ -10,19 +10,23 @@ from . import FlowError, cells, config as flowconfig, kit, liberty, outputs, pro
 from .ageing import aged, configuration, mean, training
 from .characterise import bench as benches
 from .inputs import finite_array
+from .sta import read
 
 METHODS = ("mean", "normal", "cpe")
 
-# The tail of the propagated shift that each view takes per table: upper is the stated quantile q, lower is 1 - q.
-# Read with read_liberty -max, the late view times setup; read with -min, the early view times hold.
+# The tail of the propagated shift that each view takes per table: upper is the stated quantile q, and fresh is no
+# shift. The late library, read with read_liberty -max, carries every table at q. The early library, read with
+# -min, keeps the fresh delays and slews, because no model reaches the least-aged tail at 1 - q, and carries setup
+# and hold at q.
 TAILS = {
-    "late": {"cell_rise": "upper", "cell_fall": "upper", "rise_transition": "upper", "fall_transition": "upper",
-             "setup_rise": "upper", "setup_fall": "upper"},
-    "early": {"cell_rise": "lower", "cell_fall": "lower", "rise_transition": "lower", "fall_transition": "lower",
-              "hold_rise": "upper", "hold_fall": "upper"},
+    "late": {table: "upper" for table in surrogate.TABLES},
+    "early": {"cell_rise": "fresh", "cell_fall": "fresh", "rise_transition": "fresh", "fall_transition": "fresh",
+              "setup_rise": "upper", "setup_fall": "upper", "hold_rise": "upper", "hold_fall": "upper"},
 }
 VIEWS = tuple(TAILS)
 DELAY_TABLES = surrogate.CLASS_TABLES["delay"]
+# Liberty's unit is the timing group, so a table that misses takes its whole group out of both libraries.
+GROUPS = {"clock_to_output": DELAY_TABLES, "setup": ("setup_rise", "setup_fall"), "hold": ("hold_rise", "hold_fall")}
 
 
 def view_name(corner, configuration_name, method, view):
@@ -30,14 +34,29 @@ def view_name(corner, configuration_name, method, view):
     return f"{corner}-{configuration_name}-{method}-{view}"
 
 
-def library_name(corner, configuration_name, method, view):
-    return "ilex_" + view_name(corner, configuration_name, method, view).replace("-", "_")
+def library_name(corner, configuration_name, method, view, cell_name):
+    """Corner, configuration, method, view and cell, so that the aged libraries of several cells and methods
+    read into one OpenSTA run have names of their own."""
+    return "ilex_" + view_name(corner, configuration_name, method, view).replace("-", "_") + f"_{cell_name}"
+
+
+def group_of(table):
+    for group, tables in GROUPS.items():
+        if table in tables:
+            return group
+    raise FlowError(f"{table!r} is not a table of any timing group")
+
+
+def written_tables(left_out):
+    """Tables whose timing group has no table left out."""
+    dropped = {group_of(table) for table in left_out}
+    return [table for table in surrogate.TABLES if group_of(table) not in dropped]
 
 
 def case_tables(cases, method, view, table):
     """{case: 7 by 7 shift in ps} that the view reads for one table, from a propagated configuration's cases."""
-    if view not in TAILS or table not in TAILS[view]:
-        raise FlowError(f"the {view} view takes no {table}")
+    if view not in TAILS or table not in TAILS[view] or TAILS[view][table] == "fresh":
+        raise FlowError(f"the {view} view takes no shift of {table}")
     if method not in METHODS:
         raise FlowError(f"method {method!r} is not one of {', '.join(METHODS)}")
     found = {}
@@ -55,10 +74,11 @@ def case_tables(cases, method, view, table):
 
 
 def worse(values, table, view):
-    """(7 by 7 shift, 7 by 7 case names) taking at each entry the held value that the view picks, the larger
-    delay, slew, setup or hold, or the smaller delay and slew of the early view. A tie takes the first case in
-    sorted order, as the mean method's report does."""
-    pick = mean.VIEWS[view][table]
+    """(7 by 7 shift, 7 by 7 case names) taking at each entry the held value whose shift is larger. A tie takes
+    the first case in sorted order, as the mean method's report does."""
+    pick = mean.VIEWS.get(view, {}).get(table)
+    if pick is None:
+        raise FlowError(f"the {view} view takes no shift of {table}")
     names = sorted(values)
     stacked = np.stack([values[name] for name in names])
     chosen = np.argmax(stacked, axis=0) if pick is max else np.argmin(stacked, axis=0)
@@ -67,31 +87,37 @@ def worse(values, table, view):
 
 
 def view_shifts(propagated, configuration_name, method, view, tables=None):
-    """{table: (shift, held)} of one view of one method under one configuration."""
+    """{table: (shift, held)} of one view of one method under one configuration; a fresh table has no shift and
+    takes no held value."""
     found = propagated["configurations"].get(configuration_name)
     if found is None:
         raise FlowError(f"the propagation record has no configuration {configuration_name}")
     tables = list(TAILS[view]) if tables is None else tables
-    return {table: worse(case_tables(found["cases"], method, view, table), table, view) for table in tables}
+    shifts = {}
+    for table in tables:
+        if TAILS[view].get(table) == "fresh":
+            shifts[table] = (np.zeros((surrogate.GRID, surrogate.GRID)),
+                             np.full((surrogate.GRID, surrogate.GRID), "fresh", dtype=object))
+        else:
+            shifts[table] = worse(case_tables(found["cases"], method, view, table), table, view)
+    return shifts
 
 
 def check_order(shifts):
     """FlowError unless the late view's delays and slews are at least the mean method's at every entry for the
-    random methods, and the early view's at most. shifts is {(method, view): {table: (shift, held)}}."""
+    random methods. shifts is {(method, view): {table: (shift, held)}}."""
     for method in ("normal", "cpe"):
-        for view, sense in (("late", 1), ("early", -1)):
-            if (method, view) not in shifts or ("mean", view) not in shifts:
+        if (method, "late") not in shifts or ("mean", "late") not in shifts:
+            continue
+        for table in DELAY_TABLES:
+            if table not in shifts[(method, "late")] or table not in shifts[("mean", "late")]:
                 continue
-            for table in DELAY_TABLES:
-                if table not in shifts[(method, view)] or table not in shifts[("mean", view)]:
-                    continue
-                drawn, middle = shifts[(method, view)][table][0], shifts[("mean", view)][table][0]
-                wrong = np.argwhere(sense * (drawn - middle) < 0)
-                if len(wrong):
-                    row, column = wrong[0]
-                    word = "below" if sense > 0 else "above"
-                    raise FlowError(f"the {view} view of {method} has {table} at ({row}, {column}) {word} the mean "
-                                    f"method's: {drawn[row, column]:.3f} against {middle[row, column]:.3f} ps")
+            drawn, middle = shifts[(method, "late")][table][0], shifts[("mean", "late")][table][0]
+            wrong = np.argwhere(drawn - middle < 0)
+            if len(wrong):
+                row, column = wrong[0]
+                raise FlowError(f"the late view of {method} has {table} at ({row}, {column}) below the mean "
+                                f"method's: {drawn[row, column]:.3f} against {middle[row, column]:.3f} ps")
 
 
 # Liberty
@@ -120,15 +146,28 @@ def cell_group(description, header, area, capacitances, tables_ps):
 
 
 def taken(found, method, view, quantile):
-    """Words for the shift that each written table of a view takes."""
-    if method == "mean":
-        return "the shift of the mean vector in " + ", ".join(found)
+    """Words for what the written tables of a view take."""
     parts = []
-    for tail, level in (("upper", quantile), ("lower", 1 - quantile)):
-        tables = [table for table in found if TAILS[view][table] == tail]
-        if tables:
-            parts.append(f"the shift at {level:.5g} in {', '.join(tables)}")
+    fresh = [table for table in found if TAILS[view][table] == "fresh"]
+    shifted = [table for table in found if TAILS[view][table] != "fresh"]
+    if shifted:
+        if method == "mean":
+            parts.append("the shift of the mean vector in " + ", ".join(shifted))
+        else:
+            parts.append(f"the shift at the stated quantile {quantile:.5g} in {', '.join(shifted)}")
+    if fresh:
+        parts.append("no shift in " + ", ".join(fresh))
     return " and ".join(parts)
+
+
+def left_out_words(left_out):
+    """The arcs left out, each with the table that missed and its error."""
+    found = []
+    for group in GROUPS:
+        missed = [f"{table} ({reason})" for table, reason in left_out.items() if group_of(table) == group]
+        if missed:
+            found.append(f"the {group.replace('_', ' ')} group, for " + ", ".join(missed))
+    return "; ".join(found) or "none"
 
 
 def write_views(config, corner, cell_name, propagated):
@@ -143,40 +182,39 @@ def write_views(config, corner, cell_name, propagated):
                     json.loads(fresh_path.read_text())["capacitance_ff"].items()}
     for tables in settings["left_out"].values():
         for table in tables:
-            surrogate.table_class(table)
+            group_of(table)
 
     record, files = {}, {}
     for path in settings["configurations"]:
         ageing = configuration.load(path)
         left_out = settings["left_out"].get(ageing.name, {})
+        written = written_tables(left_out)
         # the order against the mean method holds for every table, written or left out
         shifts = {(method, view): view_shifts(propagated, ageing.name, method, view)
                   for method in settings["methods"] for view in VIEWS}
         check_order(shifts)
         for (method, view), every in shifts.items():
-            found = {table: values for table, values in every.items() if table not in left_out}
+            found = {table: values for table, values in every.items() if table in written}
+            shifted = {table: values for table, values in found.items() if TAILS[view][table] != "fresh"}
             name = view_name(corner, ageing.name, method, view)
+            entry = {"configuration": ageing.name, "method": method, "view": view, "quantile": ageing.quantile,
+                     "library": None, "library_name": library_name(corner, ageing.name, method, view, cell_name),
+                     "shift_ps": {table: shift.tolist() for table, (shift, _) in shifted.items()},
+                     "held": {table: held.tolist() for table, (_, held) in shifted.items()},
+                     "fresh": [table for table in found if table not in shifted], "left_out": dict(left_out)}
             if not found:
-                record[name] = {"configuration": ageing.name, "method": method, "view": view,
-                                "quantile": ageing.quantile, "library": None, "shift_ps": {}, "held": {},
-                                "left_out": dict(left_out)}
+                record[name] = entry
                 continue
-            missing = [f"{table} ({reason})" for table, reason in left_out.items() if table in TAILS[view]]
             comment = (f"Generated by ilex (python -m ilex views): {cell_name} at {corner} aged under the ageing "
-                       f"configuration {ageing.name} by the {method} method, {view} view, stated quantile "
+                       f"configuration {ageing.name} by the {method} method, {view} library, stated quantile "
                        f"{ageing.quantile:g}. Each entry is the fresh entry plus "
-                       f"{taken(found, method, view, ageing.quantile)}, of the held value that the view takes at "
-                       f"that entry. Left out: {', '.join(missing) or 'none'}")
+                       f"{taken(found, method, view, ageing.quantile)}, of the held value whose shift is larger at "
+                       f"that entry. Arcs left out: {left_out_words(left_out)}")
             group = cell_group(description, header, area, capacitances,
                                {table: fresh[table] + shift for table, (shift, _) in found.items()})
             lib = Path(config["build"]) / "views" / name / f"{cell_name}.lib"
-            files[lib] = liberty.text(liberty.library(header, library_name(corner, ageing.name, method, view),
-                                                      comment, [group]), lib)
-            record[name] = {"configuration": ageing.name, "method": method, "view": view,
-                            "quantile": ageing.quantile, "library": str(lib),
-                            "shift_ps": {table: shift.tolist() for table, (shift, _) in found.items()},
-                            "held": {table: held.tolist() for table, (_, held) in found.items()},
-                            "left_out": dict(left_out)}
+            files[lib] = liberty.text(liberty.library(header, entry["library_name"], comment, [group]), lib)
+            record[name] = entry | {"library": str(lib)}
     return record, files
 
 
@@ -188,4 +226,11 @@ def run(config, corner, cell_name):
     files[path] = json.dumps({"generated_by": f"python -m ilex views --config {config['path']}", "cell": cell_name,
                               "corner": corner, "views": record}, indent=1) + "\n"
     outputs.publish(files)
+
+    # OpenSTA reads each library alone and each late and early pair together, with no warning
+    for name, entry in record.items():
+        if entry["view"] != "late" or entry["library"] is None:
+            continue
+        early = record[view_name(corner, entry["configuration"], entry["method"], "early")]["library"]
+        read.read_clean(Path(config["build"]) / "sta" / "read" / name, entry["library"], early)
     return path

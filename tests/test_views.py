@@ -24,12 +24,13 @@ def test_late_view_takes_the_larger_in_either_order():
     assert shift[0, 0] == 2.0 and held[0, 0] == "held 0"
 
 
-def test_early_view_takes_the_smaller_delay_and_the_larger_hold():
+@pytest.mark.parametrize("view", views.VIEWS)
+def test_both_views_take_the_larger_hold_in_either_order(view):
     first, second = flat(1.0), flat(2.0)
-    shift, held = views.worse({"held 1": first, "held 0": second}, "cell_fall", "early")
-    assert shift[0, 0] == 1.0 and held[0, 0] == "held 1"
-    shift, held = views.worse({"held 1": first, "held 0": second}, "hold_rise", "early")
+    shift, held = views.worse({"held 1": first, "held 0": second}, "hold_rise", view)
     assert shift[0, 0] == 2.0 and held[0, 0] == "held 0"
+    shift, held = views.worse({"held 1": second, "held 0": first}, "hold_rise", view)
+    assert shift[0, 0] == 2.0 and held[0, 0] == "held 1"
 
 
 def test_a_tie_takes_the_first_held_value_in_order():
@@ -37,11 +38,11 @@ def test_a_tie_takes_the_first_held_value_in_order():
     assert held[0, 0] == "held 0"
 
 
-def test_views_take_their_own_tables():
-    with pytest.raises(FlowError, match="takes no hold_rise"):
-        views.case_tables({}, "cpe", "late", "hold_rise")
-    with pytest.raises(FlowError, match="takes no setup_fall"):
-        views.case_tables({}, "cpe", "early", "setup_fall")
+def test_the_early_view_takes_no_shift_of_a_delay():
+    with pytest.raises(FlowError, match="early view takes no shift of cell_rise"):
+        views.case_tables({}, "cpe", "early", "cell_rise")
+    with pytest.raises(FlowError, match="early view takes no shift of fall_transition"):
+        views.worse({"held 0": flat(1.0)}, "fall_transition", "early")
 
 
 def propagated(upper, lower, middle):
@@ -64,15 +65,46 @@ def test_order_against_the_mean_method_holds():
     views.check_order(all_views(propagated(3.0, -1.0, 1.0)))
 
 
-@pytest.mark.parametrize("method,view", [("normal", "late"), ("cpe", "early")])
-def test_order_fails_with_one_entry_swapped(method, view):
+def test_the_early_view_has_fresh_delays():
     found = all_views(propagated(3.0, -1.0, 1.0))
-    shift, held = found[(method, view)]["fall_transition"]
+    for method in views.METHODS:
+        shift, held = found[(method, "early")]["cell_fall"]
+        assert not shift.any() and set(held.ravel()) == {"fresh"}
+
+
+@pytest.mark.parametrize("method", ["normal", "cpe"])
+def test_order_fails_with_one_entry_swapped(method):
+    found = all_views(propagated(3.0, -1.0, 1.0))
+    shift, held = found[(method, "late")]["fall_transition"]
     shift = shift.copy()
-    shift[6, 2] = 0.5 if view == "late" else 1.5
-    found[(method, view)]["fall_transition"] = (shift, held)
-    with pytest.raises(FlowError, match=f"{view} view of {method} has fall_transition at \\(6, 2\\)"):
+    shift[6, 2] = 0.5
+    found[(method, "late")]["fall_transition"] = (shift, held)
+    with pytest.raises(FlowError, match=f"late view of {method} has fall_transition at \\(6, 2\\)"):
         views.check_order(found)
+
+
+# Names and whole groups
+
+def test_library_names_hold_corner_configuration_method_view_and_cell():
+    assert (views.library_name("tt", "gated-idle", "cpe", "late", "DFFHQNx1_ASAP7_75t_R")
+            == "ilex_tt_gated_idle_cpe_late_DFFHQNx1_ASAP7_75t_R")
+    assert (views.library_name("tt", "gated-idle", "cpe", "late", "ICGx2_ASAP7_75t_R")
+            != views.library_name("tt", "gated-idle", "cpe", "late", "DFFHQNx1_ASAP7_75t_R"))
+
+
+@pytest.mark.parametrize("missed, dropped", [
+    ("fall_transition", {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}),
+    ("setup_rise", {"setup_rise", "setup_fall"}),
+    ("hold_fall", {"hold_rise", "hold_fall"}),
+])
+def test_a_missed_table_takes_its_whole_group_out(missed, dropped):
+    written = views.written_tables({missed: "past the shift gate"})
+    assert set(views.TAILS["late"]) - set(written) == dropped
+
+
+def test_a_left_out_table_of_no_group_fails():
+    with pytest.raises(FlowError, match="not a table of any timing group"):
+        views.written_tables({"cell_middle": "garbled"})
 
 
 # Liberty of a view
@@ -94,19 +126,20 @@ def table_values(index):
     return np.arange(49.0).reshape(GRID) + 100 * index
 
 
-def test_late_view_has_no_hold_and_early_no_setup():
-    late = cell_text({table: table_values(number) for number, table in enumerate(views.TAILS["late"])})
-    early = cell_text({table: table_values(number) for number, table in enumerate(views.TAILS["early"])})
-    assert "setup_rising" in late and "hold_rising" not in late
-    assert "hold_rising" in early and "setup_rising" not in early
-    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint", "fall_constraint"):
-        assert f"{kind} (" in late and f"{kind} (" in early
+def test_both_views_carry_every_group():
+    for view in views.VIEWS:
+        text = cell_text({table: table_values(number) for number, table in enumerate(views.TAILS[view])})
+        assert "setup_rising" in text and "hold_rising" in text and "rising_edge" in text
+        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint",
+                     "fall_constraint"):
+            assert f"{kind} (" in text
 
 
-def test_a_left_out_table_is_not_written():
-    tables = {table: table_values(number) for number, table in enumerate(views.TAILS["late"]) if table != "cell_fall"}
-    text = cell_text(tables)
-    assert "cell_fall (" not in text and "cell_rise (" in text
+def test_a_library_with_a_missed_table_has_no_group_for_its_arc():
+    written = views.written_tables({"fall_transition": "past the shift gate"})
+    text = cell_text({table: table_values(number) for number, table in enumerate(views.TAILS["late"])
+                      if table in written})
+    assert "rising_edge" not in text and "cell_rise (" not in text and "setup_rising" in text
 
 
 def test_view_writer_rebuilds_the_fresh_cell():

@@ -227,13 +227,12 @@ def training_box(found, netlist):
 
 # Views
 
-# The late view takes the larger delay, slew and setup, the early view the smaller delay and slew and the larger
-# hold. Early setup and late hold are not part of a view.
+# The late view takes the larger of every table. The early view takes the larger setup and hold, and its delays
+# and slews are the fresh ones, so no held value is picked for them.
 VIEWS = {
     "late": {"cell_rise": max, "cell_fall": max, "rise_transition": max, "fall_transition": max,
-             "setup_rise": max, "setup_fall": max},
-    "early": {"cell_rise": min, "cell_fall": min, "rise_transition": min, "fall_transition": min,
-              "hold_rise": max, "hold_fall": max},
+             "setup_rise": max, "setup_fall": max, "hold_rise": max, "hold_fall": max},
+    "early": {"setup_rise": max, "setup_fall": max, "hold_rise": max, "hold_fall": max},
 }
 
 
