@@ -38,6 +38,8 @@ PULL = 1e-3
 # The constraints handed to SLSQP are tightened by this share of their width, because SLSQP can end a hair outside
 # an active constraint and the point would then fail the exact check.
 MARGIN = 1e-6
+# the lower limit of a one-sided target, relative to it: far below anything a solve reaches
+OPEN_BELOW = 1e6
 
 LEAST_SQUARES_EVALUATIONS = 200
 SLSQP_ITERATIONS = 200
@@ -204,18 +206,22 @@ class Solution:
 class _Problem:
     """The surrogate seen from z, with the last evaluation kept because SLSQP asks for values and gradients apart."""
 
-    def __init__(self, predict, targets, marginals, share, floor):
+    def __init__(self, predict, targets, marginals, share, floor, below):
         if not callable(predict):
             raise FlowError(f"predict {predict!r} is not callable")
         self.predict = predict
         self.targets = targets
         self.marginals = marginals
         self.share = share
+        self.below = below
         largest = float(np.max(np.abs(targets)))
         least = 1e-9 * largest if largest > 0 else 1e-9
         self.allowed = np.maximum(share * np.abs(targets), floor)
         self.scale = np.maximum(np.maximum(np.abs(targets), floor), least)
         self.width = self.allowed / self.scale
+        # a one-sided target has no room above it and no limit below
+        self.upper = np.where(below, 0.0, self.width)
+        self.lower = np.where(below, OPEN_BELOW, self.width)
         self.reach = False
         self.cache = {}
 
@@ -256,17 +262,20 @@ class _Problem:
     # least squares
 
     def residuals(self, z):
-        return np.concatenate([self.relative(z), PULL * z])
+        relative = self.relative(z)
+        return np.concatenate([np.where(self.below, np.maximum(relative, 0.0), relative), PULL * z])
 
     def residual_jacobian(self, z):
-        return np.vstack([self.gradient(z), PULL * np.eye(len(z))])
+        gradient = self.gradient(z)
+        above = ~self.below | (self.relative(z) > 0)
+        return np.vstack([gradient * above[:, np.newaxis], PULL * np.eye(len(z))])
 
     # least norm
 
     def slack(self, z):
-        width = self.width * (1 - MARGIN)
         relative = self.relative(z)
-        return np.concatenate([width - relative, width + relative])
+        return np.concatenate([self.upper * (1 - MARGIN) - MARGIN * self.below - relative,
+                               self.lower * (1 - MARGIN) + relative])
 
     def slack_jacobian(self, z):
         gradient = self.gradient(z)
@@ -290,13 +299,14 @@ class _Problem:
         size = np.abs(self.targets)
         share = np.where(gap == 0, 0.0, np.inf)
         share[size > 0] = np.abs(gap[size > 0]) / size[size > 0]
-        met = bool((np.abs(gap) <= self.allowed).all())
+        met = bool((np.where(self.below, gap, np.abs(gap)) <= np.where(self.below, 0.0, self.allowed)).all())
         return Solution(z=z, shifts_v=self.marginals.shifts(row)[0], predicted_ps=predicted, gap_ps=gap,
                         share=share, met=met)
 
     def excess(self, solution):
         """The largest overshoot past a target's limit, relative to the target."""
-        return float(np.max((np.abs(solution.gap_ps) - self.allowed) / self.scale))
+        gap = solution.gap_ps
+        return float(np.max(np.where(self.below, gap, np.abs(gap) - self.allowed) / self.scale))
 
     def best(self, solutions):
         """The solution of least norm that meets every target, else the one of least overshoot."""
@@ -306,9 +316,10 @@ class _Problem:
         return min(solutions, key=self.excess)
 
 
-def solve(predict, targets_ps, marginals, share=0.10, floor_ps=0.0):
+def solve(predict, targets_ps, marginals, share=0.10, floor_ps=0.0, below=None):
     """The z of least norm whose shifts put predict within share of every target, or within floor_ps (a figure
-    or one per target) where that is larger, else the z of least overshoot.
+    or one per target) where that is larger, else the z of least overshoot. A target marked in below is one-sided:
+    predict must be at or below it, by any amount.
 
     predict takes shifts in mV of shape (rows, devices) and gives (rows, targets) shifts in ps. A least-squares
     stage on the relative residuals, held near z = 0 by a small pull, finds a point that meets the targets when
@@ -326,7 +337,10 @@ def solve(predict, targets_ps, marginals, share=0.10, floor_ps=0.0):
     floor = np.broadcast_to(finite_array("floor_ps", floor_ps), targets.shape).copy()
     if (floor < 0).any():
         raise FlowError("floor_ps must not be negative")
-    problem = _Problem(predict, targets, marginals, share, floor)
+    below = np.zeros(targets.shape, dtype=bool) if below is None else np.asarray(below, dtype=bool)
+    if below.shape != targets.shape:
+        raise FlowError(f"below has shape {below.shape}, not that of the targets {targets.shape}")
+    problem = _Problem(predict, targets, marginals, share, floor, below)
     devices = marginals.devices
     bounds = [(-Z_LIMIT, Z_LIMIT)] * devices
     solutions = [problem.solution(np.zeros(devices))]
@@ -442,27 +456,36 @@ def predictor(models, devices, tables):
     return predict
 
 
-def choose(solutions, allowed):
+def against_limit(gap_ps, allowed, below):
+    """Each gap against its allowed gap: |gap| for a two-sided target and the gap above it for a one-sided one."""
+    gap = np.asarray(gap_ps, dtype=float)
+    return np.where(below, gap, np.abs(gap)) / allowed
+
+
+def choose(solutions, allowed, below=None):
     """(case, solution): a solution that meets every target before one that does not, then the least worst gap
     against its allowed gap, then the least norm; a tie keeps the first case in sorted order."""
     if not solutions:
         raise FlowError("no held value to play back")
+    below = np.zeros(np.shape(allowed), dtype=bool) if below is None else below
 
     def rank(item):
         case, solution = item
-        return (not solution.met, float(np.max(np.abs(solution.gap_ps) / allowed)), float(np.linalg.norm(solution.z)),
-                case)
+        return (not solution.met, float(np.max(against_limit(solution.gap_ps, allowed, below))),
+                float(np.linalg.norm(solution.z)), case)
     return min(solutions.items(), key=rank)
 
 
-def gaps(solution, keys, allowed):
+def gaps(solution, keys, allowed, below=None):
     """{table: (gap in ps, gap as a share of the target, entry)} at the entry whose gap is largest against its
-    allowed gap."""
+    allowed gap. A one-sided table's gap keeps its sign, so a negative one lies below the library's value."""
+    below = np.zeros(len(keys), dtype=bool) if below is None else below
     found = {}
-    for (table, entry), gap, share, limit in zip(keys, solution.gap_ps, solution.share, allowed):
+    for (table, entry), gap, share, size, one_sided in zip(keys, solution.gap_ps, solution.share,
+                                                           against_limit(solution.gap_ps, allowed, below), below):
         best = found.get(table)
-        if best is None or abs(gap) / limit > best[3]:
-            found[table] = (float(abs(gap)), float(share), list(entry), float(abs(gap) / limit))
+        if best is None or size > best[3]:
+            found[table] = (float(gap) if one_sided else float(abs(gap)), float(share), list(entry), float(size))
     return {table: figures[:3] for table, figures in found.items()}
 
 
@@ -484,33 +507,45 @@ def run(config, corner, cell_name):
     record, files = {}, {}
     for name, view in found_views.items():
         tables = list(view["shift_ps"])
-        if not tables:
+        if view["library"] is None:
             record[name] = {"held": None, "met": None, "targets": 0, "gap": {},
-                            "skipped": "every table of the view is left out, so it has no library to play back"}
+                            "skipped": "every arc of the library is left out, so it has no library to play back"}
+            continue
+        if view["fresh"]:
+            # the early library's delays and slews are the fresh ones, which only an unshifted netlist reproduces
+            files[Path(config["build"]) / "playback" / name / f"{cell_name}.sp"] = netlist_text(
+                wrapped, cell_name, np.zeros(len(devices)), devices)
+            record[name] = {"held": None, "met": None, "targets": 0, "gap": {},
+                            "shift_mv": {device: 0.0 for device in devices},
+                            "skipped": f"no shift, because {', '.join(view['fresh'])} are the fresh tables"}
             continue
         targets, keys = targets_of(models, view["shift_ps"], tables)
         predict = predictor(models, devices, tables)
         floor = np.array([floors[surrogate.table_class(table)] for table, _ in keys])
         allowed = np.maximum(SHARE * np.abs(targets), floor)
+        # setup and hold are each taken at their own quantile and held value, so the netlist's need only be at
+        # or below the library's
+        below = np.array([surrogate.table_class(table) == "constraint" for table, _ in keys])
         cases = ageing["configurations"][view["configuration"]]["cases"]
         solutions, vectors = {}, {}
         for case, figures in cases.items():
             eta = np.array([figures["devices"][device]["eta_mv"] * 1e-3 for device in devices])
             n_t = np.array([figures["devices"][device]["n_t"] for device in devices])
-            solutions[case] = solve(predict, targets, Marginals(view["method"], eta, n_t), SHARE, floor)
+            solutions[case] = solve(predict, targets, Marginals(view["method"], eta, n_t), SHARE, floor, below)
             vectors[case] = eta * n_t
         if view["method"] == "mean" and len(cases) == 2:
             first, second = sorted(cases)
-            solutions[f"between {first} and {second}"] = solve(predict, targets,
-                                                               Between(vectors[first], vectors[second]), SHARE, floor)
-        case, solution = choose(solutions, allowed)
+            solutions[f"between {first} and {second}"] = solve(
+                predict, targets, Between(vectors[first], vectors[second]), SHARE, floor, below)
+        case, solution = choose(solutions, allowed, below)
         files[Path(config["build"]) / "playback" / name / f"{cell_name}.sp"] = netlist_text(
             wrapped, cell_name, solution.shifts_v, devices)
         record[name] = {"held": case, "met": bool(solution.met), "z_norm": float(np.linalg.norm(solution.z)),
                         "shift_mv": {device: float(value) * 1e3 for device, value in zip(devices, solution.shifts_v)},
                         "targets": len(targets),
-                        "gap": {table: {"worst_ps": gap, "worst_share": share, "entry": entry}
-                                for table, (gap, share, entry) in gaps(solution, keys, allowed).items()}}
+                        "gap": {table: {"worst_ps": gap, "worst_share": share, "entry": entry,
+                                        "one_sided": surrogate.table_class(table) == "constraint"}
+                                for table, (gap, share, entry) in gaps(solution, keys, allowed, below).items()}}
     out = Path(config["build"]) / "playback" / corner
     result = {"generated_by": f"python -m ilex playback --config {config['path']}", "cell": cell_name,
               "corner": corner, "share": SHARE, "noise_floor_ps": floors, "views": record}
@@ -523,16 +558,20 @@ def run(config, corner, cell_name):
 
 def summary(result):
     floors = result["noise_floor_ps"]
-    lines = [f"Playback vectors {result['cell']} {result['corner']}: the surrogate's shift of each written table at "
-             f"its modelled entries against the view's, within {result['share']:.0%} or the noise floor of its class "
-             f"({floors['delay']} ps for delays and slews, {floors['constraint']} ps for setup and hold)"]
+    lines = [f"Playback vectors {result['cell']} {result['corner']}: the surrogate's shift of each written delay and "
+             f"slew table at its modelled entries within {result['share']:.0%} of the library's or the noise floor "
+             f"({floors['delay']} ps), and of each setup and hold at or below the library's"]
     for name, view in result["views"].items():
         if view["held"] is None:
-            lines.append(f"  {name}: no playback, {view['skipped']}")
+            lines.append(f"  {name}: {view['skipped']}")
             continue
         state = "every target met" if view["met"] else "NOT every target met"
         lines.append(f"  {name}: {view['held']}, |z| {view['z_norm']:.3f}, {view['targets']} targets, {state}")
         for table, gap in view["gap"].items():
-            lines.append(f"    {table:16s} worst gap {gap['worst_ps']:.3f} ps, {gap['worst_share']:.1%} of the view's "
-                         f"shift at ({gap['entry'][0]}, {gap['entry'][1]})")
+            if gap["one_sided"]:
+                lines.append(f"    {table:16s} largest gap {gap['worst_ps']:+.3f} ps against the library's at "
+                             f"({gap['entry'][0]}, {gap['entry'][1]}), at most 0 allowed")
+            else:
+                lines.append(f"    {table:16s} worst gap {gap['worst_ps']:.3f} ps, {gap['worst_share']:.1%} of the "
+                             f"library's shift at ({gap['entry'][0]}, {gap['entry'][1]})")
     return "\n".join(lines)

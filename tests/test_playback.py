@@ -239,3 +239,42 @@ def test_gaps_report_the_entry_furthest_past_its_allowed_gap():
     found = playback.gaps(solution([0.3, -0.2, 0.1], False), keys, np.array([1.0, 0.1, 1.0]))
     assert found["hold_rise"] == (pytest.approx(0.2), pytest.approx(0.2), [1, 1])
     assert found["hold_fall"][2] == [2, 2]
+
+
+# One-sided targets: setup and hold at or below the library's
+
+@pytest.mark.parametrize("ratio, met", [(1.0 - 1e-6, False), (1.0 + 1e-6, True)])
+def test_a_one_sided_target_is_met_only_at_or_below_it(ratio, met):
+    predicted = float(GAINS[0] @ (1e3 * ETA * N_T))
+    solution = solve(linear(GAINS[:1]), [predicted * ratio], Marginals("mean", ETA, N_T), below=[True])
+    assert solution.met is met
+
+
+def test_a_one_sided_target_far_above_needs_no_shift_toward_it():
+    # the two-sided target sets the shift; the one-sided one lies well above what that shift gives
+    solution = solve(linear(GAINS), [20.0, 1000.0], Marginals("normal", ETA, N_T), below=[False, True])
+    assert solution.met
+    assert abs(solution.gap_ps[0]) <= 0.1 * 20.0 and solution.predicted_ps[1] < 1000.0
+    two_sided = solve(linear(GAINS), [20.0, 1000.0], Marginals("normal", ETA, N_T))
+    assert not two_sided.met
+
+
+def test_a_one_sided_target_below_the_mean_vector_is_not_met():
+    predicted = GAINS @ (1e3 * ETA * N_T)
+    solution = solve(linear(GAINS), [predicted[0], predicted[1] - 1.0], Marginals("mean", ETA, N_T),
+                     below=[False, True])
+    assert not solution.met and solution.gap_ps[1] == pytest.approx(1.0)
+
+
+def test_below_of_another_shape_fails():
+    with pytest.raises(FlowError, match="below has shape"):
+        solve(linear(GAINS), [20.0, 12.0], Marginals("normal", ETA, N_T), below=[True])
+
+
+@pytest.mark.parametrize("first, second", [(-0.5, -0.1), (-0.1, -0.5)])
+def test_gaps_of_a_one_sided_table_keep_the_sign_and_take_the_highest(first, second):
+    keys = [("hold_rise", (0, 0)), ("hold_rise", (1, 1)), ("cell_rise", (2, 2))]
+    found = playback.gaps(solution([first, second, -0.3], True), keys, np.array([1.0, 1.0, 1.0]),
+                          np.array([True, True, False]))
+    assert found["hold_rise"][0] == pytest.approx(max(first, second))
+    assert found["cell_rise"][0] == pytest.approx(0.3)
