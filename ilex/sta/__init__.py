@@ -1,0 +1,1 @@
+"""OpenSTA runs on our libraries."""
