@@ -47,6 +47,7 @@ study: $(VENV)/installed
 	$(PY) -m ilex montecarlo --config $(STUDY)
 	$(PY) -m ilex direct --config $(STUDY)
 	$(PY) -m ilex report --config $(STUDY)
+	signoff run signoff/study-aged.toml
 
 test: $(VENV)/installed
 	$(PY) -m pytest -q
