@@ -57,18 +57,21 @@ STEPS = {
     "propagate": ("Evaluate the surrogate over every draw of each method and held value, and take each entry's shift "
                   "at the stated quantile and its complement. Writes build/propagate/CORNER/CELL.json and "
                   "CELL-unseen.npz.", False),
-    "views": ("Write the late and early aged views of each configured method as Liberty, each entry the fresh one "
-              "plus the shift of the held value that the view takes. Writes build/views/NAME/CELL.lib and "
-              "build/views/CORNER/CELL.json.", False),
-    "playback": ("Find one shift vector per view whose surrogate shifts lie within 10 % of the view's at the modelled "
-                 "entries of its tables, by a minimum-norm solve in the standard-normal space of the method's "
-                 "marginals. Writes build/playback/NAME/CELL.sp and build/playback/CORNER/CELL.json and .txt.", False),
+    "views": ("Write the late and early aged libraries of each configured method as Liberty: the late one with "
+              "every table at the stated quantile, the early one with the fresh delays and slews and setup and hold "
+              "at the stated quantile. OpenSTA reads each alone and each pair together. Writes "
+              "build/views/NAME/CELL.lib and build/views/CORNER/CELL.json.", False),
+    "playback": ("Find one shift vector per late library whose surrogate shifts lie within 10 percent of its delays "
+                 "and slews, or the noise floor, and at or below its setup and hold at the modelled entries, by a "
+                 "minimum-norm solve in the standard-normal space of the method's marginals. The early library's "
+                 "netlist has no shift. Writes build/playback/NAME/CELL.sp and build/playback/CORNER/CELL.json and "
+                 ".txt.", False),
     "report": ("Write the short report of each cell and corner: the propagated shifts at the unseen entries, their "
                "histograms with the Monte Carlo samples, and every parameter of the ageing configurations as an "
                "assumption. Writes build/report/CORNER/CELL.md and CELL-shifts.png.", False),
-    "quantile-rank": ("Run the draws nearest the stated quantile and its complement at one entry, for every written "
-                      "table and view, against each view's entry and the surrogate. Writes "
-                      "build/quantile-rank/CORNER/CELL.json and .txt and exits 1 on a miss.", True),
+    "quantile-rank": ("Run the draws nearest the stated quantile at one entry, for every written table, against "
+                      "each library's entry and the surrogate. Writes build/quantile-rank/CORNER/CELL.json and .txt "
+                      "and exits 1 on a miss.", True),
     "check-tail": ("Propagate the planted wrong-tail fault's configuration afresh and hold its view's entry to the "
                    "quantile-rank runs at its own tail.", False),
 }

@@ -169,7 +169,8 @@ def _call(index, function, arguments):
 
 
 def workers(count):
-    return count if count and count > 0 else (os.cpu_count() or 1)
+    """count, or for 0 the CPUs that this process may run on."""
+    return count if count and count > 0 else len(os.sched_getaffinity(0))
 
 
 class Pool:

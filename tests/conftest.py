@@ -16,7 +16,7 @@ CASES = Path(__file__).parent / "cases"
 def ci_config(tmp_path):
     config = flowconfig.load(ROOT / "configs" / "ci.toml")
     config["build"] = str(tmp_path / "build")
-    config["simulation"]["workers"] = min(4, os.cpu_count() or 1)
+    config["simulation"]["workers"] = min(4, len(os.sched_getaffinity(0)))
     return config
 
 

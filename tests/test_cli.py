@@ -171,3 +171,21 @@ def test_run_all_prints_progress(tmp_path, capfd):
 def test_preflight_names_every_missing_file(tmp_path):
     with pytest.raises(FlowError, match=r"OSDI file .*nokit.osdi not found; model card .*nokit_TT.pm not found"):
         spice.preflight(tmp_path / "nokit.osdi", [tmp_path / "nokit_TT.pm"])
+
+
+def test_top_help_and_every_step_help_end_cleanly(capsys):
+    from ilex.__main__ import STEPS
+
+    for words in [["--help"]] + [[step, "--help"] for step in STEPS]:
+        with pytest.raises(SystemExit) as stopped:
+            main(words)
+        assert stopped.value.code == 0, words
+    assert "playback" in capsys.readouterr().out
+
+
+def test_no_workers_means_the_cpus_this_process_may_run_on(monkeypatch):
+    from ilex import spice
+
+    monkeypatch.setattr(spice.os, "sched_getaffinity", lambda pid: {0, 1, 2})
+    monkeypatch.setattr(spice.os, "cpu_count", lambda: 64)
+    assert spice.workers(0) == 3 and spice.workers(None) == 3 and spice.workers(5) == 5
