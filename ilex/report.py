@@ -288,7 +288,7 @@ def _shift_table(record, name, quantile):
     upper, lower = _quantile_text(quantile), _quantile_text(1 - quantile)
     header = ["table", "entry", "case", "mean"]
     for method in DRAWN:
-        header += [f"{method} at {lower}", f"{method} at {upper}"]
+        header += [f"{method} at {lower} (not written)", f"{method} at {upper}"]
     rows = []
     for table in surrogate.TABLES:
         for entry in surrogate.UNSEEN_ENTRIES:
@@ -306,6 +306,23 @@ def _shift_table(record, name, quantile):
     counts = " and ".join(f"{' or '.join(str(count) for count in draws[method])} {method}" for method in DRAWN)
     return [f"### {name}", "", f"Quantile q = {upper}, over {counts} draws per case. Shifts in ps.", ""] + \
         _table(header, rows) + [""]
+
+
+def _tail_table(found, method, samples):
+    """Lines of the 1 - q shift of each case against the Monte Carlo samples, per table and sampled entry."""
+    cases = sorted(found["cases"])
+    header = ["table", "entry"] + [f"{method} at 1 - q, {case} (not written)" for case in cases] + \
+        ["samples", "least simulated", "greatest simulated"]
+    rows = []
+    for (table, entry), simulated in sorted(samples.items(), key=lambda item: (surrogate.TABLES.index(item[0][0]),
+                                                                              item[0][1])):
+        row = [table, f"({entry[0]}, {entry[1]})"]
+        for case in cases:
+            values = found["cases"][case][method]["lower_ps"]
+            row.append(f"{_entry_value(values, table, entry, f'{case} {method}'):.3f}")
+        row += [str(len(simulated)), f"{min(simulated):.3f}", f"{max(simulated):.3f}"]
+        rows.append(row)
+    return _table(header, rows) + [""]
 
 
 def run(config, corner, cell_name, ageing_paths):
@@ -350,7 +367,10 @@ def run(config, corner, cell_name, ageing_paths):
              f"each timing table, and we report the shift at the unseen entries {entries}, where no model was "
              "fitted. For normal and cpe the tables give the shift at the study's quantile q and at 1 - q over "
              "the draws, and for the mean method the one shift of its vector. A case is a run with the clock "
-             "enabled, or a gated phase with the register holding 0 or 1.", "",
+             "enabled, or a gated phase with the register holding 0 or 1. The late library takes every table at q. "
+             "No library takes the shift at 1 - q, because no model met the shift gate there, so the early library "
+             "keeps the fresh delays and slews, and a clock-to-output below fresh is not covered by any library.",
+             "",
              "## Shifts at the unseen entries", ""]
     for ageing in ageings:
         lines += _shift_table(record["configurations"][ageing.name], ageing.name, ageing.quantile)
@@ -369,6 +389,10 @@ def run(config, corner, cell_name, ageing_paths):
         lines.append(f"{run_record['samples']} {run_record['method']} samples of {plotted} were simulated in "
                      f"ngspice at {at}, read from {monte_carlo_path}. The simulated shift is the aged value less "
                      "the fresh one.")
+        lines += ["", f"The least-aged tail beside the samples: the propagated {run_record['method']} shift at 1 - q "
+                  "of each case, which no library carries, and the least and greatest simulated shift of the "
+                  "samples. Shifts in ps.", ""]
+        lines += _tail_table(record["configurations"][plotted], run_record["method"], samples)
     lines += [""] + assumptions(ageing_paths)
 
     files[path] = "\n".join(lines).rstrip("\n") + "\n"

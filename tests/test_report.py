@@ -150,5 +150,16 @@ def test_run_writes_the_report(tmp_path, with_monte_carlo):
     if with_monte_carlo:
         assert missing not in text
         assert "2 cpe samples of gated-idle were simulated in ngspice at (5, 1)" in text
+        assert "cpe at 1 - q, held 0 (not written)" in text and "(not written)" in text.split("## Distributions")[0]
+        # the samples' shifts are 2 and 3 ps, given in both orders of the two samples
+        assert "| hold_fall | (5, 1) |" in text and "| 2 | 2.000 | 3.000 |" in text
     else:
         assert f"{missing} at {build / 'montecarlo' / 'tt' / f'{CELL}.json'}, so the panels carry no samples." in text
+
+
+@pytest.mark.parametrize("samples", [[3.0, 2.0, 2.5], [2.0, 3.0, 2.5]])
+def test_tail_table_takes_the_least_and_greatest_sample_in_either_order(samples):
+    cases = {case: {"cpe": {"lower_ps": {table: np.full((7, 7), -1.5 - number).tolist()
+                                         for table in surrogate.TABLES}}} for number, case in enumerate(CASES)}
+    lines = report._tail_table({"cases": cases}, "cpe", {("cell_fall", (5, 1)): samples})
+    assert lines[2] == "| cell_fall | (5, 1) | -1.500 | -2.500 | 3 | 2.000 | 3.000 |"
