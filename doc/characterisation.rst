@@ -86,17 +86,18 @@ Maximum step
 
 The maximum transient step depends on the cell and on the slews of the run's measured edges. For every cell and
 corner, ``[steps.CORNER.CELL]`` in the flow configuration lists a step for the smallest, middle and largest slew of
-the delay grid, chosen by ``python -m ilex step-study`` (its tables are in ``results/step-study/`` and its figures in
-the README, section Results): ``max_step_ps`` for delay, slew and capacitance runs, held to the delays and slews, and
-``constraint_max_step_ps`` for the captures of setup and hold searches, held to the constraints. An edge at a listed
-slew takes its step, one between two listed slews the lesser of their two, and one beyond the list the step of its
-end. A run takes the least step over its measured edges, and a cell without its own steps at the corner does not run.
-The steps differ between cells more than the cells' sizes suggest: DLLx1's captures hold at 0.5 ps at the smallest
-slew where DFFHQNx1's hold at 1.5 ps, and the delays of SDFLx1, the latches and the clock gate need 0.5 ps at some or
-all slews. The study of a cell with more than one timing type of delay arc (a latch's CLK to Q and D to Q) holds the
-step to both. Its 0.2 ps candidate's setup and hold transient stopped on "timestep too small" at the smallest slew
-for SDFLx1 and ICGx2 and at the largest for DHLx2, so that slew is undecided by the rule and takes the rule's step
-over the candidates that ran (design review ``step-study-timestep``).
+the delay grid, chosen by ``python -m ilex step-study`` (its tables are in ``results/step-study/`` and its figures
+in Results and budgets, section Step study): ``max_step_ps`` for delay, slew and capacitance runs, held to the
+delays and slews, and ``constraint_max_step_ps`` for the captures of setup and hold searches, held to the
+constraints. An edge at a listed slew takes its step, one between two listed slews the lesser of their two, and one
+beyond the list the step of its end. A run takes the least step over its measured edges, and a cell without its own
+steps at the corner does not run. The steps differ between cells more than the cells' sizes suggest: DLLx1's
+captures hold at 0.5 ps at the smallest slew where DFFHQNx1's hold at 1.5 ps, and the delays of SDFLx1, the latches
+and the clock gate need 0.5 ps at some or all slews. The study of a cell with more than one timing type of delay arc
+(a latch's CLK to Q and D to Q) holds the step to both. Its 0.2 ps candidate's setup and hold transient stopped on
+"timestep too small" at the smallest slew for SDFLx1 and ICGx2 and at the largest for DHLx2, so that slew is
+undecided by the rule and takes the rule's step over the candidates that ran (design review
+``step-study-timestep``).
 
 Setup and hold
 --------------
@@ -166,18 +167,18 @@ The hold of a blocked cycle is where our values and the kit's part most. At slew
 ps in our library (the committed one of commit cc53a28) and -21.59 ps in the kit's, because our blocked cycle passes
 for as long as GCLK's peak stays under the low slew threshold, and the kit's Liberty does not state its own
 criterion. Over the grid the kit median of the clock gate's hold tables is 45.85 % and of its setup tables 3.37 %
-(README, section Results).
+(Results and budgets, section Kit median error).
 
 Cost of the fresh cell
 ----------------------
 
 The fresh cell was at 54.5 CPU-min at commit 22384cb (design review ``fresh-cell-cost``). Three changes brought it
-within the architecture's budget of 20 CPU-min. A search now starts at a value extrapolated from finished entries and
-takes 5.6 captures on average in ``make sample`` at commit 7490756 (the constraint captures of the README's budget
-table, less the 98 relaxed captures, over 196 tables) where it took 9.9. Captures take the step that the constraints
-hold rather than the one that delays need (both are in the README's results table, from the step study). The slot
-lost the parts that do not move the values (design review ``slot-timing``), so a setup capture at 40 ps slews spans
-0.56 ns where it spanned 0.74 ns.
+within the architecture's budget of 20 CPU-min. A search now starts at a value extrapolated from finished entries
+and takes 5.6 captures on average in ``make sample`` at commit 7490756 (the constraint captures of the README's
+budget table, less the 98 relaxed captures, over 196 tables) where it took 9.9. Captures take the step that the
+constraints hold rather than the one that delays need (both are in Results and budgets, section Step study). The
+slot lost the parts that do not move the values (design review ``slot-timing``), so a setup capture at 40 ps slews
+spans 0.56 ns where it spanned 0.74 ns.
 
 The other five cells are built by the study run only. SDFLx1 took 81.1 CPU-min in the fresh run of commit 6de0d84,
 where DFFHQNx1 took 12.3, and 69.7 of them went to its six conditions of 49 constraint entries each. DFFHQNx3 took

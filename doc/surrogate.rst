@@ -15,14 +15,14 @@ tables, whose captures share each transient (``ilex/ageing/aged.py``). A run is 
 folder. Each transient of a search is its own ngspice batch run, because the search picks each transient's offsets
 from the last one's margins (design review ``aged-run-batches``).
 
-The aged search (``search.Crossing``) starts with two captures 0.25 ps either side of a predicted value. From then on
-it estimates where the push-out crosses 10 %, from the measured margins nearest the bracket, and places a pair of
-captures 0.1 ps apart around each estimate. It ends with a failing and a passing capture at most 0.1 ps apart, and its
-value is the crossing interpolated between them, which agrees with a 0.01 ps search within 0.02 ps (README, Results).
-So a search takes at least two transients, and a third whenever the first estimate misses the 0.1 ps pair. At the
-largest slews a single device moves a setup or hold by tens of ps, because an input stage's switching point moves
-against a slow edge, and the capture's delay is measured from the start of its watch (design review
-``slow-edge-captures``).
+The aged search (``search.Crossing``) starts with two captures 0.25 ps either side of a predicted value. From then
+on it estimates where the push-out crosses 10 %, from the measured margins nearest the bracket, and places a pair of
+captures 0.1 ps apart around each estimate. It ends with a failing and a passing capture at most 0.1 ps apart, and
+its value is the crossing interpolated between them, which agrees with a 0.01 ps search within 0.02 ps (Results and
+budgets, section Ageing and the surrogate). So a search takes at least two transients, and a third whenever the
+first estimate misses the 0.1 ps pair. At the largest slews a single device moves a setup or hold by tens of ps,
+because an input stage's switching point moves against a slow edge, and the capture's delay is measured from the
+start of its watch (design review ``slow-edge-captures``).
 
 The training record
 -------------------

@@ -1,0 +1,358 @@
+Results and budgets
+===================
+
+Every figure here comes from our own ngspice runs or from ``signoff`` on the libraries they wrote, and each names
+the run or commit that made it. The headline figures and the budget table are in the README. This document holds the
+rest: the kit comparison per cell and table, the checks of the fresh flow, the step study, the confirmation of the
+ageing path and the surrogate, and the detail behind the budget rows.
+
+Kit median error
+----------------
+
+The kit median error is the median over a cell's entries of our value's error against the kit's shipped Liberty.
+``signoff`` holds it to 25 % on the delays and slews and does not judge the setup and hold tables.
+
+On the sample (``signoff run signoff/sample-fresh.toml`` on the sample of commit 7490756) the kit median error of
+DFFHQNx1 at tt is 4.2706 % over its 196 delay and slew entries, and 20.372 % over its four constraint tables.
+
+The table below is from ``signoff run signoff/study-fresh.toml`` on the committed libraries, which gave SIGNOFF PASS
+on all six cells. DFFHQNx1 and SDFLx1 come from ``python -m ilex fresh --config configs/study.toml`` at commit
+6de0d84, and the other four from the same command per cell with the code of commit 45f290a and the steps that
+``configs/study.toml`` gives them. The medians are taken from the run's ``models/reference.tt.csv`` over the entries
+with a nonzero kit value. Over all six cells the delays and slews are 3.988 % off (signoff's own figure).
+
+==========  ==================  =========  =========  ===============  ===============  ==================
+Cell        Delays and slews,   cell_rise  cell_fall  rise_transition  fall_transition  Setup and hold,
+            % (entries)         %          %          %                %                % (entries)
+==========  ==================  =========  =========  ===============  ===============  ==================
+DFFHQNx1    4.271 (196)         5.09       6.84       2.39             4.00             20.20 (195)
+DFFHQNx3    4.233 (196)         5.28       7.18       2.77             3.90             18.89 (195)
+SDFLx1      4.168 (196)         4.76       6.07       2.43             4.02             11.25 (1762)
+DLLx1       3.965 (392)         4.57       5.00       2.18             3.77             17.81 (196)
+DHLx2       3.920 (392)         5.13       5.39       2.19             3.63             12.77 (196)
+ICGx2       3.680 (196)         5.13       4.21       2.12             3.71             9.40 (784)
+==========  ==================  =========  =========  ===============  ===============  ==================
+
+The latches have two delay arcs each. DLLx1 is 4.01 % off on CLK to Q and 3.84 % on D to Q, and DHLx2 3.97 % and
+3.88 %. Of the constraint tables, DFFHQNx1's rise_constraint is 32.73 % off and its fall_constraint 15.32 %, and
+SDFLx1's 10.67 % and 11.72 %. ICGx2's setup tables are 3.37 % off and its hold tables 45.85 %, because with our rule
+a blocked cycle stays blocked with ENA rising up to 36.45 ps before CLK at slews of 20 ps, where the kit's hold rise
+is 21.59 ps (Characterising a cell, section Clock gate).
+
+Checks of the fresh flow
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 40 24
+
+   * - Check
+     - Result
+     - Run
+   * - CLK to QN at slew 10 ps and 2.88 fF, the zero-shift wrapper against the plain netlist (limit 0.01 ps)
+     - rise 64.3844 against 64.3844 ps, fall 64.6357 against 64.6357 ps
+     - ``make check-wrapper`` at commit 7987223 (0.4 ps step, side edges as ramps)
+   * - the same entry with 50 mV on every pFET, the wrapper against ``dvtshift = 0.05`` on a copy of the pFET card
+       (limit 0.1 %)
+     - rise 72.8839 against 72.8839 ps, fall 70.7569 against 70.7569 ps
+     - the same run
+   * - pin capacitance of CLK and D (rise, fall), the greatest over the side states
+     - CLK 0.4695 and 0.4696 fF, D 0.5490 and 0.5482 fF
+     - ``make sample`` at commit 7490756
+   * - CLK rise capacitance, the deck's measure against the charge integrated from the driver's current waveform
+       (limit 5 %)
+     - 0.4696 against 0.4697 fF (-0.02 %)
+     - the calculation of ``tests/test_characterise.py::test_capacitance_against_the_driver_charge``, run at commit
+       4dd1752
+   * - DFFHQNx1 setup and hold at constrained and related slew 20 ps, bisected, against a sweep of the data edge in
+       0.1 ps steps (limit 0.2 ps)
+     - setup rise 9.2192, setup fall 0.2321, hold rise -4.4046, hold fall 13.3480 ps. The sweep's first passing
+       offset equals hold rise and is 0.1 ps higher for the other three, whose capture at the bisected value fails
+       by a push-out margin below 1e-4
+     - ``tests/test_constraint.py::test_bisection_against_a_sweep`` at commit 7490756
+   * - setup rise at the same entry, the interpolated crossing of the 0.1 ps search against a 0.01 ps search
+       (limit 0.02 ps)
+     - 9.2192 against 9.2200 ps
+     - ``tests/test_constraint.py::test_crossing_against_a_finer_search``, the same run
+   * - SDFLx1 CLK to QN, the largest difference between its four side states (the table takes the largest)
+     - 0.147 ps (cell_fall), slews 0.014 ps
+     - the fresh run of commit 6de0d84, ``side_state_spread_ps`` of its record
+   * - SDFLx1 at constrained and related slew 20 ps, bisected, against a sweep of the data edge in 0.1 ps steps
+       (limit 0.2 ps)
+     - SE setup rise when ``D * !SI`` 24.4697 against 24.4697 ps, SI hold rise when ``!D * SE`` 12.7640 against
+       12.7640 ps. The sweep passes from the bisected value up and fails 0.1 ps below it
+     - ``tests/test_scan.py::test_scan_constraints_against_a_sweep`` at commit 6de0d84
+   * - DFFHQNx3 capture with the slot's 60 ps initialising pulse and with 120 ps
+     - 60 ps stores nothing (QN is at its power-up level before the capture), 120 ps stores and captures
+     - ``tests/test_scan.py::test_dffhqnx3_capture_pulse`` at commit 6de0d84
+   * - DLLx1 and DHLx2 (latch rule) at slews of 20 ps and 0.72 fF, bisected, against the sweep (limit 0.2 ps)
+     - DLLx1 setup rise 11.464, setup fall 3.154, hold rise -8.011, hold fall 0.716 ps. DHLx2 1.180, 19.934, 2.921
+       and -11.762 ps. The sweep's first passing offset equals the bisected value at all eight
+     - ``tests/test_latch.py::test_latch_sweep_agrees`` with each latch's own steps, at commit cc53a28
+   * - D to Q of DLLx1 and DHLx2 at slew 20 ps and 2.88 fF, the fresh run against a second simulation (one D edge
+       per run on the plain netlist at a 0.1 ps step, crossings subtracted in Python, limit 0.1 ps)
+     - DLLx1 rise 36.547 against 36.546 ps, fall 39.833 against 39.836 ps. DHLx2 rise 33.944 against 33.943 ps,
+       fall 38.992 against 39.004 ps. Slews within 0.02 ps
+     - ``tests/test_latch.py::test_d_to_q_against_a_second_simulation`` at commit cc53a28
+   * - ICGx2 ENA setup at slews of 20 ps and 1.44 fF, bisected, against a sweep of the ENA edge in 0.1 ps steps
+       (limit 0.2 ps)
+     - setup rise 43.674 against 43.674 ps, setup fall 34.306 against 34.306 ps, relaxed CLK to GCLK 20.228 ps
+     - ``tests/test_gate.py::test_enable_setup_agrees_with_a_sweep`` at commit cc53a28
+   * - ICGx2 runt case, ENA falling 34.28125 ps before CLK at the same entry
+     - GCLK peaks at 0.2250 V (between the slew thresholds, 0.07 and 0.63 V) and the setup step fails it. At
+       34.25 ps the peak is 0.6137 V, and 34.3125 ps gives a blocked cycle (0.0020 V)
+     - ``python tests/cases/icg_runt.py`` and ``tests/test_gate.py::test_runt_fails_the_setup_step`` at commit
+       cc53a28
+   * - ICGx2 CLK to GCLK, the largest difference between its three enabled side states
+     - 0.0019 ps (cell_rise)
+     - the fresh run of ICGx2 with the code of commit 45f290a, ``side_state_spread_ps`` of its record
+
+The QN fall at the wrapper check's entry is about 1.4 ps later than the 63.274 ps of the issue's figure, and the
+pFET shift moves it by the same 6.12 ps. Our input edge is the header's driver waveform, whose tail is slower than a
+straight ramp of the same 10 to 90 % time.
+
+Step study
+----------
+
+``python -m ilex step-study`` picks the maximum step per slew (5, 40 and 320 ps) by the rule of Characterising a
+cell, section Maximum step. Delays and slews must stay within 0.05 ps or 0.2 % of a 0.1 ps reference, and setup and
+hold captures within 0.05 ps. The table gives the chosen steps at the smallest, middle and largest slew, each with its
+error against the reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 36 30 22
+
+   * - Cell
+     - Delay, slew and capacitance runs
+     - Setup and hold captures
+     - Run
+   * - DFFHQNx1
+     - 1 ps at every slew (0.043, 0.044 and 0.043 ps off). At 1.25 ps the errors were 0.080, 0.086 and 0.076 ps
+     - 1.5, 3 and 1.5 ps (0.038, 0.038 and 0.0495 ps off). At 2 ps the smallest and largest slew were 0.073 and
+       0.084 ps off, and at 5 ps the middle one 0.081 ps
+     - ``python -m ilex step-study`` at commit 7490756, ``results/step-study/DFFHQNx1_ASAP7_75t_R-tt.txt``
+   * - DFFHQNx3, on its own load grid (1.44 to 92.16 fF)
+     - 1 ps at every slew (0.0420, 0.0367 and 0.0322 ps off). At 1.25 ps 0.0600, 0.0565 and 0.0605 ps
+     - 1.5, 5 and 1.25 ps (0.0326, 0.0396 and 0.0356 ps off)
+     - ``python -m ilex step-study --cell DFFHQNx3_ASAP7_75t_R --workers 3`` with the decks of commit 45f290a,
+       ``results/step-study/DFFHQNx3_ASAP7_75t_R-tt.txt``
+   * - SDFLx1
+     - 0.5, 0.5 and 1 ps (0.011, 0.011 and 0.037 ps off). At 1 ps the two smaller slews were 0.050 and 0.053 ps
+       off
+     - 2, 2 and 1.5 ps (0.032, 0.025 and 0.029 ps off)
+     - ``python -m ilex step-study --cell SDFLx1_ASAP7_75t_R`` with the decks of commit 6de0d84,
+       ``results/step-study/SDFLx1_ASAP7_75t_R-tt.txt``
+   * - DLLx1
+     - 0.5, 1 and 0.5 ps (0.0148, 0.0418 and 0.0155 ps off)
+     - 0.5, 8 and 1.5 ps (0.0073, 0.0354 and 0.0436 ps off)
+     - ``python -m ilex step-study --cell DLLx1_ASAP7_75t_R --workers 3`` with the decks of commit 0bd4238,
+       ``results/step-study/``
+   * - DHLx2, on its own load grid
+     - 0.5, 0.5 and 1 ps (0.0180, 0.0191 and 0.0498 ps off)
+     - 1.25, 1.5 and 2 ps (0.0492, 0.0457 and 0.0477 ps off)
+     - ``python -m ilex step-study --cell DHLx2_ASAP7_75t_R --workers 3`` with the decks of commit 45f290a,
+       ``results/step-study/``
+   * - ICGx2, on its own load grid
+     - 0.5 ps at every slew (0.0119, 0.0165 and 0.0172 ps off)
+     - 2 ps at every slew (0.0255, 0.0175 and 0.0285 ps off)
+     - ``python -m ilex step-study --cell ICGx2_ASAP7_75t_R --workers 3`` with the decks of commit 45f290a,
+       ``results/step-study/``
+
+DLLx1, DHLx2 and ICGx2 were each run three side by side. The rule left the smallest slew of SDFLx1 and ICGx2 and the
+largest of DHLx2 undecided, because the 0.2 ps candidate's search stopped on "timestep too small" there. Those slews
+take the rule's step over the candidates that ran, and they stand in ``signoff/pending``.
+
+Ageing and the surrogate
+------------------------
+
+The gates and their bounds are those of Aged runs and the surrogate, section Confirmation, and the runs behind the
+Monte Carlo, quantile-rank and playback figures are described there and in Aged views and their sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 40 24
+
+   * - Check
+     - Result
+     - Run
+   * - aged search against a 0.01 ps search, setup and hold at the centre entry with 40 mV on every pFET and 20 mV
+       on every nFET (limit 0.02 ps)
+     - 10.9145 against 10.9151, -0.4506 against -0.4516, -5.4159 against -5.4141 and 16.1930 against 16.1930 ps, in
+       4 transients from the fresh values
+     - ``tests/test_aged.py::test_aged_search_against_a_finer_search`` on the tree of commit e459087
+   * - surrogate against one direct run, the CLK to QN shift at (1, 5) with the same shifts (limit a quarter of the
+       simulated shift)
+     - cell_rise 19.812 against 19.947 ps, cell_fall 12.273 against 12.625 ps (the first surrogate gave 22.286 and
+       16.417 ps)
+     - ``tests/test_aged.py::test_surrogate_against_a_direct_run``, fitted from the training record of commit
+       8cd7c88
+   * - joining rules on the training record's check draws, the worst error at the entries they do not model
+     - delays: every seen entry with the neighbour rule 0.037 ps (bound 0.1 ps), the centre cross 0.750 ps. Setup
+       and hold: the 5 by 5 spline over index values 0.649 ps (RMS 0.030 to 0.240 ps)
+     - ``python -m ilex training`` with the code of commit 8cd7c88,
+       ``results/surrogate/tt/DFFHQNx1_ASAP7_75t_R-rules.txt``
+   * - shift RMS of the surrogate at the unseen entries, 50 cpe samples of gated-idle (expected at most 0.2 ps)
+     - delays and slews 0.069 to 0.152 ps at (1, 5) and 0.084 to 0.303 ps at (5, 1). Setup and hold 0.121 to
+       0.253 ps and 0.061 to 0.564 ps. Over 0.2 ps are cell_fall at (5, 1), setup_rise at (1, 5) and hold_fall at
+       (5, 1)
+     - ``python -m ilex montecarlo --config configs/study.toml`` with the code of commit 979be3f,
+       ``results/montecarlo/tt/``
+   * - value gate on every Monte Carlo value and on both mean vectors at all 49 entries of every table
+     - no value past its bound. The worst were 0.858 ps of 4.904 ps (cell_fall) and 1.385 ps of 3 ps (hold_fall)
+     - the same run, and ``python -m ilex direct --config configs/study.toml`` with the same code,
+       ``results/direct/tt/``
+   * - quantile-rank runs at (5, 1) with every table written (both gates)
+     - the value gate held on all 150 runs (worst 0.953 ps against 5.077 ps). The shift gate missed on 35, in
+       cell_rise, cell_fall, rise_transition, fall_transition and setup_rise, which are left out of the views
+     - ``python -m ilex quantile-rank`` with the code of commit ff68490
+   * - quantile-rank runs at (5, 1) on the written tables, gated-idle and ten-year-always-on
+     - 66 runs, none past a gate. The tightest shift gates were hold_rise 0.082 ps against 0.084 ps
+       (ten-year-always-on) and hold_fall 0.505 ps against 0.521 ps (gated-idle). The wrong-tail fault's setup_fall
+       of ten-year-always-on, left out of its views, gave 2 listed misses (0.243 ps against 0.047 ps)
+     - ``python -m ilex quantile-rank --config configs/study.toml`` with the code of commit dc3bbaa,
+       ``results/quantile-rank/tt/``
+   * - playback vectors, the surrogate shift of each written table at its modelled entries against the view's
+       (within 10 % or the noise floor)
+     - the late views met it. The early views were 20.9 % off (normal), 23.8 % (cpe) and 3.829 ps at a 0.874 ps
+       shift (mean, between its two held values)
+     - ``python -m ilex playback --config configs/study.toml`` with the code of commit dc3bbaa,
+       ``results/playback/tt/``
+   * - hand check of a view entry with one cpe device (eta 2 mV, N_T 4), the propagated quantile against the exact
+       distribution function (limit 2 %)
+     - the late entry within 2 % at two entries, the early entry 0 as the atom at zero requires
+     - ``tests/test_propagate.py::test_one_device_cpe_view_entry_against_the_exact_distribution``
+   * - wrong-tail check on a patched copy (late setup_fall of cpe under ten-year-always-on at (5, 1), limit 3 ps)
+     - FAIL at 21.153, 21.126 and 21.347 ps. The clean tree passed at 0.210, 0.183 and 0.404 ps
+     - ``python -m ilex check-tail`` on the tree of commit f1febde, patched and clean
+   * - record runs simulated again (limit the noise floor of the class)
+     - 16 values of 4 runs, each within 0.0000 ps
+     - ``python -m ilex recheck --config configs/study.toml`` with the code of commit 979be3f
+
+Budget detail
+-------------
+
+The README's Budgets table gives every budget with its measured figure and the run that made it. The rows below add
+the breakdown of the larger ones, from the same runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50 28
+
+   * - Item
+     - Detail
+     - Run
+   * - constraint capture, DFFHQNx1
+     - one offset of one table, 1194 for the four tables, at a step of 1.5 ps at most entries
+     - ``make sample`` at commit 7490756 (8 workers)
+   * - constraint entry, DFFHQNx1
+     - four tables and two relaxed captures, about 24 captures
+     - the same run
+   * - ageing step
+     - both configurations, 5 stress runs, a fresh and 3 aged reference entries
+     - ``python -m ilex ageing`` at commit b93437e
+   * - fresh DFFHQNx3 at tt
+     - delay runs 1.53 s each, constraint entries 17.7 s each (1184 captures in 263 transients), with 120 ps
+       initialising pulses on its own load grid. On the header's grid with 0.5 ps captures at the smallest slew it
+       took 26.5 CPU-min, where DFFHQNx1 took 12.3 CPU-min in the same run
+     - ``python -m ilex fresh --config configs/study.toml --cell DFFHQNx3_ASAP7_75t_R`` with 3 workers and the code
+       of commit 45f290a. The 26.5 and 12.3 CPU-min are from ``python -m ilex fresh --config configs/study.toml``
+       at commit 6de0d84 (8 workers)
+   * - fresh SDFLx1 at tt
+     - 196 + 56 runs and 294 entries (six conditions of three pins). Delay runs 2.63 s each, capacitance runs
+       2.97 s, constraint entries 14.2 s each (7210 captures in 1554 transients)
+     - ``python -m ilex fresh --config configs/study.toml`` at commit 6de0d84 (8 workers)
+   * - fresh DLLx1 at tt
+     - delay runs 1.25 s each, constraint entries 16.3 s each (1398 captures in 396 transients)
+     - ``python -m ilex fresh --config configs/study.toml --cell DLLx1_ASAP7_75t_R --workers 3`` with the decks of
+       commit 0bd4238 and the steps of ea72110, beside a step study and another fresh run
+   * - fresh DHLx2 at tt
+     - delay runs 1.33 s each, constraint entries 11.3 s each (1440 captures in 437 transients)
+     - the same command for DHLx2 with 2 workers and the code of commit 45f290a, beside the fresh runs of DFFHQNx3
+       and ICGx2 (3 workers each)
+   * - fresh ICGx2 at tt
+     - 147 + 20 runs and 98 entries (ENA and SE). Delay runs 2.13 s each, capacitance runs 2.00 s, constraint
+       entries 9.7 s each (2170 captures in 452 transients)
+     - the same command for ICGx2 with 3 workers and the code of commit 45f290a, beside DHLx2 and DFFHQNx3
+   * - step studies
+     - DFFHQNx1 87 candidate runs and 12 reference searches. DLLx1, DHLx2 and ICGx2 147, 147 and 87 candidate runs
+       (the latches time CLK to Q and D to Q) and 12 reference searches each, three side by side with 3 workers
+       each. DLLx1 took 16.4 CPU-min with the decks of 0bd4238, and on their own load grids with the decks of
+       45f290a DHLx2 took 19.1, ICGx2 28.4 and DFFHQNx3 31.5. DFFHQNx3 and SDFLx1 took 34.0 and 34.9 CPU-min side
+       by side with 4 workers each, with the decks of commit 6de0d84
+     - ``python -m ilex step-study`` (DFFHQNx1 at commit 7490756)
+   * - training record
+     - 4499 runs, of which 20 level runs failed: 376 check runs at 47 entries, 72 zero, 1544 one-device, 1172
+       level, 1097 pair and 238 sampled runs. Of the 548 CPU-min, the check draws took 68.6 (57.3 of it setup and
+       hold from fresh starts, 36.6 s an entry), the delay designed and sampled runs 112.9 (2.0 to 2.5 s a run),
+       the setup and hold designed and sampled runs 363.1 (17.4 to 25.0 s an entry) and the failed runs 3.3
+     - ``python -m ilex training`` with the code of commits 786a554 to 8cd7c88, the record's ``ngspice`` figures
+   * - noise floor
+     - 44 aged runs at both steps and 22 pairs of 0.01 ps searches
+     - ``python -m ilex noise-floor`` with the code of commit 6941682
+   * - duty check (``make check-duty``)
+     - both test workloads, 2 stress runs and 8 delay runs. CI runs it once patched, for the DF-swap fault, and the
+       asymmetric workload alone in ``tests/test_checks.py``
+     - ``python -m ilex check-duty`` at commit fa687bd, with the ledger
+   * - Monte Carlo in CI
+     - 50 cpe samples of gated-idle at (5, 1), each a delay run and a setup and hold search, 2.16 transients per
+       entry
+     - ``bash .ci/run`` on a clean clone of commit c5a73c9
+   * - quantile-rank runs in CI
+     - 42 runs at (5, 1): the written setup_fall, hold_rise and hold_fall of normal and cpe under gated-idle, and
+       the wrong-tail fault's setup_fall of cpe under ten-year-always-on, each a search of one table
+     - ``bash .ci/run`` on a clean clone of commit 88000e1
+   * - quantile-rank runs with every table written
+     - 150 runs, of which 102 delay runs
+     - ``python -m ilex quantile-rank`` with the code of commit ff68490
+   * - propagation, playback and the wrong-tail check (no ngspice, one core each)
+     - 6 draw sets of 10^5 draws, 6 views each solved for both held values, and 2 sets of the fault's
+       configuration. About 90 s, 45 s and 30 s wall, 693 MB at most
+     - ``python -m ilex propagate`` with the code of commit ff68490, ``playback`` and ``check-tail`` with that of
+       f1febde
+   * - record recheck in CI
+     - 2 delay runs and 2 setup and hold runs of the record, within the CI total and not counted apart
+     - ``bash .ci/run`` on a clean clone of commit c5a73c9
+   * - Monte Carlo and mean vectors in the study run
+     - 50 samples at both unseen entries, and both vectors at every entry of every table (196 runs)
+     - ``python -m ilex montecarlo`` and ``direct --config configs/study.toml`` with the code of commit 979be3f
+   * - CI at commit 88000e1
+     - venv, 986 tests, the pending rows, the sample with its ageing step, the fit, the recheck, propagation, the
+       views and their playback, the quantile-rank runs, Monte Carlo at (5, 1), the mean vectors at every delay
+       entry and the report, signoff of the fresh library with three faults and of the six aged views with one.
+       813 ngspice runs
+     - ``bash .ci/run`` on a clean clone of commit 88000e1 (and c5a73c9, before the views)
+   * - CI at commit 9f65f6d
+     - the same steps with 1090 tests (the latch and clock-gate tests added) and 880 ngspice runs. Both sample
+       sign-offs passed with their four faults caught
+     - ``bash .ci/run`` on clean clones of commits 9f65f6d and 25c5365
+   * - CI at commit 75cea4c
+     - the same steps with 1027 tests and 839 ngspice runs. Both sample sign-offs passed with their four faults
+       caught. The runs of this row and the one above took about half the CPU time of the same runs at 88000e1 (a
+       delay run of the fresh DFFHQNx1 took 1.17 s at 3272ceb against 2.23 s at 7490756), so their figures compare
+       neither with the CI row of 88000e1 nor with the architecture's budget
+     - ``bash .ci/run`` on clean clones of commits 75cea4c and 3272ceb
+
+A test holds our CPU seconds of one delay run at a fifth of the configured step (getrusage) to the analysis time
+that ngspice prints, within 0.9 to 1.25 times. ngspice 45 as installed times its analysis on the clock, so this holds
+while the run has a core to itself. Three runs of the test's deck (6.8 to 8.7 s each) on an otherwise idle machine
+gave 0.998, 0.997 and 0.999 times at commit fa687bd, and the test itself passed in ``bash .ci/run`` on clean clones
+of fa687bd and 5bb4a7e.
+
+Other cells in CI
+~~~~~~~~~~~~~~~~~
+
+No cell but DFFHQNx1 is built in CI. In the fresh run of commit 6de0d84 DFFHQNx3 took 26.5 CPU-min where DFFHQNx1
+took 12.3. Scaled to the rates of the CI run of 88000e1 (DFFHQNx1 fresh at 16.3 CPU-min), that is about 35 CPU-min,
+which would take CI's ngspice from 54.0 to about 89 CPU-min, over the architecture's 75. SDFLx1's 81.1 CPU-min is
+over it alone. Scaled the same way, DFFHQNx3 on its own grid (15.9), DLLx1 (15.5) and ICGx2 (21.7) would each take
+CI to about 75 CPU-min or more, and DHLx2 (11.5) to about 69. CI runs the latches' and the clock gate's own tests
+instead (``tests/test_latch.py``, ``tests/test_gate.py``).
+
+CI on two cores
+~~~~~~~~~~~~~~~
+
+CI has not been run on a 2-core machine. Its 54.0 CPU-min of ngspice at commit 88000e1, within the architecture's 90
+CPU-min of ngspice work for CI, would take about 27 min of two cores. On our 8-core machine the rest of that run's
+1678 s was mostly the tests (422 s), the two sign-off runs with their four faults and the steps that run no ngspice,
+and how long these take on two cores was not measured.
