@@ -133,3 +133,40 @@ def test_a_garbled_library_fails_the_reading(tmp_path):
     path.write_text("library (garbled) {\n  cell (x) {\n")
     with pytest.raises(FlowError):
         read.run(read.read_script(alone=[path]), tmp_path / "garbled")
+
+
+@pytest.mark.parametrize("by_cell", [True, False])
+def test_aged_libraries_of_two_cells_read_together_with_no_warning(tmp_path, by_cell):
+    """Names carry the cell, so the late libraries of two cells under one corner, configuration and method do not
+    clash when the counter reads them; without the cell they do."""
+    from liberty.parser import parse_liberty
+
+    from ilex import config as flowconfig, kit
+
+    config = flowconfig.load(ROOT / "configs" / "ci.toml")
+    paths = []
+    for cell_name in (CELL, "DFFHQNx3_ASAP7_75t_R"):
+        cell = parse_liberty((ROOT / "results" / "fresh" / "tt" / f"{cell_name}.lib").read_text()).get_groups("cell")[0]
+        tables, capacitances = {}, {}
+        for pin in cell.get_groups("pin"):
+            if pin["direction"] == "input":
+                capacitances[str(pin.args[0])] = (float(pin["rise_capacitance"]), float(pin["fall_capacitance"]))
+            for timing in pin.get_groups("timing"):
+                kind = str(timing["timing_type"])
+                for group in timing.groups:
+                    name = group.group_name
+                    if kind.startswith(("setup", "hold")):
+                        name = f"{kind.split('_')[0]}_{name.split('_')[0]}"
+                    tables[name] = np.array(group.get_array("values")) + 1.0
+        header = kit.cell_header(flowconfig.kit_path(config, "liberty", "tt"), cell_name)
+        group = views.cell_group(cells.find(cell_name), header, float(cell["area"]), capacitances, tables)
+        name = views.library_name("tt", "gated-idle", "cpe", "late", cell_name if by_cell else "")
+        name = name if by_cell else name.rstrip("_")
+        path = tmp_path / f"{cell_name}.lib"
+        path.write_text(liberty.text(liberty.library(header, name, "written by the test", [group]), path))
+        paths.append(path)
+    if by_cell:
+        read.run(read.read_script(alone=paths), tmp_path / "two-cells")
+    else:
+        with pytest.raises(FlowError, match="already exists"):
+            read.run(read.read_script(alone=paths), tmp_path / "two-cells")
