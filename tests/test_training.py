@@ -364,3 +364,20 @@ def test_the_screen_pairs_the_devices_strongest_alone_at_either_entry(order):
     at_first = {"cell_rise": {order[0]: 3.0, order[1]: 0.1, "M2": 0.2}}
     at_second = {"cell_rise": {order[0]: 0.0, order[1]: -4.0, "M2": 0.3}}
     assert training.screened([at_first, at_second], 2) == [order[1], order[0]]
+
+
+def test_training_runs_again_when_the_measurement_code_changes(study, monkeypatch):
+    config, stand_in, devices, sets, ageing_paths = study
+    training.train(config, "tt", CELL, ageing_paths)
+    first = stand_in.calls
+    monkeypatch.setattr(training, "measurement_digest", lambda: "another search")
+    training.train(config, "tt", CELL, ageing_paths)
+    assert stand_in.calls == 2 * first
+
+
+def test_the_measurement_digest_covers_the_search_and_the_decks():
+    from pathlib import Path
+
+    root = Path(training.__file__).resolve().parent.parent
+    covered = {path.relative_to(root).as_posix() for pattern in training.MEASUREMENT for path in root.glob(pattern)}
+    assert {"characterise/search.py", "decks/constraint.sp", "ageing/aged.py"} <= covered

@@ -16,8 +16,8 @@ STRETCH = 4
 
 # An aged search starts with two captures this far either side of its predicted value, so an exact prediction
 # ends it in one transient. On 50 runs of the first training record (10 of each designed and sampled kind, their
-# own starts) a pair at 0.05 ps took 8.9 CPU-s a run, against 11.0 at 0.1 ps and 12.7 at 0.25 ps, and every
-# value stayed within 0.009 ps of the record's.
+# own starts, the search of commit f5cdf40) a pair at 0.05 ps took 8.9 CPU-s a run, against 11.0 at 0.1 ps and
+# 12.7 at 0.25 ps, and every value stayed within 0.009 ps of the record's.
 START_HALF = 0.05e-12
 
 

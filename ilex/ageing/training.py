@@ -141,6 +141,20 @@ class Setting:
         return [float(self.fresh_ps[table][index]) for table in surrogate.CLASS_TABLES[kind]]
 
 
+# the code and decks that measure an aged run
+MEASUREMENT = ("characterise/*.py", "decks/*.sp", "ageing/aged.py", "wrap.py", "spice.py")
+
+
+def measurement_digest():
+    """sha256 over the code and decks of an aged run."""
+    root = Path(__file__).resolve().parent.parent
+    digest = hashlib.sha256()
+    for pattern in MEASUREMENT:
+        for path in sorted(root.glob(pattern)):
+            digest.update(str(path.relative_to(root)).encode() + b"\0" + path.read_bytes())
+    return digest.hexdigest()
+
+
 class Plan:
     """Runs waiting to be made: each a shift vector at one entry of one class, with its start."""
 
@@ -181,13 +195,13 @@ class Plan:
         may_fail, in which case it is kept as failed, with its error, and left out of every fit.
 
         Runs already made with the same vector, entry, class and start are taken from the runs folder's store,
-        which holds only runs of the same simulation settings and fresh tables, so that an interrupted training
-        goes on where it stopped."""
+        which holds only runs of the same simulation settings, fresh tables and measurement code, so that an
+        interrupted training goes on where it stopped."""
         setting = self.setting
         store_path = setting.runs / "made.json"
         stamp = hashlib.sha256(json.dumps([setting.config["simulation"], {table: values.tolist() for table, values
-                                                                           in setting.fresh_ps.items()}],
-                                          sort_keys=True).encode()).hexdigest()
+                                                                           in setting.fresh_ps.items()},
+                                           measurement_digest()], sort_keys=True).encode()).hexdigest()
         store = {}
         if store_path.is_file():
             found = json.loads(store_path.read_text())

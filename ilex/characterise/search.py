@@ -119,7 +119,9 @@ class Crossing:
     The first transient holds the given offsets. From then on the estimate is the crossing of the curve through
     the measured margins nearest it (inverse quadratic through three, or the line through two), kept inside the
     bracket once there is one, and at most three spans beyond the outermost capture, for DOUBLINGS steps,
-    while there is none. A bracket whose failing end has no push-out is cut in three instead.
+    while there is none. A bracket whose failing end has no push-out is cut in three instead. After a round whose
+    captures all fell on one side, the bracket's middle is captured too, because on a flat, curved push-out the
+    estimates from one side creep toward the crossing a fraction of a ps a round.
     The search ends with a failing and a passing capture at most a resolution apart and a push-out measured at
     both, or after EXTRA halvings of a last bracket whose failing end never switched. Its value is the crossing
     interpolated between the two, as in Search."""
@@ -134,6 +136,7 @@ class Crossing:
         self.outward = 0
         self.extra_used = 0
         self.round = 1
+        self.last = []
 
     def wanted(self):
         return [offset for offset in self.queued if offset not in self.outcomes]
@@ -145,6 +148,7 @@ class Crossing:
         if self.wanted():
             return
         self._check_order()
+        self.last = list(self.queued)
         found = self._next()
         if found and self.round >= self.rounds:
             raise FlowError(f"{self.name}: still open after {self.rounds} transients")
@@ -210,6 +214,10 @@ class Crossing:
             inner = 0.25 * self.resolution
             pair = [min(max(guess - half, low + inner), high - inner - self.resolution),
                     max(min(guess + half, high - inner), low + inner + self.resolution)]
+            sides = {self.outcomes[offset].passed for offset in self.last if offset in self.outcomes}
+            middle = 0.5 * (low + high)
+            if len(sides) == 1 and high - low > 4 * self.resolution and not pair[0] <= middle <= pair[-1]:
+                pair.append(middle)
             return sorted(set(pair))
 
         # no bracket yet: step outward from the outermost capture
