@@ -140,6 +140,9 @@ def run(config, corner, cell_name):
     left_out = {(name, table) for name, tables in config["views"]["left_out"].items()
                 for table in surrogate.TABLES if table not in views.written_tables(tables)}
     comparisons = judged(picks, simulated, roles, setting.fresh_ps, entry)
+    spread_runs = [{"run": label(pick), "table": pick.table, "simulated_ps": value,
+                    "shift_error_ps": abs((value - float(setting.fresh_ps[pick.table][entry])) - pick.predicted_ps)}
+                   for pick, value in zip(picks, simulated) if pick.tail == "lower"]
     failing, listed = misses(comparisons, picks, left_out, floors)
     missed = [item for _, item in failing]
     spread = fault_spread(settings, picks, simulated, floors, setting.fresh_ps, entry)
@@ -162,6 +165,7 @@ def run(config, corner, cell_name):
         "listed": [dataclasses.asdict(item) | {"gate": gate, "error_ps": item.error(gate),
                                                "bound_ps": item.bound(gate, floors)}
                    for gate, item in listed],
+        "spread_runs": spread_runs,
     }
     path = Path(config["build"]) / "quantile-rank" / corner / f"{cell_name}.json"
     outputs.publish({path: json.dumps(record, indent=1) + "\n",
@@ -171,10 +175,13 @@ def run(config, corner, cell_name):
 
 
 def judged(picks, simulated, roles, fresh_ps, entry):
-    """[(gate, pick number, Comparison)]: the surrogate's shift against every run, each view's entry against the
-    runs at its own tail, and the surrogate's value against the runs at no view's tail."""
+    """[(gate, pick number, Comparison)]: the surrogate's shift against every run at q, each library's entry against
+    the runs at q of its table, and the surrogate's value against the runs at q of no library's table. The fault
+    table's runs at 1 - q set no written value and only show the fault's spread, so neither gate judges them."""
     found = []
     for number, (pick, value) in enumerate(zip(picks, simulated)):
+        if pick.tail == "lower":
+            continue
         fresh = float(fresh_ps[pick.table][entry])
         found.append(("shift", number, Comparison(label(pick), entry, pick.table, fresh, value,
                                                   fresh + pick.predicted_ps)))
@@ -186,7 +193,7 @@ def judged(picks, simulated, roles, fresh_ps, entry):
             found.append(("value", number, Comparison(f"{name} {label(picks[number])}", entry, table, fresh,
                                                       simulated[number], fresh + shift)))
     for number, (pick, value) in enumerate(zip(picks, simulated)):
-        if number not in owned:
+        if number not in owned and pick.tail != "lower":
             fresh = float(fresh_ps[pick.table][entry])
             found.append(("value", number, Comparison(label(pick), entry, pick.table, fresh, value,
                                                       fresh + pick.predicted_ps)))
@@ -242,6 +249,9 @@ def summary(record):
     fault = record["fault"]
     lines.append(f"  fault table {fault['table']} of {fault['configuration']} {fault['method']} spreads "
                  f"{fault['spread_ps']:.3f} ps between q and 1 - q against twice {fault['value_bound_ps']:.3f} ps")
+    for item in record["spread_runs"]:
+        lines.append(f"  spread run at 1 - q, judged by neither gate: {item['table']} {item['simulated_ps']:.3f} ps in "
+                     f"{item['run']}, {item['shift_error_ps']:.3f} ps from the surrogate's shift")
     for item in record["listed"]:
         lines.append(f"  listed miss, left out of its views: {item['gate']} gate {item['table']} {item['error_ps']:.3f} ps "
                      f"against {item['bound_ps']:.3f} ps in {item['run']}")

@@ -34,8 +34,8 @@ def pick(table, tail, draw, predicted):
     return quantilerank.Pick("case", "held 0", "cpe", table, tail, draw, predicted)
 
 
-def test_view_entry_is_judged_on_its_own_tail_and_the_surrogate_elsewhere():
-    picks = [pick("setup_fall", "upper", 1, 10.0), pick("setup_fall", "lower", 2, 1.0)]
+def test_library_entry_is_judged_on_its_own_runs_and_the_surrogate_elsewhere():
+    picks = [pick("setup_fall", "upper", 1, 10.0), pick("setup_fall", "upper", 2, 1.0)]
     roles = [("tt-case-cpe-late", "setup_fall", "upper", 9.9, [0])]
     fresh = {"setup_fall": np.full((7, 7), 20.0)}
     found = quantilerank.judged(picks, [30.5, 21.0], roles, fresh, (5, 1))
@@ -47,6 +47,13 @@ def test_view_entry_is_judged_on_its_own_tail_and_the_surrogate_elsewhere():
     assert shift[0][1].predicted == pytest.approx(30.0)
 
 
+def test_the_fault_tables_runs_at_one_minus_q_are_judged_by_neither_gate():
+    picks = [pick("setup_fall", "upper", 1, 10.0), pick("setup_fall", "lower", 2, 1.0)]
+    fresh = {"setup_fall": np.full((7, 7), 20.0)}
+    found = quantilerank.judged(picks, [30.5, 25.0], [], fresh, (5, 1))
+    assert sorted({number for _, number, _ in found}) == [0]
+
+
 def test_wrong_tail_view_misses_where_the_spread_is_wide():
     """A late entry taken at 1 - q against runs near rank q: the spread, above twice the bound, shows."""
     right = Comparison("late", (5, 1), "setup_fall", 20.0, 40.3, 40.0)
@@ -56,7 +63,7 @@ def test_wrong_tail_view_misses_where_the_spread_is_wide():
 
 def test_misses_of_a_left_out_table_are_listed_and_of_a_written_one_fail():
     picks = [quantilerank.Pick("gated-idle", "held 0", "cpe", "hold_rise", "upper", 1, 2.0),
-             quantilerank.Pick("ten-year-always-on", "enabled", "cpe", "setup_fall", "lower", 2, -0.58)]
+             quantilerank.Pick("ten-year-always-on", "enabled", "cpe", "setup_fall", "upper", 2, -0.58)]
     fresh = {"hold_rise": np.full((7, 7), 10.0), "setup_fall": np.full((7, 7), 25.0)}
     comparisons = quantilerank.judged(picks, [12.3, 24.66], [], fresh, (5, 1))
     failing, listed = quantilerank.misses(comparisons, picks, {("ten-year-always-on", "setup_fall")}, FLOORS)
@@ -66,8 +73,19 @@ def test_misses_of_a_left_out_table_are_listed_and_of_a_written_one_fail():
     assert len(failing) == 2 and not listed
 
     # the shift gate's floor, just inside and just past
-    small = [quantilerank.Pick("gated-idle", "held 0", "cpe", "hold_rise", "lower", 3, 0.1)]
+    small = [quantilerank.Pick("gated-idle", "held 0", "cpe", "hold_rise", "upper", 3, 0.1)]
     inside = quantilerank.judged(small, [10.1 - 0.0466], [], fresh, (5, 1))
     assert quantilerank.misses(inside, small, set(), FLOORS) == ([], [])
     past = quantilerank.judged(small, [10.1 - 0.0468], [], fresh, (5, 1))
     assert [gate for gate, _ in quantilerank.misses(past, small, set(), FLOORS)[0]] == ["shift"]
+
+
+def test_written_tables_are_picked_at_q_only_and_the_fault_table_at_both_tails():
+    values = np.arange(1001.0)
+    upper = quantilerank.picks_for(values, "gated-idle", "held 0", "cpe", "cell_fall", 0.99, 3)
+    assert {pick.tail for pick in upper} == {"upper"} and sorted(pick.predicted_ps for pick in upper) == [
+        989.0, 990.0, 991.0]
+    both = quantilerank.picks_for(values, "ten-year-always-on", "enabled", "cpe", "setup_fall", 0.99, 3,
+                                  ("upper", "lower"))
+    assert sorted(pick.predicted_ps for pick in both if pick.tail == "lower") == [9.0, 10.0, 11.0]
+    assert len(both) == 6

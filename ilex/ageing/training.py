@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import FlowError, cells, config as flowconfig, kit, outputs, spice, surrogate, wrap
-from ..characterise import bench as benches
+from ..characterise import bench as benches, search
 from . import aged, record as records, rules
 
 PS = 1e-12
@@ -400,36 +400,56 @@ def train(config, corner, cell_name, ageing_paths):
         print(f"{cell_name} {corner} {kind} pairs by measured interaction: "
               + (", ".join(f"{first} with {second}" for first, second in chosen_pairs[kind]) or "none"), flush=True)
 
-    # the devices that move setup or hold alone at every constraint entry, started along the line between the
-    # screening entries; the delay tables' levels and pairs
+    # the devices that move setup or hold alone at every constraint entry, in waves outward from the first
+    # screening entry, each started from its changes at the entries of earlier waves
     screened_changes = {index: plan.made().one_device_changes("constraint", index, devices) for index in screening}
     moving = sorted(movers(screened_changes.values(), settings["curve_share"]), key=devices.index)
-    first = len(plan.runs)
-    for index in modelled["constraint"]:
-        if index in screening:
-            continue
+    places, shape = grid_places(modelled["constraint"])
+    seed = places[screening[0]]
+    made_changes = dict(screened_changes)
+
+    def one_start(index, name):
         share = (index[0] + index[1]) / (2 * (surrogate.GRID - 1))
-        plan.add("zero", zero, "constraint", index, fresh_start(index))
-        for name in moving:
-            start = [fresh + (1 - share) * screened_changes[screening[0]][table][name]
-                     + share * screened_changes[screening[-1]][table][name]
-                     for fresh, table in zip(fresh_start(index), aged.CONSTRAINT_TABLES)]
-            plan.add("one", single(devices.index(name), top), "constraint", index, start)
+        start = []
+        for fresh, table in zip(fresh_start(index), aged.CONSTRAINT_TABLES):
+            known = {places[other]: changes[table][name] for other, changes in made_changes.items()
+                     if other in places and name in changes[table]}
+            predicted = wave_prediction(places[index], known, shape, seed)
+            if predicted is None:
+                predicted = ((1 - share) * screened_changes[screening[0]][table][name]
+                             + share * screened_changes[screening[-1]][table][name])
+            start.append(fresh + predicted)
+        return start
+
+    waves = {}
+    for index in modelled["constraint"]:
+        if index not in screening:
+            waves.setdefault(sum(abs(place - origin) for place, origin in zip(places[index], seed)), []).append(index)
+
+    def level_start(kind, index, name, level, changes):
+        """A constraint level run's start: the device's change at its pair level scaled as at the nearest entry
+        of an earlier wave where it ran at that level, or by the level alone."""
+        device = devices.index(name)
+        share = np.full(len(surrogate.CLASS_TABLES[kind]), designed[device, level] / designed[device, top])
+        nearest = sorted((sum(abs(a - b) for a, b in zip(places[other], places[index])), other)
+                         for other in made_levels if (name, level) in made_levels[other])
+        if nearest:
+            other = nearest[0][1]
+            alone = np.array([made_changes[other][table][name] for table in surrogate.CLASS_TABLES[kind]])
+            found = made_levels[other][(name, level)]
+            share = np.where(np.abs(alone) > LEAST_CHANGE_PS, found / np.where(alone == 0, 1.0, alone), share)
+        base = np.array(setting.fresh_at(kind, index))
+        return list(base + share * np.array([changes[table][name] for table in surrogate.CLASS_TABLES[kind]]))
 
     def designed_runs(kind, index):
         changes = plan.made().one_device_changes(kind, index, devices)
         curved = choose(changes, settings, kind)
-        base = np.array(setting.fresh_at(kind, index))
         for name in sorted({device for found in curved.values() for device in found}, key=devices.index):
             device = devices.index(name)
             for level in range(designed.shape[1]):
                 if level == top:
                     continue
-                start = None
-                if kind == "constraint":
-                    share = designed[device, level] / designed[device, top]
-                    start = list(base + share * np.array([changes[table][name]
-                                                          for table in surrogate.CLASS_TABLES[kind]]))
+                start = level_start(kind, index, name, level, changes) if kind == "constraint" else None
                 plan.add("level", single(device, level), kind, index, start)
         # the screen runs stand for the chosen pairs at the pair screening entries
         if index in pair_entries[kind]:
@@ -438,15 +458,32 @@ def train(config, corner, cell_name, ageing_paths):
             if pair[0] in changes[surrogate.CLASS_TABLES[kind][0]] and pair[1] in changes[surrogate.CLASS_TABLES[kind][0]]:
                 plan.add("pair", double(pair), kind, index, pair_start(kind, index, pair, changes))
 
-    for index in modelled["delay"]:
-        designed_runs("delay", index)
-    plan.make("constraint one-device runs, delay levels and pairs", first)
-
-    # the constraint tables' levels and pairs
-    first = len(plan.runs)
+    # Each batch runs the devices alone at one wave's entries and the levels and pairs of the wave before, so
+    # that every start reads entries already made. The delay tables' levels and pairs fill the first batch.
+    made_levels = {}
+    every_wave = {}
     for index in modelled["constraint"]:
-        designed_runs("constraint", index)
-    plan.make("constraint levels and pairs", first, may_fail=("level",))
+        every_wave.setdefault(sum(abs(place - origin) for place, origin in zip(places[index], seed)), []).append(index)
+    for wave in range(max(every_wave) + 2):
+        first = len(plan.runs)
+        for index in waves.get(wave, []):
+            plan.add("zero", zero, "constraint", index, fresh_start(index))
+            for name in moving:
+                plan.add("one", single(devices.index(name), top), "constraint", index, one_start(index, name))
+        for index in every_wave.get(wave - 1, []):
+            designed_runs("constraint", index)
+        if wave == 0:
+            for index in modelled["delay"]:
+                designed_runs("delay", index)
+            plan.make("delay levels and pairs", first)
+        else:
+            plan.make(f"constraint one-device runs of wave {wave}, levels and pairs of wave {wave - 1}", first,
+                      may_fail=("level",))
+        runs = plan.made()
+        for index in waves.get(wave, []):
+            made_changes[index] = runs.one_device_changes("constraint", index, devices)
+        for index in every_wave.get(wave - 1, []):
+            made_levels[index] = level_changes(runs, "constraint", index, devices, designed)
 
     # sampled draws at each modelled entry and the constraint tables' check draws at every entry but the unseen
     # ones, each started from the devices' own curves, joined across entries by the rule where it has no curves
@@ -514,6 +551,40 @@ def train(config, corner, cell_name, ageing_paths):
 
 DESIGN_KEYS = ("quantiles", "pair_quantile", "screening_entries", "pair_screen", "curve_share", "curve_devices",
                "sampled_per_entry", "check_draws", "seed")
+
+
+# a one-device change smaller than this gives no ratio to scale a level's start by
+LEAST_CHANGE_PS = 0.01
+
+
+def level_changes(runs, kind, index, devices, designed):
+    """{(device, level): {table: change in ps against the zero run}} of the level runs made at one entry."""
+    _, zero, _ = runs.select(kind, index, ["zero"])
+    vectors, changes, _ = runs.select(kind, index, ["level"])
+    found = {}
+    for vector, change in zip(vectors * 1e-3, changes):
+        device = int(np.flatnonzero(vector)[0])
+        level = int(np.argmin(np.abs(designed[device] - vector[device])))
+        found[(devices[device], level)] = change - zero[0]
+    return found
+
+
+def grid_places(entries):
+    """({entry: (row, column) among the entries' own rows and columns}, (rows, columns))."""
+    rows = sorted({index[0] for index in entries})
+    columns = sorted({index[1] for index in entries})
+    return {index: (rows.index(index[0]), columns.index(index[1])) for index in entries}, (len(rows), len(columns))
+
+
+def wave_prediction(place, known, shape, seed):
+    """A value at place from the values known at places nearer the seed, by the fresh search's rules (the plane
+    through a square's three other corners, or the parabola or line along the seed's row or column), or None
+    where a place that the rule reads is not known."""
+    try:
+        found = search.predict(place, known, shape, seed)
+    except FlowError:
+        return None
+    return None if found is None else found[0]
 
 
 def device_curves(plan, kind, index):

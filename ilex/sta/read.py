@@ -16,7 +16,7 @@ def run(script, folder, name="sta"):
     a warning or an error."""
     if shutil.which("sta") is None:
         raise FlowError("sta (OpenSTA) is not on PATH")
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.tcl"
     path.write_text(script)
