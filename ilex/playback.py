@@ -35,11 +35,15 @@ TABLE_TOLERANCE = 1e-4
 STEP_MV = 1e-3
 PULL = 1e-3
 
-# The constraints handed to SLSQP are tightened by this share of their width, because SLSQP can end a hair outside
-# an active constraint and the point would then fail the exact check.
-MARGIN = 1e-6
+# The constraints handed to SLSQP are tightened by this share of their width, because SLSQP can end a little
+# outside an active constraint and the point would then fail the exact check. At 1e-6 the cpe late library of
+# gated-idle, with every table written, ended 0.04 % of its shift past the 10 % limit at nine targets.
+MARGIN = 1e-3
 # the lower limit of a one-sided target, relative to it: far below anything a solve reaches
 OPEN_BELOW = 1e6
+# A one-sided target, whose width is zero, is handed to SLSQP this share of itself below it. At 1e-6 the cpe late
+# library of gated-idle ended 0.002 ps above a setup target.
+BELOW_MARGIN = 1e-3
 
 LEAST_SQUARES_EVALUATIONS = 200
 SLSQP_ITERATIONS = 200
@@ -188,6 +192,32 @@ class Between:
         return np.clip(finite_array("z", z), -Z_LIMIT, Z_LIMIT)
 
 
+class Envelope:
+    """The larger of two held values' shifts, device by device, at the same z.
+
+    A late library takes each entry from the held value whose shift is larger there, which for DFFHQNx1 under
+    gated-idle is held 0 for the rising edge and held 1 for the falling one, and one held value's marginals then
+    reach only half of its tables."""
+
+    def __init__(self, first, second):
+        if not isinstance(first, Marginals) or not isinstance(second, Marginals) or first.devices != second.devices:
+            raise FlowError("an envelope needs two Marginals of the same devices")
+        self.first, self.second = first, second
+        self.method = first.method
+        self.devices = first.devices
+
+    def shifts(self, z):
+        return np.maximum(self.first.shifts(z), self.second.shifts(z))
+
+    def slopes(self, z, reach=False):
+        upper = self.first.shifts(z) >= self.second.shifts(z)
+        return np.where(upper, self.first.slopes(z, reach), self.second.slopes(z, reach))
+
+    def settle(self, z):
+        return np.minimum(self.first.settle(z), self.second.settle(z)) if self.method == "cpe" else \
+            np.clip(finite_array("z", z), -Z_LIMIT, Z_LIMIT)
+
+
 # Minimum-norm solve
 
 # a playback vector's shift of a table within this share of the view's, or the noise floor of the table's class
@@ -274,7 +304,7 @@ class _Problem:
 
     def slack(self, z):
         relative = self.relative(z)
-        return np.concatenate([self.upper * (1 - MARGIN) - MARGIN * self.below - relative,
+        return np.concatenate([self.upper * (1 - MARGIN) - BELOW_MARGIN * self.below - relative,
                                self.lower * (1 - MARGIN) + relative])
 
     def slack_jacobian(self, z):
@@ -328,8 +358,8 @@ def solve(predict, targets_ps, marginals, share=0.10, floor_ps=0.0, below=None):
     overshoot from the best of them, and the point of least overshoot is kept. The solve is local, because the
     surrogate and the cpe quantile need not be convex in z.
     """
-    if not isinstance(marginals, (Marginals, Between)):
-        raise FlowError(f"marginals {marginals!r} are neither Marginals nor Between")
+    if not isinstance(marginals, (Marginals, Between, Envelope)):
+        raise FlowError(f"marginals {marginals!r} are not Marginals, Between or Envelope")
     targets = finite_array("targets_ps", targets_ps)
     if targets.ndim != 1 or not len(targets):
         raise FlowError(f"targets_ps has shape {targets.shape}, not (targets,) with at least one target")
@@ -527,12 +557,17 @@ def run(config, corner, cell_name):
         # or below the library's
         below = np.array([surrogate.table_class(table) == "constraint" for table, _ in keys])
         cases = ageing["configurations"][view["configuration"]]["cases"]
-        solutions, vectors = {}, {}
+        solutions, vectors, marginals = {}, {}, {}
         for case, figures in cases.items():
             eta = np.array([figures["devices"][device]["eta_mv"] * 1e-3 for device in devices])
             n_t = np.array([figures["devices"][device]["n_t"] for device in devices])
-            solutions[case] = solve(predict, targets, Marginals(view["method"], eta, n_t), SHARE, floor, below)
+            marginals[case] = Marginals(view["method"], eta, n_t)
+            solutions[case] = solve(predict, targets, marginals[case], SHARE, floor, below)
             vectors[case] = eta * n_t
+        if view["method"] != "mean" and len(cases) == 2:
+            first, second = sorted(cases)
+            solutions[f"larger of {first} and {second}"] = solve(
+                predict, targets, Envelope(marginals[first], marginals[second]), SHARE, floor, below)
         if view["method"] == "mean" and len(cases) == 2:
             first, second = sorted(cases)
             solutions[f"between {first} and {second}"] = solve(

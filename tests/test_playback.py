@@ -92,10 +92,11 @@ def test_one_target_reaches_the_nearer_edge():
     gains = GAINS[:1]
     solution = solve(linear(gains), [60.0], marginals)
 
-    # The prediction is linear in z, so the least-norm point lies on the slab's edge nearer z = 0.
+    # The prediction is linear in z, so the least-norm point lies on the slab's edge nearer z = 0, which is handed
+    # to SLSQP a share MARGIN of its width inside.
     base = gains @ (1e3 * ETA * N_T)
     row = gains[0] * 1e3 * ETA * np.sqrt(2 * N_T)
-    exact = row * (0.9 * 60.0 - base) / (row @ row)
+    exact = row * (60.0 - 0.1 * 60.0 * (1 - playback.MARGIN) - base) / (row @ row)
     assert solution.met
     assert np.allclose(solution.z, exact, rtol=1e-4, atol=1e-6)
 
@@ -278,3 +279,30 @@ def test_gaps_of_a_one_sided_table_keep_the_sign_and_take_the_highest(first, sec
                           np.array([True, True, False]))
     assert found["hold_rise"][0] == pytest.approx(max(first, second))
     assert found["cell_rise"][0] == pytest.approx(0.3)
+
+
+# The larger of two held values
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_envelope_takes_the_larger_shift_and_its_slope_in_either_order(order):
+    held = [Marginals("normal", ETA, N_T), Marginals("normal", ETA[::-1].copy(), N_T[::-1].copy())]
+    envelope = playback.Envelope(held[order[0]], held[order[1]])
+    z = np.array([[1.0, -0.5, 2.0]])
+    each = [marginals.shifts(z) for marginals in held]
+    assert np.array_equal(envelope.shifts(z), np.maximum(*each))
+    larger = each[0] >= each[1]
+    slopes = np.where(larger, held[0].slopes(z), held[1].slopes(z))
+    assert np.array_equal(envelope.slopes(z), slopes)
+
+
+def test_envelope_reaches_targets_that_need_one_table_from_each_held_value():
+    held = [Marginals("normal", [4e-3, 1e-4], [8.0, 8.0]), Marginals("normal", [1e-4, 4e-3], [8.0, 8.0])]
+    predict = linear([[1.0, 0.0], [0.0, 1.0]])
+    targets = [1e3 * 4e-3 * 8.0 * 1.3, 1e3 * 4e-3 * 8.0 * 1.3]
+    assert not any(solve(predict, targets, marginals).met for marginals in held)
+    assert solve(predict, targets, playback.Envelope(*held)).met
+
+
+def test_envelope_of_marginals_of_other_devices_fails():
+    with pytest.raises(FlowError, match="two Marginals of the same devices"):
+        playback.Envelope(Marginals("normal", ETA, N_T), Marginals("normal", ETA[:2], N_T[:2]))
