@@ -41,6 +41,9 @@ PULL = 1e-3
 MARGIN = 1e-3
 # the lower limit of a one-sided target, relative to it: far below anything a solve reaches
 OPEN_BELOW = 1e6
+# A one-sided target is met up to this much above it. The mean vector's own shift, which the mean method's library
+# takes, comes out of the surrogate about 1e-13 ps apart in the playback's evaluation and the propagation's.
+ROUNDING_PS = 1e-6
 # A one-sided target, whose width is zero, is handed to SLSQP this share of itself below it. At 1e-6 the cpe late
 # library of gated-idle ended 0.002 ps above a setup target.
 BELOW_MARGIN = 1e-3
@@ -252,6 +255,7 @@ class _Problem:
         # a one-sided target has no room above it and no limit below
         self.upper = np.where(below, 0.0, self.width)
         self.lower = np.where(below, OPEN_BELOW, self.width)
+        self.soft = np.concatenate([~below, ~below]).astype(float)
         self.reach = False
         self.cache = {}
 
@@ -313,12 +317,15 @@ class _Problem:
 
     # least overshoot, on (z, overshoot)
 
+    # A one-sided target keeps its limit here, so that the netlist's setup and hold stay at or below the
+    # library's, which signoff needs long enough, and only the delays and slews share the overshoot.
+
     def overshoot_slack(self, point):
-        return self.slack(point[:-1]) + point[-1]
+        return self.slack(point[:-1]) + point[-1] * self.soft
 
     def overshoot_jacobian(self, point):
         jacobian = self.slack_jacobian(point[:-1])
-        return np.hstack([jacobian, np.ones((len(jacobian), 1))])
+        return np.hstack([jacobian, self.soft[:, np.newaxis]])
 
     # outcome
 
@@ -329,7 +336,7 @@ class _Problem:
         size = np.abs(self.targets)
         share = np.where(gap == 0, 0.0, np.inf)
         share[size > 0] = np.abs(gap[size > 0]) / size[size > 0]
-        met = bool((np.where(self.below, gap, np.abs(gap)) <= np.where(self.below, 0.0, self.allowed)).all())
+        met = bool((np.where(self.below, gap, np.abs(gap)) <= np.where(self.below, ROUNDING_PS, self.allowed)).all())
         return Solution(z=z, shifts_v=self.marginals.shifts(row)[0], predicted_ps=predicted, gap_ps=gap,
                         share=share, met=met)
 

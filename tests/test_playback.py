@@ -306,3 +306,18 @@ def test_envelope_reaches_targets_that_need_one_table_from_each_held_value():
 def test_envelope_of_marginals_of_other_devices_fails():
     with pytest.raises(FlowError, match="two Marginals of the same devices"):
         playback.Envelope(Marginals("normal", ETA, N_T), Marginals("normal", ETA[:2], N_T[:2]))
+
+
+@pytest.mark.parametrize("step, met", [(0.0, True), (2e-6, False)])
+def test_a_one_sided_target_at_the_mean_vectors_own_shift_is_met(step, met):
+    predicted = float(GAINS[0] @ (1e3 * ETA * N_T))
+    solution = solve(linear(GAINS[:1]), [predicted - step], Marginals("mean", ETA, N_T), below=[True])
+    assert solution.met is met
+
+
+def test_the_least_overshoot_keeps_a_one_sided_target_at_or_below():
+    # two delays that no vector meets together, and a setup that rises with the first device
+    gains = [[1.0, 0.0, 0.0], [1.0, 0.0, 0.0], [1.0, 0.2, 0.0]]
+    solution = solve(linear(gains), [40.0, 80.0, 45.0], Marginals("normal", ETA, N_T), below=[False, False, True])
+    assert not solution.met
+    assert solution.gap_ps[2] <= 1e-6
