@@ -90,6 +90,9 @@ def plan(views_record, propagated, unseen, settings, corner, entry):
                 if name not in views_record:
                     raise FlowError(f"the views record has no view {name}; the views step comes first")
                 for table, held in views_record[name]["held"].items():
+                    # an early entry kept at its fresh value takes no held value's draws
+                    if held[entry[0]][entry[1]] == "fresh":
+                        continue
                     table_picks(ageing.name, ageing.quantile, method, view, table, held[entry[0]][entry[1]],
                                 views_record[name]["shift_ps"][table][entry[0]][entry[1]])
 

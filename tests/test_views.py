@@ -169,3 +169,18 @@ def test_view_writer_rebuilds_the_fresh_cell():
 def test_a_view_without_delay_tables_has_no_clocked_timing_group():
     text = cell_text({"setup_fall": table_values(1)})
     assert "rising_edge" not in text and "setup_rising" in text and "rise_constraint" not in text
+
+
+@pytest.mark.parametrize("order", [(1.5, -2.0), (-2.0, 1.5)])
+def test_the_early_view_keeps_setup_and_hold_at_or_above_fresh(order):
+    cases = {}
+    for number, case in enumerate(("held 0", "held 1")):
+        values = flat(0.5)
+        values[2, 3] = order[number]
+        values[4, 4] = -1.0
+        cases[case] = {"mean": {"shift_ps": {"hold_rise": values.tolist()}}}
+    record = {"configurations": {"case": {"quantile": 0.99865, "cases": cases}}}
+    early = views.view_shifts(record, "case", "mean", "early", ["hold_rise"])["hold_rise"]
+    late = views.view_shifts(record, "case", "mean", "late", ["hold_rise"])["hold_rise"]
+    assert early[0][2, 3] == 1.5 and early[0][4, 4] == 0.0 and early[1][4, 4] == "fresh"
+    assert late[0][4, 4] == -1.0 and late[1][4, 4] == "held 0"
