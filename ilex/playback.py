@@ -156,6 +156,24 @@ class Marginals:
             result[:, device] = slope
         return result
 
+    def z_range(self, low_v, high_v):
+        """(low, high) z of each device whose shift stays within [low_v, high_v], within [-Z_LIMIT, Z_LIMIT]."""
+        low_v, high_v = (finite_array(name, values) for name, values in (("low_v", low_v), ("high_v", high_v)))
+        if low_v.shape != (self.devices,) or high_v.shape != (self.devices,) or (low_v > high_v).any():
+            raise FlowError(f"the designed range has shapes {low_v.shape} and {high_v.shape}, not ({self.devices},) "
+                            "with low at most high")
+        low, high = np.full(self.devices, -Z_LIMIT), np.full(self.devices, Z_LIMIT)
+        if self.method == "normal":
+            spread = self.eta_v * np.sqrt(2 * self.n_t)
+            low = np.maximum(low, (low_v - self.eta_v * self.n_t) / spread)
+            high = np.minimum(high, (high_v - self.eta_v * self.n_t) / spread)
+        elif self.method == "cpe":
+            for device, table in enumerate(self.tables):
+                if table is not None and high_v[device] < table[1][-1]:
+                    points, values = table
+                    high[device] = float(np.interp(high_v[device], values, points))
+        return np.minimum(low, 0.0), np.maximum(high, 0.0)
+
     def settle(self, z):
         """z (devices,) with every device held at its atom moved to the z of least size that still gives 0.
 
@@ -191,6 +209,9 @@ class Between:
         z = self._rows(z)
         return np.exp(-z ** 2 / 2) / math.sqrt(2 * math.pi) * (self.high - self.low)
 
+    def z_range(self, low_v, high_v):
+        return np.full(self.devices, -Z_LIMIT), np.full(self.devices, Z_LIMIT)
+
     def settle(self, z):
         return np.clip(finite_array("z", z), -Z_LIMIT, Z_LIMIT)
 
@@ -215,6 +236,10 @@ class Envelope:
     def slopes(self, z, reach=False):
         upper = self.first.shifts(z) >= self.second.shifts(z)
         return np.where(upper, self.first.slopes(z, reach), self.second.slopes(z, reach))
+
+    def z_range(self, low_v, high_v):
+        first, second = self.first.z_range(low_v, high_v), self.second.z_range(low_v, high_v)
+        return np.maximum(first[0], second[0]), np.minimum(first[1], second[1])
 
     def settle(self, z):
         return np.minimum(self.first.settle(z), self.second.settle(z)) if self.method == "cpe" else \
@@ -353,10 +378,11 @@ class _Problem:
         return min(solutions, key=self.excess)
 
 
-def solve(predict, targets_ps, marginals, share=0.10, floor_ps=0.0, below=None):
+def solve(predict, targets_ps, marginals, share=0.10, floor_ps=0.0, below=None, box=None):
     """The z of least norm whose shifts put predict within share of every target, or within floor_ps (a figure
     or one per target) where that is larger, else the z of least overshoot. A target marked in below is one-sided:
-    predict must be at or below it, by any amount.
+    predict must be at or below it, by any amount. With box, (low, high) shifts in V per device, every shift stays
+    inside it, where the surrogate was trained.
 
     predict takes shifts in mV of shape (rows, devices) and gives (rows, targets) shifts in ps. A least-squares
     stage on the relative residuals, held near z = 0 by a small pull, finds a point that meets the targets when
@@ -379,7 +405,11 @@ def solve(predict, targets_ps, marginals, share=0.10, floor_ps=0.0, below=None):
         raise FlowError(f"below has shape {below.shape}, not that of the targets {targets.shape}")
     problem = _Problem(predict, targets, marginals, share, floor, below)
     devices = marginals.devices
-    bounds = [(-Z_LIMIT, Z_LIMIT)] * devices
+    if box is None:
+        low, high = np.full(devices, -Z_LIMIT), np.full(devices, Z_LIMIT)
+    else:
+        low, high = marginals.z_range(*box)
+    bounds = list(zip(low, high))
     solutions = [problem.solution(np.zeros(devices))]
     if marginals.method == "mean":
         return solutions[0]
@@ -387,7 +417,7 @@ def solve(predict, targets_ps, marginals, share=0.10, floor_ps=0.0, below=None):
     # Devices start at their atoms in this stage, so they see the slope above the atom.
     problem.reach = True
     fitted = optimize.least_squares(problem.residuals, np.zeros(devices), jac=problem.residual_jacobian,
-                                    bounds=(-Z_LIMIT, Z_LIMIT), method="trf", max_nfev=LEAST_SQUARES_EVALUATIONS)
+                                    bounds=(low, high), method="trf", max_nfev=LEAST_SQUARES_EVALUATIONS)
     problem.reach = False
     start = marginals.settle(fitted.x)
     solutions.append(problem.solution(start))
@@ -541,6 +571,10 @@ def run(config, corner, cell_name):
     _, paths = benches.netlists(config, cell_name)
     wrapped = Path(paths["wrapped"]).read_text()
 
+    # the training box, inside which the surrogate was trained and every draw lies
+    box = tuple(np.array([ageing["training_box"][device][edge] * 1e-3 for device in devices])
+                for edge in ("low_mv", "high_mv"))
+
     record, files = {}, {}
     for name, view in found_views.items():
         tables = list(view["shift_ps"])
@@ -569,16 +603,16 @@ def run(config, corner, cell_name):
             eta = np.array([figures["devices"][device]["eta_mv"] * 1e-3 for device in devices])
             n_t = np.array([figures["devices"][device]["n_t"] for device in devices])
             marginals[case] = Marginals(view["method"], eta, n_t)
-            solutions[case] = solve(predict, targets, marginals[case], SHARE, floor, below)
+            solutions[case] = solve(predict, targets, marginals[case], SHARE, floor, below, box)
             vectors[case] = eta * n_t
         if view["method"] != "mean" and len(cases) == 2:
             first, second = sorted(cases)
             solutions[f"larger of {first} and {second}"] = solve(
-                predict, targets, Envelope(marginals[first], marginals[second]), SHARE, floor, below)
+                predict, targets, Envelope(marginals[first], marginals[second]), SHARE, floor, below, box)
         if view["method"] == "mean" and len(cases) == 2:
             first, second = sorted(cases)
             solutions[f"between {first} and {second}"] = solve(
-                predict, targets, Between(vectors[first], vectors[second]), SHARE, floor, below)
+                predict, targets, Between(vectors[first], vectors[second]), SHARE, floor, below, box)
         case, solution = choose(solutions, allowed, below)
         files[Path(config["build"]) / "playback" / name / f"{cell_name}.sp"] = netlist_text(
             wrapped, cell_name, solution.shifts_v, devices)
