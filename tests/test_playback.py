@@ -321,3 +321,44 @@ def test_the_least_overshoot_keeps_a_one_sided_target_at_or_below():
     solution = solve(linear(gains), [40.0, 80.0, 45.0], Marginals("normal", ETA, N_T), below=[False, False, True])
     assert not solution.met
     assert solution.gap_ps[2] <= 1e-6
+
+
+# The training box
+
+def test_normal_z_range_maps_the_box_edges():
+    marginals = Marginals("normal", ETA, N_T)
+    mean, spread = ETA * N_T, ETA * np.sqrt(2 * N_T)
+    low, high = marginals.z_range(mean - 2 * spread, mean + 3 * spread)
+    assert np.allclose(low, -2.0) and np.allclose(high, 3.0)
+
+
+def test_cpe_z_range_gives_the_box_edge_off_the_table_points():
+    eta, n_t = 4.6e-3, 8.0
+    marginals = Marginals("cpe", [eta], [n_t])
+    edge = 0.061
+    _, high = marginals.z_range([-0.01], [edge])
+    assert marginals.shifts(high[np.newaxis, :])[0, 0] == pytest.approx(edge, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_envelope_z_range_takes_the_narrower_in_either_order(order):
+    held = [Marginals("normal", ETA, N_T), Marginals("normal", 2 * ETA, N_T)]
+    envelope = playback.Envelope(held[order[0]], held[order[1]])
+    box = (np.full(3, -0.2), np.full(3, 0.2))
+    ranges = [marginals.z_range(*box) for marginals in held]
+    low, high = envelope.z_range(*box)
+    assert np.array_equal(high, np.minimum(ranges[0][1], ranges[1][1]))
+    assert np.array_equal(low, np.maximum(ranges[0][0], ranges[1][0]))
+
+
+def test_a_solve_inside_the_box_stops_at_its_edge():
+    marginals = Marginals("normal", ETA, N_T)
+    box = (ETA * N_T - 0.01, ETA * N_T + 0.002)
+    solution = solve(linear(GAINS[:1]), [1000.0], marginals, box=box)
+    assert not solution.met
+    assert (solution.shifts_v <= box[1] + 1e-12).all()
+
+
+def test_a_garbled_box_fails():
+    with pytest.raises(FlowError, match="designed range"):
+        Marginals("normal", ETA, N_T).z_range([0.0, 0.0], [0.1, 0.1])
