@@ -107,3 +107,27 @@ def first_passing(passed):
     if index == 0:
         raise FlowError(f"sweep passes at its least offset {offsets[0] * 1e12:.3f} ps")
     return offsets[index]
+
+
+# Liberty reading
+
+def library_tables(path):
+    """(tables in library units by our table names, {input pin: (rise, fall) capacitance}, area, the delay tables'
+    two index lists) of the one cell in a library we wrote."""
+    from liberty.parser import parse_liberty
+
+    cell = parse_liberty(Path(path).read_text()).get_groups("cell")[0]
+    tables, capacitances, axes = {}, {}, None
+    for pin in cell.get_groups("pin"):
+        if pin["direction"] == "input":
+            capacitances[str(pin.args[0])] = (float(pin["rise_capacitance"]), float(pin["fall_capacitance"]))
+        for timing in pin.get_groups("timing"):
+            kind = str(timing["timing_type"])
+            for group in timing.groups:
+                name = group.group_name
+                if kind.startswith(("setup", "hold")):
+                    name = f"{kind.split('_')[0]}_{name.split('_')[0]}"
+                tables[name] = np.array(group.get_array("values"))
+                if name == "cell_rise":
+                    axes = [np.array(group.get_array(key))[0] for key in ("index_1", "index_2")]
+    return tables, capacitances, float(cell["area"]), axes

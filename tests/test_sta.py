@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, library_tables
 from ilex import FlowError, cells, liberty, views
 from ilex.sta import read
 from test_views import kit_header
@@ -16,23 +16,7 @@ SLEW_INDEX, LOAD_INDEX = 3, 2
 
 def fresh_cell():
     """(tables in ps, pin capacitances, area, index values) of the committed fresh library."""
-    from liberty.parser import parse_liberty
-
-    cell = parse_liberty(FRESH.read_text()).get_groups("cell")[0]
-    tables, capacitances = {}, {}
-    for pin in cell.get_groups("pin"):
-        if pin["direction"] == "input":
-            capacitances[str(pin.args[0])] = (float(pin["rise_capacitance"]), float(pin["fall_capacitance"]))
-        for timing in pin.get_groups("timing"):
-            kind = str(timing["timing_type"])
-            for group in timing.groups:
-                name = group.group_name
-                if kind.startswith(("setup", "hold")):
-                    name = f"{kind.split('_')[0]}_{name.split('_')[0]}"
-                tables[name] = np.array(group.get_array("values"))
-                if name == "cell_rise":
-                    axes = [np.array(group.get_array(key))[0] for key in ("index_1", "index_2")]
-    return tables, capacitances, float(cell["area"]), axes
+    return library_tables(FRESH)
 
 
 def shift_table(first):
@@ -139,27 +123,15 @@ def test_a_garbled_library_fails_the_reading(tmp_path):
 def test_aged_libraries_of_two_cells_read_together_with_no_warning(tmp_path, by_cell):
     """Names carry the cell, so the late libraries of two cells under one corner, configuration and method do not
     clash when the counter reads them; without the cell they do."""
-    from liberty.parser import parse_liberty
-
     from ilex import config as flowconfig, kit
 
     config = flowconfig.load(ROOT / "configs" / "ci.toml")
     paths = []
     for cell_name in (CELL, "DFFHQNx3_ASAP7_75t_R"):
-        cell = parse_liberty((ROOT / "results" / "fresh" / "tt" / f"{cell_name}.lib").read_text()).get_groups("cell")[0]
-        tables, capacitances = {}, {}
-        for pin in cell.get_groups("pin"):
-            if pin["direction"] == "input":
-                capacitances[str(pin.args[0])] = (float(pin["rise_capacitance"]), float(pin["fall_capacitance"]))
-            for timing in pin.get_groups("timing"):
-                kind = str(timing["timing_type"])
-                for group in timing.groups:
-                    name = group.group_name
-                    if kind.startswith(("setup", "hold")):
-                        name = f"{kind.split('_')[0]}_{name.split('_')[0]}"
-                    tables[name] = np.array(group.get_array("values")) + 1.0
+        tables, capacitances, area, _ = library_tables(ROOT / "results" / "fresh" / "tt" / f"{cell_name}.lib")
+        tables = {name: values + 1.0 for name, values in tables.items()}
         header = kit.cell_header(flowconfig.kit_path(config, "liberty", "tt"), cell_name)
-        group = views.cell_group(cells.find(cell_name), header, float(cell["area"]), capacitances, tables)
+        group = views.cell_group(cells.find(cell_name), header, area, capacitances, tables)
         name = views.library_name("tt", "gated-idle", "cpe", "late", cell_name if by_cell else "")
         name = name if by_cell else name.rstrip("_")
         path = tmp_path / f"{cell_name}.lib"

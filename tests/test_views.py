@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, library_tables
 from ilex import FlowError, cells, config as flowconfig, kit, liberty, views
 
 GRID = (7, 7)
@@ -146,21 +146,11 @@ def test_view_writer_rebuilds_the_fresh_cell():
     """The committed fresh library read back and written by the views' writer at zero shift gives its cell."""
     from liberty.parser import parse_liberty
 
-    fresh = (ROOT / "results" / "fresh" / "tt" / "DFFHQNx1_ASAP7_75t_R.lib").read_text()
-    cell = parse_liberty(fresh).get_groups("cell")[0]
-    tables, capacitances = {}, {}
-    for pin in cell.get_groups("pin"):
-        if pin["direction"] == "input":
-            capacitances[str(pin.args[0])] = (float(pin["rise_capacitance"]), float(pin["fall_capacitance"]))
-        for timing in pin.get_groups("timing"):
-            kind = str(timing["timing_type"])
-            for group in timing.groups:
-                name = group.group_name
-                if kind.startswith(("setup", "hold")):
-                    name = f"{kind.split('_')[0]}_{name.split('_')[0]}"
-                tables[name] = np.array(group.get_array("values"))
+    path = ROOT / "results" / "fresh" / "tt" / "DFFHQNx1_ASAP7_75t_R.lib"
+    fresh = path.read_text()
+    tables, capacitances, area, _ = library_tables(path)
     header = kit_header()
-    rebuilt = views.cell_group(cells.find("DFFHQNx1_ASAP7_75t_R"), header, float(cell["area"]), capacitances, tables)
+    rebuilt = views.cell_group(cells.find("DFFHQNx1_ASAP7_75t_R"), header, area, capacitances, tables)
     library = parse_liberty(fresh)
     text = liberty.text(liberty.library(header, str(library.args[0]), str(library["comment"]).strip("\""), [rebuilt]), "fresh")
     assert text == fresh
