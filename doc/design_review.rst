@@ -60,10 +60,12 @@ Findings of the architecture review
      - One aged library at the upper quantile makes clock-to-Q slow for hold too, so hold slack seems to improve
        with ageing.
      - high
-     - Each aged library has a late and an early view, read with ``read_liberty -max`` and ``-min``.
-     - Built for DFFHQNx1 at tt: ``python -m ilex views`` writes both views of every method (``ilex/views.py``,
-       ``tests/test_views.py``). The OpenSTA case with hold slack computed from the early view's entries comes
-       with the counter, which is not built yet.
+     - Each aged library has a late and an early library, read with ``read_liberty -max`` and ``-min``. The
+       early one now keeps the fresh delays and slews (``hold-on-fresh-delays``).
+     - Built for DFFHQNx1 at tt: ``python -m ilex views`` writes both libraries of every method (``ilex/views.py``,
+       ``tests/test_views.py``). ``tests/test_sta.py`` times a two-flop path in OpenSTA with a late and an early
+       library against the late table's shift and the fresh clock-to-QN. The counter's hold table comes with the
+       counter, which is not built yet.
    * - bisection-bracket
      - Bisection judged by a measure that fails on half the steps, and a bracket too narrow for neighbouring
        entries that differ by up to 28.9 ps.
@@ -189,6 +191,98 @@ surrogate after its first confirmation), whose runs on DFFHQNx1 at tt set the su
        says a check is not run in CI fails CI.
      - ``tests/test_pending.py`` and ``python -m ilex pending`` in ``.ci/run``. The spot check of committed study
        libraries is not built yet, because CI uses none so far.
+
+Findings of the aged-library review
+-----------------------------------
+
+Five of the eight tables of DFFHQNx1 at tt missed the shift gate on their quantile-rank runs, so no aged library had
+a clock-to-Q. The runs behind rows 23 and 24 of that review (Design review of the architecture, section Review of the
+aged libraries after the quantile-rank misses) located the misses at the draws nearest 1 - q and in the pairs that
+the model lacked. These rows take its seven findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 8 26 18
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - shift-gate-at-1-q
+     - The shift gate at 1 - q. There a delay or slew shift lies between -3.8 and +1.0 ps and sums 0.55 to 8.3 ps
+       of device changes that cancel, so its bound is 10 % of a small number or the 0.0178 ps floor. The first
+       record's models missed on 33 of 48 such draws, and a model fitted at (5, 1) itself from 487 runs still
+       missed fall_transition on 3 of 12. At q the same record's models passed on every table but fall_transition.
+     - high
+     - The late library takes every table at q, as the specification asks. The quantile-rank runs are made at q
+       only, apart from the wrong-tail fault's table, whose runs at 1 - q show that its two tails lie far enough
+       apart. The gate's bound and scope stay. The 1 - q shifts are reported, marked as not written.
+     - ``python -m ilex quantile-rank`` in CI on gated-idle; the study run's 87 runs at q with the record of commit
+       f9a4e2f, none of a written table past a gate (``results/quantile-rank/tt/``); the study report's
+       least-aged tail table (``results/report/tt/``)
+   * - pairs-by-interaction
+     - Pairs were picked by how strongly each device moved a table alone. The strongest interactions at the
+       neighbours of (5, 1), M0 with M12, M22 with M23, M10 with M11 and M11 with M18, were not modelled, and least
+       squares moved them into the curves of weakly sampled devices.
+     - medium
+     - Pairs are picked by their measured interaction at screen entries, every pair among the twelve devices that
+       move a class most alone, capped by count. The record of commit f9a4e2f picked 16 delay pairs, among them
+       M0 with M12, M22 with M23, M10 with M11 and M11 with M18, and 8 setup and hold pairs. fall_transition at q
+       then held the shift gate under gated-idle (0.323 ps against 0.567 ps) and under ten-year-always-on (0.530
+       ps against 0.533 ps).
+     - ``tests/test_training.py::test_a_strongly_interacting_pair_of_weak_devices_gets_a_product`` and the tests
+       beside it; fall_transition's quantile-rank runs at q in CI
+   * - playback-one-sided
+     - A library that takes hold_rise and hold_fall at q from the worse held value asks one vector for both, and
+       the study run's playback met neither (20.9 % for normal, 23.8 % for cpe and 3.829 ps on a 0.874 ps shift
+       for mean under gated-idle). signoff's 5 % or 2 ps check of delays runs on that netlist.
+     - high
+     - The solve is two-sided on delays and slews and one-sided on setup and hold, whose playback values need only
+       lie at or below the library's. The aged sign-off configurations name setup and hold in ``differs``, so
+       signoff still checks that the cell works at each. The early library's netlist has no shift.
+     - ``tests/test_playback.py`` (the one-sided targets just past their limit and the gap's sign in both orders);
+       ``results/playback/tt/``, where every late library but cpe's meets its targets (``playback-held-values``);
+       SIGNOFF PASS on ``signoff/study-aged.toml`` in the study run
+   * - whole-groups
+     - A missed table broke its arc. With fall_transition left out, CLK to QN was written without it, and OpenSTA
+       took a slew of 0 for QN falling and moved the next flop's hold time from 6.656 to 11.448 ps, with a warning
+       that fails signoff's Liberty check.
+     - high
+     - A timing group is written whole or left out whole, and the library's header comment names each arc left
+       out with the table that missed and its error.
+     - ``tests/test_views.py::test_a_missed_table_takes_its_whole_group_out`` and
+       ``test_a_library_with_a_missed_table_has_no_group_for_its_arc``;
+       ``tests/test_sta.py::test_a_library_with_a_missed_table_reads_with_no_warning``
+   * - library-names-with-cell
+     - Libraries named ``ilex_CORNER_CONFIGURATION_METHOD`` clash once a second cell is aged: OpenSTA warns
+       "library already exists" when the counter reads the aged DFFHQNx1 and ICGx2 of one corner.
+     - high once ICGx2 is aged
+     - The name holds corner, configuration, method, view and cell
+       (``ilex_tt_gated_idle_cpe_late_DFFHQNx1_ASAP7_75t_R``).
+     - ``tests/test_sta.py::test_aged_libraries_of_two_cells_read_together_with_no_warning``, which also shows the
+       warning for names without the cell; the views step reads each library alone and each pair together
+   * - hold-on-fresh-delays
+     - Hold timed with aged delays. At (5, 1) the late clock-to-Q at q rises more than the hold at q (cell_fall
+       +15.55 ps against hold_fall +7.74 ps for cpe under gated-idle), so hold slack would grow with ageing, most
+       for cpe, and the counter would rank cpe safest for hold.
+     - high
+     - The early library, read with ``-min``, takes the fresh delays and slews and the aged setup and hold at q. The
+       aged clock-to-Q below fresh at 1 - q is a listed miss in ``signoff/pending`` with its measured figures.
+     - ``tests/test_sta.py::test_an_aged_pair_moves_clock_to_qn_by_the_late_shift_and_hold_keeps_the_fresh_one``
+       (a two-flop path: the max arrival moves by the late table's shift at that slew and load, and the min
+       arrival is the fresh one); the pending row ``ilex:aged:DFFHQNx1_ASAP7_75t_R:tt:early-tail``. The counter's
+       hold table comes with the counter, which is not built yet.
+   * - study-budget
+     - 18 records at 300 CPU-min are 90 CPU-h, and the study about 125 CPU-h before sign-off, about 200 at the
+       first record's 548 CPU-min. A screen of all 276 pairs at both screening entries would add 186 CPU-min a
+       record.
+     - medium
+     - The pair screen is capped by count, 66 pairs per class, and the record states its cost by kind of run and
+       class. The record of commit f9a4e2f cost 258.0 CPU-min (75.5 of delays and 182.5 of setup and hold, the
+       screen 5.0 and 16.4), with aged searches started 0.05 ps either side of their prediction and the
+       constraint one-device runs started from earlier waves (``aged-search-creep``, ``constraint-waves``).
+     - the record's ``ngspice`` cost table (``python -m ilex training``), named in the README's budget table
 
 Cases found while building
 --------------------------
@@ -610,7 +704,11 @@ Cases found while building
        ends on a 0.1 ps pair around its estimate, so it takes two transients when the prediction lies within the
        first pair's 0.5 ps and a third when the first estimate misses the pair.
      - low
-     - None. With predicted starts the record's constraint searches averaged 3.86 transients per entry for levels, 3.02 for pairs and 3.24 for sampled draws, 3.46 over the three (the one-device runs, started from the screening line, 4.10). The count stands in ``signoff/pending``.
+     - Not met. With predicted starts the first record's constraint searches averaged 3.86 transients per entry
+       for levels, 3.02 for pairs and 3.24 for sampled draws, 3.46 over the three (the one-device runs, started
+       from the screening line, 4.10). The record of commit f9a4e2f, with starts 0.05 ps either side and waves
+       (``constraint-waves``), averaged 2.46 over every setup and hold search (zero runs 1.00, one-device 2.23,
+       levels 2.40, pairs 2.71, sampled 3.36, check draws 3.16). The count stands in ``signoff/pending``.
      - The record's transient counts, summed by ``python -m ilex training``
    * - aged-settle-window
      - A delay level run at (3, 6), slew 40 ps and 46.08 fF, with one device at its training box's high edge: QN
@@ -640,23 +738,22 @@ Cases found while building
        shown (cell_fall over-predicted on every sample). The first run with every table written missed on 35 of
        150 runs in cell_rise, cell_fall, rise_transition, fall_transition and setup_rise.
      - high
-     - Not fixed in the model. The five tables are left out of every view and stand in ``signoff/pending`` with
-       their largest error, and the gates stay as they are. A surrogate that meets the floor near zero shift needs
-       a finer model than one with the curves of the strongest devices and the products of the strongest pairs,
-       whose worst errors on both mean vectors were 0.11 to 0.44 ps per delay table, at modelled entries too.
+     - Not fixed in the model at 1 - q. The five tables were left out of every view until the libraries took
+       every table at q and the runs at 1 - q went (``shift-gate-at-1-q``). With pairs picked by their
+       interaction (``pairs-by-interaction``) every table of gated-idle meets both gates at q.
      - ``python -m ilex quantile-rank --config configs/ci.toml`` with the code of commit ff68490 (the misses), and
-       the same step in CI on the written tables; ``[views.left_out]`` of ``configs/ci.toml``
+       the same step in CI on every table at q
    * - fault-table-listed
      - The wrong-tail fault's own runs, setup_fall of cpe under ten-year-always-on at (5, 1), missed the shift gate
        at 1 - q (0.243 and 0.130 ps against 0.047 ps). The fault had first taken cell_rise, whose runs held both
        gates, and moved to setup_fall when cell_rise was left out of every gated-idle view.
      - medium
-     - setup_fall is left out of the ten-year-always-on views, which only the study run writes. The runs of a
-       table that is left out of its configuration's views are still made, and their misses are printed as listed
-       misses that do not fail the step. The fault keeps setup_fall, so the miss stays in CI's output rather than
-       being swapped for a table that passes.
-     - ``python -m ilex quantile-rank`` in CI (its listed misses), with the code of commit 43305a3 for the
-       figures; ``signoff/pending`` row ``ilex:views:DFFHQNx1_ASAP7_75t_R:ten-year-always-on:setup_fall``
+     - setup_fall was left out of the ten-year-always-on views and its misses listed. Since the runs at 1 - q went
+       (``shift-gate-at-1-q``), the fault's runs at q are judged like any other and hold both gates (0.263 ps
+       against 2.087 ps), and its three runs at 1 - q only show the spread that the fault needs (20.740 ps against
+       twice 3 ps). The fault keeps setup_fall.
+     - ``python -m ilex quantile-rank`` in CI, with the code of commit 43305a3 for the first figures and the
+       record of commit f9a4e2f for the later ones
    * - playback-targets
      - The architecture puts the playback vector's targets on the delay tables alone, but every delay table is
        left out of the views (``quantile-rank-misses``), which would leave no target. A target of a thousandth of a
@@ -671,10 +768,11 @@ Cases found while building
        mean method's early view takes hold_rise from held 0 and hold_fall from held 1, so neither mean vector comes
        near both (16.2 ps off with held 0's).
      - medium
-     - The gap per table is reported and stands in ``signoff/pending``. For the mean method under gated-idle the
+     - The gap per table was reported and stood in ``signoff/pending``. For the mean method under gated-idle the
        solve also tries a vector that lies device by device between the two held values' vectors, which brought
-       the worst gap from 16.2 to 3.8 ps. Every view still passed signoff against its playback netlist (CI on a
-       clean clone of commit 88000e1).
+       the worst gap from 16.2 to 3.8 ps. The early library now keeps the fresh delays and slews and its netlist
+       has no shift, and the late one's setup and hold are one-sided targets (``playback-one-sided``), so the case
+       is gone.
      - ``python -m ilex playback`` in CI and the study run (``results/playback/tt/``);
        ``tests/test_playback.py::test_between_meets_a_target_that_neither_end_meets``
    * - view-without-delays
@@ -682,9 +780,8 @@ Cases found while building
        valid Liberty. A view with every table left out would also have been written as a cell with no timing.
      - low
      - A timing group with no table is left out, and a view with no table is not written and has no playback.
-     - ``tests/test_views.py::test_a_left_out_table_is_not_written`` and
-       ``test_a_view_without_delay_tables_has_no_clocked_timing_group``; the ten-year-always-on late views of the
-       study run, which are not written
+     - ``tests/test_views.py::test_a_library_with_a_missed_table_has_no_group_for_its_arc`` and
+       ``test_a_view_without_delay_tables_has_no_clocked_timing_group``
    * - propagation-cost
      - Propagation of 6 draw sets of 10^5 draws, run on the uncommitted tree that became commit ff68490 before
        its model change, took 3.9 min wall and 25.4 CPU-min on this machine's 8 cores,
@@ -764,3 +861,94 @@ Cases found while building
      - No fix yet. The configurations take the rule's step over the candidates that ran, and each cell stands in
        ``signoff/pending`` with its figures.
      - ``results/step-study/``
+   * - aged-search-creep
+     - A hold_fall search of DFFHQNx1 at (4, 4), slews of 80 ps, with M14 alone at its 99th percentile, started
+       15.5 ps below its crossing on a flat push-out. Each round's estimate from the three captures nearest the
+       bracket's middle fell on the failing side, and the search crept from 5.6 to 8.1 ps in 0.1 to 0.2 ps steps
+       until its limit of 20 transients stopped the training.
+     - high
+     - After a round whose captures all fell on one side, the search also captures the bracket's middle. On the
+       measured margins the search closes in 9 rounds, where it took 23 before.
+     - ``tests/test_crossing.py::test_a_flat_pushout_from_a_far_start_closes_within_the_round_limit`` (the
+       measured margins, which fail without the change); the record of commit f9a4e2f, with no such failure
+   * - training-store-code
+     - An interrupted training goes on from the runs folder's store, which was keyed by the simulation settings
+       and the fresh tables only. A store made by other decks or another search would have been taken into a new
+       record as if the current code had made it.
+     - medium
+     - The store is keyed by a digest of the measurement code too (the fresh step's modules, the decks, the aged
+       run, the wrapper and the ngspice driver).
+     - ``tests/test_training.py::test_training_runs_again_when_the_measurement_code_changes`` and
+       ``test_the_measurement_digest_covers_the_search_and_the_decks``
+   * - constraint-waves
+     - The setup and hold one-device runs away from the screening entries started from the screening changes
+       taken along the line between (0, 0) and (6, 6), which is far from an off-diagonal entry. In the record of
+       commit 61d297e their starts were 0.28 ps off at the median and 4.0 ps at the 90th percentile, the runs
+       took 4.07 transients, and the record cost 309.6 CPU-min against 300. Levels were started from the 99th
+       percentile's change scaled by the level, 1.38 ps off at the median.
+     - medium
+     - The one-device runs go in waves outward from (0, 0) on the 5 by 5 subset, each started by the fresh
+       search's plane, parabola or line rule from the device's changes at earlier waves (0.029 ps at the median
+       and 0.26 ps at the 90th percentile on that record's values). A level starts from its device's change scaled
+       as at the nearest entry of an earlier wave (0.34 ps at the median).
+     - the record of commit f9a4e2f: one-device runs 2.23 transients, levels 2.40, 258.0 CPU-min in all
+   * - playback-held-values
+     - Under gated-idle the late library takes cell_rise and rise_transition from held 0 and cell_fall and
+       fall_transition from held 1. No vector drawn from one held value's marginals reaches both: the normal late
+       library's best was 36.4 % off every delay and slew table at |z| 27.
+     - high
+     - The solve also tries the larger of the two held values' shifts, device by device at the same z. The
+       normal late library then meets every target at |z| 4.56. The cpe late libraries do not (10.083 % of the
+       shift under gated-idle and 10.407 % under ten-year-always-on at the least overshoot inside the training box,
+       ``playback-box``), and stand in ``signoff/pending``.
+     - ``tests/test_playback.py::test_envelope_reaches_targets_that_need_one_table_from_each_held_value`` and the
+       tests beside it; ``results/playback/tt/``
+   * - playback-box
+     - The cpe late library's playback vector left the training box (|z| 16, every device at its far cpe tail),
+       where the surrogate extrapolates. signoff found CLK to QN fall at 68 ps in ngspice against the library's
+       61.65 ps (slew 10 ps, 0.72 fF) and failed the arcs check of both cpe late libraries.
+     - high
+     - Every shift of a playback vector stays inside the training box. signoff then passed every arc of the
+       twelve study libraries.
+     - ``tests/test_playback.py::test_a_solve_inside_the_box_stops_at_its_edge`` and the z-range tests;
+       ``signoff run signoff/study-aged.toml`` in the study run
+   * - early-below-fresh
+     - The mean method's early libraries took setup and hold shifts below zero (7 entries of hold_rise under
+       gated-idle, 12 of setup_rise and 21 of setup_fall under ten-year-always-on), which the unshifted early
+       netlist cannot meet. signoff found the cell losing its value at -29.8 ps against the library's -31.8 ps
+       (setup_fall, CLK 160 ps, D 20 ps).
+     - medium
+     - The early library's setup and hold never go below fresh, and its header comment counts the entries kept at
+       fresh. The random methods have no such entry at q.
+     - ``tests/test_views.py::test_the_early_view_keeps_setup_and_hold_at_or_above_fresh``; SIGNOFF PASS on
+       ``signoff/study-aged.toml`` in the study run
+   * - ten-year-hold-fall
+     - hold_fall of ten-year-always-on at (5, 1): the surrogate was 0.33 to 0.63 ps below ngspice on 5 of 6
+       quantile-rank runs at q (shifts of 3.3 to 4.9 ps), past the shift gate. The same table holds under
+       gated-idle (0.288 ps against 0.757 ps).
+     - medium
+     - Not fixed. The hold group is left out of both ten-year-always-on libraries of every method and stands in
+       ``signoff/pending`` with its error. The Monte Carlo shift RMS of hold_fall at (5, 1), 0.540 ps under
+       gated-idle, points at the same entry.
+     - ``python -m ilex quantile-rank --config configs/study.toml`` with the record of commit f9a4e2f;
+       ``[views.left_out]`` of ``configs/study.toml``
+   * - slsqp-margin
+     - SLSQP ended a hair outside active limits: the cpe late library 0.04 % past the 10 % limit at nine targets
+       and 0.002 ps above a setup target, and the mean vector's own shift 1e-13 ps above its one-sided targets.
+     - low
+     - The limits handed to SLSQP are tightened by 0.1 % of their width (of the target for a one-sided one), and
+       a one-sided target counts as met up to 1e-6 ps above it.
+     - ``tests/test_playback.py::test_one_target_reaches_the_nearer_edge`` and
+       ``test_a_one_sided_target_at_the_mean_vectors_own_shift_is_met``
+   * - help-traceback
+     - ``python -m ilex --help`` ended in a traceback, because the playback step's help held a bare ``%``, which
+       argparse reads as a format.
+     - low
+     - The help says "percent", and a test asks every step's help and the top help.
+     - ``tests/test_cli.py::test_top_help_and_every_step_help_end_cleanly``
+   * - workers-affinity
+     - ``workers = 0`` took every CPU of the machine, so a process pinned to fewer CPUs (``taskset``, a CI runner)
+       started more ngspice runs than it had cores.
+     - low
+     - ``workers = 0`` means the CPUs that the process may run on (``os.sched_getaffinity``).
+     - ``tests/test_cli.py::test_no_workers_means_the_cpus_this_process_may_run_on``

@@ -167,7 +167,8 @@ Ageing and the surrogate
 ------------------------
 
 The gates and their bounds are those of Aged runs and the surrogate, section Confirmation, and the runs behind the
-Monte Carlo, quantile-rank and playback figures are described there and in Aged views and their sign-off.
+Monte Carlo, quantile-rank and playback figures are described there and in Aged libraries and their sign-off. Unless a
+row says otherwise, the figures come from the study run with the training record of commit f9a4e2f.
 
 .. list-table::
    :header-rows: 1
@@ -188,46 +189,57 @@ Monte Carlo, quantile-rank and playback figures are described there and in Aged 
      - ``tests/test_aged.py::test_surrogate_against_a_direct_run``, fitted from the training record of commit
        8cd7c88
    * - joining rules on the training record's check draws, the worst error at the entries they do not model
-     - delays: every seen entry with the neighbour rule 0.037 ps (bound 0.1 ps), the centre cross 0.750 ps. Setup
-       and hold: the 5 by 5 spline over index values 0.649 ps (RMS 0.030 to 0.240 ps)
-     - ``python -m ilex training`` with the code of commit 8cd7c88,
+     - delays: every seen entry with the neighbour rule 0.037 ps against the 0.1 ps bound (RMS 0.001 to 0.011 ps),
+       the centre cross 0.750 ps. Setup and hold: the 5 by 5 spline over index values 0.649 ps (RMS 0.030 to
+       0.240 ps)
+     - ``python -m ilex training --config configs/study.toml`` at commit f9a4e2f,
        ``results/surrogate/tt/DFFHQNx1_ASAP7_75t_R-rules.txt``
    * - shift RMS of the surrogate at the unseen entries, 50 cpe samples of gated-idle (expected at most 0.2 ps)
-     - delays and slews 0.069 to 0.152 ps at (1, 5) and 0.084 to 0.303 ps at (5, 1). Setup and hold 0.121 to
-       0.253 ps and 0.061 to 0.564 ps. Over 0.2 ps are cell_fall at (5, 1), setup_rise at (1, 5) and hold_fall at
-       (5, 1)
-     - ``python -m ilex montecarlo --config configs/study.toml`` with the code of commit 979be3f,
-       ``results/montecarlo/tt/``
+     - delays and slews 0.061 to 0.131 ps at (1, 5) and 0.041 to 0.111 ps at (5, 1). Setup and hold 0.180 to
+       0.243 ps and 0.064 to 0.540 ps. Over 0.2 ps are setup_rise (0.243 ps) and setup_fall (0.233 ps) at (1, 5)
+       and hold_fall (0.540 ps) at (5, 1). The first record gave 0.069 to 0.303 ps on the delay tables, the
+       highest on cell_fall at (5, 1)
+     - ``python -m ilex montecarlo --config configs/study.toml``, 19.2 CPU-min, ``results/montecarlo/tt/``
+   * - Kolmogorov-Smirnov test of the same samples' shifts against the propagated draws (level 0.01)
+     - p-values 0.179 to 0.997, none below the level
+     - the same run
    * - value gate on every Monte Carlo value and on both mean vectors at all 49 entries of every table
-     - no value past its bound. The worst were 0.858 ps of 4.904 ps (cell_fall) and 1.385 ps of 3 ps (hold_fall)
-     - the same run, and ``python -m ilex direct --config configs/study.toml`` with the same code,
+     - no value past its bound. On the mean vectors the worst were 0.163 ps of 4.017 ps (cell_fall) and 1.159 ps
+       of 3 ps (hold_fall), and on the samples 0.256 ps of 4.552 ps (cell_fall) and 1.162 ps of 3 ps (hold_fall)
+     - the same run, and ``python -m ilex direct --config configs/study.toml`` (196 runs, 17.5 CPU-min),
        ``results/direct/tt/``
-   * - quantile-rank runs at (5, 1) with every table written (both gates)
-     - the value gate held on all 150 runs (worst 0.953 ps against 5.077 ps). The shift gate missed on 35, in
-       cell_rise, cell_fall, rise_transition, fall_transition and setup_rise, which are left out of the views
+   * - quantile-rank runs at (5, 1) with all tables written, at q and at 1 - q (both gates)
+     - the shift gate missed on 35 of 150 runs, all but two at 1 - q. The runs at 1 - q have since gone, apart
+       from the wrong-tail fault's spread runs
      - ``python -m ilex quantile-rank`` with the code of commit ff68490
-   * - quantile-rank runs at (5, 1) on the written tables, gated-idle and ten-year-always-on
-     - 66 runs, none past a gate. The tightest shift gates were hold_rise 0.082 ps against 0.084 ps
-       (ten-year-always-on) and hold_fall 0.505 ps against 0.521 ps (gated-idle). The wrong-tail fault's setup_fall
-       of ten-year-always-on, left out of its views, gave 2 listed misses (0.243 ps against 0.047 ps)
-     - ``python -m ilex quantile-rank --config configs/study.toml`` with the code of commit dc3bbaa,
-       ``results/quantile-rank/tt/``
-   * - playback vectors, the surrogate shift of each written table at its modelled entries against the view's
-       (within 10 % or the noise floor)
-     - the late views met it. The early views were 20.9 % off (normal), 23.8 % (cpe) and 3.829 ps at a 0.874 ps
-       shift (mean, between its two held values)
-     - ``python -m ilex playback --config configs/study.toml`` with the code of commit dc3bbaa,
-       ``results/playback/tt/``
-   * - hand check of a view entry with one cpe device (eta 2 mV, N_T 4), the propagated quantile against the exact
-       distribution function (limit 2 %)
-     - the late entry within 2 % at two entries, the early entry 0 as the atom at zero requires
+   * - quantile-rank runs at (5, 1) at q on the written tables, gated-idle and ten-year-always-on
+     - 87 runs in 3.6 CPU-min, 0 comparisons of written tables past a gate. The tightest was the shift gate of
+       fall_transition in the ten-year-always-on cpe library, 0.530 ps against 0.533 ps, and under gated-idle
+       fall_transition passes. The fault's setup_fall spread 20.740 ps between q and 1 - q against twice 3 ps. The
+       hold group of ten-year-always-on is left out, because 5 of 6 runs of hold_fall at q had missed the shift
+       gate (0.629 ps against 0.494 ps for normal, 0.569 ps against 0.352 ps for cpe)
+     - ``python -m ilex quantile-rank --config configs/study.toml``, ``results/quantile-rank/tt/``
+   * - playback vectors, the surrogate shift of each written table at its modelled entries against the late
+       library's (delays and slews within 10 % or the noise floor, setup and hold at or below)
+     - the mean and normal late libraries met every target under both configurations. The cpe ones were 10.1 %
+       (gated-idle) and 10.4 % (ten-year-always-on) off on the delays and slews at the least overshoot. The early
+       libraries' netlists have no shift
+     - ``python -m ilex playback --config configs/study.toml``, ``results/playback/tt/``
+   * - sign-off of the twelve aged libraries against their playback netlists
+     - SIGNOFF PASS, with 12 of 12 libraries rebuilt, 84 of 84 liberty checks, 12 of 12 logic checks and 156 of 156
+       arcs
+     - ``signoff run signoff/study-aged.toml`` on the libraries and netlists of the study run
+   * - hand check of a library entry with one cpe device (eta 2 mV, N_T 4), the propagated quantile against the
+       exact distribution function (limit 2 %)
+     - the late entry within 2 % at two entries. The exact quantile at 1 - q is 0, as the atom at zero requires, and
+       the early library takes no delay shift
      - ``tests/test_propagate.py::test_one_device_cpe_view_entry_against_the_exact_distribution``
    * - wrong-tail check on a patched copy (late setup_fall of cpe under ten-year-always-on at (5, 1), limit 3 ps)
      - FAIL at 21.153, 21.126 and 21.347 ps. The clean tree passed at 0.210, 0.183 and 0.404 ps
-     - ``python -m ilex check-tail`` on the tree of commit f1febde, patched and clean
+     - ``python -m ilex check-tail`` on the tree of commit f1febde (first training record), patched and clean
    * - record runs simulated again (limit the noise floor of the class)
      - 16 values of 4 runs, each within 0.0000 ps
-     - ``python -m ilex recheck --config configs/study.toml`` with the code of commit 979be3f
+     - ``python -m ilex recheck --config configs/study.toml``
 
 Budget detail
 -------------
@@ -282,11 +294,17 @@ the breakdown of the larger ones, from the same runs.
        by side with 4 workers each, with the decks of commit 6de0d84
      - ``python -m ilex step-study`` (DFFHQNx1 at commit 7490756)
    * - training record
-     - 4499 runs, of which 20 level runs failed: 376 check runs at 47 entries, 72 zero, 1544 one-device, 1172
-       level, 1097 pair and 238 sampled runs. Of the 548 CPU-min, the check draws took 68.6 (57.3 of it setup and
-       hold from fresh starts, 36.6 s an entry), the delay designed and sampled runs 112.9 (2.0 to 2.5 s a run),
-       the setup and hold designed and sampled runs 363.1 (17.4 to 25.0 s an entry) and the failed runs 3.3
-     - ``python -m ilex training`` with the code of commits 786a554 to 8cd7c88, the record's ``ngspice`` figures
+     - 4650 runs at 420 shift vectors, of which 20 level runs failed (M18 at 200.2 mV, as in the first record).
+       258.0 CPU-min against the architecture's 300. The delays took 75.5 (check 5.3, zero 1.0, one-device 24.1,
+       level 19.7, screen 5.0, pair 15.6, sampled 4.9) and setup and hold 182.5 (check 19.6, zero 2.1, one-device
+       58.5, level 45.9, screen 16.4, pair 29.2, sampled 10.7). The setup and hold searches took 2.46 transients
+       each on average (zero 1.00, one-device 2.23, level 2.40, screen 2.03, pair 2.71, sampled 3.36, check 3.16).
+       The first record, made with the code of commits 786a554 to 8cd7c88, cost 548 CPU-min
+     - ``python -m ilex training --config configs/study.toml`` at commit f9a4e2f, the record's ``ngspice``
+       figures. Its header says "with uncommitted changes", because doc/surrogate.rst and signoff/pending differed
+       from the commit at the time. The run went on from the runs folder of the run at commit 61d297e, whose delay
+       runs and screening runs at the screening entries had the same measurement code and were taken from its
+       store
    * - noise floor
      - 44 aged runs at both steps and 22 pairs of 0.01 ps searches
      - ``python -m ilex noise-floor`` with the code of commit 6941682

@@ -15,19 +15,23 @@ tables, whose captures share each transient (``ilex/ageing/aged.py``). A run is 
 folder. Each transient of a search is its own ngspice batch run, because the search picks each transient's offsets
 from the last one's margins (design review ``aged-run-batches``).
 
-The aged search (``search.Crossing``) starts with two captures 0.25 ps either side of a predicted value. From then
-on it estimates where the push-out crosses 10 %, from the measured margins nearest the bracket, and places a pair of
-captures 0.1 ps apart around each estimate. It ends with a failing and a passing capture at most 0.1 ps apart, and
-its value is the crossing interpolated between them, which agrees with a 0.01 ps search within 0.02 ps (Results and
-budgets, section Ageing and the surrogate). So a search takes at least two transients, and a third whenever the
-first estimate misses the 0.1 ps pair. At the largest slews a single device moves a setup or hold by tens of ps,
+The aged search (``search.Crossing``) starts with two captures 0.05 ps either side of a predicted value, so a
+prediction within 0.05 ps ends it in one transient. From then on it estimates where the push-out crosses 10 %, from
+the measured margins nearest the bracket, and places a pair of captures 0.1 ps apart around each estimate. After a
+round whose captures all fell on one side it also captures the bracket's middle, because on a flat, curved push-out
+the estimates from one side creep toward the crossing a fraction of a ps a round (a hold_fall search of M14 alone at
+(4, 4) crept from 5.6 to 8.1 ps and stopped at its limit of 20 transients, ``tests/test_crossing.py``). It ends with a
+failing and a passing capture at most 0.1 ps apart, and its value is the crossing interpolated between them, which
+agrees with a 0.01 ps search within 0.02 ps (Results and budgets, section Ageing and the surrogate). The start was
+0.25 ps either side until the second record. On 50 runs of the first record, started where that record started them,
+a pair at 0.05 ps cost 8.9 CPU-s a run against 12.7 at 0.25 ps, and every value stayed within 0.009 ps. At the largest slews a single device moves a setup or hold by tens of ps,
 because an input stage's switching point moves against a slow edge, and the capture's delay is measured from the
 start of its watch (design review ``slow-edge-captures``).
 
 The training record
 -------------------
 
-``python -m ilex training`` makes every run of the record in four waves of the pool. A shift vector is given in mV
+``python -m ilex training`` makes every run of the record in five waves of the pool. A shift vector is given in mV
 per device, and each device's designed levels are the two edges of its training box (the smallest and largest draw
 over every method, configuration and held value, widened by 10 % of the range) and the 99th percentile of the pooled
 draws. The box edges make every draw lie within the designed range, and the 99th percentile is the level of the pairs.
@@ -38,20 +42,27 @@ Kind of run            What it is
 =====================  ===========================================================================================
 check                  tail draws of the random methods (from each draw set the draw nearest the 99th percentile of
                        its summed shift) at every entry but the unseen ones, six for the delay tables and two for setup
-                       and hold, used only to judge the joining rules
+                       and hold, used only to judge the joining rules; the constraint ones run last, started from the
+                       devices' curves joined across entries by the spline
 zero                   no shift, at every modelled entry
 one                    each device alone at its 99th percentile, at every delay entry and at both screening entries
                        (0, 0) and (6, 6) of setup and hold; at the other constraint entries only the devices that
                        move a constraint table by 5 % of its largest change at either screening entry
 level                  the same device at its other two levels, for the devices that get curvature at that entry
-pair                   two devices at their 99th percentiles, for each pair that gets a product at that entry
+screen                 every pair among the twelve devices with the largest one-device change at a screen entry,
+                       both at their 99th percentiles, at the four corners for delays and slews and at (0, 0) and
+                       (6, 6) for setup and hold
+pair                   the pairs picked by the screen, at every other modelled entry where both devices run alone
 sampled                draws of the normal and cpe samplers, four at each delay entry and two at each constraint entry
 =====================  ===========================================================================================
 
 At each entry a device gets a square and a cube when its one-device change is at least 5 % of the table's largest,
-and only the strongest of them (eight for delays and slews, three for setup and hold). Each pair among the strongest
-devices at or above 10 % of the largest gets a product (five for delays and slews, three for setup and hold). The
-counts are in ``[surrogate]`` of ``configs/ci.toml``. Every constraint search starts from a prediction: a device's
+and only the strongest of them (eight for delays and slews, three for setup and hold). A pair gets a product by its
+measured interaction, the screen run less its two one-device runs and plus the zero run. A pair whose interaction on
+a table reaches twice the class's noise floor (0.036 ps for delays and slews, 0.094 ps for setup and hold) at a
+screen entry gets a product in that table, the strongest sixteen pairs for delays and slews and eight for setup and
+hold. Until the second record a pair was picked when both its devices were strong alone, which missed the pairs that
+interact most (design review ``pairs-by-interaction``). The counts are in ``[surrogate]`` of ``configs/ci.toml``. Every constraint search starts from a prediction: a device's
 level from its 99th-percentile change scaled by the level, a pair from the sum of its two devices' changes, a sampled
 draw from the sum of each device's curve through its one-device runs, and the one-device runs away from the screening
 entries from the screening changes taken along the line between the two screening entries.
@@ -64,7 +75,8 @@ refuses a record whose digest differs from the current files or whose designed r
 (design review ``stale-record``), and ``python -m ilex recheck`` simulates the first and last sampled run of each class
 again, which must give the record's values within the noise floor of its class. A training run interrupted part way
 goes on where it stopped, because each finished run is kept in the runs folder under a digest of its vector, entry,
-class and start, and only while the simulation settings and fresh tables are those it was made with.
+class and start, and only while the simulation settings, the fresh tables and the measurement code (the fresh
+step's modules, the decks, the aged run, the wrapper and the ngspice driver) are those it was made with.
 
 Joining rules
 -------------
@@ -108,15 +120,19 @@ is where the views take their values. The fit refuses a design whose features ar
 hold entries away from the screening entries, devices that moved no constraint table at either screening entry are
 left out of the model, and their part of a sampled shift is left in its residual.
 
-The record of commit 8cd7c88 holds 4479 runs at 359 shift vectors in 228 kB. Its runs were made by the training step
-at commits 786a554, bf882b3, 2dd8c4c and 8cd7c88, each going on from the last one's store after a failure that
-the later commits mend (``aged-settle-window``, ``failed-level-runs``). These commits render the same decks and run
-the same searches, and ``python -m ilex recheck`` gave every one of its four runs' values again to 0.0000 ps with the
-code of commit 979be3f. Twenty level runs failed, all of M18 at its box's high edge of 200.2 mV at the setup and hold
-entries with a related slew of at most 160 ps, where the cell no longer captures (the QN before the first capture was
-high), and M18 has a square but no cube there. Sixteen of the 24 devices move a setup or hold table by 5 % at a
-screening entry, and these run alone at every constraint entry. The fit's residual RMS on its own runs is 0.060 to
-0.118 ps on the delay tables and 0.180 to 0.272 ps on setup and hold (``python -m ilex fit`` on that record).
+The record of commit f9a4e2f holds 4650 runs at 420 shift vectors in 240 kB and cost 258.0 ngspice CPU-min, 75.5 on
+the delay tables and 182.5 on setup and hold (its ``ngspice`` table gives every kind of run and class). It was made
+by ``python -m ilex training --config configs/study.toml`` at that commit, going on from the runs folder of a run
+at commit 61d297e, whose delay runs and screening runs had the same measurement code and were taken from its store.
+Its header says "with uncommitted changes", because ``doc/surrogate.rst`` and ``signoff/pending`` differed from the
+commit then. The screen picked 16 delay pairs, among them M0 with M12, M22 with M23, M10 with M11 and M11 with M18,
+and 8 setup and hold pairs. Twenty level runs failed as in the first record, all of M18 at its box's high edge of
+200.2 mV at the setup and hold entries with a related slew of at most 160 ps, where the cell no longer captures (the
+QN before the first capture was high), and M18 has a square but no cube there. Sixteen of the 24 devices move a setup
+or hold table by 5 % at a screening entry, and these run alone at every constraint entry. The fit's residual RMS on
+its own runs is 0.045 to 0.080 ps on the delay tables and 0.156 to 0.234 ps on setup and hold, and ``python -m ilex
+recheck`` gave the values of its four runs again to 0.0000 ps. The first record (commit 8cd7c88, 4479 runs) cost 548
+CPU-min, mostly in setup and hold searches of 3.46 transients started 0.25 ps either side of poorer predictions.
 
 Confirmation
 ------------
@@ -134,8 +150,8 @@ aged value  5 % of the simulated value or 2 ps, whichever is larger; 3 ps for se
 shift       10 % of the simulated shift or the noise floor of the class of table, whichever is larger
 ==========  =========================================================================================
 
-The shift gate belongs to the quantile-rank runs (design review ``shift-gate-runs``), which Aged views and their
-sign-off describes with the five tables that missed it. Its noise
+The shift gate belongs to the quantile-rank runs at q (design review ``shift-gate-runs`` and
+``shift-gate-at-1-q``), which Aged libraries and their sign-off describes. Its noise
 floor is the largest change of a shift at the corners, mid-edges and centre of the grid and at both unseen entries
 when the maximum step is halved, and for setup and hold also when both crossings come from 0.01 ps searches. It is
 0.0178 ps for delays and slews and 0.0467 ps for setup and hold (``python -m ilex noise-floor`` with the code of commit
@@ -144,33 +160,34 @@ when the maximum step is halved, and for setup and hold also when both crossings
 ``python -m ilex direct`` simulates both mean vectors of gated-idle at every entry, the delay tables in CI and every
 table in the study run, and holds each value to the value gate.
 
-The study run with the code of commit 979be3f (``results/montecarlo/tt/`` and ``results/direct/tt/``) gave these
+The study run with the record of commit f9a4e2f (``results/montecarlo/tt/`` and ``results/direct/tt/``) gave these
 figures. No value was past the value gate, in Monte Carlo or in the direct runs of the mean vectors.
 
 =================  ===================  ===================  ==========================
 Table              Shift RMS (worst)    Shift RMS (worst)    Value gate, worst of the
                    at (1, 5), ps        at (5, 1), ps        mean vectors, ps
 =================  ===================  ===================  ==========================
-cell_rise          0.069 (0.247)        0.084 (0.203)        0.111 of 3.441
-cell_fall          0.152 (0.424)        0.303 (0.858)        0.435 of 3.206
-rise_transition    0.114 (0.266)        0.094 (0.201)        0.389 of 2.156
-fall_transition    0.106 (0.205)        0.142 (0.238)        0.216 of 2.000
-setup_rise         0.253 (0.777)        0.196 (0.579)        0.841 of 3.000
-setup_fall         0.200 (0.454)        0.103 (0.296)        0.314 of 3.000
-hold_rise          0.180 (0.361)        0.061 (0.171)        1.023 of 3.000
-hold_fall          0.121 (0.239)        0.564 (1.182)        1.385 of 3.000
+cell_rise          0.061 (0.160)        0.050 (0.135)        0.100 of 5.617
+cell_fall          0.107 (0.236)        0.111 (0.256)        0.163 of 4.017
+rise_transition    0.131 (0.265)        0.041 (0.152)        0.148 of 2.000
+fall_transition    0.071 (0.381)        0.099 (0.219)        0.151 of 2.000
+setup_rise         0.243 (0.725)        0.179 (0.539)        0.742 of 3.000
+setup_fall         0.233 (0.467)        0.077 (0.236)        0.335 of 3.000
+hold_rise          0.199 (0.401)        0.064 (0.155)        1.065 of 3.000
+hold_fall          0.180 (0.346)        0.540 (1.162)        1.159 of 3.000
 =================  ===================  ===================  ==========================
 
-The Kolmogorov-Smirnov p-values were 0.17 to 0.96, none below the level. Three tables are above the 0.2 ps expected of
-the shift and stand in ``signoff/pending``: cell_fall at (5, 1), setup_rise at (1, 5) and hold_fall at (5, 1). The
-cell_fall error at (5, 1) is one-sided, every sample over-predicted. Six of the samples were also run at the eight
-neighbours of (5, 1) outside the repository: the neighbour rule, fed with the simulated shifts there, gave the
-simulated shift at (5, 1) within 0.001 ps, while the per-entry models at the neighbours were off by up to 0.99 ps. So
-the miss is in the models, which see every device move together only in their four sampled runs per entry, and
-not in the rule. The mean vectors show the same at modelled entries (cell_fall 0.435 ps off at (0, 2)).
+The Kolmogorov-Smirnov p-values were 0.179 to 0.997, none below the level. Every delay and slew table is now within
+the 0.2 ps expected of the shift (cell_fall at (5, 1) was 0.303 ps with the first record, every sample
+over-predicted), which the pairs picked by their interaction bought (design review ``pairs-by-interaction``). Three
+constraint tables are above it and stand in ``signoff/pending``: setup_rise (0.243 ps) and setup_fall (0.233 ps) at
+(1, 5) and hold_fall at (5, 1) (0.540 ps), the entry where hold_fall of ten-year-always-on missed the shift gate
+(``ten-year-hold-fall``).
 
-Monte Carlo at both entries took 30.1 ngspice CPU-min for 50 runs, with 2.42 setup and hold transients per entry
-from the surrogate's predictions, and the direct runs of every table 28.7 CPU-min for 196 runs.
+Monte Carlo at both entries took 19.2 ngspice CPU-min for 50 runs, with 2.39 setup and hold transients per entry
+from the surrogate's predictions, and the direct runs of every table 17.5 CPU-min for 196 runs (30.1 and 28.7 with
+the first record). CPU times of different days differ on this machine: 50 runs of the first record, made again
+with their own starts, took 12.7 CPU-s each against the 20.9 they were recorded with, at the same transient counts.
 
 The first surrogate
 -------------------

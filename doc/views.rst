@@ -1,175 +1,275 @@
-Aged views and their sign-off
-=============================
+Aged libraries and their sign-off
+=================================
 
-An aged library is the fresh library with every entry moved by a shift that the surrogate propagates from the
-devices' threshold shifts. We write two views of it per ageing configuration and method, a late view that OpenSTA
-reads with ``read_liberty -max`` for setup and an early view that it reads with ``-min`` for hold. The views' values
-at the draws that set them are confirmed in ngspice by quantile-rank runs, and each view is signed off against a
-playback netlist that carries one shift vector.
+An aged library is the fresh library with its entries moved by the shift that the surrogate propagates from the
+devices' threshold shifts. For each cell, corner, ageing configuration and method we write two of them. The late
+library, which OpenSTA reads with ``read_liberty -max``, carries every table at the stated quantile q. The early
+library, read with ``-min``, keeps the fresh delays and slews and carries setup and hold at q. Quantile-rank runs in
+ngspice confirm the entries at the draws that set them, and each library is signed off against a playback netlist
+that carries one shift vector.
 
 Propagation
 -----------
 
-``python -m ilex propagate`` evaluates the surrogate at every entry of every table for the 10^5 draws of each method
+``python -m ilex propagate`` evaluates the surrogate at all 49 entries of each table for the 10^5 draws of each method
 and held value (``ilex/propagate.py``). The draws run through the models in batches of 20000, and one set's tables at
 all 49 entries take about 310 MB, so the step peaked at 693 MB (the record's ``peak_memory_mb`` in the study run
-of commit dc3bbaa) against the architecture's 2 GB, which it checks. Each entry's shift is then taken at the stated quantile q of the ageing
-configuration (0.99865 in both) and at 1 - q, with numpy's linear quantile over the draws. The mean method has one
-vector per held value and so one shift per entry. The step also keeps every draw's shift at the two unseen entries,
-which the quantile-rank runs and the report read.
+of commit dc3bbaa) against the architecture's 2 GB, which it checks. Each entry's shift is then taken at the stated
+quantile q of the ageing configuration (0.99865 in both) and at 1 - q, with numpy's linear quantile over the draws.
+Only the shift at q goes into a library, and the report shows the one at 1 - q. The mean method has one vector per
+held value and so one shift per entry. The step also keeps each draw's shift at the two unseen entries, which the
+quantile-rank runs and the report read.
 
 The propagated quantile is compared with the exact distribution on a one-device case in ``tests/test_propagate.py``.
 A table whose shift is a fixed multiple of one cpe device's shift (eta 2 mV, N_T 4) must take, at q, that multiple of
-the device's quantile from the exact distribution function of the thesis's Equation 3.17, within 2 %. The early view must take 0,
-because the atom at zero shift, exp(-4) = 0.018, lies above 1 - q. A view from the wrong tail would give 0 in the
-late view, and twice the shift would be 100 % off.
+the device's quantile from the exact distribution function of the thesis's Equation 3.17, within 2 %. A library
+built from the wrong tail would take 0 there, because the atom at zero shift, exp(-4) = 0.018, lies above 1 - q, and
+twice the shift would be 100 % off. The same test checks that the early library takes no delay shift and takes hold at q within the same 2 %.
 
-The views
----------
+The libraries
+-------------
 
-``python -m ilex views`` writes every view as Liberty under ``build/views/NAME/CELL.lib``, where NAME is the
-sign-off corner ``CORNER-CONFIGURATION-METHOD-VIEW`` (for example ``tt-gated-idle-cpe-late``), and the library is
-named the same with underscores (``ilex_tt_gated_idle_cpe_late``), because OpenSTA warns when two libraries of one
-name are read. The header comment names the configuration, method, view and stated quantile, and says which shift
-each table takes.
+``python -m ilex views`` writes each library as Liberty under ``build/views/NAME/CELL.lib`` (``ilex/views.py``).
+NAME is the sign-off corner ``CORNER-CONFIGURATION-METHOD-VIEW``, where VIEW is late or early, for example
+``tt-gated-idle-cpe-late``. The library in it is named ``ilex_CORNER_CONFIGURATION_METHOD_VIEW_CELL``
+(``ilex_tt_gated_idle_cpe_late_DFFHQNx1_ASAP7_75t_R``). The cell is part of the name because OpenSTA warns "library
+already exists" when the counter reads two aged cells of one corner (design review ``library-names-with-cell``).
 
-=====================  ================================================  =============================================
-View                   Tables and the shift each takes                   Held value taken at each entry
-=====================  ================================================  =============================================
-late                   cell_rise, cell_fall, rise_transition,            the larger shift
-                       fall_transition, setup_rise, setup_fall at q
-early                  cell_rise, cell_fall, rise_transition,            the smaller shift for delays and slews, the
-                       fall_transition at 1 - q; hold_rise, hold_fall    larger for hold
-                       at q
-=====================  ================================================  =============================================
+=======  ===================  ===================================================================================
+Library  Read with            Entries
+=======  ===================  ===================================================================================
+late     ``read_liberty       cell_rise, cell_fall, rise_transition, fall_transition, setup_rise, setup_fall,
+         -max``               hold_rise and hold_fall, each the fresh entry plus the shift at q of the held value
+                              whose shift is larger there
+early    ``read_liberty       the fresh cell_rise, cell_fall, rise_transition and fall_transition, and setup_rise,
+         -min``               setup_fall, hold_rise and hold_fall as in the late library but not below fresh
+=======  ===================  ===================================================================================
 
-Under gated-idle each entry takes the worse of the two held values, so the mean method's views differ as well. For DFFHQNx1 at
-tt the late view takes cell_rise from held 0 and cell_fall from held 1 at every entry, the early view the other way
-round, and the early view takes hold_rise from held 0 and hold_fall from held 1. Every other group of the cell (pins,
-capacitance, the ``ff`` group and area) is the fresh library's, and ``tests/test_views.py`` rebuilds the committed
-fresh library from its own tables through the views' writer, character for character. Before anything is written,
-the step checks that at every entry the late view's delays and slews of normal and cpe are at least the mean
-method's and the early view's at most, on every table whether it is written or left out.
+The mean method takes the shift of each held value's mean vector in place of the shift at q. Under gated-idle the
+larger shift comes from different held values on different tables, so even the mean method's libraries are not
+those of one vector. For DFFHQNx1 at tt the late library takes cell_rise and rise_transition from held 0 and
+cell_fall and fall_transition from held 1. The header comment names the configuration, method, library and stated
+quantile, and says what each table takes. Every other group of the cell (pins, capacitance, the ``ff`` group and
+area) is the fresh library's, and ``tests/test_views.py`` rebuilds the committed fresh library from its tables
+through the same writer, character for character. Before anything is written, the step checks that at each entry
+the late library's delays and slews of normal and cpe are at least the mean method's, on all four tables whether
+they are written or left out.
 
-A table whose model misses a gate is left out of the views and stands in ``signoff/pending`` with its measured error.
-The tables to leave out are listed per ageing configuration in ``[views.left_out]`` of the flow configuration, from
-the quantile-rank runs below. Five of the eight tables are left out for DFFHQNx1 at tt, so the late view holds
-setup_fall alone and the early view hold_rise and hold_fall. A view with no table left is not written. In the study
-run that is the late view of ten-year-always-on, which loses setup_fall as well.
+The early library is signed off against a netlist with no shift, which can't meet a setup or hold time shorter than
+the fresh one. Its setup and hold therefore don't go below fresh. Only the mean method has entries that would, 7 of
+hold_rise under gated-idle and 12 of setup_rise and 21 of setup_fall under ten-year-always-on, and these keep the
+fresh value. The header comment counts them.
+
+No library carries the least-aged tail. No model meets the shift gate at 1 - q (design review
+``shift-gate-at-1-q``), so a clock-to-QN that ageing makes faster than fresh is in neither library. This is a listed
+miss in ``signoff/pending`` (row ``ilex:aged:DFFHQNx1_ASAP7_75t_R:tt:early-tail``), and the short report shows the
+propagated shift at 1 - q beside the Monte Carlo samples (see The report, below).
+
+After writing, the step has OpenSTA read each library alone and then each late and early pair together as ``-max``
+and ``-min``, each in a run of its own, and it fails on any warning or error (``ilex/sta/read.py``).
+
+Groups left out
+~~~~~~~~~~~~~~~
+
+Liberty's unit is the timing group, so we write a group whole or leave it out whole (design review
+``whole-groups``). The groups are clock to output (the four delay and slew tables), setup and hold. A table that
+misses a gate takes its group out of both libraries of its configuration, and the header comment names each arc
+left out with the table's error. The tables to leave out are listed per ageing configuration in
+``[views.left_out]`` of the flow configuration, each with the miss that put it there, and each stands in
+``signoff/pending``. The quantile-rank step makes no runs of a group that is left out, and a library with no group
+left would not be written.
+
+In the study run all tables are written under gated-idle. Under ten-year-always-on the hold group is left out of both
+libraries of all three methods, because 5 of 6 quantile-rank runs at q of hold_fall missed the shift gate. There the
+surrogate was 0.33 to 0.63 ps below ngspice on shifts of 3.3 to 4.9 ps, with the largest error 0.629 ps against a
+bound of 0.494 ps for normal and 0.569 ps against 0.352 ps for cpe (``python -m ilex quantile-rank --config
+configs/study.toml`` with the training record of commit f9a4e2f, before the group was left out).
 
 Quantile-rank runs
 ------------------
 
-``python -m ilex quantile-rank`` takes, for every written table of each view of normal and cpe at (5, 1), the held
-value that sets the view's entry there and, among that held value's propagated shifts at (5, 1), the three draws
-nearest rank q and the three nearest rank 1 - q (``ilex/quantilerank.py``). The ranks come from the step's own sort
-of the propagated shifts, not from the views' quantiles, so a view built from the wrong tail is judged against draws
-from the right one. A draw picked for two views runs once. Each draw runs at (5, 1) alone and measures only its own
-table, a delay run for a delay or slew table and a search of the one table for setup or hold, which starts at the
-surrogate's prediction.
+``python -m ilex quantile-rank`` confirms the libraries at the unseen entry (5, 1) (``ilex/quantilerank.py``). For
+each written table of normal and cpe it takes the held value that sets the late library's entry there and, among
+that held value's propagated shifts, the three draws nearest rank q. The early library's setup and hold are the
+same values, so the same runs judge both libraries, and a draw picked for both runs once. The ranks come from the
+step's own sort of the propagated shifts, not from the libraries' quantiles, so a library built from the wrong tail
+is judged against draws from the right one. Each draw runs at (5, 1) alone and measures only its table, with a delay
+run for a delay or slew table and a search of the one table for setup or hold, started at the surrogate's
+prediction.
 
 =============================  =====================================================================================
 Gate                           What is compared
 =============================  =====================================================================================
-value, 5 % or 2 ps (3 ps for   the view's entry against each run at the view's own tail, and the surrogate's value for
-setup and hold)                the draw against each run at the other tail
-shift, 10 % or the noise       the surrogate's shift for the draw against the simulated shift, on every run
+value, 5 % or 2 ps (3 ps for   the library's entry against each of its runs
+setup and hold)
+shift, 10 % or the noise       the surrogate's shift for the draw against the simulated shift
 floor of the class
 =============================  =====================================================================================
 
-A miss of either gate on a written table fails the step and so CI. The runs of a table that is left out of its
-configuration's views are still made, and their misses are printed as listed misses that do not fail the step.
+Both gates judge each run at q, and a miss on a written table fails the step and so CI. The table of the planted
+wrong-tail fault (setup_fall of cpe under ten-year-always-on, below) also runs its three draws nearest 1 - q. They set
+no written value and neither gate judges them. They only show that the two tails lie more than twice the value
+gate's bound apart, which the step checks every time, and the step prints them as spread runs with their distance
+from the surrogate's shift.
 
-The first run, with every table written (``python -m ilex quantile-rank --config configs/ci.toml`` with the code of
-commit ff68490), made 150 runs in 7.3 CPU-min. The value gate held on every run, worst 0.953 ps against 5.077 ps
-(cell_fall of the cpe late view). The shift gate missed on 35 runs, all in five tables and all but two at the draws
-nearest 1 - q. There a delay or slew shift lies within a few tenths of a ps of zero, so its bound is the 0.0178 ps
-floor, and the surrogate was up to 0.4 ps off, mostly 0.1 to 0.3 ps too high (design review ``quantile-rank-misses``). Those five
-tables were left out:
+The first run, with all tables written at both tails (commit ff68490), put 35 of 150 runs past the shift gate, all
+but two at 1 - q, and the runs at 1 - q went when the libraries moved to q (design review ``shift-gate-at-1-q``).
 
-=================  ====================  ==============================================================================
-Table              Runs past the gate    Largest error against its bound
-=================  ====================  ==============================================================================
-cell_rise          6 of 30               0.290 ps against 0.034 ps (normal, held 0, at 1 - q, simulated -0.337 ps)
-cell_fall          10 of 24              0.402 ps against 0.376 ps (normal, held 0, at 1 - q, simulated -3.757 ps)
-rise_transition    3 of 24               0.088 ps against 0.080 ps (cpe, held 0, at 1 - q)
-fall_transition    14 of 24              0.273 ps against 0.018 ps (cpe, held 1, at 1 - q, simulated -0.083 ps)
-setup_rise         2 of 12               0.149 ps against 0.093 ps (normal, held 1, at 1 - q)
-=================  ====================  ==============================================================================
+In the study run (``python -m ilex quantile-rank --config configs/study.toml`` with the training record of commit
+f9a4e2f, ``results/quantile-rank/tt/``) 87 runs took 3.6 CPU-min, and no comparison of a written table was past a
+gate. The tightest was the shift gate of fall_transition in the ten-year-always-on cpe library, and under gated-idle
+fall_transition passes too. The fault's table spread 20.740 ps between q and 1 - q against twice 3 ps, and its spread
+runs were 0.051, 0.021 and 0.367 ps from the surrogate's shift.
 
-With them left out, CI makes 42 runs, in 3.6 CPU-min on a clean clone of commit 88000e1, and no written table
-misses. In the study run, which also
-checks the ten-year-always-on views, 66 runs took 5.0 CPU-min, and the tightest figures were hold_rise of
-ten-year-always-on (0.082 ps against 0.084 ps) and hold_fall of gated-idle (0.505 ps against 0.521 ps).
+================  ========================  ========================  ===========================================
+Table             Value gate, worst         Shift gate, worst         Run of the worst shift error
+                  against bound (ps)        against bound (ps)
+================  ========================  ========================  ===========================================
+cell_rise         0.165 of 5.002            0.165 of 1.365            gated-idle, cpe, held 0
+cell_fall         0.371 of 5.465            0.384 of 2.236            ten-year-always-on, normal
+rise_transition   0.214 of 2.000            0.214 of 0.687            gated-idle, cpe, held 0
+fall_transition   0.533 of 2.000            0.530 of 0.533            ten-year-always-on, cpe
+setup_rise        0.672 of 3.000            0.672 of 1.636            ten-year-always-on, cpe
+setup_fall        0.266 of 3.000            0.263 of 2.087            ten-year-always-on, cpe (the fault's table)
+hold_rise         0.142 of 3.000            0.142 of 0.376            gated-idle, cpe, held 0
+hold_fall         0.287 of 3.000            0.288 of 0.757            gated-idle, cpe, held 1
+================  ========================  ========================  ===========================================
+
+CI runs the same step on gated-idle and the fault's table (``configs/ci.toml``). CI's quantile-rank runs on a clean
+clone are in the README's budget table.
 
 The planted wrong-tail fault
 ----------------------------
 
 The fault ``quantile-wrong-tail`` of ``signoff/sample-aged.toml`` swaps q and 1 - q where propagation takes its
-tails. Its check, ``make check-tail``, propagates ten-year-always-on afresh with the patched code, builds the late view
-of cpe for setup_fall at (5, 1), and holds it to the three quantile-rank runs nearest rank q from the last
-quantile-rank step. That entry's shift spreads 20.9 ps between the runs at q and at 1 - q, against twice the value
-gate's 3 ps, which the quantile-rank step checks every time. On a patched copy the check printed three FAIL lines,
-each about 21 ps against 3 ps, and on a clean tree three PASS lines, 0.18 to 0.40 ps.
-
-The fault's six runs are quantile-rank runs like the others, but setup_fall is left out of the ten-year-always-on
-views, because two of its runs at 1 - q missed the shift gate (0.243 and 0.130 ps against 0.047 ps). They stay in CI
-as listed misses. The fault first took cell_rise, whose runs held both gates, and moved to setup_fall when cell_rise
-was left out of every gated-idle view.
+tails. Its check, ``make check-tail``, propagates ten-year-always-on afresh with the patched code, builds the late
+entry of cpe for setup_fall at (5, 1), and holds it to the three quantile-rank runs nearest rank q from the last
+quantile-rank step. In the study run that entry's shift spread 20.740 ps between the runs at q and at 1 - q,
+against twice the value gate's 3 ps, so an entry from the wrong tail must miss. On a patched copy of commit
+f1febde, with the first training record, the check printed three FAIL lines, each about 21 ps against 3 ps, and on a
+clean tree three PASS lines, 0.18 to 0.40 ps.
 
 Playback netlists
 -----------------
 
-``python -m ilex playback`` finds one shift vector per written view and writes the wrapped cell with that vector as
-its parameters' defaults, ``build/playback/NAME/CELL.sp`` (``ilex/playback.py``). The vector is the point of least
-norm in the standard-normal space of the method's marginals whose surrogate shift of every written table, at the
-table's modelled entries, lies within 10 % of the view's shift, or within the noise floor of the table's class where
-that is larger. The floor keeps a target of a thousandth of a ps from ruling the solve. Each device's normal shift is
-eta N_T + eta sqrt(2 N_T) z, and its cpe shift is the exact quantile at Phi(z) from a table of the distribution
-function, zero below the atom. ``tests/test_playback.py`` holds that table within 1e-4 of the exact quantile off
-its grid points, in its last interval and at two upper-tail points. The solve is a least-squares stage on the relative gaps followed by SLSQP on |z|^2 under the two-sided limits, with a fixed start at
-z = 0 and iteration limits. It is tried for each held value, and the solution that meets every target, then the one
-with the smaller worst gap against its limit, is kept.
+``python -m ilex playback`` finds one shift vector per late library and writes the wrapped cell with that vector as
+its parameters' defaults, ``build/playback/NAME/CELL.sp`` (``ilex/playback.py``). The early library's delays and
+slews are the fresh ones, which only an unshifted netlist reproduces, so its netlist has no shift.
 
-The mean method's marginals are points. Its vector is one held value's mean vector, or, under gated-idle, a vector
-that lies device by device between the two held values' (low + Phi(z) (high - low)), found by the same solve.
+The vector is the point of least norm in the standard-normal space of the method's marginals that meets the
+library's targets at the modelled entries of its written tables. On delays and slews the target is two-sided. The
+surrogate's shift must lie within 10 % of the library's shift, or within the noise floor of 0.0178 ps where that is
+larger, so that a target of a thousandth of a ps does not rule the solve. On setup and hold it is one-sided. The
+library takes each of them at its own quantile and held value, and no one vector reaches them all, so the netlist's
+shift need only lie at or below the library's, up to 1e-6 ps of rounding.
 
-The late views meet every target. No early view does, because it takes hold_rise and hold_fall each at its own
-quantile, and one vector can't sit at the 0.99865 quantile of two tables at once. For the mean method the two holds
-also come from different held values.
+Each device's normal shift is eta N_T + eta sqrt(2 N_T) z, and its cpe shift is the exact quantile at Phi(z) from a
+table of the distribution function, zero below the atom. ``tests/test_playback.py`` holds that table within 1e-4 of
+the exact quantile off its grid points, in its last interval and at two upper-tail points. Every shift is kept
+inside the training box, where the surrogate was trained. A cpe vector outside it (\|z\| 16) had put the surrogate
+6 ps off at one entry and failed signoff's arcs check.
 
-=====================  =========================  ====================================================================
-View (gated-idle)      Held value of the vector   Worst gap per table
-=====================  =========================  ====================================================================
-mean late              held 0                     setup_fall 0.000 ps
-mean early             between held 0 and 1       hold_rise 3.829 ps at a 0.874 ps shift, hold_fall 2.100 ps
-normal late            held 0                     setup_fall 0.844 ps (10.0 %)
-normal early           held 0                     hold_rise 0.194 ps, hold_fall 2.757 ps (20.9 %)
-cpe late               held 1                     setup_fall 0.850 ps (10.0 %)
-cpe early              held 0                     hold_rise 0.462 ps, hold_fall 0.729 ps (23.8 %)
-=====================  =========================  ====================================================================
+The solve is a least-squares stage on the relative gaps followed by SLSQP on \|z\|^2 under the limits, with a fixed
+start at z = 0 and iteration limits. We hand SLSQP its limits tightened by 0.1 % of their width, because it can end
+a hair outside an active limit and the exact check would then fail the point. When no point meets every target, a
+last stage finds the least overshoot on the delays and slews and keeps setup and hold on their limit. The solve is
+tried on each held value's marginals, on the larger of the two held values' shifts device by device at the same z
+("larger of held 0 and held 1", class ``Envelope``), and for the mean method on a vector between the two held values'
+mean vectors (low + Phi(z) (high - low)). The envelope is there because one held value's marginals reach only half
+of the gated-idle late library, whose rising delay and slew come from held 0 and falling ones from held 1. The solution
+that meets every target, then the one with the smaller worst gap against its limit, is kept.
 
-These come from ``python -m ilex playback --config configs/study.toml`` with the code of commit dc3bbaa
-(``results/playback/tt/DFFHQNx1_ASAP7_75t_R.txt``, which also has the ten-year-always-on views). The early views' gaps
-stand in ``signoff/pending``.
+The table gives the study run's vectors (``python -m ilex playback --config configs/study.toml`` with the training
+record of commit f9a4e2f, ``results/playback/tt/DFFHQNx1_ASAP7_75t_R.txt``). The gated-idle libraries have 288
+targets and the ten-year-always-on ones, without hold, 238. A gap is the surrogate's shift at the vector less the
+library's, and a setup or hold gap must be at most 0. For delays and slews the table gives the largest gap as a
+share of the library's shift and the largest in ps, which can lie in different tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 24 8 6 24 16
+
+   * - Late library
+     - Vector
+     - \|z\|
+     - Met
+     - Delay and slew gap, worst share and largest
+     - Setup and hold gap, highest
+   * - gated-idle, mean
+     - between held 0 and held 1
+     - 2.745
+     - yes
+     - 10.0 %, 1.724 ps (cell_fall)
+     - -0.909 ps (setup_rise)
+   * - gated-idle, normal
+     - larger of held 0 and held 1
+     - 4.558
+     - yes
+     - 10.0 %, 4.494 ps (fall_transition)
+     - -3.219 ps (setup_rise)
+   * - gated-idle, cpe
+     - held 0
+     - 15.609
+     - no
+     - 10.1 %, 5.289 ps (fall_transition)
+     - -0.052 ps (setup_fall)
+   * - ten-year-always-on, mean
+     - enabled
+     - 0.000
+     - yes
+     - 0.0 %, 0.000 ps
+     - 0.000 ps
+   * - ten-year-always-on, normal
+     - enabled
+     - 4.530
+     - yes
+     - 10.0 %, 3.177 ps (cell_fall)
+     - -8.209 ps (setup_rise)
+   * - ten-year-always-on, cpe
+     - enabled
+     - 13.867
+     - no
+     - 10.4 %, 5.468 ps (cell_fall)
+     - -0.037 ps (setup_fall)
+
+The targets of the cpe late libraries can't be met. At the least overshoot all four delay and slew tables lie
+10.1 % of the shift off under gated-idle and 10.4 % under ten-year-always-on, with setup and hold at or below the
+library's. They stand in ``signoff/pending`` (row ``ilex:playback:DFFHQNx1_ASAP7_75t_R:cpe-late``), and both
+libraries still passed signoff against these netlists. The early libraries' playback misses of the earlier design,
+where one vector had to sit at the quantile of hold_rise and of hold_fall at once, are gone.
 
 Sign-off
 --------
 
-``signoff/sample-aged.toml`` has a corner per method and view of gated-idle at tt, each with ``unlike_kit`` naming the
-configuration, method, view and quantile, and its library is simulated against its playback netlist
-(``netlist = "build/playback/{corner}/{cell}.sp"``, included as it is). In CI on a clean clone of commit 88000e1 it
-passed every check on all six corners (rebuilt, liberty, logic, arcs and the fault), noting the arcs that the views
-leave out. The committed views under
-``results/views/`` are held to the rebuilt ones by ``[[rebuilt]]``, and the wrong-tail fault must make
-``make check-tail`` fail.
+Each sign-off corner simulates one library against its playback netlist
+(``netlist = "build/playback/{corner}/{cell}.sp"``, included as it is).
+
+==============================  ===============  ================================================================
+Configuration                   Run by           Corners
+==============================  ===============  ================================================================
+``signoff/sample-aged.toml``    CI               one per method and library of gated-idle at tt, 6 in all
+``signoff/study-aged.toml``     ``make study``   one per configuration, method and library at tt, 12 in all
+==============================  ===============  ================================================================
+
+Every corner has ``unlike_kit`` naming the configuration, method, library and quantile. Both configurations name
+setup and hold in ``differs`` of ``[models]``, because the late netlist's setup and hold lie at or below the
+library's and the early netlist's are the fresh ones. signoff still checks that the cell works at each.
+``[[rebuilt]]`` holds the committed libraries under ``results/views/`` to the rebuilt ones, and the wrong-tail fault
+of ``signoff/sample-aged.toml`` must make ``make check-tail`` fail.
+
+``signoff run signoff/study-aged.toml`` gave SIGNOFF PASS with the libraries and netlists of the study run (training
+record of commit f9a4e2f), with 12 of 12 libraries rebuilt, 84 of 84 liberty checks, 12 of 12 logic checks and 156
+of 156 arcs.
 
 The report
 ----------
 
-``python -m ilex report`` writes ``build/report/CORNER/CELL.md`` with the shift at q and 1 - q of every table at both
-unseen entries per method and held value, a histogram of each method's propagated shift at those entries with the
-Monte Carlo samples over them (``CELL-shifts.png``), and every parameter of each ageing configuration stated as an
-assumption. A parameter that the report does not know stops it, so none can go unstated. The committed report under
-``results/report/tt/`` comes from the study run, and its Monte Carlo samples from the study's Monte Carlo run with the
-code of commit 979be3f, whose surrogate is the one fitted here.
+``python -m ilex report`` writes ``build/report/CORNER/CELL.md`` with the shift at q and 1 - q of each table at both
+unseen entries per method and held value. The 1 - q columns are marked "not written", because no library takes
+them. A second table puts the cpe shift at 1 - q of each held value beside the least and greatest simulated shift of
+the Monte Carlo samples, per table and sampled entry, which shows how far below fresh the least-aged tail reaches.
+The report also draws a histogram of each method's propagated shift at the unseen entries with the Monte Carlo
+samples over it (``CELL-shifts.png``), and states each parameter of each ageing configuration as an assumption. A
+parameter that the report does not know stops it, so none can go unstated. The committed report under
+``results/report/tt/`` comes from the study run with the training record of commit f9a4e2f, and its samples from
+that run's ``python -m ilex montecarlo``.

@@ -26,8 +26,8 @@ def test_study_config_shares_the_record_with_ci():
         assert ci[group] == study[group], group
     assert study["montecarlo"]["entries"] == [[1, 5], [5, 1]] and len(study["direct"]["tables"]) == 8
 
-    # CI writes the views of gated-idle and leaves out the study's tables for them
-    assert ci["views"]["left_out"] == study["views"]["left_out"]
+    # CI writes the libraries of gated-idle and leaves out what the study leaves out of them
+    assert ci["views"]["left_out"].get("gated-idle") == study["views"]["left_out"].get("gated-idle")
     assert set(ci["quantile_rank"]["configurations"]) < set(study["quantile_rank"]["configurations"])
 
 
@@ -90,7 +90,7 @@ def test_share_just_inside(tmp_path, share):
     ('[direct]\nconfiguration = "configs/gated-idle.toml"', '[direct]', r"\[direct\]: missing key configuration"),
     ('methods = ["mean", "normal", "cpe"]', 'methods = ["mean", "mean"]', "methods must list some of"),
     ('methods = ["mean", "normal", "cpe"]', 'methods = ["nokit"]', "methods must list some of"),
-    ('[views.left_out]\ngated-idle = {', '[views.left_out]\ngated-idle = "cell_rise"\nold = {',
+    ('[views.left_out]\n', '[views.left_out]\ngated-idle = "cell_rise"\n',
      "left_out must give, per ageing configuration"),
     ('methods = ["normal", "cpe"]', 'methods = ["mean"]', "methods must list normal, cpe or both"),
     ("entry = [5, 1]", "entry = [5]", "entry must be a"),

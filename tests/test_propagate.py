@@ -95,4 +95,7 @@ def test_one_device_cpe_view_entry_against_the_exact_distribution():
     assert late[5, 1] == pytest.approx(exact_upper * scale[5, 1], rel=0.02)
     assert late[0, 0] == pytest.approx(exact_upper * scale[0, 0], rel=0.02)
     assert cpe_quantile(1 - q, eta, n_t) == 0.0
+    # the early library keeps the fresh delay and takes hold at q like the late one
     assert early[5, 1] == 0.0
+    hold = views.view_shifts(record, "case", "cpe", "early")["hold_rise"][0]
+    assert hold[5, 1] == pytest.approx(exact_upper * scale[5, 1], rel=0.02)

@@ -433,18 +433,19 @@ def test_clock_gate_under_gated_idle(ci_config, kit_available, tmp_path):
 @pytest.mark.parametrize("values", [{"held 0": 98.3, "held 1": 89.9}, {"held 1": 89.9, "held 0": 98.3}])
 def test_worse_held_value_in_both_orders(values):
     assert mean.worse(values, "cell_rise", "late") == ("held 0", 98.3)
-    assert mean.worse(values, "cell_rise", "early") == ("held 1", 89.9)
-    # hold: the early view takes the larger, whichever order
+    # hold: both libraries take the larger, whichever order
     assert mean.worse(values, "hold_fall", "early") == ("held 0", 98.3)
+    assert mean.worse(values, "hold_fall", "late") == ("held 0", 98.3)
     assert mean.worse(values, "setup_fall", "late") == ("held 0", 98.3)
 
 
 def test_worse_held_value_tie_and_bad_input():
     assert mean.worse({"held 1": 5.0, "held 0": 5.0}, "cell_fall", "late") == ("held 0", 5.0)
-    with pytest.raises(FlowError, match="the late view takes no hold_rise"):
-        mean.worse({"held 0": 1.0}, "hold_rise", "late")
-    with pytest.raises(FlowError, match="the early view takes no setup_rise"):
-        mean.worse({"held 0": 1.0}, "setup_rise", "early")
+    # the early library keeps the fresh delays and slews, so it picks no held value for them
+    with pytest.raises(FlowError, match="the early view takes no cell_rise"):
+        mean.worse({"held 0": 1.0}, "cell_rise", "early")
+    with pytest.raises(FlowError, match="the middle view takes no setup_rise"):
+        mean.worse({"held 0": 1.0}, "setup_rise", "middle")
     with pytest.raises(FlowError, match="no cases"):
         mean.worse({}, "cell_rise", "late")
     with pytest.raises(FlowError, match="not a number"):

@@ -2,9 +2,9 @@
 
 We age the timing of ASAP7 sequential cells with the defect-centric BTI model and write the aged Liberty that sign-off reads. Every cell is taken from the kit's transistor netlist, each transistor gets a threshold-shift source in series with its gate, and the cell is characterised in ngspice, fresh at zero shift and aged with shifts drawn three ways (deterministic mean, Normal with matched moments, compound Poisson-Exponential). Every number in a table comes from our own ngspice runs. The kit's shipped Liberty is read only for its header (units, thresholds, index grids, driver waveform) and as the reference that sign-off compares against.
 
-So far we build the fresh DFFHQNx1 at tt, which is the architecture's CI sample, its ageing under both ageing configurations, the surrogate of the aged DFFHQNx1 at tt, and the late and early aged views of that cell under gated-idle for all three methods. The study run also characterises DFFHQNx3, the negative-edge scan flip-flop SDFLx1, the latches DLLx1 and DHLx2 and the clock gate ICGx2 fresh at tt and signs them off. CI builds and signs off DFFHQNx1 alone (see Budgets for what the others would cost).
+So far we build the fresh DFFHQNx1 at tt, which is the architecture's CI sample, its ageing under both ageing configurations, the surrogate of the aged DFFHQNx1 at tt, and the late and early aged libraries of that cell for all three methods. The study run also characterises DFFHQNx3, the negative-edge scan flip-flop SDFLx1, the latches DLLx1 and DHLx2 and the clock gate ICGx2 fresh at tt and signs them off. CI builds and signs off DFFHQNx1 alone (see Budgets for what the others would cost).
 
-The surrogate predicts each table's shift from the 24 device shifts of DFFHQNx1, with one least-squares model (scikit-learn's `LinearRegression`) per table and modelled entry. CI fits it from a committed training record of designed and sampled ngspice runs and confirms it against ngspice by Monte Carlo samples at an unseen entry, by both mean vectors at every delay entry and by quantile-rank runs at the draws that set the views' values. Five of the eight tables missed the shift gate on those runs and are left out of the views, so the views hold setup_fall (late) and hold_rise and hold_fall (early) for now. Every part of the project that is not built or not met yet is listed by name in `signoff/pending`. [Aged runs and the surrogate](doc/surrogate.rst), section The model, gives its terms and why.
+The surrogate predicts each table's shift from the 24 device shifts of DFFHQNx1, with one least-squares model (scikit-learn's `LinearRegression`) per table and modelled entry. CI fits it from a committed training record of designed and sampled ngspice runs and confirms it against ngspice by Monte Carlo samples at an unseen entry, by both mean vectors at every delay entry and by quantile-rank runs at the draws that set the libraries' values. The late library (read with `read_liberty -max`) carries every table at the stated quantile, and the early one (`-min`) the fresh delays and slews with setup and hold at that quantile, because no model reaches the least-aged tail. Under gated-idle every table is written, and under ten-year-always-on the hold group is left out for a missed hold_fall. Every part of the project that is not built or not met yet is listed by name in `signoff/pending`. [Aged runs and the surrogate](doc/surrogate.rst), section The model, gives its terms and why.
 
 ## Set-up and use
 
@@ -45,7 +45,7 @@ Every step runs as `.venv/bin/python -m ilex STEP --config configs/NAME.toml` fr
 | montecarlo | `montecarlo.py`, `gates.py` | `build/montecarlo/CORNER/CELL.json`, `.txt`, `.png` |
 | direct | `ageing/direct.py` | `build/direct/CORNER/CELL.json`, `.txt` |
 | propagate | `propagate.py` | `build/propagate/CORNER/CELL.json`, `CELL-unseen.npz` |
-| views | `views.py`, `liberty.py` | `build/views/CORNER-CONFIGURATION-METHOD-VIEW/CELL.lib`, `build/views/CORNER/CELL.json` |
+| views | `views.py`, `liberty.py`, `sta/read.py` | `build/views/CORNER-CONFIGURATION-METHOD-VIEW/CELL.lib`, `build/views/CORNER/CELL.json` |
 | playback | `playback.py` | `build/playback/NAME/CELL.sp`, `build/playback/CORNER/CELL.json`, `.txt` |
 | quantile-rank, check-tail | `quantilerank.py`, `gates.py` | `build/quantile-rank/CORNER/CELL.json`, `.txt` |
 | report | `report.py` | `build/report/CORNER/CELL.md`, `CELL-shifts.png` |
@@ -53,7 +53,7 @@ Every step runs as `.venv/bin/python -m ilex STEP --config configs/NAME.toml` fr
 
 Modules are under `ilex/`. The command line is `ilex/__main__.py`, which checks corners and cells before any step runs. Every step stands on `config.py` (flow configurations), `cells.py` (our description of each cell), `kit.py` (the kit's netlist, Liberty header and LEF), `wrap.py` (the threshold-shift wrapper), `spice.py` (deck rendering, ngspice runs and the pool), `liberty.py` (writing Liberty), `inputs.py` (checks of a function's numbers and arrays) and `outputs.py` (result files put in place together). None of them imports a step, and the ageing steps import nothing of the fresh step.
 
-How the steps work is written up in [Characterising a cell](doc/characterisation.rst) (netlist, fresh and step-study), [Ageing a cell](doc/ageing.rst) (ageing, calibration and the checks of the ageing path), [Aged runs and the surrogate](doc/surrogate.rst) (training, fit, recheck, noise-floor, montecarlo and direct) and [Aged views and their sign-off](doc/views.rst) (propagate, views, quantile-rank, check-tail, playback and report).
+How the steps work is written up in [Characterising a cell](doc/characterisation.rst) (netlist, fresh and step-study), [Ageing a cell](doc/ageing.rst) (ageing, calibration and the checks of the ageing path), [Aged runs and the surrogate](doc/surrogate.rst) (training, fit, recheck, noise-floor, montecarlo and direct) and [Aged libraries and their sign-off](doc/views.rst) (propagate, views, quantile-rank, check-tail, playback and report).
 
 ## Results
 
@@ -61,8 +61,9 @@ How the steps work is written up in [Characterising a cell](doc/characterisation
 |---|---|---|
 | kit median error, DFFHQNx1 at tt, delays and slews (limit 25 %) | 4.2706 % over 196 entries, and 20.372 % on the four constraint tables (not judged) | `signoff run signoff/sample-fresh.toml` on the sample of commit 7490756 |
 | kit median error, all six cells at tt, delays and slews | 3.988 % (signoff's own figure), SIGNOFF PASS on all six | `signoff run signoff/study-fresh.toml` on the committed libraries of commits 6de0d84 and 45f290a |
-| shift RMS of the surrogate at the unseen entries, 50 cpe samples of gated-idle (expected at most 0.2 ps) | delays and slews 0.069 to 0.303 ps, setup and hold 0.061 to 0.564 ps. Over 0.2 ps are cell_fall at (5, 1), setup_rise at (1, 5) and hold_fall at (5, 1) | `python -m ilex montecarlo --config configs/study.toml` with the code of commit 979be3f |
-| quantile-rank runs at (5, 1), every table written | value gate held on all 150 runs, shift gate missed on 35 in five tables, which are left out of the views | `python -m ilex quantile-rank` with the code of commit ff68490 |
+| shift RMS of the surrogate at the unseen entries, 50 cpe samples of gated-idle (expected at most 0.2 ps) | delays and slews 0.041 to 0.131 ps, setup and hold 0.064 to 0.540 ps. Over 0.2 ps are setup_rise and setup_fall at (1, 5) and hold_fall at (5, 1). The value gate held on every value | `python -m ilex montecarlo --config configs/study.toml` with the training record of commit f9a4e2f |
+| quantile-rank runs at q at (5, 1), every written table of both configurations | 87 runs, none past either gate. hold_fall of ten-year-always-on missed the shift gate on 5 of 6 runs (0.629 ps against 0.494 ps) and its hold group is left out | `python -m ilex quantile-rank --config configs/study.toml` with the same record |
+| aged libraries against their playback netlists | SIGNOFF PASS on all twelve libraries of both configurations (arcs 156 of 156) | `signoff run signoff/study-aged.toml` in the study run of that record |
 
 The kit comparison per cell and table, the checks of the fresh flow, the step study and the rest of the ageing and surrogate figures are in [Results and budgets](doc/results.rst), sections Kit median error, Checks of the fresh flow, Step study, and Ageing and the surrogate.
 
@@ -88,21 +89,22 @@ Measured on this machine (8 cores), as a count of runs times a measured time per
 | step study (not in CI) | 87 candidate runs and 12 reference searches | 37 CPU-min | `python -m ilex step-study` at commit 7490756 |
 | step study of DLLx1, DHLx2 and ICGx2 (not in CI) | 147, 147 and 87 candidate runs, 12 reference searches each | 16.4, 19.1 and 28.4 CPU-min (DFFHQNx3 beside them 31.5) | `python -m ilex step-study`, DLLx1 with the decks of commit 0bd4238, the others with those of 45f290a |
 | step study of DFFHQNx3 and SDFLx1 (not in CI) | the same counts per cell | 34.0 and 34.9 CPU-min | `python -m ilex step-study` with the decks of commit 6de0d84 |
-| training record (study run only) | 4499 runs, of which 20 failed | 548 CPU-min against the architecture's 300 | `python -m ilex training` with the code of commits 786a554 to 8cd7c88 |
+| training record (study run only) | 4650 runs, of which 20 failed | 258.0 CPU-min against the architecture's 300: delays 75.5, setup and hold 182.5 (the first record took 548) | `python -m ilex training --config configs/study.toml` at commit f9a4e2f |
 | noise floor (not in CI) | 44 aged runs and 22 pairs of searches | 43.5 CPU-min | `python -m ilex noise-floor` with the code of commit 6941682 |
 | duty check (`make check-duty`) | 2 stress runs and 8 delay runs | 56.7 CPU-s | `python -m ilex check-duty` at commit fa687bd |
 | Monte Carlo in CI | 50 cpe samples of gated-idle at (5, 1) | 16.1 CPU-min against the architecture's 25 | `bash .ci/run` on a clean clone of commit c5a73c9 |
 | mean vectors in CI | 98 runs at the 49 delay entries | 3.7 CPU-min against 4 | same run (3.6 CPU-min at 88000e1) |
 | record recheck in CI | 2 delay and 2 setup and hold runs | within the CI total, not counted apart | same run |
 | quantile-rank runs in CI | 42 runs at (5, 1) | 3.6 CPU-min against the architecture's 16 | `bash .ci/run` on a clean clone of commit 88000e1 |
-| quantile-rank runs, every table written | 150 runs, of which 102 delay runs | 7.3 CPU-min | `python -m ilex quantile-rank` with the code of commit ff68490 |
+| quantile-rank runs, every table written at both tails | 150 runs, of which 102 delay runs | 7.3 CPU-min | `python -m ilex quantile-rank` with the code of commit ff68490 |
+| quantile-rank runs at q in the study run | 87 runs at (5, 1), both configurations | 3.6 CPU-min | `python -m ilex quantile-rank --config configs/study.toml` with the record of commit f9a4e2f |
 | propagation, playback and the wrong-tail check (no ngspice) | 6 draw sets of 10^5 draws, 6 views, 2 fault sets | about 90 s, 45 s and 30 s wall, 693 MB at most | `python -m ilex propagate` with the code of commit ff68490, `playback` and `check-tail` with that of f1febde |
-| Monte Carlo and mean vectors in the study run | 50 samples at both unseen entries, 196 runs | 30.1 and 28.7 CPU-min | `python -m ilex montecarlo` and `direct --config configs/study.toml` with the code of commit 979be3f |
+| Monte Carlo and mean vectors in the study run | 50 samples at both unseen entries, 196 runs | 19.2 and 17.5 CPU-min (30.1 and 28.7 at 979be3f) | `python -m ilex montecarlo` and `direct --config configs/study.toml` with the record of commit f9a4e2f |
 | CI on a clean clone, with an empty HOME | 986 tests and every CI step, 813 ngspice runs | 54.0 CPU-min, 1678 s wall (50.5 CPU-min and 1337 s at c5a73c9, before the views) | `bash .ci/run` on a clean clone of commit 88000e1 |
 | the same CI at commit 9f65f6d | 1090 tests, 880 ngspice runs, both sample sign-offs passed | 29.9 CPU-min, 973 s wall (35.3 CPU-min and 1127 s at 25c5365) | `bash .ci/run` on clean clones of commits 9f65f6d and 25c5365 |
 | the same CI at commit 75cea4c | 1027 tests, 839 ngspice runs, both sample sign-offs passed | 35.7 CPU-min, 1071 s wall (29.8 CPU-min and 985 s at 3272ceb) | `bash .ci/run` on clean clones of commits 75cea4c and 3272ceb |
 
-The runs of the last two rows took about half the CPU time of the same runs at 88000e1, so they compare neither with that row nor with the architecture's budget. The training record costs 548 CPU-min against its row of 300 and stands in `signoff/pending`. [Characterising a cell](doc/characterisation.rst), section Cost of the fresh cell, says how the fresh cell was brought within its budget of 20 CPU-min.
+The runs of the last two rows took about half the CPU time of the same runs at 88000e1, so they compare neither with that row nor with the architecture's budget. The training record of commit f9a4e2f costs 258.0 CPU-min against its row of 300, where the first one cost 548. [Results and budgets](doc/results.rst), section Budget detail, breaks it down by kind of run. [Characterising a cell](doc/characterisation.rst), section Cost of the fresh cell, says how the fresh cell was brought within its budget of 20 CPU-min.
 
 ## Sign-off and open items
 
@@ -110,7 +112,7 @@ The runs of the last two rows took about half the CPU time of the same runs at 8
 
 `signoff/sample-fresh.toml` judges the sample against the kit's own netlist: OpenSTA and Yosys read the Liberty, logic and arcs are simulated again, the kit median is at most 25 %, the committed `results/fresh/tt/DFFHQNx1_ASAP7_75t_R.lib` equals the rebuilt one, and three planted faults in `tests/faults/` must each make our own check fail on an arc value: the pFET shift sign flipped (`make check-wrapper`), eta 1000 times too small (`make check-charged`) and DF swapped with 1 - DF (`make check-duty`). `signoff/study-fresh.toml` judges the cells that the study builds fresh the same way, with the committed `results/fresh/tt/` libraries held to the rebuilt ones, and `make study` runs it after the fresh step. It has no planted fault of its own, because the sample's three faults sit in the wrapper and the ageing path, which these libraries do not add to.
 
-`signoff/sample-aged.toml` judges the aged views of gated-idle, a corner per method and view, each marked `unlike_kit` with its configuration, method, view and quantile, against its playback netlist. The committed `results/views/` libraries must equal the rebuilt ones, and the fourth planted fault, the quantile taken from the wrong tail, must make `make check-tail` fail.
+`signoff/sample-aged.toml` judges the aged libraries of gated-idle, a corner per method and library, each marked `unlike_kit` with its configuration, method, library and quantile, against its playback netlist, with setup and hold in `differs` because the netlist's lie at or below the library's. The committed `results/views/` libraries must equal the rebuilt ones, and the fourth planted fault, the quantile taken from the wrong tail, must make `make check-tail` fail. `signoff/study-aged.toml` does the same for the twelve libraries of both configurations, and `make study` runs it.
 
 `signoff/pending` lists every cell, arc, corner, method and fault that is not built yet (a reason starting `not built yet:`) and every miss of a written model with its measured figure (`miss:`), and CI prints it. A row that says a written model's check is not run in CI fails CI (`python -m ilex pending`). The surrogate's accuracy checks (the record's digest and designed ranges, the recheck of its runs, Monte Carlo at (5, 1), the mean vectors at every delay entry and both gates on the quantile-rank runs of every written table) all run in CI and fail it when missed.
 
