@@ -381,3 +381,11 @@ def test_the_measurement_digest_covers_the_search_and_the_decks():
     root = Path(training.__file__).resolve().parent.parent
     covered = {path.relative_to(root).as_posix() for pattern in training.MEASUREMENT for path in root.glob(pattern)}
     assert {"characterise/search.py", "decks/constraint.sp", "ageing/aged.py"} <= covered
+
+
+@pytest.mark.parametrize("kind, entries", [("constraint", [[0, 0], [2, 2]]), ("delay", [[0, 0], [5, 1]])])
+def test_a_pair_screen_off_the_entries_where_devices_run_alone_fails(study, kind, entries):
+    config, _, _, _, ageing_paths = study
+    config["surrogate"]["pair_screen"]["entries"][kind] = entries
+    with pytest.raises(FlowError, match="pair screen's setup and hold entries must be screening entries"):
+        training.train(config, "tt", CELL, ageing_paths)

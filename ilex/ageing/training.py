@@ -342,6 +342,9 @@ def train(config, corner, cell_name, ageing_paths):
     screening = [tuple(entry) for entry in settings["screening_entries"]]
     pair_entries = {kind: [tuple(entry) for entry in settings["pair_screen"]["entries"][kind]]
                     for kind in ("delay", "constraint")}
+    if not set(pair_entries["constraint"]) <= set(screening) or not set(pair_entries["delay"]) <= set(modelled["delay"]):
+        raise FlowError("the pair screen's setup and hold entries must be screening entries, and its delay entries "
+                        "modelled delay entries, where every device runs alone")
     zero = plan.vector(np.zeros(len(devices)))
     alone, pair_vectors = {}, {}
 
