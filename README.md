@@ -79,7 +79,7 @@ Measured on this machine (8 cores), as a count of runs times a measured time per
 | constraint transient (one round of an entry's searches) | 265 | 3.25 s each | same run |
 | constraint entry | 49 | 17.6 s each, 861 s in all | same run |
 | fresh DFFHQNx1 at tt, all tables | 49 + 6 runs and 49 entries | 16.3 CPU-min against the architecture's 20, in 174 s wall | same run |
-| tests (`make test`) | 1090 tests | 365 s wall | `bash .ci/run` on a clean clone of commit 9f65f6d (1027 tests and 285 s at 75cea4c, 986 and 422 s at 88000e1) |
+| tests (`make test`) | 1147 tests | 403 s wall | `bash .ci/run` on a clean clone of commit 5c3bc0b (1090 tests and 365 s at 9f65f6d) |
 | ageing step, both configurations | 43 ngspice runs | 1.99 CPU-min | `python -m ilex ageing` at commit b93437e |
 | fresh SDFLx1 at tt (study only) | 196 + 56 runs and 294 entries | 81.1 CPU-min in 613 s wall | `python -m ilex fresh --config configs/study.toml` at commit 6de0d84 |
 | fresh DLLx1 at tt (study only) | 98 + 6 runs and 49 entries | 15.5 CPU-min in 340 s wall | the same command for DLLx1 with the decks of commit 0bd4238 and the steps of ea72110 |
@@ -92,19 +92,20 @@ Measured on this machine (8 cores), as a count of runs times a measured time per
 | training record (study run only) | 4650 runs, of which 20 failed | 258.0 CPU-min against the architecture's 300: delays 75.5, setup and hold 182.5 (the first record took 548) | `python -m ilex training --config configs/study.toml` at commit f9a4e2f |
 | noise floor (not in CI) | 44 aged runs and 22 pairs of searches | 43.5 CPU-min | `python -m ilex noise-floor` with the code of commit 6941682 |
 | duty check (`make check-duty`) | 2 stress runs and 8 delay runs | 56.7 CPU-s | `python -m ilex check-duty` at commit fa687bd |
-| Monte Carlo in CI | 50 cpe samples of gated-idle at (5, 1) | 16.1 CPU-min against the architecture's 25 | `bash .ci/run` on a clean clone of commit c5a73c9 |
-| mean vectors in CI | 98 runs at the 49 delay entries | 3.7 CPU-min against 4 | same run (3.6 CPU-min at 88000e1) |
+| Monte Carlo in CI | 50 cpe samples of gated-idle at (5, 1) | 7.7 CPU-min against the architecture's 25 (16.1 at c5a73c9) | `bash .ci/run` on a clean clone of commit 5c3bc0b |
+| mean vectors in CI | 98 runs at the 49 delay entries | 2.1 CPU-min against 4 (3.7 at c5a73c9) | same run |
 | record recheck in CI | 2 delay and 2 setup and hold runs | within the CI total, not counted apart | same run |
-| quantile-rank runs in CI | 42 runs at (5, 1) | 3.6 CPU-min against the architecture's 16 | `bash .ci/run` on a clean clone of commit 88000e1 |
+| quantile-rank runs in CI | 54 runs at q at (5, 1), every table of gated-idle and the fault's table, none past a gate | 1.9 CPU-min against the architecture's 16 | `bash .ci/run` on a clean clone of commit 5c3bc0b |
 | quantile-rank runs, every table written at both tails | 150 runs, of which 102 delay runs | 7.3 CPU-min | `python -m ilex quantile-rank` with the code of commit ff68490 |
 | quantile-rank runs at q in the study run | 87 runs at (5, 1), both configurations | 3.6 CPU-min | `python -m ilex quantile-rank --config configs/study.toml` with the record of commit f9a4e2f |
 | propagation, playback and the wrong-tail check (no ngspice) | 6 draw sets of 10^5 draws, 6 views, 2 fault sets | about 90 s, 45 s and 30 s wall, 693 MB at most | `python -m ilex propagate` with the code of commit ff68490, `playback` and `check-tail` with that of f1febde |
 | Monte Carlo and mean vectors in the study run | 50 samples at both unseen entries, 196 runs | 19.2 and 17.5 CPU-min (30.1 and 28.7 at 979be3f) | `python -m ilex montecarlo` and `direct --config configs/study.toml` with the record of commit f9a4e2f |
 | CI on a clean clone, with an empty HOME | 986 tests and every CI step, 813 ngspice runs | 54.0 CPU-min, 1678 s wall (50.5 CPU-min and 1337 s at c5a73c9, before the views) | `bash .ci/run` on a clean clone of commit 88000e1 |
+| the same CI at commit 5c3bc0b | 1147 tests, 878 ngspice runs, SIGNOFF PASS on sample-fresh (3 faults caught) and sample-aged (arcs 84 of 84, 1 fault caught) | 33.1 CPU-min against the architecture's 75, 1270 s wall | `bash .ci/run` on a clean clone of commit 5c3bc0b |
 | the same CI at commit 9f65f6d | 1090 tests, 880 ngspice runs, both sample sign-offs passed | 29.9 CPU-min, 973 s wall (35.3 CPU-min and 1127 s at 25c5365) | `bash .ci/run` on clean clones of commits 9f65f6d and 25c5365 |
 | the same CI at commit 75cea4c | 1027 tests, 839 ngspice runs, both sample sign-offs passed | 35.7 CPU-min, 1071 s wall (29.8 CPU-min and 985 s at 3272ceb) | `bash .ci/run` on clean clones of commits 75cea4c and 3272ceb |
 
-The runs of the last two rows took about half the CPU time of the same runs at 88000e1, so they compare neither with that row nor with the architecture's budget. The training record of commit f9a4e2f costs 258.0 CPU-min against its row of 300, where the first one cost 548. [Results and budgets](doc/results.rst), section Budget detail, breaks it down by kind of run. [Characterising a cell](doc/characterisation.rst), section Cost of the fresh cell, says how the fresh cell was brought within its budget of 20 CPU-min.
+The CI runs of 75cea4c and 9f65f6d took about half the CPU time of the same runs at 88000e1, and that of 5c3bc0b about as much as they did, so none of them compares with that row or with the architecture's rates. The training record of commit f9a4e2f costs 258.0 CPU-min against its row of 300, where the first one cost 548. It was measured at the faster rates too (1.3 CPU-s a delay run against the architecture's 2.2 to 2.3): 50 runs of the first record made again took 12.7 CPU-s each against the 20.9 they were recorded with, so at the first record's rates the second would come to about 425 CPU-min, and `signoff/pending` says so. [Results and budgets](doc/results.rst), section Budget detail, breaks it down by kind of run. [Characterising a cell](doc/characterisation.rst), section Cost of the fresh cell, says how the fresh cell was brought within its budget of 20 CPU-min.
 
 ## Sign-off and open items
 
