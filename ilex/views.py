@@ -76,12 +76,11 @@ def case_tables(cases, method, view, table):
 def worse(values, table, view):
     """(7 by 7 shift, 7 by 7 case names) taking at each entry the held value whose shift is larger. A tie takes
     the first case in sorted order, as the mean method's report does."""
-    pick = mean.VIEWS.get(view, {}).get(table)
-    if pick is None:
+    if table not in mean.VIEWS.get(view, {}):
         raise FlowError(f"the {view} view takes no shift of {table}")
     names = sorted(values)
     stacked = np.stack([values[name] for name in names])
-    chosen = np.argmax(stacked, axis=0) if pick is max else np.argmin(stacked, axis=0)
+    chosen = np.argmax(stacked, axis=0)
     shift = np.take_along_axis(stacked, chosen[None], axis=0)[0]
     return shift, np.array(names, dtype=object)[chosen]
 

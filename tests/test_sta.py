@@ -45,13 +45,13 @@ def libraries(tmp_path):
             "tables": tables, "shifts": shifts, "capacitances": capacitances, "axes": axes}
 
 
-def arrivals(folder, late, early, load):
+def arrivals(late, early, slew, load):
     """Tcl that times the two-flop path, reading late alone when there is no early library."""
     libraries = read.read_script(late, early) if early else read.read_script(alone=[late])
     script = libraries + f"""read_verilog {read.tcl_path(ROOT / 'tests' / 'cases' / 'two_flops.v')}
 link_design two_flops
 create_clock -name clk -period 1000 [get_ports clk]
-set_clock_transition {{SLEW}} [get_clocks clk]
+set_clock_transition {slew:g} [get_clocks clk]
 set_load {load:.6f} [get_nets n1]
 set_input_delay 0 -clock clk [get_ports d]
 """
@@ -63,8 +63,7 @@ set_input_delay 0 -clock clk [get_ports d]
 
 def timed(folder, late, early, slew, load):
     """({(max or min, rise or fall): data arrival at u2/D in ps}, [library hold time in ps])."""
-    script = arrivals(folder, late, early, load).replace("{SLEW}", f"{slew:g}")
-    output = read.run(script, folder, "path")
+    output = read.run(arrivals(late, early, slew, load), folder, "path")
     # each report prints the arrival, then its negative in the slack sum
     found = [float(value) for value in re.findall(r"^\s*(\d+\.\d+)\s+data arrival time", output, re.M)]
     if len(found) != 4:
