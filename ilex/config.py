@@ -12,7 +12,7 @@ KEYS = {
     "kit": {"netlist", "models", "osdi", "liberty", "lef"},
     "simulation": {"workers", "side_slew_ps", "capacitance_slew_ps", "reltol", "abstol"},
     "steps.*.*": {"max_step_ps", "constraint_max_step_ps"},
-    "corner.*": {"process"},
+    "corner.*": {"process", "settle"},
     "surrogate": {"record", "delay_rule", "delay_rule_bound_ps", "delay_options", "constraint_rule", "constraint_options",
                   "quantiles",
                   "pair_quantile", "screening_entries", "pair_screen", "curve_share", "curve_devices",
@@ -48,6 +48,8 @@ def load(path):
         _check(data[group], KEYS[group], f"{path} [{group}]")
     for name, corner in data["corner"].items():
         _check(corner, KEYS["corner.*"], f"{path} [corner.{name}]")
+        if not is_number(corner["settle"]) or corner["settle"] < 1:
+            raise FlowError(f"{path} [corner.{name}]: settle must be a number of at least 1")
     for name in data["corners"]:
         if name not in data["corner"]:
             raise FlowError(f"{path}: corner {name} has no [corner.{name}] table")

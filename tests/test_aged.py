@@ -106,3 +106,23 @@ def test_stretch_lengthens_only_the_settling_allowance(ci_config, kit_available)
     slew, load = 40e-12, 46.08e-15
     settle = delay.SETTLE + delay.SETTLE_PER_LOAD * load
     assert delay.window(bench, slew, load, 4) - delay.window(bench, slew, load) == pytest.approx(3 * settle)
+
+
+def test_corner_settle_multiplies_both_allowances(ci_config, kit_available):
+    from ilex.characterise import capture
+
+    description = cells.find(CELL)
+    netlist, paths = benches.netlists(ci_config, CELL)
+    header = kit.read_header(kit.expand(HEADER))
+    slew, load = 40e-12, 46.08e-15
+    found = {}
+    for corner in ("tt", "ss"):
+        bench = benches.make_bench(ci_config, corner, description, netlist, paths["wrapped"], header, "")
+        transient = capture.Transient(bench, description.constraints[0], slew, slew, load)
+        found[corner] = (bench.settle, delay.window(bench, slew, load) - bench.duration(slew),
+                         transient.window() - bench.duration(slew))
+    assert found["tt"] == (1, delay.SETTLE + delay.SETTLE_PER_LOAD * load,
+                           capture.SETTLE + delay.SETTLE_PER_LOAD * load)
+    assert found["ss"][0] == ci_config["corner"]["ss"]["settle"] > 1
+    assert found["ss"][1] == pytest.approx(found["ss"][0] * found["tt"][1], rel=1e-12)
+    assert found["ss"][2] == pytest.approx(found["ss"][0] * found["tt"][2], rel=1e-12)

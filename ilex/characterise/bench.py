@@ -34,6 +34,8 @@ class Bench:
     constraint_steps: tuple = ()
     side_slew: float = 20e-12
     options: str = "reltol=1e-4"
+    # the corner's multiple of the settling allowances after a measured edge
+    settle: float = 1.0
 
     def at(self, *slews):
         """This bench with the maximum step that the step study gives for runs with these input slews."""
@@ -149,7 +151,8 @@ def make_bench(config, corner, description, netlist, path, header, shifts=""):
         steps=tuple((slew * 1e-12, step * 1e-12) for slew, step in delay_steps),
         constraint_steps=tuple((slew * 1e-12, step * 1e-12) for slew, step in constraint_steps),
         side_slew=simulation["side_slew_ps"] * 1e-12,
-        options=f"reltol={simulation['reltol']:g} abstol={simulation['abstol']:g}")
+        options=f"reltol={simulation['reltol']:g} abstol={simulation['abstol']:g}",
+        settle=config["corner"][corner]["settle"])
 
 
 

@@ -107,7 +107,7 @@ class Transient:
         return self.output(before), self.output(after)
 
     def window(self):
-        return self.bench.duration(self.related_slew) + SETTLE + SETTLE_PER_LOAD * self.load
+        return self.bench.duration(self.related_slew) + self.bench.settle * (SETTLE + SETTLE_PER_LOAD * self.load)
 
     def relaxed_offset(self):
         return self.bench.duration(self.constrained_slew) + self.window()

@@ -27,7 +27,7 @@ class Edge:
 
 
 def window(bench, slew, load, stretch=1):
-    return bench.duration(slew) + stretch * (SETTLE + SETTLE_PER_LOAD * load)
+    return bench.duration(slew) + stretch * bench.settle * (SETTLE + SETTLE_PER_LOAD * load)
 
 
 def clocked_deck(bench, arc, slew, load, title="delay", stretch=1):
