@@ -126,3 +126,26 @@ def test_corner_settle_multiplies_both_allowances(ci_config, kit_available):
     assert found["ss"][0] == ci_config["corner"]["ss"]["settle"] > 1
     assert found["ss"][1] == pytest.approx(found["ss"][0] * found["tt"][1], rel=1e-12)
     assert found["ss"][2] == pytest.approx(found["ss"][0] * found["tt"][2], rel=1e-12)
+
+
+def test_corner_settle_stretches_the_initialising_pulses(ci_config, kit_available):
+    from ilex.characterise import capture
+
+    description = cells.find(CELL)
+    netlist, paths = benches.netlists(ci_config, CELL)
+    header = kit.read_header(kit.expand(HEADER))
+    found = {}
+    for corner in ("tt", "ss"):
+        bench = benches.make_bench(ci_config, corner, description, netlist, paths["wrapped"], header, "")
+        transient = capture.Transient(bench, description.constraints[0], 20e-12, 20e-12, 0.72e-15)
+        transient.add(capture.Capture("setup", "rise", 10e-12))
+        points = transient.clock.points
+        # edges of the side ramps: a rise starts where the clock leaves 0, a fall where it leaves VDD
+        rises = [t0 for (t0, v0), (_, v1) in zip(points, points[1:]) if v0 == 0 and v1 > 0]
+        falls = [t0 for (t0, v0), (_, v1) in zip(points, points[1:]) if v0 == bench.vdd and v1 < bench.vdd]
+        data = transient.data.points
+        first_data = next(t0 for (t0, v0), (_, v1) in zip(data, data[1:]) if v1 != v0)
+        found[corner] = (falls[0] - rises[0], rises[0] - first_data)
+    assert found["tt"] == pytest.approx((capture.PULSE, capture.INIT_SETUP), abs=1e-18)
+    settle = ci_config["corner"]["ss"]["settle"]
+    assert found["ss"] == pytest.approx((settle * capture.PULSE, settle * capture.INIT_SETUP), abs=1e-18)

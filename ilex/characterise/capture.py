@@ -123,13 +123,16 @@ class Transient:
         # The first pulse makes every capture's history the same: without it the delay near the boundary
         # moved by 0.11 ps with the kind of capture before it, through internal nodes that only a switching
         # clock drives.
-        pulse = bench.cell.capture_pulse or PULSE
+        # A slow corner stretches both with its settle factor, because at ss a 60 ps pulse is barely above
+        # DFFHQNx1's minimum pulse width and stored nothing in the aged cell.
+        pulse = (bench.cell.capture_pulse or PULSE) * bench.settle
+        lead = INIT_SETUP * bench.settle
         self.data.to(1 - stored, start)
-        self.clock.to(1 - self.idle, start + INIT_SETUP).to(self.idle, start + INIT_SETUP + pulse)
-        start += INIT_SETUP + pulse + side + GAP
+        self.clock.to(1 - self.idle, start + lead).to(self.idle, start + lead + pulse)
+        start += lead + pulse + side + GAP
         self.data.to(stored, start)
-        down = start + INIT_SETUP + pulse
-        self.clock.to(1 - self.idle, start + INIT_SETUP).to(self.idle, down)
+        down = start + lead + pulse
+        self.clock.to(1 - self.idle, start + lead).to(self.idle, down)
         # The clock rests at its idle level, and the old data level is held, long enough before the measured
         # edge that neither pushes the output out. A short idle time moved the delay near the boundary by 0.2 ps.
         earliest_data = down + side + GAP
