@@ -147,6 +147,23 @@ Under gated-idle the held value decides which half of the devices sits under DC 
 view will take for that arc: the late view the larger delay, slew and setup, the early view the smaller delay and slew
 and the larger hold.
 
+Across corners
+--------------
+
+The step runs at ss and ff as at tt, each corner on its own model card and kit Liberty header, and given two corners
+or more (``--corner tt --corner ss --corner ff``, as ``make study`` runs it) it also writes
+``build/ageing/CELL-corners.md`` with every device's mean shift and the reference entry's aged - fresh arcs side by
+side. The committed copy is ``results/ageing/DFFHQNx1_ASAP7_75t_R-corners.md``, from the run with the code of commit
+5a08fdc, and the per-corner tables are beside it under ``results/ageing/ss/`` and ``ff/``.
+
+The workload's phases fix the stress voltage and temperature, so the corner reaches the shifts only through the
+stress waveforms of the internal nodes. No device's mean shift moves by more than 0.22 mV from tt's (M8 held at 1
+under gated-idle, 5.55 mV at tt and 5.77 mV at ss). The same shifts cost more time at the slow corner. Under
+ten-year-always-on CLK to QN rise ages by 9.98 ps at tt, 17.12 ps at ss and 5.98 ps at ff (11.4, 13.1 and 9.7 % of
+the fresh value), and the rise slew by 9.8, 11.8 and 7.1 %. setup_rise and hold_rise keep that order, and the two
+shifts below 1 ps do not: under ten-year-always-on setup_fall moves by +0.77, +0.61 and +0.66 ps and hold_fall by
+-0.24, +0.44 and -0.53 ps at tt, ss and ff.
+
 Shift draws
 -----------
 

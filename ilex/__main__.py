@@ -4,12 +4,13 @@ import argparse
 import json
 import re
 import sys
+from pathlib import Path
 
 from threadpoolctl import threadpool_limits
 
 from . import FlowError, cells as descriptions, config as flowconfig
-from . import checks, kit, montecarlo, pending, playback, propagate, quantilerank, report, spice, views
-from .ageing import configuration, direct, fitting, mean, noisefloor, recheck, training
+from . import checks, kit, montecarlo, outputs, pending, playback, propagate, quantilerank, report, spice, views
+from .ageing import configuration, corners as ageing_corners, direct, fitting, mean, noisefloor, recheck, training
 from .characterise import bench as benches, fresh, stepstudy
 
 DEFAULT_CONFIG = "configs/ci.toml"
@@ -35,7 +36,8 @@ STEPS = {
     "step-study": ("Find the largest transient step per input slew that holds delays, slews and constraints. "
                    "Writes build/step-study/CELL-CORNER.json.", True),
     "ageing": ("Stress, occupancy and the mean method's aged arcs at one reference entry for every ageing "
-               "configuration. Writes build/ageing/CORNER/CELL.json, .md and the draws.", True),
+               "configuration. Writes build/ageing/CORNER/CELL.json, .md and the draws, and with two corners or more "
+               "build/ageing/CELL-corners.md, the shifts and arcs side by side.", True),
     "pending": ("Check that every row of signoff/pending is an unbuilt part, a written model's miss or a fault "
                 "of signoff, and that none says a written model's accuracy check is not run in CI.", False),
     "calibration": ("Print the mean shift of each ageing configuration after ten years of DC at 0.7 V and "
@@ -197,13 +199,19 @@ def run_step(args, config, corners, cells, ageing):
                  "report": lambda corner: report.run(config, corner, cell, ageing),
                  "step-study": lambda corner: stepstudy.study(config, corner, cell)[1],
                  "fresh": lambda corner: fresh.characterise(config, corner, cell)}
+        written = {}
         for corner in corners:
             try:
-                path = steps[args.step](corner)
+                written[corner] = path = steps[args.step](corner)
                 print(f"{args.step} {cell} {corner}: {path}", flush=True)
             except FlowError as error:
                 failures.append(str(error))
                 print(f"error: {error}", file=sys.stderr, flush=True)
+        if args.step == "ageing" and len(corners) > 1 and len(written) == len(corners):
+            records = {corner: json.loads(Path(path).read_text()) for corner, path in written.items()}
+            path = Path(config["build"]) / "ageing" / f"{cell}-corners.md"
+            outputs.publish({path: ageing_corners.compare(records, f"python -m ilex ageing on {args.config}")})
+            print(f"ageing {cell} across {', '.join(corners)}: {path}", flush=True)
     return failures
 
 
