@@ -952,3 +952,22 @@ Cases found while building
      - low
      - ``workers = 0`` means the CPUs that the process may run on (``os.sched_getaffinity``).
      - ``tests/test_cli.py::test_no_workers_means_the_cpus_this_process_may_run_on``
+   * - ss-settle
+     - At ss DFFHQNx1's delay window at 46.08 fF ended with QN at 84 % of VDD, and a capture's probe came with QN
+       at 47 %, so the step study's delay runs at that load and its relaxed captures at 5 ps all failed ("did not
+       rise and settle", "the relaxed fall capture did not switch"). The allowances after a measured edge had been
+       sized at tt, where clock-to-QN is 1.5 to 1.6 times faster and the rise slew at 46.08 fF 1.65 times.
+     - high
+     - Each ``[corner.NAME]`` table gives a ``settle`` factor that multiplies both allowances, 1 at tt and ff and
+       1.75 at ss. tt and ff write the same decks as before.
+     - ``tests/test_aged.py::test_corner_settle_multiplies_both_allowances``; the step study of DFFHQNx1 at ss with
+       the code of commit 5a08fdc, in which no run failed
+   * - ss-initialising-pulse
+     - At ss a capture's 60 ps initialising pulse is 1.13 times DFFHQNx1's minimum pulse width in the kit's Liberty.
+       In the cell aged by ten-year-always-on it stored nothing, and the ageing step's reference entry failed with
+       QN at 0.63 V before the first capture.
+     - high
+     - The corner's ``settle`` factor also stretches the initialising pulses and their data lead (105 and 52.5 ps
+       at ss).
+     - ``tests/test_aged.py::test_corner_settle_stretches_the_initialising_pulses``; ``python -m ilex ageing`` at
+       ss with the code of commit 5a08fdc

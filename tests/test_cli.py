@@ -189,3 +189,32 @@ def test_no_workers_means_the_cpus_this_process_may_run_on(monkeypatch):
     monkeypatch.setattr(spice.os, "sched_getaffinity", lambda pid: {0, 1, 2})
     monkeypatch.setattr(spice.os, "cpu_count", lambda: 64)
     assert spice.workers(0) == 3 and spice.workers(None) == 3 and spice.workers(5) == 5
+
+
+def test_ageing_at_several_corners_writes_their_comparison(project, monkeypatch, capsys):
+    import json
+
+    from ilex.ageing import mean
+    from test_corners import record
+
+    config, build = project
+    monkeypatch.setattr(spice, "preflight", lambda *arguments: None)
+
+    def characterise(config, ageing, corner, cell):
+        path = build / "ageing" / corner / f"{cell}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(record(corner, {"tt": 5.0, "ss": 7.5, "ff": 4.0}[corner], 1.0)))
+        return path
+
+    monkeypatch.setattr(mean, "characterise", characterise)
+    assert main(["ageing", "--config", str(config), "--corner", "ss", "--corner", "tt"]) == 0
+    text = (build / "ageing" / f"{CELL}-corners.md").read_text()
+    assert "| device | ss mV, held 0 | tt mV, held 0 |" in text and "| M0 | 7.50 | 5.00 | 7.50 | 5.00 |" in text
+
+    # one corner writes no comparison, and a failed corner none either
+    (build / "ageing" / f"{CELL}-corners.md").unlink()
+    assert main(["ageing", "--config", str(config), "--corner", "tt"]) == 0
+    monkeypatch.setattr(mean, "characterise", lambda config, ageing, corner, cell: (_ for _ in ()).throw(
+        FlowError(f"{corner} failed")) if corner == "ff" else characterise(config, ageing, corner, cell))
+    assert main(["ageing", "--config", str(config), "--corner", "tt", "--corner", "ff"]) == 1
+    assert not (build / "ageing" / f"{CELL}-corners.md").exists()
