@@ -99,6 +99,32 @@ and the clock gate need 0.5 ps at some or all slews. The study of a cell with mo
 undecided by the rule and takes the rule's step over the candidates that ran (design review
 ``step-study-timestep``).
 
+Corners
+-------
+
+Every cell is characterised at the kit's three corners. A corner takes its process's model card (``7nm_TT.pm``,
+``7nm_SS.pm`` or ``7nm_FF.pm``) and its supply, temperature, thresholds, grids and driver waveform from the kit's SEQ
+Liberty of the same corner: 0.7 V and 25 C at tt, 0.63 V and 100 C at ss, 0.77 V and 0 C at ff. The three headers
+have the same index grids and driver waveform, so a cell's tables line up across corners.
+
+The decks' time allowances were sized at tt, and at ss the cells are 1.5 to 1.65 times slower. With tt's allowances
+a delay run at DFFHQNx1's largest load ended its window with QN at 84 % of VDD, a capture's probe came with QN at
+47 %, and a 60 ps initialising pulse, 1.13 times the kit's minimum pulse width at ss, stored nothing in the aged cell.
+Each ``[corner.NAME]`` table of the flow configuration therefore gives a ``settle`` factor that multiplies the
+settling allowance of a delay run, the probe time of a capture, and a capture's initialising pulses with their data
+lead. It is 1.75 at ss and 1 at tt and ff, whose decks are as before (design review ``ss-settle`` and
+``ss-initialising-pulse``).
+
+Each cell has its own steps at each corner, chosen by the step study there (Results and budgets, section Step
+study). At ff the edges are faster, and every cell's delays and slews need 0.5 ps at every slew, where DFFHQNx1 and
+DFFHQNx3 hold at 1 ps at tt. At ss the slower edges allow 1 to 2 ps for the delays of every cell, where SDFLx1 and
+the latches need 0.5 ps at some slews at tt, except ICGx2's two smaller slews (0.5 ps). As at tt, a 0.2 ps candidate
+that stopped on "timestep too small" leaves its slew to the rule's step over the candidates that ran. That happened
+at some slew of every cell at one corner or both. At ss ICGx2's hold_rise at the middle slew held at no candidate,
+whose values from 0.2 to 3 ps lie within 0.017 ps of one another and 0.062 to 0.079 ps from the 0.1 ps reference,
+so it takes 2 ps, at which the other three tables hold (design review ``icg-ss-hold-step``). Each such slew stands in
+``signoff/pending``.
+
 Setup and hold
 --------------
 

@@ -971,3 +971,19 @@ Cases found while building
        at ss).
      - ``tests/test_aged.py::test_corner_settle_stretches_the_initialising_pulses``; ``python -m ilex ageing`` at
        ss with the code of commit 5a08fdc
+   * - corner-step-timestep
+     - At ss and ff the step study's 0.2 ps candidate stopped on "timestep too small" in a setup and hold transient
+       at one slew or more of every cell but DHLx2 at ff and DLLx1 at ff (all three slews of DFFHQNx3 and DHLx2 at
+       ss), as it did at tt for three cells.
+     - medium
+     - No fix yet, as for ``step-study-timestep``. The study configuration takes the rule's step over the
+       candidates that ran, and each cell and corner stands in ``signoff/pending`` with its figures.
+     - ``results/step-study/``
+   * - icg-ss-hold-step
+     - ICGx2 at ss, slews of 40 ps: hold_rise held at no candidate step. Its values at 0.2 to 3 ps lie within
+       0.017 ps of one another and 0.062 to 0.079 ps from the 0.1 ps reference, so the reference is the odd one
+       out, on the blocked-cycle rule that judges GCLK alone (architecture, Fresh characterisation).
+     - low
+     - The captures at that slew take 2 ps, at which the other three tables hold, and the row stands in
+       ``signoff/pending``.
+     - ``results/step-study/ICGx2_ASAP7_75t_R-ss.txt``

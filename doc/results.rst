@@ -56,6 +56,12 @@ Checks of the fresh flow
        (limit 0.1 %)
      - rise 72.8839 against 72.8839 ps, fall 70.7569 against 70.7569 ps
      - the same run
+   * - the same two checks at ss (0.63 V, 100 C) and ff (0.77 V, 0 C), each on its corner's model card and header
+     - ss: zero shift rise 96.9659 and fall 100.1648 ps against the same, 50 mV rise 111.8100 and fall 111.5228
+       ps against the same. ff: zero shift 45.6390 and 45.2719 ps, 50 mV 50.5985 and 48.3522 ps, each against
+       the same to 0.0001 ps. The shift slows QN by 14.84 and 11.36 ps at ss and 4.96 and 3.08 ps at ff
+     - ``python -m ilex check-wrapper --corner tt --corner ss --corner ff`` with the code of commit bf4f85c, and
+       ``tests/test_checks.py::test_wrapper_against_second_simulations`` at each corner
    * - pin capacitance of CLK and D (rise, fall), the greatest over the side states
      - CLK 0.4695 and 0.4696 fF, D 0.5490 and 0.5482 fF
      - ``make sample`` at commit 7490756
