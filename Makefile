@@ -8,6 +8,8 @@ STUDY ?= configs/study.toml
 # the study's cells characterised fresh, beyond the aged cells of its configuration
 STUDY_FRESH ?= DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R SDFLx1_ASAP7_75t_R DLLx1_ASAP7_75t_R DHLx2_ASAP7_75t_R \
     ICGx2_ASAP7_75t_R
+# the corners of the fresh libraries, of the mean method's ageing and of the wrapper check
+CORNERS ?= tt ss ff
 
 .PHONY: sample study test check-wrapper check-charged check-duty check-tail signoff clean
 
@@ -34,9 +36,9 @@ sample: $(VENV)/installed
 
 # the study run: a new training record, then the confirmation at both unseen entries and every table
 study: $(VENV)/installed
-	$(PY) -m ilex fresh --config $(STUDY) $(addprefix --cell ,$(STUDY_FRESH))
+	$(PY) -m ilex fresh --config $(STUDY) $(addprefix --corner ,$(CORNERS)) $(addprefix --cell ,$(STUDY_FRESH))
 	signoff run signoff/study-fresh.toml
-	$(PY) -m ilex ageing --config $(STUDY)
+	$(PY) -m ilex ageing --config $(STUDY) $(addprefix --corner ,$(CORNERS))
 	$(PY) -m ilex training --config $(STUDY)
 	$(PY) -m ilex fit --config $(STUDY)
 	$(PY) -m ilex recheck --config $(STUDY)
@@ -53,7 +55,7 @@ test: $(VENV)/installed
 	$(PY) -m pytest -q
 
 check-wrapper: $(VENV)/installed
-	$(PY) -m ilex check-wrapper --config $(CONFIG)
+	$(PY) -m ilex check-wrapper --config $(CONFIG) $(addprefix --corner ,$(CORNERS))
 
 check-charged: $(VENV)/installed
 	$(PY) -m ilex check-charged --config $(CONFIG)

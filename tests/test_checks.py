@@ -34,8 +34,9 @@ def test_dvtshift_bound(first, second, passed):
     assert [result.passed for result in results] == [True, passed]
 
 
-def test_wrapper_against_second_simulations(ci_config, kit_available, tmp_path):
-    comparisons, plain = checks.wrapper_checks(ci_config, "tt", "DFFHQNx1_ASAP7_75t_R", tmp_path)
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_wrapper_against_second_simulations(ci_config, kit_available, tmp_path, corner):
+    comparisons, plain = checks.wrapper_checks(ci_config, corner, "DFFHQNx1_ASAP7_75t_R", tmp_path)
     assert [c.passed for c in comparisons] == [True] * 4, "\n".join(c.line() for c in comparisons)
     # a positive pFET shift must slow both edges, by several ps at this entry
     for comparison in comparisons[2:]:
