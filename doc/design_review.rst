@@ -987,3 +987,14 @@ Cases found while building
      - The captures at that slew take 2 ps, at which the other three tables hold, and the row stands in
        ``signoff/pending``.
      - ``results/step-study/ICGx2_ASAP7_75t_R-ss.txt``
+   * - icg-ss-se-hold
+     - ICGx2 at ss: SE's hold_rise at related slews of 320 ps passed at -100.253 ps and failed at -99.953 ps, the
+       more relaxed offset (constrained 10 ps), and the same at constrained 320 ps, so the search stopped and the
+       fresh run wrote no library. The blocked cycle is judged on GCLK alone, whose peak flips within 0.5 ps of the
+       enable's timing (architecture, section Fresh characterisation).
+     - high
+     - Not fixed. ICGx2 is left out of the ss libraries, judged at tt and ff by its own signoff configuration, and
+       stands in ``signoff/pending`` with its failing entries. The storage-node rule that the architecture gives
+       the blocked cycle is the next change to this judgement.
+     - ``results/fresh/ss/ICGx2_ASAP7_75t_R-failed.txt``; ``python -m ilex fresh --config configs/study.toml
+       --corner ss`` with the code of commit 5a08fdc

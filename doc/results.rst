@@ -165,6 +165,71 @@ error against the reference.
      - ``python -m ilex step-study --cell ICGx2_ASAP7_75t_R --workers 3`` with the decks of commit 45f290a,
        ``results/step-study/``
 
+At ss and ff every cell was studied again with the code of commit 5a08fdc (ss) and the decks of commit 002586c (ff,
+whose decks 5a08fdc leaves as they were), two to four studies side by side with 3 to 6 workers each on the 8 cores,
+beside the fresh runs. The last column is the study's ngspice time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 38 14
+
+   * - Cell, corner
+     - Delay, slew and capacitance runs
+     - Setup and hold captures
+     - CPU-min
+   * - DFFHQNx1, ss
+     - 1.5, 1.25 and 1.25 ps (0.0631, 0.0383 and 0.0356 ps off)
+     - 2, 3 and 2 ps (0.0460, 0.0182 and 0.0372 ps off). At 40 ps the 0.2 ps candidate stopped on "timestep too small"
+     - 53.9
+   * - DFFHQNx1, ff
+     - 0.5 ps at every slew (0.0189, 0.0180 and 0.0135 ps off)
+     - 1.25, 2 and 1 ps (0.0348, 0.0115 and 0.0392 ps off). At 320 ps the 0.2 ps candidate stopped on "timestep too small"
+     - 41.6
+   * - DFFHQNx3, own load grid, ss
+     - 1.5, 2 and 1.5 ps (0.0586, 0.0619 and 0.0429 ps off)
+     - 2, 5 and 2 ps (0.0430, 0.0339 and 0.0334 ps off). At every slew the 0.2 ps candidate stopped on "timestep too small"
+     - 75.9
+   * - DFFHQNx3, own load grid, ff
+     - 0.5 ps at every slew (0.0161, 0.0127 and 0.0156 ps off)
+     - 1.5, 3 and 1 ps (0.0456, 0.0288 and 0.0355 ps off). At 320 ps the 0.2 ps candidate stopped on "timestep too small"
+     - 40.9
+   * - SDFLx1, ss
+     - 1.25, 1.5 and 1.25 ps (0.0451, 0.0615 and 0.0338 ps off)
+     - 3, 2 and 3 ps (0.0376, 0.0292 and 0.0282 ps off). At 5 and 40 ps the 0.2 ps candidate stopped on "timestep too small"
+     - 84.1
+   * - SDFLx1, ff
+     - 0.5 ps at every slew (0.0194, 0.0176 and 0.0209 ps off)
+     - 2, 2 and 1.5 ps (0.0384, 0.0390 and 0.0500 ps off). At 5 ps the 0.2 ps candidate stopped on "timestep too small"
+     - 59.0
+   * - DLLx1, ss
+     - 1 ps at every slew (0.0424, 0.0357 and 0.0395 ps off)
+     - 1.5, 5 and 1.5 ps (0.0179, 0.0331 and 0.0294 ps off). At 320 ps the 0.2 ps candidate stopped on "timestep too small"
+     - 36.7
+   * - DLLx1, ff
+     - 0.5 ps at every slew (0.0269, 0.0168 and 0.0193 ps off)
+     - 1.5, 1.5 and 1 ps (0.0481, 0.0397 and 0.0367 ps off)
+     - 25.3
+   * - DHLx2, own load grid, ss
+     - 1 ps at every slew (0.0466, 0.0418 and 0.0446 ps off)
+     - 2, 5 and 1.5 ps (0.0391, 0.0479 and 0.0313 ps off). At every slew the 0.2 ps candidate stopped on "timestep too small"
+     - 37.6
+   * - DHLx2, own load grid, ff
+     - 0.5 ps at every slew (0.0275, 0.0221 and 0.0224 ps off)
+     - 1, 1.25 and 1.25 ps (0.0431, 0.0407 and 0.0436 ps off)
+     - 30.4
+   * - ICGx2, own load grid, ss
+     - 0.5, 0.5 and 1.25 ps (0.0080, 0.0068 and 0.0432 ps off)
+     - 3, 2 and 2 ps (0.0485, 0.0376 and 0.0432 ps off, the middle one over the three tables that hold; hold_rise held
+       at no candidate, icg-ss-hold-step). At 5 ps the 0.2 ps candidate stopped on "timestep too small"
+     - 64.5
+   * - ICGx2, own load grid, ff
+     - 0.5 ps at every slew (0.0286, 0.0158 and 0.0202 ps off)
+     - 1.5, 0.5 and 3 ps (0.0324, 0.0062 and 0.0330 ps off). At 5 ps the 0.2 ps candidate stopped on "timestep too small"
+     - 48.5
+
+The twelve studies took 598.4 CPU-min. Every slew where the 0.2 ps candidate stopped takes the rule's step over the
+candidates that ran and stands in ``signoff/pending``.
+
 DLLx1, DHLx2 and ICGx2 were each run three side by side. The rule left the smallest slew of SDFLx1 and ICGx2 and the
 largest of DHLx2 undecided, because the 0.2 ps candidate's search stopped on "timestep too small" there. Those slews
 take the rule's step over the candidates that ran, and they stand in ``signoff/pending``.
