@@ -10,8 +10,9 @@ STUDY_FRESH ?= DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R SDFLx1_ASAP7_75t_R DLLx
     ICGx2_ASAP7_75t_R
 # the corners of the fresh libraries, of the mean method's ageing and of the wrapper check
 CORNERS ?= tt ss ff
-# cells whose fresh run at ss fails, left out of the study's ss libraries and listed in signoff/pending
+# cells whose fresh run fails at ss or ff, left out of the study's libraries there and listed in signoff/pending
 SS_FAILED ?= ICGx2_ASAP7_75t_R
+FF_FAILED ?= SDFLx1_ASAP7_75t_R
 
 .PHONY: sample study test check-wrapper check-charged check-duty check-tail signoff clean
 
@@ -38,10 +39,12 @@ sample: $(VENV)/installed
 
 # the study run: a new training record, then the confirmation at both unseen entries and every table
 study: $(VENV)/installed
-	$(PY) -m ilex fresh --config $(STUDY) --corner tt --corner ff $(addprefix --cell ,$(STUDY_FRESH))
+	$(PY) -m ilex fresh --config $(STUDY) --corner tt $(addprefix --cell ,$(STUDY_FRESH))
 	$(PY) -m ilex fresh --config $(STUDY) --corner ss $(addprefix --cell ,$(filter-out $(SS_FAILED),$(STUDY_FRESH)))
+	$(PY) -m ilex fresh --config $(STUDY) --corner ff $(addprefix --cell ,$(filter-out $(FF_FAILED),$(STUDY_FRESH)))
 	signoff run signoff/study-fresh.toml
 	signoff run signoff/study-fresh-icgx2.toml
+	signoff run signoff/study-fresh-sdflx1.toml
 	$(PY) -m ilex ageing --config $(STUDY) $(addprefix --corner ,$(CORNERS))
 	$(PY) -m ilex training --config $(STUDY)
 	$(PY) -m ilex fit --config $(STUDY)

@@ -125,6 +125,12 @@ whose values from 0.2 to 3 ps lie within 0.017 ps of one another and 0.062 to 0.
 so it takes 2 ps, at which the other three tables hold (design review ``icg-ss-hold-step``). Each such slew stands in
 ``signoff/pending``.
 
+Two cells have no library at one corner. ICGx2's SE hold at ss passed at one offset and failed at the more relaxed
+one at related slews of 320 ps, so its search stopped (design review ``icg-ss-se-hold``), and one of SDFLx1's SE
+searches at ff stopped on "timestep too small" (``sdfl-ff-timestep``). Each is left out of that corner's libraries,
+judged at its other two corners by its own signoff configuration, and listed in ``signoff/pending`` with its
+failing entries.
+
 Setup and hold
 --------------
 

@@ -998,3 +998,20 @@ Cases found while building
        the blocked cycle is the next change to this judgement.
      - ``results/fresh/ss/ICGx2_ASAP7_75t_R-failed.txt``; ``python -m ilex fresh --config configs/study.toml
        --corner ss`` with the code of commit 5a08fdc
+   * - sdfl-ff-timestep
+     - SDFLx1 at ff: the SE setup and hold search at constrained 5 ps and related 40 ps stopped on ngspice's
+       "timestep too small" at 3.26 ns, with the 2 ps capture step that the step study's rule gave the undecided
+       5 ps slew, and the six entries of that row that it predicts were not run, so the fresh run wrote no library.
+     - high
+     - Not fixed. SDFLx1 is left out of the ff libraries, judged at tt and ss by its own signoff configuration, and
+       stands in ``signoff/pending`` with its failing entries.
+     - ``results/fresh/ff/SDFLx1_ASAP7_75t_R-failed.txt``; ``python -m ilex fresh --config configs/study.toml
+       --corner ff`` with the code of commit 5a08fdc
+   * - ledger-test-under-load
+     - ``tests/test_characterise.py::test_cpu_time_against_ngspice_own_figure`` compares a run's CPU seconds with
+       the analysis time that ngspice prints, which ngspice 45 takes from the clock. With CI run beside the study's
+       fresh runs on the same 8 cores the ratio was 0.68 against its lower bound of 0.9, and CI failed.
+     - low
+     - Not fixed. The test holds only on a machine that gives the run a core of its own, as its docstring says, so
+       CI is run on an otherwise idle machine.
+     - the clean-clone CI run of commit 5312385, beside the study's fresh runs
