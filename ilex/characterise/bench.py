@@ -34,7 +34,7 @@ class Bench:
     constraint_steps: tuple = ()
     side_slew: float = 20e-12
     options: str = "reltol=1e-4"
-    # the corner's multiple of the settling allowances after a measured edge
+    # the corner's multiple of the allowances after a measured edge and of the initialising pulses
     settle: float = 1.0
 
     def at(self, *slews):
