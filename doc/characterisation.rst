@@ -218,4 +218,6 @@ where DFFHQNx1 took 12.3, and 69.7 of them went to its six conditions of 49 cons
 took 15.5, 11.5 and 21.7 CPU-min (the README's budget table names the runs). The latches have twice the delay runs of
 a flip-flop (CLK to Q and D to Q), and the clock gate three side states of CLK to GCLK and two pins' setup and hold.
 The six cells took 158.0 CPU-min at tt against the architecture's 294 CPU-min for all six at three corners, which
-stands in ``signoff/pending``.
+stands in ``signoff/pending``. At ss the five cells built took 244.7 CPU-min (SDFLx1 alone 162.2) and at ff the
+five built 179.0 (ICGx2 alone 75.6, 64.5 of it on its 98 constraint entries), in the study run with the code of commit
+5a08fdc and up to 15 workers on the 8 cores, so the sixteen libraries came to 581.8 CPU-min.

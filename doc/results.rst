@@ -39,6 +39,40 @@ SDFLx1's 10.67 % and 11.72 %. ICGx2's setup tables are 3.37 % off and its hold t
 a blocked cycle stays blocked with ENA rising up to 36.45 ps before CLK at slews of 20 ps, where the kit's hold rise
 is 21.59 ps (Characterising a cell, section Clock gate).
 
+At ss and ff the tables below come from ``signoff run`` on ``signoff/study-fresh.toml``, ``study-fresh-icgx2.toml``
+and ``study-fresh-sdflx1.toml`` with the libraries of ``python -m ilex fresh --config configs/study.toml`` at each
+corner with the code of commit 5a08fdc, which gave SIGNOFF PASS at every corner. ICGx2 has no library at ss, because
+its fresh run failed on three SE hold entries, and SDFLx1 none at ff, because ngspice stopped one SE entry with
+"timestep too small" (``signoff/pending``). Over the cells built at the corner the delays and slews are 6.385 % off
+at ss and 2.370 % at ff (the median over the runs' reference tables). The same runs rebuilt all six cells at tt, and
+each library matched the committed one above bit for bit.
+
+At ss:
+
+==========  ==================  =========  =========  ===============  ===============  ==================
+Cell        Delays and slews,   cell_rise  cell_fall  rise_transition  fall_transition  Setup and hold,
+            % (entries)         %          %          %                %                % (entries)
+==========  ==================  =========  =========  ===============  ===============  ==================
+DFFHQNx1    6.605 (196)         6.74       8.82       3.94             6.59             13.34 (196)
+DFFHQNx3    6.444 (196)         7.04       9.13       4.66             6.04             14.41 (196)
+SDFLx1      6.434 (196)         6.27       7.95       4.02             6.47             8.68 (1762)
+DLLx1       6.114 (392)         6.01       7.21       3.59             6.54             14.44 (196)
+DHLx2       6.387 (392)         6.64       8.04       3.61             6.38             13.40 (196)
+==========  ==================  =========  =========  ===============  ===============  ==================
+
+At ff:
+
+==========  ==================  =========  =========  ===============  ===============  ==================
+Cell        Delays and slews,   cell_rise  cell_fall  rise_transition  fall_transition  Setup and hold,
+            % (entries)         %          %          %                %                % (entries)
+==========  ==================  =========  =========  ===============  ===============  ==================
+DFFHQNx1    2.854 (196)         3.97       5.42       1.32             2.24             27.71 (195)
+DFFHQNx3    2.899 (196)         3.95       5.80       1.49             2.45             22.01 (195)
+DLLx1       2.276 (392)         3.64       3.59       1.25             1.95             20.08 (196)
+DHLx2       2.210 (392)         4.12       3.99       1.25             1.89             14.54 (196)
+ICGx2       2.186 (196)         4.27       2.87       1.15             1.88             12.15 (784)
+==========  ==================  =========  =========  ===============  ===============  ==================
+
 Checks of the fresh flow
 ------------------------
 

@@ -2,7 +2,7 @@
 
 We age the timing of ASAP7 sequential cells with the defect-centric BTI model and write the aged Liberty that sign-off reads. Every cell is taken from the kit's transistor netlist, each transistor gets a threshold-shift source in series with its gate, and the cell is characterised in ngspice, fresh at zero shift and aged with shifts drawn three ways (deterministic mean, Normal with matched moments, compound Poisson-Exponential). Every number in a table comes from our own ngspice runs. The kit's shipped Liberty is read only for its header (units, thresholds, index grids, driver waveform) and as the reference that sign-off compares against.
 
-So far we build the fresh DFFHQNx1 at tt, which is the architecture's CI sample, its ageing under both ageing configurations, the surrogate of the aged DFFHQNx1 at tt, and the late and early aged libraries of that cell for all three methods. The study run also characterises DFFHQNx3, the negative-edge scan flip-flop SDFLx1, the latches DLLx1 and DHLx2 and the clock gate ICGx2 fresh at tt and signs them off. CI builds and signs off DFFHQNx1 alone (see Budgets for what the others would cost).
+So far we build the fresh DFFHQNx1 at tt, which is the architecture's CI sample, its ageing under both ageing configurations, the surrogate of the aged DFFHQNx1 at tt, and the late and early aged libraries of that cell for all three methods. The study run also characterises DFFHQNx1, DFFHQNx3, the negative-edge scan flip-flop SDFLx1, the latches DLLx1 and DHLx2 and the clock gate ICGx2 fresh at tt, ss and ff and signs them off (ICGx2's run fails at ss and SDFLx1's at ff, so neither has a library there), and runs DFFHQNx1's ageing step at all three corners. CI builds and signs off DFFHQNx1 at tt alone and checks the wrapper at every corner (see Budgets for what the others would cost).
 
 The surrogate predicts each table's shift from the 24 device shifts of DFFHQNx1, with one least-squares model (scikit-learn's `LinearRegression`) per table and modelled entry. CI fits it from a committed training record of designed and sampled ngspice runs and confirms it against ngspice by Monte Carlo samples at an unseen entry, by both mean vectors at every delay entry and by quantile-rank runs at the draws that set the libraries' values. The late library (read with `read_liberty -max`) carries every table at the stated quantile, and the early one (`-min`) the fresh delays and slews with setup and hold at that quantile, because no model reaches the least-aged tail. Under gated-idle every table is written, and under ten-year-always-on the hold group is left out for a missed hold_fall. Every part of the project that is not built or not met yet is listed by name in `signoff/pending`. [Aged runs and the surrogate](doc/surrogate.rst), section The model, gives its terms and why.
 
@@ -15,7 +15,7 @@ Two commands do all set-up on a fresh machine, from the project's root:
 | `make sample` | makes the venv in `.venv` and runs the main job on its default configuration (`configs/ci.toml`): the fresh DFFHQNx1 at tt, written to `build/fresh/tt/`, its ageing (`build/ageing/tt/`), the surrogate fitted from the committed training record (`build/surrogate/tt/`), a recheck of some of the record's runs, propagation (`build/propagate/tt/`), the late and early views of gated-idle for every method (`build/views/`), their playback netlists (`build/playback/`), the quantile-rank runs (`build/quantile-rank/tt/`), Monte Carlo at (5, 1) (`build/montecarlo/tt/`), the mean vectors at every delay entry (`build/direct/tt/`) and the short report (`build/report/tt/`) |
 | `make test` | makes the venv and runs the tests (`pytest`) |
 
-`make signoff` runs `signoff run` on `signoff/sample-fresh.toml` and `signoff/sample-aged.toml`. `make check-wrapper`, `make check-charged`, `make check-duty` and `make check-tail` run our own checks of the wrapper, the ageing path and the views' quantiles. `make study` runs the study on `configs/study.toml`. It characterises the six cells above fresh and signs them off (`signoff/study-fresh.toml`), makes the training record again under `tests/cases/`, writes the views of both ageing configurations, and confirms the surrogate at both unseen entries and on every table. CI (`.ci/run`) runs the tests, checks the rows of `signoff/pending`, builds the sample from scratch and signs off its fresh library and its aged views.
+`make signoff` runs `signoff run` on `signoff/sample-fresh.toml` and `signoff/sample-aged.toml`. `make check-wrapper`, `make check-charged`, `make check-duty` and `make check-tail` run our own checks of the wrapper (at tt, ss and ff), the ageing path and the views' quantiles. `make study` runs the study on `configs/study.toml`. It characterises the six cells above fresh at tt, ss and ff and signs them off (`signoff/study-fresh.toml`), runs the ageing step of DFFHQNx1 at the three corners, makes the training record at tt again under `tests/cases/`, writes the views of both ageing configurations, and confirms the surrogate at both unseen entries and on every table. CI (`.ci/run`) runs the tests, checks the rows of `signoff/pending`, builds the sample from scratch and signs off its fresh library and its aged views.
 
 The project needs these tools on the machine. They are not installed by the project.
 
@@ -37,7 +37,7 @@ Every step runs as `.venv/bin/python -m ilex STEP --config configs/NAME.toml` fr
 | fresh | `characterise/` (`fresh.py`, `bench.py`, `delay.py`, `capacitance.py`, `constraint.py`, `search.py`, `capture.py`), decks in `ilex/decks/` | `build/fresh/CORNER/CELL.lib` and `.json` |
 | check-wrapper, check-charged, check-duty | `checks.py`, `ageing/` | decks under `build/checks/` |
 | step-study (not in CI) | `characterise/stepstudy.py` | `build/step-study/CELL-CORNER.json` |
-| ageing, calibration | `ageing/mean.py`, `stress.py`, `kinetics.py`, `occupancy.py`, `shifts.py` | `build/ageing/CORNER/CELL.json`, `.md` |
+| ageing, calibration | `ageing/mean.py`, `stress.py`, `kinetics.py`, `occupancy.py`, `shifts.py`, `corners.py` | `build/ageing/CORNER/CELL.json`, `.md`, and with two corners or more `build/ageing/CELL-corners.md` |
 | training (study run) | `ageing/training.py`, `aged.py`, `rules.py`, `record.py` | `tests/cases/training-CELL-CORNER.npz`, `build/surrogate/CORNER/CELL-rules.txt` |
 | fit | `ageing/fitting.py`, `surrogate.py` | `build/surrogate/CORNER/CELL.json` |
 | recheck | `ageing/recheck.py` | printed |
@@ -60,10 +60,22 @@ How the steps work is written up in [Characterising a cell](doc/characterisation
 | Figure | Value | Run |
 |---|---|---|
 | kit median error, DFFHQNx1 at tt, delays and slews (limit 25 %) | 4.2706 % over 196 entries, and 20.372 % on the four constraint tables (not judged) | `signoff run signoff/sample-fresh.toml` on the sample of commit 7490756 |
-| kit median error, all six cells at tt, delays and slews | 3.988 % (signoff's own figure), SIGNOFF PASS on all six | `signoff run signoff/study-fresh.toml` on the committed libraries of commits 6de0d84 and 45f290a |
+| kit median error of the study's fresh libraries, delays and slews (limit 25 %) | tt 3.988 %, ss 6.385 % and ff 2.370 % (the median over every cell built at the corner, from the runs' reference tables below); SIGNOFF PASS at each corner, with ICGx2 at tt and ff only and SDFLx1 at tt and ss only | `signoff run` on `signoff/study-fresh.toml`, `study-fresh-icgx2.toml` and `study-fresh-sdflx1.toml` on the libraries of `python -m ilex fresh --config configs/study.toml` at each corner with the code of commit 5a08fdc |
+| the wrapper at ss and ff: CLK to QN at 10 ps and 2.88 fF, 50 mV on every pFET through the series sources against `dvtshift = 0.05` on the corner's pFET card (limit 0.1 %), and zero shift against the plain netlist (limit 0.01 ps) | ss 111.8100 and 111.5228 ps, ff 50.5985 and 48.3522 ps, each equal to the second simulation to 0.0001 ps; the shift slows QN by 14.84 and 11.36 ps at ss and 4.96 and 3.08 ps at ff | `python -m ilex check-wrapper --corner tt --corner ss --corner ff` with the code of commit bf4f85c, and in CI `tests/test_checks.py::test_wrapper_against_second_simulations` at each corner |
 | shift RMS of the surrogate at the unseen entries, 50 cpe samples of gated-idle (expected at most 0.2 ps) | delays and slews 0.041 to 0.131 ps, setup and hold 0.064 to 0.540 ps. Over 0.2 ps are setup_rise and setup_fall at (1, 5) and hold_fall at (5, 1). The value gate held on every value | `python -m ilex montecarlo --config configs/study.toml` with the training record of commit f9a4e2f |
 | quantile-rank runs at q at (5, 1), every written table of both configurations | 87 runs, none past either gate. hold_fall of ten-year-always-on missed the shift gate on 5 of 6 runs (0.629 ps against 0.494 ps) and its hold group is left out | `python -m ilex quantile-rank --config configs/study.toml` with the same record |
 | aged libraries against their playback netlists | SIGNOFF PASS on all twelve libraries of both configurations (arcs 156 of 156) | `signoff run signoff/study-aged.toml` in the study run of that record |
+
+The kit median error per cell, corner and class of table, in percent, is taken from the same sign-off runs' `models/reference.CORNER.csv` over the entries with a nonzero kit value. signoff holds delays and slews to 25 % and does not judge setup and hold. ICGx2's fresh run at ss failed on three SE hold entries and SDFLx1's at ff on an SE entry that ngspice stopped with "timestep too small", so neither has a library there (`signoff/pending`). At tt the same run rebuilt all six cells, and each library matched the committed one bit for bit, so the tt column is that of the earlier runs in [Results and budgets](doc/results.rst).
+
+| Cell | tt delays | tt slews | tt setup and hold | ss delays | ss slews | ss setup and hold | ff delays | ff slews | ff setup and hold |
+|---|---|---|---|---|---|---|---|---|---|
+| DFFHQNx1 | 6.17 | 3.44 | 20.20 | 8.17 | 5.42 | 13.34 | 4.95 | 1.78 | 27.71 |
+| DFFHQNx3 | 6.57 | 3.81 | 18.89 | 8.39 | 5.89 | 14.41 | 5.31 | 2.14 | 22.01 |
+| SDFLx1 | 5.35 | 3.43 | 11.25 | 7.55 | 5.96 | 8.68 | no library |  |  |
+| DLLx1 | 4.96 | 2.70 | 17.81 | 6.65 | 4.25 | 14.44 | 3.61 | 1.41 | 20.08 |
+| DHLx2 | 5.29 | 2.51 | 12.77 | 7.32 | 4.46 | 13.40 | 4.05 | 1.38 | 14.54 |
+| ICGx2 | 4.52 | 2.24 | 9.40 | no library |  |  | 3.10 | 1.24 | 12.15 |
 
 The kit comparison per cell and table, the checks of the fresh flow, the step study and the rest of the ageing and surrogate figures are in [Results and budgets](doc/results.rst), sections Kit median error, Checks of the fresh flow, Step study, and Ageing and the surrogate.
 
@@ -86,6 +98,10 @@ Measured on this machine (8 cores), as a count of runs times a measured time per
 | fresh DHLx2 at tt (study only) | 98 + 6 runs and 49 entries | 11.5 CPU-min in 351 s wall | the same command for DHLx2, DFFHQNx3 and ICGx2 side by side, with the code of commit 45f290a |
 | fresh DFFHQNx3 at tt (study only) | 49 + 6 runs and 49 entries | 15.9 CPU-min in 321 s wall, on its own load grid | same runs |
 | fresh ICGx2 at tt (study only) | 147 + 20 runs and 98 entries | 21.7 CPU-min in 440 s wall | same runs |
+| fresh at ss (study only) | each cell's runs as at tt | DFFHQNx1 18.4, DFFHQNx3 27.5, SDFLx1 162.2, DLLx1 16.1 and DHLx2 20.5 CPU-min, 244.7 in all (ICGx2 failed) | `python -m ilex fresh --config configs/study.toml --corner ss` with the code of commit 5a08fdc, two to four runs side by side with up to 15 workers on the 8 cores |
+| fresh at ff (study only) | the same | DFFHQNx1 26.0, DFFHQNx3 35.1, DLLx1 20.0, DHLx2 22.3 and ICGx2 75.6 CPU-min, 179.0 in all (SDFLx1 failed) | the same command at ff with the same code and load |
+| step study at ss and ff (not in CI) | 87 to 147 candidate runs and 12 reference searches per cell and corner | 598.4 CPU-min for the twelve, 25.3 (DLLx1 at ff) to 84.1 (SDFLx1 at ss) each | `python -m ilex step-study --config configs/study.toml`, ss with the code of commit 5a08fdc and ff with the decks of 002586c |
+| ageing step at ss and ff (study only) | the runs of the row at tt, per corner | 1.9 (ss) and 3.9 (ff) CPU-min | `python -m ilex ageing --config configs/study.toml --corner tt --corner ss --corner ff` with the code of commit 5a08fdc |
 | step study (not in CI) | 87 candidate runs and 12 reference searches | 37 CPU-min | `python -m ilex step-study` at commit 7490756 |
 | step study of DLLx1, DHLx2 and ICGx2 (not in CI) | 147, 147 and 87 candidate runs, 12 reference searches each | 16.4, 19.1 and 28.4 CPU-min (DFFHQNx3 beside them 31.5) | `python -m ilex step-study`, DLLx1 with the decks of commit 0bd4238, the others with those of 45f290a |
 | step study of DFFHQNx3 and SDFLx1 (not in CI) | the same counts per cell | 34.0 and 34.9 CPU-min | `python -m ilex step-study` with the decks of commit 6de0d84 |
@@ -111,7 +127,7 @@ The CI runs of 75cea4c and 9f65f6d took about half the CPU time of the same runs
 
 `signoff` is the project's sign-off, a tool the project needs on the machine (see Set-up and use). Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 
-`signoff/sample-fresh.toml` judges the sample against the kit's own netlist: OpenSTA and Yosys read the Liberty, logic and arcs are simulated again, the kit median is at most 25 %, the committed `results/fresh/tt/DFFHQNx1_ASAP7_75t_R.lib` equals the rebuilt one, and three planted faults in `tests/faults/` must each make our own check fail on an arc value: the pFET shift sign flipped (`make check-wrapper`), eta 1000 times too small (`make check-charged`) and DF swapped with 1 - DF (`make check-duty`). `signoff/study-fresh.toml` judges the cells that the study builds fresh the same way, with the committed `results/fresh/tt/` libraries held to the rebuilt ones, and `make study` runs it after the fresh step. It has no planted fault of its own, because the sample's three faults sit in the wrapper and the ageing path, which these libraries do not add to.
+`signoff/sample-fresh.toml` judges the sample against the kit's own netlist: OpenSTA and Yosys read the Liberty, logic and arcs are simulated again, the kit median is at most 25 %, the committed `results/fresh/tt/DFFHQNx1_ASAP7_75t_R.lib` equals the rebuilt one, and three planted faults in `tests/faults/` must each make our own check fail on an arc value: the pFET shift sign flipped (`make check-wrapper`), eta 1000 times too small (`make check-charged`) and DF swapped with 1 - DF (`make check-duty`). `signoff/study-fresh.toml` judges the cells that the study builds fresh the same way at tt, ss and ff, with the committed `results/fresh/CORNER/` libraries held to the rebuilt ones, and `make study` runs it after the fresh step. ICGx2 has no library at ss and SDFLx1 none at ff, so `study-fresh-icgx2.toml` and `study-fresh-sdflx1.toml` judge each at its other two corners. It has no planted fault of its own, because the sample's three faults sit in the wrapper and the ageing path, which these libraries do not add to.
 
 `signoff/sample-aged.toml` judges the aged libraries of gated-idle, a corner per method and library, each marked `unlike_kit` with its configuration, method, library and quantile, against its playback netlist, with setup and hold in `differs` because the netlist's lie at or below the library's. The committed `results/views/` libraries must equal the rebuilt ones, and the fourth planted fault, the quantile taken from the wrong tail, must make `make check-tail` fail. `signoff/study-aged.toml` does the same for the twelve libraries of both configurations, and `make study` runs it.
 
