@@ -11,7 +11,7 @@ from threadpoolctl import threadpool_limits
 from . import FlowError, cells as descriptions, config as flowconfig
 from . import checks, kit, montecarlo, outputs, pending, playback, propagate, quantilerank, report, spice, views
 from .ageing import configuration, corners as ageing_corners, direct, fitting, mean, noisefloor, recheck, training
-from .characterise import bench as benches, fresh, stepstudy
+from .characterise import bench as benches, fresh, histories, stepstudy
 
 DEFAULT_CONFIG = "configs/ci.toml"
 
@@ -30,6 +30,12 @@ STEPS = {
                       "shift on every pFET against dvtshift on a copy of the pFET card.", True),
     "check-charged": ("Check the occupancy path under a DC test phase in which every defect ends charged against "
                       "nd eta_area through dvtshift.", True),
+    "check-histories": ("Check every setup and hold value of the committed fresh library "
+                        "results/fresh/CORNER/CELL.lib under the cell's other ordinary histories (the other value "
+                        "stored the cycle before for a latch or a clock gate, and every cell left open for good) by "
+                        "one capture at the value relaxed by the specification's bound, searching each value whose "
+                        "capture fails. Writes build/histories/CORNER/CELL.txt and exits 1 on a value more than the "
+                        "bound short.", True),
     "check-duty": ("Check the closed form on each device's duty factor against a reference chain over a square "
                    "wave taken from the gate waveform's own crossings, and print the two-level abstraction's "
                    "error against a chain over the waveform itself, for each test workload.", True),
@@ -145,6 +151,15 @@ def run_step(args, config, corners, cells, ageing):
                     print(line, flush=True)
                 if not passed:
                     failures += lines
+            continue
+        if args.step == "check-histories":
+            for corner in corners:
+                library = Path("results/fresh") / corner / f"{cell}.lib"
+                _, failed, path = histories.check_library(config, corner, cell, library, args.workers)
+                for line in failed:
+                    print(line, flush=True)
+                print(f"check-histories {cell} {corner}: {len(failed)} failed ({path})", flush=True)
+                failures += failed
             continue
         if args.step.startswith("check-"):
             for corner in corners:

@@ -137,6 +137,21 @@ def cell_netlist(path, cell):
     return CellNetlist(cell, ports, devices, body, children)
 
 
+def output_gates(netlist, output):
+    """The gate nets of the transistors whose drain or source is on an output pin's net, through its
+    parasitic child, sorted."""
+    nets = set()
+    for line in netlist.body:
+        words = line.split()
+        if words[0].lower().startswith("x_pm_") and words[-1].lower() == f"pm_{netlist.name}%{output}".lower():
+            nets.update(words[1:-1])
+    nets.discard("vss")
+    gates = sorted({device.gate for device in netlist.devices if device.drain in nets or device.source in nets})
+    if not gates:
+        raise FlowError(f"{netlist.name}: no transistor drives {output}")
+    return tuple(gates)
+
+
 # Liberty header
 
 THRESHOLDS = [

@@ -15,8 +15,13 @@ def fake_grid(size=3):
     return grid
 
 
-def entry_value(number):
-    return {"values": {table: number * 1e-12 for table in TABLES}, "rounds": 1, "captures": 1}
+def entry_value(number, taken=None):
+    """A finished entry whose searched values are all number ps, and whose written values are taken ps where
+    given, as after a failed check under another history."""
+    values = {table: (number if taken is None else taken) * 1e-12 for table in TABLES}
+    return {"values": values, "searched": {table: number * 1e-12 for table in TABLES},
+            "histories": {table: "stored" if taken is None else "open" for table in TABLES}, "rounds": 1,
+            "captures": 1}
 
 
 def test_needed_entries_lie_nearer_the_seed():
@@ -39,10 +44,10 @@ def test_grid_waves_start_from_the_seed(monkeypatch):
     assert [entry for entry, _ in first] == [(1, 1)]
     assert first[0][1][1][-1][("setup", "rise")] is None
     assert grid.ready() == []
-    grid.finish((1, 1), (entry_value(4), None, 1.0))
+    grid.finish((1, 1), (entry_value(4, taken=7), None, 1.0))
     second = dict(grid.ready())
     assert sorted(second) == [(0, 1), (1, 0), (1, 2), (2, 1)]
-    # the ring next to the seed starts at the seed's value
+    # the ring next to the seed starts at the seed's value searched under the slot's own history
     assert all(job[1][-1][("setup", "rise")] == (4e-12, "seed") for job in second.values())
     for entry in second:
         grid.finish(entry, (entry_value(sum(entry)), None, 1.0))

@@ -36,6 +36,8 @@ class Bench:
     options: str = "reltol=1e-4"
     # the corner's multiple of the allowances after a measured edge and of the initialising pulses
     settle: float = 1.0
+    # {output pin: gate nets of the transistors that drive it}
+    output_gates: dict = dataclasses.field(default_factory=dict)
 
     def at(self, *slews):
         """This bench with the maximum step that the step study gives for runs with these input slews."""
@@ -113,9 +115,11 @@ def bench(cell, netlist, path, header, models, osdi, shifts="", **settings):
     missing = set(pins) - {port.lower() for port in netlist.ports}
     if missing:
         raise FlowError(f"{cell.name}: pins {sorted(missing)} are not ports of the kit netlist")
+    gates = {pin.name: kit.output_gates(netlist, pin.name) for pin in cell.pins
+             if pin.direction == "output" and netlist.devices}
     return Bench(cell, tuple(ports), str(models), str(path), str(osdi), header.vdd, header.temperature, thresholds,
                  header.values["slew_derate_from_library"], header.driver, header.time_unit,
-                 header.capacitance_unit, shifts, **settings)
+                 header.capacitance_unit, shifts, output_gates=gates, **settings)
 
 
 def template(header, variables):

@@ -22,6 +22,7 @@ HELD = 150e-12
 GAP = 15e-12
 # the probe's time after the start of the measured clock edge: the edge, then this, and SETTLE_PER_LOAD per F
 SETTLE = 60e-12
+HISTORIES = ("stored", "toggled", "open")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -55,6 +56,15 @@ def enabled(arc, capture):
     return bool(1 - level if arc.inverting else level)
 
 
+def histories(arc):
+    """The ordinary histories of a capture other than the slot's own. A latch or a clock gate can have stored
+    either value in the cycle before, and every cell can be left open for good. A flip-flop's slave must hold the
+    output's old level, so the cycle before stored that one."""
+    if arc.storage == "flip-flop":
+        return ("open",)
+    return ("toggled", "open")
+
+
 def holds_old(arc, capture):
     """Whether the value stored before the measured edge is the data's old level."""
     return capture.kind == "setup" or arc.storage in ("latch", "clock-gate")
@@ -82,10 +92,18 @@ class Slot:
 
 
 class Transient:
-    """One run holding a sequence of captures, each with its own initialising edge."""
+    """One run holding a sequence of captures, each with its own initialising edge.
 
-    def __init__(self, bench, arc, constrained_slew, related_slew, load):
-        self.bench, self.arc = bench, arc
+    history sets what the cell did before each measured edge. Under stored (the slot's own) the cycle before
+    stores the value that the cell holds at the measured edge. Under toggled it stores the other value, and the
+    data moves to the held one while the cell is open. Under open the run holds one capture, which starts from
+    the operating point with the clock at its idle level and the data at its old level, as after a cell left
+    open for good."""
+
+    def __init__(self, bench, arc, constrained_slew, related_slew, load, history="stored"):
+        if history not in HISTORIES:
+            raise FlowError(f"capture history {history!r} is none of {', '.join(HISTORIES)}")
+        self.bench, self.arc, self.history = bench, arc, history
         self.constrained_slew, self.related_slew, self.load = constrained_slew, related_slew, load
         self.closing = arc.closing
         self.idle = 0 if arc.closing == "rise" else 1
@@ -113,16 +131,27 @@ class Transient:
         return self.bench.duration(self.constrained_slew) + self.window()
 
     def add(self, capture):
+        if self.history == "open":
+            if self.slots:
+                raise FlowError("a run from the operating point holds one capture")
+            self.data = Waveform(self.bench, levels(capture.edge)[0])
+            return self.measure(capture, self.time, self.time)
+        earliest_data, earliest_clock = self.initialise(capture, self.time)
+        return self.measure(capture, earliest_data, earliest_clock)
+
+    def initialise(self, capture, start):
+        """The clock pulses and data levels before the measured edge, from start. Returns the earliest times at
+        which the measured data and clock edges may start."""
         bench, arc = self.bench, self.arc
         old, new = levels(capture.edge)
         stored = old if holds_old(arc, capture) else new
-        start = self.time
         side = bench.side_duration
 
         # store the other value and then this one, each with a pulse of the clock, then set the data's old level.
         # The first pulse makes every capture's history the same: without it the delay near the boundary
         # moved by 0.11 ps with the kind of capture before it, through internal nodes that only a switching
-        # clock drives.
+        # clock drives. A toggled history has no second pulse, so the data moves to the held value with the
+        # cell open and stays there for the rest.
         # A slow corner stretches both with its settle factor, because at ss a 60 ps pulse is barely above
         # DFFHQNx1's minimum pulse width and stored nothing in the aged cell.
         pulse = (bench.cell.capture_pulse or PULSE) * bench.settle
@@ -131,16 +160,24 @@ class Transient:
         self.clock.to(1 - self.idle, start + lead).to(self.idle, start + lead + pulse)
         start += lead + pulse + side + GAP
         self.data.to(stored, start)
-        down = start + lead + pulse
-        self.clock.to(1 - self.idle, start + lead).to(self.idle, down)
+        down, data_rest = start, HELD
+        if self.history == "stored":
+            down, data_rest = start + lead + pulse, GAP
+            self.clock.to(1 - self.idle, start + lead).to(self.idle, down)
         # The clock rests at its idle level, and the old data level is held, long enough before the measured
         # edge that neither pushes the output out. A short idle time moved the delay near the boundary by 0.2 ps.
-        earliest_data = down + side + GAP
+        earliest_data = down + side + data_rest
         earliest_clock = down + side + HELD
         if old != stored:
             self.data.to(old, down + side + GAP)
             earliest_data = down + 2 * side + 2 * GAP
             earliest_clock = down + 2 * side + GAP + HELD
+        return earliest_data, earliest_clock
+
+    def measure(self, capture, earliest_data, earliest_clock):
+        bench, arc = self.bench, self.arc
+        _, new = levels(capture.edge)
+        side = bench.side_duration
 
         # the measured clock edge and the data edge at the offset, both no earlier than the set-up allows
         to_clock = crossing_time(bench, self.closing, self.related_slew, 0.0)
@@ -195,9 +232,22 @@ class Transient:
                 measures.append(f".meas tran swing{number} {extreme} v({out}) from={slot.watch_from:.12g} "
                                 f"to={slot.end:.12g}")
         stop = self.time
+        extra = {"output": out, "load": f"{self.load:.6g}", "start": "uic", "initial": ""}
+        if self.history == "open":
+            # the operating point of DFFHQNx1 at tt takes more than ngspice's default of 100 iterations
+            extra["start"], extra["initial"] = "", ".option itl1=1000"
+            if arc.storage == "flip-flop":
+                # the slave holds either level at the operating point, so the gates of the output stage are
+                # held at the level that gives the output its old value while the operating point is found
+                before, _ = self.output_levels(self.slots[0].capture)
+                if arc.output not in bench.output_gates:
+                    raise FlowError(f"{bench.cell.name}: the gates that drive {arc.output} are not known")
+                held = " ".join(f"v(xdut.{gate.lower()})={(1 - before) * bench.vdd:g}"
+                                for gate in bench.output_gates[arc.output])
+                extra["initial"] += f"\n.ic {held}"
         values = bench.values(f"{title} {bench.cell.name} {arc.pin} against {arc.related} "
                               f"slews {self.constrained_slew:.4g} {self.related_slew:.4g}",
-                              sources, measures, stop, {"output": out, "load": f"{self.load:.6g}"})
+                              sources, measures, stop, extra)
         return spice.render("constraint.sp", values)
 
     def gate_measures(self, number, slot, out):

@@ -80,11 +80,19 @@ def characterise(config, corner, cell_name):
     capacitances = {pin: (capacitance.greatest(r for r, _ in found) / unit_c,
                           capacitance.greatest(f for _, f in found) / unit_c) for pin, found in caps.items()}
     counts = {"rounds": 0, "captures": 0}
-    for entries, _, spent in searched.values():
+    # entries whose value was taken under another history than the slot's own
+    taken = []
+    for arc, (entries, _, spent) in searched.items():
         seconds["constraint"] += spent
-        for entry in entries.values():
+        for (i, j), entry in sorted(entries.items()):
             counts["rounds"] += entry["rounds"]
             counts["captures"] += entry["captures"]
+            for (kind, edge), history in entry["histories"].items():
+                if history != "stored":
+                    taken.append({"pin": arc.pin, "related": arc.related, "when": arc.when, "table": f"{kind}_{edge}",
+                                  "index": [i, j], "history": history,
+                                  "value_ps": round(entry["values"][(kind, edge)] / unit_t, 4),
+                                  "stored_ps": round(entry["searched"][(kind, edge)] / unit_t, 4)})
 
     # every table in ps by its Liberty name, for the ageing steps; a cell with one clocked and one constraint
     # arc has one table of each name
@@ -114,6 +122,7 @@ def characterise(config, corner, cell_name):
                                "seconds_total": round(float(np.sum(spent)), 1)} for kind, spent in seconds.items()},
         "constraint_transients": counts["rounds"],
         "constraint_captures": counts["captures"],
+        "constraint_histories": taken,
         "tables_ps": {kind: found[0].tolist() for kind, found in named.items() if len(found) == 1},
         "side_state_spread_ps": spreads,
     }
@@ -210,7 +219,8 @@ class Grid:
     """The entries of one constraint arc, run in waves outward from the seed entry.
 
     Each entry starts once the entries that predict it are done, and its brackets start around the value
-    extrapolated from them, so the brackets, and so the values, do not depend on which worker finished first."""
+    extrapolated from their values under the slot's own history, so the brackets, and so the values, do not
+    depend on which worker finished first."""
 
     def __init__(self, bench, arc, constrained, related, load):
         self.bench, self.arc, self.load = bench, arc, load
@@ -237,7 +247,7 @@ class Grid:
                                        f"entry {lost[0]}, which predicts it, failed")
                     lost_any = True
                     continue
-                predictions = {table: search.predict(entry, {point: done["values"][table]
+                predictions = {table: search.predict(entry, {point: done["searched"][table]
                                                              for point, done in self.entries.items()},
                                                     self.shape)
                                for table in constraint.TABLES}
