@@ -64,7 +64,7 @@ def test_open_deck_starts_from_the_operating_point_with_the_output_stage_held():
         transient.add(Capture("setup", edge, 10 * PS))
         deck = transient.deck("open")
         assert f".ic v(xdut.n_m11_g)={gate:g} v(xdut.n_m23_g)={gate:g}" in deck
-        assert ".option itl1=1000" in deck
+        assert ".option itl1=100000 noopiter" in deck
         tran = next(line for line in deck.split("\n") if line.startswith(".tran"))
         assert "uic" not in tran
         # the data starts at its old level, and the clock at its idle level

@@ -234,8 +234,10 @@ class Transient:
         stop = self.time
         extra = {"output": out, "load": f"{self.load:.6g}", "start": "uic", "initial": ""}
         if self.history == "open":
-            # the operating point of DFFHQNx1 at tt takes more than ngspice's default of 100 iterations
-            extra["start"], extra["initial"] = "", ".option itl1=1000"
+            # A flip-flop's operating point at tt and ff was often not found by Newton's method within 1000
+            # iterations and was by gmin stepping, which also takes up to tens of thousands. Going to gmin
+            # stepping at once (noopiter) cut one such run from 47 to 6 CPU-s.
+            extra["start"], extra["initial"] = "", ".option itl1=100000 noopiter"
             if arc.storage == "flip-flop":
                 # the slave holds either level at the operating point, so the gates of the output stage are
                 # held at the level that gives the output its old value while the operating point is found

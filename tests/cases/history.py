@@ -15,7 +15,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from ilex import FlowError, cells, config as flowconfig, kit, spice  # noqa: E402
+from ilex import FlowError, cells, config as flowconfig, kit, spice, wrap  # noqa: E402
 from ilex.characterise import capture, constraint  # noqa: E402
 from ilex.characterise.bench import make_bench, netlists  # noqa: E402
 from ilex.characterise.search import bracket  # noqa: E402
@@ -80,6 +80,7 @@ def main():
     parser.add_argument("histories", nargs="+")
     parser.add_argument("--pin")
     parser.add_argument("--config", default="configs/study.toml")
+    parser.add_argument("--shift", type=float, default=0.0, help="mV on every pFET and nFET, as an aged cell")
     arguments = parser.parse_args()
     histories = []
     for text in arguments.histories:
@@ -99,14 +100,17 @@ def main():
     netlist, paths = netlists(config, arguments.cell, folder)
     liberty_path = flowconfig.kit_path(config, "liberty", arguments.corner)
     header = kit.cell_header(liberty_path, arguments.cell)
-    bench = make_bench(config, arguments.corner, description, netlist, paths["wrapped"], header)
+    shifts = {**wrap.uniform(netlist, "p", arguments.shift * 1e-3), **wrap.uniform(netlist, "n", arguments.shift * 1e-3)}
+    bench = make_bench(config, arguments.corner, description, netlist, paths["wrapped"], header,
+                       wrap.instance_parameters(netlist, shifts) if arguments.shift else "")
     bench = bench.at_constraint(constrained, related)
     committed = Path("results/fresh") / arguments.corner / f"{arguments.cell}.lib"
     library = library_values(committed, arguments.cell, arc, constrained, related)
 
     jobs = [(search, (bench, arc, constrained, related, history, library)) for history in histories]
     results = spice.run_all(jobs, folder / "runs", config["simulation"]["workers"])
-    print(f"{arguments.cell} {arguments.corner} {arc.pin} against {arc.related}{' when ' + arc.when if arc.when else ''}, "
+    print(f"{arguments.cell} {arguments.corner}{f' shifted {arguments.shift:g} mV' if arguments.shift else ''} "
+          f"{arc.pin} against {arc.related}{' when ' + arc.when if arc.when else ''}, "
           f"constrained {arguments.constrained:g} ps, related {arguments.related:g} ps, {LOAD * 1e15:g} fF")
     print("history           setup rise  setup fall   hold rise   hold fall   CPU s")
     print(f"{'library':<16}" + "".join(f"{library[table] * 1e12:>12.3f}" for table in constraint.TABLES))
