@@ -64,7 +64,7 @@ def test_open_deck_starts_from_the_operating_point_with_the_output_stage_held():
         transient.add(Capture("setup", edge, 10 * PS))
         deck = transient.deck("open")
         assert f".ic v(xdut.n_m11_g)={gate:g} v(xdut.n_m23_g)={gate:g}" in deck
-        assert ".option itl1=100000 noopiter" in deck
+        assert ".option itl1=300" in deck
         tran = next(line for line in deck.split("\n") if line.startswith(".tran"))
         assert "uic" not in tran
         # the data starts at its old level, and the clock at its idle level
@@ -229,3 +229,47 @@ def test_dllx1_ss_hold_fall_holds_for_toggling_data(kit_available, tmp_path):
         if abs(found - value) > constraint.bound(value):
             misses.append(f"{slew:g} ps: {value / PS:.3f} against {found / PS:.3f}")
     assert not misses, misses
+
+
+# The operating point of an open run
+
+def open_transient():
+    transient = capture.Transient(case_bench(DLL), DLL.constraints[0], SLEW, SLEW, LOAD, "open")
+    transient.add(Capture("hold", "fall", 20 * PS))
+    return transient
+
+
+def fake_spice(monkeypatch, errors):
+    """spice.run raising the given error for each deck in turn, then returning the deck's options line."""
+    tried = []
+
+    def run(deck, folder, osdi):
+        tried.append(next(line for line in deck.split("\n") if line.startswith(".option itl1")))
+        if len(tried) <= len(errors):
+            raise FlowError(errors[len(tried) - 1])
+        return tried[-1]
+
+    monkeypatch.setattr(spice, "run", run)
+    return tried
+
+
+OP_FAILED = "ngspice failed on deck.sp: Error: Transient op failed, timestep too small"
+
+
+def test_open_run_tries_each_setting_while_no_operating_point_is_found(monkeypatch):
+    tried = fake_spice(monkeypatch, [OP_FAILED, OP_FAILED])
+    assert constraint.run_deck(open_transient(), "open", "folder") == ".option itl1=100000"
+    assert tried == [f".option {settings}" for settings in capture.OPERATING_POINT]
+
+
+def test_open_run_stops_on_any_other_error(monkeypatch):
+    tried = fake_spice(monkeypatch, ["ngspice failed on deck.sp: Error: unknown subckt"])
+    with pytest.raises(FlowError, match="unknown subckt"):
+        constraint.run_deck(open_transient(), "open", "folder")
+    assert len(tried) == 1
+
+
+def test_open_run_with_no_operating_point_fails(monkeypatch):
+    fake_spice(monkeypatch, [OP_FAILED] * len(capture.OPERATING_POINT))
+    with pytest.raises(FlowError, match="op failed"):
+        constraint.run_deck(open_transient(), "open", "folder")

@@ -23,6 +23,11 @@ GAP = 15e-12
 # the probe's time after the start of the measured clock edge: the edge, then this, and SETTLE_PER_LOAD per F
 SETTLE = 60e-12
 HISTORIES = ("stored", "toggled", "open")
+# ngspice's settings for an open run's operating point, each tried in turn while none is found. A flip-flop's
+# often takes Newton's method more than its 100 iterations and gmin stepping up to thousands a step: one run of
+# DFFHQNx1 at ss took 0.7 CPU-s with the first, where 100000 for either took 29 to 81 CPU-s, and one at tt with
+# 30 mV on every transistor needed the second
+OPERATING_POINT = ("itl1=300", "itl1=10000 noopiter", "itl1=100000")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -200,7 +205,7 @@ class Transient:
         self.time = end
         return self.slots[-1]
 
-    def deck(self, title):
+    def deck(self, title, operating_point=OPERATING_POINT[0]):
         bench, arc = self.bench, self.arc
         out = arc.output.lower()
         sources = [self.clock.source(arc.related.lower()), self.data.source(arc.pin.lower())]
@@ -234,10 +239,7 @@ class Transient:
         stop = self.time
         extra = {"output": out, "load": f"{self.load:.6g}", "start": "uic", "initial": ""}
         if self.history == "open":
-            # A flip-flop's operating point at tt and ff was often not found by Newton's method within 1000
-            # iterations and was by gmin stepping, which also takes up to tens of thousands. Going to gmin
-            # stepping at once (noopiter) cut one such run from 47 to 6 CPU-s.
-            extra["start"], extra["initial"] = "", ".option itl1=100000 noopiter"
+            extra["start"], extra["initial"] = "", f".option {operating_point}"
             if arc.storage == "flip-flop":
                 # the slave holds either level at the operating point, so the gates of the output stage are
                 # held at the level that gives the output its old value while the operating point is found

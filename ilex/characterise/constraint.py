@@ -9,7 +9,8 @@ other ordinary histories.
 import math
 
 from .. import FlowError, spice
-from .capture import Capture, Transient, glitch_limit, histories, judge, needs_relaxed, read, relaxed_edge
+from .capture import (OPERATING_POINT, Capture, Transient, glitch_limit, histories, judge, needs_relaxed, read,
+                      relaxed_edge)
 from .search import DOUBLINGS, EXTRA, OPEN_HALF_WIDTH, RESOLUTION, ROUNDS, Crossing, Search, start
 
 TABLES = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"))
@@ -67,6 +68,20 @@ def search_entry(folder, bench, arc, constrained_slew, related_slew, load, start
     return searches, relaxed, rounds
 
 
+def run_deck(transient, title, folder):
+    """The run of a transient; one from the operating point tries each of ngspice's settings for finding it."""
+    if transient.history != "open":
+        return spice.run(transient.deck(title), folder, transient.bench.osdi)
+    for settings in OPERATING_POINT:
+        try:
+            return spice.run(transient.deck(title, settings), folder, transient.bench.osdi)
+        except FlowError as error:
+            if "op failed" not in str(error) and "operating point" not in str(error):
+                raise
+            failed = error
+    raise failed
+
+
 def run_captures(folder, bench, arc, constrained_slew, related_slew, load, title, history, wanted, relaxed, entry,
                  relaxed_wanted=()):
     """{(table, offset): Outcome} of one transient holding the relaxed captures asked for, which fill relaxed,
@@ -76,7 +91,7 @@ def run_captures(folder, bench, arc, constrained_slew, related_slew, load, title
         transient.add(Capture("setup", edge, transient.relaxed_offset()))
     for (kind, edge), offset in wanted:
         transient.add(Capture(kind, edge, offset))
-    result = spice.run(transient.deck(title), folder, bench.osdi)
+    result = run_deck(transient, title, folder)
     measured = read(transient, result, entry)
     for number, edge in enumerate(relaxed_wanted):
         stayed, delay, _ = measured[number]
