@@ -112,7 +112,7 @@ def test_open_search_needs_the_relaxed_delays(tmp_path):
 
 
 def test_histories_of_each_kind_of_storage():
-    assert capture.histories(DFF.constraints[0]) == ("open",)
+    assert capture.histories(DFF.constraints[0]) == ()
     assert capture.histories(DLL.constraints[0]) == ("toggled", "open")
     assert all(capture.histories(arc) == ("toggled", "open") for arc in ICG.constraints)
 
@@ -182,10 +182,10 @@ def test_failed_check_takes_the_larger_value_in_either_order(monkeypatch):
         assert searches[0] == ("toggled", {SETUP: [pytest.approx(12), pytest.approx(14)]})
 
 
-def test_flip_flop_is_checked_open_only(monkeypatch):
-    asked = fake_runs(monkeypatch, {("open", SETUP): True}, {})
-    check({SETUP: 10 * PS}, DFF.constraints[0])
-    assert [entry[1] for entry in asked] == ["open"]
+def test_flip_flop_keeps_its_searched_values_unchecked(monkeypatch):
+    asked = fake_runs(monkeypatch, {}, {})
+    assert check({SETUP: 10 * PS}, DFF.constraints[0]) == {SETUP: (10 * PS, "stored")}
+    assert asked == []
 
 
 # DLLx1 at ss: the hold of D falling at 320 ps data slew after a 0 was captured in the cycle before and D rose

@@ -24,9 +24,9 @@ GAP = 15e-12
 SETTLE = 60e-12
 HISTORIES = ("stored", "toggled", "open")
 # ngspice's settings for an open run's operating point, each tried in turn while none is found. A flip-flop's
-# often takes Newton's method more than its 100 iterations and gmin stepping up to thousands a step: one run of
-# DFFHQNx1 at ss took 0.7 CPU-s with the first, where 100000 for either took 29 to 81 CPU-s, and one at tt with
-# 30 mV on every transistor needed the second
+# point often takes Newton's method more than its default 100 iterations, and gmin stepping thousands a step. One
+# run of DFFHQNx1 at ss took 0.7 CPU-s with the first, where 100000 iterations took 29 to 81 CPU-s, and one at tt
+# with 30 mV on every transistor needed the second.
 OPERATING_POINT = ("itl1=300", "itl1=10000 noopiter", "itl1=100000")
 
 
@@ -62,11 +62,13 @@ def enabled(arc, capture):
 
 
 def histories(arc):
-    """The ordinary histories of a capture other than the slot's own. A latch or a clock gate can have stored
-    either value in the cycle before, and every cell can be left open for good. A flip-flop's slave must hold the
-    output's old level, so the cycle before stored that one."""
+    """The ordinary histories of a capture other than the slot's own that its values are checked under. A latch
+    or a clock gate can have stored either value in the cycle before, and can be left open for good. A
+    flip-flop's slave must hold the output's old level, so the cycle before stored that one. A flip-flop left
+    open is not checked, because the check of DFFHQNx1 at tt under it took more ngspice time than the cell's
+    whole fresh run (signoff/pending)."""
     if arc.storage == "flip-flop":
-        return ("open",)
+        return ()
     return ("toggled", "open")
 
 
