@@ -139,7 +139,8 @@ Setup and hold of D against CLK are found by bisection on the data edge, on the 
 Liberty's sign, so a larger setup or hold is always the easier one. Each step is a capture: two clock pulses store
 first the other value and then the one that makes the output switch (so that every capture has the same history,
 design review ``capture-history``), the data pin takes its old level, the clock rests for 150 ps, and the measured
-clock edge comes with the data edge at the offset. The output level at a fixed time after the clock edge decides
+clock edge comes with the data edge at the offset. Each value found is then checked under the cell's other
+histories (section Capture histories). The output level at a fixed time after the clock edge decides
 whether the capture took, a measure that cannot fail. Only where it took is the clock-to-output delay measured, from
 the clock edge's crossing to the output's last crossing inside the window. A flip-flop step passes when the output
 takes the value with a delay at most 10 % above that of a relaxed capture, whose data edge ends long before the clock
@@ -174,6 +175,59 @@ A latch is searched through the same code. Its transparent phase is the clock's 
 from the data edge against the transparent D to Q delay, a setup step passes only if Q still holds the new value
 after the closing edge, and a hold step passes while Q's swing away from the held level stays under 10 % of VDD. The
 latch rule is tested on DLLx1 and DHLx2 at one entry against a sweep of the data edge (``tests/test_latch.py``).
+
+Capture histories
+-----------------
+
+What a cell did before the measured edge moves its setup and hold, through nodes of its storage loop that nothing
+drives while the cell is open. In DLLx1 the node between M12 and M13, the pFET stack of the feedback, is tied to
+VDD while the latch is open with D low, is lifted to about 0.7 V when D rises through the open latch, and is pulled
+to about 0.1 V by a closing edge with D high, after which it floats and leaks back up over hundreds of nanoseconds.
+The latch's hold of D falling then depends on the level this node closed at.
+
+A capture can therefore be run under three histories:
+
+.. list-table::
+   :header-rows: 1
+
+   * - History
+     - What comes before the measured edge
+   * - stored (the slot's own)
+     - the cycle before stores the value that the cell holds at the measured edge, and the clock rests 150 ps
+   * - toggled
+     - the cycle before stores the other value, and the data moves to the held one while the cell is open and
+       stays for 150 ps
+   * - open
+     - nothing: the run starts from the operating point with the clock at its idle level and the data at its old
+       level, as for a cell left open for good behind a clock gate that is off
+
+Under open every capture needs its own run. A flip-flop's output must hold its old level, so its cycle before
+stored that level and it has no toggled history. Its slave can hold either level at the operating point, so the
+gates of the transistors that drive its output are held at the level that gives the output its old value while
+ngspice finds that point (an ``.ic``). That point often takes Newton's method more than ngspice's default of 100
+iterations, and gmin stepping up to thousands a step, so an open run tries ``itl1`` of 300, then 10000 with gmin
+stepping at once (``noopiter``), then 100000, and fails when none finds it. One run of DFFHQNx1 at ss took 0.7
+CPU-s at the first setting, where 100000 iterations took 29 CPU-s by Newton's method and 81 by gmin stepping.
+
+Every value is searched under the slot's own history. A latch's and a clock gate's values are then checked under
+toggled and open by one capture at the value relaxed by the specification's bound, 5 % or 2 ps, whichever is
+larger. Where that capture fails, the table is searched again under that history from the failing capture, with
+the same relaxed delays, and the larger value is written. So every written value is at most the bound short of the
+worst of the three histories, and where the others stay within it the value is the slot's own. Predictions of the
+next entries read the slot's own values, so a value taken under another history does not move its neighbours'
+searches. The fresh record lists each value so taken (``constraint_histories``), and ``python -m ilex
+check-histories`` runs the same check on a committed library (``build/histories/CORNER/CELL.txt``).
+
+A flip-flop's values are not checked left open, because that check of DFFHQNx1 at tt took 22.8 ngspice CPU-min for
+its 196 values, more than the cell's whole fresh run, and CI builds that cell. Run once on the committed DFFHQNx1,
+it found no value beyond the bound at tt and ff, and three setup_rise values at ss, which stand in
+``signoff/pending``.
+
+The rest before the measured edge lies between these histories. At constrained and related slews of 320 ps, a rest
+of 150 ps, 1, 5 and 20 ns under stored moved DFFHQNx1's setup rise at ss from 17.262 to 17.834, 18.399 and 18.745
+ps, against 18.807 ps open, and under toggled DLLx1's hold fall at ss from 27.585 to 27.220, 26.757 and 26.455 ps,
+against 26.381 ps open (``python tests/cases/history.py``, the probe of these histories, with each rest). A latch's
+worst case is toggled for some tables and open for others.
 
 Clock gate
 ----------

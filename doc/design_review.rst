@@ -459,7 +459,7 @@ Cases found while building
        the same in every run. Only parts of the slot that moved the four values by at most 0.02 ps were cut: the
        data's set-up before each initialising pulse (50 to 30 ps, at most 0.019 ps), the gap between side events
        (40 to 15 ps, 0.0004 ps) and the probe's settling time after the measured edge (150 to 60 ps, 0.003 ps).
-       The node inside the cell that keeps this memory was not looked for.
+       What this memory can do to a value is bounded by the check of ``latch-history``.
      - ``python tests/cases/slot_timing.py HELD=100,150,250,400,800 PULSE=45,60,80,120`` and
        ``... INIT_SETUP=50,30 GAP=40,15 SETTLE=150,60`` at commit 7490756.
    * - fresh-cell-cost
@@ -1015,3 +1015,9 @@ Cases found while building
      - Not fixed. The test holds only on a machine that gives the run a core of its own, as its docstring says, so
        CI is run on an otherwise idle machine.
      - the clean-clone CI run of commit 5312385, beside the study's fresh runs
+   * - latch-history
+     - DLLx1 at ss: hold_fall along 320 ps data slew 3.1 to 4.0 ps optimistic after toggling data, because every
+       capture had one history.
+     - high
+     - Values are checked under toggled and open histories and searched again beyond the bound.
+     - ``tests/test_history.py``, ``check-histories``

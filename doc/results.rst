@@ -28,8 +28,8 @@ Cell        Delays and slews,   cell_rise  cell_fall  rise_transition  fall_tran
 DFFHQNx1    4.271 (196)         5.09       6.84       2.39             4.00             20.20 (195)
 DFFHQNx3    4.233 (196)         5.28       7.18       2.77             3.90             18.89 (195)
 SDFLx1      4.168 (196)         4.76       6.07       2.43             4.02             11.25 (1762)
-DLLx1       3.965 (392)         4.57       5.00       2.18             3.77             17.81 (196)
-DHLx2       3.920 (392)         5.13       5.39       2.19             3.63             12.77 (196)
+DLLx1       3.965 (392)         4.57       5.00       2.18             3.77             18.51 (196)
+DHLx2       3.920 (392)         5.13       5.39       2.19             3.63             13.26 (196)
 ICGx2       3.680 (196)         5.13       4.21       2.12             3.71             9.40 (784)
 ==========  ==================  =========  =========  ===============  ===============  ==================
 
@@ -56,7 +56,7 @@ Cell        Delays and slews,   cell_rise  cell_fall  rise_transition  fall_tran
 DFFHQNx1    6.605 (196)         6.74       8.82       3.94             6.59             13.34 (196)
 DFFHQNx3    6.444 (196)         7.04       9.13       4.66             6.04             14.41 (196)
 SDFLx1      6.434 (196)         6.27       7.95       4.02             6.47             8.68 (1762)
-DLLx1       6.114 (392)         6.01       7.21       3.59             6.54             14.44 (196)
+DLLx1       6.114 (392)         6.01       7.21       3.59             6.54             14.36 (196)
 DHLx2       6.387 (392)         6.64       8.04       3.61             6.38             13.40 (196)
 ==========  ==================  =========  =========  ===============  ===============  ==================
 
@@ -68,8 +68,8 @@ Cell        Delays and slews,   cell_rise  cell_fall  rise_transition  fall_tran
 ==========  ==================  =========  =========  ===============  ===============  ==================
 DFFHQNx1    2.854 (196)         3.97       5.42       1.32             2.24             27.71 (195)
 DFFHQNx3    2.899 (196)         3.95       5.80       1.49             2.45             22.01 (195)
-DLLx1       2.276 (392)         3.64       3.59       1.25             1.95             20.08 (196)
-DHLx2       2.210 (392)         4.12       3.99       1.25             1.89             14.54 (196)
+DLLx1       2.276 (392)         3.64       3.59       1.25             1.95             19.61 (196)
+DHLx2       2.210 (392)         4.12       3.99       1.25             1.89             14.61 (196)
 ICGx2       2.186 (196)         4.27       2.87       1.15             1.88             12.15 (784)
 ==========  ==================  =========  =========  ===============  ===============  ==================
 
@@ -146,10 +146,51 @@ Checks of the fresh flow
    * - ICGx2 CLK to GCLK, the largest difference between its three enabled side states
      - 0.0019 ps (cell_rise)
      - the fresh run of ICGx2 with the code of commit 45f290a, ``side_state_spread_ps`` of its record
+   * - DLLx1 at ss, hold_rising fall_constraint at constrained slew 320 ps and every related slew, searched with a
+       0 stored in the cycle before and D rising while the latch is open (toggled), against the library (limit 5 %
+       or 2 ps)
+     - the library of commit 757cc42 was 3.7 to 4.3 ps optimistic (-41.407 against -37.112 ps at related 5 ps,
+       24.035 against 27.585 ps at 320 ps). The rebuilt library takes the toggled values, equal to the search at
+       all seven
+     - ``tests/test_history.py::test_dllx1_ss_hold_fall_holds_for_toggling_data``, on the library of commit
+       757cc42 and on the rebuilt one
 
 The QN fall at the wrapper check's entry is about 1.4 ps later than the 63.274 ps of the issue's figure, and the
 pFET shift moves it by the same 6.12 ps. Our input edge is the header's driver waveform, whose tail is slower than a
 straight ramp of the same 10 to 90 % time.
+
+Capture histories
+-----------------
+
+Each fresh latch and clock gate was built again with its setup and hold checked under the toggled and open
+histories (Characterising a cell, section Capture histories). Every other entry of these libraries is bit for bit
+that of the library before, and the table below counts the values taken under another history and gives the largest
+move. DHLx2 at ss took none, so its library is unchanged.
+
+=======  ======  ===========================================  ==============================================  =========
+Cell     Corner  Values taken under another history           Largest move, ps (entry: constrained, related)   CPU-min
+=======  ======  ===========================================  ==============================================  =========
+DLLx1    tt      setup_rise 16 open, hold_fall 10 toggled     setup_rise 27.749 to 41.872 (5, 320)             34.0
+DLLx1    ss      setup_rise 18 open, hold_fall 22 toggled     setup_rise 37.859 to 57.044 (20, 320)            21.4
+DLLx1    ff      setup_rise 9 open, hold_fall 3 toggled       setup_rise 23.917 to 30.611 (5, 320)             27.4
+DHLx2    tt      setup_fall 3 open                            setup_fall 29.809 to 32.980 (5, 320)             23.5
+DHLx2    ss      none                                         none                                             21.7
+DHLx2    ff      setup_fall 2 open                            setup_fall 19.869 to 22.279 (5, 320)             29.1
+ICGX2_TT
+ICGX2_FF
+=======  ======  ===========================================  ==============================================  =========
+
+The libraries are those of ``python -m ilex fresh --config configs/study.toml`` with the code of commit 8cea714
+(DLLx1 and DHLx2) and b008ace (ICGx2), up to 13 workers side by side on the 8 cores, and the CPU-minutes are each
+run's ngspice total. A latch's setup of D changing to its open-phase level (D rising for DLLx1, falling for DHLx2)
+is the value most moved by a latch left open for good, by up to 19.2 ps at small data slews and the largest clock
+slew, and DLLx1's hold of D falling by 2.0 to 4.3 ps after toggling data. A table can step by up to the bound between an
+entry taken under another history and its neighbour.
+
+DFFHQNx1 was checked once under open by ``python -m ilex check-histories`` before flip-flops were left out of the
+check (``signoff/pending``): no value beyond the bound at tt (22.8 CPU-min) and ff (19.0 CPU-min) with the code of
+commit 42f9f9f and ``itl1`` of 10000, and three at ss with that of commit 8cea714
+(``results/histories/ss/DFFHQNx1_ASAP7_75t_R.txt``).
 
 Step study
 ----------

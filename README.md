@@ -36,6 +36,7 @@ Every step runs as `.venv/bin/python -m ilex STEP --config configs/NAME.toml` fr
 | netlist | `kit.py`, `wrap.py`, `characterise/bench.py` | `build/netlist/CELL.plain.sp`, `CELL.wrapped.sp` |
 | fresh | `characterise/` (`fresh.py`, `bench.py`, `delay.py`, `capacitance.py`, `constraint.py`, `search.py`, `capture.py`), decks in `ilex/decks/` | `build/fresh/CORNER/CELL.lib` and `.json` |
 | check-wrapper, check-charged, check-duty | `checks.py`, `ageing/` | decks under `build/checks/` |
+| check-histories (not in CI) | `characterise/histories.py`, `constraint.py` | `build/histories/CORNER/CELL.txt` |
 | step-study (not in CI) | `characterise/stepstudy.py` | `build/step-study/CELL-CORNER.json` |
 | ageing, calibration | `ageing/mean.py`, `stress.py`, `kinetics.py`, `occupancy.py`, `shifts.py`, `corners.py` | `build/ageing/CORNER/CELL.json`, `.md`, and with two corners or more `build/ageing/CELL-corners.md` |
 | training (study run) | `ageing/training.py`, `aged.py`, `rules.py`, `record.py` | `tests/cases/training-CELL-CORNER.npz`, `build/surrogate/CORNER/CELL-rules.txt` |
@@ -53,7 +54,7 @@ Every step runs as `.venv/bin/python -m ilex STEP --config configs/NAME.toml` fr
 
 Modules are under `ilex/`. The command line is `ilex/__main__.py`, which checks corners and cells before any step runs. Every step stands on `config.py` (flow configurations), `cells.py` (our description of each cell), `kit.py` (the kit's netlist, Liberty header and LEF), `wrap.py` (the threshold-shift wrapper), `spice.py` (deck rendering, ngspice runs and the pool), `liberty.py` (writing Liberty), `inputs.py` (checks of a function's numbers and arrays) and `outputs.py` (result files put in place together). None of them imports a step, and the ageing steps import nothing of the fresh step.
 
-How the steps work is written up in [Characterising a cell](doc/characterisation.rst) (netlist, fresh and step-study), [Ageing a cell](doc/ageing.rst) (ageing, calibration and the checks of the ageing path), [Aged runs and the surrogate](doc/surrogate.rst) (training, fit, recheck, noise-floor, montecarlo and direct) and [Aged libraries and their sign-off](doc/views.rst) (propagate, views, quantile-rank, check-tail, playback and report).
+How the steps work is written up in [Characterising a cell](doc/characterisation.rst) (netlist, fresh, check-histories and step-study), [Ageing a cell](doc/ageing.rst) (ageing, calibration and the checks of the ageing path), [Aged runs and the surrogate](doc/surrogate.rst) (training, fit, recheck, noise-floor, montecarlo and direct) and [Aged libraries and their sign-off](doc/views.rst) (propagate, views, quantile-rank, check-tail, playback and report).
 
 ## Results
 
@@ -73,8 +74,8 @@ The kit median error per cell, corner and class of table, in percent, is taken f
 | DFFHQNx1 | 6.17 | 3.44 | 20.20 | 8.17 | 5.42 | 13.34 | 4.95 | 1.78 | 27.71 |
 | DFFHQNx3 | 6.57 | 3.81 | 18.89 | 8.39 | 5.89 | 14.41 | 5.31 | 2.14 | 22.01 |
 | SDFLx1 | 5.35 | 3.43 | 11.25 | 7.55 | 5.96 | 8.68 | no library |  |  |
-| DLLx1 | 4.96 | 2.70 | 17.81 | 6.65 | 4.25 | 14.44 | 3.61 | 1.41 | 20.08 |
-| DHLx2 | 5.29 | 2.51 | 12.77 | 7.32 | 4.46 | 13.40 | 4.05 | 1.38 | 14.54 |
+| DLLx1 | 4.96 | 2.70 | 18.51 | 6.65 | 4.25 | 14.36 | 3.61 | 1.41 | 19.61 |
+| DHLx2 | 5.29 | 2.51 | 13.26 | 7.32 | 4.46 | 13.40 | 4.05 | 1.38 | 14.61 |
 | ICGx2 | 4.52 | 2.24 | 9.40 | no library |  |  | 3.10 | 1.24 | 12.15 |
 
 The kit comparison per cell and table, the checks of the fresh flow, the step study and the rest of the ageing and surrogate figures are in [Results and budgets](doc/results.rst), sections Kit median error, Checks of the fresh flow, Step study, and Ageing and the surrogate.
