@@ -20,6 +20,10 @@ on all six cells. DFFHQNx1 and SDFLx1 come from ``python -m ilex fresh --config 
 6de0d84, and the other four from the same command per cell with the code of commit 45f290a and the steps that
 ``configs/study.toml`` gives them. The medians are taken from the run's ``models/reference.tt.csv`` over the entries
 with a nonzero kit value. Over all six cells the delays and slews are 3.988 % off (signoff's own figure).
+The setup and hold of DLLx1, DHLx2 and ICGx2, here and at ss and ff, are those of their libraries built again with
+the history check (section Capture histories below), from ``signoff run signoff/study-fresh.toml --only
+logic,liberty,arcs,reference`` and the same on ``study-fresh-icgx2.toml`` with the code of commit 0bc12a9, whose
+four groups passed (arcs 216 of 216 and 54 of 54).
 
 ==========  ==================  =========  =========  ===============  ===============  ==================
 Cell        Delays and slews,   cell_rise  cell_fall  rise_transition  fall_transition  Setup and hold,
@@ -30,7 +34,7 @@ DFFHQNx3    4.233 (196)         5.28       7.18       2.77             3.90     
 SDFLx1      4.168 (196)         4.76       6.07       2.43             4.02             11.25 (1762)
 DLLx1       3.965 (392)         4.57       5.00       2.18             3.77             18.51 (196)
 DHLx2       3.920 (392)         5.13       5.39       2.19             3.63             13.26 (196)
-ICGx2       3.680 (196)         5.13       4.21       2.12             3.71             9.40 (784)
+ICGx2       3.680 (196)         5.13       4.21       2.12             3.71             9.29 (784)
 ==========  ==================  =========  =========  ===============  ===============  ==================
 
 The latches have two delay arcs each. DLLx1 is 4.01 % off on CLK to Q and 3.84 % on D to Q, and DHLx2 3.97 % and
@@ -165,7 +169,7 @@ Capture histories
 Each fresh latch and clock gate was built again with its setup and hold checked under the toggled and open
 histories (Characterising a cell, section Capture histories). Every other entry of these libraries is bit for bit
 that of the library before, and the table below counts the values taken under another history and gives the largest
-move. DHLx2 at ss took none, so its library is unchanged.
+move. DHLx2 at ss and ICGx2 at ff took none, so their libraries are unchanged.
 
 =======  ======  ===========================================  ==============================================  =========
 Cell     Corner  Values taken under another history           Largest move, ps (entry: constrained, related)   CPU-min
@@ -176,8 +180,8 @@ DLLx1    ff      setup_rise 9 open, hold_fall 3 toggled       setup_rise 23.917 
 DHLx2    tt      setup_fall 3 open                            setup_fall 29.809 to 32.980 (5, 320)             23.5
 DHLx2    ss      none                                         none                                             21.7
 DHLx2    ff      setup_fall 2 open                            setup_fall 19.869 to 22.279 (5, 320)             29.1
-ICGX2_TT
-ICGX2_FF
+ICGx2    tt      SE setup_fall 2 open                         setup_fall 36.673 to 38.730 (40, 320)            54.7
+ICGx2    ff      none                                         none                                             100.6
 =======  ======  ===========================================  ==============================================  =========
 
 The libraries are those of ``python -m ilex fresh --config configs/study.toml`` with the code of commit 8cea714
