@@ -35,6 +35,15 @@ def pwl(deck, node):
     return list(zip(numbers[0::2], numbers[1::2]))
 
 
+def crossings(points, level):
+    """Times at which a pwl source crosses level, rising or falling."""
+    found = []
+    for (time0, volts0), (time1, volts1) in zip(points, points[1:]):
+        if volts0 < level <= volts1 or volts0 > level >= volts1:
+            found.append(time0 + (level - volts0) * (time1 - time0) / (volts1 - volts0))
+    return found
+
+
 def level_at(points, time):
     """The level of a pwl source at a time, its last level beyond its last point."""
     for (t0, v0), (t1, v1) in zip(points, points[1:]):

@@ -6,7 +6,7 @@ from ilex import FlowError, cells, kit, spice
 from ilex.characterise import bench as benches, capture, constraint
 from ilex.characterise.capture import Capture, Outcome
 from ilex.characterise.search import DOUBLINGS, EXTRA, RESOLUTION, Search, bracket, predict, start
-from conftest import CASES, first_passing, pwl, sweep
+from conftest import CASES, crossings, first_passing, pwl, sweep
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
 PS = 1e-12
@@ -279,14 +279,6 @@ def test_read_an_output_still_moving_with_a_crossing(case_transient):
 def test_read_missing_or_garbled(case_transient, values, message):
     with pytest.raises(FlowError, match=message):
         capture.read(case_transient, fake_result(values), "entry")
-
-
-def crossings(points, level):
-    found = []
-    for (time0, volts0), (time1, volts1) in zip(points, points[1:]):
-        if volts0 < level <= volts1 or volts0 > level >= volts1:
-            found.append(time0 + (level - volts0) * (time1 - time0) / (volts1 - volts0))
-    return found
 
 
 def test_deck_places_the_offsets(case_transient):

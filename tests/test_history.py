@@ -6,7 +6,7 @@ from ilex import FlowError, cells, config as flowconfig, kit, spice
 from ilex.characterise import bench as benches, capture, constraint
 from ilex.characterise.capture import Capture, Outcome
 from ilex.characterise.search import bracket
-from conftest import CASES, ROOT, level_at, pwl
+from conftest import CASES, ROOT, crossings, level_at, pwl
 
 PS = 1e-12
 SLEW = 20e-12
@@ -25,15 +25,6 @@ def case_bench(description, gates=None):
     return bench
 
 
-def edges(points, level):
-    """Times at which a pwl source crosses level, rising or falling."""
-    found = []
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if v0 < level <= v1 or v0 > level >= v1:
-            found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
-    return found
-
-
 # Deck of each history
 
 @pytest.mark.parametrize("history, pulses", [("stored", 2), ("toggled", 1)])
@@ -45,13 +36,13 @@ def test_latch_slot_stores_the_other_value_under_toggled(history, pulses):
     deck = transient.deck("history")
     clock, data = pwl(deck, "clk"), pwl(deck, "d")
     half = 0.5 * bench.vdd
-    closings = [time for time in edges(clock, half) if level_at(clock, time + 1 * PS) > half]
+    closings = [time for time in crossings(clock, half) if level_at(clock, time + 1 * PS) > half]
     assert len(closings) == pulses + 1 and closings[-1] == pytest.approx(slot.clock, abs=2 * PS)
     # the data level at each closing edge of the initialising pulses: the held 1, or a 0 then the held 1
     stored = [round(level_at(data, time) / bench.vdd) for time in closings[:-1]]
     assert stored == ([0, 1] if history == "stored" else [0])
     # under toggled, D rises while the latch is open and stays high until the measured edge
-    rises = [time for time in edges(data, half) if level_at(data, time + 1 * PS) > half]
+    rises = [time for time in crossings(data, half) if level_at(data, time + 1 * PS) > half]
     assert closings[0] < rises[-1] < closings[-1] - capture.HELD
     assert level_at(clock, rises[-1]) < half
 

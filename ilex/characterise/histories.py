@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from .. import FlowError, cells, config as flowconfig, kit, outputs, spice
-from .bench import CONSTRAINT_VARIABLES, delay_template, make_bench, netlists, template
+from .bench import delay_template, make_bench, netlists
 from .capture import needs_relaxed, relaxed_edge
 from .constraint import TABLES, bound, check_histories, run_captures
 
@@ -61,7 +61,6 @@ def check_library(config, corner, cell_name, path, workers=None):
     bench = make_bench(config, corner, description, netlist, paths["wrapped"], header)
     unit = header.time_unit
     _, (_, loads) = delay_template(header)
-    template(header, CONSTRAINT_VARIABLES)
     load = loads[0] * header.capacitance_unit
 
     jobs, keys = [], []
