@@ -219,14 +219,17 @@ searches. The fresh record lists each value so taken (``constraint_histories``),
 check-histories`` runs the same check on a committed library (``build/histories/CORNER/CELL.txt``).
 
 A flip-flop's values are not checked left open, because that check of DFFHQNx1 at tt took 22.8 ngspice CPU-min for
-its 196 values, more than the cell's whole fresh run, and CI builds that cell. Run once on the committed DFFHQNx1,
-it found no value beyond the bound at tt and ff, and three setup_rise values at ss, which stand in
-``signoff/pending``.
+its 196 values, more than the cell's whole fresh run, and CI builds that cell (the code of commit 42f9f9f with
+``itl1`` of 10000). Run once on the committed DFFHQNx1, it found no value beyond the bound at tt and ff, and three
+setup_rise values at ss. An aged flip-flop moves further: with 30 mV on every transistor, DFFHQNx1's setup rise at
+tt and constrained and related slews of 320 ps is 16.017 ps left open against 13.203 ps in the slot, 2.814 ps
+apart (the probe below with ``--shift 30`` at commit 0bc12a9). Both stand in ``signoff/pending``.
 
 The rest before the measured edge lies between these histories. At constrained and related slews of 320 ps, a rest
 of 150 ps, 1, 5 and 20 ns under stored moved DFFHQNx1's setup rise at ss from 17.262 to 17.834, 18.399 and 18.745
 ps, against 18.807 ps open, and under toggled DLLx1's hold fall at ss from 27.585 to 27.220, 26.757 and 26.455 ps,
-against 26.381 ps open (``python tests/cases/history.py``, the probe of these histories, with each rest). A latch's
+against 26.381 ps open (``python tests/cases/history.py``, the probe of these histories, with each rest and the
+code of commit 42f9f9f). A latch's
 worst case is toggled for some tables and open for others.
 
 Clock gate

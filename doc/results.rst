@@ -153,7 +153,7 @@ Checks of the fresh flow
    * - DLLx1 at ss, hold_rising fall_constraint at constrained slew 320 ps and every related slew, searched with a
        0 stored in the cycle before and D rising while the latch is open (toggled), against the library (limit 5 %
        or 2 ps)
-     - the library of commit 757cc42 was 3.7 to 4.3 ps optimistic (-41.407 against -37.112 ps at related 5 ps,
+     - the library of commit 757cc42 was 3.55 to 4.30 ps optimistic (-41.407 against -37.112 ps at related 5 ps,
        24.035 against 27.585 ps at 320 ps). The rebuilt library takes the toggled values, equal to the search at
        all seven
      - ``tests/test_history.py::test_dllx1_ss_hold_fall_holds_for_toggling_data``, on the library of commit
@@ -186,10 +186,10 @@ ICGx2    ff      none                                         none              
 
 The libraries are those of ``python -m ilex fresh --config configs/study.toml`` with the code of commit 8cea714
 (DLLx1 and DHLx2) and b008ace (ICGx2), up to 13 workers side by side on the 8 cores, and the CPU-minutes are each
-run's ngspice total. A latch's setup of D changing to its open-phase level (D rising for DLLx1, falling for DHLx2)
-is the value most moved by a latch left open for good, by up to 19.2 ps at small data slews and the largest clock
-slew, and DLLx1's hold of D falling by 2.0 to 4.3 ps after toggling data. A table can step by up to the bound between an
-entry taken under another history and its neighbour.
+run's ngspice total. Left open for good, a latch's setup moves most on one data edge (D rising for DLLx1, D falling
+for DHLx2), by up to 19.2 ps at small data slews and the largest clock slew. After toggling data DLLx1's hold of D
+falling moves by 2.0 to 4.3 ps. A table can step by up to the bound between an entry taken under another history
+and its neighbour.
 
 DFFHQNx1 was checked once under open by ``python -m ilex check-histories`` before flip-flops were left out of the
 check (``signoff/pending``): no value beyond the bound at tt (22.8 CPU-min) and ff (19.0 CPU-min) with the code of

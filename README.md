@@ -62,7 +62,7 @@ How the steps work is written up in [Characterising a cell](doc/characterisation
 |---|---|---|
 | kit median error, DFFHQNx1 at tt, delays and slews (limit 25 %) | 4.2706 % over 196 entries, and 20.372 % on the four constraint tables (not judged) | `signoff run signoff/sample-fresh.toml` on the sample of commit 7490756 |
 | kit median error of the study's fresh libraries, delays and slews (limit 25 %) | tt 3.988 %, ss 6.385 % and ff 2.370 % (the median over every cell built at the corner, from the runs' reference tables below); SIGNOFF PASS at each corner, with ICGx2 at tt and ff only and SDFLx1 at tt and ss only | `signoff run` on `signoff/study-fresh.toml`, `study-fresh-icgx2.toml` and `study-fresh-sdflx1.toml` on the libraries of `python -m ilex fresh --config configs/study.toml` at each corner with the code of commit 5a08fdc |
-| setup and hold of the latches and the clock gate under the toggled and open histories (each value at most 5 % or 2 ps, whichever is larger, short of the worst history) | DLLx1 takes 26, 40 and 12 values under another history at tt, ss and ff, DHLx2 3, 0 and 2, ICGx2 2 and 0 at tt and ff; the largest move is DLLx1's setup_rise at ss, 37.859 to 57.044 ps left open. DLLx1's hold_fall at ss along constrained 320 ps was 3.7 to 4.3 ps optimistic for toggling data before. Flip-flops are not checked left open (`signoff/pending`) | `python -m ilex fresh --config configs/study.toml` with the code of commits 8cea714 (latches) and b008ace (ICGx2), and in CI `tests/test_history.py` |
+| setup and hold of the latches and the clock gate under the toggled and open histories (each value at most 5 % or 2 ps, whichever is larger, short of the worst history) | DLLx1 takes 26, 40 and 12 values under another history at tt, ss and ff, DHLx2 3, 0 and 2, ICGx2 2 and 0 at tt and ff; the largest move is DLLx1's setup_rise at ss, 37.859 to 57.044 ps left open. DLLx1's hold_fall at ss along constrained 320 ps was 3.55 to 4.30 ps optimistic for toggling data before. Flip-flops are not checked left open (`signoff/pending`) | `python -m ilex fresh --config configs/study.toml` with the code of commits 8cea714 (latches) and b008ace (ICGx2), and in CI `tests/test_history.py` |
 | the wrapper at ss and ff: CLK to QN at 10 ps and 2.88 fF, 50 mV on every pFET through the series sources against `dvtshift = 0.05` on the corner's pFET card (limit 0.1 %), and zero shift against the plain netlist (limit 0.01 ps) | ss 111.8100 and 111.5228 ps, ff 50.5985 and 48.3522 ps, each equal to the second simulation to 0.0001 ps; the shift slows QN by 14.84 and 11.36 ps at ss and 4.96 and 3.08 ps at ff | `python -m ilex check-wrapper --corner tt --corner ss --corner ff` with the code of commit bf4f85c, and in CI `tests/test_checks.py::test_wrapper_against_second_simulations` at each corner |
 | shift RMS of the surrogate at the unseen entries, 50 cpe samples of gated-idle (expected at most 0.2 ps) | delays and slews 0.041 to 0.131 ps, setup and hold 0.064 to 0.540 ps. Over 0.2 ps are setup_rise and setup_fall at (1, 5) and hold_fall at (5, 1). The value gate held on every value | `python -m ilex montecarlo --config configs/study.toml` with the training record of commit f9a4e2f |
 | quantile-rank runs at q at (5, 1), every written table of both configurations | 87 runs, none past either gate. hold_fall of ten-year-always-on missed the shift gate on 5 of 6 runs (0.629 ps against 0.494 ps) and its hold group is left out | `python -m ilex quantile-rank --config configs/study.toml` with the same record |
@@ -119,6 +119,7 @@ Measured on this machine (8 cores), as a count of runs times a measured time per
 | propagation, playback and the wrong-tail check (no ngspice) | 6 draw sets of 10^5 draws, 6 views, 2 fault sets | about 90 s, 45 s and 30 s wall, 693 MB at most | `python -m ilex propagate` with the code of commit ff68490, `playback` and `check-tail` with that of f1febde |
 | Monte Carlo and mean vectors in the study run | 50 samples at both unseen entries, 196 runs | 19.2 and 17.5 CPU-min (30.1 and 28.7 at 979be3f) | `python -m ilex montecarlo` and `direct --config configs/study.toml` with the record of commit f9a4e2f |
 | CI on a clean clone, with an empty HOME | 986 tests and every CI step, 813 ngspice runs | 54.0 CPU-min, 1678 s wall (50.5 CPU-min and 1337 s at c5a73c9, before the views) | `bash .ci/run` on a clean clone of commit 88000e1 |
+| the same CI at commit 2e94ce2 | 1189 tests, 944 ngspice runs, SIGNOFF PASS on sample-fresh (arcs 14 of 14, 3 faults caught) and sample-aged (arcs 84 of 84, 1 fault caught) | 52.7 CPU-min against the architecture's 75, 1976 s wall | `bash .ci/run` on a clean clone of commit 2e94ce2, with an empty HOME |
 | the same CI at commit 5c3bc0b | 1147 tests, 878 ngspice runs, SIGNOFF PASS on sample-fresh (3 faults caught) and sample-aged (arcs 84 of 84, 1 fault caught) | 33.1 CPU-min against the architecture's 75, 1270 s wall | `bash .ci/run` on a clean clone of commit 5c3bc0b |
 | the same CI at commit 9f65f6d | 1090 tests, 880 ngspice runs, both sample sign-offs passed | 29.9 CPU-min, 973 s wall (35.3 CPU-min and 1127 s at 25c5365) | `bash .ci/run` on clean clones of commits 9f65f6d and 25c5365 |
 | the same CI at commit 75cea4c | 1027 tests, 839 ngspice runs, both sample sign-offs passed | 35.7 CPU-min, 1071 s wall (29.8 CPU-min and 985 s at 3272ceb) | `bash .ci/run` on clean clones of commits 75cea4c and 3272ceb |
