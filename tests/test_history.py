@@ -222,6 +222,55 @@ def test_dllx1_ss_hold_fall_holds_for_toggling_data(kit_available, tmp_path):
     assert not misses, misses
 
 
+# DFFHQNx1 at ss: the setup of D rising at 320 ps clock slew after the clock rested low for good, its master open
+# from the operating point, against the committed library at every data slew
+
+DFF_SS = ROOT / "results" / "fresh" / "ss" / f"{DFF.name}.lib"
+RELATED = 320e-12
+SETUP = ("setup", "rise")
+
+
+def setup_rise_row(path, related):
+    """(constrained slews, D's setup_rising rise_constraint at the related slew) in ps."""
+    timing = next(timing for pin in kit.cell_group(path, DFF.name).get_groups("pin") if str(pin.args[0]) == "D"
+                  for timing in pin.get_groups("timing") if str(timing["timing_type"]).strip('"') == "setup_rising")
+    table = timing.get_groups("rise_constraint")[0]
+    rows, columns = (list(table.get_array(key).ravel()) for key in ("index_1", "index_2"))
+    values = table.get_array("values").tolist()
+    return rows, [row[columns.index(related / PS)] for row in values]
+
+
+def open_setup(folder, bench, constrained, centre):
+    arc = DFF.constraints[0]
+    bench = bench.at_constraint(constrained, RELATED)
+    relaxed = {}
+    constraint.run_captures(folder, bench, arc, constrained, RELATED, LOAD, "history", "stored", [], relaxed,
+                            "relaxed", ["rise"])
+    searches, _, _ = constraint.search_entry(folder, bench, arc, constrained, RELATED, LOAD,
+                                             {SETUP: bracket(centre, 2 * PS)}, title="history", tables=(SETUP,),
+                                             history="open", relaxed=relaxed)
+    return searches[SETUP].value
+
+
+def test_dffhqnx1_ss_setup_rise_holds_with_the_clock_left_low(kit_available, tmp_path):
+    config = flowconfig.load(ROOT / "configs" / "study.toml")
+    config["build"] = str(tmp_path / "build")
+    netlist, paths = benches.netlists(config, DFF.name)
+    header = kit.cell_header(flowconfig.kit_path(config, "liberty", "ss"), DFF.name)
+    bench = benches.make_bench(config, "ss", DFF, netlist, paths["wrapped"], header)
+    rows, values = setup_rise_row(DFF_SS, RELATED)
+    library = [value * PS for value in values]
+    jobs = [(open_setup, (bench, slew * PS, value)) for slew, value in zip(rows, library)]
+    results = spice.run_all(jobs, tmp_path / "runs", 4)
+    misses = []
+    for slew, value, (found, error, _) in zip(rows, library, results):
+        assert not error, error
+        print(f"constrained {slew:g} ps: library {value / PS:.3f} ps, open {found / PS:.3f} ps")
+        if abs(found - value) > constraint.bound(value):
+            misses.append(f"{slew:g} ps: {value / PS:.3f} against {found / PS:.3f}")
+    assert not misses, misses
+
+
 # The operating point of an open run
 
 def open_transient():
