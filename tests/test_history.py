@@ -103,7 +103,7 @@ def test_open_search_needs_the_relaxed_delays(tmp_path):
 
 
 def test_histories_of_each_kind_of_storage():
-    assert capture.histories(DFF.constraints[0]) == ()
+    assert capture.histories(DFF.constraints[0]) == ("open",)
     assert capture.histories(DLL.constraints[0]) == ("toggled", "open")
     assert all(capture.histories(arc) == ("toggled", "open") for arc in ICG.constraints)
 
@@ -173,10 +173,12 @@ def test_failed_check_takes_the_larger_value_in_either_order(monkeypatch):
         assert searches[0] == ("toggled", {SETUP: [pytest.approx(12), pytest.approx(14)]})
 
 
-def test_flip_flop_keeps_its_searched_values_unchecked(monkeypatch):
-    asked = fake_runs(monkeypatch, {}, {})
-    assert check({SETUP: 10 * PS}, DFF.constraints[0]) == {SETUP: (10 * PS, "stored")}
-    assert asked == []
+def test_flip_flop_is_checked_left_open_alone(monkeypatch):
+    asked = fake_runs(monkeypatch, {("open", SETUP): False, ("open", HOLD): True}, {("open", SETUP): 13 * PS})
+    found = check({SETUP: 10 * PS, HOLD: 50 * PS}, DFF.constraints[0])
+    assert found == {SETUP: (13 * PS, "open"), HOLD: (50 * PS, "stored")}
+    # one run for each value's check, then the failing one searched, all from the operating point
+    assert [(kind, history) for kind, history, _ in asked] == [("check", "open")] * 2 + [("search", "open")]
 
 
 # DLLx1 at ss: the hold of D falling at 320 ps data slew after a 0 was captured in the cycle before and D rose
@@ -227,7 +229,6 @@ def test_dllx1_ss_hold_fall_holds_for_toggling_data(kit_available, tmp_path):
 
 DFF_SS = ROOT / "results" / "fresh" / "ss" / f"{DFF.name}.lib"
 RELATED = 320e-12
-SETUP = ("setup", "rise")
 
 
 def setup_rise_row(path, related):
@@ -297,7 +298,7 @@ OP_FAILED = "ngspice failed on deck.sp: Error: Transient op failed, timestep too
 
 
 def test_open_run_tries_each_setting_while_no_operating_point_is_found(monkeypatch):
-    tried = fake_spice(monkeypatch, [OP_FAILED, OP_FAILED])
+    tried = fake_spice(monkeypatch, [OP_FAILED] * (len(capture.OPERATING_POINT) - 1))
     assert constraint.run_deck(open_transient(), "open", "folder") == ".option itl1=100000"
     assert tried == [f".option {settings}" for settings in capture.OPERATING_POINT]
 

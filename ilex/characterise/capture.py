@@ -26,8 +26,11 @@ HISTORIES = ("stored", "toggled", "open")
 # ngspice's settings for an open run's operating point, each tried in turn while none is found. A flip-flop's
 # point often takes Newton's method more than its default 100 iterations, and gmin stepping thousands a step. One
 # run of DFFHQNx1 at ss took 0.7 CPU-s with the first, where 100000 iterations took 29 to 81 CPU-s, and one at tt
-# with 30 mV on every transistor needed the second.
-OPERATING_POINT = ("itl1=300", "itl1=10000 noopiter", "itl1=100000")
+# with 30 mV on every transistor needed gmin stepping at once. Fresh at tt and ff, DFFHQNx1's point with D low is
+# not found at 300 but is at 3000, and SDFLx1's at tt is found in some runs at neither but with a voltage
+# tolerance of 100 uV in all of them (python tests/cases/operating_point.py, results/histories/operating-point/).
+# That tolerance holds for the whole run and moved one DLLx1 value at ss by 0.08 ps, so it comes after the others.
+OPERATING_POINT = ("itl1=300", "itl1=3000", "itl1=300 vntol=1e-4", "itl1=10000 noopiter", "itl1=100000")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -64,11 +67,10 @@ def enabled(arc, capture):
 def histories(arc):
     """The ordinary histories of a capture other than the slot's own that its values are checked under. A latch
     or a clock gate can have stored either value in the cycle before, and can be left open for good. A
-    flip-flop's slave must hold the output's old level, so the cycle before stored that one. A flip-flop left
-    open is not checked, because the check of DFFHQNx1 at tt under it took more ngspice time than the cell's
-    whole fresh run (signoff/pending)."""
+    flip-flop's slave must hold the output's old level, so the cycle before stored that one, but its master is
+    left open for good while its clock rests at its idle level, as behind a clock gate that is off."""
     if arc.storage == "flip-flop":
-        return ()
+        return ("open",)
     return ("toggled", "open")
 
 
