@@ -27,10 +27,12 @@ HISTORIES = ("stored", "toggled", "open")
 # point often takes Newton's method more than its default 100 iterations, and gmin stepping thousands a step. One
 # run of DFFHQNx1 at ss took 0.7 CPU-s with the first, where 100000 iterations took 29 to 81 CPU-s, and one at tt
 # with 30 mV on every transistor needed gmin stepping at once. Fresh at tt and ff, DFFHQNx1's point with D low is
-# not found at 300 but is at 3000, and SDFLx1's at tt is found in some runs at neither but with a voltage
-# tolerance of 100 uV in all of them (python tests/cases/operating_point.py, results/histories/operating-point/).
-# That tolerance holds for the whole run and moved one DLLx1 value at ss by 0.08 ps, so it comes after the others.
-OPERATING_POINT = ("itl1=300", "itl1=3000", "itl1=300 vntol=1e-4", "itl1=10000 noopiter", "itl1=100000")
+# not found at 300, and SDFLx1's at tt in some runs at no itl1 up to 100000, but a voltage tolerance of 100 uV
+# found it in every run of those sweeps, in 0.3 to 0.5 CPU-s (python tests/cases/operating_point.py,
+# results/histories/operating-point/).
+# That tolerance holds for the whole run. It moved DFFHQNx1's setup rise at ss left open by at most 0.002 ps and
+# one DLLx1 value by 0.08 ps, within a search's resolution of 0.1 ps, but it comes after the default tolerance.
+OPERATING_POINT = ("itl1=300", "itl1=300 vntol=1e-4", "itl1=3000", "itl1=10000 noopiter", "itl1=100000")
 
 
 @dataclasses.dataclass(frozen=True)

@@ -21,7 +21,7 @@ from ilex.characterise import capture  # noqa: E402
 from ilex.characterise.bench import make_bench, netlists  # noqa: E402
 from ilex.characterise.capture import Capture  # noqa: E402
 
-SETTINGS = ("itl1=300", "itl1=3000", "itl1=300 vntol=1e-4", "itl1=10000 noopiter", "itl1=10000")
+SETTINGS = ("itl1=300", "itl1=300 vntol=1e-4", "itl1=3000", "itl1=10000 noopiter", "itl1=10000")
 SLEWS_PS = (5, 40, 320)
 OFFSET = 20e-12
 LOAD = 0.72e-15
