@@ -303,6 +303,24 @@ def test_open_run_tries_each_setting_while_no_operating_point_is_found(monkeypat
     assert tried == [f".option {settings}" for settings in capture.OPERATING_POINT]
 
 
+STEP_TOO_SMALL = ("ngspice failed on deck.sp: doAnalyses: TRAN:  Timestep too small; time = 6.80778e-11, "
+                  "timestep = 2.5e-24: trouble with node \"xdut.n_m0_g\"")
+
+
+def test_open_run_that_stops_on_too_small_a_step_tries_the_next_setting(monkeypatch):
+    tried = fake_spice(monkeypatch, [STEP_TOO_SMALL])
+    assert constraint.run_deck(open_transient(), "open", "folder") == f".option {capture.OPERATING_POINT[1]}"
+    assert len(tried) == 2
+
+
+def test_stored_run_that_stops_on_too_small_a_step_fails(monkeypatch):
+    transient = capture.Transient(case_bench(DLL), DLL.constraints[0], SLEW, SLEW, LOAD)
+    transient.add(Capture("hold", "fall", 20 * PS))
+    monkeypatch.setattr(spice, "run", lambda deck, folder, osdi: (_ for _ in ()).throw(FlowError(STEP_TOO_SMALL)))
+    with pytest.raises(FlowError, match="Timestep too small"):
+        constraint.run_deck(transient, "stored", "folder")
+
+
 def test_open_run_stops_on_any_other_error(monkeypatch):
     tried = fake_spice(monkeypatch, ["ngspice failed on deck.sp: Error: unknown subckt"])
     with pytest.raises(FlowError, match="unknown subckt"):

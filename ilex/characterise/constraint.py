@@ -68,15 +68,21 @@ def search_entry(folder, bench, arc, constrained_slew, related_slew, load, start
     return searches, relaxed, rounds
 
 
+# an open run's errors on which the next of ngspice's settings is tried: no operating point, or a transient that
+# stopped after it was found
+RETRIED = ("op failed", "operating point", "Timestep too small")
+
+
 def run_deck(transient, title, folder):
-    """The run of a transient; one from the operating point tries each of ngspice's settings for finding it."""
+    """The run of a transient. One from the operating point tries each of ngspice's settings in turn while the
+    point is not found or the run stops on too small a step, and raises the last error when every one fails."""
     if transient.history != "open":
         return spice.run(transient.deck(title), folder, transient.bench.osdi)
     for settings in OPERATING_POINT:
         try:
             return spice.run(transient.deck(title, settings), folder, transient.bench.osdi)
         except FlowError as error:
-            if "op failed" not in str(error) and "operating point" not in str(error):
+            if not any(text in str(error) for text in RETRIED):
                 raise
             failed = error
     raise failed
