@@ -202,28 +202,35 @@ A capture can therefore be run under three histories:
        level, as for a cell left open for good behind a clock gate that is off
 
 Under open every capture needs its own run. A flip-flop's output must hold its old level, so its cycle before
-stored that level and it has no toggled history. Its slave can hold either level at the operating point, so the
-gates of the transistors that drive its output are held at the level that gives the output its old value while
-ngspice finds that point (an ``.ic``). That point often takes Newton's method more than ngspice's default of 100
-iterations, and gmin stepping up to thousands a step, so an open run tries ``itl1`` of 300, then 10000 with gmin
-stepping at once (``noopiter``), then 100000, and fails when none finds it. One run of DFFHQNx1 at ss took 0.7
-CPU-s at the first setting, where 100000 iterations took 29 CPU-s by Newton's method and 81 by gmin stepping.
+stored that level and it has no toggled history. Left open, its master follows the data for good while its slave
+holds, and its slave can hold either level at the operating point, so the gates of the transistors that drive its
+output are held at the level that gives the output its old value while ngspice finds that point (an ``.ic``).
+That point often takes Newton's method more than ngspice's default of 100 iterations, and gmin stepping up to
+thousands a step. An open run tries ``itl1`` of 300, then 300 with a node voltage tolerance (``vntol``) of 100 uV
+in place of 1 uV, then 3000, then 10000 with gmin stepping at once (``noopiter``), then 100000, and fails when
+none finds it. A run that finds the point but stops on too small a step tries the next setting too: two of SDFLx1's
+SE entries at slews of 5 ps at tt stopped so at 300 and ran with the tolerance. Fresh at tt and ff DFFHQNx1's point with D low is not found at 300, and SDFLx1's at tt was not
+found in some runs at any ``itl1`` up to 100000, nor in scratch runs with the ``.ic`` moved to the devices' side of
+the shift sources or with a ``.nodeset`` of every node from a stored run. The tolerance found it in every run of
+the probe ``tests/cases/operating_point.py`` (``results/histories/operating-point/``). It holds for the whole run:
+put first, it moved DFFHQNx1's setup rise at ss along related 320 ps left open by at most 0.002 ps, and DLLx1's
+four values at ss (20, 320) left open by 0.079 ps at most (``tests/cases/history.py``), within a search's
+resolution of 0.1 ps. It comes second, so that a run whose point is found at 300 is as before.
 
-Every value is searched under the slot's own history. A latch's and a clock gate's values are then checked under
-toggled and open by one capture at the value relaxed by the specification's bound, 5 % or 2 ps, whichever is
-larger. Where that capture fails, the table is searched again under that history from the failing capture, with
-the same relaxed delays, and the larger value is written. So every written value is at most the bound short of the
-worst of the three histories, and where the others stay within it the value is the slot's own. Predictions of the
-next entries read the slot's own values, so a value taken under another history does not move its neighbours'
-searches. The fresh record lists each value so taken (``constraint_histories``), and ``python -m ilex
-check-histories`` runs the same check on a committed library (``build/histories/CORNER/CELL.txt``).
+Every value is searched under the slot's own history. Each value is then checked under the cell's other
+histories, toggled and open for a latch or a clock gate and open for a flip-flop, by one capture at the value
+relaxed by the specification's bound, 5 % or 2 ps, whichever is larger. Where that capture fails, the table is
+searched again under that history from the failing capture, with the same relaxed delays, and the larger value is
+written. So every written value is at most the bound short of the worst of the cell's histories, and where the
+others stay within it the value is the slot's own. Predictions of the next entries read the slot's own values, so
+a value taken under another history does not move its neighbours' searches. The fresh record lists each value so
+taken (``constraint_histories``), and ``python -m ilex check-histories`` runs the same check on a committed
+library (``build/histories/CORNER/CELL.txt``).
 
-A flip-flop's values are not checked left open, because that check of DFFHQNx1 at tt took 22.8 ngspice CPU-min for
-its 196 values, more than the cell's whole fresh run, and CI builds that cell (the code of commit 42f9f9f with
-``itl1`` of 10000). Run once on the committed DFFHQNx1, it found no value beyond the bound at tt and ff, and three
-setup_rise values at ss. An aged flip-flop moves further: with 30 mV on every transistor, DFFHQNx1's setup rise at
-tt and constrained and related slews of 320 ps is 16.017 ps left open against 13.203 ps in the slot, 2.814 ps
-apart (the probe below with ``--shift 30`` at commit 0bc12a9). Both stand in ``signoff/pending``.
+An aged value is searched under the slot's own history alone. An aged flip-flop moves further left open: with
+30 mV on every transistor, DFFHQNx1's setup rise at tt and constrained and related slews of 320 ps is 16.017 ps
+left open against 13.203 ps in the slot, 2.814 ps apart (the probe below with ``--shift 30`` at commit 0bc12a9).
+This stands in ``signoff/pending``.
 
 The rest before the measured edge lies between these histories. At constrained and related slews of 320 ps, a rest
 of 150 ps, 1, 5 and 20 ns under stored moved DFFHQNx1's setup rise at ss from 17.262 to 17.834, 18.399 and 18.745

@@ -1021,3 +1021,9 @@ Cases found while building
      - high
      - Values are checked under toggled and open histories and searched again beyond the bound.
      - ``tests/test_history.py``, ``check-histories``
+   * - flip-flop-open
+     - DFFHQNx1 and DFFHQNx3 at ss: setup_rise at related 320 ps up to 2.26 ps optimistic, clock idle; flip-flops
+       went unchecked open.
+     - medium
+     - Flip-flops are checked open; the operating point tries 100 uV tolerance.
+     - ``tests/test_history.py``, ``check-histories``

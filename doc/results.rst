@@ -191,10 +191,38 @@ for DHLx2), by up to 19.2 ps at small data slews and the largest clock slew. Aft
 falling moves by 2.0 to 4.3 ps. A table can step by up to the bound between an entry taken under another history
 and its neighbour.
 
-DFFHQNx1 was checked once under open by ``python -m ilex check-histories`` before flip-flops were left out of the
-check (``signoff/pending``): no value beyond the bound at tt (22.8 CPU-min) and ff (19.0 CPU-min) with the code of
-commit 42f9f9f and ``itl1`` of 10000, and three at ss with that of commit 8cea714
-(``results/histories/ss/DFFHQNx1_ASAP7_75t_R.txt``).
+The flip-flops were then checked left open by ``python -m ilex check-histories --config configs/study.toml`` with
+the code of commit 95d6f06, and each library with a value beyond the bound was built again by ``python -m ilex
+fresh --config configs/study.toml`` with the same code, two runs of four workers side by side. In each rebuilt
+library the numbers that differ from the old one are the values its record took under open, with their copies in
+SDFLx1's groups that have no ``when`` (a comparison script run outside the repository). DFFHQNx1 and DFFHQNx3 at
+tt and ff held, and their libraries are unchanged (``results/histories/CORNER/CELL.txt``). SDFLx1 has no library at
+ff.
+
+========  ======  ========================================================  ==========================================  =========
+Cell      Corner  Values taken under open                                   Largest move, ps (entry: constrained,       CPU-min
+                                                                            related)
+========  ======  ========================================================  ==========================================  =========
+DFFHQNx1  tt      none of 196 (check)                                       none                                        3.2
+DFFHQNx1  ss      setup_rise 3                                              setup_rise -3.578 to -1.349 (80, 320)       7.9
+DFFHQNx1  ff      none of 196 (check)                                       none                                        3.6
+DFFHQNx3  tt      none of 196 (check)                                       none                                        3.2
+DFFHQNx3  ss      setup_rise 3                                              setup_rise -2.690 to -0.428 (80, 320)       10.2
+DFFHQNx3  ff      none of 196 (check)                                       none                                        28.9
+SDFLx1    tt      D setup_fall 95, SE setup_fall 27 and setup_rise 46, SI   D setup_fall 22.259 to 27.946 (320, 320)    123.0
+                  setup_fall 49: 217 of 1176                                when !SE * SI
+SDFLx1    ss      D setup_fall 98, SE setup_fall 34 and setup_rise 41, SI   D setup_fall 56.804 to 63.547 (160, 5)      76.0
+                  setup_fall 58: 231 of 1176                                when !SE * SI
+========  ======  ========================================================  ==========================================  =========
+
+The CPU-minutes are the check's for a library that held and the fresh run's, check included, for one built again.
+Left open, DFFHQNx1 and DFFHQNx3, whose master is open while the clock rests low, move on D rising, by 2.06 to 2.26
+ps at constrained 40 to 160 ps and related 320 ps. SDFLx1, whose master is open while the clock rests high, moves
+where the data its master follows falls (D or SI falling, SE falling with SI high, SE rising with D high), at
+nearly every entry of D, by 2.05 to 6.74 ps. No hold value moved beyond the bound. ``tests/test_history.py``
+searches DFFHQNx1's setup rise at ss along related 320 ps left open in CI. On the library before, the values at
+constrained 40, 80 and 160 ps were 2.056, 2.229 and 2.212 ps short; on the rebuilt one these three are within
+0.001 ps, and the other four are 1.55 to 1.89 ps short, within the bound.
 
 Step study
 ----------

@@ -62,7 +62,7 @@ How the steps work is written up in [Characterising a cell](doc/characterisation
 |---|---|---|
 | kit median error, DFFHQNx1 at tt, delays and slews (limit 25 %) | 4.2706 % over 196 entries, and 20.372 % on the four constraint tables (not judged) | `signoff run signoff/sample-fresh.toml` on the sample of commit 7490756 |
 | kit median error of the study's fresh libraries, delays and slews (limit 25 %) | tt 3.988 %, ss 6.385 % and ff 2.370 % (the median over every cell built at the corner, from the runs' reference tables below); SIGNOFF PASS at each corner, with ICGx2 at tt and ff only and SDFLx1 at tt and ss only | `signoff run` on `signoff/study-fresh.toml`, `study-fresh-icgx2.toml` and `study-fresh-sdflx1.toml` on the libraries of `python -m ilex fresh --config configs/study.toml` at each corner with the code of commit 5a08fdc |
-| setup and hold of the latches and the clock gate under the toggled and open histories (each value at most 5 % or 2 ps, whichever is larger, short of the worst history) | DLLx1 takes 26, 40 and 12 values under another history at tt, ss and ff, DHLx2 3, 0 and 2, ICGx2 2 and 0 at tt and ff; the largest move is DLLx1's setup_rise at ss, 37.859 to 57.044 ps left open. DLLx1's hold_fall at ss along constrained 320 ps was 3.55 to 4.30 ps optimistic for toggling data before. Flip-flops are not checked left open (`signoff/pending`) | `python -m ilex fresh --config configs/study.toml` with the code of commits 8cea714 (latches) and b008ace (ICGx2), and in CI `tests/test_history.py` |
+| setup and hold under each cell's other histories, toggled and open for the latches and the clock gate and open for the flip-flops (each value at most 5 % or 2 ps, whichever is larger, short of the worst history) | DLLx1 takes 26, 40 and 12 values under another history at tt, ss and ff, DHLx2 3, 0 and 2, ICGx2 2 and 0 at tt and ff; the largest move is DLLx1's setup_rise at ss, 37.859 to 57.044 ps left open. Left open, DFFHQNx1 and DFFHQNx3 take 3 setup_rise values each at ss and none at tt and ff, and SDFLx1 217 and 231 values at tt and ss, up to 6.74 ps; DFFHQNx1's setup rise at ss along related 320 ps was up to 2.229 ps optimistic before | `python -m ilex fresh --config configs/study.toml` with the code of commits 8cea714 (latches), b008ace (ICGx2) and 95d6f06 (flip-flops), `python -m ilex check-histories` with the code of 95d6f06 on the flip-flop libraries that held, and in CI `tests/test_history.py` |
 | the wrapper at ss and ff: CLK to QN at 10 ps and 2.88 fF, 50 mV on every pFET through the series sources against `dvtshift = 0.05` on the corner's pFET card (limit 0.1 %), and zero shift against the plain netlist (limit 0.01 ps) | ss 111.8100 and 111.5228 ps, ff 50.5985 and 48.3522 ps, each equal to the second simulation to 0.0001 ps; the shift slows QN by 14.84 and 11.36 ps at ss and 4.96 and 3.08 ps at ff | `python -m ilex check-wrapper --corner tt --corner ss --corner ff` with the code of commit bf4f85c, and in CI `tests/test_checks.py::test_wrapper_against_second_simulations` at each corner |
 | shift RMS of the surrogate at the unseen entries, 50 cpe samples of gated-idle (expected at most 0.2 ps) | delays and slews 0.041 to 0.131 ps, setup and hold 0.064 to 0.540 ps. Over 0.2 ps are setup_rise and setup_fall at (1, 5) and hold_fall at (5, 1). The value gate held on every value | `python -m ilex montecarlo --config configs/study.toml` with the training record of commit f9a4e2f |
 | quantile-rank runs at q at (5, 1), every written table of both configurations | 87 runs, none past either gate. hold_fall of ten-year-always-on missed the shift gate on 5 of 6 runs (0.629 ps against 0.494 ps) and its hold group is left out | `python -m ilex quantile-rank --config configs/study.toml` with the same record |
@@ -95,13 +95,14 @@ Measured on this machine (8 cores), as a count of runs times a measured time per
 | fresh DFFHQNx1 at tt, all tables | 49 + 6 runs and 49 entries | 16.3 CPU-min against the architecture's 20, in 174 s wall | same run |
 | tests (`make test`) | 1147 tests | 403 s wall | `bash .ci/run` on a clean clone of commit 5c3bc0b (1090 tests and 365 s at 9f65f6d) |
 | ageing step, both configurations | 43 ngspice runs | 1.99 CPU-min | `python -m ilex ageing` at commit b93437e |
-| fresh SDFLx1 at tt (study only) | 196 + 56 runs and 294 entries | 81.1 CPU-min in 613 s wall | `python -m ilex fresh --config configs/study.toml` at commit 6de0d84 |
+| fresh SDFLx1 at tt (study only) | 196 + 56 runs and 294 entries, each value checked open | 123.0 CPU-min in 1861 s wall (81.1 CPU-min in 613 s unchecked at commit 6de0d84, 8 workers) | `python -m ilex fresh --config configs/study.toml --cell SDFLx1_ASAP7_75t_R` with the code of commit 95d6f06, 4 workers beside the same run at ss |
 | fresh DLLx1 at tt (study only) | 98 + 6 runs and 49 entries, each value checked under toggled and open | 34.0 CPU-min in 830 s wall | the same command for DLLx1, DHLx2 and ICGx2 side by side, with the code of commits 8cea714 (latches) and b008ace (ICGx2), up to 13 workers on the 8 cores |
 | fresh DHLx2 at tt (study only) | 98 + 6 runs and 49 entries, checked the same way | 23.5 CPU-min in 655 s wall | same runs |
-| fresh DFFHQNx3 at tt (study only) | 49 + 6 runs and 49 entries | 15.9 CPU-min in 321 s wall, on its own load grid | the same command for DFFHQNx3 with the code of commit 45f290a |
+| fresh DFFHQNx3 at tt (study only) | 49 + 6 runs and 49 entries, not checked open (its check is a row below) | 15.9 CPU-min in 321 s wall, on its own load grid | the same command for DFFHQNx3 with the code of commit 45f290a |
 | fresh ICGx2 at tt (study only) | 147 + 20 runs and 98 entries, checked the same way | 54.7 CPU-min in 1161 s wall | the runs of DLLx1 at tt |
-| fresh at ss (study only) | each cell's runs as at tt | DFFHQNx1 18.4, DFFHQNx3 27.5, SDFLx1 162.2, DLLx1 21.4 and DHLx2 21.7 CPU-min, 251.2 in all (ICGx2 failed) | `python -m ilex fresh --config configs/study.toml --corner ss` with the code of commit 5a08fdc, two to four runs side by side with up to 15 workers on the 8 cores, and for the latches the runs of DLLx1 at tt |
-| fresh at ff (study only) | the same | DFFHQNx1 26.0, DFFHQNx3 35.1, DLLx1 27.4, DHLx2 29.1 and ICGx2 100.6 CPU-min, 218.2 in all (SDFLx1 failed) | the same command at ff with the same code and load, and for the latches and ICGx2 the runs of DLLx1 at tt |
+| fresh at ss (study only) | each cell's runs as at tt | DFFHQNx1 7.9, DFFHQNx3 10.2, SDFLx1 76.0, DLLx1 21.4 and DHLx2 21.7 CPU-min, 137.2 in all (ICGx2 failed) | `python -m ilex fresh --config configs/study.toml --corner ss`, the flip-flops with the code of commit 95d6f06 and two runs of 4 workers side by side (18.4, 27.5 and 162.2 CPU-min unchecked with that of 5a08fdc and up to 15 workers on the 8 cores), and for the latches the runs of DLLx1 at tt |
+| fresh at ff (study only) | the same, the flip-flops not checked open (their check is the next row) | DFFHQNx1 26.0, DFFHQNx3 35.1, DLLx1 27.4, DHLx2 29.1 and ICGx2 100.6 CPU-min, 218.2 in all (SDFLx1 failed) | the same command at ff with the same code and load, and for the latches and ICGx2 the runs of DLLx1 at tt |
+| check-histories of the flip-flop libraries that held (not in CI) | 196 values each, one check run per value and one relaxed run per entry | DFFHQNx1 3.2 and 3.6, DFFHQNx3 3.2 and 28.9 CPU-min at tt and ff | `python -m ilex check-histories --config configs/study.toml` with the code of commit 95d6f06 (8 workers) |
 | step study at ss and ff (not in CI) | 87 to 147 candidate runs and 12 reference searches per cell and corner | 598.4 CPU-min for the twelve, 25.3 (DLLx1 at ff) to 84.1 (SDFLx1 at ss) each | `python -m ilex step-study --config configs/study.toml`, ss with the code of commit 5a08fdc and ff with the decks of 002586c |
 | ageing step at ss and ff (study only) | the runs of the row at tt, per corner | 1.9 (ss) and 3.9 (ff) CPU-min | `python -m ilex ageing --config configs/study.toml --corner tt --corner ss --corner ff` with the code of commit 5a08fdc |
 | step study (not in CI) | 87 candidate runs and 12 reference searches | 37 CPU-min | `python -m ilex step-study` at commit 7490756 |
