@@ -209,13 +209,15 @@ That point often takes Newton's method more than ngspice's default of 100 iterat
 thousands a step. An open run tries ``itl1`` of 300, then 300 with a node voltage tolerance (``vntol``) of 100 uV
 in place of 1 uV, then 3000, then 10000 with gmin stepping at once (``noopiter``), then 100000, and fails when
 none finds it. A run that finds the point but stops on too small a step tries the next setting too: two of SDFLx1's
-SE entries at slews of 5 ps at tt stopped so at 300 and ran with the tolerance. Fresh at tt and ff DFFHQNx1's point with D low is not found at 300, and SDFLx1's at tt was not
-found in some runs at any ``itl1`` up to 100000, nor in scratch runs with the ``.ic`` moved to the devices' side of
-the shift sources or with a ``.nodeset`` of every node from a stored run. The tolerance found it in every run of
-the probe ``tests/cases/operating_point.py`` (``results/histories/operating-point/``). It holds for the whole run:
-put first, it moved DFFHQNx1's setup rise at ss along related 320 ps left open by at most 0.002 ps, and DLLx1's
-four values at ss (20, 320) left open by 0.079 ps at most (``tests/cases/history.py``), within a search's
-resolution of 0.1 ps. It comes second, so that a run whose point is found at 300 is as before.
+SE entries at slews of 5 ps at tt stopped so at 300 and ran with the tolerance. Of the 216 open runs of the probe
+``tests/cases/operating_point.py`` on the three flip-flops (``results/histories/operating-point/``), 300 ran 169,
+none of them DFFHQNx1's with D low at tt and ff, and the tolerance ran 212; the other four were one SDFLx1 hold_fall
+at tt and DFFHQNx3's three hold_rise at ff, which of the probe's settings only ``itl1`` of 10000 without
+``noopiter`` ran. SDFLx1's point at tt was not found in scratch runs at ``itl1`` up to 100000, with the ``.ic`` moved
+to the devices' side of the shift sources, or with a ``.nodeset`` of every node from a stored run. The tolerance
+holds for the whole run: put first, it moved DFFHQNx1's setup rise at ss along related 320 ps left open by at most
+0.002 ps, and DLLx1's four values at ss (20, 320) left open by 0.079 ps at most (``tests/cases/history.py``), within
+a search's resolution of 0.1 ps. It comes second, so that a run whose point is found at 300 is as before.
 
 Every value is searched under the slot's own history. Each value is then checked under the cell's other
 histories, toggled and open for a latch or a clock gate and open for a flip-flop, by one capture at the value

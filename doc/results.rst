@@ -215,7 +215,7 @@ SDFLx1    ss      D setup_fall 98, SE setup_fall 34 and setup_rise 41, SI   D se
                   setup_fall 58: 231 of 1176                                when !SE * SI
 ========  ======  ========================================================  ==========================================  =========
 
-The CPU-minutes are the check's for a library that held and the fresh run's, check included, for one built again.
+The CPU-minutes are the check's for a library that held and the fresh run's, check included, for one built again. DFFHQNx3's check at ff took 28.9, because the first four settings of an open run found the point of none of its hold_rise runs in the probe of Characterising a cell, section Capture histories.
 Left open, DFFHQNx1 and DFFHQNx3, whose master is open while the clock rests low, move on D rising, by 2.06 to 2.26
 ps at constrained 40 to 160 ps and related 320 ps. SDFLx1, whose master is open while the clock rests high, moves
 where the data its master follows falls (D or SI falling, SE falling with SI high, SE rising with D high), at

@@ -26,12 +26,12 @@ HISTORIES = ("stored", "toggled", "open")
 # ngspice's settings for an open run's operating point, each tried in turn while none is found. A flip-flop's
 # point often takes Newton's method more than its default 100 iterations, and gmin stepping thousands a step. One
 # run of DFFHQNx1 at ss took 0.7 CPU-s with the first, where 100000 iterations took 29 to 81 CPU-s, and one at tt
-# with 30 mV on every transistor needed gmin stepping at once. Fresh at tt and ff, DFFHQNx1's point with D low is
-# not found at 300, and SDFLx1's at tt in some runs at no itl1 up to 100000, but a voltage tolerance of 100 uV
-# found it in every run of those sweeps, in 0.3 to 0.5 CPU-s (python tests/cases/operating_point.py,
-# results/histories/operating-point/).
-# That tolerance holds for the whole run. It moved DFFHQNx1's setup rise at ss left open by at most 0.002 ps and
-# one DLLx1 value by 0.08 ps, within a search's resolution of 0.1 ps, but it comes after the default tolerance.
+# with 30 mV on every transistor needed gmin stepping at once. In the probe's 216 runs of the three flip-flops
+# (python tests/cases/operating_point.py, results/histories/operating-point/), 300 ran 169, none of them DFFHQNx1's
+# with D low at tt and ff, and 300 with a voltage tolerance of 100 uV ran 212: all but one SDFLx1 hold_fall at tt and
+# DFFHQNx3's three hold_rise at ff, which of the probe's settings only 10000 without noopiter ran, so that check
+# reaches 100000. The tolerance holds for the whole run. Put first, it moved DFFHQNx1's setup rise at ss left open by
+# at most 0.002 ps and one DLLx1 value by 0.08 ps, within a search's resolution of 0.1 ps, but it comes second.
 OPERATING_POINT = ("itl1=300", "itl1=300 vntol=1e-4", "itl1=3000", "itl1=10000 noopiter", "itl1=100000")
 
 

@@ -2,7 +2,8 @@
 
 Runs one open capture of every table of every constraint arc of a cell, at equal constrained and related slews of
 5, 40 and 320 ps and an offset of 20 ps, under each setting alone, and prints per corner, table and setting how
-many runs found the point and the median CPU seconds of the runs that did and of those that did not. Run from the
+many runs found the point and ran to the end, and the median CPU seconds of the runs that did and of those that
+stopped on an error that run_deck retries (no operating point, or too small a step). Run from the
 project's root, with the runs and the cell's netlists in build/operating-point/:
 python tests/cases/operating_point.py CELL CORNER... [--workers N]
 """
@@ -17,7 +18,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from ilex import FlowError, cells, config as flowconfig, kit, spice  # noqa: E402
-from ilex.characterise import capture  # noqa: E402
+from ilex.characterise import capture, constraint  # noqa: E402
 from ilex.characterise.bench import make_bench, netlists  # noqa: E402
 from ilex.characterise.capture import Capture  # noqa: E402
 
@@ -39,7 +40,7 @@ def run(job):
         spice.run(transient.deck("operating point", setting), folder, bench.osdi)
         found = True
     except FlowError as error:
-        if "op failed" not in str(error) and "operating point" not in str(error):
+        if not any(text in str(error) for text in constraint.RETRIED):
             raise
         found = False
     return found, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
@@ -70,7 +71,7 @@ def main():
         results = list(pool.map(run, jobs))
     print(f"# {args.cell}: open captures of {len(description.constraints)} arcs at slews "
           f"{', '.join(str(slew) for slew in SLEWS_PS)} ps by python tests/cases/operating_point.py")
-    print("corner table setting found median-CPU-s-found median-CPU-s-failed")
+    print("corner table setting ran median-CPU-s-ran median-CPU-s-stopped")
     for corner in args.corners:
         for kind, edge in TABLES:
             for setting in SETTINGS:
