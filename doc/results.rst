@@ -23,7 +23,11 @@ with a nonzero kit value. Over all six cells the delays and slews are 3.988 % of
 The setup and hold of DLLx1, DHLx2 and ICGx2, here and at ss and ff, are those of their libraries built again with
 the history check (section Capture histories below), from ``signoff run signoff/study-fresh.toml --only
 logic,liberty,arcs,reference`` and the same on ``study-fresh-icgx2.toml`` with the code of commit 0bc12a9, whose
-four groups passed (arcs 216 of 216 and 54 of 54).
+four groups passed (arcs 216 of 216 and 54 of 54). Those of SDFLx1 at tt and ss, built again with the check left
+open, are from ``signoff run signoff/study-fresh-sdflx1.toml`` with the code of commit d184760, which gave SIGNOFF
+PASS (arcs 96 of 96); its delays and slews did not change. DFFHQNx1's and DFFHQNx3's medians at ss are the same on
+their rebuilt libraries (``signoff run signoff/study-fresh.toml --only logic,liberty,arcs,reference``, the same
+commit, four groups passed, arcs 216 of 216).
 
 ==========  ==================  =========  =========  ===============  ===============  ==================
 Cell        Delays and slews,   cell_rise  cell_fall  rise_transition  fall_transition  Setup and hold,
@@ -31,7 +35,7 @@ Cell        Delays and slews,   cell_rise  cell_fall  rise_transition  fall_tran
 ==========  ==================  =========  =========  ===============  ===============  ==================
 DFFHQNx1    4.271 (196)         5.09       6.84       2.39             4.00             20.20 (195)
 DFFHQNx3    4.233 (196)         5.28       7.18       2.77             3.90             18.89 (195)
-SDFLx1      4.168 (196)         4.76       6.07       2.43             4.02             11.25 (1762)
+SDFLx1      4.168 (196)         4.76       6.07       2.43             4.02             8.44 (1762)
 DLLx1       3.965 (392)         4.57       5.00       2.18             3.77             18.51 (196)
 DHLx2       3.920 (392)         5.13       5.39       2.19             3.63             13.26 (196)
 ICGx2       3.680 (196)         5.13       4.21       2.12             3.71             9.29 (784)
@@ -39,7 +43,7 @@ ICGx2       3.680 (196)         5.13       4.21       2.12             3.71     
 
 The latches have two delay arcs each. DLLx1 is 4.01 % off on CLK to Q and 3.84 % on D to Q, and DHLx2 3.97 % and
 3.88 %. Of the constraint tables, DFFHQNx1's rise_constraint is 32.73 % off and its fall_constraint 15.32 %, and
-SDFLx1's 10.67 % and 11.72 %. ICGx2's setup tables are 3.37 % off and its hold tables 45.85 %, because with our rule
+SDFLx1's 9.55 % and 7.23 % (10.67 % and 11.72 % before its values were checked left open). ICGx2's setup tables are 3.37 % off and its hold tables 45.85 %, because with our rule
 a blocked cycle stays blocked with ENA rising up to 36.45 ps before CLK at slews of 20 ps, where the kit's hold rise
 is 21.59 ps (Characterising a cell, section Clock gate).
 
@@ -59,7 +63,7 @@ Cell        Delays and slews,   cell_rise  cell_fall  rise_transition  fall_tran
 ==========  ==================  =========  =========  ===============  ===============  ==================
 DFFHQNx1    6.605 (196)         6.74       8.82       3.94             6.59             13.34 (196)
 DFFHQNx3    6.444 (196)         7.04       9.13       4.66             6.04             14.41 (196)
-SDFLx1      6.434 (196)         6.27       7.95       4.02             6.47             8.68 (1762)
+SDFLx1      6.434 (196)         6.27       7.95       4.02             6.47             7.02 (1762)
 DLLx1       6.114 (392)         6.01       7.21       3.59             6.54             14.36 (196)
 DHLx2       6.387 (392)         6.64       8.04       3.61             6.38             13.40 (196)
 ==========  ==================  =========  =========  ===============  ===============  ==================

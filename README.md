@@ -68,13 +68,13 @@ How the steps work is written up in [Characterising a cell](doc/characterisation
 | quantile-rank runs at q at (5, 1), every written table of both configurations | 87 runs, none past either gate. hold_fall of ten-year-always-on missed the shift gate on 5 of 6 runs (0.629 ps against 0.494 ps) and its hold group is left out | `python -m ilex quantile-rank --config configs/study.toml` with the same record |
 | aged libraries against their playback netlists | SIGNOFF PASS on all twelve libraries of both configurations (arcs 156 of 156) | `signoff run signoff/study-aged.toml` in the study run of that record |
 
-The kit median error per cell, corner and class of table, in percent, is taken from the same sign-off runs' `models/reference.CORNER.csv` over the entries with a nonzero kit value. signoff holds delays and slews to 25 % and does not judge setup and hold. ICGx2's fresh run at ss failed on three SE hold entries and SDFLx1's at ff on an SE entry that ngspice stopped with "timestep too small", so neither has a library there (`signoff/pending`). At tt the same run rebuilt all six cells, and each library matched the committed one bit for bit, so the tt column is that of the earlier runs in [Results and budgets](doc/results.rst). The latches and the clock gate were then built again with their setup and hold checked under the toggled and open histories, and their setup and hold columns come from `signoff run signoff/study-fresh.toml --only logic,liberty,arcs,reference` and the same on `study-fresh-icgx2.toml` with the code of commit 0bc12a9. Those four groups passed in both; the rebuilt group was left out, because the flip-flop libraries it would compare were copied from `results/` and not built again.
+The kit median error per cell, corner and class of table, in percent, is taken from the same sign-off runs' `models/reference.CORNER.csv` over the entries with a nonzero kit value. signoff holds delays and slews to 25 % and does not judge setup and hold. ICGx2's fresh run at ss failed on three SE hold entries and SDFLx1's at ff on an SE entry that ngspice stopped with "timestep too small", so neither has a library there (`signoff/pending`). At tt the same run rebuilt all six cells, and each library matched the committed one bit for bit, so the tt column is that of the earlier runs in [Results and budgets](doc/results.rst). The latches and the clock gate were then built again with their setup and hold checked under the toggled and open histories, and their setup and hold columns come from `signoff run signoff/study-fresh.toml --only logic,liberty,arcs,reference` and the same on `study-fresh-icgx2.toml` with the code of commit 0bc12a9. Those four groups passed in both; the rebuilt group was left out, because the flip-flop libraries it would compare were copied from `results/` and not built again. SDFLx1 at tt and ss was then built again with its values checked left open, and its setup and hold columns come from `signoff run signoff/study-fresh-sdflx1.toml` with the code of commit d184760 (SIGNOFF PASS, arcs 96 of 96); its delays and slews did not change, nor did DFFHQNx1's and DFFHQNx3's medians at ss on their rebuilt libraries.
 
 | Cell | tt delays | tt slews | tt setup and hold | ss delays | ss slews | ss setup and hold | ff delays | ff slews | ff setup and hold |
 |---|---|---|---|---|---|---|---|---|---|
 | DFFHQNx1 | 6.17 | 3.44 | 20.20 | 8.17 | 5.42 | 13.34 | 4.95 | 1.78 | 27.71 |
 | DFFHQNx3 | 6.57 | 3.81 | 18.89 | 8.39 | 5.89 | 14.41 | 5.31 | 2.14 | 22.01 |
-| SDFLx1 | 5.35 | 3.43 | 11.25 | 7.55 | 5.96 | 8.68 | no library |  |  |
+| SDFLx1 | 5.35 | 3.43 | 8.44 | 7.55 | 5.96 | 7.02 | no library |  |  |
 | DLLx1 | 4.96 | 2.70 | 18.51 | 6.65 | 4.25 | 14.36 | 3.61 | 1.41 | 19.61 |
 | DHLx2 | 5.29 | 2.51 | 13.26 | 7.32 | 4.46 | 13.40 | 4.05 | 1.38 | 14.61 |
 | ICGx2 | 4.52 | 2.24 | 9.29 | no library |  |  | 3.10 | 1.24 | 12.15 |
