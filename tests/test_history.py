@@ -181,20 +181,41 @@ def test_flip_flop_is_checked_left_open_alone(monkeypatch):
     assert [(kind, history) for kind, history, _ in asked] == [("check", "open")] * 2 + [("search", "open")]
 
 
-# DLLx1 at ss: the hold of D falling at 320 ps data slew after a 0 was captured in the cycle before and D rose
-# with the latch open, against the committed library at every related slew
+# Rows of committed libraries at ss searched again under another history, each value against the library's by the
+# specification's bound
 
-DLL_SS = ROOT / "results" / "fresh" / "ss" / f"{DLL.name}.lib"
-CONSTRAINED = 320e-12
-
-
-def hold_fall_table(path):
-    """(constrained slews, related slews, values) of D's hold_rising fall_constraint, in ps."""
-    timing = next(timing for pin in kit.cell_group(path, DLL.name).get_groups("pin") if str(pin.args[0]) == "D"
-                  for timing in pin.get_groups("timing") if str(timing["timing_type"]).strip('"') == "hold_rising")
-    table = timing.get_groups("fall_constraint")[0]
+def constraint_table(path, cell, timing_type, table_name):
+    """(constrained slews, related slews, values) of one of D's constraint tables, in ps."""
+    timing = next(timing for pin in kit.cell_group(path, cell.name).get_groups("pin") if str(pin.args[0]) == "D"
+                  for timing in pin.get_groups("timing") if str(timing["timing_type"]).strip('"') == timing_type)
+    table = timing.get_groups(table_name)[0]
     rows, columns = (list(table.get_array(key).ravel()) for key in ("index_1", "index_2"))
     return rows, columns, table.get_array("values").tolist()
+
+
+def ss_bench(cell, tmp_path):
+    config = flowconfig.load(ROOT / "configs" / "study.toml")
+    config["build"] = str(tmp_path / "build")
+    netlist, paths = benches.netlists(config, cell.name)
+    header = kit.cell_header(flowconfig.kit_path(config, "liberty", "ss"), cell.name)
+    return benches.make_bench(config, "ss", cell, netlist, paths["wrapped"], header)
+
+
+def misses(slews, library, results, axis, history):
+    """The entries whose value searched under the history is more than the bound from the library's."""
+    found = []
+    for slew, value, (searched, error, _) in zip(slews, library, results):
+        assert not error, error
+        print(f"{axis} {slew:g} ps: library {value / PS:.3f} ps, {history} {searched / PS:.3f} ps")
+        if abs(searched - value) > constraint.bound(value):
+            found.append(f"{slew:g} ps: {value / PS:.3f} against {searched / PS:.3f}")
+    return found
+
+
+# DLLx1: the hold of D falling at 320 ps data slew after a 0 was captured in the cycle before and D rose with the
+# latch open, at every related slew
+
+CONSTRAINED = 320e-12
 
 
 def toggled_hold(folder, bench, related, centre):
@@ -206,39 +227,19 @@ def toggled_hold(folder, bench, related, centre):
 
 
 def test_dllx1_ss_hold_fall_holds_for_toggling_data(kit_available, tmp_path):
-    config = flowconfig.load(ROOT / "configs" / "study.toml")
-    config["build"] = str(tmp_path / "build")
-    netlist, paths = benches.netlists(config, DLL.name)
-    header = kit.cell_header(flowconfig.kit_path(config, "liberty", "ss"), DLL.name)
-    bench = benches.make_bench(config, "ss", DLL, netlist, paths["wrapped"], header)
-    rows, related, values = hold_fall_table(DLL_SS)
+    bench = ss_bench(DLL, tmp_path)
+    rows, related, values = constraint_table(ROOT / "results" / "fresh" / "ss" / f"{DLL.name}.lib", DLL,
+                                             "hold_rising", "fall_constraint")
     library = [value * PS for value in values[rows.index(CONSTRAINED / PS)]]
     jobs = [(toggled_hold, (bench, slew * PS, value)) for slew, value in zip(related, library)]
     results = spice.run_all(jobs, tmp_path / "runs", 4)
-    misses = []
-    for slew, value, (found, error, _) in zip(related, library, results):
-        assert not error, error
-        print(f"related {slew:g} ps: library {value / PS:.3f} ps, toggled {found / PS:.3f} ps")
-        if abs(found - value) > constraint.bound(value):
-            misses.append(f"{slew:g} ps: {value / PS:.3f} against {found / PS:.3f}")
-    assert not misses, misses
+    assert not misses(related, library, results, "related", "toggled")
 
 
-# DFFHQNx1 at ss: the setup of D rising at 320 ps clock slew after the clock rested low for good, its master open
-# from the operating point, against the committed library at every data slew
+# DFFHQNx1: the setup of D rising at 320 ps clock slew after the clock rested low for good, its master open from
+# the operating point, at every data slew
 
-DFF_SS = ROOT / "results" / "fresh" / "ss" / f"{DFF.name}.lib"
 RELATED = 320e-12
-
-
-def setup_rise_row(path, related):
-    """(constrained slews, D's setup_rising rise_constraint at the related slew) in ps."""
-    timing = next(timing for pin in kit.cell_group(path, DFF.name).get_groups("pin") if str(pin.args[0]) == "D"
-                  for timing in pin.get_groups("timing") if str(timing["timing_type"]).strip('"') == "setup_rising")
-    table = timing.get_groups("rise_constraint")[0]
-    rows, columns = (list(table.get_array(key).ravel()) for key in ("index_1", "index_2"))
-    values = table.get_array("values").tolist()
-    return rows, [row[columns.index(related / PS)] for row in values]
 
 
 def open_setup(folder, bench, constrained, centre):
@@ -254,22 +255,13 @@ def open_setup(folder, bench, constrained, centre):
 
 
 def test_dffhqnx1_ss_setup_rise_holds_with_the_clock_left_low(kit_available, tmp_path):
-    config = flowconfig.load(ROOT / "configs" / "study.toml")
-    config["build"] = str(tmp_path / "build")
-    netlist, paths = benches.netlists(config, DFF.name)
-    header = kit.cell_header(flowconfig.kit_path(config, "liberty", "ss"), DFF.name)
-    bench = benches.make_bench(config, "ss", DFF, netlist, paths["wrapped"], header)
-    rows, values = setup_rise_row(DFF_SS, RELATED)
-    library = [value * PS for value in values]
+    bench = ss_bench(DFF, tmp_path)
+    rows, related, values = constraint_table(ROOT / "results" / "fresh" / "ss" / f"{DFF.name}.lib", DFF,
+                                             "setup_rising", "rise_constraint")
+    library = [row[related.index(RELATED / PS)] * PS for row in values]
     jobs = [(open_setup, (bench, slew * PS, value)) for slew, value in zip(rows, library)]
     results = spice.run_all(jobs, tmp_path / "runs", 4)
-    misses = []
-    for slew, value, (found, error, _) in zip(rows, library, results):
-        assert not error, error
-        print(f"constrained {slew:g} ps: library {value / PS:.3f} ps, open {found / PS:.3f} ps")
-        if abs(found - value) > constraint.bound(value):
-            misses.append(f"{slew:g} ps: {value / PS:.3f} against {found / PS:.3f}")
-    assert not misses, misses
+    assert not misses(rows, library, results, "constrained", "open")
 
 
 # The operating point of an open run
@@ -281,11 +273,12 @@ def open_transient():
 
 
 def fake_spice(monkeypatch, errors):
-    """spice.run raising the given error for each deck in turn, then returning the deck's options line."""
+    """spice.run raising the given error for each deck in turn, then returning the deck's options line (None in
+    a deck without one)."""
     tried = []
 
     def run(deck, folder, osdi):
-        tried.append(next(line for line in deck.split("\n") if line.startswith(".option itl1")))
+        tried.append(next((line for line in deck.split("\n") if line.startswith(".option itl1")), None))
         if len(tried) <= len(errors):
             raise FlowError(errors[len(tried) - 1])
         return tried[-1]
@@ -316,9 +309,10 @@ def test_open_run_that_stops_on_too_small_a_step_tries_the_next_setting(monkeypa
 def test_stored_run_that_stops_on_too_small_a_step_fails(monkeypatch):
     transient = capture.Transient(case_bench(DLL), DLL.constraints[0], SLEW, SLEW, LOAD)
     transient.add(Capture("hold", "fall", 20 * PS))
-    monkeypatch.setattr(spice, "run", lambda deck, folder, osdi: (_ for _ in ()).throw(FlowError(STEP_TOO_SMALL)))
+    tried = fake_spice(monkeypatch, [STEP_TOO_SMALL])
     with pytest.raises(FlowError, match="Timestep too small"):
         constraint.run_deck(transient, "stored", "folder")
+    assert len(tried) == 1
 
 
 def test_open_run_stops_on_any_other_error(monkeypatch):
