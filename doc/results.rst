@@ -43,9 +43,10 @@ ICGx2       3.680 (196)         5.13       4.21       2.12             3.71     
 
 The latches have two delay arcs each. DLLx1 is 4.01 % off on CLK to Q and 3.84 % on D to Q, and DHLx2 3.97 % and
 3.88 %. Of the constraint tables, DFFHQNx1's rise_constraint is 32.73 % off and its fall_constraint 15.32 %, and
-SDFLx1's 9.55 % and 7.23 % (10.67 % and 11.72 % before its values were checked left open). ICGx2's setup tables are 3.37 % off and its hold tables 45.85 %, because with our rule
-a blocked cycle stays blocked with ENA rising up to 36.45 ps before CLK at slews of 20 ps, where the kit's hold rise
-is 21.59 ps (Characterising a cell, section Clock gate).
+SDFLx1's 9.55 % and 7.23 % (10.67 % and 11.72 % before its values were checked left open). ICGx2's setup tables are
+3.37 % off and its hold tables 45.85 %, because with our rule a blocked cycle stays blocked with ENA rising up to
+36.45 ps before CLK at slews of 20 ps, where the kit's hold rise is 21.59 ps (Characterising a cell, section Clock
+gate).
 
 At ss and ff the tables below come from ``signoff run`` on ``signoff/study-fresh.toml``, ``study-fresh-icgx2.toml``
 and ``study-fresh-sdflx1.toml`` with the libraries of ``python -m ilex fresh --config configs/study.toml`` at each
@@ -203,30 +204,33 @@ SDFLx1's groups that have no ``when`` (a comparison script run outside the repos
 tt and ff held, and their libraries are unchanged (``results/histories/CORNER/CELL.txt``). SDFLx1 has no library at
 ff.
 
-========  ======  ========================================================  ==========================================  =========
-Cell      Corner  Values taken under open                                   Largest move, ps (entry: constrained,       CPU-min
-                                                                            related)
-========  ======  ========================================================  ==========================================  =========
-DFFHQNx1  tt      none of 196 (check)                                       none                                        3.2
-DFFHQNx1  ss      setup_rise 3                                              setup_rise -3.578 to -1.349 (80, 320)       7.9
-DFFHQNx1  ff      none of 196 (check)                                       none                                        3.6
-DFFHQNx3  tt      none of 196 (check)                                       none                                        3.2
-DFFHQNx3  ss      setup_rise 3                                              setup_rise -2.690 to -0.428 (80, 320)       10.2
-DFFHQNx3  ff      none of 196 (check)                                       none                                        28.9
-SDFLx1    tt      D setup_fall 95, SE setup_fall 27 and setup_rise 46, SI   D setup_fall 22.259 to 27.946 (320, 320)    123.0
-                  setup_fall 49: 217 of 1176                                when !SE * SI
-SDFLx1    ss      D setup_fall 98, SE setup_fall 34 and setup_rise 41, SI   D setup_fall 56.804 to 63.547 (160, 5)      76.0
-                  setup_fall 58: 231 of 1176                                when !SE * SI
-========  ======  ========================================================  ==========================================  =========
+========  ======  ===========================================  ========================================  =======
+Cell      Corner  Values taken under open                      Largest move, ps (entry: constrained,     CPU-min
+                                                                related)
+========  ======  ===========================================  ========================================  =======
+DFFHQNx1  tt      none of 196 (check)                          none                                      3.2
+DFFHQNx1  ss      setup_rise 3                                 setup_rise -3.578 to -1.349 (80, 320)     7.9
+DFFHQNx1  ff      none of 196 (check)                          none                                      3.6
+DFFHQNx3  tt      none of 196 (check)                          none                                      3.2
+DFFHQNx3  ss      setup_rise 3                                 setup_rise -2.690 to -0.428 (80, 320)     10.2
+DFFHQNx3  ff      none of 196 (check)                          none                                      28.9
+SDFLx1    tt      217 of 1176: D setup_fall 95, SE setup_fall  D setup_fall when !SE * SI 22.259 to      123.0
+                  27 and setup_rise 46, SI setup_fall 49       27.946 (320, 320)
+SDFLx1    ss      231 of 1176: D setup_fall 98, SE setup_fall  D setup_fall when !SE * SI 56.804 to      76.0
+                  34 and setup_rise 41, SI setup_fall 58       63.547 (160, 5)
+========  ======  ===========================================  ========================================  =======
 
-The CPU-minutes are the check's for a library that held and the fresh run's, check included, for one built again. DFFHQNx3's check at ff took 28.9, because the first four settings of an open run found the point of none of its hold_rise runs in the probe of Characterising a cell, section Capture histories.
+The CPU-minutes are the check's for a library that held and the fresh run's, check included, for one built again.
+DFFHQNx3's check at ff took 28.9, because the first four settings of an open run found the point of none of its
+hold_rise runs in the probe of Characterising a cell, section Capture histories.
+
 Left open, DFFHQNx1 and DFFHQNx3, whose master is open while the clock rests low, move on D rising, by 2.06 to 2.26
 ps at constrained 40 to 160 ps and related 320 ps. SDFLx1, whose master is open while the clock rests high, moves
-where the data its master follows falls (D or SI falling, SE falling with SI high, SE rising with D high), at
-nearly every entry of D, by 2.05 to 6.74 ps. No hold value moved beyond the bound. ``tests/test_history.py``
-searches DFFHQNx1's setup rise at ss along related 320 ps left open in CI. On the library before, the values at
-constrained 40, 80 and 160 ps were 2.056, 2.229 and 2.212 ps short; on the rebuilt one these three are within
-0.001 ps, and the other four are 1.55 to 1.89 ps short, within the bound.
+where the data its master follows falls (D or SI falling, SE falling with SI high, SE rising with D high), at nearly
+every entry of D, by 2.05 to 6.74 ps. No hold value moved beyond the bound. ``tests/test_history.py`` searches
+DFFHQNx1's setup rise at ss along related 320 ps left open in CI. On the library before, the values at constrained
+40, 80 and 160 ps were 2.056, 2.229 and 2.212 ps short; on the rebuilt one these three are within 0.001 ps, and the
+other four are 1.55 to 1.89 ps short, within the bound.
 
 Step study
 ----------
