@@ -93,6 +93,7 @@ Measured on this machine (8 cores), as a count of runs times a measured time per
 | constraint transient (one round of an entry's searches) | 265 | 3.25 s each | same run |
 | constraint entry | 49 | 17.6 s each, 861 s in all | same run |
 | fresh DFFHQNx1 at tt, all tables | 49 + 6 runs and 49 entries | 16.3 CPU-min against the architecture's 20, in 174 s wall | same run |
+| fresh DFFHQNx1 at tt, every setup and hold value also checked open | 49 + 6 runs and 49 entries, 196 checks | 10.0 CPU-min against the architecture's 20, in 113 s wall (rates differ from day to day: the CI of 2e94ce2 spent 52.7 CPU-min on 944 runs and that of e37716f 25.1 on 1301, so this row does not compare with the one above) | `bash .ci/run` on a clean clone of commit e37716f |
 | tests (`make test`) | 1147 tests | 403 s wall | `bash .ci/run` on a clean clone of commit 5c3bc0b (1090 tests and 365 s at 9f65f6d) |
 | ageing step, both configurations | 43 ngspice runs | 1.99 CPU-min | `python -m ilex ageing` at commit b93437e |
 | fresh SDFLx1 at tt (study only) | 196 + 56 runs and 294 entries, each value checked open | 123.0 CPU-min in 1861 s wall (81.1 CPU-min in 613 s unchecked at commit 6de0d84, 8 workers) | `python -m ilex fresh --config configs/study.toml --cell SDFLx1_ASAP7_75t_R` with the code of commit 95d6f06, 4 workers beside the same run at ss |
@@ -120,6 +121,7 @@ Measured on this machine (8 cores), as a count of runs times a measured time per
 | propagation, playback and the wrong-tail check (no ngspice) | 6 draw sets of 10^5 draws, 6 views, 2 fault sets | about 90 s, 45 s and 30 s wall, 693 MB at most | `python -m ilex propagate` with the code of commit ff68490, `playback` and `check-tail` with that of f1febde |
 | Monte Carlo and mean vectors in the study run | 50 samples at both unseen entries, 196 runs | 19.2 and 17.5 CPU-min (30.1 and 28.7 at 979be3f) | `python -m ilex montecarlo` and `direct --config configs/study.toml` with the record of commit f9a4e2f |
 | CI on a clean clone, with an empty HOME | 986 tests and every CI step, 813 ngspice runs | 54.0 CPU-min, 1678 s wall (50.5 CPU-min and 1337 s at c5a73c9, before the views) | `bash .ci/run` on a clean clone of commit 88000e1 |
+| the same CI at commit e37716f | 1192 tests, 1301 ngspice runs, SIGNOFF PASS on sample-fresh (arcs 14 of 14, 3 faults caught) and sample-aged (arcs 84 of 84, 1 fault caught) | 25.1 CPU-min against the architecture's 75, 851 s wall | `bash .ci/run` on a clean clone of commit e37716f, with an empty HOME |
 | the same CI at commit 2e94ce2 | 1189 tests, 944 ngspice runs, SIGNOFF PASS on sample-fresh (arcs 14 of 14, 3 faults caught) and sample-aged (arcs 84 of 84, 1 fault caught) | 52.7 CPU-min against the architecture's 75, 1976 s wall | `bash .ci/run` on a clean clone of commit 2e94ce2, with an empty HOME |
 | the same CI at commit 5c3bc0b | 1147 tests, 878 ngspice runs, SIGNOFF PASS on sample-fresh (3 faults caught) and sample-aged (arcs 84 of 84, 1 fault caught) | 33.1 CPU-min against the architecture's 75, 1270 s wall | `bash .ci/run` on a clean clone of commit 5c3bc0b |
 | the same CI at commit 9f65f6d | 1090 tests, 880 ngspice runs, both sample sign-offs passed | 29.9 CPU-min, 973 s wall (35.3 CPU-min and 1127 s at 25c5365) | `bash .ci/run` on clean clones of commits 9f65f6d and 25c5365 |
